@@ -1,0 +1,312 @@
+# Arcs room: definitions (cells, corners) -> delay decks for every arc, edge
+# and grid point -> measured tables.  One deck per (arc, input edge, slew,
+# load): model loading is ~10 ms of a 20-400 ms deck here (see make bench),
+# so the deck is the unit of caching and of parallelism.
+
+namespace eval ::swept::arcs {
+    variable cells
+    array set cells {}
+    variable results
+    array set results {}
+    # Simulation window after the ramp; autostop ends a deck as soon as its
+    # measurements are done, so this bounds only failing decks.
+    variable tstop_after 20e-9
+}
+
+# Full kit name from a kind and flavour: INVx1 R -> INVx1_ASAP7_75t_R.
+proc ::swept::arcs::full_name {name flavour} {
+    if {[string match *_ASAP7_75t_* $name]} {
+        if {![string match *_ASAP7_75t_$flavour $name]} {
+            ::swept::fail CMD-7 "cell $name does not match flavour $flavour"
+        }
+        return $name
+    }
+    return ${name}_ASAP7_75t_$flavour
+}
+
+proc ::swept::arcs::define_cell {name flavour netlist edits} {
+    variable cells
+    set full [full_name $name $flavour]
+    if {![::swept::kit::has_subckt $full $flavour $netlist]} {
+        ::swept::fail KIT-5 "unknown cell $full: no such subcircuit in [::swept::kit::netlist_file $flavour $netlist]"
+    }
+    if {![::swept::kit::has_subckt $full $flavour plain]} {
+        ::swept::fail KIT-5 "unknown cell $full: no plain netlist for logic evaluation"
+    }
+    set info [::swept::logic::analyse $full $flavour]
+    set key $full/$netlist
+    set cells($key) [dict create key $key name $full kind [regsub {_ASAP7_75t_.*} $full ""] \
+        flavour $flavour netlist $netlist edits $edits info $info \
+        function [::swept::logic::sop [dict get $info inputs] [dict get $info truth]] \
+        arcs [::swept::logic::arcs $info] area [::swept::kit::area $full $flavour] \
+        netlist_text [::swept::kit::cell_netlist $full $flavour $netlist $edits] \
+        ports [::swept::kit::ports $full $flavour $netlist]]
+    return $key
+}
+
+proc ::swept::arcs::cell_keys {} {
+    variable cells
+    return [lsort [array names cells]]
+}
+
+proc ::swept::arcs::cell {key} {
+    variable cells
+    return $cells($key)
+}
+
+proc ::swept::arcs::clear_cells {} {
+    variable cells
+    variable results
+    variable cond_cache
+    array unset cells
+    array unset results
+    array unset cond_cache
+}
+
+# Output edge for an input edge through an arc of SENSE.
+proc ::swept::arcs::out_edge {sense in_edge} {
+    if {$sense eq "positive_unate"} { return $in_edge }
+    return [expr {$in_edge eq "rise" ? "fall" : "rise"}]
+}
+
+# Everything a deck needs to know about the conditions: thresholds from the
+# shipped header of this cell's library, supply and temperature from the corner.
+proc ::swept::arcs::conditions {cell corner} {
+    variable cond_cache
+    set k [dict get $cell key],$corner
+    if {[info exists cond_cache($k)]} { return $cond_cache($k) }
+    set c [::swept::kit::corner $corner]
+    set hdr [::swept::kit::header [::swept::kit::lib_file_of [dict get $cell name] [dict get $cell flavour] [dict get $c models]]]
+    set cond_cache($k) [dict merge $hdr $c]
+    return $cond_cache($k)
+}
+
+# One rendered delay deck as a runner job.  ARC: dict from logic::arcs (the
+# side dict gives the side-input values).  SLEW and LOAD in library units.
+proc ::swept::arcs::point_job {cell arc in_edge slew load corner} {
+    variable tstop_after
+    set cond [conditions $cell $corner]
+    set vdd [dict get $cond vdd]
+    set ts [dict get $cond time_scale]
+    set cs [dict get $cond cap_scale]
+    set sense [dict get $arc sense]
+    set oe [out_edge $sense $in_edge]
+    set lo [dict get $cond slew_lower_threshold_pct_$in_edge]
+    set hi [dict get $cond slew_upper_threshold_pct_$in_edge]
+    set derate [dict get $cond slew_derate_from_library]
+    set ramp [expr {$slew * $ts * $derate / (($hi - $lo) / 100.0)}]
+    set t0 10e-12
+    set t1 [expr {$t0 + $ramp}]
+    set tmax_ps [expr {min(2.0, max(0.25, 0.05 * $slew * $ts / 1e-12))}]
+    set olo [dict get $cond slew_lower_threshold_pct_$oe]
+    set ohi [dict get $cond slew_upper_threshold_pct_$oe]
+    if {$oe eq "rise"} {
+        set from [expr {$vdd * $olo / 100.0}]
+        set to [expr {$vdd * $ohi / 100.0}]
+    } else {
+        set from [expr {$vdd * $ohi / 100.0}]
+        set to [expr {$vdd * $olo / 100.0}]
+    }
+    set pin [dict get $arc pin]
+    set info [dict get $cell info]
+    set out [dict get $info output]
+    # Port connections by name (port order differs between .sp and .cdl).
+    set nodes {}
+    foreach p [dict get $cell ports] {
+        set P [string toupper $p]
+        if {$P eq "VDD"} {
+            lappend nodes vdd
+        } elseif {$P eq "VSS"} {
+            lappend nodes vss
+        } elseif {$p eq $pin} {
+            lappend nodes in
+        } elseif {$p eq $out} {
+            lappend nodes out
+        } elseif {[dict exists $arc side $p]} {
+            lappend nodes [expr {[dict get $arc side $p] ? "vdd" : "vss"}]
+        } else {
+            ::swept::fail ARC-1 "[dict get $cell name]: port $p has no connection for arc from $pin"
+        }
+    }
+    set side {}
+    dict for {k v} [dict get $arc side] { lappend side "$k=$v" }
+    set models [::swept::kit::model_file [dict get $cond models]]
+    set num ::swept::decks::num
+    set values [dict create \
+        CELL [dict get $cell name] FLAVOUR [dict get $cell flavour] NETLIST_KIND [dict get $cell netlist] \
+        PIN $pin OUT $out IN_EDGE $in_edge OUT_EDGE $oe SIDE [expr {[llength $side] ? [join $side ,] : "none"}] \
+        SLEW "[$num $slew] [dict get $cond time_unit]" LOAD "[$num $load] [join [dict get $cond cap_unit] {}]" \
+        CORNER [dict get $cond name] VDD [$num $vdd] TEMP [$num [dict get $cond temp]] \
+        DEPENDS [::swept::runner::depends $models] MODELS $models \
+        NETLIST [dict get $cell netlist_text] \
+        V_START [expr {$in_edge eq "rise" ? 0 : [$num $vdd]}] V_FINAL [expr {$in_edge eq "rise" ? [$num $vdd] : 0}] \
+        T_START [$num $t0] T_END [$num $t1] DUT_NODES [join $nodes " "] LOAD_F [$num [expr {$load * $cs}]] \
+        TSTEP [$num [expr {$tmax_ps * 1e-12}]] TMAX [$num [expr {$tmax_ps * 1e-12}]] TSTOP [$num [expr {$t1 + $tstop_after}]] \
+        V_IN_TH [$num [expr {$vdd * [dict get $cond input_threshold_pct_$in_edge] / 100.0}]] \
+        V_OUT_TH [$num [expr {$vdd * [dict get $cond output_threshold_pct_$oe] / 100.0}]] \
+        IN_DIR $in_edge OUT_DIR $oe V_SLEW_FROM [$num $from] V_SLEW_TO [$num $to]]
+    set name "[dict get $cell name] $pin $in_edge->$out $oe[expr {[dict get $arc when] ne {} ? " when [dict get $arc when]" : {}}]\
+slew=$slew load=$load \[$corner [dict get $cell netlist]\]"
+    return [dict create name $name text [::swept::decks::render delay.sp $values] \
+        expect {v_out_initial delay transition q_start q_end}]
+}
+
+# Convert one deck's measurements to library units and check them.
+proc ::swept::arcs::point_values {cell arc in_edge corner job meas} {
+    set cond [conditions $cell $corner]
+    set vdd [dict get $cond vdd]
+    set oe [out_edge [dict get $arc sense] $in_edge]
+    set v0 [dict get $meas v_out_initial]
+    set expect0 [expr {$oe eq "rise" ? 0.0 : $vdd}]
+    # Guard against a wrong operating point (kit-notes: KLU once gave 1e15 V).
+    if {abs($v0 - $expect0) > 0.1 * $vdd} {
+        ::swept::fail ARC-2 "deck '[dict get $job name]': output starts at $v0 V, expected $expect0 V (operating point)"
+    }
+    set ts [dict get $cond time_scale]
+    set d [expr {[dict get $meas delay] / $ts}]
+    set t [expr {[dict get $meas transition] / $ts / [dict get $cond slew_derate_from_library]}]
+    # v(qmeter) is charge / 1 fF
+    set q [expr {([dict get $meas q_end] - [dict get $meas q_start]) * 1e-15}]
+    set c [expr {abs($q) / $vdd / [dict get $cond cap_scale]}]
+    if {$t <= 0} {
+        ::swept::fail ARC-3 "deck '[dict get $job name]': transition $t is not positive"
+    }
+    return [list $d $t $c]
+}
+
+# The grid of CELL: slew x load indices from the shipped template it uses.
+proc ::swept::arcs::grid {cell corner} {
+    set c [::swept::kit::corner $corner]
+    return [::swept::kit::delay_grid [dict get $cell name] [dict get $cell flavour] [dict get $c models]]
+}
+
+# Characterise every defined cell at every CORNER.  Jobs of all cells go to the
+# runner together so the pool stays full.
+proc ::swept::arcs::char_run {corners} {
+    variable cells
+    variable results
+    set jobs {}
+    set where {}
+    foreach key [cell_keys] {
+        set cell $cells($key)
+        foreach corner $corners {
+            set g [grid $cell $corner]
+            set ai 0
+            foreach arc [dict get $cell arcs] {
+                if {![dict get $arc default]} {
+                    foreach edge {rise fall} {
+                        set si 0
+                        foreach slew [dict get $g index_1] {
+                            set li 0
+                            foreach load [dict get $g index_2] {
+                                lappend jobs [point_job $cell $arc $edge $slew $load $corner]
+                                lappend where [list $key $corner $ai $edge $si $li]
+                                incr li
+                            }
+                            incr si
+                        }
+                    }
+                }
+                incr ai
+            }
+        }
+    }
+    set meas [::swept::runner::run $jobs "char_run"]
+    # Assemble tables.
+    array set tab {}
+    foreach job $jobs w $where m $meas {
+        lassign $w key corner ai edge si li
+        set cell $cells($key)
+        set arc [lindex [dict get $cell arcs] $ai]
+        lassign [point_values $cell $arc $edge $corner $job $m] d t c
+        set oe [out_edge [dict get $arc sense] $edge]
+        set tab($key,$corner,$ai,cell_$oe,$si,$li) $d
+        set tab($key,$corner,$ai,${oe}_transition,$si,$li) $t
+        lappend cap($key,$corner,[dict get $arc pin],$edge) $c
+    }
+    foreach key [cell_keys] {
+        set cell $cells($key)
+        foreach corner $corners {
+            set g [grid $cell $corner]
+            set ns [llength [dict get $g index_1]]
+            set nl [llength [dict get $g index_2]]
+            set arcs {}
+            set ai 0
+            foreach arc [dict get $cell arcs] {
+                if {![dict get $arc default]} {
+                    set tables {}
+                    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                        set rows {}
+                        for {set si 0} {$si < $ns} {incr si} {
+                            set row {}
+                            for {set li 0} {$li < $nl} {incr li} {
+                                lappend row $tab($key,$corner,$ai,$kind,$si,$li)
+                            }
+                            lappend rows $row
+                        }
+                        dict set tables $kind $rows
+                    }
+                    dict set arc tables $tables
+                }
+                lappend arcs $arc
+                incr ai
+            }
+            set arcs [fill_default_arcs $arcs]
+            set caps {}
+            foreach pin [dict get $cell info inputs] {
+                foreach edge {rise fall} {
+                    set l $cap($key,$corner,$pin,$edge)
+                    dict set caps $pin $edge [list [tcl::mathfunc::max {*}$l] [tcl::mathfunc::min {*}$l]]
+                }
+            }
+            set results($key,$corner) [dict create cell $cell corner [::swept::kit::corner $corner] \
+                grid $g arcs $arcs caps $caps cond [conditions $cell $corner]]
+        }
+    }
+    return [llength $jobs]
+}
+
+# The arc without 'when' of a pin with several sensitising states is a copy of
+# one measured conditional arc (as the kit's libraries do): the slowest one,
+# by the mean of its cell_rise and cell_fall tables, so that a tool that
+# ignores 'when' stays pessimistic.
+proc ::swept::arcs::fill_default_arcs {arcs} {
+    set out {}
+    foreach arc $arcs {
+        if {[dict get $arc default]} {
+            set best {}
+            set bestv -1
+            foreach a $arcs {
+                if {[dict get $a default] || [dict get $a pin] ne [dict get $arc pin]} continue
+                set s 0.0
+                set n 0
+                foreach k {cell_rise cell_fall} {
+                    foreach row [dict get $a tables $k] {
+                        foreach v $row { set s [expr {$s + $v}]; incr n }
+                    }
+                }
+                if {$s / $n > $bestv} {
+                    set bestv [expr {$s / $n}]
+                    set best $a
+                }
+            }
+            dict set arc tables [dict get $best tables]
+            dict set arc copied_from [dict get $best when]
+        }
+        lappend out $arc
+    }
+    return $out
+}
+
+proc ::swept::arcs::result {key corner} {
+    variable results
+    if {![info exists results($key,$corner)]} {
+        ::swept::fail CHAR-1 "no results for $key at $corner: run char_run first"
+    }
+    return $results($key,$corner)
+}
+
+proc ::swept::arcs::result_keys {} {
+    variable results
+    return [lsort [array names results]]
+}

@@ -1,0 +1,362 @@
+# Kit room: where the ASAP7 files are, the shipped Liberty header (units,
+# thresholds, grids), cell netlists (extracted .sp and plain .cdl) rewritten
+# for ngspice's OSDI BSIM-CMG at run time, and cell areas from the LEF.
+
+namespace eval ::swept::kit {
+    variable cfg
+    array set cfg {}
+    variable corners
+    array set corners {}
+    variable subckt_cache
+    array set subckt_cache {}
+}
+
+# Liberty's flavour names for the kit's R/L/SL.
+proc ::swept::kit::vt_name {flavour} {
+    return [dict get {R RVT L LVT SL SLVT} $flavour]
+}
+
+proc ::swept::kit::need {key} {
+    variable cfg
+    if {![info exists cfg($key)]} {
+        ::swept::fail KIT-0 "no kit read yet: call read_kit first"
+    }
+    return $cfg($key)
+}
+
+proc ::swept::kit::read_kit {pdk libdir lefdir work} {
+    variable cfg
+    foreach {what path} [list "kit folder" $pdk "shipped Liberty folder" $libdir "LEF folder" $lefdir] {
+        if {![file isdirectory $path]} {
+            ::swept::fail KIT-1 "$what $path does not exist"
+        }
+    }
+    foreach f [list models/osdi/bsimcmg.osdi netlist] {
+        if {![file exists [file join $pdk $f]]} {
+            ::swept::fail KIT-1 "kit file [file join $pdk $f] does not exist"
+        }
+    }
+    set cfg(pdk) [file normalize $pdk]
+    set cfg(libdir) [file normalize $libdir]
+    set cfg(lefdir) [file normalize $lefdir]
+    set cfg(work) [file normalize $work]
+    set cfg(osdi) [file join $cfg(pdk) models osdi bsimcmg.osdi]
+    file mkdir $cfg(work)
+}
+
+proc ::swept::kit::work {args} {
+    set d [file join [need work] {*}$args]
+    return $d
+}
+
+proc ::swept::kit::osdi {} { need osdi }
+
+proc ::swept::kit::model_file {models} {
+    set p [file join [need pdk] models ngspice 7nm_${models}.pm]
+    if {![file readable $p]} {
+        ::swept::fail KIT-1 "model file $p does not exist"
+    }
+    return $p
+}
+
+# --- shipped Liberty: files, header, reference cells ---------------------------
+
+# Shipped library files of one threshold flavour and model corner.
+proc ::swept::kit::lib_files {flavour models} {
+    set vt [vt_name $flavour]
+    set seen {}
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory [need libdir] asap7sc7p5t_*_${vt}_${models}_*.lib*]] {
+        set real $f
+        if {[file type $f] eq "link"} {
+            set real [file normalize [file join [file dirname $f] [file readlink $f]]]
+        }
+        if {$real in $seen} continue
+        lappend seen $real
+        lappend out $f
+    }
+    if {![llength $out]} {
+        ::swept::fail KIT-2 "no shipped Liberty for $vt $models in [need libdir]"
+    }
+    return $out
+}
+
+# The shipped file that holds CELL (full kit name) at this flavour/corner.
+proc ::swept::kit::lib_file_of {cell flavour models} {
+    variable file_of
+    if {[info exists file_of($cell,$models)]} { return $file_of($cell,$models) }
+    foreach f [lib_files $flavour $models] {
+        if {[::swept::lib::has_cell $f $cell]} { return [set file_of($cell,$models) $f] }
+    }
+    ::swept::fail KIT-3 "cell $cell is in no shipped Liberty for [vt_name $flavour] $models"
+}
+
+# Header facts of a shipped library, in one dict.  Every value the decks and
+# the writer use comes from here; a missing one is a malformed header.
+proc ::swept::kit::header {path} {
+    variable header_cache
+    if {[info exists header_cache($path)]} { return $header_cache($path) }
+    set h [::swept::lib::read_header $path]
+    set d [dict create file $path]
+    set tu [::swept::lib::attr $h time_unit]
+    if {![regexp {^([0-9.]+)(fs|ps|ns|us)$} $tu - n u]} {
+        ::swept::fail LIB-4 "malformed Liberty header in $path: time_unit '$tu'"
+    }
+    dict set d time_unit $tu
+    dict set d time_scale [expr {$n * [dict get {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6} $u]}]
+    set cu [lindex [::swept::lib::cattrs $h capacitive_load_unit] 0]
+    if {[llength $cu] != 2 || [lindex $cu 1] ni {ff pf}} {
+        ::swept::fail LIB-4 "malformed Liberty header in $path: capacitive_load_unit '$cu'"
+    }
+    dict set d cap_unit $cu
+    dict set d cap_scale [expr {[lindex $cu 0] * [dict get {ff 1e-15 pf 1e-12} [lindex $cu 1]]}]
+    dict set d voltage_unit [::swept::lib::attr $h voltage_unit]
+    foreach k {input_threshold_pct_rise input_threshold_pct_fall
+               output_threshold_pct_rise output_threshold_pct_fall
+               slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+               slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+               slew_derate_from_library nom_voltage nom_temperature nom_process
+               default_max_transition} {
+        set v [::swept::lib::attr $h $k ""]
+        if {![string is double -strict $v]} {
+            ::swept::fail LIB-4 "malformed Liberty header in $path: '$k' is '$v'"
+        }
+        dict set d $k $v
+    }
+    set templates {}
+    foreach t [::swept::lib::groups $h lu_table_template] {
+        set name [lindex $t 2 0]
+        set i1 [::swept::lib::numlist [lindex [::swept::lib::cattrs $t index_1] 0 0]]
+        set i2 [::swept::lib::numlist [lindex [::swept::lib::cattrs $t index_2] 0 0]]
+        dict set templates $name [dict create variable_1 [::swept::lib::attr $t variable_1 ""] \
+            variable_2 [::swept::lib::attr $t variable_2 ""] index_1 $i1 index_2 $i2]
+    }
+    dict set d templates $templates
+    set header_cache($path) $d
+    return $d
+}
+
+# The reference cell group from the shipped library (parsed), memoised.
+proc ::swept::kit::ref_cell {cell flavour models} {
+    variable ref_cache
+    set k $cell/$models
+    if {![info exists ref_cache($k)]} {
+        set f [lib_file_of $cell $flavour $models]
+        set ref_cache($k) [list $f [::swept::lib::read_cell $f $cell]]
+    }
+    return $ref_cache($k)
+}
+
+# The slew x load grid the shipped library uses for CELL's delay tables:
+# template name and its index_1/index_2, the table's own indices winning over
+# the template's (xp33 cells override index_2).  Grid only; no values.
+proc ::swept::kit::delay_grid {cell flavour models} {
+    lassign [ref_cell $cell $flavour $models] f c
+    set hdr [header $f]
+    foreach pin [::swept::lib::groups $c pin] {
+        foreach t [::swept::lib::groups $pin timing] {
+            foreach tg [::swept::lib::children $t] {
+                if {[lindex $tg 0] eq "group" && [lindex $tg 1] eq "cell_rise"} {
+                    set tpl [lindex $tg 2 0]
+                    set tab [::swept::lib::table $tg]
+                    set base [dict get [dict get $hdr templates] $tpl]
+                    set i1 [dict get $tab index_1]
+                    set i2 [dict get $tab index_2]
+                    if {![llength $i1]} { set i1 [dict get $base index_1] }
+                    if {![llength $i2]} { set i2 [dict get $base index_2] }
+                    if {[dict get $base variable_1] ne "input_net_transition" ||
+                        [dict get $base variable_2] ne "total_output_net_capacitance"} {
+                        ::swept::fail LIB-4 "template $tpl in $f is not slew x load"
+                    }
+                    return [dict create template $tpl index_1 $i1 index_2 $i2]
+                }
+            }
+        }
+    }
+    ::swept::fail KIT-4 "shipped $cell in $f has no cell_rise table to take a grid from"
+}
+
+# --- netlists ---------------------------------------------------------------------
+
+proc ::swept::kit::netlist_file {flavour kind} {
+    set ext [dict get {extracted sp plain cdl} $kind]
+    set p [file join [need pdk] netlist asap7sc7p5t_28_${flavour}.$ext]
+    if {![file readable $p]} {
+        ::swept::fail KIT-1 "netlist $p does not exist"
+    }
+    return $p
+}
+
+# All subcircuits of a netlist file: dict name -> {ports body-lines}.  The
+# extracted file is 7 MB; read once per run.
+proc ::swept::kit::subckts {path} {
+    variable subckt_cache
+    if {[info exists subckt_cache($path)]} { return $subckt_cache($path) }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    # Join continuation lines first: port lists and devices wrap with '+'.
+    regsub -all {\n\+} $text " " text
+    set d [dict create]
+    set cur ""
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line - name ports]} {
+            set cur $name
+            set lines {}
+            set plist [regexp -all -inline {\S+} $ports]
+            continue
+        }
+        if {$cur eq ""} continue
+        if {[regexp -nocase {^\.ends} $line]} {
+            dict set d $cur [list $plist $lines]
+            set cur ""
+            continue
+        }
+        lappend lines $line
+    }
+    set subckt_cache($path) $d
+    return $d
+}
+
+proc ::swept::kit::has_subckt {cell flavour kind} {
+    dict exists [subckts [netlist_file $flavour $kind]] $cell
+}
+
+proc ::swept::kit::ports {cell flavour kind} {
+    set d [subckts [netlist_file $flavour $kind]]
+    if {![dict exists $d $cell]} {
+        ::swept::fail KIT-5 "unknown cell $cell: not in [netlist_file $flavour $kind]"
+    }
+    return [lindex [dict get $d $cell] 0]
+}
+
+# One cell's netlist text for ngspice's OSDI BSIM-CMG: the cell subcircuit and,
+# for extracted netlists, its PM_* parasitic subcircuits.  Rewrites (each
+# needed, see kit-notes): device names start with N; W= dropped (nfin sets
+# width); 1e-5 ohm tie resistors raised to 0.01 ohm for the solver; layout
+# '$X=' annotations dropped.  L= and nfin= stay as the kit has them.
+# Optional edits (a list of {device param value}) let tests plant faults.
+proc ::swept::kit::cell_netlist {cell flavour kind {edits {}}} {
+    set d [subckts [netlist_file $flavour $kind]]
+    if {![dict exists $d $cell]} {
+        ::swept::fail KIT-5 "unknown cell $cell: not in [netlist_file $flavour $kind]"
+    }
+    set names {}
+    if {$kind eq "extracted"} {
+        foreach n [dict keys $d] {
+            if {[string match "PM_${cell}%*" $n]} { lappend names $n }
+        }
+    }
+    lappend names $cell
+    set out {}
+    foreach n $names {
+        lassign [dict get $d $n] ports lines
+        lappend out ".subckt $n [join $ports { }]"
+        foreach line $lines {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            regsub -all {\s\$\S+} $line "" line
+            set first [string toupper [string index $line 0]]
+            if {$first eq "M"} {
+                set line "N$line"
+                regsub -nocase {\s[wW]=\S+} $line "" line
+                foreach e $edits {
+                    lassign $e dev par val
+                    if {[string equal -nocase [lindex $line 0] "N$dev"]} {
+                        if {![regsub -nocase "\\s${par}=\\S+" $line " ${par}=$val" line]} {
+                            ::swept::fail KIT-6 "edit: device $dev of $cell has no $par="
+                        }
+                    }
+                }
+            } elseif {$first eq "R"} {
+                set val [lindex $line 3]
+                if {[string is double -strict $val] && $val < 1e-3} {
+                    set line [lreplace $line 3 3 0.01]
+                    set line [join $line " "]
+                }
+            }
+            lappend out $line
+        }
+        lappend out ".ends $n"
+    }
+    return [join $out \n]
+}
+
+# Transistors of the plain (.cdl) netlist, for logic evaluation:
+# list of {name drain gate source type} with type n or p.
+proc ::swept::kit::transistors {cell flavour} {
+    set d [subckts [netlist_file $flavour plain]]
+    if {![dict exists $d $cell]} {
+        ::swept::fail KIT-5 "unknown cell $cell: not in [netlist_file $flavour plain]"
+    }
+    lassign [dict get $d $cell] ports lines
+    set out {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {![regexp -nocase {^M} $line]} continue
+        lassign $line name dn gn sn bn model
+        if {[string match -nocase nmos* $model]} {
+            set type n
+        } elseif {[string match -nocase pmos* $model]} {
+            set type p
+        } else {
+            ::swept::fail KIT-7 "$cell: device $name has unknown model $model"
+        }
+        lappend out [list $name $dn $gn $sn $type]
+    }
+    return [list $ports $out]
+}
+
+# --- LEF area -----------------------------------------------------------------------
+
+proc ::swept::kit::area {cell flavour} {
+    variable lef_cache
+    set files [glob -nocomplain -directory [need lefdir] asap7sc7p5t_28_${flavour}_*.lef]
+    if {![llength $files]} {
+        ::swept::fail KIT-1 "no LEF for flavour $flavour in [need lefdir]"
+    }
+    set f [lindex [lsort $files] end]
+    if {![info exists lef_cache($f)]} {
+        set h [open $f r]
+        set lef_cache($f) [read $h]
+        close $h
+    }
+    # Plain string search: a regexp with .*? over the 1 MB LEF takes a minute.
+    set text $lef_cache($f)
+    set at [string first "MACRO $cell\n" $text]
+    set end [expr {$at < 0 ? -1 : [string first "END $cell" $text $at]}]
+    if {$at < 0 || $end < 0 ||
+        ![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $text $at $end] - w h]} {
+        ::swept::fail KIT-8 "cell $cell has no SIZE in $f"
+    }
+    return [expr {$w * $h}]
+}
+
+# --- corners ---------------------------------------------------------------------
+
+# A corner: model set, supply, temperature.  Nominal supply and temperature come
+# from the shipped header of the same model corner unless given.
+proc ::swept::kit::define_corner {name models vdd temp} {
+    variable corners
+    set f [lindex [lib_files R $models] 0]
+    set h [header $f]
+    if {$vdd eq ""} { set vdd [dict get $h nom_voltage] }
+    if {$temp eq ""} { set temp [dict get $h nom_temperature] }
+    model_file $models
+    set corners($name) [dict create name $name models $models vdd $vdd temp $temp \
+        nominal [expr {abs($vdd - [dict get $h nom_voltage]) < 1e-9}]]
+    return $corners($name)
+}
+
+proc ::swept::kit::corner {name} {
+    variable corners
+    if {![info exists corners($name)]} {
+        ::swept::fail CMD-6 "unknown corner $name (define_corner first)"
+    }
+    return $corners($name)
+}
+
+proc ::swept::kit::corner_names {} {
+    variable corners
+    return [lsort [array names corners]]
+}

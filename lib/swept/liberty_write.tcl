@@ -1,0 +1,186 @@
+# Liberty writer room: one fragment per cell and one header per library,
+# merged by make (mk/merge.mk).  Liberty's own names throughout; one statement
+# per line (OpenSTA 3.1 misreads a library written on one line).
+
+namespace eval ::swept::libwrite {}
+
+proc ::swept::libwrite::fmt {x} {
+    return [format %.6g $x]
+}
+
+proc ::swept::libwrite::vtag {v} {
+    return [string map {. p} [format %.2f $v]]V
+}
+
+# Library name: flavour, corner and supply, e.g. swept_R_TT_0p70V_25C.
+proc ::swept::libwrite::lib_name {flavour corner} {
+    set t [dict get $corner temp]
+    set tt [expr {$t < 0 ? "m[expr {-$t}]" : $t}]
+    return "swept_${flavour}_[dict get $corner models]_[vtag [dict get $corner vdd]]_[format %g $tt]C"
+}
+
+proc ::swept::libwrite::header {name corner cond templates netlist flavour} {
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set oc "PVT_[vtag $vdd]_[format %g $temp]C"
+    set L {}
+    lappend L "/* Written by SWEPT from its own ngspice runs of the ASAP7 kit's $flavour netlists ($netlist),"
+    lappend L "   models 7nm_[dict get $corner models]; thresholds and units as the kit's shipped header says. */"
+    lappend L "library ($name) \{"
+    lappend L "  comment : \"SWEPT characterisation, [dict get $corner models] [fmt $vdd] V [fmt $temp] C, $netlist netlists\";"
+    lappend L "  delay_model : table_lookup;"
+    lappend L "  time_unit : \"[dict get $cond time_unit]\";"
+    lappend L "  voltage_unit : \"[dict get $cond voltage_unit]\";"
+    lappend L "  capacitive_load_unit ([join [dict get $cond cap_unit] ,]);"
+    lappend L "  voltage_map (VDD, [fmt $vdd]);"
+    lappend L "  voltage_map (VSS, 0);"
+    foreach k {input_threshold_pct_fall input_threshold_pct_rise
+               output_threshold_pct_fall output_threshold_pct_rise
+               slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
+               slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
+               slew_derate_from_library} {
+        lappend L "  $k : [fmt [dict get $cond $k]];"
+    }
+    lappend L "  nom_process : [fmt [dict get $cond nom_process]];"
+    lappend L "  nom_temperature : [fmt $temp];"
+    lappend L "  nom_voltage : [fmt $vdd];"
+    lappend L "  operating_conditions ($oc) \{"
+    lappend L "    process : [fmt [dict get $cond nom_process]];"
+    lappend L "    temperature : [fmt $temp];"
+    lappend L "    voltage : [fmt $vdd];"
+    lappend L "  \}"
+    lappend L "  default_operating_conditions : $oc;"
+    set maxslew 0
+    dict for {tname t} $templates {
+        lappend L "  lu_table_template ($tname) \{"
+        lappend L "    variable_1 : input_net_transition;"
+        lappend L "    variable_2 : total_output_net_capacitance;"
+        lappend L "    index_1 (\"[join [lmap x [dict get $t index_1] {fmt $x}] {, }]\");"
+        lappend L "    index_2 (\"[join [lmap x [dict get $t index_2] {fmt $x}] {, }]\");"
+        lappend L "  \}"
+        set maxslew [expr {max($maxslew, [tcl::mathfunc::max {*}[dict get $t index_1]])}]
+    }
+    lappend L "  default_max_transition : [fmt $maxslew];"
+    return "[join $L \n]\n"
+}
+
+proc ::swept::libwrite::table {kind tpl grid rows indent} {
+    set L {}
+    lappend L "$indent$kind ($tpl) \{"
+    lappend L "$indent  index_1 (\"[join [lmap x [dict get $grid index_1] {fmt $x}] {, }]\");"
+    lappend L "$indent  index_2 (\"[join [lmap x [dict get $grid index_2] {fmt $x}] {, }]\");"
+    lappend L "$indent  values ( \\"
+    set n [llength $rows]
+    set i 0
+    foreach row $rows {
+        incr i
+        set sep [expr {$i < $n ? ", \\" : " \\"}]
+        lappend L "$indent    \"[join [lmap x $row {fmt $x}] {, }]\"$sep"
+    }
+    lappend L "$indent  );"
+    lappend L "$indent\}"
+    return $L
+}
+
+proc ::swept::libwrite::cell_fragment {res} {
+    set cell [dict get $res cell]
+    set info [dict get $cell info]
+    set grid [dict get $res grid]
+    set tpl [dict get $grid template]
+    set L {}
+    lappend L "  cell ([dict get $cell name]) \{"
+    lappend L "    area : [fmt [dict get $cell area]];"
+    foreach {pg type} {VDD primary_power VSS primary_ground} {
+        lappend L "    pg_pin ($pg) \{"
+        lappend L "      pg_type : $type;"
+        lappend L "      voltage_name : \"$pg\";"
+        lappend L "    \}"
+    }
+    set maxslew [tcl::mathfunc::max {*}[dict get $grid index_1]]
+    foreach pin [dict get $info inputs] {
+        lassign [dict get $res caps $pin rise] rmax rmin
+        lassign [dict get $res caps $pin fall] fmax fmin
+        lappend L "    pin ($pin) \{"
+        lappend L "      direction : input;"
+        lappend L "      related_power_pin : VDD;"
+        lappend L "      related_ground_pin : VSS;"
+        lappend L "      capacitance : [fmt [expr {max($rmax, $fmax)}]];"
+        lappend L "      rise_capacitance : [fmt $rmax];"
+        lappend L "      rise_capacitance_range ([fmt $rmin], [fmt $rmax]);"
+        lappend L "      fall_capacitance : [fmt $fmax];"
+        lappend L "      fall_capacitance_range ([fmt $fmin], [fmt $fmax]);"
+        lappend L "      max_transition : [fmt $maxslew];"
+        lappend L "    \}"
+    }
+    set out [dict get $info output]
+    lappend L "    pin ($out) \{"
+    lappend L "      direction : output;"
+    lappend L "      function : \"[dict get $cell function]\";"
+    lappend L "      related_power_pin : VDD;"
+    lappend L "      related_ground_pin : VSS;"
+    lappend L "      max_capacitance : [fmt [tcl::mathfunc::max {*}[dict get $grid index_2]]];"
+    foreach arc [dict get $res arcs] {
+        lappend L "      timing () \{"
+        lappend L "        related_pin : \"[dict get $arc pin]\";"
+        lappend L "        timing_sense : [dict get $arc sense];"
+        lappend L "        timing_type : combinational;"
+        if {[dict get $arc when] ne ""} {
+            lappend L "        when : \"[dict get $arc when]\";"
+            lappend L "        sdf_cond : \"[::swept::logic::sdf_cond_string [dict get $arc side]]\";"
+        }
+        foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+            lappend L {*}[table $kind $tpl $grid [dict get $arc tables $kind] "        "]
+        }
+        lappend L "      \}"
+    }
+    lappend L "    \}"
+    lappend L "  \}"
+    return "[join $L \n]\n"
+}
+
+# Write the fragments of one library into PARTS (header.lib, cells/*.lib),
+# then let make merge them into FILE.
+proc ::swept::libwrite::write {file keys corner_name} {
+    if {![llength $keys]} {
+        ::swept::fail LIBW-1 "write_lib $file: no characterised cells to write"
+    }
+    set corner [::swept::kit::corner $corner_name]
+    set first [::swept::arcs::result [lindex $keys 0] $corner_name]
+    set flavour [dict get $first cell flavour]
+    set netlist [dict get $first cell netlist]
+    set name [lib_name $flavour $corner]
+    set parts [::swept::kit::work libparts [file tail $file]]
+    file delete -force $parts
+    file mkdir [file join $parts cells]
+    set templates {}
+    set cond [dict get $first cond]
+    foreach key $keys {
+        set res [::swept::arcs::result $key $corner_name]
+        set g [dict get $res grid]
+        set tpl [dict get $g template]
+        set hdr_tpl [dict get [dict get $res cond] templates $tpl]
+        dict set templates $tpl $hdr_tpl
+        foreach k {time_unit cap_unit slew_derate_from_library input_threshold_pct_rise output_threshold_pct_rise
+                   slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise} {
+            if {[dict get $res cond $k] ne [dict get $cond $k]} {
+                ::swept::fail LIBW-2 "write_lib: cells disagree on $k ([dict get $res cond $k] vs [dict get $cond $k]); cannot share one library"
+            }
+        }
+        set f [open [file join $parts cells [dict get $res cell name].lib] w]
+        puts -nonewline $f [cell_fragment $res]
+        close $f
+    }
+    set f [open [file join $parts header.lib] w]
+    puts -nonewline $f [header $name $corner $cond $templates $netlist $flavour]
+    close $f
+    merge $parts $file
+    return $name
+}
+
+proc ::swept::libwrite::merge {parts file} {
+    variable mkfile
+    if {[catch {exec make -s -f $::swept::libwrite::mkfile PARTS=$parts LIB=[file normalize $file] 2>@1} err]} {
+        ::swept::fail LIBW-3 "merging $parts into $file failed: $err"
+    }
+}
+set ::swept::libwrite::mkfile [file normalize [file join [file dirname [info script]] .. .. mk merge.mk]]

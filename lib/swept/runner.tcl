@@ -1,0 +1,377 @@
+# Runner room: renders nothing itself; takes rendered decks, looks each up in
+# the cache (key: sha256 of the deck's full text, which names the content
+# hashes of every file it includes), runs the misses as `ngspice -b` in a pool
+# of N processes, parses their .meas results and stores them atomically.
+# A deck whose run or measurement fails is an error naming the deck; results
+# of the decks that did finish are cached first, so nothing computed is lost.
+
+namespace eval ::swept::runner {
+    variable opt
+    array set opt {jobs 0 engine local keep 0}
+    if {[info exists ::env(SWEPT_KEEP_RUNS)]} { set opt(keep) 1 }
+    variable stats
+    array set stats {ngspice_runs 0 cache_hits 0 decks 0 seconds 0.0}
+    variable file_hashes
+    array set file_hashes {}
+}
+
+proc ::swept::runner::jobs {} {
+    variable opt
+    if {$opt(jobs) > 0} { return $opt(jobs) }
+    if {[info exists ::env(SWEPT_JOBS)] && [string is integer -strict $::env(SWEPT_JOBS)]
+            && $::env(SWEPT_JOBS) > 0} {
+        return $::env(SWEPT_JOBS)
+    }
+    if {[catch {exec nproc} n]} { set n 2 }
+    return $n
+}
+
+proc ::swept::runner::configure {args} {
+    variable opt
+    foreach {k v} $args {
+        set opt([string trimleft $k -]) $v
+    }
+}
+
+proc ::swept::runner::cache_dir {} {
+    return [::swept::kit::work cache]
+}
+
+proc ::swept::runner::reset_stats {} {
+    variable stats
+    array set stats {ngspice_runs 0 cache_hits 0 decks 0 seconds 0.0}
+}
+
+proc ::swept::runner::stats {} {
+    variable stats
+    return [array get stats]
+}
+
+# sha256 of many texts with one sha256sum process per 500 files (pure-Tcl
+# sha256 costs ~70 ms per deck; this costs well under 1 ms).
+proc ::swept::runner::hash_files {paths} {
+    set out {}
+    for {set i 0} {$i < [llength $paths]} {incr i 500} {
+        set chunk [lrange $paths $i [expr {$i + 499}]]
+        set res [exec sha256sum {*}$chunk]
+        foreach line [split $res \n] {
+            lappend out [lindex $line 0]
+        }
+    }
+    return $out
+}
+
+proc ::swept::runner::file_hash {path} {
+    variable file_hashes
+    file stat $path st
+    set k "$path:$st(mtime):$st(size)"
+    if {![info exists file_hashes($k)]} {
+        if {![file readable $path]} {
+            ::swept::fail RUN-2 "file $path (included by a deck) is not readable"
+        }
+        set file_hashes($k) [lindex [exec sha256sum $path] 0]
+    }
+    return $file_hashes($k)
+}
+
+proc ::swept::runner::ngspice_version {} {
+    variable ngspice_version
+    if {![info exists ngspice_version]} {
+        if {[catch {exec ngspice -v} v]} {
+            # ngspice -v exits 1 on some builds; its text is still the version.
+        }
+        if {![regexp {ngspice-(\S+)} $v - ngspice_version]} {
+            ::swept::fail RUN-3 "ngspice not found on PATH (needed to run decks)"
+        }
+    }
+    return $ngspice_version
+}
+
+# The text every deck carries in its 'depends' line: content hashes of the
+# model file, the OSDI library and the start-up file, and the ngspice version.
+proc ::swept::runner::depends {models_path} {
+    variable depends_cache
+    if {[info exists depends_cache($models_path)]} { return $depends_cache($models_path) }
+    set init [spiceinit_text]
+    set h [hash_texts [list $init]]
+    return [set depends_cache($models_path) "models [file tail $models_path]=[string range [file_hash $models_path] 0 15]\
+osdi=[string range [file_hash [::swept::kit::osdi]] 0 15]\
+spiceinit=[string range [lindex $h 0] 0 15] ngspice=[ngspice_version]"]
+}
+
+proc ::swept::runner::spiceinit_text {} {
+    return [::swept::decks::render spiceinit [dict create OSDI [::swept::kit::osdi]]]
+}
+
+proc ::swept::runner::hash_texts {texts} {
+    set dir [::swept::kit::work stage [pid]]
+    file mkdir $dir
+    set paths {}
+    set i 0
+    foreach t $texts {
+        set p [file join $dir [incr i].sp]
+        set f [open $p w]
+        fconfigure $f -translation lf
+        puts -nonewline $f $t
+        close $f
+        lappend paths $p
+    }
+    set keys [hash_files $paths]
+    file delete -force $dir
+    return $keys
+}
+
+proc ::swept::runner::cache_path {key} {
+    return [file join [cache_dir] [string range $key 0 1] $key.meas]
+}
+
+proc ::swept::runner::cache_read {key} {
+    set p [cache_path $key]
+    if {![file exists $p]} { return {} }
+    set f [open $p r]
+    set d [dict create]
+    foreach line [split [read $f] \n] {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2} { close $f; return {} }
+        dict set d {*}$line
+    }
+    close $f
+    return $d
+}
+
+proc ::swept::runner::cache_write {key values name} {
+    set p [cache_path $key]
+    file mkdir [file dirname $p]
+    set tmp $p.[pid].tmp
+    set f [open $tmp w]
+    puts $f "# $name"
+    dict for {k v} $values {
+        puts $f [list $k $v]
+    }
+    close $f
+    file rename -force $tmp $p
+}
+
+# Run a list of jobs; each job is a dict with
+#   name   text naming the deck for people (cell, arc, point)
+#   text   the rendered deck
+#   expect names of .meas results that must be present
+# Returns the list of result dicts (measurement -> value), in job order.
+proc ::swept::runner::run {jobs {label decks}} {
+    variable stats
+    variable opt
+    set keys [hash_texts [lmap j $jobs {dict get $j text}]]
+    set results {}
+    set pending {}
+    set byKey [dict create]
+    set i 0
+    foreach j $jobs key $keys {
+        set r [cache_read $key]
+        if {[dict size $r]} {
+            incr stats(cache_hits)
+        } elseif {![dict exists $byKey $key]} {
+            dict set byKey $key $i
+            lappend pending [list $key $j]
+        }
+        lappend results $r
+        incr i
+    }
+    incr stats(decks) [llength $jobs]
+    if {[llength $pending]} {
+        switch -- $opt(engine) {
+            local    { set errors [Pool $pending $label [llength $jobs]] }
+            parallel { set errors [Parallel $pending $label [llength $jobs]] }
+            default  { ::swept::fail RUN-4 "unknown engine $opt(engine)" }
+        }
+        # Fill results for the decks just run (duplicates share the key).
+        set i 0
+        foreach key $keys {
+            if {![dict size [lindex $results $i]]} {
+                lset results $i [cache_read $key]
+            }
+            incr i
+        }
+        if {[llength $errors]} {
+            set n [llength $errors]
+            set shown [lrange $errors 0 9]
+            set more [expr {$n > 10 ? "\n  ... and [expr {$n-10}] more" : ""}]
+            ::swept::fail RUN-1 "$n deck(s) failed (results of the others are cached):\n  [join $shown "\n  "]$more"
+        }
+    }
+    return $results
+}
+
+proc ::swept::runner::prepare_rundir {key job} {
+    set dir [::swept::kit::work runs $key]
+    file mkdir $dir
+    set f [open [file join $dir deck.sp] w]
+    fconfigure $f -translation lf
+    puts -nonewline $f [dict get $job text]
+    close $f
+    set f [open [file join $dir .spiceinit] w]
+    puts -nonewline $f [spiceinit_text]
+    close $f
+    return $dir
+}
+
+# Read a finished run: check measurements, cache them, or return a problem.
+proc ::swept::runner::collect {key job dir status} {
+    variable opt
+    set log [file join $dir ngspice.log]
+    set text ""
+    if {[file exists $log]} {
+        set f [open $log r]
+        set text [read $f]
+        close $f
+    }
+    set parsed [::swept::measure::parse_log $text]
+    set probs [::swept::measure::problems $parsed [dict get $job expect]]
+    if {$status != 0 && ![llength $probs]} {
+        set probs [list "ngspice exit status $status"]
+    }
+    if {[llength $probs]} {
+        return "deck '[dict get $job name]' ([file join $dir deck.sp]): [join $probs {; }]"
+    }
+    set vals [dict create]
+    foreach m [dict get $job expect] {
+        dict set vals [string tolower $m] [dict get $parsed values [string tolower $m]]
+    }
+    cache_write $key $vals [dict get $job name]
+    if {!$opt(keep)} {
+        file delete -force $dir
+    }
+    return ""
+}
+
+# Local pool: N ngspice processes at a time, driven by Tcl's event loop.
+proc ::swept::runner::Pool {pending label total} {
+    variable stats
+    variable P
+    array unset P
+    set P(queue) $pending
+    set P(running) 0
+    set P(done) 0
+    set P(n) [llength $pending]
+    set P(errors) {}
+    set P(t0) [clock milliseconds]
+    set P(last) 0
+    set P(label) $label
+    set P(hits) [expr {$total - $P(n)}]
+    set P(total) $total
+    set n [jobs]
+    for {set k 0} {$k < $n} {incr k} { Launch }
+    while {$P(running) > 0} {
+        vwait ::swept::runner::P(tick)
+    }
+    Progress 1
+    return $P(errors)
+}
+
+proc ::swept::runner::Launch {} {
+    variable P
+    variable stats
+    if {![llength $P(queue)]} return
+    set item [lindex $P(queue) 0]
+    set P(queue) [lrange $P(queue) 1 end]
+    lassign $item key job
+    set dir [prepare_rundir $key $job]
+    set old [pwd]
+    cd $dir
+    set cmd [list ngspice -b -o ngspice.log deck.sp]
+    if {[catch {open "|$cmd 2>@1" r} ch]} {
+        cd $old
+        ::swept::fail RUN-3 "cannot start ngspice: $ch"
+    }
+    cd $old
+    incr stats(ngspice_runs)
+    fconfigure $ch -blocking 0
+    set P(start,$ch) [clock milliseconds]
+    fileevent $ch readable [list ::swept::runner::Readable $ch $key $job $dir]
+    incr P(running)
+}
+
+proc ::swept::runner::Readable {ch key job dir} {
+    variable P
+    variable stats
+    read $ch
+    if {![eof $ch]} return
+    fconfigure $ch -blocking 1
+    set status 0
+    if {[catch {close $ch} err opts]} {
+        set ec [dict get $opts -errorcode]
+        if {[lindex $ec 0] eq "CHILDSTATUS"} {
+            set status [lindex $ec 2]
+        } else {
+            set status 1
+        }
+    }
+    set stats(seconds) [expr {$stats(seconds) + ([clock milliseconds] - $P(start,$ch)) / 1000.0}]
+    unset P(start,$ch)
+    set problem [collect $key $job $dir $status]
+    if {$problem ne ""} { lappend P(errors) $problem }
+    incr P(running) -1
+    incr P(done)
+    Progress 0
+    Launch
+    set P(tick) 1
+}
+
+# Progress for long runs: decks done/total, cache hits, time left.
+proc ::swept::runner::Progress {final} {
+    variable P
+    set now [clock milliseconds]
+    if {!$final && $now - $P(last) < 2000} return
+    set P(last) $now
+    set el [expr {($now - $P(t0)) / 1000.0}]
+    set left "?"
+    if {$P(done) > 0} {
+        set left [format %.0f [expr {$el / $P(done) * ($P(n) - $P(done))}]]
+    }
+    set done [expr {$P(done) + $P(hits)}]
+    puts stderr [format "SWEPT: %s: %d/%d decks done (%d from cache), %.1f s elapsed, ~%s s left%s" \
+        $P(label) $done $P(total) $P(hits) $el $left [expr {[llength $P(errors)] ? ", [llength $P(errors)] failed" : ""}]]
+}
+
+# GNU parallel engine: the same run folders handed to `parallel`, which can
+# spread them over hosts (--sshloginfile); results come back through the same
+# collect/cache path.  Hosts must share the work folder (same path).
+proc ::swept::runner::Parallel {pending label total} {
+    variable opt
+    variable stats
+    if {[auto_execok parallel] eq ""} {
+        ::swept::fail RUN-5 "engine parallel: GNU parallel is not installed"
+    }
+    set dirs {}
+    foreach item $pending {
+        lassign $item key job
+        lappend dirs [prepare_rundir $key $job]
+    }
+    set list [::swept::kit::work parallel.[pid].txt]
+    set f [open $list w]
+    puts $f [join $dirs \n]
+    close $f
+    set cmd [list parallel --will-cite -j [jobs]]
+    if {[info exists opt(sshloginfile)] && $opt(sshloginfile) ne ""} {
+        lappend cmd --sshloginfile $opt(sshloginfile)
+    }
+    lappend cmd {cd {} && ngspice -b -o ngspice.log deck.sp >/dev/null 2>&1; echo $? > status} :::: $list
+    set t0 [clock milliseconds]
+    catch {exec {*}$cmd 2>@stderr}
+    set stats(seconds) [expr {$stats(seconds) + ([clock milliseconds] - $t0) / 1000.0}]
+    file delete $list
+    set errors {}
+    foreach item $pending dir $dirs {
+        lassign $item key job
+        incr stats(ngspice_runs)
+        set status 1
+        if {[file exists $dir/status]} {
+            set f [open $dir/status r]
+            set status [string trim [read $f]]
+            close $f
+        }
+        set problem [collect $key $job $dir $status]
+        if {$problem ne ""} { lappend errors $problem }
+    }
+    puts stderr "SWEPT: $label: [llength $pending] decks run by GNU parallel, [expr {$total - [llength $pending]}] from cache"
+    return $errors
+}

@@ -1,0 +1,169 @@
+# SWEPT: a cell characteriser for the ASAP7 kit.  `package require swept`
+# gives the user commands below in the global namespace, the way `sta` gives
+# its own.  Data flows one way: definitions -> decks -> runs -> measurements
+# -> tables -> writers.
+
+package require Tcl 8.6
+package provide swept 0.1
+
+namespace eval ::swept {
+    variable home [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+foreach f {cmd liberty_read kit logic decks measure runner arcs liberty_write interp report} {
+    source [file join [file dirname [info script]] $f.tcl]
+}
+unset f
+
+# --- user commands -----------------------------------------------------------------
+
+::swept::define_cmd_args read_kit {[-pdk dir] [-liberty dir] [-lef dir] [-work dir]}
+proc read_kit {args} {
+    ::swept::parse_key_args read_kit args keys {-pdk -liberty -lef -work}
+    ::swept::check_positional read_kit $args 0 0
+    set pdk [expr {[info exists keys(-pdk)] ? $keys(-pdk) : [::swept::env_path PDK_ROOT asap7]}]
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set lib [expr {[info exists keys(-liberty)] ? $keys(-liberty) : "$flow/platforms/asap7/lib/NLDM"}]
+    set lef [expr {[info exists keys(-lef)] ? $keys(-lef) : "$flow/platforms/asap7/lef"}]
+    set work [expr {[info exists keys(-work)] ? $keys(-work) : [::swept::default_work]}]
+    ::swept::kit::read_kit $pdk $lib $lef $work
+    return
+}
+
+::swept::define_cmd_args define_corner {name -models TT|FF|SS [-vdd volts] [-temp celsius]}
+proc define_corner {args} {
+    ::swept::parse_key_args define_corner args keys {-models -vdd -temp}
+    ::swept::check_positional define_corner $args 1 1
+    if {![info exists keys(-models)]} {
+        ::swept::fail CMD-1 "define_corner: -models is required. Usage: [::swept::usage define_corner]"
+    }
+    ::swept::check_oneof define_corner -models $keys(-models) {TT FF SS}
+    set vdd [expr {[info exists keys(-vdd)] ? [::swept::check_float define_corner -vdd $keys(-vdd)] : ""}]
+    set temp [expr {[info exists keys(-temp)] ? [::swept::check_float define_corner -temp $keys(-temp)] : ""}]
+    ::swept::kit::define_corner [lindex $args 0] $keys(-models) $vdd $temp
+    return
+}
+
+::swept::define_cmd_args define_cell {name -flavour R|L|SL [-netlist extracted|plain] [-edit {device param value}]}
+proc define_cell {args} {
+    ::swept::parse_key_args define_cell args keys {-flavour -netlist -edit}
+    ::swept::check_positional define_cell $args 1 1
+    if {![info exists keys(-flavour)]} {
+        ::swept::fail CMD-1 "define_cell: -flavour is required. Usage: [::swept::usage define_cell]"
+    }
+    ::swept::check_oneof define_cell -flavour $keys(-flavour) {R L SL}
+    set netlist [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    ::swept::check_oneof define_cell -netlist $netlist {extracted plain}
+    set edits [expr {[info exists keys(-edit)] ? [list $keys(-edit)] : {}}]
+    return [::swept::arcs::define_cell [lindex $args 0] $keys(-flavour) $netlist $edits]
+}
+
+::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-engine local|parallel] [-sshloginfile file]}
+proc char_run {args} {
+    ::swept::parse_key_args char_run args keys {-jobs -corners -engine -sshloginfile}
+    ::swept::check_positional char_run $args 0 0
+    if {![llength [::swept::arcs::cell_keys]]} {
+        ::swept::fail CMD-8 "char_run: no cells defined (define_cell first)"
+    }
+    if {[info exists keys(-jobs)]} {
+        if {![string is integer -strict $keys(-jobs)] || $keys(-jobs) < 1} {
+            ::swept::fail CMD-4 "char_run: -jobs wants a positive integer, got '$keys(-jobs)'"
+        }
+        ::swept::runner::configure -jobs $keys(-jobs)
+    }
+    if {[info exists keys(-engine)]} {
+        ::swept::check_oneof char_run -engine $keys(-engine) {local parallel}
+        ::swept::runner::configure -engine $keys(-engine)
+    }
+    if {[info exists keys(-sshloginfile)]} {
+        ::swept::runner::configure -sshloginfile $keys(-sshloginfile)
+    }
+    set corners [::swept::corners_or_default [expr {[info exists keys(-corners)] ? $keys(-corners) : ""}]]
+    set t0 [clock milliseconds]
+    set n [::swept::arcs::char_run $corners]
+    set st [::swept::runner::stats]
+    ::swept::info_msg [format "char_run: %d decks, %d ngspice runs, %d cache hits, %.1f s" \
+        $n [dict get $st ngspice_runs] [dict get $st cache_hits] [expr {([clock milliseconds]-$t0)/1000.0}]]
+    return $n
+}
+
+::swept::define_cmd_args write_lib {file [-flavour R|L|SL] [-corner name] [-netlist extracted|plain]}
+proc write_lib {args} {
+    ::swept::parse_key_args write_lib args keys {-flavour -corner -netlist}
+    ::swept::check_positional write_lib $args 1 1
+    set sel [::swept::select_results write_lib [array get keys]]
+    lassign $sel cellkeys corner
+    return [::swept::libwrite::write [lindex $args 0] $cellkeys $corner]
+}
+
+::swept::define_cmd_args report_accuracy {[-corner name] [-file report] [-cells {keys}]}
+proc report_accuracy {args} {
+    ::swept::parse_key_args report_accuracy args keys {-corner -file -cells}
+    ::swept::check_positional report_accuracy $args 0 0
+    set corners [::swept::corners_or_default [expr {[info exists keys(-corner)] ? $keys(-corner) : ""}]]
+    set text [::swept::report::accuracy $corners]
+    if {[info exists keys(-file)]} {
+        file mkdir [file dirname $keys(-file)]
+        set f [open $keys(-file) w]
+        puts -nonewline $f $text
+        close $f
+    }
+    puts -nonewline $text
+    return
+}
+
+::swept::define_cmd_args runner_stats {}
+proc runner_stats {} {
+    return [::swept::runner::stats]
+}
+
+# --- helpers behind the commands -------------------------------------------------------
+
+proc ::swept::env_path {var sub} {
+    if {![info exists ::env($var)]} {
+        fail KIT-1 "environment variable $var is not set; give the path explicitly"
+    }
+    return [file join $::env($var) $sub]
+}
+
+proc ::swept::default_work {} {
+    if {[info exists ::env(SWEPT_WORK)]} { return $::env(SWEPT_WORK) }
+    set base [expr {[info exists ::env(XDG_CACHE_HOME)] ? $::env(XDG_CACHE_HOME) : [file join $::env(HOME) .cache]}]
+    return [file join $base swept]
+}
+
+# Corners to run: the names given, or every defined one, or TT at nominal.
+proc ::swept::corners_or_default {names} {
+    if {[llength $names]} {
+        foreach n $names { ::swept::kit::corner $n }
+        return $names
+    }
+    if {![llength [::swept::kit::corner_names]]} {
+        ::swept::kit::define_corner TT TT "" ""
+    }
+    return [::swept::kit::corner_names]
+}
+
+# Cells for one library: one flavour, one netlist kind, one corner.
+proc ::swept::select_results {cmd opts} {
+    set corners [::swept::corners_or_default [expr {[dict exists $opts -corner] ? [dict get $opts -corner] : ""}]]
+    if {[llength $corners] != 1} {
+        fail CMD-9 "$cmd: several corners ([join $corners {, }]); choose one with -corner"
+    }
+    set corner [lindex $corners 0]
+    set net [expr {[dict exists $opts -netlist] ? [dict get $opts -netlist] : "extracted"}]
+    set keys {}
+    set flavours {}
+    foreach key [::swept::arcs::cell_keys] {
+        set c [::swept::arcs::cell $key]
+        if {[dict get $c netlist] ne $net} continue
+        if {[dict exists $opts -flavour] && [dict get $c flavour] ne [dict get $opts -flavour]} continue
+        lappend keys $key
+        lappend flavours [dict get $c flavour]
+    }
+    set flavours [lsort -unique $flavours]
+    if {[llength $flavours] > 1} {
+        fail CMD-9 "$cmd: cells of several flavours ([join $flavours {, }]); choose one with -flavour"
+    }
+    return [list $keys $corner]
+}

@@ -1,0 +1,55 @@
+# Shared set-up for SWEPT's tests: the package, a work folder outside the
+# repo, and number matching with a stated tolerance.
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+set ::swept_repo [file normalize [file join [file dirname [info script]] ..]]
+if {[lsearch $auto_path [file join $::swept_repo lib]] < 0} {
+    lappend auto_path [file join $::swept_repo lib]
+}
+package require swept
+if {![info exists ::env(SWEPT_WORK)]} {
+    set ::env(SWEPT_WORK) [file join $::env(HOME) .cache swept]
+}
+set ::env(TMPDIR) /tmp
+
+# customMatch within: expected is "value tolerance" (relative, e.g. "1.5 0.01"
+# means within 1 %); the result must be a number inside it.
+proc ::swept_within {expected actual} {
+    lassign $expected value tol
+    if {![string is double -strict $actual]} { return 0 }
+    if {$value == 0} { return [expr {abs($actual) <= $tol}] }
+    return [expr {abs($actual - $value) <= $tol * abs($value)}]
+}
+::tcltest::customMatch within ::swept_within
+
+# Run a SWEPT script in a separate process (as a user would); returns
+# {exit-code output}.
+proc ::swept_script {text} {
+    set f [::tcltest::makeFile $text swept_script_[pid].tcl [file join /tmp swept-tests]]
+    set rc 0
+    if {[catch {exec [file join $::swept_repo bin swept] $f 2>@1} out opts]} {
+        set rc [lindex [dict get $opts -errorcode] 2]
+        if {$rc eq ""} { set rc 1 }
+    }
+    return [list $rc $out]
+}
+
+# Fresh characterisation state for a test file.
+proc ::swept_fresh {} {
+    ::swept::arcs::clear_cells
+    ::swept::runner::reset_stats
+    read_kit
+    if {[catch {::swept::kit::corner TT}]} {
+        define_corner TT -models TT
+    }
+}
+
+# The CI sample: every kind in R (a complete library that Yosys can map) plus
+# one cell of each other flavour and two plain-netlist cells.
+set ::swept_ci_sample {
+    {INVx1 R extracted} {INVx4 R extracted} {NAND3xp33 R extracted} {NOR3xp33 R extracted}
+    {AOI21xp5 R extracted} {OAI22xp5 R extracted} {MAJIxp5 R extracted} {XOR2xp5 R extracted}
+    {BUFx2 R extracted} {NAND2xp5 R extracted}
+    {NAND3xp33 L extracted} {NOR3xp33 SL extracted}
+    {INVx1 R plain} {AOI21xp5 R plain}
+}
