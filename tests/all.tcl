@@ -1,17 +1,30 @@
 # Runs every tests/*.test in this interpreter and ends with "N passed, N failed".
-# tcltest's runAllTests exits 0 and resets its counters at the end of each
-# file, so totals are gathered in cleanupTestsHook.
+# tcltest's runAllTests exits 0 and resets its counters before it returns; in
+# one process the counters are cumulative at each cleanupTests call, so the
+# hook keeps the latest values.
 package require tcltest 2.5
 set here [file dirname [file normalize [info script]]]
 set ::swept_totals [dict create passed 0 failed 0 skipped 0 t0 [clock milliseconds]]
+set ::swept_stage_t [clock milliseconds]
 proc ::tcltest::cleanupTestsHook {} {
     variable numTests
-    dict incr ::swept_totals passed $numTests(Passed)
-    dict incr ::swept_totals failed $numTests(Failed)
-    dict incr ::swept_totals skipped $numTests(Skipped)
+    # Each test file is a CI stage: say how long it took.
+    set now [clock milliseconds]
+    if {[file tail [info script]] ne "all.tcl"} {
+        puts [format "stage %-16s %6.1f s" [file tail [info script]] [expr {($now - $::swept_stage_t) / 1000.0}]]
+    }
+    set ::swept_stage_t $now
+    dict set ::swept_totals passed $numTests(Passed)
+    dict set ::swept_totals failed $numTests(Failed)
+    dict set ::swept_totals skipped $numTests(Skipped)
 }
 tcltest::configure -testdir $here -singleproc 1 -verbose {body error} {*}$argv
-tcltest::runAllTests
+set rc [tcltest::runAllTests]
+# A test file that dies before its tests run counts as a failure too.
+if {$rc && [dict get $::swept_totals failed] == 0} {
+    puts "a test file exited with an error (see 'Test file error' above)"
+    dict set ::swept_totals failed 1
+}
 set el [expr {([clock milliseconds] - [dict get $::swept_totals t0]) / 1000.0}]
 puts "tests took [format %.0f $el] s, [dict get $::swept_totals skipped] skipped"
 puts "[dict get $::swept_totals passed] passed, [dict get $::swept_totals failed] failed"

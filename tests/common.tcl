@@ -53,3 +53,29 @@ set ::swept_ci_sample {
     {NAND3xp33 L extracted} {NOR3xp33 SL extracted}
     {INVx1 R plain} {AOI21xp5 R plain}
 }
+
+# Characterise the CI sample once per test run (later calls hit the cache and
+# the memo) and write its libraries.  Returns a dict:
+#   R L SL -> extracted libraries of those flavours, plain -> plain R library.
+proc ::swept_ci_libs {} {
+    if {[info exists ::swept_ci_libs_memo]} { return $::swept_ci_libs_memo }
+    swept_fresh
+    foreach c $::swept_ci_sample {
+        lassign $c kind flavour netlist
+        define_cell $kind -flavour $flavour -netlist $netlist
+    }
+    set t0 [clock milliseconds]
+    char_run -corners TT
+    puts "CI sample characterised in [expr {([clock milliseconds]-$t0)/1000.0}] s: [::swept::runner::stats]"
+    set dir /tmp/swept-tests/lib
+    file mkdir $dir
+    set out [dict create]
+    foreach fl {R L SL} {
+        dict set out $fl [file join $dir swept_${fl}_TT_0p70V_25C.lib]
+        write_lib [dict get $out $fl] -corner TT -flavour $fl
+    }
+    dict set out plain [file join $dir swept_R_TT_0p70V_25C_plain.lib]
+    write_lib [dict get $out plain] -corner TT -flavour R -netlist plain
+    set ::swept_ci_libs_memo $out
+    return $out
+}

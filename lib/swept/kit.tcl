@@ -344,7 +344,7 @@ proc ::swept::kit::define_corner {name models vdd temp} {
     if {$temp eq ""} { set temp [dict get $h nom_temperature] }
     model_file $models
     set corners($name) [dict create name $name models $models vdd $vdd temp $temp \
-        nominal [expr {abs($vdd - [dict get $h nom_voltage]) < 1e-9}]]
+        nominal [expr {abs($vdd - [dict get $h nom_voltage]) < 1e-9 && abs($temp - [dict get $h nom_temperature]) < 1e-9}]]
     return $corners($name)
 }
 

@@ -189,16 +189,21 @@ proc ::swept::lib::read_text {path} {
 # The library group with its header statements only (no cells), parsed.
 proc ::swept::lib::read_header {path} {
     set text [read_text $path]
-    set start [string first "library" $text]
-    set first_cell [regexp -indices -start $start {\n\s*cell\s*\(} $text m]
-    if {$start < 0} {
+    # The header is everything before the first cell; comments go first so a
+    # word like "library" in a licence text is not taken for the group.
+    if {[regexp -indices {\n\s*cell\s*\(} $text m]} {
+        set head [string range $text 0 [lindex $m 0]]
+        set closed 0
+    } else {
+        set head $text
+        set closed 1
+    }
+    regsub -all {/\*.*?\*/} $head " " head
+    if {![regexp -indices {\mlibrary\s*\(} $head m]} {
         ::swept::fail LIB-4 "malformed Liberty header in $path: no library group"
     }
-    if {$first_cell} {
-        set head "[string range $text $start [lindex $m 0]]\n\}"
-    } else {
-        set head [string range $text $start end]
-    }
+    set head [string range $head [lindex $m 0] end]
+    if {!$closed} { append head "\n\}" }
     set nodes [parse $head "header of $path"]
     set lib [lindex $nodes 0]
     if {[lindex $lib 0] ne "group" || [lindex $lib 1] ne "library"} {
@@ -255,4 +260,35 @@ proc ::swept::lib::cell_names {path} {
         lappend out $n
     }
     return $out
+}
+
+# A whole Liberty file, parsed (for SWEPT's own libraries, which are small).
+proc ::swept::lib::read_library {path} {
+    set nodes [parse [read_text $path] $path]
+    set lib [lindex $nodes 0]
+    if {[lindex $lib 0] ne "group" || [lindex $lib 1] ne "library"} {
+        ::swept::fail LIB-4 "malformed Liberty in $path: no library group"
+    }
+    return $lib
+}
+
+# Timing group of CELL (parsed cell group) for output OUT from PIN with WHEN.
+proc ::swept::lib::timing_of {cell out pin when} {
+    set opin [group $cell pin $out]
+    foreach t [groups $opin timing] {
+        if {[attr $t related_pin] eq $pin && [attr $t when ""] eq $when} {
+            return $t
+        }
+    }
+    return {}
+}
+
+# Table KIND (cell_rise, ...) of a timing group, as from 'table', or {}.
+proc ::swept::lib::timing_table {timing kind} {
+    foreach c [children $timing] {
+        if {[lindex $c 0] eq "group" && [lindex $c 1] eq $kind} {
+            return [table $c]
+        }
+    }
+    return {}
 }

@@ -13,10 +13,11 @@ proc ::swept::libwrite::vtag {v} {
 }
 
 # Library name: flavour, corner and supply, e.g. swept_R_TT_0p70V_25C.
-proc ::swept::libwrite::lib_name {flavour corner} {
+proc ::swept::libwrite::lib_name {flavour corner {netlist extracted}} {
     set t [dict get $corner temp]
     set tt [expr {$t < 0 ? "m[expr {-$t}]" : $t}]
-    return "swept_${flavour}_[dict get $corner models]_[vtag [dict get $corner vdd]]_[format %g $tt]C"
+    set suffix [expr {$netlist eq "extracted" ? "" : "_$netlist"}]
+    return "swept_${flavour}_[dict get $corner models]_[vtag [dict get $corner vdd]]_[format %g $tt]C$suffix"
 }
 
 proc ::swept::libwrite::header {name corner cond templates netlist flavour} {
@@ -148,7 +149,7 @@ proc ::swept::libwrite::write {file keys corner_name} {
     set first [::swept::arcs::result [lindex $keys 0] $corner_name]
     set flavour [dict get $first cell flavour]
     set netlist [dict get $first cell netlist]
-    set name [lib_name $flavour $corner]
+    set name [lib_name $flavour $corner $netlist]
     set parts [::swept::kit::work libparts [file tail $file]]
     file delete -force $parts
     file mkdir [file join $parts cells]

@@ -18,7 +18,8 @@ proc ::swept::measure::parse_log {text} {
             lappend failed [string tolower $n]
         } elseif {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+failed} $line - n]} {
             lappend failed [string tolower $n]
-        } elseif {[regexp {^\s*Error} $line] && ![regexp {measure\s} $line]} {
+        } elseif {[regexp -nocase {^\s*error|timestep too small|undefined parameter|unknown (sub|param|model)|could not find} $line]
+                  && ![regexp -nocase {measure\s} $line]} {
             lappend errors [string trim $line]
         }
     }

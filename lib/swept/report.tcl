@@ -11,21 +11,12 @@ proc ::swept::report::median {l} {
     return [expr {([lindex $s [expr {$n/2-1}]] + [lindex $s [expr {$n/2}]]) / 2.0}]
 }
 
-# The shipped timing group for an arc (same related_pin and when), or {}.
-proc ::swept::report::ref_timing {refcell out pin when} {
-    set opin [::swept::lib::group $refcell pin $out]
-    foreach t [::swept::lib::groups $opin timing] {
-        if {[::swept::lib::attr $t related_pin] eq $pin && [::swept::lib::attr $t when ""] eq $when} {
-            return $t
-        }
-    }
-    return {}
-}
-
 # Point-by-point comparison: a list of dicts, one per (cell, corner, arc,
 # table kind), each with errs (relative errors) and worst (value, where).
 proc ::swept::report::compare {key corner} {
     set res [::swept::arcs::result $key $corner]
+    # The shipped tables exist at the kit's nominal supply and temperature only.
+    if {![dict get $res corner nominal]} { return {} }
     set cell [dict get $res cell]
     set models [dict get $res corner models]
     lassign [::swept::kit::ref_cell [dict get $cell name] [dict get $cell flavour] $models] f refcell
@@ -36,18 +27,14 @@ proc ::swept::report::compare {key corner} {
     # the denominator.
     set floor 1.0
     foreach arc [dict get $res arcs] {
-        set t [ref_timing $refcell [dict get $cell info output] [dict get $arc pin] [dict get $arc when]]
+        set t [::swept::lib::timing_of $refcell [dict get $cell info output] [dict get $arc pin] [dict get $arc when]]
         if {![llength $t]} {
             ::swept::warn REP-1 "[dict get $cell name]: shipped library has no arc [dict get $arc pin] when '[dict get $arc when]'"
             continue
         }
         foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-            set tg {}
-            foreach c [::swept::lib::children $t] {
-                if {[lindex $c 0] eq "group" && [lindex $c 1] eq $kind} { set tg $c }
-            }
-            if {![llength $tg]} continue
-            set ref [::swept::lib::table $tg]
+            set ref [::swept::lib::timing_table $t $kind]
+            if {![llength $ref]} continue
             if {[dict get $ref index_1] ne [dict get $grid index_1] || [dict get $ref index_2] ne [dict get $grid index_2]} {
                 ::swept::fail REP-2 "[dict get $cell name] $kind: shipped grid differs from SWEPT's"
             }

@@ -243,13 +243,15 @@ proc ::swept::runner::collect {key job dir status} {
     return ""
 }
 
-# Local pool: N ngspice processes at a time, driven by Tcl's event loop.
+# Local pool: one `xargs -P N` process starts the ngspice runs and prints
+# "status dir" as each ends; Tcl's event loop collects them.  (Forking ngspice
+# from this process itself costs more per deck than the run at 8 jobs: the
+# interpreter holds the kit's netlists and Liberty text.  See reports/bench.txt.)
 proc ::swept::runner::Pool {pending label total} {
     variable stats
     variable P
     array unset P
-    set P(queue) $pending
-    set P(running) 0
+    set P(running) 1
     set P(done) 0
     set P(n) [llength $pending]
     set P(errors) {}
@@ -258,62 +260,59 @@ proc ::swept::runner::Pool {pending label total} {
     set P(label) $label
     set P(hits) [expr {$total - $P(n)}]
     set P(total) $total
-    set n [jobs]
-    for {set k 0} {$k < $n} {incr k} { Launch }
-    while {$P(running) > 0} {
+    set items [dict create]
+    set dirs {}
+    foreach item $pending {
+        lassign $item key job
+        set dir [prepare_rundir $key $job]
+        dict set items $dir [list $key $job]
+        lappend dirs $dir
+    }
+    # The list goes in a file (xargs -a): feeding it through the same pipe
+    # that reports completions would deadlock once both pipe buffers fill.
+    set list [::swept::kit::work pool.[pid].txt]
+    set f [open $list w]
+    puts $f [join $dirs \n]
+    close $f
+    set cmd [list xargs -a $list -d \n -n 1 -P [jobs] sh -c \
+        {cd "$1" && ngspice -b -o ngspice.log deck.sp >/dev/null 2>&1; echo "$? $1"} sh]
+    if {[catch {open "|$cmd 2>@stderr" r} ch]} {
+        ::swept::fail RUN-3 "cannot start the ngspice pool: $ch"
+    }
+    fconfigure $ch -blocking 0 -buffering line
+    fileevent $ch readable [list ::swept::runner::Finished $ch $items]
+    while {$P(running)} {
         vwait ::swept::runner::P(tick)
     }
+    set stats(seconds) [expr {$stats(seconds) + ([clock milliseconds] - $P(t0)) / 1000.0}]
+    file delete $list
     Progress 1
+    if {$P(done) != $P(n)} {
+        lappend P(errors) "the ngspice pool ended after [expr {$P(done)}] of $P(n) decks"
+    }
     return $P(errors)
 }
 
-proc ::swept::runner::Launch {} {
+proc ::swept::runner::Finished {ch items} {
     variable P
     variable stats
-    if {![llength $P(queue)]} return
-    set item [lindex $P(queue) 0]
-    set P(queue) [lrange $P(queue) 1 end]
-    lassign $item key job
-    set dir [prepare_rundir $key $job]
-    set old [pwd]
-    cd $dir
-    set cmd [list ngspice -b -o ngspice.log deck.sp]
-    if {[catch {open "|$cmd 2>@1" r} ch]} {
-        cd $old
-        ::swept::fail RUN-3 "cannot start ngspice: $ch"
+    while {[gets $ch line] >= 0} {
+        set status [lindex $line 0]
+        set dir [lrange $line 1 end]
+        if {![dict exists $items $dir]} continue
+        lassign [dict get $items $dir] key job
+        incr stats(ngspice_runs)
+        set problem [collect $key $job $dir $status]
+        if {$problem ne ""} { lappend P(errors) $problem }
+        incr P(done)
+        Progress 0
     }
-    cd $old
-    incr stats(ngspice_runs)
-    fconfigure $ch -blocking 0
-    set P(start,$ch) [clock milliseconds]
-    fileevent $ch readable [list ::swept::runner::Readable $ch $key $job $dir]
-    incr P(running)
-}
-
-proc ::swept::runner::Readable {ch key job dir} {
-    variable P
-    variable stats
-    read $ch
-    if {![eof $ch]} return
-    fconfigure $ch -blocking 1
-    set status 0
-    if {[catch {close $ch} err opts]} {
-        set ec [dict get $opts -errorcode]
-        if {[lindex $ec 0] eq "CHILDSTATUS"} {
-            set status [lindex $ec 2]
-        } else {
-            set status 1
-        }
+    if {[eof $ch]} {
+        fconfigure $ch -blocking 1
+        catch {close $ch}
+        set P(running) 0
+        set P(tick) 1
     }
-    set stats(seconds) [expr {$stats(seconds) + ([clock milliseconds] - $P(start,$ch)) / 1000.0}]
-    unset P(start,$ch)
-    set problem [collect $key $job $dir $status]
-    if {$problem ne ""} { lappend P(errors) $problem }
-    incr P(running) -1
-    incr P(done)
-    Progress 0
-    Launch
-    set P(tick) 1
 }
 
 # Progress for long runs: decks done/total, cache hits, time left.

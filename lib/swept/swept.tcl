@@ -7,10 +7,12 @@ package require Tcl 8.6
 package provide swept 0.1
 
 namespace eval ::swept {
+    # Default reduced supply: a low-voltage sensor rail.
+    variable reduced_vdd 0.5
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach f {cmd liberty_read kit logic decks measure runner arcs liberty_write interp report} {
+foreach f {cmd liberty_read kit logic decks measure runner arcs liberty_write interp report tools path} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f
@@ -30,15 +32,23 @@ proc read_kit {args} {
     return
 }
 
-::swept::define_cmd_args define_corner {name -models TT|FF|SS [-vdd volts] [-temp celsius]}
+# -reduced: a low-voltage sensor supply (0.5 V unless -vdd says otherwise) at
+# the corner's own temperature.
+::swept::define_cmd_args define_corner {name -models TT|FF|SS [-vdd volts] [-temp celsius] [-reduced]}
 proc define_corner {args} {
-    ::swept::parse_key_args define_corner args keys {-models -vdd -temp}
+    ::swept::parse_key_args define_corner args keys {-models -vdd -temp} flags {-reduced}
     ::swept::check_positional define_corner $args 1 1
     if {![info exists keys(-models)]} {
         ::swept::fail CMD-1 "define_corner: -models is required. Usage: [::swept::usage define_corner]"
     }
     ::swept::check_oneof define_corner -models $keys(-models) {TT FF SS}
     set vdd [expr {[info exists keys(-vdd)] ? [::swept::check_float define_corner -vdd $keys(-vdd)] : ""}]
+    if {[info exists flags(-reduced)] && $vdd eq ""} {
+        set vdd $::swept::reduced_vdd
+    }
+    if {$vdd ne "" && ($vdd <= 0.1 || $vdd > 1.0)} {
+        ::swept::fail CMD-4 "define_corner: -vdd $vdd V is outside 0.1..1.0 V"
+    }
     set temp [expr {[info exists keys(-temp)] ? [::swept::check_float define_corner -temp $keys(-temp)] : ""}]
     ::swept::kit::define_corner [lindex $args 0] $keys(-models) $vdd $temp
     return

@@ -1,0 +1,200 @@
+# Characterisation of the CI sample: accuracy against the shipped tables,
+# reproduction of the committed samples, off-grid points against fresh
+# ngspice runs, and the cache.
+source [file join [file dirname [info script]] common.tcl]
+
+set libs [swept_ci_libs]
+
+# --- Proof 1: against the shipped tables ---------------------------------------
+set ::acc [::swept::report::accuracy_data TT]
+puts [::swept::report::accuracy TT]
+
+proc acc_median {netlist class} {
+    set errs {}
+    foreach r $::acc {
+        if {[dict get $r netlist] eq $netlist && [dict get $r class] eq $class} {
+            lappend errs {*}[lmap e [dict get $r errs] {expr {abs($e)}}]
+        }
+    }
+    if {![llength $errs]} { return -1 }
+    return [::swept::report::median $errs]
+}
+
+foreach {netlist bound} {extracted 0.10 plain 0.25} {
+    foreach class {delay transition} {
+        test accuracy-$netlist-$class "median |error| vs shipped, $netlist netlists, $class, at most $bound" -body {
+            set m [acc_median $netlist $class]
+            expr {$m >= 0 && $m <= $bound ? "ok" : "median [format %.3f $m]"}
+        } -result ok
+    }
+}
+
+# Every cell on its own, too: a single bad cell must not hide in the pool.
+foreach r [lsort -unique [lmap r $::acc {list [dict get $r cell] [dict get $r netlist]}]] {
+    lassign $r cell netlist
+    set bound [expr {$netlist eq "extracted" ? 0.10 : 0.25}]
+    test accuracy-cell-$cell-$netlist "$cell ($netlist): median |error| of delays and transitions at most $bound" -body {
+        set errs {}
+        foreach x $::acc {
+            if {[dict get $x cell] eq $cell && [dict get $x netlist] eq $netlist} {
+                lappend errs {*}[lmap e [dict get $x errs] {expr {abs($e)}}]
+            }
+        }
+        set m [::swept::report::median $errs]
+        expr {$m <= $bound ? "ok" : "median [format %.3f $m]"}
+    } -result ok
+}
+
+# --- the committed samples are reproduced within 0.5 % --------------------------
+proc compare_libs {fresh committed tol} {
+    set a [::swept::lib::read_library $fresh]
+    set b [::swept::lib::read_library $committed]
+    set worst 0.0
+    set n 0
+    set where ""
+    foreach ca [::swept::lib::groups $a cell] {
+        set name [lindex $ca 2 0]
+        set cb [::swept::lib::group $b cell $name]
+        if {![llength $cb]} { return "cell $name missing from $committed" }
+        foreach pa [::swept::lib::groups $ca pin] {
+            set pb [::swept::lib::group $cb pin [lindex $pa 2 0]]
+            foreach k {rise_capacitance fall_capacitance} {
+                set va [::swept::lib::attr $pa $k ""]
+                if {$va eq ""} continue
+                set e [expr {abs($va - [::swept::lib::attr $pb $k]) / abs([::swept::lib::attr $pb $k])}]
+                incr n
+                if {$e > $worst} { set worst $e; set where "$name $k" }
+            }
+            foreach ta [::swept::lib::groups $pa timing] {
+                set tb [::swept::lib::timing_of $cb [lindex $pa 2 0] [::swept::lib::attr $ta related_pin] [::swept::lib::attr $ta when ""]]
+                if {![llength $tb]} { return "$name: arc missing from $committed" }
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    set xa [dict get [::swept::lib::timing_table $ta $kind] values]
+                    set xb [dict get [::swept::lib::timing_table $tb $kind] values]
+                    foreach ra $xa rb $xb {
+                        foreach va $ra vb $rb {
+                            set e [expr {abs($va - $vb) / max(abs($vb), 1.0)}]
+                            incr n
+                            if {$e > $worst} { set worst $e; set where "$name $kind" }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {$worst > $tol} { return "worst [format %.4f $worst] at $where" }
+    return "ok $n"
+}
+
+foreach fl {R L SL} {
+    test samples-$fl "fresh CI run reproduces committed samples/swept_${fl}_TT_0p70V_25C.lib within 0.5 %" -body {
+        set r [compare_libs [dict get $libs $fl] [file join $::swept_repo samples swept_${fl}_TT_0p70V_25C.lib] 0.005]
+        expr {[string match "ok *" $r] && [lindex $r 1] > 0 ? "ok" : $r}
+    } -result ok
+}
+
+# --- Proof 2: off-grid points against fresh ngspice runs --------------------------
+# Geometric midpoints of grid intervals, spread over the grid; the library
+# value is looked up from the written file exactly as OpenSTA does (bilinear).
+#
+# Bound: |lib - spice| <= 5 % of spice, except where that is under 0.5 ps.
+# Measured reason for the 0.5 ps floor: on the kit's own grid the delay of a
+# light-loaded cell under a slow input bends between grid slews (NOR3xp33_SL
+# A fall: 6.55 ps at 160 ps, 6.68 ps at 226 ps, 0.66 ps at 320 ps, load 0.36 to
+# 0.72 fF), so bilinear interpolation of exact grid values misses by 0.40 ps
+# (-6.1 %) at the midpoint; the same points with tmax 2 ps -> 0.1 ps move by
+# 0.02 ps, so this is the grid, not the simulation.  offgrid-2 keeps the
+# floor from hiding more than a handful of points.
+set ::offgrid_cells {}
+foreach key [::swept::arcs::cell_keys] {
+    if {[string match */extracted $key]} { lappend ::offgrid_cells $key }
+}
+proc offgrid_check {} {
+    set jobs {}
+    set meta {}
+    foreach key $::offgrid_cells {
+        set cell [::swept::arcs::cell $key]
+        set lib [::swept::lib::read_library [dict get $::libs [dict get $cell flavour]]]
+        set lc [::swept::lib::group $lib cell [dict get $cell name]]
+        set g [::swept::arcs::grid $cell TT]
+        set s [dict get $g index_1]
+        set l [dict get $g index_2]
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc default]} continue
+            foreach edge {rise fall} {
+                foreach {i j} {0 0 1 4 2 2 3 5 4 1 5 5 5 0 0 5} {
+                    set slew [expr {sqrt([lindex $s $i] * [lindex $s [expr {$i+1}]])}]
+                    set load [expr {sqrt([lindex $l $j] * [lindex $l [expr {$j+1}]])}]
+                    lappend jobs [::swept::arcs::point_job $cell $arc $edge $slew $load TT]
+                    lappend meta [list $cell $arc $edge $slew $load $lc]
+                }
+            }
+        }
+    }
+    set meas [::swept::runner::run $jobs "off-grid check"]
+    set worst 0.0
+    set where ""
+    set errs {}
+    set beyond 0
+    set floor_fail {}
+    foreach job $jobs m $meas x $meta {
+        lassign $x cell arc edge slew load lc
+        lassign [::swept::arcs::point_values $cell $arc $edge TT $job $m] d t
+        set oe [::swept::arcs::out_edge [dict get $arc sense] $edge]
+        set tim [::swept::lib::timing_of $lc [dict get $cell info output] [dict get $arc pin] [dict get $arc when]]
+        foreach {kind spice} [list cell_$oe $d ${oe}_transition $t] {
+            set tab [::swept::lib::timing_table $tim $kind]
+            set v [::swept::interp::table2 [dict get $tab index_1] [dict get $tab index_2] [dict get $tab values] $slew $load]
+            set e [expr {($v - $spice) / max(abs($spice), 1.0)}]
+            lappend errs [expr {abs($e)}]
+            set what "[dict get $cell name] [dict get $arc pin] [dict get $arc when] $kind slew=[format %.3g $slew] load=[format %.3g $load]: lib [format %.4g $v] spice [format %.4g $spice]"
+            if {abs($e) > 0.05} {
+                incr beyond
+                if {abs($v - $spice) > 0.5} { lappend floor_fail $what }
+            }
+            if {abs($e) > abs($worst)} {
+                set worst $e
+                set where $what
+            }
+        }
+    }
+    puts "off-grid: [llength $jobs] decks, [llength $errs] values, median |error| [format %.2f [expr {100*[::swept::report::median $errs]}]] %,\
+worst [format %+.2f [expr {100*$worst}]] % ($where); $beyond beyond 5 %"
+    return [dict create worst $worst where $where n [llength $errs] beyond $beyond floor_fail $floor_fail]
+}
+set ::og [offgrid_check]
+
+test offgrid-1 {off-grid points vs fresh ngspice: every value within 5 % (or 0.5 ps, see above)} -body {
+    expr {[dict get $::og n] > 0 && ![llength [dict get $::og floor_fail]] ? "ok" : [dict get $::og floor_fail]}
+} -result ok
+
+test offgrid-2 {off-grid: under 1 % of the values rely on the 0.5 ps floor; none is beyond 10 %} -body {
+    expr {[dict get $::og beyond] <= 0.01 * [dict get $::og n] && abs([dict get $::og worst]) <= 0.10
+          ? "ok" : "[dict get $::og beyond] values beyond 5 %, worst [dict get $::og worst] [dict get $::og where]"}
+} -result ok
+
+# --- Proof 5: the cache --------------------------------------------------------------
+test cache-1 {a second char_run of the sample runs no ngspice and writes identical bytes} -body {
+    set before [dict create]
+    foreach k {R plain} {
+        set f [open [dict get $libs $k] rb]; dict set before $k [read $f]; close $f
+    }
+    ::swept::arcs::clear_cells
+    ::swept::runner::reset_stats
+    foreach c $::swept_ci_sample {
+        lassign $c kind flavour netlist
+        define_cell $kind -flavour $flavour -netlist $netlist
+    }
+    char_run -corners TT
+    set runs [dict get [::swept::runner::stats] ngspice_runs]
+    set same {}
+    foreach {k nl} {R extracted plain plain} {
+        set p /tmp/swept-tests/lib/again_$k.lib
+        write_lib $p -corner TT -flavour R -netlist $nl
+        set f [open $p rb]; set t [read $f]; close $f
+        lappend same [expr {[string length $t] > 1000 && $t eq [dict get $before $k]}]
+    }
+    list $runs $same
+} -result {0 {1 1}}
+
+cleanupTests

@@ -1,0 +1,137 @@
+# SWEPT
+
+SWEPT characterises ASAP7 7 nm standard cells with ngspice and writes Liberty
+that OpenSTA and Yosys read, for designers of low-voltage sensor chips who need
+to know which cells let a particle-induced transient (SET) grow wide enough to
+be latched. Every number SWEPT writes comes from its own ngspice runs. The kit's
+shipped Liberty is used only for its header (units, thresholds, index grids)
+and as an independent reference to compare against.
+
+## Two commands
+
+On a fresh machine these do all the set-up. They install the Debian packages
+SWEPT uses with `apt-get` (tcllib, gnuplot-nox, GNU parallel), and only when a
+package is missing.
+
+    make lib     # main job: characterise the default sample and write its Liberty
+    make test    # run the tests (CI runs this through .ci/run)
+
+`make lib` characterises ten cell kinds in the R flavour at TT (0.7 V, 25 C)
+from the kit's extracted netlists. It writes
+`build/lib/swept_R_TT_0p70V_25C.lib` and an accuracy report beside it. A cold
+run takes about 40 s on 8 cores. A warm run takes seconds, because results are
+cached by deck text.
+
+Other targets, run by hand:
+
+| target | product |
+|---|---|
+| `make samples` | `samples/swept_{R,L,SL}_TT_0p70V_25C.lib`, the committed TT samples (extracted netlists, 10 kinds each) |
+| `make report-full` | `reports/accuracy_TT.txt`: all 30 cells, extracted and plain, against the shipped tables |
+| `make bench` | `reports/bench.txt`: decks per second at 1, 2 and all cores, and model loading against transient time |
+| `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` |
+
+Variables: `WORK` is the run and cache folder (default `~/.cache/swept`,
+outside the repository). `JOBS` is the number of ngspice processes (default:
+all cores).
+
+## Using SWEPT
+
+`bin/swept script.tcl` runs a Tcl script with the SWEPT commands loaded, the way
+`sta` runs one. `package require swept` does the same from any tclsh that has
+`lib/` on its `auto_path`.
+
+    read_kit                               ;# $PDK_ROOT/asap7, $FLOW_HOME/platforms/asap7/lib/NLDM and lef
+    define_corner TT -models TT            ;# supply and temperature from the shipped TT header
+    define_cell NAND3xp33 -flavour R       ;# -netlist extracted (default) | plain
+    char_run -jobs 8                       ;# progress: decks done/total, cache hits, time left
+    write_lib out/swept_R_TT.lib -corner TT -flavour R
+    report_accuracy -file out/accuracy.txt ;# against the shipped tables, point by point
+    check_lib_sta out/swept_R_TT.lib       ;# OpenSTA reads it: list of Warning/Error lines
+    check_lib_yosys out/swept_R_TT.lib -design tests/cases/adder4.v -top adder4
+    check_path -liberty out/swept_R_TT.lib -flavour R -cells {...}  ;# STA vs ngspice on a chain
+
+Each command prints its usage when given a wrong option. Errors read
+`Error SWEPT-<code>: ...` and name the cell, file, deck or measurement at
+fault. `bin/swept` then exits non-zero.
+
+## How it works
+
+Data flows one way: definitions, then decks, then runs, then measurements,
+then tables, then writers. There is one file per concern in `lib/swept/`:
+
+- `kit.tcl` finds the kit files. It parses the shipped header: `time_unit`,
+  `capacitive_load_unit`, the thresholds, `slew_derate_from_library`,
+  `nom_voltage`, `nom_temperature`, and the 7x7 slew x load grid each cell's
+  tables use (x1, xp33 and x4 load grids). It writes each cell's subcircuit
+  for ngspice's OSDI BSIM-CMG: device names start with N, `W=` is dropped, and
+  the 1e-5 ohm tie resistors are raised to 0.01 ohm. `L=` and `nfin=` stay as
+  the kit has them. Cell area comes from the LEF `SIZE`.
+- `logic.tcl` evaluates the plain netlist's transistor network at switch
+  level. From that it gets the function and the arcs: every side-input state
+  that makes the output sensitive to a pin. A pin with several such states
+  gets one `when` arc per state. A unate pin also gets a default arc, copied
+  from its slowest state. XOR2 gets conditional arcs only, each with its own
+  `timing_sense`.
+- `decks.tcl` renders `templates/*.sp` (named `@PLACEHOLDER@`s). A missing or
+  unused value is an error.
+- `runner.tcl` keys the cache by sha256 of the deck's full text. That text
+  includes the content hashes of the model file, the OSDI library,
+  `.spiceinit` and the ngspice version. It runs the misses as `ngspice -b` in
+  a pool of N processes and writes each result atomically. A failed deck is an
+  error naming the deck, ngspice's message and the missing measurement. The
+  decks that did finish stay cached. `char_run -engine parallel` hands the same
+  run folders to GNU parallel instead.
+- `measure.tcl` parses `.meas` output. `arcs.tcl` builds one deck per arc,
+  input edge, slew and load, and assembles the tables. `liberty_write.tcl`
+  writes one fragment per cell and a header; `mk/merge.mk` merges them.
+  `report.tcl` compares against the shipped tables.
+
+The delay deck (`templates/delay.sp`) drives a linear ramp whose 10-90 % time is
+the index slew times `slew_derate_from_library`. It ties side inputs to the
+rails at their sensitising values and loads the output with the index
+capacitance. It runs with `.options klu rshunt=1e12 autostop`. It measures:
+
+- the delay, from 50 % of the input to 50 % of the output;
+- the output transition, 10-90 %;
+- the charge drawn from the input source during the ramp. This gives
+  `rise_capacitance` and `fall_capacitance` (the largest over the grid) and
+  their `_range`;
+- the output level before the edge, which catches a bad operating point.
+
+One deck per point costs 10-400 ms; model loading is about 10 ms of that (see
+`reports/bench.txt`).
+
+## Accuracy (measured; details in `reports/`)
+
+Against the shipped TT tables, over every point of every table of all 30 cells
+(`reports/accuracy_TT.txt`):
+
+- extracted netlists: median |error| is 2.5 % for delay and 2.1 % for
+  transition;
+- plain netlists: median |error| is 5.9 % and 6.0 %.
+
+The worst points are at the slowest input slew with the lightest load. There
+SWEPT's `cell_fall` is 4-7 ps above the kit's, on delays of 0-30 ps.
+
+Off-grid points (geometric midpoints), interpolated from the written Liberty
+as OpenSTA does and compared with fresh ngspice runs: median 0.16 %, worst
+6.1 %. That worst point is a 6.7 ps delay under a 226 ps input slew, where the
+kit's grid is too coarse for bilinear interpolation (see `tests/char.test`).
+
+## Tools used, and substitutes
+
+- ngspice 45 with the kit's `bsimcmg.osdi`, OpenSTA 3.1 (`sta`) and Yosys 0.69,
+  as found on the machine.
+- Hashing uses coreutils' `sha256sum`, not tcllib's pure-Tcl sha256, which
+  takes about 70 ms per deck.
+- Tests use tcltest; numbers are matched with a stated tolerance through
+  `customMatch within`.
+
+## Layout
+
+`lib/swept/` is the package and `bin/swept` the runner. `templates/` holds the
+SPICE deck templates and `mk/` the merge makefile. `scripts/` holds the
+scripts behind the make targets. `tests/` holds the tcltest files;
+`tests/cases/` has inputs written for the tests. `samples/` has the committed
+Liberty samples and `reports/` the short committed reports.
