@@ -8,12 +8,20 @@ JOBS       ?= $(shell nproc)
 FLAVOURS   := R L SL
 CORNER_TAG := TT_0p70V_25C
 SHARED_REFS ?= ../shared/refs
+LIBS_DIR   := $(BUILD)/libs
+# Committed samples: TT of every flavour, every corner and supply of R, and the
+# reduced-supply TT libraries of L and SL.
+SAMPLE_NAMES := swept_R_TT_0p70V_25C swept_L_TT_0p70V_25C swept_SL_TT_0p70V_25C \
+                swept_R_FF_0p77V_0C swept_R_SS_0p63V_100C \
+                swept_R_TT_0p50V_25C swept_R_FF_0p50V_0C swept_R_SS_0p50V_100C \
+                swept_L_TT_0p50V_25C swept_SL_TT_0p50V_25C
+SOURCES    := $(wildcard lib/swept/*.tcl templates/* mk/*.mk)
 
 export SWEPT_WORK := $(WORK)
 export SWEPT_JOBS := $(JOBS)
 export TMPDIR     := /tmp
 
-.PHONY: all lib test samples report-full bench refs deps clean
+.PHONY: all lib test samples libs-all report-full report-corners bench refs deps clean
 all: lib
 
 # --- set-up ---------------------------------------------------------------------
@@ -33,13 +41,27 @@ test: $(BUILD)/deps.stamp
 	$(TCLSH) tests/all.tcl
 
 # --- committed products: by hand ---------------------------------------------------
-# The TT libraries of the three flavours (extracted netlists, 10 cell kinds).
-samples: $(BUILD)/deps.stamp
-	$(SWEPT) scripts/samples.tcl samples
+# All 18 libraries (R/L/SL x TT/FF/SS x nominal/0.5 V), 10 cell kinds each.
+libs-all: $(BUILD)/libs.stamp
+$(BUILD)/libs.stamp: $(BUILD)/deps.stamp scripts/corners.tcl $(SOURCES)
+	$(SWEPT) scripts/corners.tcl $(LIBS_DIR)
+	@touch $@
 
-# Accuracy of all 30 cells (10 kinds x R/L/SL), extracted and plain, vs shipped.
-report-full: $(BUILD)/deps.stamp
-	$(SWEPT) scripts/full_report.tcl reports
+# The committed samples are copies of some of those.
+samples: $(addprefix samples/,$(addsuffix .lib,$(SAMPLE_NAMES)))
+samples/%.lib: $(BUILD)/libs.stamp
+	cp $(LIBS_DIR)/$*.lib $@
+
+# Accuracy of all 30 cells, extracted and plain, vs the shipped tables.
+report-full: reports/accuracy_TT.txt
+report-corners: reports/accuracy_TT.txt reports/accuracy_FF.txt reports/accuracy_SS.txt \
+                reports/tp_TT.txt reports/libs_check.txt
+reports/accuracy_%.txt: $(BUILD)/deps.stamp scripts/full_report.tcl $(SOURCES)
+	$(SWEPT) scripts/full_report.tcl reports $*
+reports/tp_%.txt: $(BUILD)/libs.stamp scripts/tp_report.tcl
+	$(SWEPT) scripts/tp_report.tcl $@ $(LIBS_DIR) $*
+reports/libs_check.txt: $(BUILD)/libs.stamp scripts/check_libs.tcl
+	$(SWEPT) scripts/check_libs.tcl $@ $(LIBS_DIR)
 
 bench: $(BUILD)/deps.stamp
 	$(SWEPT) scripts/bench.tcl reports/bench.txt

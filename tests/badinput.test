@@ -50,6 +50,35 @@ test bad-corner {char_run on a corner never defined} -body {
     swept_script {read_kit; define_cell INVx1 -flavour R; char_run -corners XX}
 } -match glob -result {1 *unknown corner XX*}
 
+# A deck ngspice cannot integrate ("Timestep too small") is run again with
+# the runner's solver fallbacks; the result is cached under the original
+# deck's key with a note of the fallback.  This deck (plain OAI22 at SS, a
+# floating internal node) fails with rshunt=1e12 and passes with 1e13.
+test solver-fallback {a deck that does not converge is retried with the stated fallback, and says so} -body {
+    if {[catch {::swept::kit::corner SS}]} { define_corner SS -models SS }
+    set key [define_cell OAI22xp5 -flavour R -netlist plain]
+    set cell [::swept::arcs::cell $key]
+    foreach a [dict get $cell arcs] {
+        if {[dict get $a pin] eq "B1" && [dict get $a when] eq "(A1 * A2 * !B2)"} { set arc $a }
+    }
+    set job [::swept::arcs::point_job $cell $arc fall 5 1.44 SS]
+    set r [lindex [::swept::runner::run [list $job] fallback] 0]
+    set key [lindex [::swept::runner::hash_texts [list [dict get $job text]]] 0]
+    set f [open [::swept::runner::cache_path $key]]; set entry [read $f]; close $f
+    list [expr {[dict get $r delay] > 0}] [regexp {# solver fallback: rshunt=1e12 -> rshunt=1e13} $entry]
+} -cleanup {
+    swept_fresh
+} -result {1 1}
+
+test solver-fallback-2 {the fallback edits only the .options line and stops when none applies} -body {
+    set j [dict create name x text "* t\n.options klu rshunt=1e12 autostop\nR1 a b 1e12\n" expect {}]
+    set a [::swept::runner::fallback $j]
+    set b [::swept::runner::fallback $a]
+    set c [::swept::runner::fallback $b]
+    list [lindex [split [dict get $a text] \n] 1] [lindex [split [dict get $a text] \n] 2] \
+        [lindex [split [dict get $b text] \n] 1] [llength $c]
+} -result {{.options klu rshunt=1e13 autostop} {R1 a b 1e12} {.options rshunt=1e12 autostop} 0}
+
 test cache-intact {the cache entries made before the failures are all there, unchanged} -body {
     lassign $::before n0 sums0
     lassign [cache_snapshot] n1 -

@@ -45,47 +45,42 @@ foreach r [lsort -unique [lmap r $::acc {list [dict get $r cell] [dict get $r ne
     } -result ok
 }
 
-# --- the committed samples are reproduced within 0.5 % --------------------------
-proc compare_libs {fresh committed tol} {
-    set a [::swept::lib::read_library $fresh]
-    set b [::swept::lib::read_library $committed]
-    set worst 0.0
-    set n 0
-    set where ""
-    foreach ca [::swept::lib::groups $a cell] {
-        set name [lindex $ca 2 0]
-        set cb [::swept::lib::group $b cell $name]
-        if {![llength $cb]} { return "cell $name missing from $committed" }
-        foreach pa [::swept::lib::groups $ca pin] {
-            set pb [::swept::lib::group $cb pin [lindex $pa 2 0]]
-            foreach k {rise_capacitance fall_capacitance} {
-                set va [::swept::lib::attr $pa $k ""]
-                if {$va eq ""} continue
-                set e [expr {abs($va - [::swept::lib::attr $pb $k]) / abs([::swept::lib::attr $pb $k])}]
-                incr n
-                if {$e > $worst} { set worst $e; set where "$name $k" }
-            }
-            foreach ta [::swept::lib::groups $pa timing] {
-                set tb [::swept::lib::timing_of $cb [lindex $pa 2 0] [::swept::lib::attr $ta related_pin] [::swept::lib::attr $ta when ""]]
-                if {![llength $tb]} { return "$name: arc missing from $committed" }
-                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                    set xa [dict get [::swept::lib::timing_table $ta $kind] values]
-                    set xb [dict get [::swept::lib::timing_table $tb $kind] values]
-                    foreach ra $xa rb $xb {
-                        foreach va $ra vb $rb {
-                            set e [expr {abs($va - $vb) / max(abs($vb), 1.0)}]
-                            incr n
-                            if {$e > $worst} { set worst $e; set where "$name $kind" }
-                        }
-                    }
-                }
-            }
+# The function and every arc's timing_sense agree with the kit's library (the
+# logic is derived from transistors; the shipped file is the check).
+test arcs-vs-kit {function, arcs (related_pin, when) and timing_sense agree with the shipped library} -body {
+    set bad {}
+    foreach key [::swept::arcs::cell_keys] {
+        set cell [::swept::arcs::cell $key]
+        lassign [::swept::kit::ref_cell [dict get $cell name] [dict get $cell flavour] TT] f ref
+        set out [dict get $cell info output]
+        set rf [::swept::lib::attr [::swept::lib::group $ref pin $out] function]
+        # Same function: compare truth tables, not strings.
+        set inputs [dict get $cell info inputs]
+        set m 0
+        foreach v [dict get $cell info truth] {
+            set e [string map {! "!" * "&&" + "||"} $rf]
+            foreach p $inputs { set e [regsub -all "\\m$p\\M" $e "\$$p"] }
+            dict for {p b} [::swept::logic::vector $inputs $m] { set $p $b }
+            if {$v != [expr $e]} { lappend bad "[dict get $cell name] function differs at $m" }
+            incr m
+        }
+        set res [::swept::arcs::result $key TT]
+        set ours {}
+        foreach arc [dict get $res arcs] {
+            lappend ours [list [dict get $arc pin] [dict get $arc when] [dict get $arc sense]]
+        }
+        set theirs {}
+        foreach t [::swept::lib::groups [::swept::lib::group $ref pin $out] timing] {
+            lappend theirs [list [::swept::lib::attr $t related_pin] [::swept::lib::attr $t when ""] [::swept::lib::attr $t timing_sense]]
+        }
+        if {[lsort $ours] ne [lsort $theirs]} {
+            lappend bad "[dict get $cell name]: arcs differ: ours [lsort $ours] kit [lsort $theirs]"
         }
     }
-    if {$worst > $tol} { return "worst [format %.4f $worst] at $where" }
-    return "ok $n"
-}
+    set bad
+} -result {}
 
+# --- the committed samples are reproduced within 0.5 % --------------------------
 foreach fl {R L SL} {
     test samples-$fl "fresh CI run reproduces committed samples/swept_${fl}_TT_0p70V_25C.lib within 0.5 %" -body {
         set r [compare_libs [dict get $libs $fl] [file join $::swept_repo samples swept_${fl}_TT_0p70V_25C.lib] 0.005]

@@ -36,12 +36,13 @@ proc ::swept_script {text} {
 
 # Fresh characterisation state for a test file.
 proc ::swept_fresh {} {
+    # Whoever starts afresh invalidates the CI sample's memo: its cells are gone.
+    unset -nocomplain ::swept_ci_libs_memo
     ::swept::arcs::clear_cells
+    ::swept::kit::clear_corners
     ::swept::runner::reset_stats
     read_kit
-    if {[catch {::swept::kit::corner TT}]} {
-        define_corner TT -models TT
-    }
+    define_corner TT -models TT
 }
 
 # The CI sample: every kind in R (a complete library that Yosys can map) plus
@@ -79,3 +80,49 @@ proc ::swept_ci_libs {} {
     set ::swept_ci_libs_memo $out
     return $out
 }
+
+# Compare every table value and pin capacitance of the cells in FRESH with the
+# same cells in COMMITTED; "ok N" (values compared) or the worst difference.
+proc compare_libs {fresh committed tol} {
+    set a [::swept::lib::read_library $fresh]
+    set b [::swept::lib::read_library $committed]
+    set worst 0.0
+    set n 0
+    set where ""
+    foreach ca [::swept::lib::groups $a cell] {
+        set name [lindex $ca 2 0]
+        set cb [::swept::lib::group $b cell $name]
+        if {![llength $cb]} { return "cell $name missing from $committed" }
+        foreach pa [::swept::lib::groups $ca pin] {
+            set pb [::swept::lib::group $cb pin [lindex $pa 2 0]]
+            foreach k {rise_capacitance fall_capacitance} {
+                set va [::swept::lib::attr $pa $k ""]
+                if {$va eq ""} continue
+                set e [expr {abs($va - [::swept::lib::attr $pb $k]) / abs([::swept::lib::attr $pb $k])}]
+                incr n
+                if {$e > $worst} { set worst $e; set where "$name $k" }
+            }
+            foreach ta [::swept::lib::groups $pa timing] {
+                set tb [::swept::lib::timing_of $cb [lindex $pa 2 0] [::swept::lib::attr $ta related_pin] [::swept::lib::attr $ta when ""]]
+                if {![llength $tb]} { return "$name: arc missing from $committed" }
+                if {[::swept::lib::attr $ta timing_sense] ne [::swept::lib::attr $tb timing_sense]} {
+                    return "$name [::swept::lib::attr $ta related_pin]: timing_sense [::swept::lib::attr $ta timing_sense] vs [::swept::lib::attr $tb timing_sense]"
+                }
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    set xa [dict get [::swept::lib::timing_table $ta $kind] values]
+                    set xb [dict get [::swept::lib::timing_table $tb $kind] values]
+                    foreach ra $xa rb $xb {
+                        foreach va $ra vb $rb {
+                            set e [expr {abs($va - $vb) / max(abs($vb), 1.0)}]
+                            incr n
+                            if {$e > $worst} { set worst $e; set where "$name $kind" }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {$worst > $tol} { return "worst [format %.4f $worst] at $where" }
+    return "ok $n"
+}
+

@@ -16,10 +16,9 @@ set ::ci [swept_ci_libs]
 set ::tools_t0 [clock milliseconds]
 set ::checked {}
 dict for {tag path} $::ci { lappend ::checked ci-$tag $path }
-set ::samples [lsort [glob -nocomplain [file join $::swept_repo samples swept_*_TT_0p70V_25C.lib]]]
+set ::samples [lsort [glob -nocomplain [file join $::swept_repo samples swept_*.lib]]]
 foreach path $::samples {
-    regexp {swept_([A-Z]+)_TT} [file tail $path] -> fl
-    lappend ::checked sample-$fl $path
+    lappend ::checked sample-[regsub {^swept_} [file rootname [file tail $path]] {}] $path
 }
 
 # Kinds (cell names without the _ASAP7_75t_X suffix) defined in a library.
@@ -32,9 +31,9 @@ proc full_lib {path} {
     return 1
 }
 
-test tools-samples-present "the three committed TT samples exist" -body {
+test tools-samples-present "the committed samples exist: TT of each flavour, R at every corner and supply, L/SL at TT 0.5 V" -body {
     lmap p $::samples {file tail $p}
-} -result {swept_L_TT_0p70V_25C.lib swept_R_TT_0p70V_25C.lib swept_SL_TT_0p70V_25C.lib}
+} -result {swept_L_TT_0p50V_25C.lib swept_L_TT_0p70V_25C.lib swept_R_FF_0p50V_0C.lib swept_R_FF_0p77V_0C.lib swept_R_SS_0p50V_100C.lib swept_R_SS_0p63V_100C.lib swept_R_TT_0p50V_25C.lib swept_R_TT_0p70V_25C.lib swept_SL_TT_0p50V_25C.lib swept_SL_TT_0p70V_25C.lib}
 
 # Which libraries the Yosys check covers is decided by content; make sure it
 # does not silently cover none: the CI R library and every sample are full.
@@ -44,7 +43,7 @@ test tools-full-libs "the CI R library and the samples hold all ten kinds" -body
         if {[full_lib $path]} { lappend out $tag }
     }
     set out
-} -result {ci-R sample-L sample-R sample-SL}
+} -result {ci-R sample-L_TT_0p50V_25C sample-L_TT_0p70V_25C sample-R_FF_0p50V_0C sample-R_FF_0p77V_0C sample-R_SS_0p50V_100C sample-R_SS_0p63V_100C sample-R_TT_0p50V_25C sample-R_TT_0p70V_25C sample-SL_TT_0p50V_25C sample-SL_TT_0p70V_25C}
 
 # --- OpenSTA: zero warnings, every cell timed -----------------------------------------
 set ::sta_report {}
@@ -135,7 +134,7 @@ test tools-sta-missing-file "check_lib_sta on a missing file fails with TOOL-1" 
 set ::yosys_report {}
 foreach {tag path} $::checked {
     if {![full_lib $path]} continue
-    regexp {swept_([A-Z]+)_TT} [file tail $path] -> fl
+    regexp {swept_([A-Z]+)_} [file tail $path] -> fl
     foreach top $::designs {
         test tools-yosys-$tag-$top "Yosys maps $top only onto [file tail $path]'s cells" -body {
             set r [check_lib_yosys $path -design [file join $::cases $top.v] -top $top -work $::tools_work]

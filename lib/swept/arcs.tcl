@@ -24,7 +24,7 @@ proc ::swept::arcs::full_name {name flavour} {
     return ${name}_ASAP7_75t_$flavour
 }
 
-proc ::swept::arcs::define_cell {name flavour netlist edits} {
+proc ::swept::arcs::define_cell {name flavour netlist edits {max_slew ""} {max_load ""}} {
     variable cells
     set full [full_name $name $flavour]
     if {![::swept::kit::has_subckt $full $flavour $netlist]} {
@@ -40,7 +40,8 @@ proc ::swept::arcs::define_cell {name flavour netlist edits} {
         function [::swept::logic::sop [dict get $info inputs] [dict get $info truth]] \
         arcs [::swept::logic::arcs $info] area [::swept::kit::area $full $flavour] \
         netlist_text [::swept::kit::cell_netlist $full $flavour $netlist $edits] \
-        ports [::swept::kit::ports $full $flavour $netlist]]
+        ports [::swept::kit::ports $full $flavour $netlist] \
+        max_slew $max_slew max_load $max_load]
     return $key
 }
 
@@ -175,9 +176,22 @@ proc ::swept::arcs::point_values {cell arc in_edge corner job meas} {
 }
 
 # The grid of CELL: slew x load indices from the shipped template it uses.
+# A user may cut the grid explicitly (define_cell -max_slew/-max_load) where a
+# cell cannot switch in the simulation window (a weak cell at a low supply);
+# points are never filled by extrapolation.
 proc ::swept::arcs::grid {cell corner} {
     set c [::swept::kit::corner $corner]
-    return [::swept::kit::delay_grid [dict get $cell name] [dict get $cell flavour] [dict get $c models]]
+    set g [::swept::kit::delay_grid [dict get $cell name] [dict get $cell flavour] [dict get $c models]]
+    foreach {key idx} {max_slew index_1 max_load index_2} {
+        set lim [dict get $cell $key]
+        if {$lim eq ""} continue
+        set kept [lmap x [dict get $g $idx] {expr {$x <= $lim + 1e-9 ? $x : [continue]}}]
+        if {[llength $kept] < 2} {
+            ::swept::fail CMD-10 "[dict get $cell name]: -$key $lim leaves fewer than 2 points of $idx"
+        }
+        dict set g $idx $kept
+    }
+    return $g
 }
 
 # Characterise every defined cell at every CORNER.  Jobs of all cells go to the
@@ -211,7 +225,13 @@ proc ::swept::arcs::char_run {corners} {
             }
         }
     }
-    set meas [::swept::runner::run $jobs "char_run"]
+    if {[catch {::swept::runner::run $jobs "char_run"} meas opts]} {
+        if {[lindex [dict get $opts -errorcode] 1] eq "RUN-1"} {
+            append meas "\n(A delay that never completes is not filled in: if a cell cannot switch at\
+some grid point, cut the grid explicitly with define_cell -max_slew/-max_load.)"
+        }
+        return -options $opts $meas
+    }
     # Assemble tables.
     array set tab {}
     foreach job $jobs w $where m $meas {

@@ -360,3 +360,8 @@ proc ::swept::kit::corner_names {} {
     variable corners
     return [lsort [array names corners]]
 }
+
+proc ::swept::kit::clear_corners {} {
+    variable corners
+    array unset corners
+}

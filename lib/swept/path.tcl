@@ -345,9 +345,21 @@ proc ::swept::path::verilog {chain {module swept_path}} {
 #   its output is set_disable_timing'd.  Exactly one must remain per stage,
 #   else the script prints SWEPT_ERROR and the run fails.
 # Slew and load here are in the Liberty's own units.
+# LIBERTY is one file, or a list {corner file corner file ...}: then the
+# script defines those OpenSTA corners, reads each file into its corner and
+# reports every corner (results tagged with the corner name).
 proc ::swept::path::sta_script {chain liberty vfile slew load {module swept_path}} {
     set L {}
-    lappend L "read_liberty [list $liberty]"
+    if {[llength $liberty] > 1} {
+        set corners [dict keys $liberty]
+        lappend L "define_corners [join $corners { }]"
+        dict for {c lib} $liberty {
+            lappend L "read_liberty -corner $c [list $lib]"
+        }
+    } else {
+        set corners {""}
+        lappend L "read_liberty [list [lindex $liberty 0]]"
+    }
     lappend L "read_verilog [list $vfile]"
     lappend L "link_design $module"
     lappend L "set_case_analysis 0 \[get_ports tie0\]"
@@ -381,19 +393,25 @@ proc ::swept::path::sta_script {chain liberty vfile slew load {module swept_path
     puts "SWEPT_ARC $inst $pin [list [[lindex $live 0] cond]]"
   }
 }}
-    foreach e {rise fall} {
-        set oe [out_edge $chain $e]
-        lappend L "report_checks -unconstrained -${e}_from \[get_ports in\] -${oe}_to \[get_ports out\] -fields {slew cap} -digits 4"
-        lappend L "set ends \[find_timing_paths -unconstrained -${e}_from \[get_ports in\] -${oe}_to \[get_ports out\]\]"
-        lappend L "if {\[llength \$ends\] != 1} {"
-        lappend L "  puts \"SWEPT_ERROR no single path $e from in to $oe at out (\[llength \$ends\])\""
-        lappend L "} else {"
-        lappend L "  foreach p \[get_property \[lindex \$ends 0\] points\] {"
-        lappend L "    puts \"SWEPT_POINT $e \[get_full_name \[get_property \$p pin\]\] \[get_property \$p arrival\]\""
-        lappend L "  }"
-        lappend L "  set p \[lindex \[get_property \[lindex \$ends 0\] points\] end\]"
-        lappend L "  puts \"SWEPT_RESULT $e $oe \[get_property \$p arrival\] \[get_property \[get_ports out\] slew_max_$oe\]\""
-        lappend L "}"
+    foreach c $corners {
+        set copt [expr {$c eq "" ? "" : " -corner $c"}]
+        set tag [expr {$c eq "" ? "" : "$c "}]
+        foreach e {rise fall} {
+            set oe [out_edge $chain $e]
+            lappend L "report_checks -unconstrained$copt -${e}_from \[get_ports in\] -${oe}_to \[get_ports out\] -fields {slew cap} -digits 4"
+            lappend L "set ends \[find_timing_paths -unconstrained$copt -${e}_from \[get_ports in\] -${oe}_to \[get_ports out\]\]"
+            lappend L "if {\[llength \$ends\] != 1} {"
+            lappend L "  puts \"SWEPT_ERROR no single path $e from in to $oe at out (\[llength \$ends\])\""
+            lappend L "} else {"
+            lappend L "  foreach p \[get_property \[lindex \$ends 0\] points\] {"
+            lappend L "    puts \"SWEPT_POINT $tag$e \[get_full_name \[get_property \$p pin\]\] \[get_property \$p arrival\]\""
+            lappend L "  }"
+            lappend L "  set p \[lindex \[get_property \[lindex \$ends 0\] points\] end\]"
+            # The port's slew property has no corner: reported for one corner only.
+            set slew_expr [expr {$c eq "" ? "\[get_property \[get_ports out\] slew_max_$oe\]" : "NA"}]
+            lappend L "  puts \"SWEPT_RESULT $tag$e $oe \[get_property \$p arrival\] $slew_expr\""
+            lappend L "}"
+        }
     }
     return "[join $L \n]\n"
 }
@@ -476,6 +494,57 @@ proc ::swept::path::sta {chain liberty slew_ps load_ff} {
     if {![info exists ::swept::runner::opt(keep)] || !$::swept::runner::opt(keep)} {
         file delete -force $dir
     }
+    return $res
+}
+
+# Time CHAIN in several OpenSTA corners at once (define_corners, one Liberty
+# per corner).  LIBS: dict corner -> Liberty file.  Returns dict corner ->
+# {rise delay fall delay} in ps, plus key warnings (Warning/Error lines).
+proc ::swept::path::sta_corners {chain libs slew_ps load_ff} {
+    variable sta_count
+    dict for {c lib} $libs {
+        if {![file readable $lib]} {
+            ::swept::fail PATH-9 "Liberty file $lib does not exist"
+        }
+    }
+    set hdr [::swept::kit::header [file normalize [lindex [dict values $libs] 0]]]
+    set ts [dict get $hdr time_scale]
+    set cs [dict get $hdr cap_scale]
+    set dir [::swept::kit::work sta [pid].[incr sta_count]]
+    file delete -force $dir
+    file mkdir $dir
+    set vfile [file join $dir path.v]
+    set f [open $vfile w]
+    puts -nonewline $f [verilog $chain]
+    close $f
+    set norm {}
+    dict for {c lib} $libs { dict set norm $c [file normalize $lib] }
+    set script [file join $dir corners.tcl]
+    set f [open $script w]
+    puts -nonewline $f [sta_script $chain $norm $vfile \
+        [expr {$slew_ps * 1e-12 / $ts}] [expr {$load_ff * 1e-15 / $cs}]]
+    close $f
+    if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} log]} {
+        ::swept::fail PATH-11 "OpenSTA run $script failed: $log"
+    }
+    set res [dict create warnings {}]
+    set problems {}
+    foreach line [split $log \n] {
+        if {[regexp {^(Warning|Error)} $line]} { dict lappend res warnings $line }
+        if {[regexp {^SWEPT_ERROR (.*)$} $line - msg]} { lappend problems $msg }
+        if {[regexp {^SWEPT_RESULT (\S+) (\S+) (\S+) (\S+) (\S+)$} $line - c e oe a -]} {
+            dict set res $c $e [expr {$a * $ts / 1e-12}]
+        }
+    }
+    dict for {c lib} $libs {
+        foreach e {rise fall} {
+            if {![dict exists $res $c $e]} { lappend problems "no $e result for corner $c" }
+        }
+    }
+    if {[llength $problems]} {
+        ::swept::fail PATH-11 "OpenSTA run $script: [join $problems {; }]"
+    }
+    file delete -force $dir
     return $res
 }
 

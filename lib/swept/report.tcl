@@ -35,8 +35,13 @@ proc ::swept::report::compare {key corner} {
         foreach kind {cell_rise cell_fall rise_transition fall_transition} {
             set ref [::swept::lib::timing_table $t $kind]
             if {![llength $ref]} continue
-            if {[dict get $ref index_1] ne [dict get $grid index_1] || [dict get $ref index_2] ne [dict get $grid index_2]} {
-                ::swept::fail REP-2 "[dict get $cell name] $kind: shipped grid differs from SWEPT's"
+            # A grid cut by the user compares on the points it kept.
+            foreach ax {index_1 index_2} {
+                foreach x [dict get $grid $ax] {
+                    if {[lsearch -real [dict get $ref $ax] $x] < 0} {
+                        ::swept::fail REP-2 "[dict get $cell name] $kind: $ax point $x is not on the shipped grid"
+                    }
+                }
             }
             set mine [dict get $arc tables $kind]
             set errs {}
@@ -45,7 +50,9 @@ proc ::swept::report::compare {key corner} {
             for {set i 0} {$i < [llength $mine]} {incr i} {
                 for {set j 0} {$j < [llength [lindex $mine $i]]} {incr j} {
                     set a [lindex $mine $i $j]
-                    set b [lindex [dict get $ref values] $i $j]
+                    set b [lindex [dict get $ref values] \
+                        [lsearch -real [dict get $ref index_1] [lindex [dict get $grid index_1] $i]] \
+                        [lsearch -real [dict get $ref index_2] [lindex [dict get $grid index_2] $j]]]
                     set e [expr {($a - $b) / max(abs(double($b)), $floor)}]
                     lappend errs $e
                     if {abs($e) > abs($worst)} {

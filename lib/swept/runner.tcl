@@ -13,6 +13,17 @@ namespace eval ::swept::runner {
     array set stats {ngspice_runs 0 cache_hits 0 decks 0 seconds 0.0}
     variable file_hashes
     array set file_hashes {}
+    # When ngspice cannot integrate a deck ("Timestep too small"), the deck is
+    # run again with these edits of its .options line, in order; the cache
+    # entry (still keyed by the original text) records which one was used.
+    # Measured: a plain-netlist OAI22 at SS failed with rshunt=1e12 at a
+    # floating internal node and passed with 1e13 and with 1e11, delays equal
+    # to 6 digits; a shunt of 1e10 moved some 0.5 V values by up to 13 %, so
+    # only a weaker shunt or another solver is tried.
+    variable solver_fallbacks {
+        {rshunt=1e12 rshunt=1e13}
+        {"klu rshunt=1e12" "rshunt=1e12"}
+    }
 }
 
 proc ::swept::runner::jobs {} {
@@ -178,10 +189,26 @@ proc ::swept::runner::run {jobs {label decks}} {
     }
     incr stats(decks) [llength $jobs]
     if {[llength $pending]} {
-        switch -- $opt(engine) {
-            local    { set errors [Pool $pending $label [llength $jobs]] }
-            parallel { set errors [Parallel $pending $label [llength $jobs]] }
-            default  { ::swept::fail RUN-4 "unknown engine $opt(engine)" }
+        set errors {}
+        while {[llength $pending]} {
+            switch -- $opt(engine) {
+                local    { set failed [Pool $pending $label [llength $jobs]] }
+                parallel { set failed [Parallel $pending $label [llength $jobs]] }
+                default  { ::swept::fail RUN-4 "unknown engine $opt(engine)" }
+            }
+            set pending {}
+            foreach f $failed {
+                lassign $f key job problem retryable
+                set next [expr {$retryable ? [fallback $job] : {}}]
+                if {[llength $next]} {
+                    lappend pending [list $key $next]
+                } else {
+                    lappend errors $problem
+                }
+            }
+            if {[llength $pending]} {
+                set label "$label (solver fallback)"
+            }
         }
         # Fill results for the decks just run (duplicates share the key).
         set i 0
@@ -199,6 +226,33 @@ proc ::swept::runner::run {jobs {label decks}} {
         }
     }
     return $results
+}
+
+# The job with its next solver fallback applied, or {} when none is left or
+# the edit does not apply to this deck.
+proc ::swept::runner::fallback {job} {
+    variable solver_fallbacks
+    set step [expr {[dict exists $job solver_step] ? [dict get $job solver_step] : 0}]
+    set orig [expr {[dict exists $job original] ? [dict get $job original] : [dict get $job text]}]
+    while {$step < [llength $solver_fallbacks]} {
+        set map [lindex $solver_fallbacks $step]
+        incr step
+        set lines {}
+        set changed 0
+        foreach line [split $orig \n] {
+            if {[string match -nocase .options* $line]} {
+                set new [string map $map $line]
+                if {$new ne $line} { set changed 1 }
+                set line $new
+            }
+            lappend lines $line
+        }
+        if {$changed} {
+            return [dict merge $job [dict create text [join $lines \n] original $orig \
+                solver_step $step solver [join $map " -> "]]]
+        }
+    }
+    return {}
 }
 
 proc ::swept::runner::prepare_rundir {key job} {
@@ -230,17 +284,21 @@ proc ::swept::runner::collect {key job dir status} {
         set probs [list "ngspice exit status $status"]
     }
     if {[llength $probs]} {
-        return "deck '[dict get $job name]' ([file join $dir deck.sp]): [join $probs {; }]"
+        set retry [regexp -nocase {timestep too small} [join [dict get $parsed errors] \n]]
+        set how [expr {[dict exists $job solver] ? " (with solver fallback [dict get $job solver])" : ""}]
+        return [list "deck '[dict get $job name]'$how ([file join $dir deck.sp]): [join $probs {; }]" $retry]
     }
     set vals [dict create]
     foreach m [dict get $job expect] {
         dict set vals [string tolower $m] [dict get $parsed values [string tolower $m]]
     }
-    cache_write $key $vals [dict get $job name]
+    set note [dict get $job name]
+    if {[dict exists $job solver]} { append note "\n# solver fallback: [dict get $job solver]" }
+    cache_write $key $vals $note
     if {!$opt(keep)} {
         file delete -force $dir
     }
-    return ""
+    return {}
 }
 
 # Local pool: one `xargs -P N` process starts the ngspice runs and prints
@@ -288,7 +346,7 @@ proc ::swept::runner::Pool {pending label total} {
     file delete $list
     Progress 1
     if {$P(done) != $P(n)} {
-        lappend P(errors) "the ngspice pool ended after [expr {$P(done)}] of $P(n) decks"
+        ::swept::fail RUN-6 "the ngspice pool ended after $P(done) of $P(n) decks"
     }
     return $P(errors)
 }
@@ -303,7 +361,7 @@ proc ::swept::runner::Finished {ch items} {
         lassign [dict get $items $dir] key job
         incr stats(ngspice_runs)
         set problem [collect $key $job $dir $status]
-        if {$problem ne ""} { lappend P(errors) $problem }
+        if {[llength $problem]} { lappend P(errors) [list $key $job {*}$problem] }
         incr P(done)
         Progress 0
     }
@@ -369,7 +427,7 @@ proc ::swept::runner::Parallel {pending label total} {
             close $f
         }
         set problem [collect $key $job $dir $status]
-        if {$problem ne ""} { lappend errors $problem }
+        if {[llength $problem]} { lappend errors [list $key $job {*}$problem] }
     }
     puts stderr "SWEPT: $label: [llength $pending] decks run by GNU parallel, [expr {$total - [llength $pending]}] from cache"
     return $errors

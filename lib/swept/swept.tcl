@@ -54,9 +54,10 @@ proc define_corner {args} {
     return
 }
 
-::swept::define_cmd_args define_cell {name -flavour R|L|SL [-netlist extracted|plain] [-edit {device param value}]}
+::swept::define_cmd_args define_cell {name -flavour R|L|SL [-netlist extracted|plain] [-edit {device param value}]\
+    [-max_slew time] [-max_load cap]}
 proc define_cell {args} {
-    ::swept::parse_key_args define_cell args keys {-flavour -netlist -edit}
+    ::swept::parse_key_args define_cell args keys {-flavour -netlist -edit -max_slew -max_load}
     ::swept::check_positional define_cell $args 1 1
     if {![info exists keys(-flavour)]} {
         ::swept::fail CMD-1 "define_cell: -flavour is required. Usage: [::swept::usage define_cell]"
@@ -65,7 +66,11 @@ proc define_cell {args} {
     set netlist [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
     ::swept::check_oneof define_cell -netlist $netlist {extracted plain}
     set edits [expr {[info exists keys(-edit)] ? [list $keys(-edit)] : {}}]
-    return [::swept::arcs::define_cell [lindex $args 0] $keys(-flavour) $netlist $edits]
+    set lim {}
+    foreach k {-max_slew -max_load} {
+        lappend lim [expr {[info exists keys($k)] ? [::swept::check_float define_cell $k $keys($k)] : ""}]
+    }
+    return [::swept::arcs::define_cell [lindex $args 0] $keys(-flavour) $netlist $edits {*}$lim]
 }
 
 ::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-engine local|parallel] [-sshloginfile file]}

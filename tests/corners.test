@@ -1,0 +1,161 @@
+# Milestone 1b: corners TT/FF/SS at nominal supply and at 0.5 V.  A fixed CI
+# sample (INVx1 and NOR3xp33, R) is characterised fresh at all six corners;
+# the committed R libraries of every corner serve the path checks.
+source [file join [file dirname [info script]] common.tcl]
+
+set ::corner_names {TT FF SS TT_lv FF_lv SS_lv}
+proc corner_libs {} {
+    if {[info exists ::corner_libs_memo]} { return $::corner_libs_memo }
+    swept_fresh
+    foreach m {TT FF SS} {
+        if {[catch {::swept::kit::corner $m}]} { define_corner $m -models $m }
+        define_corner ${m}_lv -models $m -reduced
+    }
+    define_cell INVx1 -flavour R
+    define_cell NOR3xp33 -flavour R
+    set t0 [clock milliseconds]
+    char_run -corners $::corner_names
+    puts "corner sample: [::swept::runner::stats], [expr {([clock milliseconds]-$t0)/1000.0}] s"
+    set out [dict create]
+    file mkdir /tmp/swept-tests/corners
+    foreach c $::corner_names {
+        set name [::swept::libwrite::lib_name R [::swept::kit::corner $c]]
+        dict set out $c /tmp/swept-tests/corners/$name.lib
+        write_lib [dict get $out $c] -corner $c -flavour R
+    }
+    set ::corner_libs_memo $out
+    return $out
+}
+set libs [corner_libs]
+
+# --- each library says its own conditions ------------------------------------
+foreach {c name vdd temp} {
+    TT swept_R_TT_0p70V_25C 0.7 25   FF swept_R_FF_0p77V_0C 0.77 0    SS swept_R_SS_0p63V_100C 0.63 100
+    TT_lv swept_R_TT_0p50V_25C 0.5 25 FF_lv swept_R_FF_0p50V_0C 0.5 0 SS_lv swept_R_SS_0p50V_100C 0.5 100
+} {
+    test corner-header-$c "$c: library name, nom_voltage, nom_temperature, voltage_map, operating_conditions" -body {
+        set lib [::swept::lib::read_library [dict get $libs $c]]
+        set oc [lindex [::swept::lib::groups $lib operating_conditions] 0]
+        list [lindex $lib 2 0] [::swept::lib::attr $lib nom_voltage] [::swept::lib::attr $lib nom_temperature] \
+            [lindex [::swept::lib::cattrs $lib voltage_map] 0] [::swept::lib::attr $oc voltage] \
+            [::swept::lib::attr $oc temperature] [expr {[::swept::lib::attr $lib default_operating_conditions] eq [lindex $oc 2 0]}]
+    } -result [list $name $vdd $temp [list VDD $vdd] $vdd $temp 1]
+}
+
+test corner-nominal-from-header {nominal supply and temperature are read from each shipped header} -body {
+    lmap m {TT FF SS} {
+        set h [::swept::kit::header [lindex [::swept::kit::lib_files R $m] 0]]
+        set c [::swept::kit::corner $m]
+        expr {[dict get $c vdd] == [dict get $h nom_voltage] && [dict get $c temp] == [dict get $h nom_temperature]}
+    }
+} -result {1 1 1}
+
+# --- Proof 1 at FF and SS: against the shipped tables ---------------------------
+foreach m {TT FF SS} {
+    foreach class {delay transition} {
+        test corner-accuracy-$m-$class "$m nominal: median |error| of $class vs the shipped tables at most 10 %" -body {
+            set errs {}
+            foreach r [::swept::report::accuracy_data $m] {
+                if {[dict get $r class] eq $class} {
+                    lappend errs {*}[lmap e [dict get $r errs] {expr {abs($e)}}]
+                }
+            }
+            set med [::swept::report::median $errs]
+            expr {[llength $errs] >= 196 && $med <= 0.10 ? "ok" : "median $med over [llength $errs]"}
+        } -result ok
+    }
+}
+
+test corner-no-reference-at-0p5 {at 0.5 V there is no shipped reference: nothing is compared} -body {
+    llength [::swept::report::accuracy_data {TT_lv FF_lv SS_lv}]
+} -result 0
+
+# --- committed R samples of every corner reproduced within 0.5 % ---------------
+foreach c $::corner_names {
+    test corner-samples-$c "$c: fresh INVx1/NOR3xp33 reproduce the committed R sample within 0.5 %" -body {
+        set name [file tail [dict get $libs $c]]
+        set r [compare_libs [dict get $libs $c] [file join $::swept_repo samples $name] 0.005]
+        expr {[string match "ok *" $r] ? "ok" : $r}
+    } -result ok
+}
+
+# --- Proof 2 at 0.5 V: off-grid points vs fresh ngspice -----------------------
+# Same points and the same bound as char.test (5 %, with the 0.5 ps floor whose
+# measured reason is written there).
+test corner-offgrid-0p5 {0.5 V at TT, FF, SS: off-grid points vs fresh ngspice within 5 % (0.5 ps floor)} -body {
+    set jobs {}
+    set meta {}
+    foreach c {TT_lv FF_lv SS_lv} {
+        set lib [::swept::lib::read_library [dict get $libs $c]]
+        foreach key [::swept::arcs::cell_keys] {
+            set cell [::swept::arcs::cell $key]
+            set lc [::swept::lib::group $lib cell [dict get $cell name]]
+            set g [::swept::arcs::grid $cell $c]
+            set s [dict get $g index_1]
+            set l [dict get $g index_2]
+            foreach arc [dict get $cell arcs] {
+                foreach edge {rise fall} {
+                    foreach {i j} {0 0 1 4 2 2 3 5 4 1 5 5 5 0 0 5} {
+                        set slew [expr {sqrt([lindex $s $i] * [lindex $s [expr {$i+1}]])}]
+                        set load [expr {sqrt([lindex $l $j] * [lindex $l [expr {$j+1}]])}]
+                        lappend jobs [::swept::arcs::point_job $cell $arc $edge $slew $load $c]
+                        lappend meta [list $cell $arc $edge $slew $load $lc $c]
+                    }
+                }
+            }
+        }
+    }
+    set meas [::swept::runner::run $jobs "off-grid at 0.5 V"]
+    set bad {}
+    set worst 0
+    foreach job $jobs m $meas x $meta {
+        lassign $x cell arc edge slew load lc c
+        lassign [::swept::arcs::point_values $cell $arc $edge $c $job $m] d t
+        set oe [::swept::arcs::out_edge [dict get $arc sense] $edge]
+        set tim [::swept::lib::timing_of $lc [dict get $cell info output] [dict get $arc pin] [dict get $arc when]]
+        foreach {kind spice} [list cell_$oe $d ${oe}_transition $t] {
+            set tab [::swept::lib::timing_table $tim $kind]
+            set v [::swept::interp::table2 [dict get $tab index_1] [dict get $tab index_2] [dict get $tab values] $slew $load]
+            set e [expr {($v - $spice) / max(abs($spice), 1.0)}]
+            if {abs($e) > abs($worst)} { set worst $e }
+            if {abs($e) > 0.05 && abs($v - $spice) > 0.5} {
+                lappend bad "$c [dict get $cell name] $kind slew=$slew load=$load lib=$v spice=$spice"
+            }
+        }
+    }
+    puts "off-grid at 0.5 V: [llength $jobs] decks, worst [format %+.2f [expr {100*$worst}]] %"
+    expr {[llength $jobs] > 0 && ![llength $bad] ? "ok" : $bad}
+} -result ok
+
+# --- Proof 2 at 0.5 V: a timed path of 9 different cells at each corner ------
+set ::corner_chain [::swept::path::chain {
+    INVx1 {NAND3xp33 A {B 1 C 1}} {NOR3xp33 A {B 0 C 0}} {AOI21xp5 B {A1 0 A2 1}}
+    {OAI22xp5 A1 {A2 0 B1 1 B2 0}} {MAJIxp5 A {B 1 C 0}} {XOR2xp5 A {B 0}} BUFx2 INVx4
+} R]
+foreach c {TT_lv FF_lv SS_lv} {
+    test corner-path-$c "$c: STA with the committed R library vs ngspice, 9-cell chain, within 10 % both edges" -body {
+        set lib [file join $::swept_repo samples [::swept::libwrite::lib_name R [::swept::kit::corner $c]].lib]
+        set r [::swept::path::compare $::corner_chain $lib 40 4 $c]
+        puts -nonewline "$c: [::swept::path::table $r]"
+        set errs [lmap row [dict get $r rows] {dict get $row error}]
+        set warn [llength [dict get $r sta warnings]]
+        expr {$warn == 0 && [llength $errs] == 2 && max(abs([lindex $errs 0]), abs([lindex $errs 1])) <= 0.10 ? "ok" : "errors $errs warnings $warn"}
+    } -result ok
+}
+
+# --- Proof 3: several corners at once in OpenSTA; SS > TT > FF at nominal -------
+test corner-sta-multi {define_corners ss tt ff with the committed R libraries: SS > TT > FF on both edges} -body {
+    set libs3 [dict create]
+    foreach {c m} {ss SS tt TT ff FF} {
+        dict set libs3 $c [file join $::swept_repo samples [::swept::libwrite::lib_name R [::swept::kit::corner $m]].lib]
+    }
+    set r [::swept::path::sta_corners $::corner_chain $libs3 40 4]
+    puts "multi-corner STA (ps): [lmap c {ss tt ff} {list $c [dict get $r $c rise] [dict get $r $c fall]}]"
+    set ok [llength [dict get $r warnings]]
+    foreach e {rise fall} {
+        if {!([dict get $r ss $e] > [dict get $r tt $e] && [dict get $r tt $e] > [dict get $r ff $e])} { incr ok }
+    }
+    set ok
+} -result 0
+
+cleanupTests

@@ -26,8 +26,10 @@ Other targets, run by hand:
 
 | target | product |
 |---|---|
-| `make samples` | `samples/swept_{R,L,SL}_TT_0p70V_25C.lib`, the committed TT samples (extracted netlists, 10 kinds each) |
+| `make libs-all` | all 18 libraries in `build/libs/`: R/L/SL x TT/FF/SS x nominal supply and 0.5 V, 10 kinds each (67,032 decks, about 10 min on 8 cores) |
+| `make samples` | the committed `samples/`: TT of every flavour, every corner and supply of R, TT 0.5 V of L and SL (copies from `libs-all`) |
 | `make report-full` | `reports/accuracy_TT.txt`: all 30 cells, extracted and plain, against the shipped tables |
+| `make report-corners` | the same for FF and SS, the tp_LH/tp_HL table at nominal vs 0.5 V (`reports/tp_TT.txt`), and OpenSTA/Yosys on all 18 libraries (`reports/libs_check.txt`) |
 | `make bench` | `reports/bench.txt`: decks per second at 1, 2 and all cores, and model loading against transient time |
 | `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` |
 
@@ -43,13 +45,28 @@ all cores).
 
     read_kit                               ;# $PDK_ROOT/asap7, $FLOW_HOME/platforms/asap7/lib/NLDM and lef
     define_corner TT -models TT            ;# supply and temperature from the shipped TT header
+    define_corner SS_lv -models SS -reduced  ;# 0.5 V (or -vdd V) at SS's own temperature
     define_cell NAND3xp33 -flavour R       ;# -netlist extracted (default) | plain
     char_run -jobs 8                       ;# progress: decks done/total, cache hits, time left
+    char_run -engine parallel [-sshloginfile hosts]  ;# the same decks through GNU parallel
     write_lib out/swept_R_TT.lib -corner TT -flavour R
     report_accuracy -file out/accuracy.txt ;# against the shipped tables, point by point
     check_lib_sta out/swept_R_TT.lib       ;# OpenSTA reads it: list of Warning/Error lines
     check_lib_yosys out/swept_R_TT.lib -design tests/cases/adder4.v -top adder4
     check_path -liberty out/swept_R_TT.lib -flavour R -cells {...}  ;# STA vs ngspice on a chain
+
+Library names say flavour, model corner, supply and temperature
+(`swept_R_SS_0p50V_100C`); each carries its own `operating_conditions`,
+`nom_voltage`, `nom_temperature` and `voltage_map`. At 0.5 V there is no
+shipped reference: SWEPT checks itself there against direct ngspice runs
+(off-grid points, timed paths). A delay that never completes is an error
+naming the deck; `define_cell -max_slew/-max_load` cuts the grid explicitly,
+and nothing is ever extrapolated or defaulted.
+
+`-engine parallel` hands the rendered run folders to GNU parallel (which also
+spreads them over hosts with `--sshloginfile`, sharing the work folder at the
+same path); results come back through the same cache. SLURM is not on this
+machine, so there is no `sbatch` engine yet.
 
 Each command prints its usage when given a wrong option. Errors read
 `Error SWEPT-<code>: ...` and name the cell, file, deck or measurement at
@@ -80,7 +97,11 @@ then tables, then writers. There is one file per concern in `lib/swept/`:
   `.spiceinit` and the ngspice version. It runs the misses as `ngspice -b` in
   a pool of N processes and writes each result atomically. A failed deck is an
   error naming the deck, ngspice's message and the missing measurement. The
-  decks that did finish stay cached. `char_run -engine parallel` hands the same
+  decks that did finish stay cached. A deck that ngspice cannot integrate
+  ("Timestep too small") is run once more with a weaker shunt (`rshunt=1e13`),
+  then without KLU. The cache entry notes the fallback, and if both fail the
+  deck is an error (reason and measurement in `runner.tcl`).
+  `char_run -engine parallel` hands the same
   run folders to GNU parallel instead.
 - `measure.tcl` parses `.meas` output. `arcs.tcl` builds one deck per arc,
   input edge, slew and load, and assembles the tables. `liberty_write.tcl`
