@@ -111,24 +111,8 @@ proc ::swept::arcs::point_job {cell arc in_edge slew load corner} {
     set pin [dict get $arc pin]
     set info [dict get $cell info]
     set out [dict get $info output]
-    # Port connections by name (port order differs between .sp and .cdl).
-    set nodes {}
-    foreach p [dict get $cell ports] {
-        set P [string toupper $p]
-        if {$P eq "VDD"} {
-            lappend nodes vdd
-        } elseif {$P eq "VSS"} {
-            lappend nodes vss
-        } elseif {$p eq $pin} {
-            lappend nodes in
-        } elseif {$p eq $out} {
-            lappend nodes out
-        } elseif {[dict exists $arc side $p]} {
-            lappend nodes [expr {[dict get $arc side $p] ? "vdd" : "vss"}]
-        } else {
-            ::swept::fail ARC-1 "[dict get $cell name]: port $p has no connection for arc from $pin"
-        }
-    }
+    set nodes [::swept::kit::port_nodes [dict get $cell name] [dict get $cell ports] \
+        [dict create $pin in $out out] [dict get $arc side]]
     set side {}
     dict for {k v} [dict get $arc side] { lappend side "$k=$v" }
     set models [::swept::kit::model_file [dict get $cond models]]

@@ -282,6 +282,28 @@ proc ::swept::kit::cell_netlist {cell flavour kind {edits {}}} {
     return [join $out \n]
 }
 
+# Nodes for a subcircuit instance, by port name (port order differs between
+# the .sp and .cdl netlists): supplies to vdd/vss, NETS (dict port -> node)
+# for the switching pin and the output, SIDE (dict port -> 0/1) to the rails.
+proc ::swept::kit::port_nodes {cell ports nets side} {
+    set nodes {}
+    foreach p $ports {
+        set P [string toupper $p]
+        if {$P eq "VDD"} {
+            lappend nodes vdd
+        } elseif {$P eq "VSS"} {
+            lappend nodes vss
+        } elseif {[dict exists $nets $p]} {
+            lappend nodes [dict get $nets $p]
+        } elseif {[dict exists $side $p]} {
+            lappend nodes [expr {[dict get $side $p] ? "vdd" : "vss"}]
+        } else {
+            ::swept::fail KIT-9 "$cell: port $p has no connection"
+        }
+    }
+    return $nodes
+}
+
 # Transistors of the plain (.cdl) netlist, for logic evaluation:
 # list of {name drain gate source type} with type n or p.
 proc ::swept::kit::transistors {cell flavour} {

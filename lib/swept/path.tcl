@@ -141,23 +141,9 @@ proc ::swept::path::stage_lines {chain} {
     set lines {}
     set i 0
     foreach s $stages {
-        set nodes {}
-        foreach p [dict get $s ports] {
-            set P [string toupper $p]
-            if {$P eq "VDD"} {
-                lappend nodes vdd
-            } elseif {$P eq "VSS"} {
-                lappend nodes vss
-            } elseif {$p eq [dict get $s pin]} {
-                lappend nodes [node $i $n]
-            } elseif {$p eq [dict get $s out]} {
-                lappend nodes [node [expr {$i + 1}] $n]
-            } elseif {[dict exists $s side $p]} {
-                lappend nodes [expr {[dict get $s side $p] ? "vdd" : "vss"}]
-            } else {
-                ::swept::fail PATH-6 "[dict get $s name]: port $p has no connection"
-            }
-        }
+        set nodes [::swept::kit::port_nodes [dict get $s name] [dict get $s ports] \
+            [dict create [dict get $s pin] [node $i $n] [dict get $s out] [node [expr {$i + 1}] $n]] \
+            [dict get $s side]]
         incr i
         lappend lines "X$i [join $nodes { }] [dict get $s name]"
     }
@@ -416,18 +402,20 @@ proc ::swept::path::sta_script {chain liberty vfile slew load {module swept_path
     return "[join $L \n]\n"
 }
 
-# Time the chain with OpenSTA and LIBERTY.  Returns dict: rise/fall ->
-# {out_edge delay transition} in ps, arcs (instance -> when used), warnings
-# (lines starting Warning/Error that sta printed), log (sta's output).
-proc ::swept::path::sta {chain liberty slew_ps load_ff} {
+# Write the chain's Verilog and the OpenSTA script for LIBS (one file, or a
+# dict corner -> file) into a fresh folder.  Returns {dir script time_scale}.
+proc ::swept::path::sta_prepare {chain libs slew_ps load_ff} {
     variable sta_count
-    if {![file readable $liberty]} {
-        ::swept::fail PATH-9 "Liberty file $liberty does not exist"
+    set files [expr {[llength $libs] > 1 ? [dict values $libs] : $libs}]
+    foreach lib $files {
+        if {![file readable $lib]} {
+            ::swept::fail PATH-9 "Liberty file $lib does not exist"
+        }
     }
     if {[auto_execok sta] eq ""} {
         ::swept::fail PATH-10 "sta (OpenSTA) not found on PATH"
     }
-    set hdr [::swept::kit::header [file normalize $liberty]]
+    set hdr [::swept::kit::header [file normalize [lindex $files 0]]]
     set ts [dict get $hdr time_scale]
     set cs [dict get $hdr cap_scale]
     set dir [::swept::kit::work sta [pid].[incr sta_count]]
@@ -437,11 +425,25 @@ proc ::swept::path::sta {chain liberty slew_ps load_ff} {
     set f [open $vfile w]
     puts -nonewline $f [verilog $chain]
     close $f
-    set script [file join $dir path.tcl]
+    if {[llength $libs] > 1} {
+        set norm {}
+        dict for {c lib} $libs { dict set norm $c [file normalize $lib] }
+    } else {
+        set norm [list [file normalize [lindex $libs 0]]]
+    }
+    set script [file join $dir sta.tcl]
     set f [open $script w]
-    puts -nonewline $f [sta_script $chain [file normalize $liberty] $vfile \
+    puts -nonewline $f [sta_script $chain $norm $vfile \
         [expr {$slew_ps * 1e-12 / $ts}] [expr {$load_ff * 1e-15 / $cs}]]
     close $f
+    return [list $dir $script $ts]
+}
+
+# Time the chain with OpenSTA and LIBERTY.  Returns dict: rise/fall ->
+# {out_edge delay transition} in ps, arcs (instance -> when used), warnings
+# (lines starting Warning/Error that sta printed), log (sta's output).
+proc ::swept::path::sta {chain liberty slew_ps load_ff} {
+    lassign [sta_prepare $chain [list $liberty] $slew_ps $load_ff] dir script ts
     set rc 0
     if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} log opts]} {
         set rc [lindex [dict get $opts -errorcode] 2]
@@ -501,29 +503,7 @@ proc ::swept::path::sta {chain liberty slew_ps load_ff} {
 # per corner).  LIBS: dict corner -> Liberty file.  Returns dict corner ->
 # {rise delay fall delay} in ps, plus key warnings (Warning/Error lines).
 proc ::swept::path::sta_corners {chain libs slew_ps load_ff} {
-    variable sta_count
-    dict for {c lib} $libs {
-        if {![file readable $lib]} {
-            ::swept::fail PATH-9 "Liberty file $lib does not exist"
-        }
-    }
-    set hdr [::swept::kit::header [file normalize [lindex [dict values $libs] 0]]]
-    set ts [dict get $hdr time_scale]
-    set cs [dict get $hdr cap_scale]
-    set dir [::swept::kit::work sta [pid].[incr sta_count]]
-    file delete -force $dir
-    file mkdir $dir
-    set vfile [file join $dir path.v]
-    set f [open $vfile w]
-    puts -nonewline $f [verilog $chain]
-    close $f
-    set norm {}
-    dict for {c lib} $libs { dict set norm $c [file normalize $lib] }
-    set script [file join $dir corners.tcl]
-    set f [open $script w]
-    puts -nonewline $f [sta_script $chain $norm $vfile \
-        [expr {$slew_ps * 1e-12 / $ts}] [expr {$load_ff * 1e-15 / $cs}]]
-    close $f
+    lassign [sta_prepare $chain $libs $slew_ps $load_ff] dir script ts
     if {[catch {exec sta -no_init -no_splash -exit $script 2>@1} log]} {
         ::swept::fail PATH-11 "OpenSTA run $script failed: $log"
     }
