@@ -21,7 +21,7 @@ export SWEPT_WORK := $(WORK)
 export SWEPT_JOBS := $(JOBS)
 export TMPDIR     := /tmp
 
-.PHONY: all lib test samples libs-all report-full report-corners bench refs deps clean
+.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean
 all: lib
 
 # --- set-up ---------------------------------------------------------------------
@@ -43,9 +43,14 @@ test: $(BUILD)/deps.stamp
 # --- committed products: by hand ---------------------------------------------------
 # All 18 libraries (R/L/SL x TT/FF/SS x nominal/0.5 V), 10 cell kinds each.
 libs-all: $(BUILD)/libs.stamp
-$(BUILD)/libs.stamp: $(BUILD)/deps.stamp scripts/corners.tcl $(SOURCES)
-	$(SWEPT) scripts/corners.tcl $(LIBS_DIR)
+$(BUILD)/libs.stamp: $(BUILD)/deps.stamp scripts/corners.tcl scripts/full_set.tcl $(SOURCES)
+	$(SWEPT) scripts/corners.tcl $(LIBS_DIR) reports $(BUILD)/reports
 	@touch $@
+
+# Playback, charge integral and sanity over the whole critical-charge set.
+qcrit-check: reports/qcrit_check.txt
+reports/qcrit_check.txt: $(BUILD)/libs.stamp scripts/qcrit_check.tcl
+	$(SWEPT) scripts/qcrit_check.tcl $@
 
 # The committed samples are copies of some of those.
 samples: $(addprefix samples/,$(addsuffix .lib,$(SAMPLE_NAMES)))
@@ -65,6 +70,7 @@ reports/libs_check.txt: $(BUILD)/libs.stamp scripts/check_libs.tcl
 
 bench: $(BUILD)/deps.stamp
 	$(SWEPT) scripts/bench.tcl reports/bench.txt
+	$(SWEPT) scripts/bench_qcrit.tcl reports/bench_qcrit.txt
 
 # Reference papers, copied by command (never retyped).
 refs:

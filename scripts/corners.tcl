@@ -1,23 +1,21 @@
 # All 18 libraries: 10 cell kinds x R/L/SL x TT/FF/SS at nominal supply and at
-# the reduced supply (0.5 V), extracted netlists.
-# Usage: swept scripts/corners.tcl OUTDIR
-set outdir [expr {[llength $argv] ? [lindex $argv 0] : "build/libs"}]
-read_kit
-foreach m {TT FF SS} {
-    define_corner $m -models $m
-    define_corner ${m}_lv -models $m -reduced
+# the reduced supply (0.5 V), extracted netlists, with delays and the critical
+# charge of the default strike; and the per-corner critical-charge reports.
+# Usage: swept scripts/corners.tcl LIBDIR REPORTDIR PICTUREDIR
+lassign $argv libdir repdir picdir
+foreach {v d} {libdir build/libs repdir reports picdir build/reports} {
+    if {[set $v] eq ""} { set $v $d }
 }
-foreach flavour {R L SL} {
-    foreach kind {INVx1 INVx4 NAND3xp33 NOR3xp33 AOI21xp5 OAI22xp5 MAJIxp5 XOR2xp5 BUFx2 NAND2xp5} {
-        define_cell $kind -flavour $flavour
-    }
-}
+source [file join [file dirname [info script]] full_set.tcl]
 char_run
-file mkdir $outdir
+file mkdir $libdir
 foreach corner [::swept::kit::corner_names] {
     foreach flavour {R L SL} {
         set name [::swept::libwrite::lib_name $flavour [::swept::kit::corner $corner]]
-        write_lib $outdir/$name.lib -corner $corner -flavour $flavour
-        puts "wrote $outdir/$name.lib"
+        write_lib $libdir/$name.lib -corner $corner -flavour $flavour
+        puts "wrote $libdir/$name.lib"
     }
+    set tag [::swept::report::qcrit_file_tag $corner]
+    report_qcrit -corner $corner -tsv $repdir/qcrit_$tag.tsv -histogram $repdir/qcrit_hist_$tag.txt \
+        -png $picdir/qcrit_hist_$tag.png
 }

@@ -40,6 +40,7 @@ proc ::swept_fresh {} {
     unset -nocomplain ::swept_ci_libs_memo
     ::swept::arcs::clear_cells
     ::swept::kit::clear_corners
+    ::swept::qcrit::clear
     ::swept::runner::reset_stats
     read_kit
     define_corner TT -models TT

@@ -20,7 +20,7 @@ proc ::swept::libwrite::lib_name {flavour corner {netlist extracted}} {
     return "swept_${flavour}_[dict get $corner models]_[vtag [dict get $corner vdd]]_[format %g $tt]C$suffix"
 }
 
-proc ::swept::libwrite::header {name corner cond templates netlist flavour} {
+proc ::swept::libwrite::header {name corner cond templates netlist flavour {qcrit 0}} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set oc "PVT_[vtag $vdd]_[format %g $temp]C"
@@ -62,6 +62,16 @@ proc ::swept::libwrite::header {name corner cond templates netlist flavour} {
         set maxslew [expr {max($maxslew, [tcl::mathfunc::max {*}[dict get $t index_1]])}]
     }
     lappend L "  default_max_transition : [fmt $maxslew];"
+    if {$qcrit} {
+        # SWEPT's critical charge: a user group on the output pin, one per
+        # (strike, struck state, input state, load).  OpenSTA reads it
+        # silently and cannot return it; ::swept::qcrit::read_lib can.
+        lappend L "  define_group (swept_qcrit, pin);"
+        foreach {a t} {strike string struck_state string side_inputs string load float
+                       tau_a float tau_b float qcrit_fC float q_sim_fC float runs integer} {
+            lappend L "  define ($a, swept_qcrit, $t);"
+        }
+    }
     return "[join $L \n]\n"
 }
 
@@ -83,7 +93,7 @@ proc ::swept::libwrite::table {kind tpl grid rows indent} {
     return $L
 }
 
-proc ::swept::libwrite::cell_fragment {res} {
+proc ::swept::libwrite::cell_fragment {res {qres {}}} {
     set cell [dict get $res cell]
     set info [dict get $cell info]
     set grid [dict get $res grid]
@@ -134,6 +144,23 @@ proc ::swept::libwrite::cell_fragment {res} {
         }
         lappend L "      \}"
     }
+    foreach q $qres {
+        set st [::swept::qcrit::strike [dict get $q strike]]
+        set side [dict get $q side]
+        set tag "[dict get $q strike]_[dict get $q state]_[join [lmap {k v} $side {string cat $k $v}] _]_[string map {. p} [fmt [dict get $q load]]]"
+        lappend L "      swept_qcrit ($tag) \{"
+        lappend L "        strike : \"[dict get $q strike]\";"
+        lappend L "        struck_state : \"[dict get $q state]\";"
+        lappend L "        side_inputs : \"[::swept::qcrit::side_text $side]\";"
+        lappend L "        when : \"[::swept::logic::when_string $side]\";"
+        lappend L "        load : [fmt [dict get $q load]];"
+        lappend L "        tau_a : [fmt [dict get $st tau_a]];"
+        lappend L "        tau_b : [fmt [dict get $st tau_b]];"
+        lappend L "        qcrit_fC : [fmt [expr {[dict get $q qcrit] * 1e15}]];"
+        lappend L "        q_sim_fC : [fmt [expr {[dict get $q q_sim] * 1e15}]];"
+        lappend L "        runs : [dict get $q runs];"
+        lappend L "      \}"
+    }
     lappend L "    \}"
     lappend L "  \}"
     return "[join $L \n]\n"
@@ -154,6 +181,7 @@ proc ::swept::libwrite::write {file keys corner_name} {
     file delete -force $parts
     file mkdir [file join $parts cells]
     set templates {}
+    set has_qcrit 0
     set cond [dict get $first cond]
     foreach key $keys {
         set res [::swept::arcs::result $key $corner_name]
@@ -167,12 +195,14 @@ proc ::swept::libwrite::write {file keys corner_name} {
                 ::swept::fail LIBW-2 "write_lib: cells disagree on $k ([dict get $res cond $k] vs [dict get $cond $k]); cannot share one library"
             }
         }
+        set qres [::swept::qcrit::cell_results $key $corner_name]
+        if {[llength $qres]} { set has_qcrit 1 }
         set f [open [file join $parts cells [dict get $res cell name].lib] w]
-        puts -nonewline $f [cell_fragment $res]
+        puts -nonewline $f [cell_fragment $res $qres]
         close $f
     }
     set f [open [file join $parts header.lib] w]
-    puts -nonewline $f [header $name $corner $cond $templates $netlist $flavour]
+    puts -nonewline $f [header $name $corner $cond $templates $netlist $flavour $has_qcrit]
     close $f
     merge $parts $file
     return $name

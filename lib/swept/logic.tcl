@@ -236,25 +236,18 @@ proc ::swept::logic::Literals {imps} {
     return $c
 }
 
-# Liberty 'when' text for a side-input assignment, kit style: "!B", "(A1 * !A2)".
-proc ::swept::logic::when_string {side} {
+# A side-input assignment as a condition: Liberty 'when' in the kit's style
+# ("!B", "(A1 * !A2)") or an SDF condition in Verilog style ("(A1 & ~A2)").
+proc ::swept::logic::cond_string {side not and} {
     set lits {}
     foreach p [lsort [dict keys $side]] {
-        lappend lits [expr {[dict get $side $p] ? $p : "!$p"}]
+        lappend lits [expr {[dict get $side $p] ? $p : "$not$p"}]
     }
     if {[llength $lits] == 1} { return [lindex $lits 0] }
-    return "([join $lits { * }])"
+    return "([join $lits " $and "])"
 }
-
-# SDF condition for the same assignment, Verilog style: "(A1 & ~A2)".
-proc ::swept::logic::sdf_cond_string {side} {
-    set lits {}
-    foreach p [lsort [dict keys $side]] {
-        lappend lits [expr {[dict get $side $p] ? $p : "~$p"}]
-    }
-    if {[llength $lits] == 1} { return [lindex $lits 0] }
-    return "([join $lits { & }])"
-}
+proc ::swept::logic::when_string {side} { cond_string $side ! * }
+proc ::swept::logic::sdf_cond_string {side} { cond_string $side ~ & }
 
 # Timing arcs of a cell: for each input pin, every side-input assignment that
 # makes the output sensitive to the pin (Boolean difference).  Returns a list

@@ -126,3 +126,112 @@ proc ::swept::report::accuracy {corners} {
     }
     return "[join $L \n]\n"
 }
+
+# --- critical charge ---------------------------------------------------------------------
+
+proc ::swept::report::qcrit_rows {corner} {
+    set rows {}
+    foreach r [::swept::qcrit::all_results] {
+        if {[dict get $r corner] ne $corner} continue
+        lappend rows $r
+    }
+    return $rows
+}
+
+# reports/qcrit_<corner>_<vdd>.tsv: one line per (cell, state, inputs, load, strike).
+proc ::swept::report::qcrit_tsv {corner file} {
+    set c [::swept::kit::corner $corner]
+    set L [list [join {cell flavour struck_state side_inputs load_fF tau_a_ps tau_b_ps qcrit_fC q_sim_fC runs} \t]]
+    foreach r [qcrit_rows $corner] {
+        set cell [dict get $r cell]
+        set st [::swept::qcrit::strike [dict get $r strike]]
+        lappend L [join [list [dict get $cell kind] [dict get $cell flavour] [dict get $r state] \
+            [::swept::qcrit::side_text [dict get $r side]] [dict get $r load] [dict get $st tau_a] [dict get $st tau_b] \
+            [format %.4f [expr {[dict get $r qcrit]*1e15}]] [format %.4f [expr {[dict get $r q_sim]*1e15}]] \
+            [dict get $r runs]] \t]
+    }
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    puts $f [join $L \n]
+    close $f
+    return [expr {[llength $L] - 1}]
+}
+
+proc ::swept::report::qcrit_file_tag {corner} {
+    set c [::swept::kit::corner $corner]
+    return "[dict get $c models]_[::swept::libwrite::vtag [dict get $c vdd]]"
+}
+
+# Histogram of critical charge per flavour: a short text table, and a gnuplot
+# picture when PNG is given.  Bins are logarithmic (charges span decades).
+proc ::swept::report::qcrit_histogram {corner {png ""}} {
+    set rows [qcrit_rows $corner]
+    if {![llength $rows]} {
+        ::swept::fail REP-3 "no critical charges at corner $corner (char_run with a strike first)"
+    }
+    set qs [lmap r $rows {expr {[dict get $r qcrit]*1e15}}]
+    set lo [expr {floor(log10([tcl::mathfunc::min {*}$qs]) * 4) / 4.0}]
+    set hi [expr {ceil(log10([tcl::mathfunc::max {*}$qs]) * 4) / 4.0 + 1e-9}]
+    set edges {}
+    for {set e $lo} {$e <= $hi} {set e [expr {$e + 0.25}]} { lappend edges $e }
+    set flavours [lsort -unique [lmap r $rows {dict get $r cell flavour}]]
+    array set n {}
+    foreach r $rows {
+        set q [expr {log10([dict get $r qcrit]*1e15)}]
+        set b [expr {int(floor(($q - $lo) / 0.25))}]
+        incr n([dict get $r cell flavour],$b)
+    }
+    set c [::swept::kit::corner $corner]
+    set L {}
+    lappend L "Critical charge histogram, $corner ([dict get $c models] [dict get $c vdd] V [dict get $c temp] C), [llength $rows] cases"
+    lappend L [format "%-17s %s" "qcrit fC" [join [lmap fl $flavours {format %5s $fl}] " "]]
+    set data {}
+    for {set b 0} {$b < [llength $edges] - 1} {incr b} {
+        set a [expr {pow(10, [lindex $edges $b])}]
+        set z [expr {pow(10, [lindex $edges [expr {$b+1}]])}]
+        set cnt [lmap fl $flavours {expr {[info exists n($fl,$b)] ? $n($fl,$b) : 0}}]
+        lappend L [format "%7.3g - %-7.3g %s" $a $z [join [lmap x $cnt {format %5d $x}] " "]]
+        lappend data [list [expr {sqrt($a*$z)}] {*}$cnt]
+    }
+    foreach fl $flavours {
+        set v [lmap r $rows {expr {[dict get $r cell flavour] eq $fl ? [dict get $r qcrit]*1e15 : [continue]}}]
+        lappend L [format "%-3s median %.3g fC, min %.3g, max %.3g" $fl [median $v] \
+            [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v]]
+    }
+    if {$png ne ""} {
+        plot_histogram $png $flavours $data "Critical charge, $corner ([dict get $c vdd] V)"
+    }
+    return "[join $L \n]\n"
+}
+
+proc ::swept::report::plot_histogram {png flavours data title} {
+    if {[auto_execok gnuplot] eq ""} {
+        ::swept::fail REP-4 "gnuplot is not installed (make deps installs gnuplot-nox)"
+    }
+    file mkdir [file dirname $png]
+    set dat [file rootname $png].dat
+    set f [open $dat w]
+    foreach row $data { puts $f [join $row " "] }
+    close $f
+    set cols {}
+    set i 2
+    foreach fl $flavours {
+        lappend cols "'$dat' using 1:$i with histeps lw 2 title '$fl'"
+        incr i
+    }
+    set gp [file rootname $png].gp
+    set f [open $gp w]
+    puts $f "set terminal pngcairo size 640,400"
+    puts $f "set output '$png'"
+    puts $f "set title '$title'"
+    puts $f "set logscale x"
+    puts $f "set xlabel 'critical charge (fC)'"
+    puts $f "set ylabel 'cases'"
+    puts $f "set grid"
+    puts $f "plot [join $cols {, }]"
+    close $f
+    if {[catch {exec gnuplot $gp 2>@1} err]} {
+        ::swept::fail REP-4 "gnuplot failed on $gp: $err"
+    }
+    file delete $dat $gp
+}

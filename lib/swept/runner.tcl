@@ -256,7 +256,9 @@ proc ::swept::runner::fallback {job} {
 }
 
 proc ::swept::runner::prepare_rundir {key job} {
-    set dir [::swept::kit::work runs $key]
+    # One folder per process and deck: two SWEPT runs sharing a work folder
+    # never touch each other's run; the cache entry is what they share.
+    set dir [::swept::kit::work runs $key.[pid]]
     file mkdir $dir
     set f [open [file join $dir deck.sp] w]
     fconfigure $f -translation lf
@@ -280,7 +282,11 @@ proc ::swept::runner::collect {key job dir status} {
     }
     set parsed [::swept::measure::parse_log $text]
     set probs [::swept::measure::problems $parsed [dict get $job expect]]
-    if {$status != 0 && ![llength $probs]} {
+    # ngspice exits 1 when any .meas fails; that is expected for an optional
+    # measurement (a crossing that does not happen) and for nothing else.
+    set optional [expr {[dict exists $job optional] ? [string tolower [dict get $job optional]] : {}}]
+    set unexplained [lmap m [dict get $parsed failed] {expr {$m in $optional ? [continue] : $m}}]
+    if {$status != 0 && ![llength $probs] && ([llength $unexplained] || ![llength [dict get $parsed failed]])} {
         set probs [list "ngspice exit status $status"]
     }
     if {[llength $probs]} {
@@ -291,6 +297,14 @@ proc ::swept::runner::collect {key job dir status} {
     set vals [dict create]
     foreach m [dict get $job expect] {
         dict set vals [string tolower $m] [dict get $parsed values [string tolower $m]]
+    }
+    # Optional measurements (e.g. crossings that exist only when the output
+    # flips) are kept when present and simply absent otherwise.
+    if {[dict exists $job optional]} {
+        foreach m [dict get $job optional] {
+            set m [string tolower $m]
+            if {[dict exists $parsed values $m]} { dict set vals $m [dict get $parsed values $m] }
+        }
     }
     set note [dict get $job name]
     if {[dict exists $job solver]} { append note "\n# solver fallback: [dict get $job solver]" }

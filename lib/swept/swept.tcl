@@ -12,7 +12,7 @@ namespace eval ::swept {
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach f {cmd liberty_read kit logic decks measure runner arcs liberty_write interp report tools path} {
+foreach f {cmd liberty_read kit logic decks measure runner arcs qcrit liberty_write interp report tools path} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f
@@ -73,9 +73,33 @@ proc define_cell {args} {
     return [::swept::arcs::define_cell [lindex $args 0] $keys(-flavour) $netlist $edits {*}$lim]
 }
 
-::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-engine local|parallel] [-sshloginfile file]}
+::swept::define_cmd_args define_strike {name [-tau_a time] [-tau_b time] [-polarity auto|fall|rise] [-node OUT]}
+proc define_strike {args} {
+    ::swept::parse_key_args define_strike args keys {-tau_a -tau_b -polarity -node}
+    ::swept::check_positional define_strike $args 1 1
+    set name [lindex $args 0]
+    if {[info exists keys(-tau_a)] != [info exists keys(-tau_b)]} {
+        ::swept::fail CMD-1 "define_strike: give both -tau_a and -tau_b. Usage: [::swept::usage define_strike]"
+    }
+    if {[info exists keys(-tau_a)]} {
+        set ta [::swept::check_float define_strike -tau_a $keys(-tau_a)]
+        set tb [::swept::check_float define_strike -tau_b $keys(-tau_b)]
+    } elseif {[dict exists $::swept::qcrit::known $name]} {
+        lassign [dict get $::swept::qcrit::known $name] ta tb
+    } else {
+        ::swept::fail CMD-1 "define_strike: $name is not a known strike ([join [dict keys $::swept::qcrit::known] {, }]); give -tau_a and -tau_b"
+    }
+    set pol [expr {[info exists keys(-polarity)] ? $keys(-polarity) : "auto"}]
+    ::swept::check_oneof define_strike -polarity $pol {auto fall rise}
+    set node [expr {[info exists keys(-node)] ? $keys(-node) : "OUT"}]
+    ::swept::qcrit::define_strike $name $ta $tb $pol $node
+    return
+}
+
+::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-what delay|qcrit|all] [-strikes {names}]\
+    [-loads {caps}] [-qcrit_method secant|bisect] [-engine local|parallel] [-sshloginfile file]}
 proc char_run {args} {
-    ::swept::parse_key_args char_run args keys {-jobs -corners -engine -sshloginfile}
+    ::swept::parse_key_args char_run args keys {-jobs -corners -engine -sshloginfile -what -strikes -loads -qcrit_method}
     ::swept::check_positional char_run $args 0 0
     if {![llength [::swept::arcs::cell_keys]]} {
         ::swept::fail CMD-8 "char_run: no cells defined (define_cell first)"
@@ -93,12 +117,35 @@ proc char_run {args} {
     if {[info exists keys(-sshloginfile)]} {
         ::swept::runner::configure -sshloginfile $keys(-sshloginfile)
     }
+    set strikes [expr {[info exists keys(-strikes)] ? $keys(-strikes) : [::swept::qcrit::strike_names]}]
+    set what [expr {[info exists keys(-what)] ? $keys(-what) : ([llength $strikes] ? "all" : "delay")}]
+    ::swept::check_oneof char_run -what $what {delay qcrit all}
     set corners [::swept::corners_or_default [expr {[info exists keys(-corners)] ? $keys(-corners) : ""}]]
     set t0 [clock milliseconds]
-    set n [::swept::arcs::char_run $corners]
-    set st [::swept::runner::stats]
-    ::swept::info_msg [format "char_run: %d decks, %d ngspice runs, %d cache hits, %.1f s" \
-        $n [dict get $st ngspice_runs] [dict get $st cache_hits] [expr {([clock milliseconds]-$t0)/1000.0}]]
+    set n 0
+    if {$what in {delay all}} {
+        set n [::swept::arcs::char_run $corners]
+        set st [::swept::runner::stats]
+        ::swept::info_msg [format "char_run: %d delay decks, %d ngspice runs, %d cache hits, %.1f s" \
+            $n [dict get $st ngspice_runs] [dict get $st cache_hits] [expr {([clock milliseconds]-$t0)/1000.0}]]
+    }
+    if {$what in {qcrit all}} {
+        if {![llength $strikes]} {
+            define_strike finfet7
+            set strikes finfet7
+        }
+        foreach sn $strikes { ::swept::qcrit::strike $sn }
+        set loads [expr {[info exists keys(-loads)] ? $keys(-loads) : $::swept::qcrit::loads}]
+        foreach l $loads { ::swept::check_float char_run -loads $l }
+        if {[info exists keys(-qcrit_method)]} {
+            ::swept::check_oneof char_run -qcrit_method $keys(-qcrit_method) {secant bisect}
+            set ::swept::qcrit::method $keys(-qcrit_method)
+        }
+        lassign [::swept::qcrit::char_run $corners $strikes $loads] np runs el
+        ::swept::info_msg [format "char_run: critical charge of %d (cell, state, inputs, load, corner, strike) cases, %d strike decks (%.1f per case), %.1f s" \
+            $np $runs [expr {$np ? double($runs)/$np : 0}] $el]
+        incr n $runs
+    }
     return $n
 }
 
@@ -118,10 +165,28 @@ proc report_accuracy {args} {
     set corners [::swept::corners_or_default [expr {[info exists keys(-corner)] ? $keys(-corner) : ""}]]
     set text [::swept::report::accuracy $corners]
     if {[info exists keys(-file)]} {
-        file mkdir [file dirname $keys(-file)]
-        set f [open $keys(-file) w]
-        puts -nonewline $f $text
-        close $f
+        ::swept::write_text $keys(-file) $text
+    }
+    puts -nonewline $text
+    return
+}
+
+::swept::define_cmd_args report_qcrit {[-corner name] [-tsv file] [-histogram file.txt] [-png file.png]}
+proc report_qcrit {args} {
+    ::swept::parse_key_args report_qcrit args keys {-corner -tsv -histogram -png}
+    ::swept::check_positional report_qcrit $args 0 0
+    set corners [::swept::corners_or_default [expr {[info exists keys(-corner)] ? $keys(-corner) : ""}]]
+    if {[llength $corners] != 1} {
+        ::swept::fail CMD-9 "report_qcrit: several corners ([join $corners {, }]); choose one with -corner"
+    }
+    set c [lindex $corners 0]
+    if {[info exists keys(-tsv)]} {
+        ::swept::report::qcrit_tsv $c $keys(-tsv)
+    }
+    set png [expr {[info exists keys(-png)] ? $keys(-png) : ""}]
+    set text [::swept::report::qcrit_histogram $c $png]
+    if {[info exists keys(-histogram)]} {
+        ::swept::write_text $keys(-histogram) $text
     }
     puts -nonewline $text
     return
@@ -133,6 +198,13 @@ proc runner_stats {} {
 }
 
 # --- helpers behind the commands -------------------------------------------------------
+
+proc ::swept::write_text {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
 
 proc ::swept::env_path {var sub} {
     if {![info exists ::env($var)]} {

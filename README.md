@@ -51,6 +51,9 @@ all cores).
     char_run -engine parallel [-sshloginfile hosts]  ;# the same decks through GNU parallel
     write_lib out/swept_R_TT.lib -corner TT -flavour R
     report_accuracy -file out/accuracy.txt ;# against the shipped tables, point by point
+    define_strike finfet7                  ;# or -tau_a T -tau_b T [-polarity auto|fall|rise]
+    char_run -what all                     ;# delays, then critical charge by search on the strike
+    report_qcrit -corner TT -tsv reports/qcrit_TT_0p70V.tsv -png build/reports/qcrit.png
     check_lib_sta out/swept_R_TT.lib       ;# OpenSTA reads it: list of Warning/Error lines
     check_lib_yosys out/swept_R_TT.lib -design tests/cases/adder4.v -top adder4
     check_path -liberty out/swept_R_TT.lib -flavour R -cells {...}  ;# STA vs ngspice on a chain
@@ -122,6 +125,38 @@ capacitance. It runs with `.options klu rshunt=1e12 autostop`. It measures:
 
 One deck per point costs 10-400 ms; model loading is about 10 ms of that (see
 `reports/bench.txt`).
+
+## Critical charge
+
+`define_strike` describes a double-exponential strike current at the cell
+output. SWEPT writes the current as a positive magnitude,
+I(t) = I0 (e^{-t/tau_fall} - e^{-t/tau_rise}), with tau_rise = min(tau_a, tau_b)
+and tau_fall = max(tau_a, tau_b). The current always drives the node away
+from its held value: it discharges a high node and charges a low one. The
+collected charge is Q = I0 |tau_b - tau_a|.
+
+The reference paper's Table 2 lists tau_a < tau_b, which makes its formula
+negative as written. Its strikes are available as `paper_chain1..3` (10/360,
+10/560 and 10/2000 ps). The default, `finfet7` (2/10 ps), is a stated
+assumption for a 7 nm fin junction, not a measurement.
+
+The critical charge is the smallest Q whose peak excursion of the output
+reaches VDD/2. SWEPT finds it for every input state that holds the output
+high or low, at loads of 0.72, 2.88 and 11.52 fF (`-loads`), at every corner:
+
+1. Bracket from C*VDD/2.
+2. Close in with Illinois regula falsi and a probe across the estimate, down
+   to 0.5 % of Q. `-qcrit_method bisect` is the plain reference.
+3. Report the upper end of the bracket.
+
+Each step is one cached deck (`templates/strike.sp`), and all open searches
+run together each round. The simulator's integral of the current through a
+0 V sense source must match the analytic Q within 1 %; otherwise the run is
+an error. Results go to `reports/qcrit_<corner>_<vdd>.tsv` and to a text
+histogram per corner (a PNG picture in `build/reports/`). In Liberty they are
+`swept_qcrit` groups on the output pin (`define_group`/`define` in the
+header). OpenSTA reads them silently; `::swept::qcrit::read_lib` reads them
+back.
 
 ## Accuracy (measured; details in `reports/`)
 
