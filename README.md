@@ -17,10 +17,11 @@ package is missing.
     make test    # run the tests (CI runs this through .ci/run)
 
 `make lib` characterises ten cell kinds in the R flavour at TT (0.7 V, 25 C)
-from the kit's extracted netlists. It writes
-`build/lib/swept_R_TT_0p70V_25C.lib` and an accuracy report beside it. A cold
-run takes about 40 s on 8 cores. A warm run takes seconds, because results are
-cached by deck text.
+from the kit's extracted netlists: delays, and the critical charge under the
+default strike. It writes `build/lib/swept_R_TT_0p70V_25C.lib`, and beside it
+an accuracy report, the critical-charge TSV and a histogram picture. A cold
+run takes about a minute on 8 cores. A warm run takes seconds, because
+results are cached by deck text.
 
 Other targets, run by hand:
 
@@ -169,6 +170,25 @@ Against the shipped TT tables, over every point of every table of all 30 cells
 
 The worst points are at the slowest input slew with the lightest load. There
 SWEPT's `cell_fall` is 4-7 ps above the kit's, on delays of 0-30 ps.
+
+At FF and SS (nominal supply, `reports/accuracy_{FF,SS}.txt`):
+
+| corner | extracted delay | extracted transition | plain delay | plain transition |
+|---|---|---|---|---|
+| FF | 2.0 % | 1.5 % | 6.3 % | 6.5 % |
+| SS | 3.4 % | 2.9 % | 5.7 % | 5.4 % |
+
+Critical charge (`reports/qcrit_check.txt`) covers 3,348 cases (10 kinds x 3
+flavours x 6 corners x every held input state x 3 loads):
+
+- 19,816 strike decks, 5.9 per case.
+- Playback at 0.99 Q and 1.01 Q: 3,348 of 3,348 cases land below and above
+  VDD/2 as expected.
+- Simulated against analytic charge: worst 0.013 %.
+- Sanity: no case violates the load, supply or INVx4 > INVx1 ordering.
+- Median critical charge by flavour is SL > L > R at every corner. At the same
+  supply, a lower threshold voltage gives the restoring transistor more
+  current, so more charge is needed to flip the output.
 
 Off-grid points (geometric midpoints), interpolated from the written Liberty
 as OpenSTA does and compared with fresh ngspice runs: median 0.16 %, worst
