@@ -104,60 +104,9 @@ set ::offgrid_cells {}
 foreach key [::swept::arcs::cell_keys] {
     if {[string match */extracted $key]} { lappend ::offgrid_cells $key }
 }
-proc offgrid_check {} {
-    set jobs {}
-    set meta {}
-    foreach key $::offgrid_cells {
-        set cell [::swept::arcs::cell $key]
-        set lib [::swept::lib::read_library [dict get $::libs [dict get $cell flavour]]]
-        set lc [::swept::lib::group $lib cell [dict get $cell name]]
-        set g [::swept::arcs::grid $cell TT]
-        set s [dict get $g index_1]
-        set l [dict get $g index_2]
-        foreach arc [dict get $cell arcs] {
-            if {[dict get $arc default]} continue
-            foreach edge {rise fall} {
-                foreach {i j} {0 0 1 4 2 2 3 5 4 1 5 5 5 0 0 5} {
-                    set slew [expr {sqrt([lindex $s $i] * [lindex $s [expr {$i+1}]])}]
-                    set load [expr {sqrt([lindex $l $j] * [lindex $l [expr {$j+1}]])}]
-                    lappend jobs [::swept::arcs::point_job $cell $arc $edge $slew $load TT]
-                    lappend meta [list $cell $arc $edge $slew $load $lc]
-                }
-            }
-        }
-    }
-    set meas [::swept::runner::run $jobs "off-grid check"]
-    set worst 0.0
-    set where ""
-    set errs {}
-    set beyond 0
-    set floor_fail {}
-    foreach job $jobs m $meas x $meta {
-        lassign $x cell arc edge slew load lc
-        lassign [::swept::arcs::point_values $cell $arc $edge TT $job $m] d t
-        set oe [::swept::arcs::out_edge [dict get $arc sense] $edge]
-        set tim [::swept::lib::timing_of $lc [dict get $cell info output] [dict get $arc pin] [dict get $arc when]]
-        foreach {kind spice} [list cell_$oe $d ${oe}_transition $t] {
-            set tab [::swept::lib::timing_table $tim $kind]
-            set v [::swept::interp::table2 [dict get $tab index_1] [dict get $tab index_2] [dict get $tab values] $slew $load]
-            set e [expr {($v - $spice) / max(abs($spice), 1.0)}]
-            lappend errs [expr {abs($e)}]
-            set what "[dict get $cell name] [dict get $arc pin] [dict get $arc when] $kind slew=[format %.3g $slew] load=[format %.3g $load]: lib [format %.4g $v] spice [format %.4g $spice]"
-            if {abs($e) > 0.05} {
-                incr beyond
-                if {abs($v - $spice) > 0.5} { lappend floor_fail $what }
-            }
-            if {abs($e) > abs($worst)} {
-                set worst $e
-                set where $what
-            }
-        }
-    }
-    puts "off-grid: [llength $jobs] decks, [llength $errs] values, median |error| [format %.2f [expr {100*[::swept::report::median $errs]}]] %,\
-worst [format %+.2f [expr {100*$worst}]] % ($where); $beyond beyond 5 %"
-    return [dict create worst $worst where $where n [llength $errs] beyond $beyond floor_fail $floor_fail]
-}
-set ::og [offgrid_check]
+set ::og [::swept::arcs::offgrid_check $::offgrid_cells TT $libs]
+puts "off-grid: [dict get $::og decks] decks, [dict get $::og n] values, median |error| [format %.2f [expr {100*[dict get $::og median]}]] %,\
+worst [format %+.2f [expr {100*[dict get $::og worst]}]] % ([dict get $::og where]); [dict get $::og beyond] beyond 5 %"
 
 test offgrid-1 {off-grid points vs fresh ngspice: every value within 5 % (or 0.5 ps, see above)} -body {
     expr {[dict get $::og n] > 0 && ![llength [dict get $::og floor_fail]] ? "ok" : [dict get $::og floor_fail]}

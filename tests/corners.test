@@ -82,50 +82,14 @@ foreach c $::corner_names {
 # --- Proof 2 at 0.5 V: off-grid points vs fresh ngspice -----------------------
 # Same points and the same bound as char.test (5 %, with the 0.5 ps floor whose
 # measured reason is written there).
-test corner-offgrid-0p5 {0.5 V at TT, FF, SS: off-grid points vs fresh ngspice within 5 % (0.5 ps floor)} -body {
-    set jobs {}
-    set meta {}
-    foreach c {TT_lv FF_lv SS_lv} {
-        set lib [::swept::lib::read_library [dict get $libs $c]]
-        foreach key [::swept::arcs::cell_keys] {
-            set cell [::swept::arcs::cell $key]
-            set lc [::swept::lib::group $lib cell [dict get $cell name]]
-            set g [::swept::arcs::grid $cell $c]
-            set s [dict get $g index_1]
-            set l [dict get $g index_2]
-            foreach arc [dict get $cell arcs] {
-                foreach edge {rise fall} {
-                    foreach {i j} {0 0 1 4 2 2 3 5 4 1 5 5 5 0 0 5} {
-                        set slew [expr {sqrt([lindex $s $i] * [lindex $s [expr {$i+1}]])}]
-                        set load [expr {sqrt([lindex $l $j] * [lindex $l [expr {$j+1}]])}]
-                        lappend jobs [::swept::arcs::point_job $cell $arc $edge $slew $load $c]
-                        lappend meta [list $cell $arc $edge $slew $load $lc $c]
-                    }
-                }
-            }
-        }
-    }
-    set meas [::swept::runner::run $jobs "off-grid at 0.5 V"]
-    set bad {}
-    set worst 0
-    foreach job $jobs m $meas x $meta {
-        lassign $x cell arc edge slew load lc c
-        lassign [::swept::arcs::point_values $cell $arc $edge $c $job $m] d t
-        set oe [::swept::arcs::out_edge [dict get $arc sense] $edge]
-        set tim [::swept::lib::timing_of $lc [dict get $cell info output] [dict get $arc pin] [dict get $arc when]]
-        foreach {kind spice} [list cell_$oe $d ${oe}_transition $t] {
-            set tab [::swept::lib::timing_table $tim $kind]
-            set v [::swept::interp::table2 [dict get $tab index_1] [dict get $tab index_2] [dict get $tab values] $slew $load]
-            set e [expr {($v - $spice) / max(abs($spice), 1.0)}]
-            if {abs($e) > abs($worst)} { set worst $e }
-            if {abs($e) > 0.05 && abs($v - $spice) > 0.5} {
-                lappend bad "$c [dict get $cell name] $kind slew=$slew load=$load lib=$v spice=$spice"
-            }
-        }
-    }
-    puts "off-grid at 0.5 V: [llength $jobs] decks, worst [format %+.2f [expr {100*$worst}]] %"
-    expr {[llength $jobs] > 0 && ![llength $bad] ? "ok" : $bad}
-} -result ok
+foreach c {TT_lv FF_lv SS_lv} {
+    test corner-offgrid-$c "$c: off-grid points vs fresh ngspice within 5 % (0.5 ps floor), none beyond 10 %" -body {
+        set og [::swept::arcs::offgrid_check [::swept::arcs::cell_keys] $c [dict create R [dict get $libs $c]]]
+        puts "off-grid at $c: [dict get $og decks] decks, worst [format %+.2f [expr {100*[dict get $og worst]}]] %"
+        expr {[dict get $og n] > 0 && ![llength [dict get $og floor_fail]] && abs([dict get $og worst]) <= 0.10
+              ? "ok" : "[dict get $og floor_fail] worst [dict get $og worst]"}
+    } -result ok
+}
 
 # --- Proof 2 at 0.5 V: a timed path of 9 different cells at each corner ------
 set ::corner_chain [::swept::path::chain {

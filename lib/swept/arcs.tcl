@@ -314,3 +314,61 @@ proc ::swept::arcs::result_keys {} {
     variable results
     return [lsort [array names results]]
 }
+
+# Off-grid check: geometric midpoints of grid intervals, spread over the grid,
+# for every measured arc of the cells KEYS at CORNER; the library value is
+# looked up in the written Liberty LIBS (dict flavour -> file) as OpenSTA does
+# (bilinear) and compared with a fresh ngspice run.  Returns a dict: n, worst,
+# where, beyond (count over 5 %), floor_fail (over 5 % and over 0.5 time units).
+proc ::swept::arcs::offgrid_check {keys corner libs} {
+    set jobs {}
+    set meta {}
+    foreach key $keys {
+        set cell [cell $key]
+        set lib [::swept::lib::read_library [dict get $libs [dict get $cell flavour]]]
+        set lc [::swept::lib::group $lib cell [dict get $cell name]]
+        set g [grid $cell $corner]
+        set s [dict get $g index_1]
+        set l [dict get $g index_2]
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc default]} continue
+            foreach edge {rise fall} {
+                foreach {i j} {0 0 1 4 2 2 3 5 4 1 5 5 5 0 0 5} {
+                    set slew [expr {sqrt([lindex $s $i] * [lindex $s [expr {$i+1}]])}]
+                    set load [expr {sqrt([lindex $l $j] * [lindex $l [expr {$j+1}]])}]
+                    lappend jobs [point_job $cell $arc $edge $slew $load $corner]
+                    lappend meta [list $cell $arc $edge $slew $load $lc]
+                }
+            }
+        }
+    }
+    set meas [::swept::runner::run $jobs "off-grid check $corner"]
+    set worst 0.0
+    set where ""
+    set errs {}
+    set beyond 0
+    set floor_fail {}
+    foreach job $jobs m $meas x $meta {
+        lassign $x cell arc edge slew load lc
+        lassign [point_values $cell $arc $edge $corner $job $m] d t
+        set oe [out_edge [dict get $arc sense] $edge]
+        set tim [::swept::lib::timing_of $lc [dict get $cell info output] [dict get $arc pin] [dict get $arc when]]
+        foreach {kind spice} [list cell_$oe $d ${oe}_transition $t] {
+            set tab [::swept::lib::timing_table $tim $kind]
+            set v [::swept::interp::table2 [dict get $tab index_1] [dict get $tab index_2] [dict get $tab values] $slew $load]
+            set e [expr {($v - $spice) / max(abs($spice), 1.0)}]
+            lappend errs [expr {abs($e)}]
+            set what "[dict get $cell name] [dict get $arc pin] [dict get $arc when] $kind slew=[format %.3g $slew] load=[format %.3g $load]: lib [format %.4g $v] spice [format %.4g $spice]"
+            if {abs($e) > 0.05} {
+                incr beyond
+                if {abs($v - $spice) > 0.5} { lappend floor_fail $what }
+            }
+            if {abs($e) > abs($worst)} {
+                set worst $e
+                set where $what
+            }
+        }
+    }
+    return [dict create n [llength $errs] decks [llength $jobs] worst $worst where $where beyond $beyond \
+        floor_fail $floor_fail median [::swept::report::median $errs]]
+}

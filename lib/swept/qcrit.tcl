@@ -246,25 +246,18 @@ proc ::swept::qcrit::record {sVar q m exc} {
     dict set s last_q $q
     dict set s last_m $m
     dict set s last_exc $exc
-    if {$m >= 0} {
-        if {[dict exists $s hi] && [dict get $s moved] eq "hi"} {
-            dict set s wlo [expr {([dict exists $s wlo] ? [dict get $s wlo] : 1.0) * 0.5}]
-        } else {
-            dict set s wlo 1.0
-        }
-        dict set s whi 1.0
-        dict set s hi [list $q $m]
-        dict set s moved hi
+    # Illinois: when the same end moves twice running, halve the weight of
+    # the other end's margin so the estimate leaves it.
+    set side [expr {$m >= 0 ? "hi" : "lo"}]
+    set other [expr {$m >= 0 ? "lo" : "hi"}]
+    if {[dict exists $s $side] && [dict get $s moved] eq $side} {
+        dict set s w$other [expr {([dict exists $s w$other] ? [dict get $s w$other] : 1.0) * 0.5}]
     } else {
-        if {[dict exists $s lo] && [dict get $s moved] eq "lo"} {
-            dict set s whi [expr {([dict exists $s whi] ? [dict get $s whi] : 1.0) * 0.5}]
-        } else {
-            dict set s whi 1.0
-        }
-        dict set s wlo 1.0
-        dict set s lo [list $q $m]
-        dict set s moved lo
+        dict set s w$other 1.0
     }
+    dict set s w$side 1.0
+    dict set s $side [list $q $m]
+    dict set s moved $side
 }
 
 # Run every search in PROBLEMS to its resolution.  Returns the list of result
