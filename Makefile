@@ -21,7 +21,7 @@ export SWEPT_WORK := $(WORK)
 export SWEPT_JOBS := $(JOBS)
 export TMPDIR     := /tmp
 
-.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean
+.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains
 all: lib
 
 # --- set-up ---------------------------------------------------------------------
@@ -67,6 +67,11 @@ reports/tp_%.txt: $(BUILD)/libs.stamp scripts/tp_report.tcl
 	$(SWEPT) scripts/tp_report.tcl $@ $(LIBS_DIR) $*
 reports/libs_check.txt: $(BUILD)/libs.stamp scripts/check_libs.tcl
 	$(SWEPT) scripts/check_libs.tcl $@ $(LIBS_DIR)
+
+# The SET surrogate against ngspice on the proof chains (tests/cases/chains).
+set-chains: reports/chains.tsv
+reports/chains.tsv: $(BUILD)/deps.stamp scripts/set_chains.tcl $(SOURCES)
+	$(SWEPT) scripts/set_chains.tcl reports
 
 bench: $(BUILD)/deps.stamp
 	$(SWEPT) scripts/bench.tcl reports/bench.txt

@@ -7,7 +7,9 @@ foreach {v d} {libdir build/libs repdir reports picdir build/reports} {
     if {[set $v] eq ""} { set $v $d }
 }
 source [file join [file dirname [info script]] full_set.tcl]
-char_run
+# Delays and critical charge (the SET tables of all 18 are 'make set-all').
+char_run -what delay
+char_run -what qcrit
 file mkdir $libdir
 foreach corner [::swept::kit::corner_names] {
     foreach flavour {R L SL} {

@@ -1,6 +1,7 @@
 # Default sample: the ten cell kinds (the eight SET kinds plus BUFx2 and
 # NAND2xp5, which Yosys's ABC needs) in the R flavour at TT, extracted
-# netlists: delays, and critical charge under the default strike.
+# netlists: delays, critical charge under the default strike, and the SET
+# tables (filtering edges, width transfer, strike widths) of the surrogate.
 # Usage: swept scripts/default_sample.tcl OUTDIR
 set outdir [expr {[llength $argv] ? [lindex $argv 0] : "build/lib"}]
 read_kit
@@ -12,5 +13,7 @@ define_strike finfet7
 char_run
 set name [write_lib $outdir/swept_R_TT_0p70V_25C.lib -corner TT]
 puts "wrote $outdir/$name.lib"
+write_set_tables $outdir/swept_set_R_TT_0p70V_25C.set -corner TT -flavour R
+puts "wrote $outdir/swept_set_R_TT_0p70V_25C.set"
 report_accuracy -file $outdir/accuracy_R_TT.txt
 report_qcrit -corner TT -tsv $outdir/qcrit_R_TT.tsv -png $outdir/qcrit_R_TT.png

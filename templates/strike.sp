@@ -28,4 +28,9 @@ VSENSE strike @TO@ 0
 * the transient's width at VDD/2 (present only when the output flips)
 .meas tran t_half_1 WHEN v(out)=@V_HALF@ CROSS=1
 .meas tran t_half_2 WHEN v(out)=@V_HALF@ CROSS=2
+* the slopes of its edges: crossings of 40 % and 60 % of VDD (present when passed)
+.meas tran t_40_1 WHEN v(out)=@V_40@ CROSS=1
+.meas tran t_40_2 WHEN v(out)=@V_40@ CROSS=2
+.meas tran t_60_1 WHEN v(out)=@V_60@ CROSS=1
+.meas tran t_60_2 WHEN v(out)=@V_60@ CROSS=2
 .end

@@ -127,3 +127,19 @@ proc compare_libs {fresh committed tol} {
     return "ok $n"
 }
 
+
+# A row of UNMET.md (the one list of unmet figures) by its id: returns the
+# measured value (the first number in its 'measured' column) and its bound.
+proc ::swept_unmet_row {id} {
+    set f [open [file join $::swept_repo UNMET.md]]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        set cells [lmap c [split [string trim $line |] |] {string trim $c}]
+        if {[lindex $cells 0] eq $id} {
+            regexp {[-+]?[0-9]+(\.[0-9]+)?} [lindex $cells 3] v
+            return [list $v [lindex $cells 2]]
+        }
+    }
+    error "UNMET.md has no row $id"
+}

@@ -180,12 +180,13 @@ proc ::swept::arcs::grid {cell corner} {
 
 # Characterise every defined cell at every CORNER.  Jobs of all cells go to the
 # runner together so the pool stays full.
-proc ::swept::arcs::char_run {corners} {
+proc ::swept::arcs::char_run {corners {keys {}}} {
     variable cells
     variable results
+    if {![llength $keys]} { set keys [cell_keys] }
     set jobs {}
     set where {}
-    foreach key [cell_keys] {
+    foreach key $keys {
         set cell $cells($key)
         foreach corner $corners {
             set g [grid $cell $corner]
@@ -228,7 +229,7 @@ some grid point, cut the grid explicitly with define_cell -max_slew/-max_load.)"
         set tab($key,$corner,$ai,${oe}_transition,$si,$li) $t
         lappend cap($key,$corner,[dict get $arc pin],$edge) $c
     }
-    foreach key [cell_keys] {
+    foreach key $keys {
         set cell $cells($key)
         foreach corner $corners {
             set g [grid $cell $corner]

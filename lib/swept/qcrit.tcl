@@ -116,7 +116,9 @@ proc ::swept::qcrit::side_text {side} {
 }
 
 # One strike deck as a runner job: charge Q (coulombs) at problem P.
-proc ::swept::qcrit::job {p q} {
+# WINDOW (seconds, optional) lengthens the simulated time after the strike
+# (a node struck far above its critical charge recovers slowly).
+proc ::swept::qcrit::job {p q {window 0}} {
     variable window_taus
     variable window_min
     set cell [dict get $p cell]
@@ -133,7 +135,7 @@ proc ::swept::qcrit::job {p q} {
     set nodes [::swept::kit::port_nodes [dict get $cell name] [dict get $cell ports] \
         [dict create $out out] [dict get $p side]]
     set t0 5e-12
-    set tstop [expr {$t0 + max($window_taus * $tauf, $window_min)}]
+    set tstop [expr {$t0 + max($window_taus * $tauf, $window_min, $window)}]
     # The step must resolve the rising edge of the current.
     set tmax [expr {min($taur / 10.0, 1e-12)}]
     set models [::swept::kit::model_file [dict get $cond models]]
@@ -150,11 +152,12 @@ proc ::swept::qcrit::job {p q} {
         FROM [expr {$high ? "out" : "0"}] TO [expr {$high ? "0" : "out"}] T_STRIKE [$num $t0] \
         TSTEP [$num $tmax] TSTOP [$num $tstop] TMAX [$num $tmax] \
         T_FINAL [$num [expr {$t0 + 0.98 * ($tstop - $t0)}]] T_CHECK [$num [expr {$t0 / 2.0}]] \
-        V_HALF [$num [expr {[dict get $cond vdd] / 2.0}]] PEAK [expr {$high ? "MIN" : "MAX"}]]
+        V_HALF [$num [expr {[dict get $cond vdd] / 2.0}]] V_40 [$num [expr {[dict get $cond vdd] * 0.4}]] \
+        V_60 [$num [expr {[dict get $cond vdd] * 0.6}]] PEAK [expr {$high ? "MIN" : "MAX"}]]
     set name "[dict get $cell name] [dict get $p state] [side_text [dict get $p side]] load=[dict get $p load]\
 strike=[dict get $st name] Q=[format %.5g [expr {$q * 1e15}]]fC \[$corner [dict get $cell netlist]\]"
     return [dict create name $name text [::swept::decks::render strike.sp $values] \
-        expect {v_out_initial v_peak q_sim v_out_final} optional {t_half_1 t_half_2} q $q window [expr {$tstop - $t0}] \
+        expect {v_out_initial v_peak q_sim v_out_final} optional {t_half_1 t_half_2 t_40_1 t_40_2 t_60_1 t_60_2} q $q window [expr {$tstop - $t0}] \
         taur $taur tauf $tauf]
 }
 
@@ -191,132 +194,49 @@ proc ::swept::qcrit::first_guess {p} {
     return [expr {$c * [dict get $cond vdd] / 2.0}]
 }
 
-# Next charge to try for a search, from its state; sets 'done' when the bracket
-# is closed to the resolution.
-proc ::swept::qcrit::next_q {sVar} {
+# How far the output moved from its held value (guides the bracketing).
+proc ::swept::qcrit::excursion {p job meas} {
+    set high [expr {[dict get $p state] eq "high"}]
+    return [expr {$high ? [dict get $meas v_out_initial] - [dict get $meas v_peak] : [dict get $meas v_peak] - [dict get $meas v_out_initial]}]
+}
+
+proc ::swept::qcrit::what {p} {
+    return "[dict get $p cell name] [dict get $p state] [side_text [dict get $p side]] load=[dict get $p load] [dict get $p corner]"
+}
+
+proc ::swept::qcrit::half {p} {
+    set cond [::swept::arcs::conditions [dict get $p cell] [dict get $p corner]]
+    return [expr {[dict get $cond vdd] / 2.0}]
+}
+
+# Run every search in PROBLEMS to its resolution (search room).  Returns the
+# list of result dicts: problem fields plus qcrit (C), q_sim (C), runs, q_lo.
+proc ::swept::qcrit::search {problems {label qcrit}} {
+    variable max_rounds
+    variable q_check
     variable resolution
     variable q_min
     variable q_max
     variable method
-    upvar 1 $sVar s
-    set haveLo [dict exists $s lo]
-    set haveHi [dict exists $s hi]
-    if {!$haveLo || !$haveHi} {
-        # Bracketing: step away from the side we are on.
-        set q [dict get $s last_q]
-        set m [dict get $s last_m]
-        if {$method eq "secant" && [dict exists $s last_exc] && [dict get $s last_exc] > 0} {
-            # Excursion roughly proportional to charge below the flip: aim past it.
-            set ratio [expr {[dict get $s half] / [dict get $s last_exc]}]
-            set f [expr {$haveHi ? max(0.25, min(0.8, $ratio * 0.9)) : max(1.25, min(8.0, $ratio * 1.2))}]
-        } else {
-            set f [expr {$haveHi ? 0.25 : 4.0}]
-        }
-        set next [expr {$q * $f}]
-        if {$next < $q_min || $next > $q_max} {
-            ::swept::fail QC-5 "[dict get $s what]: no bracket in [format %.3g [expr {$q_min*1e15}]]..[format %.3g [expr {$q_max*1e15}]] fC: the output [expr {$haveHi ? "flips at every charge tried down to" : "never crosses VDD/2 up to"}] [format %.4g [expr {$q*1e15}]] fC"
-        }
-        return $next
-    }
-    lassign [dict get $s lo] qlo mlo
-    lassign [dict get $s hi] qhi mhi
-    if {$qhi - $qlo <= $resolution * $qhi} {
-        dict set s done 1
-        return {}
-    }
-    if {$method eq "bisect"} {
-        return [expr {($qlo + $qhi) / 2.0}]
-    }
-    # Illinois regula falsi on the margin, then a probe just across the
-    # estimate so that the bracket closes from both sides.
-    set wlo [expr {[dict exists $s wlo] ? [dict get $s wlo] : 1.0}]
-    set whi [expr {[dict exists $s whi] ? [dict get $s whi] : 1.0}]
-    set a [expr {$mlo * $wlo}]
-    set b [expr {$mhi * $whi}]
-    set est [expr {$qlo - $a * ($qhi - $qlo) / ($b - $a)}]
-    set off [expr {0.4 * $resolution * $est}]
-    set est [expr {[dict get $s moved] eq "lo" ? $est + $off : $est - $off}]
-    set lim [expr {0.1 * ($qhi - $qlo)}]
-    return [expr {min($qhi - $lim * 0.01, max($qlo + $lim * 0.01, $est))}]
-}
-
-proc ::swept::qcrit::record {sVar q m exc} {
-    upvar 1 $sVar s
-    dict incr s runs
-    dict set s last_q $q
-    dict set s last_m $m
-    dict set s last_exc $exc
-    # Illinois: when the same end moves twice running, halve the weight of
-    # the other end's margin so the estimate leaves it.
-    set side [expr {$m >= 0 ? "hi" : "lo"}]
-    set other [expr {$m >= 0 ? "lo" : "hi"}]
-    if {[dict exists $s $side] && [dict get $s moved] eq $side} {
-        dict set s w$other [expr {([dict exists $s w$other] ? [dict get $s w$other] : 1.0) * 0.5}]
-    } else {
-        dict set s w$other 1.0
-    }
-    dict set s w$side 1.0
-    dict set s $side [list $q $m]
-    dict set s moved $side
-}
-
-# Run every search in PROBLEMS to its resolution.  Returns the list of result
-# dicts: problem fields plus qcrit (C), q_sim (C), runs, margin_lo/hi.
-proc ::swept::qcrit::search {problems {label qcrit}} {
-    variable max_rounds
-    variable q_check
-    set states {}
-    foreach p $problems {
-        set cond [::swept::arcs::conditions [dict get $p cell] [dict get $p corner]]
-        lappend states [dict create runs 0 last_q [first_guess $p] moved none \
-            half [expr {[dict get $cond vdd] / 2.0}] \
-            what "[dict get $p cell name] [dict get $p state] [side_text [dict get $p side]] load=[dict get $p load] [dict get $p corner]"]
-    }
-    set round 0
-    set pending [lsearch -all [lrepeat [llength $states] 1] 1]
-    set next_qs [lmap s $states {dict get $s last_q}]
-    while {[llength $pending]} {
-        if {[incr round] > $max_rounds} {
-            ::swept::fail QC-6 "qcrit search did not close in $max_rounds rounds"
-        }
-        set jobs {}
-        foreach i $pending {
-            lappend jobs [job [lindex $problems $i] [lindex $next_qs $i]]
-        }
-        set meas [::swept::runner::run $jobs "$label round $round"]
-        set still {}
-        foreach i $pending j $jobs m $meas {
-            set p [lindex $problems $i]
-            set s [lindex $states $i]
-            set mg [margin $p $j $m]
-            set high [expr {[dict get $p state] eq "high"}]
-            set exc [expr {$high ? [dict get $m v_out_initial] - [dict get $m v_peak] : [dict get $m v_peak] - [dict get $m v_out_initial]}]
-            record s [dict get $j q] $mg $exc
-            # Keep the deck of the smallest flipping charge for the checks.
-            if {$mg >= 0} {
-                dict set s hi_job $j
-                dict set s hi_meas $m
-            }
-            set q [next_q s]
-            lset states $i $s
-            if {![dict exists $s done]} {
-                lset next_qs $i $q
-                lappend still $i
-            }
-        }
-        set pending $still
-    }
+    set cfg [dict create job ::swept::qcrit::job margin ::swept::qcrit::margin \
+        excursion ::swept::qcrit::excursion first ::swept::qcrit::first_guess \
+        what ::swept::qcrit::what half_of ::swept::qcrit::half \
+        resolution $resolution x_min $q_min x_max $q_max method $method max_rounds $max_rounds \
+        unit_scale 1e-15 unit fC code QC-5 \
+        msg_all_pass "the output flips at every charge tried down to" \
+        msg_none_pass "the output never crosses VDD/2 up to"]
+    set found [::swept::search::run $problems $cfg $label]
     set out {}
-    foreach p $problems s $states {
-        set j [dict get $s hi_job]
-        set m [dict get $s hi_meas]
+    foreach p $problems f $found {
+        set j [dict get $f job]
+        set m [dict get $f meas]
         set qa [q_analytic $j]
         set qs [dict get $m q_sim]
         if {abs($qs - $qa) > $q_check * $qa} {
             ::swept::fail QC-7 "deck '[dict get $j name]': simulated charge [format %.5g [expr {$qs*1e15}]] fC differs from the analytic [format %.5g [expr {$qa*1e15}]] fC by more than [format %g [expr {100*$q_check}]] % (time step or window too coarse)"
         }
-        lappend out [dict merge $p [dict create qcrit [dict get $j q] q_sim $qs runs [dict get $s runs] \
-            q_lo [lindex [dict get $s lo] 0]]]
+        lappend out [dict merge $p [dict create qcrit [dict get $f x] q_sim $qs runs [dict get $f runs] \
+            q_lo [dict get $f x_lo]]]
     }
     return $out
 }

@@ -12,7 +12,7 @@ namespace eval ::swept {
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach f {cmd liberty_read kit logic decks measure runner arcs qcrit liberty_write interp report tools path} {
+foreach f {cmd liberty_read kit logic decks measure runner search arcs qcrit setchar netlist liberty_write set_tables surrogate cone setproof interp report tools path} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f
@@ -96,7 +96,7 @@ proc define_strike {args} {
     return
 }
 
-::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-what delay|qcrit|all] [-strikes {names}]\
+::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-what delay|qcrit|set|all] [-strikes {names}]\
     [-loads {caps}] [-qcrit_method secant|bisect] [-engine local|parallel] [-sshloginfile file]}
 proc char_run {args} {
     ::swept::parse_key_args char_run args keys {-jobs -corners -engine -sshloginfile -what -strikes -loads -qcrit_method}
@@ -119,21 +119,24 @@ proc char_run {args} {
     }
     set strikes [expr {[info exists keys(-strikes)] ? $keys(-strikes) : [::swept::qcrit::strike_names]}]
     set what [expr {[info exists keys(-what)] ? $keys(-what) : ([llength $strikes] ? "all" : "delay")}]
-    ::swept::check_oneof char_run -what $what {delay qcrit all}
+    ::swept::check_oneof char_run -what $what {delay qcrit set all}
+    # The SET tables read the delay tables (tp, dt, pin capacitance): a set
+    # run characterises delays first (served by the cache when done before).
+    if {$what eq "set"} { set what {delay set} }
     set corners [::swept::corners_or_default [expr {[info exists keys(-corners)] ? $keys(-corners) : ""}]]
     set t0 [clock milliseconds]
     set n 0
-    if {$what in {delay all}} {
+    if {"delay" in $what || "all" in $what} {
         set n [::swept::arcs::char_run $corners]
         set st [::swept::runner::stats]
         ::swept::info_msg [format "char_run: %d delay decks, %d ngspice runs, %d cache hits, %.1f s" \
             $n [dict get $st ngspice_runs] [dict get $st cache_hits] [expr {([clock milliseconds]-$t0)/1000.0}]]
     }
-    if {$what in {qcrit all}} {
-        if {![llength $strikes]} {
-            define_strike finfet7
-            set strikes finfet7
-        }
+    if {("qcrit" in $what || "all" in $what || "set" in $what) && ![llength $strikes]} {
+        define_strike finfet7
+        set strikes finfet7
+    }
+    if {"qcrit" in $what || "all" in $what} {
         foreach sn $strikes { ::swept::qcrit::strike $sn }
         set loads [expr {[info exists keys(-loads)] ? $keys(-loads) : $::swept::qcrit::loads}]
         foreach l $loads { ::swept::check_float char_run -loads $l }
@@ -145,6 +148,12 @@ proc char_run {args} {
         ::swept::info_msg [format "char_run: critical charge of %d (cell, state, inputs, load, corner, strike) cases, %d strike decks (%.1f per case), %.1f s" \
             $np $runs [expr {$np ? double($runs)/$np : 0}] $el]
         incr n $runs
+    }
+    if {"set" in $what || "all" in $what} {
+        lassign [::swept::setchar::char_run $corners $strikes] decks runs el
+        ::swept::info_msg [format "char_run: SET tables (filtering edges, width transfer, strike widths): %d decks, %d ngspice runs, %.1f s" \
+            $decks $runs $el]
+        incr n $decks
     }
     return $n
 }

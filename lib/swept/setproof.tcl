@@ -1,0 +1,281 @@
+# SET proof room: runs the surrogate (both models) and the ngspice playback
+# of the same netlists on a set of chains, flavours and corners, and reports
+# per-stage and whole-chain errors, the regions, filtering disagreements, the
+# broadening direction and k.  Used by scripts/set_chains.tcl (reports) and
+# tests/set.test (CI sample).
+#
+# Stimuli of each chain (stated here, chosen from the chain's own first stage):
+#   wide    trapezoid at the input, width 6 x tp1, edge 5 ps (10-90 %)
+#   narrow  trapezoid at the input, width 2 x tp1, edge 5 ps
+#   strike  the default strike at n1 with 3 x its critical charge there
+# where tp1 is the first stage's leading-edge delay at that edge and its load.
+# Pulse polarity: rise = 0->1->0 at the stimulated net.
+
+namespace eval ::swept::setproof {
+    variable edge 5.0
+    variable wide 6.0
+    variable narrow 2.0
+    variable strike_ratio 3.0
+    variable strike finfet7
+}
+
+# Chain nodes in order: in, n1 .. n19, out (the dummies are not chain nodes).
+proc ::swept::setproof::chain_nets {nl} {
+    set out {}
+    foreach n [concat [dict get $nl inputs] [lsort -dictionary [dict keys [dict get $nl nets]]] [dict get $nl outputs]] {
+        if {[regexp {^(in|n\d+|out)$} $n] && $n ni $out} { lappend out $n }
+    }
+    return [lsort -command {apply {{a b} {
+        set ka [expr {$a eq "in" ? 0 : ($a eq "out" ? 1000 : [string range $a 1 end])}]
+        set kb [expr {$b eq "in" ? 0 : ($b eq "out" ? 1000 : [string range $b 1 end])}]
+        expr {$ka - $kb}
+    }}} $out]
+}
+
+# The stimuli of one chain at one corner (see above).
+proc ::swept::setproof::stimuli {nl data} {
+    variable edge
+    variable wide
+    variable narrow
+    variable strike_ratio
+    variable strike
+    set out {}
+    foreach pol {rise fall} {
+        set dcv [::swept::netlist::dc $nl [dict create in [expr {$pol eq "rise" ? 0 : 1}]]]
+        set probe [::swept::surrogate::propagate $nl $dcv $data paper \
+            [dict create net in width 1000.0 edge $edge polarity $pol]]
+        set tp1 [dict get [lindex $probe 1] tp_ps]
+        foreach {tag m} [list wide $wide narrow $narrow] {
+            lappend out [dict create stim $tag pol $pol dcv $dcv \
+                site [dict create net in width [format %.4g [expr {$m * $tp1}]] edge $edge polarity $pol]]
+        }
+        # The strike at n1: its state follows from the input's DC value.
+        set inst [lindex [dict get $nl nets n1 driver] 0]
+        set sp [::swept::surrogate::strike_pulse $nl $dcv $data $inst $strike 1.0]
+        set q [format %.4g [expr {$strike_ratio * [dict get $sp qcrit]}]]
+        lappend out [dict create stim strike pol [expr {[dict get $dcv n1] ? "fall" : "rise"}] dcv $dcv \
+            site [dict create net n1 strike $strike charge $q]]
+    }
+    return $out
+}
+
+# Run everything.  Returns dict: cases (list), k (dict "fl,corner" -> k fit),
+# runs (set decks/ngspice runs), surrogate_us, playback_decks.
+proc ::swept::setproof::run {cases_dir flavours corners chains} {
+    set cases {}
+    set jobs {}
+    set kfits [dict create]
+    set us 0
+    set st0 [::swept::runner::stats]
+    foreach fl $flavours {
+        foreach corner $corners {
+            foreach ch $chains {
+                set file [file join $cases_dir chain_${ch}_$fl.v]
+                set nl [::swept::netlist::read $file chain_${ch}_$fl]
+                set data [::swept::surrogate::prepare $nl $corner [list $::swept::setproof::strike]]
+                dict set kfits $fl,$corner [dict get $data $fl set k]
+                foreach s [stimuli $nl $data] {
+                    set c [dict create chain $ch flavour $fl corner $corner \
+                        vdd [dict get [::swept::kit::corner $corner] vdd] stim [dict get $s stim] pol [dict get $s pol] \
+                        site [dict get $s site] nets [chain_nets $nl]]
+                    foreach model $::swept::surrogate::models {
+                        set t [clock microseconds]
+                        set rows [::swept::surrogate::propagate $nl [dict get $s dcv] $data $model [dict get $s site]]
+                        incr us [expr {[clock microseconds] - $t}]
+                        dict set c rows_$model $rows
+                    }
+                    set job [::swept::cone::job $nl [dict get $s dcv] [dict get $s site] $corner $data]
+                    dict set c job $job
+                    dict set c dcv [dict get $s dcv]
+                    lappend jobs $job
+                    lappend cases $c
+                }
+            }
+        }
+    }
+    set st1 [::swept::runner::stats]
+    set meas [::swept::runner::run $jobs "SET chain playback"]
+    set out {}
+    foreach c $cases m $meas {
+        dict set c sim [::swept::cone::measured [dict get $c job] $m [dict get $c dcv]]
+        dict unset c job
+        lappend out $c
+    }
+    set st2 [::swept::runner::stats]
+    return [dict create cases $out k $kfits surrogate_us $us playback_decks [llength $jobs] \
+        char_decks [expr {[dict get $st1 decks] - [dict get $st0 decks]}] \
+        char_runs [expr {[dict get $st1 ngspice_runs] - [dict get $st0 ngspice_runs]}] \
+        playback_runs [expr {[dict get $st2 ngspice_runs] - [dict get $st1 ngspice_runs]}]]
+}
+
+# Rows of one case along the chain: list of dicts net stage cell region
+# w_sim w_paper w_transfer.
+proc ::swept::setproof::stage_rows {c} {
+    set byp [dict create]
+    set byt [dict create]
+    foreach r [dict get $c rows_paper] { dict set byp [dict get $r net] $r }
+    foreach r [dict get $c rows_transfer] { dict set byt [dict get $r net] $r }
+    set out {}
+    foreach n [dict get $c nets] {
+        if {![dict exists $byp $n]} continue
+        set p [dict get $byp $n]
+        set t [dict get $byt $n]
+        lappend out [dict create net $n stage [dict get $p stage] cell [dict get $p cell] \
+            region [dict get $p region] region_transfer [dict get $t region] \
+            w_in_paper [dict get $p width_in_ps] w_in_transfer [dict get $t width_in_ps] \
+            w_sim [dict get $c sim $n width] w_paper [dict get $p width_ps] w_transfer [dict get $t width_ps]]
+    }
+    return $out
+}
+
+proc ::swept::setproof::chains_tsv {res} {
+    set L {}
+    lappend L "# SET chains: surrogate (paper model = width_model_ps; SWEPT's transfer model = width_transfer_ps) vs ngspice"
+    lappend L "# playback of the same netlist (width_sim_ps); widths at VDD/2 in ps, 0 = filtered.  stimulus: wide/narrow"
+    lappend L "# trapezoid at the input (6 / 2 x the first stage's tp, edge 5 ps) or strike (finfet7, 3 x qcrit at n1)."
+    lappend L [join {chain flavour corner vdd polarity stimulus stage net cell region width_sim_ps width_model_ps width_transfer_ps region_transfer} \t]
+    foreach c [dict get $res cases] {
+        foreach r [stage_rows $c] {
+            lappend L [join [list [dict get $c chain] [dict get $c flavour] [dict get $c corner] [format %.2f [dict get $c vdd]] \
+                [dict get $c pol] [dict get $c stim] [dict get $r stage] [dict get $r net] [dict get $r cell] [dict get $r region] \
+                [format %.2f [dict get $r w_sim]] [format %.2f [dict get $r w_paper]] [format %.2f [dict get $r w_transfer]] \
+                [dict get $r region_transfer]] \t]
+        }
+    }
+    return "[join $L \n]\n"
+}
+
+proc ::swept::setproof::k_tsv {res} {
+    set L {}
+    lappend L "# k = filter_width / tp over every arc, pulse polarity, edge and load of the SET sweeps of the cells in"
+    lappend L "# the chains (spread: 10th..90th percentile); runs = ngspice decks of the filtering-edge searches."
+    lappend L "# The paper's k = 1.1 (0.25 um bulk) is for comparison only."
+    lappend L [join {flavour corner vdd k spread_lo spread_hi k_min k_max points runs} \t]
+    dict for {key k} [dict get $res k] {
+        lassign [split $key ,] fl corner
+        lappend L [join [list $fl $corner [format %.2f [dict get [::swept::kit::corner $corner] vdd]] \
+            [format %.3f [dict get $k k]] [format %.3f [dict get $k lo]] [format %.3f [dict get $k hi]] \
+            [format %.3f [dict get $k min]] [format %.3f [dict get $k max]] [format %.0f [dict get $k n]] [format %.0f [dict get $k runs]]] \t]
+    }
+    return "[join $L \n]\n"
+}
+
+# Error figures of one model over a set of cases.  Per stage: error of the
+# model's width against the simulated width where both pulses exist; final:
+# the chain's last node.  Near the filtering edge (simulated or modelled
+# width under NEAR x the stage's tp) errors are counted in ps only.
+proc ::swept::setproof::errors {cases model {near 3.0}} {
+    set rel {}
+    set abs_near {}
+    set final {}
+    set worst_stage [dict create e 0.0]
+    set worst_final [dict create e 0.0]
+    set worst_near [dict create e 0.0]
+    set filt_model 0
+    set filt_sim 0
+    set final_miss {}
+    set final_both_filtered 0
+    set regions [dict create]
+    foreach c $cases {
+        set rows [dict get $c rows_$model]
+        set byn [dict create]
+        foreach r $rows { dict set byn [dict get $r net] $r }
+        set last ""
+        foreach n [dict get $c nets] {
+            if {![dict exists $byn $n]} continue
+            set r [dict get $byn $n]
+            if {[dict get $r region] in {site strike}} continue
+            set wm [dict get $r width_ps]
+            set ws [dict get $c sim $n width]
+            dict incr regions [dict get $r region]
+            set tp [dict get $r tp_ps]
+            set where "[dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol] [dict get $c stim] $n"
+            if {$wm == 0 && $ws > 0} { incr filt_model; set last [list $wm $ws $where $tp]; continue }
+            if {$ws == 0 && $wm > 0} { incr filt_sim; set last [list $wm $ws $where $tp]; continue }
+            if {$ws == 0 && $wm == 0} { set last [list 0 0 $where $tp]; continue }
+            if {[string is double -strict $tp] && min($ws, $wm) < $near * $tp} {
+                lappend abs_near [expr {abs($wm - $ws)}]
+                if {abs($wm - $ws) > abs([dict get $worst_near e])} {
+                    set worst_near [dict create e [expr {$wm - $ws}] where $where model $wm sim $ws]
+                }
+            } else {
+                set e [expr {($wm - $ws) / $ws}]
+                lappend rel [expr {abs($e)}]
+                if {abs($e) > abs([dict get $worst_stage e])} {
+                    set worst_stage [dict create e $e where $where model $wm sim $ws]
+                }
+            }
+            set last [list $wm $ws $where $tp]
+        }
+        # The chain's last node: both filtered agrees; one filtered and the
+        # other not is a miss of the whole chain (counted apart).
+        lassign $last wm ws where
+        if {$ws > 0 && $wm > 0} {
+            set e [expr {($wm - $ws) / $ws}]
+            lappend final [expr {abs($e)}]
+            if {abs($e) > abs([dict get $worst_final e])} {
+                set worst_final [dict create e $e where $where model $wm sim $ws]
+            }
+        } elseif {$ws > 0 || $wm > 0} {
+            lappend final_miss "$where: model [format %.2f $wm] ps, ngspice [format %.2f $ws] ps"
+        } else {
+            incr final_both_filtered
+        }
+    }
+    return [dict create n_rel [llength $rel] median [::swept::report::median $rel] worst_stage $worst_stage \
+        n_near [llength $abs_near] median_near [::swept::report::median $abs_near] worst_near $worst_near \
+        n_final [llength $final] median_final [::swept::report::median $final] worst_final $worst_final \
+        filtered_by_model_only $filt_model filtered_in_sim_only $filt_sim regions $regions \
+        final_over_10 [llength [lmap f $final {expr {$f > 0.10 ? 1 : [continue]}}]] \
+        final_miss $final_miss final_both_filtered $final_both_filtered n_cases [llength $cases]]
+}
+
+# Broadening direction of the Load3 chains: sign of (final - first stage
+# width) in the model and in ngspice.  Returns {agree disagree list}.
+proc ::swept::setproof::direction {cases model} {
+    set agree 0
+    set bad {}
+    foreach c $cases {
+        if {![string match *_l3 [dict get $c chain]] || [dict get $c stim] ne "wide"} continue
+        set rows [dict get $c rows_$model]
+        set nets [dict get $c nets]
+        set first [lindex $nets 1]
+        set lastn [lindex $nets end]
+        set byn [dict create]
+        foreach r $rows { dict set byn [dict get $r net] $r }
+        set m [expr {[dict get $byn $lastn width_ps] - [dict get $byn $first width_ps]}]
+        set s [expr {[dict get $c sim $lastn width] - [dict get $c sim $first width]}]
+        if {($m > 0) == ($s > 0)} { incr agree } else {
+            lappend bad "[dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol]: model [format %+.2f $m] ps, ngspice [format %+.2f $s] ps"
+        }
+    }
+    return [list $agree [llength $bad] $bad]
+}
+
+proc ::swept::setproof::summary {res} {
+    set cases [dict get $res cases]
+    set L {}
+    lappend L "SET chains: [llength $cases] cases ([dict get $res playback_decks] ngspice playback decks),\
+[dict get $res char_decks] characterisation decks ([dict get $res char_runs] run now); surrogate [format %.1f [expr {[dict get $res surrogate_us] / 1000.0}]] ms for all cases and both models"
+    foreach model $::swept::surrogate::models {
+        set e [errors $cases $model]
+        lappend L "model $model:"
+        lappend L [format "  per stage (both widths >= 3 tp): %d points, median |error| %.1f %%, worst %+.1f %% (%s: model %.2f ps, ngspice %.2f ps)" \
+            [dict get $e n_rel] [expr {100 * [dict get $e median]}] [expr {100 * [dict get $e worst_stage e]}] \
+            [dict get $e worst_stage where] [dict get $e worst_stage model] [dict get $e worst_stage sim]]
+        if {[dict get $e n_near]} {
+            lappend L [format "  near the filtering edge (a width < 3 tp): %d points, median |error| %.2f ps, worst %+.2f ps (%s)" \
+                [dict get $e n_near] [dict get $e median_near] [dict get $e worst_near e] [dict get $e worst_near where]]
+        }
+        lappend L [format "  final width (%d chains): %d with a pulse in both, median |error| %.1f %%, worst %+.1f %% (%s), %d over 10 %%;\
+%d filtered in both; %d filtered in one only" \
+            [dict get $e n_cases] [dict get $e n_final] [expr {100 * [dict get $e median_final]}] [expr {100 * [dict get $e worst_final e]}] \
+            [dict get $e worst_final where] [dict get $e final_over_10] [dict get $e final_both_filtered] [llength [dict get $e final_miss]]]
+        foreach m [dict get $e final_miss] { lappend L "    filtered in one only: $m" }
+        lappend L "  filtered by the model but alive in ngspice: [dict get $e filtered_by_model_only] stage(s); filtered in ngspice but alive in the model: [dict get $e filtered_in_sim_only]"
+        lappend L "  paper regions of the stages: [join [lmap {k v} [dict get $e regions] {string cat $k " " $v}] {, }]"
+        lassign [direction $cases $model] ag dis bad
+        lappend L "  Load3 broadening direction (wide pulses): $ag agree with ngspice, $dis disagree[expr {$dis ? ": [join $bad {; }]" : ""}]"
+    }
+    return "[join $L \n]\n"
+}

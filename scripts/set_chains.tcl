@@ -1,0 +1,28 @@
+# SET proof on the chains of tests/cases/chains: the surrogate (paper and
+# transfer models) against ngspice playback of the same netlists.
+#   bin/swept scripts/set_chains.tcl OUTDIR [R,L,SL] [TT:TT:0,TT_lv:TT:1,...] [inv1_l1,...]
+# contexts: corner:models:reduced (default TT and SS at nominal and 0.5 V).  Writes OUTDIR/chains.tsv, OUTDIR/k_fit.tsv, OUTDIR/chains_summary.txt.
+set out [lindex $argv 0]
+proc arg {i default} {
+    set v [expr {[llength $::argv] > $i ? [lindex $::argv $i] : $default}]
+    return [split $v ,]
+}
+set flavours [arg 1 R,L,SL]
+set contexts [lmap c [arg 2 TT:TT:0,TT_lv:TT:1,SS:SS:0,SS_lv:SS:1] {split $c :}]
+set chains [arg 3 inv1_l1,inv1_l3,inv4_l1,inv4_l3,nn_l1,nn_l3]
+set cases [file join $::swept::home tests cases chains]
+read_kit
+foreach ctx $contexts {
+    lassign $ctx name models red
+    if {$red} { define_corner $name -models $models -reduced } else { define_corner $name -models $models }
+}
+define_strike finfet7
+set t0 [clock milliseconds]
+set res [::swept::setproof::run $cases $flavours [lmap c $contexts {lindex $c 0}] $chains]
+file mkdir $out
+::swept::write_text [file join $out chains.tsv] [::swept::setproof::chains_tsv $res]
+::swept::write_text [file join $out k_fit.tsv] [::swept::setproof::k_tsv $res]
+set sum [::swept::setproof::summary $res]
+::swept::write_text [file join $out chains_summary.txt] $sum
+puts $sum
+puts "set_chains: [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"

@@ -1,0 +1,26 @@
+// SWEPT SET proof chain: 20 stages of INVx4 (L), Load1 (fanout 1); written by scripts/gen_chains.tcl
+module chain_inv4_l1_L (in, out);
+  input in;
+  output out;
+  wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, n11, n12, n13, n14, n15, n16, n17, n18, n19;
+  INVx4_ASAP7_75t_L u1 (.A(in), .Y(n1));
+  INVx4_ASAP7_75t_L u2 (.A(n1), .Y(n2));
+  INVx4_ASAP7_75t_L u3 (.A(n2), .Y(n3));
+  INVx4_ASAP7_75t_L u4 (.A(n3), .Y(n4));
+  INVx4_ASAP7_75t_L u5 (.A(n4), .Y(n5));
+  INVx4_ASAP7_75t_L u6 (.A(n5), .Y(n6));
+  INVx4_ASAP7_75t_L u7 (.A(n6), .Y(n7));
+  INVx4_ASAP7_75t_L u8 (.A(n7), .Y(n8));
+  INVx4_ASAP7_75t_L u9 (.A(n8), .Y(n9));
+  INVx4_ASAP7_75t_L u10 (.A(n9), .Y(n10));
+  INVx4_ASAP7_75t_L u11 (.A(n10), .Y(n11));
+  INVx4_ASAP7_75t_L u12 (.A(n11), .Y(n12));
+  INVx4_ASAP7_75t_L u13 (.A(n12), .Y(n13));
+  INVx4_ASAP7_75t_L u14 (.A(n13), .Y(n14));
+  INVx4_ASAP7_75t_L u15 (.A(n14), .Y(n15));
+  INVx4_ASAP7_75t_L u16 (.A(n15), .Y(n16));
+  INVx4_ASAP7_75t_L u17 (.A(n16), .Y(n17));
+  INVx4_ASAP7_75t_L u18 (.A(n17), .Y(n18));
+  INVx4_ASAP7_75t_L u19 (.A(n18), .Y(n19));
+  INVx4_ASAP7_75t_L u20 (.A(n19), .Y(out));
+endmodule

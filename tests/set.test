@@ -1,0 +1,297 @@
+# Milestone 2: the SET pulse-width surrogate.  A fixed CI sample, afresh on
+# every landing: the R flavour at TT, the cells of the proof chains (INVx1,
+# NAND3xp33, NOR3xp33: also k's reference kinds) and of the non-inverting and
+# reconvergent cases (BUFx2, XOR2xp5, NAND2xp5); the SET tables written, read
+# back, and played back in ngspice.
+source [file join [file dirname [info script]] common.tcl]
+
+set ::set_dir [expr {[info exists ::swept_tmp] ? [file join $::swept_tmp set] : "/tmp/swept-tests/set"}]
+file mkdir $::set_dir
+set ::set_cases [file join $::swept_repo tests cases]
+
+proc set_sample {} {
+    if {[info exists ::set_memo]} { return $::set_memo }
+    swept_fresh
+    ::swept::setchar::clear
+    define_strike finfet7
+    set keys {}
+    foreach k {INVx1 NAND3xp33 NOR3xp33 BUFx2 XOR2xp5 NAND2xp5} { lappend keys [define_cell $k -flavour R] }
+    set t0 [clock milliseconds]
+    set st0 [::swept::runner::stats]
+    char_run -what set -corners TT
+    set st [::swept::runner::stats]
+    puts [format "SET sample: %d decks, %d ngspice runs, %.1f s" [expr {[dict get $st decks] - [dict get $st0 decks]}] \
+        [expr {[dict get $st ngspice_runs] - [dict get $st0 ngspice_runs]}] [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    set ::set_memo $keys
+    return $keys
+}
+set ::set_keys [set_sample]
+set ::set_file [file join $::set_dir swept_set_R_TT.set]
+write_set_tables $::set_file -corner TT -flavour R
+
+test set-tables-sane {every arc and polarity: filtering edge > 0 and output width growing with input width} -body {
+    set bad {}
+    set n 0
+    foreach key $::set_keys {
+        foreach a [dict get [::swept::setchar::result $key TT] arcs] {
+            incr n
+            foreach row [dict get $a wmin] { foreach w $row { if {$w <= 0} { lappend bad "$key [dict get $a pin] wmin $w" } } }
+            set tr [dict get $a transfer]
+            for {set r 1} {$r < [llength $tr]} {incr r} {
+                foreach rowa [lindex $tr [expr {$r - 1}]] rowb [lindex $tr $r] {
+                    foreach x $rowa y $rowb { if {$y <= $x} { lappend bad "$key [dict get $a pin] [dict get $a pol] ratio $r: $y <= $x" } }
+                }
+            }
+        }
+    }
+    list $n [lrange $bad 0 5]
+} -result {28 {}}
+
+# The filtering edge played back: fresh decks 2 % below and above it must
+# stay below and cross VDD/2 (the search resolution is 0.5 %).
+test set-filter-playback {2 % under the filtering edge the output stays, 2 % over it crosses VDD/2, every arc and polarity} -body {
+    set jobs {}
+    set what {}
+    foreach key $::set_keys {
+        set r [::swept::setchar::result $key TT]
+        set ai 0
+        foreach a [dict get $r arcs] {
+            set arc [dict create pin [dict get $a pin] when [dict get $a when] side [dict get $a side] sense [dict get $a sense]]
+            foreach {si li} {1 1 3 2} {
+                set w [lindex [dict get $a wmin] $si $li]
+                foreach f {0.98 1.02} {
+                    lappend jobs [::swept::setchar::pulse_job $key TT $arc [dict get $a pol] [format %.6g [expr {$f * $w}]] \
+                        [lindex [dict get $r slews] $si] [lindex [dict get $r loads] $li]]
+                    lappend what $f
+                }
+            }
+        }
+    }
+    set meas [::swept::runner::run $jobs "SET filter playback"]
+    set bad {}
+    foreach j $jobs m $meas f $what {
+        set w [::swept::setchar::out_width $j $m]
+        if {($f < 1 && $w > 0) || ($f > 1 && $w <= 0)} { lappend bad "[dict get $j name]: output width $w" }
+    }
+    list [llength $jobs] $bad
+} -result {112 {}}
+
+test set-roundtrip {write_set_tables, read back by SWEPT's reader: every table value and k equal (6 digits)} -body {
+    set back [::swept::settab::read $::set_file]
+    set bad {}
+    set n 0
+    foreach key $::set_keys {
+        set r [::swept::setchar::result $key TT]
+        set name [dict get [::swept::arcs::cell $key] name]
+        set b [dict get $back cells $name]
+        foreach a [dict get $r arcs] ba [dict get $b arcs] {
+            foreach k {wmin tp dt transfer} {
+                foreach x [concat {*}[concat {*}[dict get $a $k]]] y [concat {*}[concat {*}[dict get $ba $k]]] {
+                    incr n
+                    if {abs($x - $y) > 1e-5 * max(abs($x), 1e-3)} { lappend bad "$name [dict get $a pin] $k: $x vs $y" }
+                }
+            }
+        }
+        foreach s [dict get $r strikes] bs [dict get $b strikes] {
+            foreach k {width lead trail qcrit} {
+                foreach x [concat {*}[dict get $s $k]] y [concat {*}[dict get $bs $k]] {
+                    incr n
+                    if {abs($x - $y) > 1e-5 * max(abs($x), 1e-3)} { lappend bad "$name strike $k: $x vs $y" }
+                }
+            }
+        }
+    }
+    set k [::swept::setchar::k_fit [lmap key [::swept::setchar::k_keys $::set_keys] {::swept::setchar::result $key TT}]]
+    list [expr {$n > 5000}] [lrange $bad 0 3] [expr {abs([dict get $back k k] - [dict get $k k]) < 1e-5}]
+} -result {1 {} 1}
+
+test set-k-fit {k is fitted on INVx1, NAND3xp33 and NOR3xp33 and reported with its spread and runs} -body {
+    set back [::swept::settab::read $::set_file]
+    set k [dict get $back k]
+    puts [format "k (R, TT): %.3f, 10..90 %%: %.3f..%.3f, min..max %.3f..%.3f, %d points, %d search decks (paper: 1.1)" \
+        [dict get $k k] [dict get $k lo] [dict get $k hi] [dict get $k min] [dict get $k max] [dict get $k n] [dict get $k runs]]
+    # Points: 7 arcs x 2 polarities x 5 edges x 4 loads.
+    list [dict get $k n] [expr {[dict get $k lo] <= [dict get $k k] && [dict get $k k] <= [dict get $k hi]}]
+} -result {280 1}
+
+# Proof 4: the strike-width table at charges and loads it never saw.
+test set-strike-offgrid {strike widths interpolated at unseen charges and loads vs fresh strike decks} -body {
+    set jobs {}
+    set pred {}
+    foreach key [lrange $::set_keys 0 2] {
+        set cell [::swept::arcs::cell $key]
+        set sc [::swept::settab::read $::set_file]
+        set ct [dict get $sc cells [dict get $cell name]]
+        set sr [dict get $ct strike_ratios]
+        foreach tab [lrange [dict get $ct strikes] 0 3] {
+            set ld [dict get $tab loads]
+            foreach {li ri} {0 1 1 3 2 5 0 6} {
+                set c [format %.4g [expr {sqrt([lindex $ld $li] * [lindex $ld [expr {$li + 1}]])}]]
+                set ratio [expr {([lindex $sr $ri] + [lindex $sr [expr {$ri + 1}]]) / 2.0}]
+                set q0 [::swept::surrogate::strike_lookup $tab $sr 1.0 $c]
+                set q [expr {$ratio * [dict get $q0 qcrit]}]
+                set p [dict create cell $cell corner TT strike finfet7 state [dict get $tab state] side [dict get $tab side] load $c]
+                lappend jobs [::swept::qcrit::job $p [expr {$q * 1e-15}] 2e-9]
+                lappend pred [list $p [::swept::surrogate::strike_lookup $tab $sr $q $c]]
+            }
+        }
+    }
+    set meas [::swept::runner::run $jobs "SET strike off-grid"]
+    set worst 0.0
+    set where ""
+    set errs {}
+    foreach j $jobs m $meas pr $pred {
+        lassign $pr p lk
+        lassign [::swept::setchar::strike_pulse $p $j $m] w
+        set e [expr {([dict get $lk width] - $w) / $w}]
+        lappend errs [expr {abs($e)}]
+        if {abs($e) > abs($worst)} { set worst $e; set where "[dict get $j name]: table [format %.2f [dict get $lk width]] ps, ngspice [format %.2f $w] ps" }
+    }
+    puts [format "strike widths off-grid: %d points, median |error| %.1f %%, worst %+.1f %% (%s)" [llength $errs] \
+        [expr {100 * [::swept::report::median $errs]}] [expr {100 * $worst}] $where]
+    # Bound: see UNMET.md (strike-width interpolation) for the measured reason.
+    expr {abs($worst) <= 0.10}
+} -result 1
+
+# --- chains against ngspice ------------------------------------------------------
+
+proc set_chain_cases {} {
+    if {[info exists ::set_chain_memo]} { return $::set_chain_memo }
+    set r [::swept::setproof::run [file join $::set_cases chains] R TT {inv1_l3 nn_l3}]
+    set ::set_chain_memo $r
+    puts [::swept::setproof::summary $r]
+    return $r
+}
+
+# The transfer model meets the final-width bound on every chain where both it
+# and ngspice carry a pulse to the end; its per-stage, near-edge and
+# filtering figures are not met and are rows of UNMET.md, which must hold the
+# values measured here.
+proc unmet_agrees {id value} {
+    set row [::swept_unmet_row $id]
+    if {abs($value - [lindex $row 0]) <= 0.5} { return ok }
+    return "$id: UNMET.md says [lindex $row 0], measured [format %.2f $value]"
+}
+
+test set-chains-transfer {SWEPT's transfer model vs ngspice on Load3 chains: final width within 10 % where both carry a pulse; the unmet figures as listed} -body {
+    set r [set_chain_cases]
+    set e [::swept::setproof::errors [dict get $r cases] transfer]
+    list [dict get $e n_final] [dict get $e final_over_10] \
+        [unmet_agrees set-transfer-stage [expr {100 * abs([dict get $e worst_stage e])}]] \
+        [unmet_agrees set-transfer-near [expr {abs([dict get $e worst_near e])}]] \
+        [unmet_agrees set-transfer-filter [dict get $e filtered_in_sim_only]]
+} -result {6 0 ok ok ok}
+
+test set-chains-paper {the paper's model on the same chains: its errors are measured and are the rows of UNMET.md} -body {
+    set r [set_chain_cases]
+    set e [::swept::setproof::errors [dict get $r cases] paper]
+    list [unmet_agrees set-paper-final [expr {100 * abs([dict get $e worst_final e])}]] \
+        [unmet_agrees set-paper-filter [dict get $e filtered_in_sim_only]]
+} -result {ok ok}
+
+test set-chains-direction {Load3 chains broaden one polarity and attenuate the other; the model's direction matches ngspice in every chain} -body {
+    set r [set_chain_cases]
+    set out {}
+    foreach m {paper transfer} {
+        lassign [::swept::setproof::direction [dict get $r cases] $m] ag dis bad
+        lappend out $m $ag $dis
+    }
+    set out
+} -result {paper 4 0 transfer 4 0}
+
+# Non-inverting arcs: the leading edge is the one that starts the output's
+# departure, so tp is that edge's delay (cell_rise for a 0->1->0 pulse through
+# BUFx2) and dt = D(trailing) - tp; the broadening sign then matches ngspice.
+test set-noninverting {BUFx2 and XOR2xp5 (B=0): tp is the leading edge's delay; widths vs ngspice within 5 %} -body {
+    set out {}
+    foreach pol {rise fall} {
+        set res [::swept::surrogate::command check_set [list -verilog [file join $::set_cases set_noninv_R.v] -top set_noninv_R \
+            -corner TT -site a -width 30 -polarity $pol -values {b 0} -model transfer]]
+        set res [::swept::cone::compare $res]
+        set rows [dict get $res rows]
+        set n1 [lindex $rows 1]
+        set lib [dict get $res data R lib BUFx2_ASAP7_75t_R arcs [list A ""] tables cell_$pol]
+        set tp [::swept::surrogate::lookup2 $lib 5.0 [dict get $n1 load_ff]]
+        lappend out [expr {abs($tp - [dict get $n1 tp_ps]) < 1e-6}]
+        foreach r [lrange $rows 1 end] {
+            set e [expr {([dict get $r width_ps] - [dict get $r width_sim_ps]) / [dict get $r width_sim_ps]}]
+            if {abs($e) > 0.05} { lappend out "$pol [dict get $r net]: [format %+.1f [expr {100 * $e}]] %" }
+        }
+    }
+    set out
+} -result {1 1}
+
+test set-reconvergence {pulses meeting at one gate: overlap through NAND2, union through NOR3, vs ngspice within 10 % (or the near-edge bound under 3 tp)} -body {
+    set out {}
+    foreach pol {rise fall} {
+        set res [::swept::surrogate::command check_set [list -verilog [file join $::set_cases set_reconv_R.v] -top set_reconv_R \
+            -corner TT -site a -width 40 -polarity $pol -model transfer]]
+        set res [::swept::cone::compare $res]
+        set by [dict create]
+        foreach r [dict get $res rows] { dict set by [dict get $r net] $r }
+        foreach n {y1 y2} {
+            set r [dict get $by $n]
+            set e [expr {([dict get $r width_ps] - [dict get $r width_sim_ps]) / [dict get $r width_sim_ps]}]
+            set d [expr {[dict get $r width_ps] - [dict get $r width_sim_ps]}]
+            set near [expr {[dict get $r width_sim_ps] < 3 * [dict get $r tp_ps]}]
+            # Near the edge: the measured near-edge figure of UNMET.md bounds it.
+            set ok [expr {$near ? abs($d) <= [lindex [::swept_unmet_row set-transfer-near] 0] : abs($e) <= 0.10}]
+            lappend out [expr {$ok ? "ok" : "$pol $n [format %+.1f [expr {100 * $e}]] % ([format %+.2f $d] ps)"}]
+        }
+        # NAND2 passes the overlap (narrower than the input) for a 0->1->0
+        # pulse and the union for 1->0->1; NOR3 the reverse.
+        set w1 [dict get $by y1 width_in_ps]
+        set w2 [dict get $by y2 width_in_ps]
+        lappend out [expr {$pol eq "rise" ? ($w1 < 40 && $w2 > 40) : ($w1 > 40 && $w2 < 40)}]
+    }
+    set out
+} -result {ok ok 1 ok ok 1}
+
+# --- the command, as a user runs it ----------------------------------------------------
+
+test set-propagate-script {propagate_set from a script that only reads the kit and defines the corner} -body {
+    set tsv [file join $::set_dir prop.tsv]
+    lassign [swept_script "read_kit; define_corner TT -models TT
+propagate_set -verilog [file join $::set_cases chains chain_inv1_l1_R.v] -top chain_inv1_l1_R -corner TT -site in -width 40 -polarity rise -tsv $tsv"] rc out
+    set f [open $tsv]
+    set lines [lmap l [split [string trim [read $f]] \n] {expr {[string match #* $l] ? [continue] : $l}}]
+    close $f
+    set cols [split [lindex $lines 0] \t]
+    set need {net cell stage polarity region tp_ps dt_ps width_in_ps width_ps}
+    list $rc [expr {[llength [lmap c $need {expr {$c in $cols ? $c : [continue]}}]] == [llength $need]}] [expr {[llength $lines] - 1}]
+} -result {0 1 21}
+
+test set-bad-net {an unknown site net is named} -body {
+    catch {propagate_set -verilog [file join $::set_cases set_reconv_R.v] -top set_reconv_R -corner TT -site nosuch -width 30 -polarity rise} m
+    set m
+} -match glob -result {*SWEPT-NET-12: net nosuch is not in module set_reconv_R*}
+
+test set-bad-cone {a site with no fanout cone} -body {
+    catch {propagate_set -verilog [file join $::set_cases set_reconv_R.v] -top set_reconv_R -corner TT -site o1 -strike finfet7 -charge 5 -values {a 0}} m
+    set m
+} -match glob -result {*SWEPT-SUR-10: site o1 has no fanout cone*}
+
+test set-bad-cell {a cell that is not in the kit} -body {
+    set v [file join $::set_dir bad.v]
+    ::swept::write_text $v "module bad (a, y); input a; output y; FOOx1_ASAP7_75t_R u1 (.A(a), .Y(y)); endmodule\n"
+    catch {propagate_set -verilog $v -top bad -corner TT -site a -width 30 -polarity rise} m
+    set m
+} -match glob -result {*SWEPT-NET-3: cell FOOx1_ASAP7_75t_R is not in the kit*}
+
+test set-bad-polarity {a rise pulse on an input held at 1} -body {
+    catch {propagate_set -verilog [file join $::set_cases set_noninv_R.v] -top set_noninv_R -corner TT -site a -width 30 -polarity rise -values {a 1 b 0}} m
+    set m
+} -match glob -result {*SWEPT-SUR-9: site a is held at 1: a rise pulse (0->1->0) cannot start there*}
+
+test set-bad-values {a free primary input without a DC value} -body {
+    catch {propagate_set -verilog [file join $::set_cases set_noninv_R.v] -top set_noninv_R -corner TT -site a -width 30 -polarity rise} m
+    set m
+} -match glob -result {*SWEPT-NET-14: primary input b of set_noninv_R has no DC value*}
+
+test set-bad-args {-width without -polarity, both -width and -strike} -body {
+    set v [file join $::set_cases set_noninv_R.v]
+    list [catch {propagate_set -verilog $v -top set_noninv_R -site a -width 30} m1] $m1 \
+        [catch {propagate_set -verilog $v -top set_noninv_R -site a -width 30 -strike finfet7 -charge 3} m2] $m2
+} -match glob -result {1 {*-width needs -polarity*} 1 {*give either -width and -polarity*}}
+
+cleanupTests

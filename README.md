@@ -33,6 +33,7 @@ Other targets, run by hand:
 | `make report-corners` | the same for FF and SS, the tp_LH/tp_HL table at nominal vs 0.5 V (`reports/tp_TT.txt`), and OpenSTA/Yosys on all 18 libraries (`reports/libs_check.txt`) |
 | `make bench` | `reports/bench.txt`: decks per second at 1, 2 and all cores, and model loading against transient time |
 | `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` |
+| `make set-chains` | `reports/chains.tsv`, `reports/k_fit.tsv`, `reports/chains_summary.txt`: the SET surrogate against ngspice on the proof chains |
 
 Variables: `WORK` is the run and cache folder (default `~/.cache/swept`,
 outside the repository). `JOBS` is the number of ngspice processes (default:
@@ -158,6 +159,62 @@ histogram per corner (a PNG picture in `build/reports/`). In Liberty they are
 `swept_qcrit` groups on the output pin (`define_group`/`define` in the
 header). OpenSTA reads them silently; `::swept::qcrit::read_lib` reads them
 back.
+
+## SET pulse widths: the surrogate
+
+The question SWEPT answers: if a particle strikes here, how wide is the pulse
+when it reaches a flop?  `char_run -what set` (part of `-what all`) measures,
+through the same runner and cache, from single-stage decks
+(`templates/pulse.sp`):
+
+- the filtering edge of every arc and pulse polarity: the narrowest input
+  pulse whose output crosses VDD/2, found by the search room (the same
+  bracket-and-Illinois search as the critical charge) at input edges of
+  5-80 ps (10-160 ps at a reduced supply) and loads of 0.25, 1, 3 and 8 times
+  the cell's own input capacitance; k = filter width / tp at each point;
+- the width transfer: output width at 1.02-5 times that edge;
+- strike to first width: the critical charge at those loads and the width
+  (and edge slews) of the struck output at 1.1-10 times it.
+
+`write_set_tables FILE -corner C -flavour F` writes them as a Liberty-style
+file (its grammar, units and table layout, documented at the top of
+`lib/swept/set_tables.tcl`), with k, tp_lh, tp_hl and dt per edge and load,
+and the paper model's output-width table; SWEPT's reader reads it back.
+
+`propagate_set -verilog FILE -top MODULE -corner C -site NET (-width PS
+-polarity rise|fall [-edge PS] | -strike NAME -charge FC) [-values {net 0|1}]
+[-model paper|transfer] [-tsv FILE]` reads the netlist through Yosys,
+evaluates every net's DC value, characterises what it needs (through the
+cache), and walks the fanout cone.  Pulses are carried as two edges (arrival
+and slew at VDD/2); pulses meeting at one gate combine by its function over
+time (overlap through an AND-like gate, union through an OR-like one).  It
+prints one TSV row per net: `net cell stage polarity region tp_ps dt_ps
+width_in_ps width_ps ...`.  A primary-input site sees the trapezoid's edge; a
+struck output the edges measured in its strike table.  `check_set` takes the
+same arguments and plays the netlist back in ngspice beside the surrogate.
+
+Two models:
+
+- `paper` (default, as asked): Ribeiro/Wirth/Kastensmidt's four regions with
+  SWEPT's k (fitted per flavour, corner and supply on INVx1, NAND3xp33 and
+  NOR3xp33: R TT k = 1.19, 10-90 % spread 0.99-1.41, against the paper's
+  1.1); tp = the delay of the edge that starts the output pulse and dt =
+  D(trailing) - tp, from SWEPT's delay tables at the edge's slew and the
+  net's load (for inverting arcs this is the paper's rule; it also holds for
+  BUFx2 and XOR2 in a positive-unate state).
+- `transfer` (SWEPT's improvement): the measured filtering edge and width
+  transfer, plus the delay tables' difference between the actual edges, at
+  the low end of the receivers' capacitance range (the charge moved before
+  the driver's output reaches VDD/2 carries no Miller charge of the
+  receivers: INVx1 into three INVx1 behaves as 3 x 0.45 fF, not 3 x 0.615).
+
+Measured on the CI sample (R, TT, 20-stage Load3 chains of INVx1 and
+NAND3/NOR3, wide and narrow trapezoids and strikes, 12 chains): the transfer
+model's final width is within 10 % of ngspice on every chain where both
+carry a pulse (median 1.7 %, worst 9.7 %); the paper model misses by up to
+53 %.  Near the filtering edge neither model holds: a pulse of 2 tp loses
+amplitude in a chain, which full-swing characterisation cannot see.  These
+figures are rows of `UNMET.md`.
 
 ## Accuracy (measured; details in `reports/`)
 
