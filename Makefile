@@ -76,6 +76,7 @@ reports/chains.tsv: $(BUILD)/deps.stamp scripts/set_chains.tcl $(SOURCES)
 bench: $(BUILD)/deps.stamp
 	$(SWEPT) scripts/bench.tcl reports/bench.txt
 	$(SWEPT) scripts/bench_qcrit.tcl reports/bench_qcrit.txt
+	$(SWEPT) scripts/bench_set.tcl reports/bench_set.txt
 
 # Reference papers, copied by command (never retyped).
 refs:

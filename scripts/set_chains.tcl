@@ -25,4 +25,5 @@ file mkdir $out
 set sum [::swept::setproof::summary $res]
 ::swept::write_text [file join $out chains_summary.txt] $sum
 puts $sum
+::swept::setproof::plot $res [file join $out chains.png]
 puts "set_chains: [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"

@@ -182,6 +182,13 @@ test set-chains-transfer {SWEPT's transfer model vs ngspice on Load3 chains: fin
         [unmet_agrees set-transfer-filter [dict get $e filtered_in_sim_only]]
 } -result {6 0 ok ok ok}
 
+test set-chains-local {stage-local (each stage fed the pulse ngspice measured at its input): the transfer model within 10 % where the output is >= 3 tp; near the edge as listed in UNMET.md} -body {
+    set r [set_chain_cases]
+    set le [::swept::setproof::local_errors [dict get $r cases] transfer]
+    list [expr {[dict get $le n] > 50}] [expr {abs([dict get $le worst e]) <= 0.10}] \
+        [unmet_agrees set-transfer-local-near [expr {abs([dict get $le worst_near e])}]]
+} -result {1 1 ok}
+
 test set-chains-paper {the paper's model on the same chains: its errors are measured and are the rows of UNMET.md} -body {
     set r [set_chain_cases]
     set e [::swept::setproof::errors [dict get $r cases] paper]

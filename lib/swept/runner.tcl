@@ -20,9 +20,13 @@ namespace eval ::swept::runner {
     # floating internal node and passed with 1e13 and with 1e11, delays equal
     # to 6 digits; a shunt of 1e10 moved some 0.5 V values by up to 13 %, so
     # only a weaker shunt or another solver is tried.
+    # A strike of ten times the critical charge (NAND3xp33_SL, 54 fC into
+    # 4.4 fF: the node driven to -3.8 V) failed all of these with "Timestep
+    # too small" at an internal node and passed with gear integration.
     variable solver_fallbacks {
         {rshunt=1e12 rshunt=1e13}
         {"klu rshunt=1e12" "rshunt=1e12"}
+        {rshunt=1e12 "rshunt=1e12 method=gear"}
     }
 }
 

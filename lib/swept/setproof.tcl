@@ -62,6 +62,25 @@ proc ::swept::setproof::stimuli {nl data} {
 # Run everything.  Returns dict: cases (list), k (dict "fl,corner" -> k fit),
 # runs (set decks/ngspice runs), surrogate_us, playback_decks.
 proc ::swept::setproof::run {cases_dir flavours corners chains} {
+    # Characterise every cell of every chain (and k's reference kinds) at
+    # every corner in one batch, so that the pool stays full; the per-chain
+    # preparation below is then served by the results in memory.
+    set keys {}
+    foreach fl $flavours {
+        foreach ch $chains {
+            set nl [::swept::netlist::read [file join $cases_dir chain_${ch}_$fl.v] chain_${ch}_$fl]
+            foreach kf [::swept::netlist::cell_kinds $nl] { lappend keys $kf }
+        }
+        foreach k $::swept::setchar::k_kinds { lappend keys [list $k $fl] }
+    }
+    set keys [lmap kf [lsort -unique $keys] {
+        lassign $kf kind fl
+        set key [::swept::arcs::full_name $kind $fl]/extracted
+        if {$key ni [::swept::arcs::cell_keys]} { ::swept::arcs::define_cell $kind $fl extracted {} }
+        set key
+    }]
+    ::swept::arcs::char_run $corners $keys
+    ::swept::setchar::char_run $corners [list $::swept::setproof::strike] $keys
     set cases {}
     set jobs {}
     set kfits [dict create]
@@ -77,7 +96,7 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
                 foreach s [stimuli $nl $data] {
                     set c [dict create chain $ch flavour $fl corner $corner \
                         vdd [dict get [::swept::kit::corner $corner] vdd] stim [dict get $s stim] pol [dict get $s pol] \
-                        site [dict get $s site] nets [chain_nets $nl]]
+                        site [dict get $s site] nets [chain_nets $nl] nl $nl data $data]
                     foreach model $::swept::surrogate::models {
                         set t [clock microseconds]
                         set rows [::swept::surrogate::propagate $nl [dict get $s dcv] $data $model [dict get $s site]]
@@ -230,6 +249,61 @@ proc ::swept::setproof::errors {cases model {near 3.0}} {
         final_miss $final_miss final_both_filtered $final_both_filtered n_cases [llength $cases]]
 }
 
+# Stage-local errors: each chain stage evaluated by the model with the
+# pulse ngspice measured at its input (its width; the model's edge slews
+# there), against ngspice's output.  This is the model's own error per stage,
+# without the errors of the stages before it.  Returns dict: n, median,
+# worst (relative, output >= 3 tp), n_near, median_near, worst_near (ps),
+# filt_model (ngspice passes, the model filters), filt_sim (the reverse).
+proc ::swept::setproof::local_errors {cases model {near 3.0}} {
+    set rel {}
+    set nearl {}
+    set worst [dict create e 0.0 where ""]
+    set worst_near [dict create e 0.0 where ""]
+    set fm 0
+    set fs 0
+    foreach c $cases {
+        set nl [dict get $c nl]
+        set byn [dict create]
+        foreach r [dict get $c rows_$model] { dict set byn [dict get $r net] $r }
+        set nets [dict get $c nets]
+        set start [lsearch $nets [dict get $c site net]]
+        for {set i [expr {$start + 1}]} {$i < [llength $nets]} {incr i} {
+            set in [lindex $nets [expr {$i - 1}]]
+            set out [lindex $nets $i]
+            set wi [dict get $c sim $in width]
+            set wo [dict get $c sim $out width]
+            if {$wi <= 0} continue
+            # Slews at the input: the model's where it carried a pulse there.
+            set r [dict get $byn $in]
+            if {![dict exists $r s_lead_ps]} continue
+            set pulses [dict create $in [list [dict create t_lead 0.0 s_lead [dict get $r s_lead_ps] \
+                t_trail $wi s_trail [dict get $r s_trail_ps]]]]
+            set inst [lindex [dict get $nl nets $out driver] 0]
+            set o [lindex [::swept::surrogate::gate $nl [dict get $c dcv] [dict get $c data] $model $inst $pulses] 0]
+            set wm [dict get $o width]
+            set where "[dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol] [dict get $c stim] $out"
+            if {$wm == 0 && $wo > 0} { incr fm; continue }
+            if {$wo == 0 && $wm > 0} { incr fs; continue }
+            if {$wo == 0} continue
+            if {min($wo, $wm) < $near * [dict get $o tp]} {
+                lappend nearl [expr {abs($wm - $wo)}]
+                if {abs($wm - $wo) > abs([dict get $worst_near e])} {
+                    set worst_near [dict create e [expr {$wm - $wo}] where "$where: model [format %.2f $wm], ngspice [format %.2f $wo] ps from [format %.2f $wi] ps"]
+                }
+            } else {
+                set e [expr {($wm - $wo) / $wo}]
+                lappend rel [expr {abs($e)}]
+                if {abs($e) > abs([dict get $worst e])} {
+                    set worst [dict create e $e where "$where: model [format %.2f $wm], ngspice [format %.2f $wo] ps from [format %.2f $wi] ps"]
+                }
+            }
+        }
+    }
+    return [dict create n [llength $rel] median [::swept::report::median $rel] worst $worst \
+        n_near [llength $nearl] median_near [::swept::report::median $nearl] worst_near $worst_near filt_model $fm filt_sim $fs]
+}
+
 # Broadening direction of the Load3 chains: sign of (final - first stage
 # width) in the model and in ngspice.  Returns {agree disagree list}.
 proc ::swept::setproof::direction {cases model} {
@@ -274,8 +348,101 @@ proc ::swept::setproof::summary {res} {
         foreach m [dict get $e final_miss] { lappend L "    filtered in one only: $m" }
         lappend L "  filtered by the model but alive in ngspice: [dict get $e filtered_by_model_only] stage(s); filtered in ngspice but alive in the model: [dict get $e filtered_in_sim_only]"
         lappend L "  paper regions of the stages: [join [lmap {k v} [dict get $e regions] {string cat $k " " $v}] {, }]"
+        set le [local_errors $cases $model]
+        lappend L [format "  stage-local (each stage fed the pulse ngspice measured at its input): %d points, median |error| %.1f %%, worst %+.1f %% (%s)" \
+            [dict get $le n] [expr {100 * [dict get $le median]}] [expr {100 * [dict get $le worst e]}] [dict get $le worst where]]
+        lappend L [format "    near the edge: %d points, median |error| %.2f ps, worst %+.2f ps (%s); filtered by the model only: %d, by ngspice only: %d" \
+            [dict get $le n_near] [dict get $le median_near] [dict get $le worst_near e] [dict get $le worst_near where] \
+            [dict get $le filt_model] [dict get $le filt_sim]]
         lassign [direction $cases $model] ag dis bad
         lappend L "  Load3 broadening direction (wide pulses): $ag agree with ngspice, $dis disagree[expr {$dis ? ": [join $bad {; }]" : ""}]"
     }
     return "[join $L \n]\n"
+}
+
+# Picture: simulated and modelled width along one broadening and one
+# attenuating chain (wide pulses of the first flavour and corner that has
+# both), gnuplot PNG.
+proc ::swept::setproof::plot {res png} {
+    if {[auto_execok gnuplot] eq ""} {
+        ::swept::fail REP-4 "gnuplot is not installed (make deps installs gnuplot-nox)"
+    }
+    set pick {}
+    foreach want {broadening attenuating} {
+        foreach c [dict get $res cases] {
+            if {[dict get $c stim] ne "wide" || ![string match *_l3 [dict get $c chain]]} continue
+            set rows [stage_rows $c]
+            set d [expr {[dict get [lindex $rows end] w_sim] - [dict get [lindex $rows 1] w_sim]}]
+            if {($want eq "broadening") == ($d > 0) && [dict get [lindex $rows end] w_sim] > 0} {
+                lappend pick $want $c
+                break
+            }
+        }
+    }
+    if {[llength $pick] != 4} { ::swept::fail SET-14 "no broadening and attenuating pair of chains to plot" }
+    file mkdir [file dirname $png]
+    set base [file rootname $png]
+    set gp $base.gp
+    set L [list "set terminal pngcairo size 900,380" "set output '$png'" "set multiplot layout 1,2" \
+        "set grid" "set xlabel 'stage'" "set ylabel 'pulse width at VDD/2 (ps)'" "set key left top"]
+    set i 0
+    foreach {want c} $pick {
+        set dat $base.$i.dat
+        set f [open $dat w]
+        foreach r [stage_rows $c] {
+            puts $f "[dict get $r stage] [dict get $r w_sim] [dict get $r w_paper] [dict get $r w_transfer]"
+        }
+        close $f
+        lappend L "set title '$want: [dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol] pulse'"
+        lappend L "plot '$dat' using 1:2 with linespoints pt 7 lw 2 title 'ngspice', '$dat' using 1:3 with lines lw 2 title 'paper model', '$dat' using 1:4 with lines lw 2 dt 2 title 'transfer model'"
+        incr i
+    }
+    lappend L "unset multiplot"
+    set f [open $gp w]
+    puts $f [join $L \n]
+    close $f
+    if {[catch {exec gnuplot $gp 2>@1} err]} {
+        ::swept::fail REP-4 "gnuplot failed on $gp: $err"
+    }
+    file delete $gp $base.0.dat $base.1.dat
+    return $png
+}
+
+# Bench: the surrogate (both models, every stage of every case, REPEAT times)
+# against ngspice playing back the same chains, each timed on one core, one
+# after the other (cache bypassed: the decks run in a scratch folder).
+# Returns dict: cases, surrogate_s (per evaluation of all cases, one model),
+# ngspice_s, ratio, stages.
+proc ::swept::setproof::bench {cases_dir flavour corner chains {repeat 20}} {
+    set items {}
+    foreach ch $chains {
+        set nl [::swept::netlist::read [file join $cases_dir chain_${ch}_$flavour.v] chain_${ch}_$flavour]
+        set data [::swept::surrogate::prepare $nl $corner [list $::swept::setproof::strike]]
+        foreach s [stimuli $nl $data] { lappend items [list $nl $data $s] }
+    }
+    set stages 0
+    set t0 [clock microseconds]
+    for {set i 0} {$i < $repeat} {incr i} {
+        foreach it $items {
+            lassign $it nl data s
+            set rows [::swept::surrogate::propagate $nl [dict get $s dcv] $data transfer [dict get $s site]]
+            if {$i == 0} { incr stages [expr {[llength $rows] - 1}] }
+        }
+    }
+    set sur [expr {([clock microseconds] - $t0) / 1e6 / $repeat}]
+    set t0 [clock microseconds]
+    foreach it $items {
+        lassign $it nl data s
+        set job [::swept::cone::job $nl [dict get $s dcv] [dict get $s site] $corner $data]
+        set dir [::swept::kit::work bench [pid]]
+        file delete -force $dir
+        file mkdir $dir
+        ::swept::write_text [file join $dir deck.sp] [dict get $job text]
+        ::swept::write_text [file join $dir .spiceinit] [::swept::runner::spiceinit_text]
+        set t1 [clock microseconds]
+        catch {exec sh -c "cd $dir && ngspice -b -o log deck.sp >/dev/null 2>&1"}
+        file delete -force $dir
+    }
+    set sp [expr {([clock microseconds] - $t0) / 1e6}]
+    return [dict create cases [llength $items] stages $stages surrogate_s $sur ngspice_s $sp ratio [expr {$sp / $sur}]]
 }
