@@ -17,6 +17,26 @@ test lib-parse-2 {a malformed group is an error naming the text} -body {
     ::swept::lib::parse {library (x) { cell (A) { pin (Y) { direction : output; } } } extra (} "case"
 } -returnCodes error -match glob -result {*malformed Liberty in case*}
 
+test lib-parse-3 {a malformed statement is named by file and line, comments and continuations counted} -body {
+    ::swept::lib::parse "library (x) {\n /* two\n lines */ time_unit : \"1ps\" ;\n values ( \\\n \"1\" ) ;\n cell (A) {\n pin (Y) ( ;\n } }" \
+        "case" case.lib 1
+} -returnCodes error -match glob -result {*SWEPT-LIB-1: malformed Liberty in case (case.lib, line 7): *}
+
+test lib-parse-4 {every node knows its file and line; a missing attribute is named with them} -body {
+    set n [::swept::lib::parse "\n\nlibrary (x) {\n  /* c */\n  area : 1\n  cell (A) {\n  }\n}" x x.lib 10]
+    set lib [lindex $n 0]
+    list [::swept::lib::where $lib] [::swept::lib::where $lib area] [::swept::lib::where [::swept::lib::group $lib cell A]] \
+        [catch {::swept::lib::attr $lib time_unit} e] $e
+} -result {{x.lib, line 12} {x.lib, line 14} {x.lib, line 15} 1 {Error SWEPT-LIB-2: Liberty group library(x) (x.lib, line 12) has no attribute 'time_unit'}}
+
+test lib-parse-5 {lines in a shipped library: a cell read out of the file knows its own line} -body {
+    set f [::swept::kit::lib_file_of INVx1_ASAP7_75t_R R TT]
+    set c [::swept::lib::read_cell $f INVx1_ASAP7_75t_R]
+    set line [lindex [split [::swept::lib::where $c] " "] end]
+    set text [::swept::lib::read_text $f]
+    string match "*cell*INVx1_ASAP7_75t_R*" [lindex [split $text \n] [expr {$line - 1}]]
+} -result 1
+
 test lib-table-1 {values table with continuation lines} -body {
     set n [::swept::lib::parse "cell_rise (t) { index_1 (\"1, 2\"); index_2 (\"3, 4\"); values ( \\\n \"1, 2\", \\\n \"3, 4\" ); }"]
     dict get [::swept::lib::table [lindex $n 0]] values

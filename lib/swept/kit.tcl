@@ -100,13 +100,13 @@ proc ::swept::kit::header {path} {
     set d [dict create file $path]
     set tu [::swept::lib::attr $h time_unit]
     if {![regexp {^([0-9.]+)(fs|ps|ns|us)$} $tu - n u]} {
-        ::swept::fail LIB-4 "malformed Liberty header in $path: time_unit '$tu'"
+        ::swept::fail LIB-4 "malformed Liberty header in [::swept::lib::where $h time_unit]: time_unit '$tu'"
     }
     dict set d time_unit $tu
     dict set d time_scale [expr {$n * [dict get {fs 1e-15 ps 1e-12 ns 1e-9 us 1e-6} $u]}]
     set cu [lindex [::swept::lib::cattrs $h capacitive_load_unit] 0]
     if {[llength $cu] != 2 || [lindex $cu 1] ni {ff pf}} {
-        ::swept::fail LIB-4 "malformed Liberty header in $path: capacitive_load_unit '$cu'"
+        ::swept::fail LIB-4 "malformed Liberty header in [::swept::lib::where $h capacitive_load_unit]: capacitive_load_unit '$cu'"
     }
     dict set d cap_unit $cu
     dict set d cap_scale [expr {[lindex $cu 0] * [dict get {ff 1e-15 pf 1e-12} [lindex $cu 1]]}]
@@ -119,7 +119,7 @@ proc ::swept::kit::header {path} {
                default_max_transition} {
         set v [::swept::lib::attr $h $k ""]
         if {![string is double -strict $v]} {
-            ::swept::fail LIB-4 "malformed Liberty header in $path: '$k' is '$v'"
+            ::swept::fail LIB-4 "malformed Liberty header in [::swept::lib::where $h $k]: '$k' is '$v'"
         }
         dict set d $k $v
     }
@@ -166,7 +166,7 @@ proc ::swept::kit::delay_grid {cell flavour models} {
                     if {![llength $i2]} { set i2 [dict get $base index_2] }
                     if {[dict get $base variable_1] ne "input_net_transition" ||
                         [dict get $base variable_2] ne "total_output_net_capacitance"} {
-                        ::swept::fail LIB-4 "template $tpl in $f is not slew x load"
+                        ::swept::fail LIB-4 "template $tpl in $f is not slew x load (table at [::swept::lib::where $tg])"
                     }
                     return [dict create template $tpl index_1 $i1 index_2 $i2]
                 }

@@ -5,20 +5,55 @@
 # cannot return user attributes through get_property).
 #
 # A parsed node is a list:
-#   {group TYPE ARGS CHILDREN}   e.g. {group cell {INVx1_ASAP7_75t_R} {...}}
-#   {attr NAME VALUE}            simple attribute  name : value ;
-#   {cattr NAME ARGS}            complex attribute name (a, b) ;
+#   {group TYPE ARGS CHILDREN LOC}   e.g. {group cell {INVx1_ASAP7_75t_R} {...} {file.lib, line 88}}
+#   {attr NAME VALUE LOC}            simple attribute  name : value ;
+#   {cattr NAME ARGS LOC}            complex attribute name (a, b) ;
+# LOC names the file (or the text's description) and the line the statement
+# starts on, so that every error about Liberty says where to look.
 
-namespace eval ::swept::lib {}
+namespace eval ::swept::lib {
+    # The text being parsed: tokens, their offsets, where it came from, and
+    # the last offset whose line was counted (lines are counted forward).
+    variable P
+    array set P {}
+}
+
+# Comments replaced by their newlines only: nothing after them moves line.
+proc ::swept::lib::blank_comments {text} {
+    set out ""
+    set pos 0
+    foreach pair [regexp -all -indices -inline {/\*.*?\*/} $text] {
+        lassign $pair s e
+        append out [string range $text $pos [expr {$s - 1}]] " " \
+            [string repeat \n [regexp -all \n [string range $text $s $e]]]
+        set pos [expr {$e + 1}]
+    }
+    append out [string range $text $pos end]
+    return $out
+}
+
+# Tokens of TEXT and their offsets: {tokens offsets}, in a text whose line
+# breaks are those of TEXT.
+proc ::swept::lib::tokenize_at {text} {
+    # Comments and line continuations carry no meaning.
+    set text [blank_comments $text]
+    regsub -all {\\[ \t\r]*\n} $text "\x01\n" text
+    # A simple attribute may end at the line end without ';' (the kit's
+    # "area : 0.04374" lines): close it so the parser sees one statement
+    # (a line continued by a backslash does not end it).
+    regsub -all -line {^(\s*[A-Za-z_][A-Za-z0-9_]*\s*:[^;{}\x01]*?)\s*$} $text {\1 ;} text
+    set text [string map [list \x01 " "] $text]
+    set toks {}
+    set offs {}
+    foreach pair [regexp -all -inline -indices {"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]} $text] {
+        lappend toks [string range $text {*}$pair]
+        lappend offs [lindex $pair 0]
+    }
+    return [list $toks $offs $text]
+}
 
 proc ::swept::lib::tokenize {text} {
-    # Comments and line continuations carry no meaning.
-    regsub -all {/\*.*?\*/} $text " " text
-    regsub -all {\\\s*\n} $text " " text
-    # A simple attribute may end at the line end without ';' (the kit's
-    # "area : 0.04374" lines): close it so the parser sees one statement.
-    regsub -all -line {^(\s*[A-Za-z_][A-Za-z0-9_]*\s*:[^;{}]*?)\s*$} $text {\1 ;} text
-    return [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^\s(){}:;,"]+|[(){}:;,]} $text]
+    return [lindex [tokenize_at $text] 0]
 }
 
 proc ::swept::lib::unquote {tok} {
@@ -28,12 +63,32 @@ proc ::swept::lib::unquote {tok} {
     return $tok
 }
 
-# Parse TEXT (one or more statements) and return the list of nodes.
-proc ::swept::lib::parse {text {what "liberty text"}} {
-    set toks [tokenize $text]
+# Parse TEXT (one or more statements) and return the list of nodes.  WHAT
+# describes the text for errors; FILE and LINE0 (the file's line on which
+# TEXT starts) place each statement in the file.
+proc ::swept::lib::parse {text {what "liberty text"} {file ""} {line0 1}} {
+    variable P
+    lassign [tokenize_at $text] toks offs P(text)
+    set P(offs) $offs
+    set P(where) [expr {$file ne "" ? $file : $what}]
+    set P(line) $line0
+    set P(off) 0
     set pos 0
     set nodes [ParseStatements $toks pos [llength $toks] $what]
+    unset P(text) P(offs)
     return $nodes
+}
+
+# "FILE, line N" of token number POS of the text being parsed.
+proc ::swept::lib::Loc {pos} {
+    variable P
+    set off [lindex $P(offs) $pos]
+    if {$off eq ""} { set off [string length $P(text)] }
+    if {$off > $P(off)} {
+        incr P(line) [regexp -all \n [string range $P(text) $P(off) [expr {$off - 1}]]]
+        set P(off) $off
+    }
+    return "$P(where), line $P(line)"
 }
 
 proc ::swept::lib::ParseStatements {toks posVar n what} {
@@ -56,12 +111,13 @@ proc ::swept::lib::ParseStatements {toks posVar n what} {
 proc ::swept::lib::Expect {toks pos tok what} {
     if {[lindex $toks $pos] ne $tok} {
         set near [join [lrange $toks [expr {max(0,$pos-6)}] [expr {$pos+3}]] " "]
-        ::swept::fail LIB-1 "malformed Liberty in $what: expected '$tok' near: $near"
+        ::swept::fail LIB-1 "malformed Liberty in $what ([Loc $pos]): expected '$tok' near: $near"
     }
 }
 
 proc ::swept::lib::ParseStatement {toks posVar n what} {
     upvar 1 $posVar pos
+    set loc [Loc $pos]
     set name [lindex $toks $pos]
     incr pos
     set tok [lindex $toks $pos]
@@ -74,7 +130,7 @@ proc ::swept::lib::ParseStatement {toks posVar n what} {
             incr pos
         }
         if {[lindex $toks $pos] eq ";"} { incr pos }
-        return [list attr $name [join $val " "]]
+        return [list attr $name [join $val " "] $loc]
     }
     if {$tok eq "("} {
         incr pos
@@ -93,13 +149,13 @@ proc ::swept::lib::ParseStatement {toks posVar n what} {
             set children [ParseStatements $toks pos $n $what]
             Expect $toks $pos "\}" $what
             incr pos
-            return [list group $name $args $children]
+            return [list group $name $args $children $loc]
         }
         if {[lindex $toks $pos] eq ";"} { incr pos }
-        return [list cattr $name $args]
+        return [list cattr $name $args $loc]
     }
     set near [join [lrange $toks [expr {max(0,$pos-6)}] [expr {$pos+3}]] " "]
-    ::swept::fail LIB-1 "malformed Liberty in $what: unexpected '$tok' after '$name' near: $near"
+    ::swept::fail LIB-1 "malformed Liberty in $what ([Loc $pos]): unexpected '$tok' after '$name' near: $near"
 }
 
 # --- queries on parsed nodes -------------------------------------------------
@@ -131,7 +187,20 @@ proc ::swept::lib::attr {node name args} {
         }
     }
     if {[llength $args]} { return [lindex $args 0] }
-    ::swept::fail LIB-2 "Liberty group [lindex $node 1]([lindex $node 2]) has no attribute '$name'"
+    ::swept::fail LIB-2 "Liberty group [lindex $node 1]([lindex $node 2]) ([lindex $node 4]) has no attribute '$name'"
+}
+
+# Where a node is ("FILE, line N"); with NAME, where that attribute of the
+# group is, or the group itself when it has none.
+proc ::swept::lib::where {node {name ""}} {
+    if {$name ne ""} {
+        foreach c [lindex $node 3] {
+            if {[lindex $c 0] in {attr cattr} && [lindex $c 1] eq $name} {
+                return [lindex $c 3]
+            }
+        }
+    }
+    return [lindex $node [expr {[lindex $node 0] eq "group" ? 4 : 3}]]
 }
 
 proc ::swept::lib::cattrs {node name} {
@@ -198,16 +267,17 @@ proc ::swept::lib::read_header {path} {
         set head $text
         set closed 1
     }
-    regsub -all {/\*.*?\*/} $head " " head
+    set head [blank_comments $head]
     if {![regexp -indices {\mlibrary\s*\(} $head m]} {
         ::swept::fail LIB-4 "malformed Liberty header in $path: no library group"
     }
+    set line0 [expr {1 + [regexp -all \n [string range $head 0 [lindex $m 0]]]}]
     set head [string range $head [lindex $m 0] end]
     if {!$closed} { append head "\n\}" }
-    set nodes [parse $head "header of $path"]
+    set nodes [parse $head "header of $path" $path $line0]
     set lib [lindex $nodes 0]
     if {[lindex $lib 0] ne "group" || [lindex $lib 1] ne "library"} {
-        ::swept::fail LIB-4 "malformed Liberty header in $path: first group is not library"
+        ::swept::fail LIB-4 "malformed Liberty header in $path, line $line0: first group is not library"
     }
     return $lib
 }
@@ -238,7 +308,7 @@ proc ::swept::lib::read_cell {path name} {
         set o [string first "\{" $text [expr {$i+1}]]
         set c [string first "\}" $text [expr {$i+1}]]
         if {$c < 0} {
-            ::swept::fail LIB-1 "malformed Liberty in $path: cell $name is not closed"
+            ::swept::fail LIB-1 "malformed Liberty in $path, line [expr {1 + [regexp -all \n [string range $text 0 [expr {$start - 1}]]]}]: cell $name is not closed"
         }
         if {$o >= 0 && $o < $c} {
             incr depth
@@ -248,7 +318,8 @@ proc ::swept::lib::read_cell {path name} {
             set i $c
         }
     }
-    set nodes [parse [string range $text $start $i] "cell $name of $path"]
+    set line0 [expr {1 + [regexp -all \n [string range $text 0 [expr {$start - 1}]]]}]
+    set nodes [parse [string range $text $start $i] "cell $name of $path" $path $line0]
     return [lindex $nodes 0]
 }
 
@@ -264,7 +335,7 @@ proc ::swept::lib::cell_names {path} {
 
 # A whole Liberty file, parsed (for SWEPT's own libraries, which are small).
 proc ::swept::lib::read_library {path} {
-    set nodes [parse [read_text $path] $path]
+    set nodes [parse [read_text $path] $path $path 1]
     set lib [lindex $nodes 0]
     if {[lindex $lib 0] ne "group" || [lindex $lib 1] ne "library"} {
         ::swept::fail LIB-4 "malformed Liberty in $path: no library group"
