@@ -19,7 +19,8 @@ SOURCES    := $(wildcard lib/swept/*.tcl templates/* mk/*.mk)
 
 export SWEPT_WORK := $(WORK)
 export SWEPT_JOBS := $(JOBS)
-export TMPDIR     := /tmp
+# Temporary files go under the caller's TMPDIR (abc in Yosys needs one set).
+export TMPDIR     ?= /tmp
 
 .PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean
 all: lib

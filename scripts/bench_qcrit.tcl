@@ -4,7 +4,7 @@
 # 0.5 % of Q, each cell in a fresh work folder (no cache hits).
 # Usage: swept scripts/bench_qcrit.tcl OUT
 set out [expr {[llength $argv] ? [lindex $argv 0] : "reports/bench_qcrit.txt"}]
-set base /tmp/swept-bench-qcrit-[pid]
+set base [file join [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}] swept-bench-qcrit-[pid]]
 set jobs [expr {[info exists ::env(SWEPT_JOBS)] ? $::env(SWEPT_JOBS) : [exec nproc]}]
 set L {}
 lappend L "SWEPT critical-charge search cost ([clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, $jobs jobs, [exec nproc] cpus)"

@@ -25,6 +25,7 @@ if {$rc && [dict get $::swept_totals failed] == 0} {
     puts "a test file exited with an error (see 'Test file error' above)"
     dict set ::swept_totals failed 1
 }
+if {[llength [info commands ::swept_tmp_cleanup]]} { ::swept_tmp_cleanup }
 set el [expr {([clock milliseconds] - [dict get $::swept_totals t0]) / 1000.0}]
 puts "tests took [format %.0f $el] s, [dict get $::swept_totals skipped] skipped"
 puts "[dict get $::swept_totals passed] passed, [dict get $::swept_totals failed] failed"

@@ -10,7 +10,27 @@ package require swept
 if {![info exists ::env(SWEPT_WORK)]} {
     set ::env(SWEPT_WORK) [file join $::env(HOME) .cache swept]
 }
-set ::env(TMPDIR) /tmp
+# One temporary folder per test run, made under TMPDIR (default /tmp) and
+# removed at the end: two runs on one machine never share a path.  Every
+# file a test writes goes under it, and TMPDIR points into it for the tools
+# the tests start (abc in Yosys writes its yosys-abc-* folders there).
+if {![info exists ::swept_tmp]} {
+    set base [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}]
+    set ::swept_tmp [file join $base swept-tests-[pid]-[clock milliseconds]]
+    file mkdir [file join $::swept_tmp tmp]
+    set ::swept_tmp_base $base
+    set ::env(TMPDIR) [file join $::swept_tmp tmp]
+    unset base
+    proc ::swept_tmp_cleanup {} {
+        file delete -force $::swept_tmp
+        set ::env(TMPDIR) $::swept_tmp_base
+    }
+    # A test file run alone removes the folder when its tests end; under
+    # all.tcl the folder stays until every file has run (all.tcl removes it).
+    if {![info exists ::swept_totals]} {
+        proc ::tcltest::cleanupTestsHook {} { ::swept_tmp_cleanup }
+    }
+}
 
 # customMatch within: expected is "value tolerance" (relative, e.g. "1.5 0.01"
 # means within 1 %); the result must be a number inside it.
@@ -25,7 +45,7 @@ proc ::swept_within {expected actual} {
 # Run a SWEPT script in a separate process (as a user would); returns
 # {exit-code output}.
 proc ::swept_script {text} {
-    set f [::tcltest::makeFile $text swept_script_[pid].tcl [file join /tmp swept-tests]]
+    set f [::tcltest::makeFile $text swept_script_[pid].tcl $::swept_tmp]
     set rc 0
     if {[catch {exec [file join $::swept_repo bin swept] $f 2>@1} out opts]} {
         set rc [lindex [dict get $opts -errorcode] 2]
@@ -69,7 +89,7 @@ proc ::swept_ci_libs {} {
     set t0 [clock milliseconds]
     char_run -corners TT
     puts "CI sample characterised in [expr {([clock milliseconds]-$t0)/1000.0}] s: [::swept::runner::stats]"
-    set dir /tmp/swept-tests/lib
+    set dir [file join $::swept_tmp lib]
     file mkdir $dir
     set out [dict create]
     foreach fl {R L SL} {

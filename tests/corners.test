@@ -17,10 +17,10 @@ proc corner_libs {} {
     char_run -corners $::corner_names
     puts "corner sample: [::swept::runner::stats], [expr {([clock milliseconds]-$t0)/1000.0}] s"
     set out [dict create]
-    file mkdir /tmp/swept-tests/corners
+    file mkdir $::swept_tmp/corners
     foreach c $::corner_names {
         set name [::swept::libwrite::lib_name R [::swept::kit::corner $c]]
-        dict set out $c /tmp/swept-tests/corners/$name.lib
+        dict set out $c $::swept_tmp/corners/$name.lib
         write_lib [dict get $out $c] -corner $c -flavour R
     }
     set ::corner_libs_memo $out

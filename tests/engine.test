@@ -21,19 +21,19 @@ proc engine_run {engine work} {
 }
 
 test engine-parallel-1 {GNU parallel on localhost runs every deck and gives the local pool's bytes} -body {
-    set base /tmp/swept-tests/engine-[pid]
+    set base $::swept_tmp/engine-[pid]
     lassign [engine_run local $base/local] n1 t1
     lassign [engine_run parallel $base/parallel] n2 t2
     list $n1 $n2 [expr {[string length $t1] > 1000 && $t1 eq $t2}]
 } -cleanup {
     ::swept::runner::configure -engine local -jobs 0
-    file delete -force /tmp/swept-tests/engine-[pid]
+    file delete -force $::swept_tmp/engine-[pid]
     ::swept::arcs::clear_cells
     read_kit
 } -result {294 294 1}
 
 test engine-parallel-2 {with the parallel engine a warm cache runs nothing} -body {
-    set w /tmp/swept-tests/engine2-[pid]
+    set w $::swept_tmp/engine2-[pid]
     engine_run parallel $w
     lassign [engine_run_again parallel $w] n
     set n
@@ -50,7 +50,7 @@ test engine-parallel-2 {with the parallel engine a warm cache runs nothing} -bod
     }
 } -cleanup {
     ::swept::runner::configure -engine local -jobs 0
-    file delete -force /tmp/swept-tests/engine2-[pid]
+    file delete -force $::swept_tmp/engine2-[pid]
     ::swept::arcs::clear_cells
     read_kit
 } -result 0

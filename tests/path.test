@@ -126,7 +126,7 @@ test path-2.2 {side values that do not sensitise the pin are an error naming the
 
 test path-2.3 {check_path needs -liberty; a missing Liberty file is an error} -body {
     list [catch {check_path -cells {INVx1}} e1] $e1 \
-        [catch {check_path -cells {INVx1} -corner TT -liberty /tmp/swept-tests/no-such.lib} e2] $e2
+        [catch {check_path -cells {INVx1} -corner TT -liberty $::swept_tmp/no-such.lib} e2] $e2
 } -match glob -result {1 {*-liberty is required*} 1 {*PATH-9*no-such.lib*}}
 
 # Summary for the log: delays, errors, time.

@@ -75,7 +75,7 @@ foreach {corner tag} {TT TT_0p70V TT_lv TT_0p50V} {
 
 # Liberty: user attributes that OpenSTA reads silently and SWEPT reads back.
 test qcrit-liberty {written as swept_qcrit groups: OpenSTA reads with no message, SWEPT's reader returns the values} -body {
-    set lib /tmp/swept-tests/qcrit_R_TT.lib
+    set lib $::swept_tmp/qcrit_R_TT.lib
     char_run -what delay -corners TT
     write_lib $lib -corner TT -flavour R
     set back [::swept::qcrit::read_lib $lib]
@@ -97,7 +97,7 @@ test qcrit-liberty {written as swept_qcrit groups: OpenSTA reads with no message
 } -result {36 0 {}}
 
 test qcrit-tsv {the TSV report has the stated columns} -body {
-    set p /tmp/swept-tests/qcrit_TT.tsv
+    set p $::swept_tmp/qcrit_TT.tsv
     ::swept::report::qcrit_tsv TT $p
     set f [open $p]; set first [gets $f]; set second [gets $f]; close $f
     list $first [llength [split $second \t]]

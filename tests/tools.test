@@ -4,7 +4,7 @@
 # Negative tests show that both checks can fail.
 source [file join [file dirname [info script]] common.tcl]
 
-set ::tools_work /tmp/swept-tests/tools
+set ::tools_work $::swept_tmp/tools
 file delete -force $::tools_work
 file mkdir $::tools_work
 set ::cases [file join $::swept_repo tests cases]
@@ -126,9 +126,9 @@ test tools-sta-negative-paths "the bad library's arc is not timed" -body {
 } -result {1 1 0}
 
 test tools-sta-missing-file "check_lib_sta on a missing file fails with TOOL-1" -body {
-    catch {check_lib_sta /tmp/swept-tests/tools/no_such.lib} msg opts
+    catch {check_lib_sta $::swept_tmp/tools/no_such.lib} msg opts
     list [dict get $opts -errorcode] $msg
-} -result {{SWEPT TOOL-1} {Error SWEPT-TOOL-1: check_lib_sta: cannot read Liberty file /tmp/swept-tests/tools/no_such.lib}}
+} -result [list {SWEPT TOOL-1} "Error SWEPT-TOOL-1: check_lib_sta: cannot read Liberty file $::swept_tmp/tools/no_such.lib"]
 
 # --- Yosys: map both designs onto each full library -------------------------------
 set ::yosys_report {}
@@ -166,7 +166,7 @@ test tools-yosys-negative-onecell "check_lib_yosys reports a one-cell library as
     list $rc [dict get $opts -errorcode] [string match "*yosys failed mapping adder4*ERROR*" $msg]
 } -result {1 {SWEPT TOOL-4} 1}
 
-# Cut cell groups out of a SWEPT library (into /tmp): a library missing a class.
+# Cut cell groups out of a SWEPT library (into the test run's temporary folder): a library missing a class.
 proc drop_cells {src dst kinds} {
     set text [::swept::tools::read_file $src]
     foreach k $kinds {

@@ -177,7 +177,9 @@ proc ::swept::libwrite::write {file keys corner_name} {
     set flavour [dict get $first cell flavour]
     set netlist [dict get $first cell netlist]
     set name [lib_name $flavour $corner $netlist]
-    set parts [::swept::kit::work libparts [file tail $file]]
+    # Fragments per process: two runs writing a library of the same name
+    # into different folders never share them.
+    set parts [::swept::kit::work libparts [pid] [file tail $file]]
     file delete -force $parts
     file mkdir [file join $parts cells]
     set templates {}
@@ -205,6 +207,8 @@ proc ::swept::libwrite::write {file keys corner_name} {
     puts -nonewline $f [header $name $corner $cond $templates $netlist $flavour $has_qcrit]
     close $f
     merge $parts $file
+    file delete -force $parts
+    catch {file delete [file dirname $parts]}
     return $name
 }
 

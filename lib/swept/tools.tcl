@@ -11,9 +11,15 @@ namespace eval ::swept::tools {
     variable yosys_bin yosys
 }
 
+# The temporary folder: TMPDIR when set, else /tmp.
+proc ::swept::tools::tmpdir {} {
+    if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne ""} { return $::env(TMPDIR) }
+    return /tmp
+}
+
 # A fresh scratch folder for one tool run.
 proc ::swept::tools::scratch {what {work ""}} {
-    if {$work eq ""} { set work [file join /tmp swept-tools-[pid]] }
+    if {$work eq ""} { set work [file join [tmpdir] swept-tools-[pid]] }
     set n 0
     while {[file exists [set d [file join $work $what-$n]]]} { incr n }
     file mkdir $d
@@ -33,11 +39,11 @@ proc ::swept::tools::read_file {path} {
     return $t
 }
 
-# Run a program with TMPDIR=/tmp and TERM set; returns {rc output}, output
-# being stdout and stderr together.
+# Run a program with TMPDIR (the caller's, else /tmp) and a real TERM set;
+# returns {rc output}, output being stdout and stderr together.
 proc ::swept::tools::run {cmdline} {
     set saved {}
-    foreach {var val} {TMPDIR /tmp TERM xterm} {
+    foreach {var val} [list TMPDIR [tmpdir] TERM xterm] {
         if {$var eq "TERM" && [info exists ::env(TERM)] && $::env(TERM) ni {"" dumb}} continue
         dict set saved $var [expr {[info exists ::env($var)] ? [list 1 $::env($var)] : {0 {}}}]
         set ::env($var) $val
