@@ -6,9 +6,22 @@
 # of the decks that did finish are cached first, so nothing computed is lost.
 
 namespace eval ::swept::runner {
+    variable pool_sh [file join [file dirname [info script]] pool.sh]
     variable opt
-    array set opt {jobs 0 engine local keep 0}
+    # deck_timeout: wall-clock limit of one ngspice run, in seconds (the
+    # slowest deck SWEPT makes, a 2 ns strike tail, takes a few seconds).
+    # progress: seconds between progress lines while a pool runs.
+    array set opt {jobs 0 engine local keep 0 deck_timeout 120 progress 5}
     if {[info exists ::env(SWEPT_KEEP_RUNS)]} { set opt(keep) 1 }
+    if {[info exists ::env(SWEPT_DECK_TIMEOUT)]} { set opt(deck_timeout) $::env(SWEPT_DECK_TIMEOUT) }
+    # Bounds on what one deck may ask of ngspice, checked before anything
+    # runs: simulated time (s) and number of time steps (.tran stop / max
+    # step).  SWEPT's longest decks simulate 125 ns (a 5 ns strike tail) and
+    # take about 1e5 steps.
+    variable max_sim_time 1e-6
+    variable max_steps 2e6
+    # An estimate of the time left is printed once this many decks are done.
+    variable eta_after 5
     variable stats
     array set stats {ngspice_runs 0 cache_hits 0 decks 0 seconds 0.0}
     variable file_hashes
@@ -20,10 +33,13 @@ namespace eval ::swept::runner {
     # floating internal node and passed with 1e13 and with 1e11, delays equal
     # to 6 digits; a shunt of 1e10 moved some 0.5 V values by up to 13 %, so
     # only a weaker shunt or another solver is tried.
+    # Each entry: the edit (string map) and what it changes, for people.
     variable solver_fallbacks {
-        {rshunt=1e12 rshunt=1e13}
-        {"klu rshunt=1e12" "rshunt=1e12"}
+        {{rshunt=1e12 rshunt=1e13} "rshunt=1e12 -> rshunt=1e13"}
+        {{"klu rshunt=1e12" "rshunt=1e12"} "klu dropped (sparse solver), rshunt=1e12 kept"}
     }
+    # Interrupt flag set by a signal handler (bin/swept, with Tclx).
+    variable interrupted ""
 }
 
 proc ::swept::runner::jobs {} {
@@ -40,8 +56,53 @@ proc ::swept::runner::jobs {} {
 proc ::swept::runner::configure {args} {
     variable opt
     foreach {k v} $args {
-        set opt([string trimleft $k -]) $v
+        set k [string trimleft $k -]
+        if {$k in {deck_timeout progress} && (![string is double -strict $v] || $v <= 0)} {
+            ::swept::fail RUN-4 "runner: -$k wants a positive number of seconds, got '$v'"
+        }
+        set opt($k) $v
     }
+}
+
+# Why a deck simulating TSTOP seconds with steps of at most TMAX is refused,
+# or "" when it is within the bounds.
+proc ::swept::runner::span_problem {tstop tmax} {
+    variable max_sim_time
+    variable max_steps
+    if {$tstop > $max_sim_time} {
+        return "simulate [format %.4g $tstop] s, beyond the runner's bound of [format %g $max_sim_time] s"
+    }
+    if {$tmax > 0 && $tstop / $tmax > $max_steps} {
+        return "take [format %.3g [expr {$tstop / $tmax}]] time steps ([format %.3g $tmax] s over [format %.3g $tstop] s),\
+beyond the runner's bound of [format %g $max_steps]"
+    }
+    return ""
+}
+
+# A SPICE number (plain or with a scale suffix) in SI units, or "".
+proc ::swept::runner::spice_num {s} {
+    if {[string is double -strict $s]} { return $s }
+    if {[regexp -nocase {^([-+0-9.eE]+?)(meg|[fpnumkgt])[a-z]*$} $s - n u]
+            && [string is double -strict $n]} {
+        return [expr {$n * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12} [string tolower $u]]}]
+    }
+    return ""
+}
+
+# The deck's .tran bound check: "" or why it is refused.
+proc ::swept::runner::deck_problem {text} {
+    if {![regexp -line -nocase {^[ \t]*\.tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+(\S+)(?:[ \t]+(\S+))?)?} $text - step stop - tmax]} {
+        return ""
+    }
+    set stop [spice_num $stop]
+    set step [spice_num $step]
+    set tmax [expr {$tmax ne "" ? [spice_num $tmax] : $step}]
+    if {$stop eq "" || $step eq "" || $tmax eq ""} {
+        return "have a .tran line SWEPT cannot read"
+    }
+    # ngspice's own default step limit is (stop - start) / 50.
+    if {$tmax <= 0} { set tmax [expr {$stop / 50.0}] }
+    return [span_problem $stop $tmax]
 }
 
 proc ::swept::runner::cache_dir {} {
@@ -189,25 +250,37 @@ proc ::swept::runner::run {jobs {label decks}} {
     }
     incr stats(decks) [llength $jobs]
     if {[llength $pending]} {
+        # Nothing runs when a deck asks for more than the bounds allow.
+        set refused {}
+        foreach item $pending {
+            set why [deck_problem [dict get [lindex $item 1] text]]
+            if {$why ne ""} { lappend refused "deck '[dict get [lindex $item 1] name]' would $why" }
+        }
+        if {[llength $refused]} {
+            ::swept::fail RUN-8 "[llength $refused] deck(s) refused, nothing was run:\n  [join [lrange $refused 0 9] "\n  "]"
+        }
+        if {$opt(engine) ni {local parallel}} {
+            ::swept::fail RUN-4 "unknown engine $opt(engine)"
+        }
+        sweep_stale
         set errors {}
+        set round_label $label
         while {[llength $pending]} {
-            switch -- $opt(engine) {
-                local    { set failed [Pool $pending $label [llength $jobs]] }
-                parallel { set failed [Parallel $pending $label [llength $jobs]] }
-                default  { ::swept::fail RUN-4 "unknown engine $opt(engine)" }
-            }
+            set failed [Pool $pending $round_label [llength $jobs]]
             set pending {}
+            set how {}
             foreach f $failed {
                 lassign $f key job problem retryable
                 set next [expr {$retryable ? [fallback $job] : {}}]
                 if {[llength $next]} {
                     lappend pending [list $key $next]
+                    lappend how [dict get $next solver]
                 } else {
                     lappend errors $problem
                 }
             }
             if {[llength $pending]} {
-                set label "$label (solver fallback)"
+                set round_label "$label, solver fallback [join [lsort -unique $how] {; }]"
             }
         }
         # Fill results for the decks just run (duplicates share the key).
@@ -235,7 +308,7 @@ proc ::swept::runner::fallback {job} {
     set step [expr {[dict exists $job solver_step] ? [dict get $job solver_step] : 0}]
     set orig [expr {[dict exists $job original] ? [dict get $job original] : [dict get $job text]}]
     while {$step < [llength $solver_fallbacks]} {
-        set map [lindex $solver_fallbacks $step]
+        lassign [lindex $solver_fallbacks $step] map what
         incr step
         set lines {}
         set changed 0
@@ -249,7 +322,7 @@ proc ::swept::runner::fallback {job} {
         }
         if {$changed} {
             return [dict merge $job [dict create text [join $lines \n] original $orig \
-                solver_step $step solver [join $map " -> "]]]
+                solver_step $step solver $what]]
         }
     }
     return {}
@@ -289,8 +362,15 @@ proc ::swept::runner::collect {key job dir status} {
     if {$status != 0 && ![llength $probs] && ([llength $unexplained] || ![llength [dict get $parsed failed]])} {
         set probs [list "ngspice exit status $status"]
     }
+    # timeout(1) says 124 when it stopped ngspice at the wall-clock limit
+    # (137 when ngspice also ignored the TERM).
+    set timed_out [expr {$status in {124 137}}]
+    if {$timed_out} {
+        set probs [list "ngspice ran past the wall-clock limit of $opt(deck_timeout) s and was stopped\
+(SWEPT_DECK_TIMEOUT sets the limit)"]
+    }
     if {[llength $probs]} {
-        set retry [regexp -nocase {timestep too small} [join [dict get $parsed errors] \n]]
+        set retry [expr {!$timed_out && [regexp -nocase {timestep too small} [join [dict get $parsed errors] \n]]}]
         set how [expr {[dict exists $job solver] ? " (with solver fallback [dict get $job solver])" : ""}]
         return [list "deck '[dict get $job name]'$how ([file join $dir deck.sp]): [join $probs {; }]" $retry]
     }
@@ -315,20 +395,26 @@ proc ::swept::runner::collect {key job dir status} {
     return {}
 }
 
-# Local pool: one `xargs -P N` process starts the ngspice runs and prints
-# "status dir" as each ends; Tcl's event loop collects them.  (Forking ngspice
-# from this process itself costs more per deck than the run at 8 jobs: the
-# interpreter holds the kit's netlists and Liberty text.  See reports/bench.txt.)
+# The pool: lib/swept/pool.sh, started under setsid so that it leads a
+# process group of its own, runs the folders through `xargs -P N` (local) or
+# GNU parallel (which can spread them over hosts with --sshloginfile; hosts
+# must share the work folder at the same path) and prints "status folder" as
+# each deck ends; Tcl's event loop collects them.  Each ngspice runs under a
+# wall-clock limit.  The pool reads a pipe from this process: when SWEPT ends
+# in any way, the pool's whole group is stopped.  (Forking ngspice from this
+# process itself costs more per deck than the run at 8 jobs: the interpreter
+# holds the kit's netlists and Liberty text.  See reports/bench.txt.)
 proc ::swept::runner::Pool {pending label total} {
     variable stats
+    variable opt
     variable P
+    variable interrupted
     array unset P
     set P(running) 1
     set P(done) 0
     set P(n) [llength $pending]
     set P(errors) {}
     set P(t0) [clock milliseconds]
-    set P(last) 0
     set P(label) $label
     set P(hits) [expr {$total - $P(n)}]
     set P(total) $total
@@ -340,29 +426,101 @@ proc ::swept::runner::Pool {pending label total} {
         dict set items $dir [list $key $job]
         lappend dirs $dir
     }
-    # The list goes in a file (xargs -a): feeding it through the same pipe
-    # that reports completions would deadlock once both pipe buffers fill.
+    set P(items) $items
+    # The list goes in a file: feeding it through the pipe that reports
+    # completions would deadlock once both pipe buffers fill.
     set list [::swept::kit::work pool.[pid].txt]
     set f [open $list w]
     puts $f [join $dirs \n]
     close $f
-    set cmd [list xargs -a $list -d \n -n 1 -P [jobs] sh -c \
-        {cd "$1" && ngspice -b -o ngspice.log deck.sp >/dev/null 2>&1; echo "$? $1"} sh]
-    if {[catch {open "|$cmd 2>@stderr" r} ch]} {
+    if {![string is double -strict $opt(deck_timeout)] || $opt(deck_timeout) <= 0} {
+        ::swept::fail RUN-4 "the deck wall-clock limit (SWEPT_DECK_TIMEOUT) must be a positive number of seconds, got '$opt(deck_timeout)'"
+    }
+    set hosts [expr {[info exists opt(sshloginfile)] ? $opt(sshloginfile) : ""}]
+    if {$opt(engine) eq "parallel" && [auto_execok parallel] eq ""} {
+        ::swept::fail RUN-5 "engine parallel: GNU parallel is not installed"
+    }
+    set cmd [list setsid sh $::swept::runner::pool_sh $opt(engine) $list [jobs] $opt(deck_timeout) $hosts]
+    if {[catch {open "|$cmd 2>@stderr" r+} ch]} {
         ::swept::fail RUN-3 "cannot start the ngspice pool: $ch"
     }
+    set P(ch) $ch
     fconfigure $ch -blocking 0 -buffering line
     fileevent $ch readable [list ::swept::runner::Finished $ch $items]
-    while {$P(running)} {
-        vwait ::swept::runner::P(tick)
-    }
+    # The plan at once, then a line at a steady interval.
+    puts stderr [format "SWEPT: %s: %d decks: %d from cache, %d to run on %d %s" \
+        $label $total $P(hits) $P(n) [jobs] \
+        [expr {$opt(engine) eq "parallel" ? "GNU parallel job slots" : "ngspice processes"}]]
+    set P(timer) [after [expr {int($opt(progress) * 1000)}] ::swept::runner::Tick]
+    set code [catch {
+        while {$P(running) && $interrupted eq ""} {
+            vwait ::swept::runner::P(tick)
+        }
+    } err eopts]
+    after cancel $P(timer)
     set stats(seconds) [expr {$stats(seconds) + ([clock milliseconds] - $P(t0)) / 1000.0}]
+    if {$code || $interrupted ne ""} {
+        # Stopped before the end: stop the pool's group, remove the folders
+        # of decks that did not finish (failed decks keep theirs).
+        Stop $ch
+        set failed [dict create]
+        foreach e $P(errors) { dict set failed [lindex $e 0] 1 }
+        set n 0
+        dict for {dir kj} $items {
+            if {[file isdirectory $dir] && ![dict exists $failed [lindex $kj 0]]} {
+                file delete -force $dir
+                incr n
+            }
+        }
+        file delete $list
+        if {$code} {
+            return -options $eopts $err
+        }
+        set sig $interrupted
+        set interrupted ""
+        ::swept::fail RUN-7 "interrupted ($sig) during '$label' after [expr {$P(done) + $P(hits)}] of $P(total) decks\
+([expr {$P(done) - [llength $P(errors)]}] run now and cached, $P(hits) from cache);\
+the ngspice pool was stopped and $n run folders removed"
+    }
     file delete $list
     Progress 1
     if {$P(done) != $P(n)} {
-        ::swept::fail RUN-6 "the ngspice pool ended after $P(done) of $P(n) decks"
+        ::swept::fail RUN-6 "the ngspice pool ended after $P(done) of $P(n) decks without being interrupted (see the messages above)"
     }
     return $P(errors)
+}
+
+# Stop a running pool: tell it on its stdin; its watcher stops its group.
+proc ::swept::runner::Stop {ch} {
+    catch {fileevent $ch readable {}}
+    catch {puts $ch stop; flush $ch}
+    catch {fconfigure $ch -blocking 1}
+    catch {close $ch}
+}
+
+# Called by a signal handler (bin/swept traps SIGINT, SIGTERM and SIGHUP
+# when Tclx is there).  Inside a pool: the pool ends, removes its unfinished
+# run folders and fails with RUN-7; returns 1.  Elsewhere returns 0 and the
+# caller ends the process.
+proc ::swept::runner::interrupt {sig} {
+    variable interrupted
+    variable last_signal
+    variable P
+    set last_signal $sig
+    if {[info exists P(running)] && $P(running)} {
+        set interrupted $sig
+        set P(tick) 1
+        return 1
+    }
+    return 0
+}
+
+proc ::swept::runner::Tick {} {
+    variable P
+    variable opt
+    if {!$P(running)} return
+    Progress 0
+    set P(timer) [after [expr {int($opt(progress) * 1000)}] ::swept::runner::Tick]
 }
 
 proc ::swept::runner::Finished {ch items} {
@@ -377,7 +535,6 @@ proc ::swept::runner::Finished {ch items} {
         set problem [collect $key $job $dir $status]
         if {[llength $problem]} { lappend P(errors) [list $key $job {*}$problem] }
         incr P(done)
-        Progress 0
     }
     if {[eof $ch]} {
         fconfigure $ch -blocking 1
@@ -387,62 +544,37 @@ proc ::swept::runner::Finished {ch items} {
     }
 }
 
-# Progress for long runs: decks done/total, cache hits, time left.
+# Progress for long runs: decks done/total, cache hits, time left (once a
+# few decks have finished: the first ones say little about the rest).
 proc ::swept::runner::Progress {final} {
     variable P
+    variable eta_after
     set now [clock milliseconds]
-    if {!$final && $now - $P(last) < 2000} return
-    set P(last) $now
     set el [expr {($now - $P(t0)) / 1000.0}]
-    set left "?"
-    if {$P(done) > 0} {
-        set left [format %.0f [expr {$el / $P(done) * ($P(n) - $P(done))}]]
+    if {$final} {
+        set left ""
+    } elseif {$P(done) >= min($eta_after, $P(n))} {
+        set left [format ", ~%.0f s left" [expr {$el / $P(done) * ($P(n) - $P(done))}]]
+    } else {
+        set left ", time left: after $eta_after decks"
     }
     set done [expr {$P(done) + $P(hits)}]
-    puts stderr [format "SWEPT: %s: %d/%d decks done (%d from cache), %.1f s elapsed, ~%s s left%s" \
+    puts stderr [format "SWEPT: %s: %d/%d decks done (%d from cache), %.1f s elapsed%s%s" \
         $P(label) $done $P(total) $P(hits) $el $left [expr {[llength $P(errors)] ? ", [llength $P(errors)] failed" : ""}]]
 }
 
-# GNU parallel engine: the same run folders handed to `parallel`, which can
-# spread them over hosts (--sshloginfile); results come back through the same
-# collect/cache path.  Hosts must share the work folder (same path).
-proc ::swept::runner::Parallel {pending label total} {
-    variable opt
-    variable stats
-    if {[auto_execok parallel] eq ""} {
-        ::swept::fail RUN-5 "engine parallel: GNU parallel is not installed"
-    }
-    set dirs {}
-    foreach item $pending {
-        lassign $item key job
-        lappend dirs [prepare_rundir $key $job]
-    }
-    set list [::swept::kit::work parallel.[pid].txt]
-    set f [open $list w]
-    puts $f [join $dirs \n]
-    close $f
-    set cmd [list parallel --will-cite -j [jobs]]
-    if {[info exists opt(sshloginfile)] && $opt(sshloginfile) ne ""} {
-        lappend cmd --sshloginfile $opt(sshloginfile)
-    }
-    lappend cmd {cd {} && ngspice -b -o ngspice.log deck.sp >/dev/null 2>&1; echo $? > status} :::: $list
-    set t0 [clock milliseconds]
-    catch {exec {*}$cmd 2>@stderr}
-    set stats(seconds) [expr {$stats(seconds) + ([clock milliseconds] - $t0) / 1000.0}]
-    file delete $list
-    set errors {}
-    foreach item $pending dir $dirs {
-        lassign $item key job
-        incr stats(ngspice_runs)
-        set status 1
-        if {[file exists $dir/status]} {
-            set f [open $dir/status r]
-            set status [string trim [read $f]]
-            close $f
+# Run folders of SWEPT processes that are gone: removed when their result is
+# cached or they never ran (no log); a failed deck's folder stays for people
+# to read.  Once per process.
+proc ::swept::runner::sweep_stale {} {
+    variable swept_stale
+    if {[info exists swept_stale]} return
+    set swept_stale 1
+    foreach dir [glob -nocomplain -type d -directory [::swept::kit::work runs] *.*] {
+        lassign [split [file tail $dir] .] key owner
+        if {![string is integer -strict $owner] || $owner == [pid] || [file exists /proc/$owner]} continue
+        if {[file exists [cache_path $key]] || ![file exists [file join $dir ngspice.log]]} {
+            file delete -force $dir
         }
-        set problem [collect $key $job $dir $status]
-        if {[llength $problem]} { lappend errors [list $key $job {*}$problem] }
     }
-    puts stderr "SWEPT: $label: [llength $pending] decks run by GNU parallel, [expr {$total - [llength $pending]}] from cache"
-    return $errors
 }
