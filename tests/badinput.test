@@ -36,7 +36,7 @@ test bad-liberty-path {a missing shipped-Liberty folder is named} -body {
 
 test bad-header {a malformed Liberty header (unknown time unit) is named} -body {
     swept_script "read_kit -liberty [file join $::swept_repo tests cases bad_header]; define_corner TT -models TT"
-} -match glob -result {1 *malformed Liberty header in *asap7sc7p5t_INVBUF_RVT_TT_nldm_bad.lib: time_unit '1parsec'*}
+} -match glob -result {1 *malformed Liberty header in *bad_header/asap7sc7p5t_INVBUF_RVT_TT_nldm_bad.lib, line 5: time_unit '1parsec'*}
 
 test bad-deck {a deck ngspice rejects: the error names the deck, ngspice's message and the measurement} -body {
     swept_script {read_kit; define_corner TT -models TT; define_cell INVx1 -flavour R -edit {M0 L bogus}; char_run}
@@ -49,6 +49,72 @@ test bad-edit {an edit naming a parameter the device does not have} -body {
 test bad-corner {char_run on a corner never defined} -body {
     swept_script {read_kit; define_cell INVx1 -flavour R; char_run -corners XX}
 } -match glob -result {1 *unknown corner XX*}
+
+# Non-positive quantities are refused by the command before any deck is
+# rendered or run (the runner's plan line "SWEPT: ...: N decks" never shows).
+test bad-loads-negative {char_run -loads {-1}: a usage error, no ngspice run} -body {
+    lassign [swept_script {read_kit; define_corner TT -models TT; define_cell INVx1 -flavour R; char_run -what qcrit -loads {-1}}] rc out
+    list $rc [string match "*SWEPT-CMD-4: char_run: -loads must be positive*got '-1'. Usage: char_run*" $out] \
+        [regexp {decks:} $out]
+} -result {1 1 0}
+
+test bad-loads-zero {char_run -loads {0.72 0}: zero is refused too} -body {
+    lassign [swept_script {read_kit; define_cell INVx1 -flavour R; char_run -what qcrit -loads {0.72 0}}] rc out
+    list $rc [string match "*-loads must be positive*got '0'*" $out] [regexp {decks:} $out]
+} -result {1 1 0}
+
+test bad-max-slew {define_cell -max_slew 0 and -max_load -3 are refused} -body {
+    list [catch {define_cell INVx1 -flavour R -max_slew 0} e1] $e1 [catch {define_cell INVx1 -flavour R -max_load -3} e2] $e2
+} -match glob -result {1 {*define_cell: -max_slew must be positive*got '0'*} 1 {*define_cell: -max_load must be positive*got '-3'*}}
+
+test bad-path-load {check_path -load 0 and -slew -5 are refused} -body {
+    list [catch {check_path -liberty x.lib -cells INVx1 -load 0} e1] $e1 [catch {check_path -liberty x.lib -cells INVx1 -slew -5} e2] $e2
+} -match glob -result {1 {*check_path: -load must be positive (fF), got '0'*} 1 {*check_path: -slew must be positive (ps), got '-5'*}}
+
+test bad-strike-range {a 1 ms strike tail is refused by define_strike, naming the range} -body {
+    swept_script {define_strike big -tau_a 2 -tau_b 1e9}
+} -match glob -result {1 *SWEPT-CMD-4: define_strike: -tau_b 1e9 is outside the physical range of a strike time constant, 0.1..5000*Usage: define_strike*}
+
+test bad-strike-zero {zero and negative time constants are refused} -body {
+    list [catch {define_strike s -tau_a 0 -tau_b 10} e1] $e1 [catch {define_strike s -tau_a 2 -tau_b -10} e2] $e2
+} -match glob -result {1 {*-tau_a must be positive*} 1 {*-tau_b must be positive*}}
+
+test bad-strike-steps {time constants inside the range whose deck would be too long are refused} -body {
+    list [catch {define_strike s -tau_a 0.1 -tau_b 5000} e] $e
+} -match glob -result {1 {*SWEPT-QC-1: define_strike s: tau 0.1/5000 gives strike decks that take 1.25e+07 time steps*bound of 2e+06*}}
+
+test bad-strike-noname {define_strike without a name says the name is missing, with the usage} -body {
+    swept_script {define_strike -tau_a 2 -tau_b 10}
+} -match glob -result {1 *SWEPT-CMD-3: define_strike: the strike name is missing*Usage: define_strike name \[-tau_a time\]*}
+
+test bad-writelib-netlist {write_lib after plain-only cells names the default netlist and what was characterised} -body {
+    swept_script "read_kit; define_corner TT -models TT; define_cell INVx1 -flavour R -netlist plain; char_run -what delay -corners TT
+        write_lib [file join $::swept_tmp plain_only.lib] -corner TT"
+} -match glob -result {1 *SWEPT-LIBW-1: write_lib: no characterised cells with -netlist extracted (the default); characterised at TT: -netlist plain -flavour R (INVx1)*}
+
+test bad-header-notime {a header without time_unit: the error names the file and the line of the library group} -body {
+    swept_script "read_kit -liberty [file join $::swept_repo tests cases bad_header_notime]; define_corner TT -models TT"
+} -match glob -result {1 *SWEPT-LIB-2: Liberty group library(bad_header_notime) (*bad_header_notime/asap7sc7p5t_INVBUF_RVT_TT_nldm_bad.lib, line 4) has no attribute 'time_unit'*}
+
+# bin/swept: an error that is not SWEPT's is printed once, traceback only
+# on request.
+test bad-script-missing {a missing script: one line, no traceback} -body {
+    set rc [catch {exec [file join $::swept_repo bin swept] [file join $::swept_tmp no_such_script.tcl] 2>@1} out]
+    # (Tcl's exec adds its own line about the exit status.)
+    regsub {\nchild process exited abnormally$} $out "" out
+    list $rc [llength [split [string trim $out] \n]] [regexp {does not exist} $out] [regexp {while executing|invoked from} $out]
+} -result {1 1 1 0}
+
+test bad-script-syntax {a Tcl syntax error: printed once with its file and line, traceback only with -debug or SWEPT_DEBUG} -body {
+    set f [::tcltest::makeFile "read_kit\nputs \"a\"\nif \{1 \{\n  puts x\n" syntax_[pid].tcl $::swept_tmp]
+    catch {exec [file join $::swept_repo bin swept] $f 2>@1} out1
+    catch {exec [file join $::swept_repo bin swept] -debug $f 2>@1} out2
+    set ::env(SWEPT_DEBUG) 1
+    catch {exec [file join $::swept_repo bin swept] $f 2>@1} out3
+    unset ::env(SWEPT_DEBUG)
+    list [regexp -all {missing close-brace} $out1] [regexp {line 3\)} $out1] [regexp {while executing|invoked from} $out1] \
+        [regexp -all {missing close-brace} $out2] [regexp {invoked from} $out2] [regexp {invoked from} $out3]
+} -result {1 1 0 2 1 1}
 
 # A deck ngspice cannot integrate ("Timestep too small") is run again with
 # the runner's solver fallbacks; the result is cached under the original

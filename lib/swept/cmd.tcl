@@ -84,6 +84,16 @@ proc ::swept::check_float {cmd key value} {
     return $value
 }
 
+# A quantity that is only meaningful above zero (a load, a slew, a width, a
+# charge, a time constant): a number > 0, else a usage error.
+proc ::swept::check_positive {cmd key value {unit ""}} {
+    check_float $cmd $key $value
+    if {$value <= 0} {
+        fail CMD-4 "$cmd: $key must be positive[expr {$unit ne "" ? " ($unit)" : ""}], got '$value'. Usage: [usage $cmd]"
+    }
+    return $value
+}
+
 proc ::swept::check_oneof {cmd key value choices} {
     if {$value ni $choices} {
         fail CMD-5 "$cmd: $key must be one of [join $choices {, }], got '$value'"

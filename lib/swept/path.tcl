@@ -601,11 +601,8 @@ proc check_path {args} {
     ::swept::check_oneof check_path -flavour $flavour {R L SL}
     set netlist [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
     ::swept::check_oneof check_path -netlist $netlist {extracted plain}
-    set slew [expr {[info exists keys(-slew)] ? [::swept::check_float check_path -slew $keys(-slew)] : 20}]
-    set load [expr {[info exists keys(-load)] ? [::swept::check_float check_path -load $keys(-load)] : 4}]
-    if {$slew <= 0 || $load < 0} {
-        ::swept::fail CMD-4 "check_path: -slew must be positive and -load not negative"
-    }
+    set slew [expr {[info exists keys(-slew)] ? [::swept::check_positive check_path -slew $keys(-slew) ps] : 20}]
+    set load [expr {[info exists keys(-load)] ? [::swept::check_positive check_path -load $keys(-load) fF] : 4}]
     set corners [::swept::corners_or_default [expr {[info exists keys(-corner)] ? $keys(-corner) : ""}]]
     if {[llength $corners] != 1} {
         ::swept::fail CMD-9 "check_path: several corners ([join $corners {, }]); choose one with -corner"

@@ -39,6 +39,11 @@ namespace eval ::swept::qcrit {
     # finfet7: charge in a fin-based drain is collected within a few ps (a
     # short rise) and the tail lasts ~10 ps; these are stated assumptions, not
     # measurements -- give your own with -tau_a/-tau_b.
+    # Accepted time constants, in library time units (ps in the ASAP7 kit):
+    # from a sub-ps fin collection to the slowest bulk diffusion tails of a
+    # few ns (the paper's longest is 2 ns).  Outside this a "strike" is not a
+    # single-event current, and its deck would run for minutes or hours.
+    variable tau_range {0.1 5000}
     variable known {
         finfet7      {2 10}
         paper_chain1 {10 360}
@@ -49,10 +54,40 @@ namespace eval ::swept::qcrit {
 
 # --- strikes ---------------------------------------------------------------------
 
+# A strike time constant given to a command: a number inside tau_range.
+proc ::swept::qcrit::check_tau {cmd key value} {
+    variable tau_range
+    ::swept::check_positive $cmd $key $value "library time units, ps in the kit"
+    lassign $tau_range lo hi
+    if {$value < $lo || $value > $hi} {
+        ::swept::fail CMD-4 "$cmd: $key $value is outside the physical range of a strike time constant, $lo..$hi (library time units, ps in the kit). Usage: [::swept::usage $cmd]"
+    }
+    return $value
+}
+
+# Simulated window and largest time step of a strike deck (seconds), from the
+# time constants in seconds: the window covers window_taus of tau_fall, and
+# the step resolves the rising edge.
+proc ::swept::qcrit::deck_span {taur tauf} {
+    variable window_taus
+    variable window_min
+    set t0 5e-12
+    set tstop [expr {$t0 + max($window_taus * $tauf, $window_min)}]
+    set tmax [expr {min($taur / 10.0, 1e-12)}]
+    return [list $t0 $tstop $tmax]
+}
+
 proc ::swept::qcrit::define_strike {name tau_a tau_b polarity node} {
     variable strikes
     if {$tau_a <= 0 || $tau_b <= 0 || $tau_a == $tau_b} {
         ::swept::fail QC-1 "define_strike $name: time constants must be positive and different (got $tau_a, $tau_b)"
+    }
+    # The deck this strike makes must fit the runner's bounds (taken in ps,
+    # the kit's time unit; the runner checks each rendered deck again).
+    lassign [deck_span [expr {min($tau_a, $tau_b) * 1e-12}] [expr {max($tau_a, $tau_b) * 1e-12}]] - tstop tmax
+    set why [::swept::runner::span_problem $tstop $tmax]
+    if {$why ne ""} {
+        ::swept::fail QC-1 "define_strike $name: tau $tau_a/$tau_b gives strike decks that $why"
     }
     set strikes($name) [dict create name $name tau_a $tau_a tau_b $tau_b \
         tau_rise [expr {min($tau_a, $tau_b)}] tau_fall [expr {max($tau_a, $tau_b)}] \
@@ -117,8 +152,6 @@ proc ::swept::qcrit::side_text {side} {
 
 # One strike deck as a runner job: charge Q (coulombs) at problem P.
 proc ::swept::qcrit::job {p q} {
-    variable window_taus
-    variable window_min
     set cell [dict get $p cell]
     set corner [dict get $p corner]
     set st [strike [dict get $p strike]]
@@ -132,10 +165,7 @@ proc ::swept::qcrit::job {p q} {
     set out [dict get $cell info output]
     set nodes [::swept::kit::port_nodes [dict get $cell name] [dict get $cell ports] \
         [dict create $out out] [dict get $p side]]
-    set t0 5e-12
-    set tstop [expr {$t0 + max($window_taus * $tauf, $window_min)}]
-    # The step must resolve the rising edge of the current.
-    set tmax [expr {min($taur / 10.0, 1e-12)}]
+    lassign [deck_span $taur $tauf] t0 tstop tmax
     set models [::swept::kit::model_file [dict get $cond models]]
     set num ::swept::decks::num
     set values [dict create \

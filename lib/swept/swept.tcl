@@ -68,7 +68,7 @@ proc define_cell {args} {
     set edits [expr {[info exists keys(-edit)] ? [list $keys(-edit)] : {}}]
     set lim {}
     foreach k {-max_slew -max_load} {
-        lappend lim [expr {[info exists keys($k)] ? [::swept::check_float define_cell $k $keys($k)] : ""}]
+        lappend lim [expr {[info exists keys($k)] ? [::swept::check_positive define_cell $k $keys($k)] : ""}]
     }
     return [::swept::arcs::define_cell [lindex $args 0] $keys(-flavour) $netlist $edits {*}$lim]
 }
@@ -76,14 +76,17 @@ proc define_cell {args} {
 ::swept::define_cmd_args define_strike {name [-tau_a time] [-tau_b time] [-polarity auto|fall|rise] [-node OUT]}
 proc define_strike {args} {
     ::swept::parse_key_args define_strike args keys {-tau_a -tau_b -polarity -node}
+    if {![llength $args]} {
+        ::swept::fail CMD-3 "define_strike: the strike name is missing (the first argument, e.g. define_strike mystrike -tau_a 2 -tau_b 10). Usage: [::swept::usage define_strike]"
+    }
     ::swept::check_positional define_strike $args 1 1
     set name [lindex $args 0]
     if {[info exists keys(-tau_a)] != [info exists keys(-tau_b)]} {
         ::swept::fail CMD-1 "define_strike: give both -tau_a and -tau_b. Usage: [::swept::usage define_strike]"
     }
     if {[info exists keys(-tau_a)]} {
-        set ta [::swept::check_float define_strike -tau_a $keys(-tau_a)]
-        set tb [::swept::check_float define_strike -tau_b $keys(-tau_b)]
+        set ta [::swept::qcrit::check_tau define_strike -tau_a $keys(-tau_a)]
+        set tb [::swept::qcrit::check_tau define_strike -tau_b $keys(-tau_b)]
     } elseif {[dict exists $::swept::qcrit::known $name]} {
         lassign [dict get $::swept::qcrit::known $name] ta tb
     } else {
@@ -101,6 +104,12 @@ proc define_strike {args} {
 proc char_run {args} {
     ::swept::parse_key_args char_run args keys {-jobs -corners -engine -sshloginfile -what -strikes -loads -qcrit_method}
     ::swept::check_positional char_run $args 0 0
+    if {[info exists keys(-loads)]} {
+        if {![llength $keys(-loads)]} {
+            ::swept::fail CMD-4 "char_run: -loads is empty. Usage: [::swept::usage char_run]"
+        }
+        foreach l $keys(-loads) { ::swept::check_positive char_run -loads $l "library capacitance units" }
+    }
     if {![llength [::swept::arcs::cell_keys]]} {
         ::swept::fail CMD-8 "char_run: no cells defined (define_cell first)"
     }
@@ -136,7 +145,6 @@ proc char_run {args} {
         }
         foreach sn $strikes { ::swept::qcrit::strike $sn }
         set loads [expr {[info exists keys(-loads)] ? $keys(-loads) : $::swept::qcrit::loads}]
-        foreach l $loads { ::swept::check_float char_run -loads $l }
         if {[info exists keys(-qcrit_method)]} {
             ::swept::check_oneof char_run -qcrit_method $keys(-qcrit_method) {secant bisect}
             set ::swept::qcrit::method $keys(-qcrit_method)
@@ -249,6 +257,20 @@ proc ::swept::select_results {cmd opts} {
         lappend flavours [dict get $c flavour]
     }
     set flavours [lsort -unique $flavours]
+    if {![llength $keys]} {
+        # Say what was asked for (with its defaults) and what there is.
+        set asked "-netlist $net[expr {[dict exists $opts -netlist] ? "" : " (the default)"}]"
+        if {[dict exists $opts -flavour]} { append asked " -flavour [dict get $opts -flavour]" }
+        set have [dict create]
+        foreach key [::swept::arcs::cell_keys] {
+            if {"$key,$corner" ni [::swept::arcs::result_keys]} continue
+            set c [::swept::arcs::cell $key]
+            dict lappend have "-netlist [dict get $c netlist] -flavour [dict get $c flavour]" [dict get $c kind]
+        }
+        set what [expr {[dict size $have] ? "characterised at $corner: [join [lmap {k v} $have {format "%s (%s)" $k [join $v {, }]}] {; }]"
+            : "no cells are characterised at $corner (define_cell, then char_run)"}]
+        fail LIBW-1 "$cmd: no characterised cells with $asked; $what"
+    }
     if {[llength $flavours] > 1} {
         fail CMD-9 "$cmd: cells of several flavours ([join $flavours {, }]); choose one with -flavour"
     }
