@@ -2,13 +2,14 @@
 # Install what SWEPT needs from Debian's packages, idempotently: nothing is
 # asked of apt-get when every package is already there.
 set -euo pipefail
-pkgs=(tcl tcllib gnuplot-nox parallel make coreutils)
+# tclx8.4 lets bin/swept trap Ctrl-C (stop the ngspice pool, say so).
+pkgs=(tcl tcllib tclx8.4 gnuplot-nox parallel make coreutils procps)
 missing=()
 for p in "${pkgs[@]}"; do
     dpkg -s "$p" >/dev/null 2>&1 || missing+=("$p")
 done
 if ((${#missing[@]})); then
-    echo "install_deps: installing ${missing[*]}"
+    echo "install_deps: installing Debian packages with apt-get (as the README says): ${missing[*]}"
     SUDO=""; [ "$(id -u)" -ne 0 ] && SUDO="sudo"
     export DEBIAN_FRONTEND=noninteractive
     $SUDO apt-get install -y "${missing[@]}" >/dev/null 2>&1 || {
