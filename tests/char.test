@@ -7,7 +7,21 @@ set libs [swept_ci_libs]
 
 # --- Proof 1: against the shipped tables ---------------------------------------
 set ::acc [::swept::report::accuracy_data TT]
-puts [::swept::report::accuracy TT]
+set ::acc_text [::swept::report::accuracy TT]
+puts $::acc_text
+
+test accuracy-header {the report states its error formula with the library's time unit, once} -body {
+    lindex [split $::acc_text \n] 1
+} -result {error = (SWEPT - shipped) / max(|shipped|, 1ps);}
+
+test accuracy-header-committed {the committed reports carry the same formula line} -body {
+    lmap c {TT FF SS} {
+        set f [open [file join $::swept_repo reports accuracy_$c.txt]]
+        set l [lindex [split [read $f] \n] 1]
+        close $f
+        set l
+    }
+} -result [lrepeat 3 {error = (SWEPT - shipped) / max(|shipped|, 1ps);}]
 
 proc acc_median {netlist class} {
     set errs {}
@@ -133,7 +147,7 @@ test cache-1 {a second char_run of the sample runs no ngspice and writes identic
     set runs [dict get [::swept::runner::stats] ngspice_runs]
     set same {}
     foreach {k nl} {R extracted plain plain} {
-        set p /tmp/swept-tests/lib/again_$k.lib
+        set p $::swept_tmp/lib/again_$k.lib
         write_lib $p -corner TT -flavour R -netlist $nl
         set f [open $p rb]; set t [read $f]; close $f
         lappend same [expr {[string length $t] > 1000 && $t eq [dict get $before $k]}]

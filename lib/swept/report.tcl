@@ -87,7 +87,7 @@ proc ::swept::report::accuracy {corners} {
     set rows [accuracy_data $corners]
     set L {}
     lappend L "SWEPT vs shipped ASAP7 NLDM tables, point by point on the same grid"
-    lappend L "error = (SWEPT - shipped) / max(|shipped|, 1 [dict get [dict get [::swept::arcs::result [lindex [::swept::arcs::cell_keys] 0] [lindex $corners 0]] cond] time_unit]);"
+    lappend L "error = (SWEPT - shipped) / max(|shipped|, [dict get [dict get [::swept::arcs::result [lindex [::swept::arcs::cell_keys] 0] [lindex $corners 0]] cond] time_unit]);"
     lappend L "|med| = median of |error|, worst = largest |error| (signed) over every 49-point table of the group."
     lappend L "Arcs without 'when' on pins with several side-input states: SWEPT copies its slowest state,"
     lappend L "the kit copies a state of its own choosing (not the same one in every flavour)."
