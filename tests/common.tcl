@@ -19,7 +19,6 @@ if {![info exists ::swept_tmp]} {
     set ::swept_tmp [file join $base swept-tests-[pid]-[clock milliseconds]]
     file mkdir [file join $::swept_tmp tmp]
     set ::swept_tmp_base $base
-    set ::env(TMPDIR) [file join $::swept_tmp tmp]
     unset base
     proc ::swept_tmp_cleanup {} {
         file delete -force $::swept_tmp
@@ -31,6 +30,8 @@ if {![info exists ::swept_tmp]} {
         proc ::tcltest::cleanupTestsHook {} { ::swept_tmp_cleanup }
     }
 }
+# (Set for each test file: tcltest restores the environment after each.)
+set ::env(TMPDIR) [file join $::swept_tmp tmp]
 
 # customMatch within: expected is "value tolerance" (relative, e.g. "1.5 0.01"
 # means within 1 %); the result must be a number inside it.

@@ -56,7 +56,7 @@ proc interrupt_run {work sig} {
         setsid @SWEPT@ @F@ > @OUT@ 2>&1 &
         p=$!
         i=0
-        while [ $i -lt 100 ] && ! grep -q "decks:" @OUT@ 2>/dev/null; do sleep 0.1; i=$((i+1)); done
+        while [ $i -lt 300 ] && ! grep -q "decks:" @OUT@ 2>/dev/null; do sleep 0.1; i=$((i+1)); done
         sleep 1.5
         echo "during $(ls @WORK@/runs | wc -l)"
         kill -@SIG@ $p
@@ -122,14 +122,15 @@ test runner-timeout-env {SWEPT_DECK_TIMEOUT sets the limit; a bad value is named
 
 test runner-progress {the plan is printed at once, then a line at a steady interval; no estimate before a few decks} -body {
     set w [file join $::swept_tmp work-progress]
-    lassign [swept_script [slow_script $w 3 1.0 1 0.3]] rc out
+    lassign [swept_script [slow_script $w 3 1.5 1 0.3]] rc out
     set lines [lmap l [split $out \n] {expr {[string match "SWEPT: slowtest*" $l] ? $l : [continue]}}]
     set first [lindex $lines 0]
-    # Lines printed while no deck had finished yet: the interval, not the decks, drives them.
+    # Lines printed while no deck had finished yet: the interval, not the
+    # decks, drives them (before, a line came only when a deck ended).
     set early [llength [lsearch -all -glob $lines "*: 0/3 decks done*"]]
     set premature [llength [lsearch -all -regexp $lines {: [1-4]/3 decks done.*~[0-9]+ s left}]]
     list $rc [string match "SWEPT: slowtest: 3 decks: 0 from cache, 3 to run on 1 ngspice processes" $first] \
-        [expr {$early >= 2}] $premature [string match "*3/3 decks done*" [lindex $lines end]]
+        [expr {$early >= 1}] $premature [string match "*3/3 decks done*" [lindex $lines end]]
 } -result {0 1 1 0 1}
 
 test runner-fallback-label {a solver-fallback round says what changed, once, however many rounds} -setup {

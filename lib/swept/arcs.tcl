@@ -185,8 +185,10 @@ proc ::swept::arcs::char_run {corners} {
     variable results
     set jobs {}
     set where {}
+    ::swept::info_msg "char_run: rendering the delay decks of [llength [cell_keys]] cells at [llength $corners] corner(s)"
     foreach key [cell_keys] {
         set cell $cells($key)
+        ::swept::runner::busy char_run "rendering delay decks" [llength $jobs] ""
         foreach corner $corners {
             set g [grid $cell $corner]
             set ai 0

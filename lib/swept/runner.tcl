@@ -121,9 +121,10 @@ proc ::swept::runner::stats {} {
 
 # sha256 of many texts with one sha256sum process per 500 files (pure-Tcl
 # sha256 costs ~70 ms per deck; this costs well under 1 ms).
-proc ::swept::runner::hash_files {paths} {
+proc ::swept::runner::hash_files {paths {label ""}} {
     set out {}
     for {set i 0} {$i < [llength $paths]} {incr i 500} {
+        if {$label ne ""} { busy $label "hashing decks" $i [llength $paths] }
         set chunk [lrange $paths $i [expr {$i + 499}]]
         set res [exec sha256sum {*}$chunk]
         foreach line [split $res \n] {
@@ -175,20 +176,21 @@ proc ::swept::runner::spiceinit_text {} {
     return [::swept::decks::render spiceinit [dict create OSDI [::swept::kit::osdi]]]
 }
 
-proc ::swept::runner::hash_texts {texts} {
+proc ::swept::runner::hash_texts {texts {label ""}} {
     set dir [::swept::kit::work stage [pid]]
     file mkdir $dir
     set paths {}
     set i 0
     foreach t $texts {
         set p [file join $dir [incr i].sp]
+        if {$label ne "" && $i % 1000 == 0} { busy $label "staging decks for hashing" $i [llength $texts] }
         set f [open $p w]
         fconfigure $f -translation lf
         puts -nonewline $f $t
         close $f
         lappend paths $p
     }
-    set keys [hash_files $paths]
+    set keys [hash_files $paths $label]
     file delete -force $dir
     return $keys
 }
@@ -232,7 +234,10 @@ proc ::swept::runner::cache_write {key values name} {
 proc ::swept::runner::run {jobs {label decks}} {
     variable stats
     variable opt
-    set keys [hash_texts [lmap j $jobs {dict get $j text}]]
+    if {[llength $jobs] >= 1000} {
+        puts stderr "SWEPT: $label: looking up [llength $jobs] decks in the cache"
+    }
+    set keys [hash_texts [lmap j $jobs {dict get $j text}] $label]
     set results {}
     set pending {}
     set byKey [dict create]
@@ -266,6 +271,10 @@ proc ::swept::runner::run {jobs {label decks}} {
         set errors {}
         set round_label $label
         while {[llength $pending]} {
+            # The plan, before anything is prepared or run.
+            puts stderr [format "SWEPT: %s: %d decks: %d from cache, %d to run on %d %s" \
+                $round_label [llength $jobs] [expr {[llength $jobs] - [llength $pending]}] [llength $pending] [jobs] \
+                [expr {$opt(engine) eq "parallel" ? "GNU parallel job slots" : "ngspice processes"}]]
             set failed [Pool $pending $round_label [llength $jobs]]
             set pending {}
             set how {}
@@ -420,11 +429,13 @@ proc ::swept::runner::Pool {pending label total} {
     set P(total) $total
     set items [dict create]
     set dirs {}
+    set i 0
     foreach item $pending {
         lassign $item key job
         set dir [prepare_rundir $key $job]
         dict set items $dir [list $key $job]
         lappend dirs $dir
+        busy $label "writing run folders" [incr i] $P(n)
     }
     set P(items) $items
     # The list goes in a file: feeding it through the pipe that reports
@@ -447,10 +458,7 @@ proc ::swept::runner::Pool {pending label total} {
     set P(ch) $ch
     fconfigure $ch -blocking 0 -buffering line
     fileevent $ch readable [list ::swept::runner::Finished $ch $items]
-    # The plan at once, then a line at a steady interval.
-    puts stderr [format "SWEPT: %s: %d decks: %d from cache, %d to run on %d %s" \
-        $label $total $P(hits) $P(n) [jobs] \
-        [expr {$opt(engine) eq "parallel" ? "GNU parallel job slots" : "ngspice processes"}]]
+    # A line at a steady interval (run printed the plan).
     set P(timer) [after [expr {int($opt(progress) * 1000)}] ::swept::runner::Tick]
     set code [catch {
         while {$P(running) && $interrupted eq ""} {
@@ -513,6 +521,18 @@ proc ::swept::runner::interrupt {sig} {
         return 1
     }
     return 0
+}
+
+# Progress of a long step before the pool runs (rendering, hashing, writing
+# run folders): a line at most every opt(progress) seconds.  TOTAL may be "".
+proc ::swept::runner::busy {label what done total} {
+    variable opt
+    variable busy_last
+    set now [clock milliseconds]
+    if {![info exists busy_last]} { set busy_last $now }
+    if {$now - $busy_last < $opt(progress) * 1000} return
+    set busy_last $now
+    puts stderr "SWEPT: $label: $what: $done[expr {$total ne "" ? "/$total" : ""}]"
 }
 
 proc ::swept::runner::Tick {} {
