@@ -64,8 +64,10 @@ proc interrupt_run {work sig} {
         echo "rc $?"
     }]
     set res [exec sh -c $sh 2>/dev/null]
-    # What the counts are taken on: a second after the process ended.
-    after 1000
+    # The counts are taken once the process has ended and its pool has been
+    # stopped: at most 10 s (the watcher gives ngspice 2 s to leave on TERM).
+    for {set i 0} {$i < 100 && ([ngspice_in $work] || [run_folders $work])} {incr i} { after 100 }
+    after 300
     set during [expr {[regexp {during (\d+)} $res - d] ? $d : -1}]
     regexp {rc (\d+)} $res - rc
     set fh [open $out]; set text [read $fh]; close $fh

@@ -52,8 +52,9 @@ worker=$!
     if [ $owner_gone = 1 ]; then
         n=0
         while IFS= read -r d; do
-            [ -d "$d" ] && rm -rf "$d" && n=$((n + 1))
+            [ -d "$d" ] && n=$((n + 1))
         done < "$list"
+        xargs -a "$list" -d '\n' rm -rf
         rm -f "$list"
         echo "SWEPT: interrupted: the SWEPT process ended while its ngspice pool ran;" \
              "stopped the pool and removed the $n run folders left" >&2

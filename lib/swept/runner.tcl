@@ -529,7 +529,8 @@ proc ::swept::runner::busy {label what done total} {
     variable opt
     variable busy_last
     set now [clock milliseconds]
-    if {![info exists busy_last]} { set busy_last $now }
+    # A step's first call starts its clock.
+    if {![info exists busy_last] || $done <= 1} { set busy_last $now }
     if {$now - $busy_last < $opt(progress) * 1000} return
     set busy_last $now
     puts stderr "SWEPT: $label: $what: $done[expr {$total ne "" ? "/$total" : ""}]"
