@@ -34,16 +34,16 @@ namespace eval ::swept::qcrit {
     # Search method: secant (Illinois regula falsi from a C*VDD/2 start) or
     # bisect (the plain reference: fixed 1 fC start, halve the bracket).
     variable method secant
-    # Known strikes (library time units, ps): the default for a 7 nm FinFET
-    # junction, and the reference paper's Table 2 (0.25 um bulk) for comparison.
-    # finfet7: charge in a fin-based drain is collected within a few ps (a
-    # short rise) and the tail lasts ~10 ps; these are stated assumptions, not
-    # measurements -- give your own with -tau_a/-tau_b.
     # Accepted time constants, in library time units (ps in the ASAP7 kit):
     # from a sub-ps fin collection to the slowest bulk diffusion tails of a
     # few ns (the paper's longest is 2 ns).  Outside this a "strike" is not a
     # single-event current, and its deck would run for minutes or hours.
     variable tau_range {0.1 5000}
+    # Known strikes (library time units, ps): the default for a 7 nm FinFET
+    # junction, and the reference paper's Table 2 (0.25 um bulk) for comparison.
+    # finfet7: charge in a fin-based drain is collected within a few ps (a
+    # short rise) and the tail lasts ~10 ps; these are stated assumptions, not
+    # measurements -- give your own with -tau_a/-tau_b.
     variable known {
         finfet7      {2 10}
         paper_chain1 {10 360}
