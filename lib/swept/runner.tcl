@@ -8,8 +8,10 @@
 namespace eval ::swept::runner {
     variable pool_sh [file join [file dirname [info script]] pool.sh]
     variable opt
-    # deck_timeout: wall-clock limit of one ngspice run, in seconds (the
-    # slowest deck SWEPT makes, a 2 ns strike tail, takes a few seconds).
+    # deck_timeout: wall-clock limit of one ngspice run, in seconds.  The
+    # longest deck define_strike allows (10/5000 ps, 1.25e5 steps; XOR2 plain
+    # netlist at SS 0.5 V) took 22 s on a machine loaded 13 on 8 cores; a
+    # delay deck takes 10-400 ms.
     # progress: seconds between progress lines while a pool runs.
     array set opt {jobs 0 engine local keep 0 deck_timeout 120 progress 5}
     if {[info exists ::env(SWEPT_KEEP_RUNS)]} { set opt(keep) 1 }
