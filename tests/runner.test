@@ -170,7 +170,7 @@ foreach {sig code msg} {
     } -result [list $code 1 0 0 1 0]
 }
 
-test runner-stale-folders {run folders left by a SWEPT process that is gone are removed when cached or never run} -body {
+test runner-stale-folders {run folders left by a SWEPT process on this host that is gone are removed when cached or never run} -body {
     set w [file join $::swept_tmp work-stale]
     read_kit -work $w
     set j [slow_deck "stale" 0.01]
@@ -178,16 +178,20 @@ test runner-stale-folders {run folders left by a SWEPT process that is gone are 
     set key [lindex [::swept::runner::hash_texts [list [dict get $j text]]] 0]
     # A dead pid: ours is alive, pid 2^22+1 cannot exist on Linux.
     set dead 4194305
-    foreach {k what} [list $key cached [string repeat a 64] neverrun [string repeat b 64] failed] {
-        file mkdir [file join $w runs $k.$dead]
+    set host [info hostname]
+    # Older SWEPT named folders KEY.PID; now KEY.HOST.PID.  Another host's
+    # folders are never touched (its processes are not in our /proc).
+    foreach d [list $key.$dead [string repeat a 64].$host.$dead [string repeat b 64].$host.$dead \
+            [string repeat c 64].other-host.example.$dead] {
+        file mkdir [file join $w runs $d]
     }
-    ::swept::tools::write_file [file join $w runs [string repeat b 64].$dead ngspice.log] "Error"
+    ::swept::tools::write_file [file join $w runs [string repeat b 64].$host.$dead ngspice.log] "Error"
     unset -nocomplain ::swept::runner::swept_stale
     ::swept::runner::run [list [slow_deck "another" 0.01]] stale
     lsort [lmap d [glob -nocomplain -tails -directory [file join $w runs] *] {string range $d 0 3}]
 } -cleanup {
     read_kit
-} -result {bbbb}
+} -result {bbbb cccc}
 
 file delete $::procs_file
 cleanupTests

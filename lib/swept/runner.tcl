@@ -340,9 +340,9 @@ proc ::swept::runner::fallback {job} {
 }
 
 proc ::swept::runner::prepare_rundir {key job} {
-    # One folder per process and deck: two SWEPT runs sharing a work folder
-    # never touch each other's run; the cache entry is what they share.
-    set dir [::swept::kit::work runs $key.[pid]]
+    # One folder per host, process and deck: two SWEPT runs sharing a work
+    # folder never touch each other's run; the cache entry is what they share.
+    set dir [::swept::kit::work runs $key.[info hostname].[pid]]
     file mkdir $dir
     set f [open [file join $dir deck.sp] w]
     fconfigure $f -translation lf
@@ -586,15 +586,21 @@ proc ::swept::runner::Progress {final} {
         $P(label) $done $P(total) $P(hits) $el $left [expr {[llength $P(errors)] ? ", [llength $P(errors)] failed" : ""}]]
 }
 
-# Run folders of SWEPT processes that are gone: removed when their result is
-# cached or they never ran (no log); a failed deck's folder stays for people
-# to read.  Once per process.
+# Run folders of SWEPT processes on this host that are gone: removed when
+# their result is cached or they never ran (no log); a failed deck's folder
+# stays for people to read.  Once per process.
 proc ::swept::runner::sweep_stale {} {
     variable swept_stale
     if {[info exists swept_stale]} return
     set swept_stale 1
+    set host [info hostname]
     foreach dir [glob -nocomplain -type d -directory [::swept::kit::work runs] *.*] {
-        lassign [split [file tail $dir] .] key owner
+        set tail [file tail $dir]
+        set key [string range $tail 0 63]
+        set owner [lindex [split $tail .] end]
+        # KEY.PID (older SWEPT, this host) or KEY.HOST.PID.
+        set h [string range $tail 65 end-[expr {[string length $owner] + 1}]]
+        if {$h ne "" && $h ne $host} continue
         if {![string is integer -strict $owner] || $owner == [pid] || [file exists /proc/$owner]} continue
         if {[file exists [cache_path $key]] || ![file exists [file join $dir ngspice.log]]} {
             file delete -force $dir
