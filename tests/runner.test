@@ -112,6 +112,24 @@ test runner-timeout {an ngspice past the wall-clock limit is stopped; the error 
     read_kit
 } -result {1 {SWEPT RUN-1} 1 1 0}
 
+test runner-killed-outside {an ngspice killed by someone else is named as such, not as a timeout} -body {
+    set w [file join $::swept_tmp work-killed]
+    read_kit -work $w
+    # In a second, KILL the ngspice running in this test's own work folder.
+    exec sh -c [string map [list @W@ $w] {
+        sleep 1.5
+        for q in $(pgrep -x ngspice); do
+            case "$(readlink /proc/$q/cwd)" in @W@/*) kill -KILL $q;; esac
+        done
+    }] &
+    set rc [catch {::swept::runner::run [list [slow_deck "killed one" 5]] killed} e opts]
+    list $rc [dict get $opts -errorcode] \
+        [string match "*deck 'killed one' (*deck.sp): ngspice was ended by signal 9 from outside SWEPT*" $e] \
+        [regexp {ran past the wall-clock} $e]
+} -cleanup {
+    read_kit
+} -result {1 {SWEPT RUN-1} 1 0}
+
 test runner-timeout-env {SWEPT_DECK_TIMEOUT sets the limit; a bad value is named} -body {
     set w [file join $::swept_tmp work-env]
     set ::env(SWEPT_DECK_TIMEOUT) 0.3

@@ -6,9 +6,9 @@
 #
 # ENGINE is local (xargs -P JOBS) or parallel (GNU parallel -j JOBS, with
 # --sshloginfile when given).  LIST names one run folder per line.  Each deck
-# runs as `ngspice -b` under a wall-clock limit of LIMIT seconds (`timeout`;
-# exit status 124 when it is hit) and one line "status folder" is printed on
-# stdout as each ends.
+# runs as `ngspice -b` under a wall-clock limit of LIMIT seconds (`timeout -v`
+# writes "sending signal" to timeout.log in the run folder when it is hit)
+# and one line "status folder" is printed on stdout as each ends.
 #
 # runner.tcl starts this under setsid, so this shell leads a process group
 # of its own holding xargs/parallel and every ngspice; a Ctrl-C at the
@@ -18,7 +18,7 @@
 # way the whole group is stopped; in the second case this shell also removes
 # the run folders and says what happened, as SWEPT no longer can.
 engine=$1 list=$2 jobs=$3 limit=$4 hosts=${5:-}
-run='cd "$1" && timeout --foreground -k 5 "$0" ngspice -b -o ngspice.log deck.sp >/dev/null 2>&1; echo "$? $1"'
+run='cd "$1" && timeout -v --foreground -k 5 "$0" ngspice -b -o ngspice.log deck.sp >/dev/null 2>timeout.log; echo "$? $1"'
 
 exec 3<&0
 case $engine in

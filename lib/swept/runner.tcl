@@ -373,12 +373,20 @@ proc ::swept::runner::collect {key job dir status} {
     if {$status != 0 && ![llength $probs] && ([llength $unexplained] || ![llength [dict get $parsed failed]])} {
         set probs [list "ngspice exit status $status"]
     }
-    # timeout(1) says 124 when it stopped ngspice at the wall-clock limit
-    # (137 when ngspice also ignored the TERM).
-    set timed_out [expr {$status in {124 137}}]
+    # timeout -v notes in timeout.log when it stopped ngspice at the
+    # wall-clock limit; any other signal came from outside SWEPT.
+    set timed_out 0
+    if {[file exists [file join $dir timeout.log]]} {
+        set f [open [file join $dir timeout.log] r]
+        set timed_out [regexp {sending signal} [read $f]]
+        close $f
+    }
     if {$timed_out} {
         set probs [list "ngspice ran past the wall-clock limit of $opt(deck_timeout) s and was stopped\
 (SWEPT_DECK_TIMEOUT sets the limit)"]
+    } elseif {[string is integer -strict $status] && $status > 128} {
+        set probs [linsert $probs 0 "ngspice was ended by signal [expr {$status - 128}] from outside SWEPT\
+(not its wall-clock limit: another process or the system stopped it)"]
     }
     if {[llength $probs]} {
         set retry [expr {!$timed_out && [regexp -nocase {timestep too small} [join [dict get $parsed errors] \n]]}]
