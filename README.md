@@ -10,8 +10,9 @@ and as an independent reference to compare against.
 ## Two commands
 
 On a fresh machine these do all the set-up. They install the Debian packages
-SWEPT uses with `apt-get` (tcllib, gnuplot-nox, GNU parallel), and only when a
-package is missing.
+SWEPT uses with `apt-get` (tcllib, tclx8.4, gnuplot-nox, GNU parallel,
+procps), and only when a package is missing; `scripts/install_deps.sh` says
+so on the line before it runs `apt-get`.
 
     make lib     # main job: characterise the default sample and write its Liberty
     make test    # run the tests (CI runs this through .ci/run)
@@ -20,23 +21,36 @@ package is missing.
 from the kit's extracted netlists: delays, and the critical charge under the
 default strike. It writes `build/lib/swept_R_TT_0p70V_25C.lib`, and beside it
 an accuracy report, the critical-charge TSV and a histogram picture. A cold
-run takes about a minute on 8 cores. A warm run takes seconds, because
-results are cached by deck text.
+run (empty cache, packages installed) takes about 1.3 min on 8 cores; measured
+again with `JOBS=4` on a machine shared with other ngspice runs (load average
+11-13 on 8 cores) it took 3.6 min (3,724 delay decks, then the critical-charge
+rounds). A warm run takes seconds, because results are cached by deck text.
 
-Other targets, run by hand:
+Other targets, run by hand. Times: "8 cores" is from earlier runs on an
+idle machine; "JOBS=4" was measured for issue 10 on the same 8-core machine
+while another engineer's ngspice runs kept the load average at 8-14, with the
+shared cache warm only where said.
 
-| target | product |
-|---|---|
-| `make libs-all` | all 18 libraries in `build/libs/`: R/L/SL x TT/FF/SS x nominal supply and 0.5 V, 10 kinds each (67,032 decks, about 10 min on 8 cores) |
-| `make samples` | the committed `samples/`: TT of every flavour, every corner and supply of R, TT 0.5 V of L and SL (copies from `libs-all`) |
-| `make report-full` | `reports/accuracy_TT.txt`: all 30 cells, extracted and plain, against the shipped tables |
-| `make report-corners` | the same for FF and SS, the tp_LH/tp_HL table at nominal vs 0.5 V (`reports/tp_TT.txt`), and OpenSTA/Yosys on all 18 libraries (`reports/libs_check.txt`) |
-| `make bench` | `reports/bench.txt`: decks per second at 1, 2 and all cores, and model loading against transient time |
-| `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` |
+| target | product | time |
+|---|---|---|
+| `make libs-all` | all 18 libraries in `build/libs/`: R/L/SL x TT/FF/SS x nominal supply and 0.5 V, 10 kinds each (67,032 delay decks, then the critical-charge search: 3,348 cases, about 20,000 strike decks) | about 10 min on 8 cores; 56 min at JOBS=4 (7,154 decks cached) |
+| `make samples` | the committed `samples/`: TT of every flavour, every corner and supply of R, TT 0.5 V of L and SL (copies from `libs-all`) | builds `libs-all` first; then 0.1 s |
+| `make report-full` | `reports/accuracy_TT.txt`: all 30 cells, extracted and plain, against the shipped tables (22,344 decks) | 4.4 min at JOBS=4 after `libs-all` (the extracted half cached) |
+| `make report-corners` | the same for FF and SS, the tp_LH/tp_HL table at nominal vs 0.5 V (`reports/tp_TT.txt`), and OpenSTA/Yosys on all 18 libraries (`reports/libs_check.txt`) | builds `libs-all` first; then 14.6 min at JOBS=4 (22,344 plain decks run) |
+| `make qcrit-check` | `reports/qcrit_check.txt`: playback at 0.99 Q and 1.01 Q of all 3,348 cases, charge integral and sanity | builds `libs-all` first; then 4.0 min at JOBS=4 |
+| `make bench` | `reports/bench.txt` and `reports/bench_qcrit.txt`: decks per second at 1, 2, 4 and 8 processes, model loading against transient time, search cost of bisect vs secant. **Overwrites the committed bench reports.** | about 8 min (it chooses its own process counts) |
+| `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` | seconds |
+
+`make lib` and the targets above print their plan at once and a progress
+line every 5 s; a warm run of any of them is much faster, since results are
+cached by deck text.
 
 Variables: `WORK` is the run and cache folder (default `~/.cache/swept`,
 outside the repository). `JOBS` is the number of ngspice processes (default:
-all cores).
+all cores). `TMPDIR` (default `/tmp`) holds temporary files: the tests make
+one folder per run under it and remove it at the end. In the environment,
+`SWEPT_DECK_TIMEOUT` is the wall-clock limit of one ngspice run in seconds
+(default 120) and `SWEPT_DEBUG=1` adds Tcl tracebacks to errors.
 
 ## Using SWEPT
 
@@ -72,9 +86,43 @@ spreads them over hosts with `--sshloginfile`, sharing the work folder at the
 same path); results come back through the same cache. SLURM is not on this
 machine, so there is no `sbatch` engine yet.
 
-Each command prints its usage when given a wrong option. Errors read
-`Error SWEPT-<code>: ...` and name the cell, file, deck or measurement at
-fault. `bin/swept` then exits non-zero.
+Each command prints its usage when given a wrong option or a missing
+argument, and refuses a load, slew, width, charge or time constant that is
+not positive. `define_strike` takes time constants from 0.1 to 5000 library
+time units (ps in the kit: from a sub-ps fin collection to the few-ns tails
+of bulk diffusion; the paper's longest is 2 ns), and only those whose strike
+deck stays within the runner's bounds below. Errors read
+`Error SWEPT-<code>: ...` and name the cell, file (and line, for Liberty),
+deck or measurement at fault. `bin/swept` then exits 1. An error that is not
+SWEPT's (a missing script, a Tcl syntax error) is printed once, with the
+script line; `bin/swept -debug script.tcl` or `SWEPT_DEBUG=1` adds the Tcl
+traceback.
+
+### Runs, progress and interrupts
+
+- Before anything runs, every deck's `.tran` is checked: at most 1 us of
+  simulated time and 2e6 time steps (SWEPT's own decks stay below 125 ns and
+  about 1e5 steps). A deck beyond either is refused by name (`RUN-8`).
+- Each ngspice runs under a wall-clock limit, 120 s by default
+  (`SWEPT_DECK_TIMEOUT` seconds); a deck that hits it is an error naming the
+  deck. The longest deck `define_strike` allows (a 10/5000 ps strike on a
+  plain XOR2 at SS 0.5 V) took 22 s on a loaded machine.
+- `char_run` prints its plan at once (decks, cache hits, runs to do, on how
+  many processes), then a line every 5 s; the time left is estimated once
+  five decks have finished.
+- The ngspice pool (`lib/swept/pool.sh`, `xargs` or GNU parallel) runs in a
+  process group of its own and watches a pipe from SWEPT: no ngspice outlives
+  the SWEPT process that started it, whether SWEPT ends normally, on an
+  error, on Ctrl-C or by `kill -9`.
+- Ctrl-C (SIGINT), SIGTERM or SIGHUP: `bin/swept` (with Tclx) stops the pool,
+  removes the run folders of decks that did not finish, and ends with
+  `Error SWEPT-RUN-7: interrupted (SIGINT) ... after N of M decks` and exit
+  code 130 (143, 129). Finished decks stay cached, so the next run resumes.
+  Without Tclx, or on `kill -9`, the pool's watcher does the same clean-up and
+  says `SWEPT: interrupted: ...`.
+- Run folders are removed once their result is cached. A failed deck keeps
+  its folder (the error names it); folders left by SWEPT processes that are
+  gone are removed at the next run when cached or never run.
 
 ## How it works
 
@@ -103,10 +151,12 @@ then tables, then writers. There is one file per concern in `lib/swept/`:
   error naming the deck, ngspice's message and the missing measurement. The
   decks that did finish stay cached. A deck that ngspice cannot integrate
   ("Timestep too small") is run once more with a weaker shunt (`rshunt=1e13`),
-  then without KLU. The cache entry notes the fallback, and if both fail the
-  deck is an error (reason and measurement in `runner.tcl`).
-  `char_run -engine parallel` hands the same
-  run folders to GNU parallel instead.
+  then without KLU. The progress label and the cache entry say which change
+  was made (`rshunt=1e12 -> rshunt=1e13`, `klu dropped (sparse solver),
+  rshunt=1e12 kept`), and if both fail the deck is an error (reason and
+  measurement in `runner.tcl`). `lib/swept/pool.sh` runs the decks (see
+  "Runs, progress and interrupts"); `char_run -engine parallel` has it hand
+  the same run folders to GNU parallel instead.
 - `measure.tcl` parses `.meas` output. `arcs.tcl` builds one deck per arc,
   input edge, slew and load, and assembles the tables. `liberty_write.tcl`
   writes one fragment per cell and a header; `mk/merge.mk` merges them.
