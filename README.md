@@ -47,7 +47,7 @@ cached by deck text.
 
 Variables: `WORK` is the run and cache folder (default `~/.cache/swept`,
 outside the repository). `JOBS` is the number of ngspice processes (default:
-all cores). `TMPDIR` (default `/tmp`) holds temporary files: the tests make
+`SWEPT_JOBS` from the environment, else all cores). `TMPDIR` (default `/tmp`) holds temporary files: the tests make
 one folder per run under it and remove it at the end. In the environment,
 `SWEPT_DECK_TIMEOUT` is the wall-clock limit of one ngspice run in seconds
 (default 120) and `SWEPT_DEBUG=1` adds Tcl tracebacks to errors.
