@@ -38,8 +38,11 @@ test bad-header {a malformed Liberty header (unknown time unit) is named} -body 
     swept_script "read_kit -liberty [file join $::swept_repo tests cases bad_header]; define_corner TT -models TT"
 } -match glob -result {1 *malformed Liberty header in *bad_header/asap7sc7p5t_INVBUF_RVT_TT_nldm_bad.lib, line 5: time_unit '1parsec'*}
 
+# (In a work folder of its own: a failed deck keeps its run folder for people
+# to read, and these 98 would pile up in the shared cache run after run.)
 test bad-deck {a deck ngspice rejects: the error names the deck, ngspice's message and the measurement} -body {
-    swept_script {read_kit; define_corner TT -models TT; define_cell INVx1 -flavour R -edit {M0 L bogus}; char_run}
+    swept_script "read_kit -work [file join $::swept_tmp work-baddeck]; define_corner TT -models TT
+        define_cell INVx1 -flavour R -edit {M0 L bogus}; char_run"
 } -match glob -result {1 *SWEPT-RUN-1: 98 deck(s) failed*deck 'INVx1_ASAP7_75t_R A *deck.sp): ngspice: Undefined parameter \[bogus\]*measurement delay missing*}
 
 test bad-edit {an edit naming a parameter the device does not have} -body {
