@@ -4,7 +4,7 @@ SWEPT      := bin/swept
 TCLSH      ?= tclsh
 BUILD      ?= build
 WORK       ?= $(or $(SWEPT_WORK),$(HOME)/.cache/swept)
-JOBS       ?= $(shell nproc)
+JOBS       ?= $(or $(SWEPT_JOBS),$(shell nproc))
 FLAVOURS   := R L SL
 CORNER_TAG := TT_0p70V_25C
 SHARED_REFS ?= ../shared/refs
@@ -19,7 +19,8 @@ SOURCES    := $(wildcard lib/swept/*.tcl templates/* mk/*.mk)
 
 export SWEPT_WORK := $(WORK)
 export SWEPT_JOBS := $(JOBS)
-export TMPDIR     := /tmp
+# Temporary files go under the caller's TMPDIR (abc in Yosys needs one set).
+export TMPDIR     ?= /tmp
 
 .PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains
 all: lib

@@ -186,8 +186,10 @@ proc ::swept::arcs::char_run {corners {keys {}}} {
     if {![llength $keys]} { set keys [cell_keys] }
     set jobs {}
     set where {}
+    ::swept::info_msg "char_run: rendering the delay decks of [llength $keys] cells at [llength $corners] corner(s)"
     foreach key $keys {
         set cell $cells($key)
+        ::swept::runner::busy char_run "rendering delay decks" [llength $jobs] ""
         foreach corner $corners {
             set g [grid $cell $corner]
             set ai 0
