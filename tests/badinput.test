@@ -144,9 +144,10 @@ test solver-fallback-2 {the fallback edits only the .options line and stops when
     set a [::swept::runner::fallback $j]
     set b [::swept::runner::fallback $a]
     set c [::swept::runner::fallback $b]
+    set d [::swept::runner::fallback $c]
     list [lindex [split [dict get $a text] \n] 1] [lindex [split [dict get $a text] \n] 2] \
-        [lindex [split [dict get $b text] \n] 1] [llength $c]
-} -result {{.options klu rshunt=1e13 autostop} {R1 a b 1e12} {.options rshunt=1e12 autostop} 0}
+        [lindex [split [dict get $b text] \n] 1] [lindex [split [dict get $c text] \n] 1] [llength $d]
+} -result {{.options klu rshunt=1e13 autostop} {R1 a b 1e12} {.options rshunt=1e12 autostop} {.options klu rshunt=1e12 method=gear autostop} 0}
 
 test cache-intact {the cache entries made before the failures are all there, unchanged} -body {
     lassign $::before n0 sums0

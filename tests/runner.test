@@ -166,11 +166,12 @@ test runner-fallback-label {a solver-fallback round says what changed, once, how
     set j [slow_deck "fallback" 0.01]
     dict set j text [string map {".tran" ".options klu rshunt=1e12 autostop\n.tran"} [dict get $j text]]
     catch {::swept::runner::run [list $j] fb} e
-    list $::labels [regexp {fallback.*fallback.*fallback} [join $::labels]]
+    # No label repeats the word: each says its own round's change once.
+    list $::labels [llength [lmap l $::labels {expr {[regexp {fallback.*fallback} $l] ? $l : [continue]}}]]
 } -cleanup {
     rename ::swept::runner::Pool {}
     rename ::swept::runner::Pool_real ::swept::runner::Pool
-} -result {{fb {fb, solver fallback rshunt=1e12 -> rshunt=1e13} {fb, solver fallback klu dropped (sparse solver), rshunt=1e12 kept}} 0}
+} -result {{fb {fb, solver fallback rshunt=1e12 -> rshunt=1e13} {fb, solver fallback klu dropped (sparse solver), rshunt=1e12 kept} {fb, solver fallback gear integration (method=gear), rshunt=1e12 kept}} 0}
 
 # Interrupts.  bin/swept traps SIGINT/SIGTERM (Tclx): it stops the pool,
 # removes the unfinished run folders and says it was interrupted.  SIGKILL

@@ -138,7 +138,9 @@ proc ::swept::cone::job {nl dcv site corner data} {
         INSTANCES [join $lines \n] STIMULUS $stim TSTEP [$num $tmax] TSTOP [$num $tstop] TMAX [$num $tmax] \
         DC_MEAS [join $dcm \n] CROSS_MEAS [join $crm \n]]
     set name "cone [dict get $nl top] site $net [expr {[dict exists $site width] ? "[dict get $site polarity] width=[dict get $site width] edge=[dict get $site edge]" : "strike=[dict get $site strike] Q=[dict get $site charge]fC"}] \[$corner\]"
-    return [dict create name $name text [::swept::decks::render cone.sp $values] expect $expect optional $optional \
+    # Wall-clock limit: a whole netlist runs for many cell-decks' time (a
+    # 20-stage NAND3/NOR3 chain at 0.5 ps: 43-73 s on a loaded machine).
+    return [dict create name $name text [::swept::decks::render cone.sp $values] expect $expect optional $optional timeout 1800 \
         idx $idx mnets $mnets tstop $tstop ts $ts vdd $vdd t_start $t_start]
 }
 

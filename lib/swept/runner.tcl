@@ -386,7 +386,7 @@ proc ::swept::runner::collect {key job dir status} {
         close $f
     }
     if {$timed_out} {
-        set probs [list "ngspice ran past the wall-clock limit of $opt(deck_timeout) s and was stopped\
+        set probs [list "ngspice ran past the wall-clock limit of [expr {[info exists ::swept::runner::P(limit)] ? $::swept::runner::P(limit) : $opt(deck_timeout)}] s and was stopped\
 (SWEPT_DECK_TIMEOUT sets the limit)"]
     } elseif {[string is integer -strict $status] && $status > 128} {
         set probs [linsert $probs 0 "ngspice was ended by signal [expr {$status - 128}] from outside SWEPT\
@@ -465,7 +465,15 @@ proc ::swept::runner::Pool {pending label total} {
     if {$opt(engine) eq "parallel" && [auto_execok parallel] eq ""} {
         ::swept::fail RUN-5 "engine parallel: GNU parallel is not installed"
     }
-    set cmd [list setsid sh $::swept::runner::pool_sh $opt(engine) $list [jobs] $opt(deck_timeout) $hosts]
+    # A job may ask for a longer limit (key timeout, seconds): a whole
+    # netlist played back (cone decks) runs far longer than one cell.
+    set limit $opt(deck_timeout)
+    foreach item $pending {
+        set job [lindex $item 1]
+        if {[dict exists $job timeout]} { set limit [expr {max($limit, [dict get $job timeout])}] }
+    }
+    set P(limit) $limit
+    set cmd [list setsid sh $::swept::runner::pool_sh $opt(engine) $list [jobs] $limit $hosts]
     if {[catch {open "|$cmd 2>@stderr" r+} ch]} {
         ::swept::fail RUN-3 "cannot start the ngspice pool: $ch"
     }

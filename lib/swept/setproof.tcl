@@ -439,7 +439,6 @@ proc ::swept::setproof::bench {cases_dir flavour corner chains {repeat 20}} {
         file mkdir $dir
         ::swept::write_text [file join $dir deck.sp] [dict get $job text]
         ::swept::write_text [file join $dir .spiceinit] [::swept::runner::spiceinit_text]
-        set t1 [clock microseconds]
         catch {exec sh -c "cd $dir && ngspice -b -o log deck.sp >/dev/null 2>&1"}
         file delete -force $dir
     }

@@ -18,13 +18,16 @@ so on the line before it runs `apt-get`.
     make test    # run the tests (CI runs this through .ci/run)
 
 `make lib` characterises ten cell kinds in the R flavour at TT (0.7 V, 25 C)
-from the kit's extracted netlists: delays, and the critical charge under the
-default strike. It writes `build/lib/swept_R_TT_0p70V_25C.lib`, and beside it
-an accuracy report, the critical-charge TSV and a histogram picture. A cold
-run (empty cache, packages installed) takes about 1.3 min on 8 cores; measured
-again with `JOBS=4` on a machine shared with other ngspice runs (load average
-11-13 on 8 cores) it took 3.6 min (3,724 delay decks, then the critical-charge
-rounds). A warm run takes seconds, because results are cached by deck text.
+from the kit's extracted netlists: delays, the critical charge under the
+default strike, and the SET tables of the surrogate. It writes
+`build/lib/swept_R_TT_0p70V_25C.lib` and `build/lib/swept_set_R_TT_0p70V_25C.set`,
+and beside them an accuracy report, the critical-charge TSV and a histogram
+picture. Delays and critical charge alone took about 1.3 min cold on 8 cores
+(3.6 min at `JOBS=4` on a machine loaded 11-13 on 8 cores, 3,724 delay decks
+and the critical-charge rounds). The SET tables add 21,843 decks (12,750 run
+when INVx1, INVx4, NAND3xp33 and NOR3xp33 were already cached): 7.4 min at
+`JOBS=6` on a machine loaded 8-10. A warm run takes seconds, because results
+are cached by deck text.
 
 Other targets, run by hand. Times: "8 cores" is from earlier runs on an
 idle machine; "JOBS=4" was measured for issue 10 on the same 8-core machine
@@ -158,6 +161,14 @@ then tables, then writers. There is one file per concern in `lib/swept/`:
   measurement in `runner.tcl`). `lib/swept/pool.sh` runs the decks (see
   "Runs, progress and interrupts"); `char_run -engine parallel` has it hand
   the same run folders to GNU parallel instead.
+- `search.tcl` is the bracket-and-close-in search (Illinois regula falsi or
+  bisection) that the critical charge and the SET filtering edge share.
+- `setchar.tcl` runs the SET sweeps (`templates/pulse.sp`), `set_tables.tcl`
+  writes and reads the SET tables, `netlist.tcl` reads Verilog through Yosys
+  (blackbox stubs from SWEPT's own logic analysis) and evaluates DC values,
+  `surrogate.tcl` propagates pulses (never ngspice), `cone.tcl` plays a
+  netlist back in ngspice (`templates/cone.sp`), and `setproof.tcl` compares
+  the two on the proof chains.
 - `measure.tcl` parses `.meas` output. `arcs.tcl` builds one deck per arc,
   input edge, slew and load, and assembles the tables. `liberty_write.tcl`
   writes one fragment per cell and a header; `mk/merge.mk` merges them.
@@ -258,13 +269,28 @@ Two models:
   the driver's output reaches VDD/2 carries no Miller charge of the
   receivers: INVx1 into three INVx1 behaves as 3 x 0.45 fF, not 3 x 0.615).
 
-Measured on the CI sample (R, TT, 20-stage Load3 chains of INVx1 and
-NAND3/NOR3, wide and narrow trapezoids and strikes, 12 chains): the transfer
-model's final width is within 10 % of ngspice on every chain where both
-carry a pulse (median 1.7 %, worst 9.7 %); the paper model misses by up to
-53 %.  Near the filtering edge neither model holds: a pulse of 2 tp loses
-amplitude in a chain, which full-swing characterisation cannot see.  These
-figures are rows of `UNMET.md`.
+Measured (`reports/chains_summary.txt`, `make set-chains`: 20-stage Load1
+and Load3 chains of INVx1, INVx4 and NAND3/NOR3 in R/L/SL at TT and SS, at
+nominal supply and 0.5 V; a wide (6 tp) and a narrow (2 tp) trapezoid and a
+strike of 3 qcrit at the first node, both polarities: 432 chains, each played
+back in ngspice from the same Verilog):
+
+| | paper | transfer |
+|---|---|---|
+| final width, wide trapezoids (120 with a pulse in both): median / worst / over 10 % | 2.4 % / 61.7 % / 37 | 2.1 % / 17.9 % / 4 |
+| final width, strikes (111 / 107): median / worst / over 10 % | 21.4 % / 67.1 % / 61 | 7.0 % / 74.7 % / 38 |
+| each stage fed the pulse ngspice measured at its input (>= 3 tp): median / worst | 0.9 % / 20.5 % | 0.4 % / 14.6 % |
+| the same near the filtering edge (< 3 tp): median / worst | 4.47 / 55.66 ps | 1.66 / 37.94 ps |
+| stages filtered in ngspice but alive in the model | 1796 | 1169 |
+| Load3 broadening direction as ngspice (72 chains) | 72 | 72 |
+
+k (`reports/k_fit.tsv`) is 1.14-1.29 over flavours, corners and supplies
+(1.25-1.29 at 0.5 V), against the paper's 1.1.  The narrow pulses are the
+models' limit: a pulse of 2 tp loses amplitude in a chain, which tables
+indexed by width and edge cannot see; the stage right after a strike
+broadens more than the delay tables say.  These figures are rows of
+`UNMET.md`.  `make bench` adds `reports/bench_set.txt`: the surrogate against
+ngspice on the same chains, one core each.
 
 ## Accuracy (measured; details in `reports/`)
 
