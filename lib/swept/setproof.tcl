@@ -383,7 +383,7 @@ proc ::swept::setproof::plot {res png} {
     file mkdir [file dirname $png]
     set base [file rootname $png]
     set gp $base.gp
-    set L [list "set terminal pngcairo size 900,380" "set output '$png'" "set multiplot layout 1,2" \
+    set L [list "set terminal pngcairo size 900,380 noenhanced" "set output '$png'" "set multiplot layout 1,2" \
         "set grid" "set xlabel 'stage'" "set ylabel 'pulse width at VDD/2 (ps)'" "set key left top"]
     set i 0
     foreach {want c} $pick {
