@@ -22,7 +22,7 @@ export SWEPT_JOBS := $(JOBS)
 # Temporary files go under the caller's TMPDIR (abc in Yosys needs one set).
 export TMPDIR     ?= /tmp
 
-.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains
+.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains balance
 all: lib
 
 # --- set-up ---------------------------------------------------------------------
@@ -73,6 +73,12 @@ reports/libs_check.txt: $(BUILD)/libs.stamp scripts/check_libs.tcl
 set-chains: reports/chains.tsv
 reports/chains.tsv: $(BUILD)/deps.stamp scripts/set_chains.tcl $(SOURCES)
 	$(SWEPT) scripts/set_chains.tcl reports
+
+# Broadening risk by cell at every corner and supply, and the ranking against
+# ngspice chains (R, TT).
+balance: reports/balance_check.txt
+reports/balance_check.txt: $(BUILD)/deps.stamp scripts/balance.tcl scripts/full_set.tcl $(SOURCES)
+	$(SWEPT) scripts/balance.tcl reports $(BUILD)/reports
 
 bench: $(BUILD)/deps.stamp
 	$(SWEPT) scripts/bench.tcl reports/bench.txt

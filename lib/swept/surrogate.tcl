@@ -92,7 +92,7 @@ proc ::swept::surrogate::load {files} {
     set out [dict create]
     dict for {fl pair} $files {
         lassign $pair libf setf
-        dict set out $fl [dict create lib [lib_index $libf] set [::swept::settab::read $setf] \
+        dict set out $fl [dict create lib [lib_index $libf] set [expr {$setf eq "" ? {} : [::swept::settab::read $setf]}] \
             lib_file $libf set_file $setf]
     }
     return $out
@@ -439,7 +439,8 @@ proc ::swept::surrogate::tsv {rows {comment {}}} {
 # Define (if needed) and characterise every kind and flavour NL uses at
 # CORNER: delays, then SET tables with STRIKES; write each flavour's Liberty
 # and SET tables into a run folder and load them.  Returns the data dict.
-proc ::swept::surrogate::prepare {nl corner strikes} {
+# WITH_SET 0: delays only (enough to play the netlist back in ngspice).
+proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
     set keys {}
     # The netlist's cells, and k's reference kinds in each of its flavours.
     set kinds [::swept::netlist::cell_kinds $nl]
@@ -466,7 +467,7 @@ proc ::swept::surrogate::prepare {nl corner strikes} {
     set need_delay [lmap k $keys {expr {[catch {::swept::arcs::result $k $corner}] ? $k : [continue]}}]
     if {[llength $need_delay]} { ::swept::arcs::char_run [list $corner] $need_delay }
     set need_set [lmap k $keys {expr {[::swept::setchar::has $k $corner] ? [continue] : $k}}]
-    if {[llength $need_set]} { ::swept::setchar::char_run [list $corner] $strikes $need_set }
+    if {$with_set && [llength $need_set]} { ::swept::setchar::char_run [list $corner] $strikes $need_set }
     # A fresh folder per call: SWEPT's Liberty reader memoises files by path.
     variable prepared
     set dir [::swept::kit::work surrogate [pid].[incr prepared]]
@@ -477,8 +478,12 @@ proc ::swept::surrogate::prepare {nl corner strikes} {
         set c [::swept::kit::corner $corner]
         set base [file join $dir [::swept::libwrite::lib_name $fl $c]]
         ::swept::libwrite::write $base.lib $fk $corner
-        ::swept::settab::write $base.set $fk $corner
-        dict set files $fl [list $base.lib $base.set]
+        if {$with_set} {
+            ::swept::settab::write $base.set $fk $corner
+            dict set files $fl [list $base.lib $base.set]
+        } else {
+            dict set files $fl [list $base.lib ""]
+        }
     }
     set data [load $files]
     file delete -force $dir

@@ -43,6 +43,7 @@ shared cache warm only where said.
 | `make qcrit-check` | `reports/qcrit_check.txt`: playback at 0.99 Q and 1.01 Q of all 3,348 cases, charge integral and sanity | builds `libs-all` first; then 4.0 min at JOBS=4 |
 | `make bench` | `reports/bench.txt` and `reports/bench_qcrit.txt`: decks per second at 1, 2, 4 and 8 processes, model loading against transient time, search cost of bisect vs secant. **Overwrites the committed bench reports.** | about 8 min (it chooses its own process counts) |
 | `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` | seconds |
+| `make balance` | `reports/balance_<corner>_<vdd>.txt` (all 30 cells per corner and supply, ranked by broadening risk), bar charts in `build/reports/` (TT's committed as `reports/balance_TT_0p70V.png`), and `reports/balance_check.txt`: the ranking against ngspice on fanout-3 chains | about 2 min after `libs-all` |
 | `make set-chains` | `reports/chains.tsv`, `reports/k_fit.tsv`, `reports/chains_summary.txt`, `reports/chains.png`: the SET surrogate (both models) against ngspice on the proof chains, R/L/SL x TT/SS x nominal/0.5 V | see the SET section |
 
 `make lib` and the targets above print their plan at once and a progress
@@ -291,6 +292,20 @@ indexed by width and edge cannot see; the stage right after a strike
 broadens more than the delay tables say.  These figures are rows of
 `UNMET.md`.  `make bench` adds `reports/bench_set.txt`: the surrogate against
 ngspice on the same chains, one core each.
+
+## Balance: which cells broaden pulses
+
+`report_balance [-corner C] [-file F] [-png F]` ranks every characterised
+cell by the width change per stage a pulse gets in a chain of that cell at a
+fanout of 3 (`dt_chain`, each edge carried with its own slew through SWEPT's
+tables), and prints beside it tp_LH, tp_HL and dt = tp_HL - tp_LH at that
+operating point, the worst |dt| over the grid, and the input polarity each
+cell broadens.  dt at one operating point alone overstates a chain 2-6x: the
+slow output edge of one stage is the slow input edge of the next.  Against
+ngspice on 20-stage fanout-3 chains (R, TT, `reports/balance_check.txt`):
+XOR2xp5 17.6 vs 18.1 ps per stage, MAJIxp5 6.4 vs 7.6, NOR3xp33 5.1 vs 4.3;
+the top and bottom three are not in ngspice's order where neighbours differ
+by less than the tables' 0.8 ps error (a row of `UNMET.md`).
 
 ## Accuracy (measured; details in `reports/`)
 
