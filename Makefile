@@ -22,7 +22,7 @@ export SWEPT_JOBS := $(JOBS)
 # Temporary files go under the caller's TMPDIR (abc in Yosys needs one set).
 export TMPDIR     ?= /tmp
 
-.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains balance
+.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains balance release
 all: lib
 
 # --- set-up ---------------------------------------------------------------------
@@ -84,6 +84,18 @@ bench: $(BUILD)/deps.stamp
 	$(SWEPT) scripts/bench.tcl reports/bench.txt
 	$(SWEPT) scripts/bench_qcrit.tcl reports/bench_qcrit.txt
 	$(SWEPT) scripts/bench_set.tcl reports/bench_set.txt
+
+# A release (tag + version) only when UNMET.md lists no unmet figure.
+VERSION ?= $(shell sed -n 's/^package provide swept //p' lib/swept/swept.tcl)
+release:
+	@rows=$$(grep -E '^\| [a-z0-9]+(-[a-z0-9]+)+ \|' UNMET.md || true); \
+	if [ -n "$$rows" ]; then \
+	    echo "release refused: UNMET.md lists $$(echo "$$rows" | wc -l) unmet figure(s):"; \
+	    echo "$$rows" | cut -d'|' -f2,3 | sed 's/^/  /'; \
+	    exit 1; \
+	fi; \
+	git diff --quiet && git diff --cached --quiet || { echo "release refused: uncommitted changes"; exit 1; }; \
+	git tag -a v$(VERSION) -m "SWEPT $(VERSION)" && echo "tagged v$(VERSION)"
 
 # Reference papers, copied by command (never retyped).
 refs:

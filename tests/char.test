@@ -43,6 +43,24 @@ foreach {netlist bound} {extracted 0.10 plain 0.25} {
     }
 }
 
+# Per flavour and table kind (the CI gate's figure): each of cell_rise,
+# cell_fall, rise_transition, fall_transition of each flavour on its own.
+foreach r [lsort -unique [lmap r $::acc {list [dict get $r flavour] [dict get $r netlist] [dict get $r table]}]] {
+    lassign $r fl netlist table
+    set bound [expr {$netlist eq "extracted" ? 0.10 : 0.25}]
+    test accuracy-$fl-$netlist-$table "$fl ($netlist) $table: median |error| vs shipped at most $bound" -body {
+        set errs {}
+        foreach x $::acc {
+            if {[dict get $x flavour] eq $fl && [dict get $x netlist] eq $netlist && [dict get $x table] eq $table} {
+                lappend errs {*}[lmap e [dict get $x errs] {expr {abs($e)}}]
+            }
+        }
+        set m [::swept::report::median $errs]
+        puts [format "accuracy %s %s %s: median |error| %.1f %% (bound %.0f %%)" $fl $netlist $table [expr {100 * $m}] [expr {100 * $bound}]]
+        expr {$m <= $bound ? "ok" : "median [format %.3f $m]"}
+    } -result ok
+}
+
 # Every cell on its own, too: a single bad cell must not hide in the pool.
 foreach r [lsort -unique [lmap r $::acc {list [dict get $r cell] [dict get $r netlist]}]] {
     lassign $r cell netlist

@@ -140,4 +140,15 @@ puts [format "path.test: %d comparisons, worst |error| %.2f %%, %.1f s (includin
     [llength $::path_results] [expr {100 * $::path_worst}] [expr {([clock milliseconds] - $::path_t0) / 1000.0}]]
 puts -nonewline [::swept::path::stage_table $::path_chain $::path_r1]
 
+# The CI gate: the timed path's SDF, written by OpenSTA and read back by it.
+test path-sdf {write_sdf then read_sdf of the 9-cell path: no Warning or Error line, the same arrivals (0.01 ps)} -body {
+    set r [::swept::path::sdf_roundtrip $::path_chain $::path_lib 10 3]
+    set same 1
+    foreach e {rise fall} {
+        if {abs([dict get $r arrivals_lib $e] - [dict get $r arrivals_sdf $e]) > 0.01} { set same 0 }
+    }
+    puts "SDF round trip: [string length [dict get $r sdf]] bytes, arrivals [dict get $r arrivals_lib] (library) / [dict get $r arrivals_sdf] (SDF)"
+    list [dict get $r warnings] $same [regexp {\(COND } [dict get $r sdf]]
+} -result {{} 1 1}
+
 cleanupTests

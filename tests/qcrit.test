@@ -114,23 +114,8 @@ test qcrit-histogram {the text histogram counts every case once} -body {
     set total
 } -result 48
 
-# Proof 4: a planted unit error (strike current x1000) is caught by a value.
-test qcrit-planted-fault {current source scaled by 1000: the charge check fails on the value} -body {
-    rename ::swept::qcrit::job ::swept::qcrit::job_true
-    proc ::swept::qcrit::job {p q} {
-        set j [::swept::qcrit::job_true $p $q]
-        set t [dict get $j text]
-        regexp -line {^(ISTRIKE \S+ \S+ EXP\(0 )(\S+)( .*)$} $t - a i0 b
-        dict set j text [string map [list "$a$i0$b" "$a[expr {$i0 * 1000}]$b"] $t]
-        return $j
-    }
-    set p [lindex [::swept::qcrit::problems [::swept::arcs::cell INVx1_ASAP7_75t_R/extracted] TT finfet7 {0.72}] 0]
-    catch {::swept::qcrit::search [list $p] fault} msg
-    set msg
-} -cleanup {
-    rename ::swept::qcrit::job {}
-    rename ::swept::qcrit::job_true ::swept::qcrit::job
-} -match regexp -result {SWEPT-QC-7: deck .*simulated charge [0-9.]+ fC differs from the analytic [0-9.]+ fC by more than 1 %}
+# The planted strike-current fault (x1000) is in faults.test with the CI
+# gate's other planted faults.
 
 test qcrit-no-bracket {a search that cannot bracket is an error naming the case} -body {
     set keep $::swept::qcrit::q_max

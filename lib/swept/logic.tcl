@@ -247,7 +247,10 @@ proc ::swept::logic::cond_string {side not and} {
     return "([join $lits " $and "])"
 }
 proc ::swept::logic::when_string {side} { cond_string $side ! * }
-proc ::swept::logic::sdf_cond_string {side} { cond_string $side ~ & }
+# SDF conditions without the outer parentheses: OpenSTA 3.1's read_sdf did not
+# match "COND (~A1 & A2)" back to sdf_cond "(~A1 & A2)" (Warning 191; the
+# other states of the same pin matched), and matched every state without them.
+proc ::swept::logic::sdf_cond_string {side} { string trim [cond_string $side ~ &] () }
 
 # Timing arcs of a cell: for each input pin, every side-input assignment that
 # makes the output sensitive to the pin (Boolean difference).  Returns a list

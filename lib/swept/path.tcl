@@ -74,7 +74,7 @@ proc ::swept::path::stage {spec flavour netlist} {
     }
     set side [dict get $chosen side]
     return [dict create kind [regsub {_ASAP7_75t_.*} $full ""] name $full pin $pin side $side \
-        out [dict get $info output] sense [dict get $chosen sense] info $info \
+        out [dict get $info output] sense [dict get $chosen sense] info $info conditional [expr {[llength $states] > 1}] \
         ports [::swept::kit::ports $full $flavour $netlist]]
 }
 
@@ -348,8 +348,14 @@ proc ::swept::path::sta_script {chain liberty vfile slew load {module swept_path
     }
     lappend L "read_verilog [list $vfile]"
     lappend L "link_design $module"
-    lappend L "set_case_analysis 0 \[get_ports tie0\]"
-    lappend L "set_case_analysis 1 \[get_ports tie1\]"
+    # Case analysis only where a stage has 'when' arcs to choose among: it
+    # also disables an arc whose timing_sense contradicts the function under
+    # the constants, which would hide a wrong timing_sense as a missing path
+    # rather than show it as a wrong arrival.
+    if {[llength [lmap st [dict get $chain stages] {expr {[dict get $st conditional] ? 1 : [continue]}}]]} {
+        lappend L "set_case_analysis 0 \[get_ports tie0\]"
+        lappend L "set_case_analysis 1 \[get_ports tie1\]"
+    }
     lappend L "set_input_transition [::swept::decks::num $slew] \[get_ports in\]"
     lappend L "set_load [::swept::decks::num $load] \[get_ports out\]"
     set pairs {}
@@ -385,17 +391,23 @@ proc ::swept::path::sta_script {chain liberty vfile slew load {module swept_path
         foreach e {rise fall} {
             set oe [out_edge $chain $e]
             lappend L "report_checks -unconstrained$copt -${e}_from \[get_ports in\] -${oe}_to \[get_ports out\] -fields {slew cap} -digits 4"
+            # The path is timed from the input edge to whichever output edge
+            # STA finds (the logic's one unless a library says otherwise, e.g.
+            # a wrong timing_sense): a wrong edge then shows as a wrong value.
+            set ob [expr {$oe eq "rise" ? "fall" : "rise"}]
+            lappend L "set oe $oe"
             lappend L "set ends \[find_timing_paths -unconstrained$copt -${e}_from \[get_ports in\] -${oe}_to \[get_ports out\]\]"
+            lappend L "if {!\[llength \$ends\]} { set oe $ob; set ends \[find_timing_paths -unconstrained$copt -${e}_from \[get_ports in\] -${ob}_to \[get_ports out\]\] }"
             lappend L "if {\[llength \$ends\] != 1} {"
-            lappend L "  puts \"SWEPT_ERROR no single path $e from in to $oe at out (\[llength \$ends\])\""
+            lappend L "  puts \"SWEPT_ERROR no single path $e from in to out (\[llength \$ends\])\""
             lappend L "} else {"
             lappend L "  foreach p \[get_property \[lindex \$ends 0\] points\] {"
             lappend L "    puts \"SWEPT_POINT $tag$e \[get_full_name \[get_property \$p pin\]\] \[get_property \$p arrival\]\""
             lappend L "  }"
             lappend L "  set p \[lindex \[get_property \[lindex \$ends 0\] points\] end\]"
             # The port's slew property has no corner: reported for one corner only.
-            set slew_expr [expr {$c eq "" ? "\[get_property \[get_ports out\] slew_max_$oe\]" : "NA"}]
-            lappend L "  puts \"SWEPT_RESULT $tag$e $oe \[get_property \$p arrival\] $slew_expr\""
+            set slew_expr [expr {$c eq "" ? "\[get_property \[get_ports out\] slew_max_\$oe\]" : "NA"}]
+            lappend L "  puts \"SWEPT_RESULT $tag$e \$oe \[get_property \$p arrival\] $slew_expr\""
             lappend L "}"
         }
     }
@@ -499,6 +511,42 @@ proc ::swept::path::sta {chain liberty slew_ps load_ff} {
     return $res
 }
 
+# SDF round trip of the timed path: OpenSTA writes the path's SDF
+# (write_sdf), a second OpenSTA run reads it back (read_sdf) over the same
+# netlist and library; both must print no Warning/Error line and time the
+# path to the same arrivals.  Returns dict: sdf (file text), warnings,
+# arrivals_lib, arrivals_sdf (rise/fall delays, library time units).
+proc ::swept::path::sdf_roundtrip {chain liberty slew_ps load_ff} {
+    lassign [sta_prepare $chain [list $liberty] $slew_ps $load_ff] dir script ts
+    set f [open $script]
+    set base [read $f]
+    close $f
+    set sdf [file join $dir path.sdf]
+    set w [file join $dir write.tcl]
+    ::swept::write_text $w "$base\nwrite_sdf -digits 4 [list $sdf]\n"
+    set r [file join $dir read.tcl]
+    set i [string first "\nset stages " $base]
+    ::swept::write_text $r "[string range $base 0 $i]read_sdf [list $sdf]\n[string range $base [expr {$i + 1}] end]"
+    set res [dict create warnings {}]
+    foreach {tag sc} [list lib $w sdf $r] {
+        if {[catch {exec sta -no_init -no_splash -exit $sc 2>@1} log]} {
+            ::swept::fail PATH-11 "OpenSTA run $sc failed: $log"
+        }
+        foreach line [split $log \n] {
+            if {[regexp {^(Warning|Error)} $line] || [regexp {^SWEPT_ERROR} $line]} { dict lappend res warnings "$tag: $line" }
+            if {[regexp {^SWEPT_RESULT (\S+) (\S+) (\S+) (\S+)$} $line - e oe a -]} {
+                dict set res arrivals_$tag $e [expr {$a * $ts / 1e-12}]
+            }
+        }
+    }
+    if {![file exists $sdf]} { ::swept::fail PATH-12 "OpenSTA wrote no SDF ($w)" }
+    set f [open $sdf]
+    dict set res sdf [read $f]
+    close $f
+    file delete -force $dir
+    return $res
+}
+
 # Time CHAIN in several OpenSTA corners at once (define_corners, one Liberty
 # per corner).  LIBS: dict corner -> Liberty file.  Returns dict corner ->
 # {rise delay fall delay} in ps, plus key warnings (Warning/Error lines).
@@ -543,7 +591,7 @@ proc ::swept::path::compare {chain liberty slew_ps load_ff corner} {
     foreach e {rise fall} {
         set a [dict get $st $e delay]
         set b [dict get $sp $e delay]
-        lappend rows [dict create edge $e out_edge [dict get $sp $e out_edge] sta $a spice $b \
+        lappend rows [dict create edge $e out_edge [dict get $sp $e out_edge] sta_out_edge [dict get $st $e out_edge] sta $a spice $b \
             error [expr {($a - $b) / $b}] sta_transition [dict get $st $e transition] \
             spice_transition [dict get $sp $e transition] spice_in_slew [dict get $sp $e in_slew]]
     }
@@ -556,9 +604,10 @@ proc ::swept::path::table {res} {
     lappend L [format "input slew %g ps, load %g fF" [dict get $res slew] [dict get $res load]]
     lappend L [format "%-10s %10s %10s %8s %12s %12s" edge "STA ps" "ngspice ps" "error %" "STA tr ps" "spice tr ps"]
     foreach r [dict get $res rows] {
-        lappend L [format "%-10s %10.2f %10.2f %+8.2f %12.2f %12.2f" \
+        lappend L [format "%-10s %10.2f %10.2f %+8.2f %12.2f %12.2f%s" \
             "[dict get $r edge]->[dict get $r out_edge]" [dict get $r sta] [dict get $r spice] \
-            [expr {100.0 * [dict get $r error]}] [dict get $r sta_transition] [dict get $r spice_transition]]
+            [expr {100.0 * [dict get $r error]}] [dict get $r sta_transition] [dict get $r spice_transition] \
+            [expr {[dict get $r sta_out_edge] ne [dict get $r out_edge] ? "  (STA times the output [dict get $r sta_out_edge])" : ""}]]
     }
     foreach w [dict get $res sta warnings] {
         lappend L "sta: $w"
