@@ -11,16 +11,25 @@ namespace eval ::swept::netlist {
     variable count 0
 }
 
-# Logic analysis of a kit cell (memoised): inputs, output, truth table.
+# Logic analysis of a kit cell (memoised): inputs, output, truth table; a
+# flip-flop (the flop room's analysis) is marked seq 1 with its clock and data.
 proc ::swept::netlist::cell_info {full flavour} {
     variable info_cache
     if {![info exists info_cache($full)]} {
         if {![::swept::kit::has_subckt $full $flavour plain]} {
             ::swept::fail NET-3 "cell $full is not in the kit ([::swept::kit::netlist_file $flavour plain])"
         }
-        set info_cache($full) [::swept::logic::analyse $full $flavour]
+        if {[::swept::seq::is_sequential $full $flavour]} {
+            set info_cache($full) [dict merge [::swept::seq::analyse $full $flavour] {seq 1}]
+        } else {
+            set info_cache($full) [::swept::logic::analyse $full $flavour]
+        }
     }
     return $info_cache($full)
+}
+
+proc ::swept::netlist::is_seq {d} {
+    expr {[dict exists $d info seq] && [dict get $d info seq]}
 }
 
 # Kit cell type -> {kind flavour}, or {} when the name is not a kit cell.
@@ -200,6 +209,8 @@ proc ::swept::netlist::topo {nl} {
     set indeg [dict create]
     dict for {i d} [dict get $nl insts] {
         set n 0
+        # A flop's output is its state: it depends on nothing this cycle.
+        if {[is_seq $d]} { dict set indeg $i 0; continue }
         foreach p [dict get $d inputs] {
             set drv [dict get $nl nets [dict get $d pins $p] driver]
             if {[dict exists $nl insts [lindex $drv 0]]} { incr n }
@@ -214,6 +225,7 @@ proc ::swept::netlist::topo {nl} {
         lappend order $i
         foreach ld [dict get $nl nets [dict get $nl insts $i out_net] loads] {
             set j [lindex $ld 0]
+            if {[is_seq [dict get $nl insts $j]]} continue
             dict incr indeg $j -1
             if {[dict get $indeg $j] == 0} { lappend ready $j }
         }
@@ -225,9 +237,11 @@ proc ::swept::netlist::topo {nl} {
 }
 
 # DC value of every net: constants, primary inputs from VALUES (dict net ->
-# 0/1), then each cell's truth table in topological order.  A primary input
-# without a value is an error naming it.
-proc ::swept::netlist::dc {nl values} {
+# 0/1), flop outputs from their stored state (STATE: dict instance -> the
+# output's value; a flop without one is an error naming it), then each cell's
+# truth table in topological order.  A primary input without a value is an
+# error naming it.
+proc ::swept::netlist::dc {nl values {state {}}} {
     set v [dict create 1'b0 0 1'b1 1]
     foreach n [dict get $nl inputs] {
         if {![dict exists $values $n]} {
@@ -235,11 +249,31 @@ proc ::swept::netlist::dc {nl values} {
         }
         dict set v $n [expr {!![dict get $values $n]}]
     }
+    dict for {i d} [dict get $nl insts] {
+        if {![is_seq $d]} continue
+        if {![dict exists $state $i]} {
+            ::swept::fail NET-15 "flop $i of [dict get $nl top] has no stored state (give its output's value with -state {$i 0|1})"
+        }
+        dict set v [dict get $d out_net] [expr {!![dict get $state $i]}]
+    }
     foreach i [topo $nl] {
         set d [dict get $nl insts $i]
+        if {[is_seq $d]} continue
         dict set v [dict get $d out_net] [eval_cell $d [lmap p [dict get $d inputs] {dict get $v [dict get $d pins $p]}]]
     }
     return $v
+}
+
+# Flop instances: dict instance -> {type clock data_net out_net}.
+proc ::swept::netlist::flops {nl} {
+    set out [dict create]
+    dict for {i d} [dict get $nl insts] {
+        if {![is_seq $d]} continue
+        set data [lindex [dict get $d info data] 0]
+        dict set out $i [dict create type [dict get $d type] clock [dict get $d pins [dict get $d info clock]] \
+            data_net [dict get $d pins $data] data_pin $data out_net [dict get $d out_net]]
+    }
+    return $out
 }
 
 # Output of instance D for input values VALS (in the order of its inputs).
@@ -261,6 +295,8 @@ proc ::swept::netlist::cone {nl net} {
         foreach ld [dict get $nl nets $n loads] {
             set i [lindex $ld 0]
             if {[dict exists $seen $i]} continue
+            # A flop ends the cone: the pulse is at its data input.
+            if {[is_seq [dict get $nl insts $i]]} continue
             dict set seen $i 1
             lappend todo [dict get $nl insts $i out_net]
         }

@@ -359,7 +359,8 @@ proc ::swept::surrogate::propagate {nl dcv data model site} {
         }
         dict set row note [format "Q=%.4g fC = %.3f x qcrit %.4g fC" [dict get $site charge] [dict get $sp ratio] [dict get $sp qcrit]]
     } else {
-        if {[lindex $drv 0] ne "port"} {
+        # (any: a pulse of given width on any net, for report_set_setup -width)
+        if {[lindex $drv 0] ne "port" && ![dict exists $site any]} {
             ::swept::fail SUR-8 "site $net is not a primary input: -width drives primary inputs (use -strike for a cell output)"
         }
         set pol [dict get $site polarity]

@@ -343,6 +343,34 @@ as OpenSTA does and compared with fresh ngspice runs: median 0.16 %, worst
 6.1 %. That worst point is a 6.7 ps delay under a 226 ps input slew, where the
 kit's grid is too coarse for bilinear interpolation (see `tests/char.test`).
 
+## The CI gate
+
+`.ci/run` runs `make test` and ends with `N passed, N failed`. Each test file
+is a stage and prints its time. On a fixed sample, from a cold cache:
+
+- delays of 14 cells (every kind in R, one L, one SL, two plain) are
+  characterised afresh, written as Liberty, read by OpenSTA with zero
+  Warning/Error lines and mapped by Yosys; medians against the shipped tables
+  per flavour and table kind (at most 10 % extracted, 25 % plain);
+- off-grid points and whole timed paths against fresh ngspice; the timed
+  path's SDF is written by OpenSTA and read back (zero warnings, same
+  arrivals);
+- critical charges are played back at 0.99 and 1.01 of their value; strike
+  widths at unseen charges and loads; SET filtering edges 2 % either side;
+  SET chains (R, TT, Load3 INVx1 and NAND3/NOR3) in ngspice;
+- four planted faults (`tests/faults.test`), each on a copy made at run
+  time and each caught by a value on its arc, with the unplanted run passing
+  the same check: NOR3xp33's tp_LH/tp_HL swapped (the NAND3/NOR3 chain's final
+  width leaves 10 %), the strike current x1000 (the charge check), an
+  inverted timing_sense on AOI21xp5 (STA vs ngspice on INVx1 -> AOI21xp5 A1 ->
+  NOR3xp33: +52 % / -32 %), NAND3xp33's bottom NFET at twice its length
+  (cell_fall leaves the 10 % median against the shipped tables on every arc,
+  cell_rise stays inside).
+
+`UNMET.md` is the one list of figures not met as asked, with bound, measured
+value, where and the measured reason; CI prints it on every run, tests read
+its measured values back, and `make release` refuses while it holds a row.
+
 ## Tools used, and substitutes
 
 - ngspice 45 with the kit's `bsimcmg.osdi`, OpenSTA 3.1 (`sta`) and Yosys 0.69,
