@@ -24,7 +24,7 @@ proc ::swept::arcs::full_name {name flavour} {
     return ${name}_ASAP7_75t_$flavour
 }
 
-proc ::swept::arcs::define_cell {name flavour netlist edits {max_slew ""} {max_load ""}} {
+proc ::swept::arcs::define_cell {name flavour netlist edits {max_slew ""} {max_load ""} {max_cslew ""}} {
     variable cells
     set full [full_name $name $flavour]
     if {![::swept::kit::has_subckt $full $flavour $netlist]} {
@@ -33,8 +33,13 @@ proc ::swept::arcs::define_cell {name flavour netlist edits {max_slew ""} {max_l
     if {![::swept::kit::has_subckt $full $flavour plain]} {
         ::swept::fail KIT-5 "unknown cell $full: no plain netlist for logic evaluation"
     }
-    set info [::swept::logic::analyse $full $flavour]
     set key $full/$netlist
+    # A flip-flop (its output floats in some clock phase): the sequential room.
+    if {[::swept::seq::is_sequential $full $flavour]} {
+        set cells($key) [::swept::seq::define_cell $full $flavour $netlist $edits $max_slew $max_load $max_cslew]
+        return $key
+    }
+    set info [::swept::logic::analyse $full $flavour]
     set cells($key) [dict create key $key name $full kind [regsub {_ASAP7_75t_.*} $full ""] \
         flavour $flavour netlist $netlist edits $edits info $info \
         function [::swept::logic::sop [dict get $info inputs] [dict get $info truth]] \
@@ -42,12 +47,23 @@ proc ::swept::arcs::define_cell {name flavour netlist edits {max_slew ""} {max_l
         netlist_text [::swept::kit::cell_netlist $full $flavour $netlist $edits] \
         ports [::swept::kit::ports $full $flavour $netlist] \
         max_slew $max_slew max_load $max_load]
+    if {$max_cslew ne ""} {
+        ::swept::fail CMD-10 "$full: -max_constraint_slew applies to flip-flops only"
+    }
     return $key
 }
 
-proc ::swept::arcs::cell_keys {} {
+# Keys of the combinational cells; with ALL 1, the flops too (seq.tcl).
+# Rooms that handle only combinational cells (delay arcs, critical charge,
+# SET tables, reports) call it without ALL.
+proc ::swept::arcs::cell_keys {{all 0}} {
     variable cells
-    return [lsort [array names cells]]
+    set out {}
+    foreach k [lsort [array names cells]] {
+        if {!$all && [dict exists $cells($k) seq]} continue
+        lappend out $k
+    }
+    return $out
 }
 
 proc ::swept::arcs::cell {key} {

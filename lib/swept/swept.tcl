@@ -12,7 +12,7 @@ namespace eval ::swept {
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach f {cmd liberty_read kit logic decks measure runner search arcs qcrit setchar netlist liberty_write set_tables surrogate cone setproof interp report tools path} {
+foreach f {cmd liberty_read kit logic decks measure runner search arcs seq qcrit setchar netlist liberty_write set_tables surrogate cone setproof interp report tools path} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f
@@ -55,9 +55,9 @@ proc define_corner {args} {
 }
 
 ::swept::define_cmd_args define_cell {name -flavour R|L|SL [-netlist extracted|plain] [-edit {device param value}]\
-    [-max_slew time] [-max_load cap]}
+    [-max_slew time] [-max_load cap] [-max_constraint_slew time]}
 proc define_cell {args} {
-    ::swept::parse_key_args define_cell args keys {-flavour -netlist -edit -max_slew -max_load}
+    ::swept::parse_key_args define_cell args keys {-flavour -netlist -edit -max_slew -max_load -max_constraint_slew}
     ::swept::check_positional define_cell $args 1 1
     if {![info exists keys(-flavour)]} {
         ::swept::fail CMD-1 "define_cell: -flavour is required. Usage: [::swept::usage define_cell]"
@@ -67,7 +67,7 @@ proc define_cell {args} {
     ::swept::check_oneof define_cell -netlist $netlist {extracted plain}
     set edits [expr {[info exists keys(-edit)] ? [list $keys(-edit)] : {}}]
     set lim {}
-    foreach k {-max_slew -max_load} {
+    foreach k {-max_slew -max_load -max_constraint_slew} {
         lappend lim [expr {[info exists keys($k)] ? [::swept::check_positive define_cell $k $keys($k)] : ""}]
     }
     return [::swept::arcs::define_cell [lindex $args 0] $keys(-flavour) $netlist $edits {*}$lim]
@@ -110,7 +110,7 @@ proc char_run {args} {
         }
         foreach l $keys(-loads) { ::swept::check_positive char_run -loads $l "library capacitance units" }
     }
-    if {![llength [::swept::arcs::cell_keys]]} {
+    if {![llength [::swept::arcs::cell_keys 1]]} {
         ::swept::fail CMD-8 "char_run: no cells defined (define_cell first)"
     }
     if {[info exists keys(-jobs)]} {
@@ -137,6 +137,8 @@ proc char_run {args} {
     set n 0
     if {"delay" in $what || "all" in $what} {
         set n [::swept::arcs::char_run $corners]
+        set flops [lmap k [::swept::arcs::cell_keys 1] {expr {$k in [::swept::arcs::cell_keys] ? [continue] : $k}}]
+        incr n [::swept::seq::char_run $corners $flops]
         set st [::swept::runner::stats]
         ::swept::info_msg [format "char_run: %d delay decks, %d ngspice runs, %d cache hits, %.1f s" \
             $n [dict get $st ngspice_runs] [dict get $st cache_hits] [expr {([clock milliseconds]-$t0)/1000.0}]]
@@ -258,7 +260,7 @@ proc ::swept::select_results {cmd opts} {
     set net [expr {[dict exists $opts -netlist] ? [dict get $opts -netlist] : "extracted"}]
     set keys {}
     set flavours {}
-    foreach key [::swept::arcs::cell_keys] {
+    foreach key [::swept::arcs::cell_keys 1] {
         set c [::swept::arcs::cell $key]
         if {[dict get $c netlist] ne $net} continue
         if {[dict exists $opts -flavour] && [dict get $c flavour] ne [dict get $opts -flavour]} continue
@@ -271,7 +273,7 @@ proc ::swept::select_results {cmd opts} {
         set asked "-netlist $net[expr {[dict exists $opts -netlist] ? "" : " (the default)"}]"
         if {[dict exists $opts -flavour]} { append asked " -flavour [dict get $opts -flavour]" }
         set have [dict create]
-        foreach key [::swept::arcs::cell_keys] {
+        foreach key [::swept::arcs::cell_keys 1] {
             if {"$key,$corner" ni [::swept::arcs::result_keys]} continue
             set c [::swept::arcs::cell $key]
             dict lappend have "-netlist [dict get $c netlist] -flavour [dict get $c flavour]" [dict get $c kind]
