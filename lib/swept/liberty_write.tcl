@@ -53,11 +53,15 @@ proc ::swept::libwrite::header {name corner cond templates netlist flavour {qcri
     lappend L "  default_operating_conditions : $oc;"
     set maxslew 0
     dict for {tname t} $templates {
+        # Each template with its own variables, as the kit's header has them
+        # (delay: slew x load; a flop's constraint and pulse-width tables).
+        set v1 [expr {[dict exists $t variable_1] && [dict get $t variable_1] ne "" ? [dict get $t variable_1] : "input_net_transition"}]
+        set v2 [expr {[dict exists $t variable_2] ? [dict get $t variable_2] : "total_output_net_capacitance"}]
         lappend L "  lu_table_template ($tname) \{"
-        lappend L "    variable_1 : input_net_transition;"
-        lappend L "    variable_2 : total_output_net_capacitance;"
+        lappend L "    variable_1 : $v1;"
+        if {$v2 ne ""} { lappend L "    variable_2 : $v2;" }
         lappend L "    index_1 (\"[join [lmap x [dict get $t index_1] {fmt $x}] {, }]\");"
-        lappend L "    index_2 (\"[join [lmap x [dict get $t index_2] {fmt $x}] {, }]\");"
+        if {$v2 ne ""} { lappend L "    index_2 (\"[join [lmap x [dict get $t index_2] {fmt $x}] {, }]\");" }
         lappend L "  \}"
         set maxslew [expr {max($maxslew, [tcl::mathfunc::max {*}[dict get $t index_1]])}]
     }
@@ -191,6 +195,9 @@ proc ::swept::libwrite::write {file keys corner_name} {
         set tpl [dict get $g template]
         set hdr_tpl [dict get [dict get $res cond] templates $tpl]
         dict set templates $tpl $hdr_tpl
+        if {[dict exists $res seq]} {
+            set templates [dict merge $templates [::swept::seq::templates $res]]
+        }
         foreach k {time_unit cap_unit slew_derate_from_library input_threshold_pct_rise output_threshold_pct_rise
                    slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise} {
             if {[dict get $res cond $k] ne [dict get $cond $k]} {
@@ -200,7 +207,11 @@ proc ::swept::libwrite::write {file keys corner_name} {
         set qres [::swept::qcrit::cell_results $key $corner_name]
         if {[llength $qres]} { set has_qcrit 1 }
         set f [open [file join $parts cells [dict get $res cell name].lib] w]
-        puts -nonewline $f [cell_fragment $res $qres]
+        if {[dict exists $res seq]} {
+            puts -nonewline $f [::swept::seq::cell_fragment $res]
+        } else {
+            puts -nonewline $f [cell_fragment $res $qres]
+        }
         close $f
     }
     set f [open [file join $parts header.lib] w]

@@ -97,6 +97,7 @@ read_liberty @LIB@
 set cells [get_lib_cells */*]
 set ports {}
 set insts {}
+set clock_ports {}
 set i 0
 foreach c $cells {
     report_lib_cell [get_full_name $c]
@@ -107,6 +108,9 @@ foreach c $cells {
         if {$dir eq "input"} {
             set net i${i}_$pn
             lappend ports "input $net;"
+            # A flop's clock pin gets a real clock (below), so that its
+            # clock-to-output arc and its setup/hold checks are timed.
+            if {[get_property $p is_register_clock]} { lappend clock_ports $net }
         } elseif {$dir eq "output"} {
             set net o${i}_$pn
             lappend ports "output $net;"
@@ -129,7 +133,13 @@ close $f
 read_verilog @NET@
 link_design swept_sta_top
 create_clock -name vclk -period 1000
-set_input_delay 0 -clock vclk [all_inputs]
+set data_inputs [all_inputs]
+if {[llength $clock_ports]} {
+    create_clock -name rclk -period 1000 [get_ports $clock_ports]
+    set_clock_transition 20 [get_clocks rclk]
+    set data_inputs [lmap p [all_inputs] {expr {[get_full_name $p] in $clock_ports ? [continue] : $p}}]
+}
+set_input_delay 0 -clock vclk $data_inputs
 set_output_delay 0 -clock vclk [all_outputs]
 set_input_transition 20 [all_inputs]
 set_load 1 [all_outputs]
