@@ -1054,3 +1054,663 @@ proc ::swept::seq::cell_fragment {res} {
     lappend L "  \}"
     return "[join $L \n]\n"
 }
+
+# --- reading a flop back from a Liberty file ------------------------------------------------
+
+# Flops of a Liberty file (SWEPT's or the kit's), read with SWEPT's reader:
+# a list of dicts, one per cell with an ff group:
+#   cell, clock, data, output, clocked_on, next_state, state {IQN IQNN}
+#   constraints: setup|hold -> rise|fall -> {d_slews clk_slews values}, the
+#     values indexed [data slew][clock slew] whatever the template's order
+#   mpw: 1|0 (the data value, from 'when') -> rise|fall -> {slews values}
+#   tcq: cell_rise ... fall_transition -> {index_1 index_2 values}
+proc ::swept::seq::read_lib {path} {
+    set lib [::swept::lib::read_library $path]
+    set tpls {}
+    foreach t [::swept::lib::groups $lib lu_table_template] {
+        dict set tpls [lindex $t 2 0] [dict create variable_1 [::swept::lib::attr $t variable_1 ""] \
+            variable_2 [::swept::lib::attr $t variable_2 ""]]
+    }
+    return [flops [::swept::lib::groups $lib cell] $tpls]
+}
+
+# The flops among parsed cell groups CELLS; TPLS: template name -> variables.
+proc ::swept::seq::flops {cells tpls} {
+    set out {}
+    foreach c $cells {
+        set ff [::swept::lib::groups $c ff]
+        if {![llength $ff]} continue
+        set ff [lindex $ff 0]
+        set d [dict create cell [lindex $c 2 0] state [lindex $ff 2] \
+            clocked_on [::swept::lib::attr $ff clocked_on] next_state [::swept::lib::attr $ff next_state]]
+        set con {}
+        set mpw {}
+        set tcq {}
+        foreach pin [::swept::lib::groups $c pin] {
+            set pn [lindex $pin 2 0]
+            foreach t [::swept::lib::groups $pin timing] {
+                set tt [::swept::lib::attr $t timing_type ""]
+                switch -- $tt {
+                    setup_rising - hold_rising {
+                        dict set d data $pn
+                        dict set d clock [::swept::lib::attr $t related_pin]
+                        set type [lindex [split $tt _] 0]
+                        foreach de {rise fall} {
+                            set tab [::swept::lib::timing_table $t ${de}_constraint]
+                            set v1 [dict get $tpls [dict get $tab template] variable_1]
+                            set rows [dict get $tab values]
+                            if {$v1 eq "constrained_pin_transition"} {
+                                set ds [dict get $tab index_1]
+                                set cs [dict get $tab index_2]
+                            } else {
+                                set ds [dict get $tab index_2]
+                                set cs [dict get $tab index_1]
+                                set rows [Transpose $rows]
+                            }
+                            dict set con $type $de [dict create d_slews $ds clk_slews $cs values $rows]
+                        }
+                    }
+                    min_pulse_width {
+                        set w [::swept::lib::attr $t when ""]
+                        set dv [expr {[string index $w 0] eq "!" ? 0 : 1}]
+                        foreach dir {rise fall} {
+                            set tab [::swept::lib::timing_table $t ${dir}_constraint]
+                            dict set mpw $dv $dir [dict create slews [dict get $tab index_1] values [lindex [dict get $tab values] 0]]
+                        }
+                    }
+                    rising_edge {
+                        dict set d output $pn
+                        foreach k {cell_rise rise_transition cell_fall fall_transition} {
+                            dict set tcq $k [::swept::lib::timing_table $t $k]
+                        }
+                    }
+                }
+            }
+        }
+        dict set d constraints $con
+        dict set d mpw $mpw
+        dict set d tcq $tcq
+        lappend out $d
+    }
+    return $out
+}
+
+proc ::swept::seq::Transpose {rows} {
+    set out {}
+    set n [llength [lindex $rows 0]]
+    for {set j 0} {$j < $n} {incr j} {
+        lappend out [lmap r $rows {lindex $r $j}]
+    }
+    return $out
+}
+
+# A flop's setup (or hold) time from a Liberty file for a data edge (rise or
+# fall) at a data slew and clock slew (library units), interpolated as
+# OpenSTA does (bilinear, linear beyond the ends).  This is what SWEPT's
+# reader gives back of the characterised constraint tables.
+proc ::swept::seq::constraint_at {path cell type d_edge d_slew clk_slew} {
+    foreach f [read_lib $path] {
+        if {[dict get $f cell] ne $cell} continue
+        if {![dict exists $f constraints $type $d_edge]} break
+        set t [dict get $f constraints $type $d_edge]
+        return [::swept::interp::table2 [dict get $t d_slews] [dict get $t clk_slews] [dict get $t values] $d_slew $clk_slew]
+    }
+    ::swept::fail SEQ-7 "$path: no ${type}_rising table ($d_edge) for $cell"
+}
+
+# --- accuracy against the kit's shipped tables -----------------------------------------------
+
+# Point-by-point comparison of one flop with the kit's SEQ library on the
+# points both have.  Delays, transitions and pulse widths: relative error
+# with a 1 time-unit floor (as the combinational report); setup and hold:
+# the difference in time units (they cross zero, so a ratio means nothing).
+# Returns a list of dicts: cell flavour corner table class unit errs worst where.
+proc ::swept::seq::compare {key corner} {
+    set res [::swept::arcs::result $key $corner]
+    if {![dict get $res corner nominal]} { return {} }
+    set cell [dict get $res cell]
+    lassign [::swept::kit::ref_cell [dict get $cell name] [dict get $cell flavour] [dict get $res corner models]] f refcell
+    set ref [lindex [flops [list $refcell] [dict get [::swept::kit::header $f] templates]] 0]
+    if {![llength $ref]} {
+        ::swept::fail REP-2 "[dict get $cell name]: the shipped cell in $f has no ff group"
+    }
+    set rows {}
+    set G [dict get $res grids]
+    set g [dict get $G delay]
+    set mine [read_res $res]
+    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+        set r [dict get $ref tcq $kind]
+        set m [dict get $mine tcq $kind]
+        lappend rows [Cmp2 $cell $corner $kind [expr {[string match cell_* $kind] ? "clock-to-output" : "transition"}] rel \
+            [dict get $m index_1] [dict get $m index_2] [dict get $m values] \
+            [dict get $r index_1] [dict get $r index_2] [dict get $r values] slew load]
+    }
+    foreach type {setup hold} {
+        foreach de {rise fall} {
+            set r [dict get $ref constraints $type $de]
+            set m [dict get $mine constraints $type $de]
+            lappend rows [Cmp2 $cell $corner "${type} D $de" $type abs \
+                [dict get $m d_slews] [dict get $m clk_slews] [dict get $m values] \
+                [dict get $r d_slews] [dict get $r clk_slews] [dict get $r values] d_slew clk_slew]
+        }
+    }
+    foreach dv {1 0} {
+        foreach {dir what} {rise high fall low} {
+            set r [dict get $ref mpw $dv $dir]
+            set m [dict get $mine mpw $dv $dir]
+            lappend rows [Cmp2 $cell $corner "min pulse $what when [expr {$dv ? "D" : "!D"}]" min_pulse_width rel \
+                [dict get $m slews] {0} [lmap v [dict get $m values] {list $v}] \
+                [dict get $r slews] {0} [lmap v [dict get $r values] {list $v}] clk_slew -]
+        }
+    }
+    return $rows
+}
+
+# The result in the same shape as read_lib gives (so both sides compare alike).
+proc ::swept::seq::read_res {res} {
+    set G [dict get $res grids]
+    set g [dict get $G delay]
+    set con [dict get $G constraint]
+    set out {}
+    foreach k {cell_rise rise_transition cell_fall fall_transition} {
+        dict set out tcq $k [dict create index_1 [dict get $g index_1] index_2 [dict get $g index_2] values [dict get $res tables $k]]
+    }
+    foreach type {setup hold} {
+        foreach de {rise fall} {
+            set rows [dict get $res constraints $type $de]
+            if {[dict get $con d_axis] ne "index_1"} { set rows [Transpose $rows] }
+            dict set out constraints $type $de [dict create d_slews [dict get $con d_slews] clk_slews [dict get $con clk_slews] values $rows]
+        }
+    }
+    foreach dv {1 0} {
+        foreach dir {rise fall} {
+            dict set out mpw $dv $dir [dict create slews [dict get $G mpw index_1] values [lindex [dict get $res mpw $dv $dir] 0]]
+        }
+    }
+    return $out
+}
+
+proc ::swept::seq::Cmp2 {cell corner table class mode a1 a2 av b1 b2 bv n1 n2} {
+    set errs {}
+    set worst 0.0
+    set where ""
+    for {set i 0} {$i < [llength $a1]} {incr i} {
+        set bi [lsearch -real $b1 [lindex $a1 $i]]
+        if {$bi < 0} { ::swept::fail REP-2 "[dict get $cell name] $table: $n1 [lindex $a1 $i] is not on the shipped grid" }
+        for {set j 0} {$j < [llength $a2]} {incr j} {
+            set bj [lsearch -real $b2 [lindex $a2 $j]]
+            if {$bj < 0} { ::swept::fail REP-2 "[dict get $cell name] $table: $n2 [lindex $a2 $j] is not on the shipped grid" }
+            set a [lindex $av $i $j]
+            set b [lindex $bv $bi $bj]
+            set e [expr {$mode eq "abs" ? $a - $b : ($a - $b) / max(abs(double($b)), 1.0)}]
+            lappend errs $e
+            if {abs($e) > abs($worst)} {
+                set worst $e
+                set where "$n1=[lindex $a1 $i][expr {$n2 eq "-" ? "" : " $n2=[lindex $a2 $j]"}] ([format %.4g $a] vs [format %.4g $b])"
+            }
+        }
+    }
+    return [dict create cell [dict get $cell name] flavour [dict get $cell flavour] netlist [dict get $cell netlist] \
+        corner $corner table $table class $class mode $mode errs $errs worst $worst where $where]
+}
+
+# The flop section of report_accuracy: per table, median |error| and worst;
+# then per table kind (class) over every flop.  "" when no flop is
+# characterised at a nominal corner.
+proc ::swept::seq::accuracy_data {corners} {
+    set rows {}
+    foreach corner $corners {
+        foreach key [::swept::arcs::cell_keys 1] {
+            if {"$key,$corner" ni [::swept::arcs::result_keys]} continue
+            if {![dict exists [::swept::arcs::result $key $corner] seq]} continue
+            lappend rows {*}[compare $key $corner]
+        }
+    }
+    return $rows
+}
+
+proc ::swept::seq::accuracy {corners} {
+    set rows [accuracy_data $corners]
+    if {![llength $rows]} { return "" }
+    variable pushout
+    set tu [regsub {^1(?=[a-z])} [dict get [::swept::arcs::result [lindex [lmap k [::swept::arcs::cell_keys 1] {expr {[dict exists [::swept::arcs::cell $k] seq] ? $k : [continue]}}] 0] [lindex $corners 0]] cond time_unit] ""]
+    set L {}
+    lappend L ""
+    lappend L "Flip-flops vs the shipped SEQ tables, point by point on the points both have"
+    lappend L "clock-to-output, transition, min pulse width: error = (SWEPT - shipped) / max(|shipped|, $tu), in %;"
+    lappend L "setup, hold: error = SWEPT - shipped, in $tu (the values cross zero)."
+    lappend L "SWEPT's criterion: the clock-to-output delay pushed out by [format %g [expr {100*$pushout}]] % over its value at relaxed timing,"
+    lappend L "and the output ending in the new state; the narrowest pulse swings past the slew thresholds."
+    lappend L ""
+    lappend L [format "%-5s %-22s %-26s %5s %9s %9s  %s" corner cell table points |med| worst "worst point"]
+    array set cls {}
+    foreach r $rows {
+        set a [lmap e [dict get $r errs] {expr {abs($e)}}]
+        set u [expr {[dict get $r mode] eq "abs" ? "" : "%"}]
+        set sc [expr {[dict get $r mode] eq "abs" ? 1.0 : 100.0}]
+        lappend L [format "%-5s %-22s %-26s %5d %8.2f%1s %+8.2f%1s  %s" [dict get $r corner] [dict get $r cell] [dict get $r table] \
+            [llength $a] [expr {$sc * [::swept::report::median $a]}] $u [expr {$sc * [dict get $r worst]}] $u [dict get $r where]]
+        lappend cls([dict get $r corner],[dict get $r class]) {*}[dict get $r errs]
+        set mode([dict get $r class]) [dict get $r mode]
+    }
+    lappend L ""
+    lappend L "Summary per table kind (all flops): median of |error| and worst |error|"
+    foreach k [lsort [array names cls]] {
+        lassign [split $k ,] corner class
+        set a [lmap e $cls($k) {expr {abs($e)}}]
+        set u [expr {$mode($class) eq "abs" ? " $tu" : " %"}]
+        set sc [expr {$mode($class) eq "abs" ? 1.0 : 100.0}]
+        lappend L [format "  %-5s %-16s points %4d  |med| %6.2f%s  worst %6.2f%s" $corner $class [llength $a] \
+            [expr {$sc * [::swept::report::median $a]}] $u [expr {$sc * [tcl::mathfunc::max {*}$a]}] $u]
+    }
+    return "[join $L \n]\n"
+}
+
+# --- a register-to-register path: OpenSTA vs ngspice --------------------------------------
+
+# Flop FLOP (kind) launches on a clock edge through CHAIN (path::chain
+# stages) into the D pin of a second FLOP on the same ideal clock.  ngspice
+# plays the path from the kit's netlists (templates/seq_path.sp); OpenSTA
+# times it from LIBERTY.  Compared: the data arrival at the second flop's D,
+# from the clock edge (threshold to threshold), for ff1 rising and falling.
+
+proc ::swept::seq::path_flop {flop flavour netlist} {
+    set full [::swept::arcs::full_name $flop $flavour]
+    set key $full/$netlist
+    if {$key ni [::swept::arcs::cell_keys 1]} {
+        ::swept::arcs::define_cell $flop $flavour $netlist {}
+    }
+    set c [::swept::arcs::cell $key]
+    if {![is_seq $c]} { ::swept::fail PATH-1 "$full is not a flip-flop" }
+    return $c
+}
+
+# One ngspice deck of the path for ff1's output edge Q_EDGE.
+proc ::swept::seq::path_job {flopcell chain q_edge clk_slew load corner} {
+    variable tcq_data_slew_index
+    set cond [::swept::arcs::conditions $flopcell $corner]
+    set vdd [dict get $cond vdd]
+    set num ::swept::decks::num
+    set g [::swept::arcs::grid $flopcell $corner]
+    set p [dict create cell $flopcell corner $corner type tcq slew_c $clk_slew \
+        slew_d [lindex [dict get $g index_1] $tcq_data_slew_index] load $load \
+        d_new [data_for $flopcell [expr {$q_edge eq "rise"}]]]
+    set T [timeline $p 0]
+    set info [dict get $flopcell info]
+    set ff [dict get $flopcell name]
+    set ports [dict get $flopcell ports]
+    set n [llength [dict get $chain stages]]
+    set nodes1 [::swept::kit::port_nodes $ff $ports [dict create [dict get $info clock] clk [lindex [dict get $info data] 0] d [dict get $info output] in] {}]
+    set nodes2 [::swept::kit::port_nodes $ff $ports [dict create [dict get $info clock] clk [lindex [dict get $info data] 0] out [dict get $info output] q2] {}]
+    set edges [::swept::path::node_edges $chain $q_edge]
+    set oe [lindex $edges end]
+    set netlists [list [dict get $flopcell netlist_text]]
+    set seen {}
+    foreach s [dict get $chain stages] {
+        if {[dict get $s name] in $seen} continue
+        lappend seen [dict get $s name]
+        lappend netlists [::swept::kit::cell_netlist [dict get $s name] [dict get $chain flavour] [dict get $chain netlist]]
+    }
+    set pct {{v p} {expr {$v * $p / 100.0}}}
+    set olo [dict get $cond slew_lower_threshold_pct_$oe]
+    set ohi [dict get $cond slew_upper_threshold_pct_$oe]
+    lassign [expr {$oe eq "rise" ? [list $olo $ohi] : [list $ohi $olo]}] sfrom sto
+    set td [expr {[dict get $T t_begin] - 1e-12}]
+    set vclk [$num [apply $pct $vdd [dict get $cond input_threshold_pct_rise]]]
+    set meas {}
+    for {set i 0} {$i < $n} {incr i} {
+        set nd [::swept::path::node $i $n]
+        set e [lindex $edges $i]
+        lappend meas ".meas tran t_$nd TRIG v(clk) VAL=$vclk RISE=1 TD=[$num $td] TARG v($nd) VAL=[$num [apply $pct $vdd [dict get $cond output_threshold_pct_$e]]] $e=1 TD=[$num $td]"
+    }
+    set tmax [expr {min(1.0, max(0.25, 0.05 * $clk_slew * [dict get $cond time_scale] / 1e-12)) * 0.997131e-12}]
+    set models [::swept::kit::model_file [dict get $cond models]]
+    set values [dict create FLAVOUR [dict get $chain flavour] NETLIST_KIND [dict get $chain netlist] \
+        FLOP $ff Q_EDGE $q_edge CHAIN [::swept::path::describe $chain] OUT_EDGE $oe \
+        CLK_SLEW "[$num $clk_slew] [dict get $cond time_unit]" LOAD "[$num $load] [join [dict get $cond cap_unit] {}]" \
+        CORNER [dict get $cond name] VDD [$num $vdd] TEMP [$num [dict get $cond temp]] \
+        DEPENDS [::swept::runner::depends $models] MODELS $models NETLISTS [join $netlists \n] \
+        CLK_PWL [pwl 0 [dict get $T clk_events] [dict get $T Rc] $vdd] \
+        D_PWL [pwl [dict get $T d0] [dict get $T d_events] [dict get $T Rd] $vdd] \
+        D_WHAT "from [dict get $T d0] to [dict get $p d_new], relaxed before the launch edge" \
+        FF1_NODES [join $nodes1 " "] FF2_NODES [join $nodes2 " "] STAGES [::swept::path::stage_lines $chain] \
+        LOAD_F [$num [expr {$load * [dict get $cond cap_scale]}]] \
+        TSTEP [$num $tmax] TMAX [$num $tmax] TSTOP [$num [expr {[dict get $T t_m] + 20e-9}]] \
+        T_TD [$num $td] V_CLK_TH $vclk V_OUT_TH [$num [apply $pct $vdd [dict get $cond output_threshold_pct_$oe]]] \
+        OUT_DIR $oe V_SLEW_FROM [$num [apply $pct $vdd $sfrom]] V_SLEW_TO [$num [apply $pct $vdd $sto]] \
+        NODE_MEAS [join $meas \n]]
+    set name "regpath $ff -> [::swept::path::describe $chain] -> $ff ff1 $q_edge clk_slew=$clk_slew \[$corner [dict get $chain flavour] [dict get $chain netlist]\]"
+    return [dict create name $name text [::swept::decks::render seq_path.sp $values] \
+        expect [list v_in_before arrival transition {*}[lmap i [::swept::seq::Range $n] {string cat t_ [::swept::path::node $i $n]}]] \
+        q_edge $q_edge out_edge $oe]
+}
+
+# ngspice arrivals (library time units): dict rise|fall (ff1's edge) ->
+# {out_edge arrival transition nodes {arrival at in, n1, ...}}.
+proc ::swept::seq::path_spice {flopcell chain clk_slew load corner} {
+    set cond [::swept::arcs::conditions $flopcell $corner]
+    set ts [dict get $cond time_scale]
+    set jobs [lmap e {rise fall} {path_job $flopcell $chain $e $clk_slew $load $corner}]
+    set meas [::swept::runner::run $jobs "check_reg_path"]
+    set out {}
+    foreach j $jobs m $meas {
+        set e [dict get $j q_edge]
+        set want [expr {[q_after $flopcell [expr {![data_for $flopcell [expr {$e eq "rise"}]]}]] * [dict get $cond vdd]}]
+        if {abs([dict get $m v_in_before] - $want) > 0.1 * [dict get $cond vdd]} {
+            ::swept::fail PATH-7 "deck '[dict get $j name]': ff1's output is [dict get $m v_in_before] V before the launch edge, expected $want V"
+        }
+        set n [llength [dict get $chain stages]]
+        dict set out $e [dict create out_edge [dict get $j out_edge] arrival [expr {[dict get $m arrival] / $ts}] \
+            transition [expr {[dict get $m transition] / $ts / [dict get $cond slew_derate_from_library]}] \
+            nodes [lmap i [::swept::seq::Range $n] {expr {[dict get $m t_[::swept::path::node $i $n]] / $ts}}]]
+    }
+    return $out
+}
+
+# Flat Verilog of the path: ff1 -> chain -> ff2, side inputs on tie0/tie1.
+proc ::swept::seq::path_verilog {flopcell chain {module swept_regpath}} {
+    set info [dict get $flopcell info]
+    set ff [dict get $flopcell name]
+    set clk [dict get $info clock]
+    set d [lindex [dict get $info data] 0]
+    set q [dict get $info output]
+    set stages [dict get $chain stages]
+    set n [llength $stages]
+    set L [list "// SWEPT register-to-register path: $ff -> [::swept::path::describe $chain] -> $ff" \
+        "module $module (clk, d, tie0, tie1, q);" "  input clk;" "  input d;" "  input tie0;" "  input tie1;" "  output q;" \
+        "  wire in;" "  wire out;"]
+    for {set i 1} {$i < $n} {incr i} { lappend L "  wire [::swept::path::node $i $n];" }
+    lappend L "  $ff ff1 (.$clk\(clk\), .$d\(d\), .$q\(in\));"
+    set i 0
+    foreach s $stages {
+        set conns {}
+        foreach p [dict get [dict get $s info] inputs] {
+            if {$p eq [dict get $s pin]} {
+                lappend conns ".$p\([::swept::path::node $i $n]\)"
+            } else {
+                lappend conns ".$p\([expr {[dict get $s side $p] ? "tie1" : "tie0"}]\)"
+            }
+        }
+        incr i
+        lappend conns ".[dict get $s out]\([::swept::path::node $i $n]\)"
+        lappend L "  [dict get $s name] u$i ([join $conns {, }]);"
+    }
+    lappend L "  $ff ff2 (.$clk\(clk\), .$d\(out\), .$q\(q\));" "endmodule"
+    return "[join $L \n]\n"
+}
+
+# OpenSTA: clock on clk with the given transition, constants on the ties,
+# each stage's live arc kept as path.tcl does, then the path ff1/CLK ->
+# ff2/D for each of ff1's output edges: arrival at ff2/D and at each node,
+# the setup check's required time and slack.
+proc ::swept::seq::path_sta {flopcell chain liberty clk_slew load} {
+    set dir [::swept::kit::work sta regpath.[pid].[clock clicks]]
+    file delete -force $dir
+    file mkdir $dir
+    set vfile [file join $dir regpath.v]
+    ::swept::tools::write_file $vfile [path_verilog $flopcell $chain]
+    set info [dict get $flopcell info]
+    set q [dict get $info output]
+    set d [lindex [dict get $info data] 0]
+    set clk [dict get $info clock]
+    set L [list "read_liberty [list [file normalize $liberty]]" "read_verilog [list $vfile]" "link_design swept_regpath" \
+        "create_clock -name clk -period 10000 \[get_ports clk\]" \
+        "set_clock_transition [::swept::decks::num $clk_slew] \[get_clocks clk\]" \
+        "set_input_delay 0 -clock clk \[get_ports {d tie0 tie1}\]" \
+        "set_case_analysis 0 \[get_ports tie0\]" "set_case_analysis 1 \[get_ports tie1\]" \
+        "set_load [::swept::decks::num $load] \[get_ports q\]"]
+    set pairs {}
+    set i 0
+    foreach s [dict get $chain stages] {
+        incr i
+        lappend pairs u$i [dict get $s pin] [dict get $s out]
+    }
+    lappend L "set stages [list $pairs]"
+    lappend L {foreach {inst pin out} $stages {
+  set live {}
+  set edges [get_timing_edges -to [get_pins $inst/$out]]
+  foreach e $edges {
+    if {[get_full_name [$e from_pin]] eq "$inst/$pin" && ![$e is_disabled_constant]} { lappend live $e }
+  }
+  if {[llength $live] > 1} { set live [lmap e $live {expr {[$e cond] ne "" ? $e : [continue]}}] }
+  foreach e $edges { if {$e ni $live} { set_disable_timing $e } }
+  if {[llength $live] != 1} { puts "SWEPT_ERROR $inst: [llength $live] arcs from $pin left enabled" }
+}}
+    foreach e {rise fall} {
+        lappend L "report_checks -from \[get_pins ff1/$clk\] -${e}_through \[get_pins ff1/$q\] -to \[get_pins ff2/$d\] -path_delay max -fields {slew cap} -digits 4"
+        lappend L "set ends \[find_timing_paths -from \[get_pins ff1/$clk\] -${e}_through \[get_pins ff1/$q\] -to \[get_pins ff2/$d\] -path_delay max\]"
+        lappend L "if {\[llength \$ends\] != 1} { puts \"SWEPT_ERROR no single path ($e): \[llength \$ends\]\" } else {"
+        lappend L "  set pe \[lindex \$ends 0\]"
+        lappend L "  foreach p \[get_property \$pe points\] { puts \"SWEPT_POINT $e \[get_full_name \[get_property \$p pin\]\] \[get_property \$p arrival\]\" }"
+        lappend L "  puts \"SWEPT_RESULT $e \[get_property \$pe slack\]\""
+        lappend L "}"
+    }
+    set script [file join $dir sta.tcl]
+    ::swept::tools::write_file $script "[join $L \n]\n"
+    lassign [::swept::tools::run [list sta -no_init -no_splash -exit $script]] rc log
+    set hdr [::swept::kit::header [file normalize $liberty]]
+    set res [dict create warnings [::swept::tools::message_lines $log] log $log]
+    set problems {}
+    if {$rc ne "0"} { lappend problems "sta exit status $rc" }
+    foreach line [split $log \n] {
+        if {[regexp {^SWEPT_ERROR (.*)$} $line - m]} { lappend problems $m }
+        if {[regexp {^SWEPT_POINT (\S+) (\S+) (\S+)$} $line - e pin a]} { dict lappend res points_$e $pin $a }
+        if {[regexp {^SWEPT_RESULT (\S+) (\S+)$} $line - e slack]} {
+            dict set res $e slack $slack
+        }
+    }
+    foreach e {rise fall} {
+        if {![dict exists $res points_$e]} { lappend problems "no $e path printed"; continue }
+        set pts [dict get $res points_$e]
+        dict set res $e arrival [lindex $pts end]
+        # Arrivals at ff1's output and each stage output but the last.
+        set arr [list [dict get $pts ff1/$q]]
+        set i 0
+        foreach s [lrange [dict get $chain stages] 0 end-1] {
+            incr i
+            lappend arr [dict get $pts u$i/[dict get $s out]]
+        }
+        dict set res $e nodes $arr
+    }
+    if {[llength $problems]} {
+        ::swept::fail PATH-11 "OpenSTA run $script: [join $problems {; }]"
+    }
+    file delete -force $dir
+    return $res
+}
+
+# Both, compared.  Returns dict: chain, flop, clk_slew, rows {edge out_edge
+# sta spice error}, sta, spice.
+proc ::swept::seq::path_compare {flopcell chain liberty clk_slew load corner} {
+    set sp [path_spice $flopcell $chain $clk_slew $load $corner]
+    set st [path_sta $flopcell $chain $liberty $clk_slew $load]
+    set rows {}
+    foreach e {rise fall} {
+        set a [dict get $st $e arrival]
+        set b [dict get $sp $e arrival]
+        lappend rows [dict create edge $e out_edge [dict get $sp $e out_edge] sta $a spice $b error [expr {($a - $b) / $b}] \
+            slack [dict get $st $e slack]]
+    }
+    return [dict create flop [dict get $flopcell name] chain [::swept::path::describe $chain] clk_slew $clk_slew \
+        rows $rows sta $st spice $sp]
+}
+
+proc ::swept::seq::path_table {res} {
+    set L [list "register-to-register: [dict get $res flop] CLK->QN -> [dict get $res chain] -> [dict get $res flop] D" \
+        "clock slew [dict get $res clk_slew]; arrival at ff2/D from the clock edge" \
+        [format "%-10s %10s %10s %8s %10s" "ff1 edge" "STA" "ngspice" "error %" "setup slack"]]
+    foreach r [dict get $res rows] {
+        lappend L [format "%-10s %10.2f %10.2f %+8.2f %10.2f" "[dict get $r edge]->[dict get $r out_edge]" \
+            [dict get $r sta] [dict get $r spice] [expr {100.0 * [dict get $r error]}] [dict get $r slack]]
+    }
+    foreach w [dict get $res sta warnings] { lappend L "sta: $w" }
+    return "[join $L \n]\n"
+}
+
+::swept::define_cmd_args check_reg_path {-liberty file -cells {stages} [-flop kind] [-flavour R|L|SL]\
+ [-netlist extracted|plain] [-corner name] [-clk_slew time] [-load cap]}
+proc check_reg_path {args} {
+    ::swept::parse_key_args check_reg_path args keys {-liberty -cells -flop -flavour -netlist -corner -clk_slew -load}
+    ::swept::check_positional check_reg_path $args 0 0
+    foreach k {-liberty -cells} {
+        if {![info exists keys($k)]} {
+            ::swept::fail CMD-1 "check_reg_path: $k is required. Usage: [::swept::usage check_reg_path]"
+        }
+    }
+    if {![file readable $keys(-liberty)]} { ::swept::fail PATH-9 "Liberty file $keys(-liberty) does not exist" }
+    set flavour [expr {[info exists keys(-flavour)] ? $keys(-flavour) : "R"}]
+    ::swept::check_oneof check_reg_path -flavour $flavour {R L SL}
+    set netlist [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
+    ::swept::check_oneof check_reg_path -netlist $netlist {extracted plain}
+    set flop [expr {[info exists keys(-flop)] ? $keys(-flop) : "DFFHQNx1"}]
+    set slew [expr {[info exists keys(-clk_slew)] ? [::swept::check_positive check_reg_path -clk_slew $keys(-clk_slew)] : 20}]
+    set load [expr {[info exists keys(-load)] ? [::swept::check_positive check_reg_path -load $keys(-load)] : 1}]
+    set corners [::swept::corners_or_default [expr {[info exists keys(-corner)] ? $keys(-corner) : ""}]]
+    if {[llength $corners] != 1} {
+        ::swept::fail CMD-9 "check_reg_path: several corners ([join $corners {, }]); choose one with -corner"
+    }
+    set fc [::swept::seq::path_flop $flop $flavour $netlist]
+    set chain [::swept::path::chain $keys(-cells) $flavour $netlist]
+    set res [::swept::seq::path_compare $fc $chain $keys(-liberty) $slew $load [lindex $corners 0]]
+    puts -nonewline [::swept::seq::path_table $res]
+    return $res
+}
+
+proc ::swept::seq::Range {n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out $i }
+    return $out
+}
+
+# Off-grid clock-to-output check: geometric midpoints of grid intervals,
+# spread over the grid, both output edges; the library value is looked up in
+# LIB (a written Liberty) as OpenSTA does (bilinear) and compared with a
+# fresh ngspice deck.  Returns a dict: n, decks, worst, where, median, beyond
+# (count over 5 %), rows {kind slew load lib spice error}.
+proc ::swept::seq::offgrid_check {key corner lib} {
+    set cell [::swept::arcs::cell $key]
+    set g [::swept::arcs::grid $cell $corner]
+    set s [dict get $g index_1]
+    set l [dict get $g index_2]
+    set ns [expr {[llength $s] - 1}]
+    set nl [expr {[llength $l] - 1}]
+    set f [lindex [lmap x [read_lib $lib] {expr {[dict get $x cell] eq [dict get $cell name] ? $x : [continue]}}] 0]
+    if {![llength $f]} { ::swept::fail SEQ-7 "$lib has no flop [dict get $cell name]" }
+    # Every interval midpoint of a small grid; a spread of them on the 7x7.
+    set pairs {}
+    if {$ns * $nl <= 12} {
+        for {set i 0} {$i < $ns} {incr i} { for {set j 0} {$j < $nl} {incr j} { lappend pairs $i $j } }
+    } else {
+        set pairs {0 0 1 2 2 1 0 5 5 0 3 3 4 5 5 5 2 4 4 1 1 4 3 0}
+    }
+    set pts {}
+    foreach {i j} $pairs {
+        if {$i >= $ns || $j >= $nl} continue
+        lappend pts [list [expr {sqrt([lindex $s $i] * [lindex $s $i+1])}] [expr {sqrt([lindex $l $j] * [lindex $l $j+1])}]]
+    }
+    set pts [lsort -unique $pts]
+    set jobs {}
+    set meta {}
+    set dslew [lindex $s 0]
+    foreach pt $pts {
+        lassign $pt slew load
+        foreach qe {rise fall} {
+            set p [dict create cell $cell corner $corner type tcq slew_c $slew slew_d $dslew load $load \
+                d_new [data_for $cell [expr {$qe eq "rise"}]] q_edge $qe]
+            lappend jobs [job $p]
+            lappend meta [list $p $qe $slew $load]
+        }
+    }
+    set meas [::swept::runner::run $jobs "flop off-grid check $corner"]
+    set cond [::swept::arcs::conditions $cell $corner]
+    set ts [dict get $cond time_scale]
+    set rows {}
+    set errs {}
+    set worst 0.0
+    set where ""
+    set beyond 0
+    foreach j $jobs m $meas x $meta {
+        lassign $x p qe slew load
+        check_before $p $j $m
+        foreach {kind spice} [list cell_$qe [expr {[dict get $m tcq] / $ts}] ${qe}_transition \
+                [expr {[dict get $m transition] / $ts / [dict get $cond slew_derate_from_library]}]] {
+            set t [dict get $f tcq $kind]
+            set v [::swept::interp::table2 [dict get $t index_1] [dict get $t index_2] [dict get $t values] $slew $load]
+            set e [expr {($v - $spice) / max(abs($spice), 1.0)}]
+            lappend rows [list $kind $slew $load $v $spice $e]
+            lappend errs [expr {abs($e)}]
+            if {abs($e) > 0.05} { incr beyond }
+            if {abs($e) > abs($worst)} {
+                set worst $e
+                set where "[dict get $cell name] $kind slew=[format %.3g $slew] load=[format %.3g $load]: lib [format %.4g $v] spice [format %.4g $spice]"
+            }
+        }
+    }
+    return [dict create n [llength $errs] decks [llength $jobs] worst $worst where $where beyond $beyond \
+        median [::swept::report::median $errs] rows $rows]
+}
+
+# Forget a flop's definition and results (a test that adds a flop to the
+# shared CI session takes it out again).
+proc ::swept::seq::forget {key} {
+    unset -nocomplain ::swept::arcs::cells($key)
+    foreach k [array names ::swept::arcs::results "$key,*"] { unset ::swept::arcs::results($k) }
+}
+
+# Runs (decks) per searched point of a result: dict kind -> list of counts,
+# kinds setup, hold, min_pulse_width.
+proc ::swept::seq::run_counts {res} {
+    set out {}
+    foreach type {setup hold} {
+        foreach de {rise fall} {
+            foreach row [dict get $res runs $type $de] { dict lappend out $type {*}$row }
+        }
+    }
+    foreach dv {1 0} {
+        foreach dir {rise fall} {
+            dict lappend out min_pulse_width {*}[dict get $res runs mpw $dv $dir]
+        }
+    }
+    return $out
+}
+
+# Playback of found constraints: fresh decks DELTA (seconds) either side of
+# the value written for each setup/hold point chosen by PICK (a list of
+# {type d_edge d_index clk_index}); the flop must fail the push-out
+# criterion just inside and meet it just outside.  Returns a list of
+# problems (empty when every point agrees).
+proc ::swept::seq::playback {key corner pick delta} {
+    set cell [::swept::arcs::cell $key]
+    set res [::swept::arcs::result $key $corner]
+    set ts [dict get $res cond time_scale]
+    set con [dict get $res grids constraint]
+    set ps {}
+    foreach p [dict get [problems $cell $corner] cons] {
+        foreach k $pick {
+            lassign $k type de di ci
+            if {[dict get $p type] eq $type && [dict get $p d_edge] eq $de && [dict get $p at] eq [list $di $ci]} {
+                lappend ps $p
+            }
+        }
+    }
+    set ps [with_refs $ps "constraint playback: relaxed decks"]
+    set jobs {}
+    foreach p $ps {
+        lassign [dict get $p at] di ci
+        set rows [dict get $res constraints [dict get $p type] [dict get $p d_edge]]
+        set v [expr {([dict get $con d_axis] eq "index_1" ? [lindex $rows $di $ci] : [lindex $rows $ci $di]) * $ts}]
+        lappend jobs [job $p [expr {$v - $delta}]] [job $p [expr {$v + $delta}]]
+    }
+    set meas [::swept::runner::run $jobs "constraint playback"]
+    set bad {}
+    set i 0
+    foreach p $ps {
+        set below [margin $p [lindex $jobs $i] [lindex $meas $i]]
+        set above [margin $p [lindex $jobs $i+1] [lindex $meas $i+1]]
+        if {!($below < 0 && $above >= 0)} {
+            lappend bad "[what $p]: margin [format %.3g [expr {$below / $ts}]] at -[expr {$delta / $ts}], [format %.3g [expr {$above / $ts}]] at +[expr {$delta / $ts}]"
+        }
+        incr i 2
+    }
+    return [list [llength $ps] $bad]
+}

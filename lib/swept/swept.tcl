@@ -182,7 +182,9 @@ proc report_accuracy {args} {
     ::swept::parse_key_args report_accuracy args keys {-corner -file -cells}
     ::swept::check_positional report_accuracy $args 0 0
     set corners [::swept::corners_or_default [expr {[info exists keys(-corner)] ? $keys(-corner) : ""}]]
-    set text [::swept::report::accuracy $corners]
+    set text [expr {[llength [::swept::arcs::cell_keys]] ? [::swept::report::accuracy $corners] : ""}]
+    # Flip-flops: their own tables and error measures (seq.tcl).
+    append text [::swept::seq::accuracy $corners]
     if {[info exists keys(-file)]} {
         ::swept::write_text $keys(-file) $text
     }
