@@ -18,7 +18,7 @@ if ((${#missing[@]})); then
     }
 fi
 # Tools SWEPT drives but does not install: the machine provides them.
-for t in ngspice sta yosys tclsh sha256sum; do
+for t in ngspice sta yosys iverilog vvp tclsh sha256sum; do
     command -v "$t" >/dev/null || { echo "install_deps: '$t' is not on PATH; SWEPT needs it" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/asap7" ] || { echo "install_deps: \$PDK_ROOT/asap7 is missing" >&2; exit 1; }

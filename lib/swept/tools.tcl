@@ -193,11 +193,16 @@ proc ::swept::tools::yosys_map {lib design top {work ""}} {
     set stat [file join $dir stat.txt]
     set json [file join $dir mapped.json]
     set net [file join $dir mapped.v]
+    # Flops: mapped by dfflibmap onto the library's flip-flops (only when it
+    # has some: dfflibmap with none fails on a design with flops, and is not
+    # needed without them); the inverters it adds go through abc with the rest.
+    set dff [expr {[lib_has_ff $lib] ? [list "dfflibmap -liberty [yq $lib]"] : {}}]
     set ys [join [list \
         "read_verilog [yq $design]" \
         "hierarchy -check -top [yq $top]" \
         "flatten -noscopeinfo" \
         "synth -top [yq $top]" \
+        {*}$dff \
         "abc -liberty [yq $lib]" \
         "opt_clean" \
         "tee -q -o [yq $stat] stat -liberty [yq $lib]" \
@@ -236,6 +241,13 @@ proc ::swept::tools::yosys_map {lib design top {work ""}} {
     set ok [expr {$rc eq "0" && [llength $cells] > 0 && ![llength $internal] && ![llength $outside] && ![llength $errors]}]
     return [dict create rc $rc errors $errors cells $cells internal $internal outside $outside \
         ok $ok area $area area_value $area_value netlist $net dir $dir output $out]
+}
+
+# Does LIB define a flip-flop (an ff group)?
+proc ::swept::tools::lib_has_ff {lib} {
+    set text [read_file $lib]
+    regsub -all {/\*.*?\*/} $text {} text
+    return [regexp {\mff\s*\(} $text]
 }
 
 # Split mapped cell types into {internal outside}: Yosys internal cells
@@ -285,9 +297,9 @@ proc check_lib_sta {args} {
     return $msgs
 }
 
-::swept::define_cmd_args check_lib_yosys {file -design verilog -top module [-work dir]}
+::swept::define_cmd_args check_lib_yosys {file -design verilog -top module [-work dir] [-sim_clock port -sim_reset port [-sim_cycles N]]}
 proc check_lib_yosys {args} {
-    ::swept::parse_key_args check_lib_yosys args keys {-design -top -work}
+    ::swept::parse_key_args check_lib_yosys args keys {-design -top -work -sim_clock -sim_reset -sim_cycles}
     ::swept::check_positional check_lib_yosys $args 1 1
     foreach k {-design -top} {
         if {![info exists keys($k)]} {
@@ -316,5 +328,150 @@ proc check_lib_yosys {args} {
         ::swept::fail TOOL-5 "check_lib_yosys: $what used cells not in the library: [join [dict get $r outside] {, }]"
     }
     ::swept::info_msg "check_lib_yosys: $what: [join [dict get $r cells] { }]; [dict get $r area]"
+    # With a clock and a reset: the mapped netlist simulated against the RTL
+    # (kit-notes: dfflibmap has mis-mapped QN-only flops before).
+    if {[info exists keys(-sim_clock)] != [info exists keys(-sim_reset)]} {
+        ::swept::fail CMD-1 "check_lib_yosys: give both -sim_clock and -sim_reset. Usage: [::swept::usage check_lib_yosys]"
+    }
+    if {[info exists keys(-sim_clock)]} {
+        set n [expr {[info exists keys(-sim_cycles)] ? $keys(-sim_cycles) : 400}]
+        if {![string is integer -strict $n] || $n < 3} {
+            ::swept::fail CMD-4 "check_lib_yosys: -sim_cycles wants an integer of at least 3, got '$n'"
+        }
+        set s [sim_check $lib $keys(-design) $keys(-top) [dict get $r netlist] [file join [dict get $r dir] mapped.json] \
+            $keys(-sim_clock) $keys(-sim_reset) $n $work]
+        dict set r sim $s
+        if {[dict get $s rc] ne "0" || [dict get $s mismatches] != 0 || [dict get $s unknown] != 0 || [dict get $s compared] < 1} {
+            ::swept::fail TOOL-7 "check_lib_yosys: the netlist mapped onto [file tail $lib] does not simulate like $keys(-top)'s RTL:\
+[dict get $s compared] cycles compared, [dict get $s mismatches] mismatches, [dict get $s unknown] unknown\
+[expr {[dict get $s first] ne "" ? "(first: [dict get $s first])" : ""}]; see [dict get $s dir]"
+        }
+        ::swept::info_msg "check_lib_yosys: mapped $keys(-top) simulates like its RTL over [dict get $s compared] cycles"
+    }
     return $r
+}
+
+# --- simulation: the mapped netlist against its RTL ------------------------------------
+
+# Verilog models of LIB's cells from the Liberty itself (SWEPT's reader):
+# combinational outputs as their 'function', flops as their ff group
+# (clocked_on, next_state; the state is the output's function).  Used to
+# simulate a netlist Yosys mapped onto the library, so that the check uses
+# the library's stated logic, not Yosys's reading of it.
+proc ::swept::tools::verilog_models {lib} {
+    set L [::swept::lib::read_library $lib]
+    set out {}
+    foreach c [::swept::lib::groups $L cell] {
+        set name [lindex $c 2 0]
+        set ins {}
+        set outs {}
+        foreach p [::swept::lib::groups $c pin] {
+            set dir [::swept::lib::attr $p direction ""]
+            if {$dir eq "input"} { lappend ins [lindex $p 2 0] }
+            if {$dir eq "output"} { lappend outs [list [lindex $p 2 0] [::swept::lib::attr $p function ""]] }
+        }
+        set body {}
+        foreach p $ins { lappend body "  input $p;" }
+        foreach o $outs { lappend body "  output [lindex $o 0];" }
+        foreach ff [::swept::lib::groups $c ff] {
+            lassign [lindex $ff 2] iq iqn
+            set clk [::swept::lib::attr $ff clocked_on]
+            set edge [expr {[string index $clk 0] eq "!" ? "negedge" : "posedge"}]
+            set clk [string trimleft $clk !]
+            lappend body "  reg $iq;" "  wire $iqn = ~$iq;"
+            lappend body "  always @($edge $clk) $iq <= [vexpr [::swept::lib::attr $ff next_state]];"
+        }
+        foreach o $outs {
+            lassign $o pn f
+            if {$f eq ""} { ::swept::fail TOOL-6 "$lib: cell $name output $pn has no function" }
+            lappend body "  assign $pn = [vexpr $f];"
+        }
+        lappend out "module $name ([join [concat $ins [lmap o $outs {lindex $o 0}]] {, }]);" {*}$body "endmodule"
+    }
+    return "[join $out \n]\n"
+}
+
+# A Liberty function as a Verilog expression.
+proc ::swept::tools::vexpr {f} {
+    return "([string map {! ~ * & + |} $f])"
+}
+
+# Simulate MAPPED (Yosys's netlist of TOP, with its JSON for the ports)
+# against the RTL DESIGN for CYCLES clock cycles of random inputs (iverilog):
+# CLOCK is the clock input, RESET an active-high reset held for the first two
+# cycles and then raised now and then.  Outputs are compared after every
+# clock edge from the third on.  Returns a dict: rc, cycles, compared,
+# mismatches, unknown (X/Z in the mapped outputs), first (the first
+# mismatch), output, dir.
+proc ::swept::tools::sim_check {lib design top mapped json clock reset {cycles 400} {work ""}} {
+    package require json
+    set dir [scratch sim $work]
+    set ports [dict get [::json::json2dict [read_file $json]] modules $top ports]
+    set text [read_file $mapped]
+    if {![regsub "\\mmodule\\s+\\\\?$top\\M" $text "module ${top}__mapped" text]} {
+        ::swept::fail TOOL-6 "$mapped: no module $top"
+    }
+    write_file [file join $dir mapped.v] $text
+    write_file [file join $dir models.v] [verilog_models $lib]
+    set decl {}
+    set conn_r {}
+    set conn_m {}
+    set drive {}
+    set cmp {}
+    dict for {p d} $ports {
+        set w [llength [dict get $d bits]]
+        set range [expr {$w > 1 ? "\[[expr {$w-1}]:0\] " : ""}]
+        if {[dict get $d direction] eq "input"} {
+            lappend decl "  reg $range$p;"
+            lappend conn_r ".$p\($p\)"
+            lappend conn_m ".$p\($p\)"
+            if {$p ne $clock && $p ne $reset} { lappend drive "      $p = \$random(seed);" }
+        } else {
+            lappend decl "  wire $range${p}_r;" "  wire $range${p}_m;"
+            lappend conn_r ".$p\(${p}_r\)"
+            lappend conn_m ".$p\(${p}_m\)"
+            lappend cmp "      if (^${p}_m === 1'bx) unknown = unknown + 1;" \
+                "      else if (${p}_m !== ${p}_r) begin mismatches = mismatches + 1;\
+if (mismatches == 1) \$display(\"SWEPT-SIM first mismatch cycle %0d: $p rtl %h mapped %h\", i, ${p}_r, ${p}_m); end"
+        }
+    }
+    set tb [join [list "`timescale 1ns/1ps" "module swept_tb;" {*}$decl \
+        "  integer i, seed, mismatches, unknown, compared;" \
+        "  $top rtl ([join $conn_r {, }]);" \
+        "  ${top}__mapped gates ([join $conn_m {, }]);" \
+        "  initial begin" \
+        "    seed = 8; mismatches = 0; unknown = 0; compared = 0;" \
+        "    $clock = 0; $reset = 1;" \
+        "    for (i = 0; i < $cycles; i = i + 1) begin" \
+        {*}$drive \
+        "      $reset = (i < 2) ? 1 : ((\$random(seed) & 15) == 0);" \
+        "      #5 $clock = 1;" \
+        "      #5 $clock = 0;" \
+        "      if (i >= 2) begin" \
+        "      compared = compared + 1;" \
+        {*}$cmp \
+        "      end" \
+        "    end" \
+        "    \$display(\"SWEPT-SIM cycles %0d compared %0d mismatches %0d unknown %0d\", i, compared, mismatches, unknown);" \
+        "    \$finish;" \
+        "  end" \
+        "endmodule"] \n]
+    write_file [file join $dir tb.v] "$tb\n"
+    set vvp [file join $dir tb.vvp]
+    lassign [run [list iverilog -g2005 -o $vvp [file join $dir tb.v] [file normalize $design] \
+        [file join $dir mapped.v] [file join $dir models.v]]] rc out
+    set res [dict create rc $rc cycles 0 compared 0 mismatches -1 unknown -1 first "" output $out dir $dir]
+    if {$rc ne "0"} { return $res }
+    lassign [run [list vvp -n $vvp]] rc out
+    dict set res rc $rc
+    dict set res output $out
+    if {[regexp {SWEPT-SIM cycles (\d+) compared (\d+) mismatches (\d+) unknown (\d+)} $out - c n m u]} {
+        dict set res cycles $c
+        dict set res compared $n
+        dict set res mismatches $m
+        dict set res unknown $u
+    }
+    regexp {SWEPT-SIM first mismatch ([^\n]*)} $out - first
+    if {[info exists first]} { dict set res first $first }
+    return $res
 }
