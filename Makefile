@@ -22,7 +22,7 @@ export SWEPT_JOBS := $(JOBS)
 # Temporary files go under the caller's TMPDIR (abc in Yosys needs one set).
 export TMPDIR     ?= /tmp
 
-.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains
+.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains flops
 all: lib
 
 # --- set-up ---------------------------------------------------------------------
@@ -73,6 +73,15 @@ reports/libs_check.txt: $(BUILD)/libs.stamp scripts/check_libs.tcl
 set-chains: reports/chains.tsv
 reports/chains.tsv: $(BUILD)/deps.stamp scripts/set_chains.tcl $(SOURCES)
 	$(SWEPT) scripts/set_chains.tcl reports
+
+# The flip-flop DFFHQNx1 (full grids) with the ten kinds: one Liberty per
+# flavour and corner in build/libs_flop, each read by OpenSTA, and the flop's
+# accuracy vs the shipped SEQ tables.  FLOP_CORNERS / FLOP_FLAVOURS choose.
+FLOP_CORNERS  ?= TT FF SS TT_lv FF_lv SS_lv
+FLOP_FLAVOURS ?= R L SL
+flops: reports/flop_accuracy.txt
+reports/flop_accuracy.txt: $(BUILD)/deps.stamp scripts/flops.tcl $(SOURCES)
+	$(SWEPT) scripts/flops.tcl $(BUILD)/libs_flop $@ "$(FLOP_CORNERS)" "$(FLOP_FLAVOURS)"
 
 bench: $(BUILD)/deps.stamp
 	$(SWEPT) scripts/bench.tcl reports/bench.txt
