@@ -18,6 +18,7 @@ namespace eval ::swept::seq {
     # Scale of the setup/hold search variable x = exp(offset / v0): the
     # bracketing steps of 4x move the offset by v0 ln 4 = 13.9 ps.
     variable v0 10e-12
+    # (scaled per corner by scale_v0 below)
     # Search methods (search room): secant (Illinois regula falsi, as the
     # critical charge) or bisect.  Measured on DFFHQNx1_R at TT, 3x3 slews:
     # setup/hold 7.3 decks per point with secant, 8.6 with bisect; pulse
@@ -34,6 +35,12 @@ namespace eval ::swept::seq {
     # Window after the clock edge of a clock-to-output deck; autostop ends the
     # run once its measurements are done.
     variable tstop_after 20e-9
+    # Input waveform of clock and data edges: "ramp" (linear, as every SWEPT
+    # deck) or "predriver", the shape of the kit header's
+    # normalized_driver_waveform (PreDriver20.5), with which the shipped
+    # tables were made: for measuring the waveform's share of the difference
+    # from the shipped tables (scripts/flop_waveform.tcl), not the default.
+    variable waveform ramp
     # Constraint decks load the output with this index of the delay grid's
     # loads (0: the smallest, 0.72 fF in the kit).
     variable constraint_load_index 0
@@ -349,8 +356,9 @@ proc ::swept::seq::ramp {cond slew edge} {
 # {t50 level} (the time its ramp passes the middle, the level it goes to);
 # each ramp lasts R.  Two ramps closer than R meet in a triangle (a pulse
 # narrower than a full ramp does not reach the rail).
-proc ::swept::seq::pwl {v0 events R vdd} {
+proc ::swept::seq::pwl {v0 events R vdd {shape {}}} {
     set num ::swept::decks::num
+    if {[llength $shape]} { return [pwl_shaped $v0 $events $R $vdd $shape] }
     set pts [list 0 [expr {$v0 * $vdd}]]
     set level $v0
     set joined 0
@@ -379,6 +387,54 @@ proc ::swept::seq::pwl {v0 events R vdd} {
         if {$t <= $prev} {
             ::swept::fail SEQ-5 "internal: waveform times not increasing ($pts)"
         }
+        set prev $t
+        lappend out [$num $t] [$num $v]
+    }
+    return [join $out " "]
+}
+
+# The kit's driver waveform as {normalized voltages} {times for a 1-unit
+# slew}, from the header of the cell's shipped library (rise and fall are
+# the same in the kit; the rise one is taken).  The rows scale with the slew.
+proc ::swept::seq::driver_shape {cond} {
+    variable shape_cache
+    set f [dict get $cond file]
+    if {[info exists shape_cache($f)]} { return $shape_cache($f) }
+    set h [::swept::lib::read_header $f]
+    foreach w [::swept::lib::groups $h normalized_driver_waveform] {
+        if {![string match *:rise [::swept::lib::attr $w driver_waveform_name ""]]} continue
+        set i1 [::swept::lib::numlist [lindex [::swept::lib::cattrs $w index_1] 0 0]]
+        set i2 [::swept::lib::numlist [lindex [::swept::lib::cattrs $w index_2] 0 0]]
+        set row [::swept::lib::numlist [lindex [::swept::lib::cattrs $w values] 0 end]]
+        set sl [lindex $i1 end]
+        return [set shape_cache($f) [list $i2 [lmap t $row {expr {double($t) / $sl}}]]]
+    }
+    ::swept::fail LIB-4 "$f has no normalized_driver_waveform ...:rise"
+}
+
+# PWL of events shaped by SHAPE {volts times-per-slew} scaled to ramps whose
+# slew-threshold crossing time is R x (hi - lo) (R from ramp: the linear
+# ramp's full time); each edge's 50 % point at its event time.
+proc ::swept::seq::pwl_shaped {v0 events R vdd shape} {
+    set num ::swept::decks::num
+    lassign $shape vs ts
+    set slew [expr {$R * 0.8}]
+    set i [lsearch -real -sorted -bisect $vs 0.5]
+    set t50 [expr {[lindex $ts $i] + (0.5 - [lindex $vs $i]) / ([lindex $vs $i+1] - [lindex $vs $i]) * ([lindex $ts $i+1] - [lindex $ts $i])}]
+    set pts [list 0 [expr {$v0 * $vdd}]]
+    set level $v0
+    foreach ev $events {
+        lassign $ev te b
+        foreach v $vs t $ts {
+            set x [expr {$level == 0 ? $v : 1.0 - $v}]
+            lappend pts [expr {$te + ($t - $t50) * $slew}] [expr {$x * $vdd}]
+        }
+        set level $b
+    }
+    set prev -1
+    set out {}
+    foreach {t v} $pts {
+        if {$t <= $prev} { ::swept::fail SEQ-5 "driver-waveform edges overlap (narrow pulse): $events" }
         set prev $t
         lappend out [$num $t] [$num $v]
     }
@@ -499,6 +555,8 @@ proc ::swept::seq::job {p {x 0}} {
     set Rd [dict get $T Rd]
     set td [expr {[dict get $T t_begin] - 1e-12}]
     set search [expr {$type ne "tcq"}]
+    variable waveform
+    set shape [expr {$waveform eq "predriver" ? [driver_shape $cond] : {}}]
     if {$search} {
         set tstop [expr {[dict get $T final] + 1e-12}]
         set final ".meas tran v_q_final FIND v(q) AT=[$num [dict get $T final]]"
@@ -527,7 +585,7 @@ proc ::swept::seq::job {p {x 0}} {
         LOAD "[$num [dict get $p load]] [join [dict get $cond cap_unit] {}]" \
         CORNER [dict get $cond name] VDD [$num $vdd] TEMP [$num [dict get $cond temp]] \
         DEPENDS [::swept::runner::depends $models] MODELS $models NETLIST [dict get $cell netlist_text] \
-        CLK_PWL [pwl 0 [dict get $T clk_events] $Rc $vdd] D_PWL [pwl [dict get $T d0] [dict get $T d_events] $Rd $vdd] \
+        CLK_PWL [pwl 0 [dict get $T clk_events] $Rc $vdd $shape] D_PWL [pwl [dict get $T d0] [dict get $T d_events] $Rd $vdd $shape] \
         DUT_NODES [join $nodes " "] LOAD_F [$num [expr {[dict get $p load] * [dict get $cond cap_scale]}]] \
         TSTEP [$num $tmax] TMAX [$num $tmax] TSTOP [$num $tstop] \
         T_BEFORE [$num $td] T_TD [$num $td] \
@@ -583,6 +641,16 @@ proc ::swept::seq::tcq_of {p job meas} {
 proc ::swept::seq::v0 {p} {
     variable v0
     return $v0
+}
+
+# The scale of a group of setup/hold searches: v0 times the largest power of
+# two not above the group's median relaxed delay over 50 ps (1 at the kit's TT
+# and FF; larger at a slow corner, so that bracketing reaches its values in
+# a few steps).
+proc ::swept::seq::scale_v0 {refs} {
+    variable v0
+    set m [::swept::report::median $refs]
+    return [expr {$v0 * max(1.0, pow(2, floor(log($m / 50e-12) / log(2))))}]
 }
 proc ::swept::seq::to_x {p v} {
     if {[dict get $p type] in {setup hold}} { return [expr {exp($v / [dict get $p v0])}] }
@@ -736,25 +804,33 @@ proc ::swept::seq::search {problems label} {
             }
         }
     }
-    foreach p $cons {
-        dict set p first [to_x $p 0.0]
-        lappend todo $p
-    }
+    lappend todo {*}$cons
     # One batch for all open searches; settings per kind differ, so two
     # search runs share the pool round by round only within a kind.
-    foreach kind {cons mpw} {
-        set ps [lmap p $todo {expr {([dict get $p type] in {setup hold}) == ($kind eq "cons") ? $p : [continue]}}]
-        if {![llength $ps]} continue
-        # Bounds: the relaxed end of each problem's timeline; per problem
-        # bounds differ, the common cfg takes the widest and job refuses
-        # values past its own (see below).
+    # Groups: pulse widths in one; setup/hold per corner, each with its own
+    # scale v0 (the bracketing step), from the group's relaxed delays.
+    set groups {}
+    set mp [lmap p $todo {expr {[dict get $p type] in {mpw_hi mpw_lo} ? $p : [continue]}}]
+    set byc {}
+    foreach p $todo {
+        if {[dict get $p type] in {setup hold}} { dict lappend byc [dict get $p corner] $p }
+    }
+    dict for {c ps} $byc {
+        set v0 [scale_v0 [lmap p $ps {dict get $p tcq_ref}]]
+        lappend groups cons [lmap p $ps {dict replace $p v0 $v0 first 1.0}]
+    }
+    if {[llength $mp]} { lappend groups mpw $mp }
+    foreach {kind ps} $groups {
         if {$kind eq "cons"} {
-            set xmin [tcl::mathfunc::max {*}[lmap p $ps {expr {exp([dict get [timeline $p 0] v_min] / [dict get $p v0])}}]]
-            set xmax [tcl::mathfunc::min {*}[lmap p $ps {expr {exp([dict get [timeline $p 0] v_max] / [dict get $p v0])}}]]
-            set cfg [dict create resolution [expr {$constraint_resolution / [v0 {}]}] \
-                x_min $xmin x_max $xmax step_up 4.0 step_down 0.25 unit_scale 1.0 unit "(exp(offset/v0))" \
-                code SEQ-6 msg_all_pass "the flop stores at every offset tried down to" \
-                msg_none_pass "the flop never stores up to"]
+            set v0 [dict get [lindex $ps 0] v0]
+            set vmin [tcl::mathfunc::max {*}[lmap p $ps {dict get [timeline $p 0] v_min}]]
+            set vmax [tcl::mathfunc::min {*}[lmap p $ps {dict get [timeline $p 0] v_max}]]
+            set cfg [dict create resolution [expr {$constraint_resolution / $v0}] \
+                x_min [expr {exp($vmin / $v0)}] x_max [expr {exp($vmax / $v0)}] step_up 4.0 step_down 0.25 \
+                unit_scale 1.0 unit "= exp(offset / [format %.3g [expr {$v0 / 1e-12}]] ps), i.e. offsets\
+[format %.4g [expr {$vmin / 1e-12}]]..[format %.4g [expr {$vmax / 1e-12}]] ps" \
+                code SEQ-6 msg_all_pass "the flop stores at every offset tried down to x" \
+                msg_none_pass "the flop never stores up to x"]
         } else {
             set xmax [tcl::mathfunc::min {*}[lmap p $ps {dict get [timeline $p 0] v_max}]]
             set cfg [dict create resolution $mpw_resolution x_min 0 x_max $xmax step_up 2.0 step_down 0.5 \
@@ -1713,4 +1789,38 @@ proc ::swept::seq::playback {key corner pick delta} {
         incr i 2
     }
     return [list [llength $ps] $bad]
+}
+
+# Is "relaxed" relaxed enough?  The clock-to-output delay of relaxed decks
+# (setup and hold search references at the smallest load) with the relaxed
+# time doubled; returns the largest relative change over a few points.
+proc ::swept::seq::relax_check {key corner} {
+    variable relax
+    set cell [::swept::arcs::cell $key]
+    set G [grids $cell $corner]
+    set con [dict get $G constraint]
+    set cload [lindex [dict get $G delay index_2] 0]
+    set ps {}
+    foreach type {setup hold} {
+        foreach sd [list [lindex [dict get $con d_slews] 0] [lindex [dict get $con d_slews] end]] {
+            foreach sc [list [lindex [dict get $con clk_slews] 0] [lindex [dict get $con clk_slews] end]] {
+                lappend ps [dict create cell $cell corner $corner type $type d_edge rise d_new [expr {$type eq "setup"}] \
+                    slew_c $sc slew_d $sd load $cload]
+            }
+        }
+    }
+    set a [with_refs $ps "relaxed-timing check"]
+    set saved $relax
+    set relax [expr {2 * $relax}]
+    try {
+        set b [with_refs $ps "relaxed-timing check (relaxed time doubled)"]
+    } finally {
+        set relax $saved
+    }
+    set worst 0.0
+    foreach x $a y $b {
+        set e [expr {abs([dict get $y tcq_ref] / [dict get $x tcq_ref] - 1.0)}]
+        if {$e > $worst} { set worst $e }
+    }
+    return $worst
 }
