@@ -338,7 +338,7 @@ proc check_lib_yosys {args} {
         if {![string is integer -strict $n] || $n < 3} {
             ::swept::fail CMD-4 "check_lib_yosys: -sim_cycles wants an integer of at least 3, got '$n'"
         }
-        set s [sim_check $lib $keys(-design) $keys(-top) [dict get $r netlist] [file join [dict get $r dir] mapped.json] \
+        set s [::swept::tools::sim_check $lib $keys(-design) $keys(-top) [dict get $r netlist] [file join [dict get $r dir] mapped.json] \
             $keys(-sim_clock) $keys(-sim_reset) $n $work]
         dict set r sim $s
         if {[dict get $s rc] ne "0" || [dict get $s mismatches] != 0 || [dict get $s unknown] != 0 || [dict get $s compared] < 1} {
