@@ -21,7 +21,7 @@ proc ::swept::setsetup::run {nl dcv data sites site_of model} {
     dict for {f d} $flops { dict set best $f [dict create t_set 0.0 site - data_net [dict get $d data_net] s_trail 0.0] }
     set t0 [clock microseconds]
     foreach net $sites {
-        set rows [::swept::surrogate::propagate $nl $dcv $data $model [{*}$site_of $net]]
+        set rows [::swept::surrogate::propagate $nl $dcv $data $model [dict merge [{*}$site_of $net] {allow_empty 1}]]
         set byn [dict create]
         foreach r $rows { dict set byn [dict get $r net] $r }
         dict for {f d} $flops {

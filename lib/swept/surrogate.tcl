@@ -74,6 +74,9 @@ proc ::swept::surrogate::lib_index {file} {
                     fall [::swept::lib::attr $pg fall_capacitance] rise_min [lindex $rr 0] fall_min [lindex $fr 0]]
             }
             foreach t [::swept::lib::groups $pg timing] {
+                # Combinational arcs only (a flop's clock-to-output and
+                # constraint groups are read by the flop room).
+                if {[::swept::lib::attr $t timing_type combinational] ne "combinational"} continue
                 set tabs [dict create]
                 foreach kind {cell_rise cell_fall rise_transition fall_transition} {
                     dict set tabs $kind [::swept::lib::timing_table $t $kind]
@@ -375,7 +378,9 @@ proc ::swept::surrogate::propagate {nl dcv data model site} {
     }
     set rows [list $row]
     set cone [::swept::netlist::cone $nl $net]
-    if {![llength $cone]} {
+    # (allow_empty: report_set_setup strikes every output, also one that
+    # drives only a flop's data input or a primary output)
+    if {![llength $cone] && ![dict exists $site allow_empty]} {
         ::swept::fail SUR-10 "site $net has no fanout cone (no cell reads it)"
     }
     foreach inst $cone {
@@ -451,7 +456,7 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
     foreach kf [lsort -unique $kinds] {
         lassign $kf kind fl
         set key [::swept::arcs::full_name $kind $fl]/extracted
-        if {$key ni [::swept::arcs::cell_keys]} {
+        if {$key ni [::swept::arcs::cell_keys 1]} {
             set key [::swept::arcs::define_cell $kind $fl extracted {}]
         }
         lappend keys $key
@@ -466,8 +471,14 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
         }
     }
     set need_delay [lmap k $keys {expr {[catch {::swept::arcs::result $k $corner}] ? $k : [continue]}}]
-    if {[llength $need_delay]} { ::swept::arcs::char_run [list $corner] $need_delay }
-    set need_set [lmap k $keys {expr {[::swept::setchar::has $k $corner] ? [continue] : $k}}]
+    # Flops (the flop room) carry no pulse through: their Liberty gives the
+    # data pin's capacitance and the setup time, nothing for the SET tables.
+    set isflop {{k} {::swept::seq::is_seq [::swept::arcs::cell $k]}}
+    set comb [lmap k $need_delay {expr {[apply $isflop $k] ? [continue] : $k}}]
+    set seqk [lmap k $need_delay {expr {[apply $isflop $k] ? $k : [continue]}}]
+    if {[llength $comb]} { ::swept::arcs::char_run [list $corner] $comb }
+    if {[llength $seqk]} { ::swept::seq::char_run [list $corner] $seqk }
+    set need_set [lmap k $keys {expr {[apply $isflop $k] || [::swept::setchar::has $k $corner] ? [continue] : $k}}]
     if {$with_set && [llength $need_set]} { ::swept::setchar::char_run [list $corner] $strikes $need_set }
     # A fresh folder per call: SWEPT's Liberty reader memoises files by path.
     variable prepared
@@ -480,7 +491,7 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
         set base [file join $dir [::swept::libwrite::lib_name $fl $c]]
         ::swept::libwrite::write $base.lib $fk $corner
         if {$with_set} {
-            ::swept::settab::write $base.set $fk $corner
+            ::swept::settab::write $base.set [lmap k $fk {expr {[apply $isflop $k] ? [continue] : $k}}] $corner
             dict set files $fl [list $base.lib $base.set]
         } else {
             dict set files $fl [list $base.lib ""]

@@ -307,6 +307,22 @@ XOR2xp5 17.6 vs 18.1 ps per stage, MAJIxp5 6.4 vs 7.6, NOR3xp33 5.1 vs 4.3;
 the top and bottom three are not in ngspice's order where neighbours differ
 by less than the tables' 0.8 ps error (a row of `UNMET.md`).
 
+## SET-aware effective setup
+
+`report_set_setup -verilog FILE -top MODULE [-corner C] [-strike NAME -charge
+FC | -width PS] [-sites NETS] [-values {...}] [-state {flop 0|1}]` strikes every
+combinational cell output (or the listed sites; by default the `finfet7`
+strike at 5 fC), carries each pulse with the surrogate (transfer model) to
+every flop's D input, and prints per flop the widest pulse T_SET, the site it
+came from, the effective setup 3 x T_SET (Hass/Gambles) and the flop's own
+characterised setup time beside it, then a one-line design summary.  Free
+inputs sit at 0 and flops hold 0 unless given.  On `tests/cases/acc8.v`
+synthesised by Yosys onto SWEPT's R library (104 sites, 9 flops) the report
+takes about 1 s, 0.12 s of it in the surrogate.  Against ngspice of a cone
+into a flop (`tests/cases/set_cone_R.v`, struck at three sites): -4.8 %,
+-8.0 % and -10.8 % at D (the last, two stages after the strike, is a row of
+`UNMET.md`).
+
 ## Accuracy (measured; details in `reports/`)
 
 Against the shipped TT tables, over every point of every table of all 30 cells
