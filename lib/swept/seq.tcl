@@ -1270,6 +1270,16 @@ proc ::swept::seq::compare {key corner} {
                 [dict get $r d_slews] [dict get $r clk_slews] [dict get $r values] d_slew clk_slew]
         }
     }
+    # Pin capacitances (the largest over the grid, as written).
+    foreach pin [list [dict get $cell info clock] [lindex [dict get $cell info data] 0]] {
+        set rp [::swept::lib::group $refcell pin $pin]
+        foreach edge {rise fall} {
+            set a [lindex [dict get $res caps $pin $edge] 0]
+            set b [::swept::lib::attr $rp ${edge}_capacitance]
+            lappend rows [Cmp2 $cell $corner "$pin ${edge}_capacitance" "pin capacitance" rel \
+                {0} {0} [list [list $a]] {0} {0} [list [list $b]] - -]
+        }
+    }
     foreach dv {1 0} {
         foreach {dir what} {rise high fall low} {
             set r [dict get $ref mpw $dv $dir]
@@ -1318,11 +1328,12 @@ proc ::swept::seq::Cmp2 {cell corner table class mode a1 a2 av b1 b2 bv n1 n2} {
             if {$bj < 0} { ::swept::fail REP-2 "[dict get $cell name] $table: $n2 [lindex $a2 $j] is not on the shipped grid" }
             set a [lindex $av $i $j]
             set b [lindex $bv $bi $bj]
-            set e [expr {$mode eq "abs" ? $a - $b : ($a - $b) / max(abs(double($b)), 1.0)}]
+            set fl [expr {$class eq "pin capacitance" ? 1e-9 : 1.0}]
+            set e [expr {$mode eq "abs" ? $a - $b : ($a - $b) / max(abs(double($b)), $fl)}]
             lappend errs $e
             if {abs($e) > abs($worst)} {
                 set worst $e
-                set where "$n1=[lindex $a1 $i][expr {$n2 eq "-" ? "" : " $n2=[lindex $a2 $j]"}] ([format %.4g $a] vs [format %.4g $b])"
+                set where "[expr {$n1 eq "-" ? "" : "$n1=[lindex $a1 $i]"}][expr {$n2 eq "-" ? "" : " $n2=[lindex $a2 $j]"}] ([format %.4g $a] vs [format %.4g $b])"
             }
         }
     }
@@ -1353,7 +1364,8 @@ proc ::swept::seq::accuracy {corners} {
     set L {}
     lappend L ""
     lappend L "Flip-flops vs the shipped SEQ tables, point by point on the points both have"
-    lappend L "clock-to-output, transition, min pulse width: error = (SWEPT - shipped) / max(|shipped|, $tu), in %;"
+    lappend L "clock-to-output, transition, min pulse width: error = (SWEPT - shipped) / max(|shipped|, 1 $tu), in %;"
+    lappend L "pin capacitance: (SWEPT - shipped) / shipped, in %, of the largest rise/fall value;"
     lappend L "setup, hold: error = SWEPT - shipped, in $tu (the values cross zero)."
     lappend L "SWEPT's criterion: the clock-to-output delay pushed out by [format %g [expr {100*$pushout}]] % over its value at relaxed timing,"
     lappend L "and the output ending in the new state; the narrowest pulse swings past the slew thresholds."
