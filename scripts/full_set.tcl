@@ -11,3 +11,9 @@ foreach flavour {R L SL} {
     }
 }
 define_strike finfet7
+# With SWEPT_FLOPS=1 (make libs-all SWEPT_FLOPS=1) the libraries carry the
+# flip-flop too (about 20 min per flavour and corner at JOBS=4; make flops
+# writes the same libraries into build/libs_flop).
+if {[info exists ::env(SWEPT_FLOPS)] && $::env(SWEPT_FLOPS) eq "1"} {
+    foreach flavour {R L SL} { define_cell DFFHQNx1 -flavour $flavour }
+}
