@@ -38,6 +38,8 @@ foreach c $corners {
         set msgs [check_lib_sta $path]
         lappend L [format "  %-32s OpenSTA: %s" [file tail $path] [expr {[llength $msgs] ? [join $msgs {; }] : "no warnings"}]]
         set res [::swept::arcs::result DFFHQNx1_ASAP7_75t_$flavour/extracted $c]
+        lappend L [format "    relaxed timing: clock-to-output changes by %.3f %% with the relaxed time doubled" \
+            [expr {100 * [::swept::seq::relax_check DFFHQNx1_ASAP7_75t_$flavour/extracted $c]}]]
         dict for {k l} [::swept::seq::run_counts $res] {
             lappend L [format "    runs per %-15s point: mean %.1f, min %d, max %d over %d points (+1 relaxed deck each)" $k \
                 [expr {[::tcl::mathop::+ {*}$l] / double([llength $l])}] [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] [llength $l]]

@@ -805,10 +805,9 @@ proc ::swept::seq::search {problems label} {
         }
     }
     lappend todo {*}$cons
-    # One batch for all open searches; settings per kind differ, so two
-    # search runs share the pool round by round only within a kind.
-    # Groups: pulse widths in one; setup/hold per corner, each with its own
-    # scale v0 (the bracketing step), from the group's relaxed delays.
+    # Groups, run one after the other (all searches of a group share each
+    # runner round): pulse widths in one; setup/hold per corner, each corner
+    # with its own scale v0 (the bracketing step) from its relaxed delays.
     set groups {}
     set mp [lmap p $todo {expr {[dict get $p type] in {mpw_hi mpw_lo} ? $p : [continue]}}]
     set byc {}
