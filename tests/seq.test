@@ -151,6 +151,23 @@ foreach {class bound unit} {clock-to-output 0.10 "" transition 0.10 "" min_pulse
     } -result ok
 }
 
+# The CI gate's bound is a median of at most 10 % per table kind.  Setup and
+# hold cross zero, so the tests above bound them in ps; in % of
+# max(|shipped|, 1 ps) they are over 10 % and rows of UNMET.md, which must
+# hold the value measured here.
+foreach {class id} {setup flop-setup-relative hold flop-hold-relative} {
+    test seq-accuracy-$class-relative "median |error| of $class in % of max(|shipped|, 1 ps): as listed in UNMET.md ($id)" -body {
+        set a {}
+        foreach r $::acc {
+            if {[dict get $r class] eq $class} { lappend a {*}[lmap e [::swept::seq::rel_errs $r] {expr {100 * abs($e)}}] }
+        }
+        set m [::swept::report::median $a]
+        puts [format "flop %s: median |error| %.2f %% of max(|shipped|, 1 ps) over %d points" $class $m [llength $a]]
+        set row [::swept_unmet_row $id]
+        expr {[llength $a] > 0 && abs($m - [lindex $row 0]) <= 0.5 ? "ok" : "UNMET.md says [lindex $row 0], measured [format %.2f $m]"}
+    } -result ok
+}
+
 # --- off-grid clock-to-output vs fresh ngspice ------------------------------------------------
 set ::og [::swept::seq::offgrid_check $::flop TT $::lib]
 puts [format "flop off-grid: %d decks, %d values, median |error| %.2f %%, worst %+.2f %% (%s)" [dict get $::og decks] \

@@ -1239,7 +1239,7 @@ proc ::swept::seq::constraint_at {path cell type d_edge d_slew clk_slew} {
 # points both have.  Delays, transitions and pulse widths: relative error
 # with a 1 time-unit floor (as the combinational report); setup and hold:
 # the difference in time units (they cross zero, so a ratio means nothing).
-# Returns a list of dicts: cell flavour corner table class unit errs worst where.
+# Returns a list of dicts: cell flavour corner table class unit errs refs (the shipped values) worst where.
 proc ::swept::seq::compare {key corner} {
     set res [::swept::arcs::result $key $corner]
     if {![dict get $res corner nominal]} { return {} }
@@ -1317,6 +1317,7 @@ proc ::swept::seq::read_res {res} {
 
 proc ::swept::seq::Cmp2 {cell corner table class mode a1 a2 av b1 b2 bv n1 n2} {
     set errs {}
+    set refs {}
     set worst 0.0
     set where ""
     for {set i 0} {$i < [llength $a1]} {incr i} {
@@ -1330,6 +1331,7 @@ proc ::swept::seq::Cmp2 {cell corner table class mode a1 a2 av b1 b2 bv n1 n2} {
             set fl [expr {$class eq "pin capacitance" ? 1e-9 : 1.0}]
             set e [expr {$mode eq "abs" ? $a - $b : ($a - $b) / max(abs(double($b)), $fl)}]
             lappend errs $e
+            lappend refs $b
             if {abs($e) > abs($worst)} {
                 set worst $e
                 set where "[expr {$n1 eq "-" ? "" : "$n1=[lindex $a1 $i]"}][expr {$n2 eq "-" ? "" : " $n2=[lindex $a2 $j]"}] ([format %.4g $a] vs [format %.4g $b])"
@@ -1337,7 +1339,7 @@ proc ::swept::seq::Cmp2 {cell corner table class mode a1 a2 av b1 b2 bv n1 n2} {
         }
     }
     return [dict create cell [dict get $cell name] flavour [dict get $cell flavour] netlist [dict get $cell netlist] \
-        corner $corner table $table class $class mode $mode errs $errs worst $worst where $where]
+        corner $corner table $table class $class mode $mode errs $errs refs $refs worst $worst where $where]
 }
 
 # The flop section of report_accuracy: per table, median |error| and worst;
@@ -1378,6 +1380,7 @@ proc ::swept::seq::accuracy {corners} {
         lappend L [format "%-5s %-22s %-26s %5d %8.2f%1s %+8.2f%1s  %s" [dict get $r corner] [dict get $r cell] [dict get $r table] \
             [llength $a] [expr {$sc * [::swept::report::median $a]}] $u [expr {$sc * [dict get $r worst]}] $u [dict get $r where]]
         lappend cls([dict get $r corner],[dict get $r class]) {*}[dict get $r errs]
+        lappend rel([dict get $r corner],[dict get $r class]) {*}[rel_errs $r]
         set mode([dict get $r class]) [dict get $r mode]
     }
     lappend L ""
@@ -1389,8 +1392,22 @@ proc ::swept::seq::accuracy {corners} {
         set sc [expr {$mode($class) eq "abs" ? 1.0 : 100.0}]
         lappend L [format "  %-5s %-16s points %4d  |med| %6.2f%s  worst %6.2f%s" $corner $class [llength $a] \
             [expr {$sc * [::swept::report::median $a]}] $u [expr {$sc * [tcl::mathfunc::max {*}$a]}] $u]
+        if {$mode($class) eq "abs"} {
+            # The same in % of max(|shipped|, 1 time unit), as the delays: for the
+            # median bound of the CI gate (a row of UNMET.md where over 10 %).
+            set a [lmap e $rel($k) {expr {abs($e)}}]
+            lappend L [format "  %-5s %-16s points %4d  |med| %6.2f %%   (relative, of max(|shipped|, 1 %s))" $corner $class [llength $a] \
+                [expr {100 * [::swept::report::median $a]}] $tu]
+        }
     }
     return "[join $L \n]\n"
+}
+
+# Relative errors of a row of compare: (SWEPT - shipped) / max(|shipped|, 1
+# time unit); for the abs rows (setup, hold) whose values cross zero.
+proc ::swept::seq::rel_errs {r} {
+    if {[dict get $r mode] ne "abs"} { return [dict get $r errs] }
+    lmap e [dict get $r errs] b [dict get $r refs] {expr {$e / max(abs(double($b)), 1.0)}}
 }
 
 # --- a register-to-register path: OpenSTA vs ngspice --------------------------------------

@@ -44,6 +44,7 @@ shared cache warm only where said.
 | `make bench` | `reports/bench.txt` and `reports/bench_qcrit.txt`: decks per second at 1, 2, 4 and 8 processes, model loading against transient time, search cost of bisect vs secant. **Overwrites the committed bench reports.** | about 8 min (it chooses its own process counts) |
 | `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` | seconds |
 | `make balance` | `reports/balance_<corner>_<vdd>.txt` (all 30 cells per corner and supply, ranked by broadening risk), bar charts in `build/reports/` (TT's committed as `reports/balance_TT_0p70V.png`), and `reports/balance_check.txt`: the ranking against ngspice on fanout-3 chains | about 2 min after `libs-all` |
+| `make flops` | `reports/flop_accuracy.txt`: the ten kinds and DFFHQNx1, R/L/SL, full grids, libraries in `build/libs_flop/` (`FLOP_CORNERS`, `FLOP_FLAVOURS` choose) | cold: FF 8.4 min, SS 58.7 min at JOBS=6; warm 1.2 min |
 | `make set-chains` | `reports/chains.tsv`, `reports/k_fit.tsv`, `reports/chains_summary.txt`, `reports/chains.png`: the SET surrogate (both models) against ngspice on the proof chains, R/L/SL x TT/SS x nominal/0.5 V | see the SET section |
 
 `make lib` and the targets above print their plan at once and a progress
@@ -293,6 +294,71 @@ broadens more than the delay tables say.  These figures are rows of
 `UNMET.md`.  `make bench` adds `reports/bench_set.txt`: the surrogate against
 ngspice on the same chains, one core each.
 
+## The flip-flop: DFFHQNx1
+
+`define_cell DFFHQNx1 -flavour R` (L, SL) adds the kit's flop; `char_run`
+characterises it with the combinational cells and `write_lib` writes it into
+the same library.  Its function is derived from the transistor network
+(switch level, clock phase by clock phase): `ff (IQN,IQNN)` with
+`clocked_on : "CLK"` and `next_state : "!D"`, as the kit's own SEQ library
+says (a test checks the two agree; SWEPT does not read it from there).  It
+writes the `rising_edge` arc CLK->QN (cell_rise/cell_fall, transitions) over
+the shipped 7x7 slew x load grid, `setup_rising` and `hold_rising` on D
+(rise_constraint/fall_constraint over D slew x CLK slew, in the kit
+template's order), `min_pulse_width` on CLK (high and low, `when` D and !D),
+and pin capacitances.
+
+- Criterion: a constraint is the data-to-clock offset at which the
+  clock-to-output delay has grown by 10 % over its value at relaxed timing
+  (300 ps before and after the edge at 0.7 V, scaled by (0.7/VDD)^4 below),
+  with the output ending in the new state.  The offset is bracketed, then
+  closed to 0.2 ps with the secant search of the critical charge (7.8 decks
+  per setup point and 8.2 per hold point on the full grids, plus one relaxed
+  deck).  Minimum pulse width: the narrowest clock pulse that still captures
+  by the same criterion and swings past the slew thresholds (bisection,
+  4-5 decks per point).  Negative setup and hold are kept as found.
+- `define_cell DFFHQNx1 ... -max_slew T -max_load C -max_constraint_slew T`
+  cuts the grids explicitly (CI uses 40 ps, 5.76 fF and 20 ps).
+- `check_reg_path -liberty F -cells {...}` times a register-to-register path
+  through the flop with OpenSTA and plays the same path in ngspice;
+  `check_lib_yosys F -design V -top M -sim_clock clk -sim_reset rst` maps a
+  design with flops (`dfflibmap` + `abc`) onto the library and simulates
+  the mapped netlist against its RTL with iverilog.
+- `make flops` writes `reports/flop_accuracy.txt`: all ten kinds and the flop,
+  R/L/SL, full grids, one library per flavour and corner, each read by
+  OpenSTA with no warning, and the flop against the shipped SEQ tables.
+  Cold, FF took 8.4 min and SS 58.7 min at `JOBS=6` on a machine loaded 6-8
+  (SS's slow corner needs more search rounds); warm, 1.2 min for all three.
+  `make libs-all SWEPT_FLOPS=1` puts the flop into all 18 libraries.
+
+Measured against the shipped SEQ tables (`reports/flop_accuracy.txt`, TT/FF/SS,
+R/L/SL, full grids; median |error| per table kind):
+
+| corner | clock-to-output | transition | setup | hold | min pulse width | pin cap |
+|---|---|---|---|---|---|---|
+| TT | 4.5 % | 2.4 % | 1.63 ps | 2.05 ps | 0.7 % | 1.1 % |
+| FF | 3.4 % | 1.4 % | 1.59 ps | 1.88 ps | 0.7 % | 1.1 % |
+| SS | 6.0 % | 3.9 % | 2.11 ps | 2.00 ps | 0.7 % | 1.2 % |
+
+- Clock-to-output is worst at the slowest clock slew (320 ps) and lightest
+  load, +9 to +14 %.
+- Setup and hold cross zero, so they are compared in ps.  In % of
+  max(|shipped|, 1 ps) their medians are 16-24 %, over the CI gate's 10 %:
+  two rows of `UNMET.md`.  The 10 % push-out is the best match of 5, 10 and
+  20 % (signed medians nearest zero); what remains is scatter of 1-2 ps.
+- Minimum pulse width: at clock slews of 40 ps and more both SWEPT and the
+  kit are limited by the slew itself (80 vs 80.57 ps), which sets the
+  0.7 % median.  Over the 98 points below that limit the median is 3.4 %,
+  worst 19.1 % (FF L, 10.86 vs 13.43 ps).  The shipped values sit on a
+  2.44 ps ladder (13.43, 15.87, 18.31 ... ps).
+
+Against fresh ngspice (tests/seq.test, R at TT, every CI run): off-grid
+clock-to-output and transition, 36 values, median 0.43 %, worst -0.88 %;
+register-to-register paths timed by OpenSTA against ngspice of the same path,
++4.1 % to +6.6 % on two paths of 4 and 6 cells, both launch edges, with the
+setup check using the flop's own table.  The flop's 4x4/3x3 CI subset took
+692 s cold at 2 cores (most of the seq.test stage).
+
 ## Balance: which cells broaden pulses
 
 `report_balance [-corner C] [-file F] [-png F]` ranks every characterised
@@ -374,6 +440,13 @@ is a stage and prints its time. On a fixed sample, from a cold cache:
 - critical charges are played back at 0.99 and 1.01 of their value; strike
   widths at unseen charges and loads; SET filtering edges 2 % either side;
   SET chains (R, TT, Load3 INVx1 and NAND3/NOR3) in ngspice;
+- the flop DFFHQNx1 (R, TT, a stated 4x4 / 3x3 subset of its grids) is
+  characterised afresh, written with the combinational cells, read by
+  OpenSTA with no warning, timed on register-to-register paths against
+  ngspice, and used by Yosys to map an 8-bit accumulator (`dfflibmap` +
+  `abc`) that iverilog then simulates against its RTL;
+  `report_set_setup` runs on that mapped accumulator and on a cone into a
+  flop played back in ngspice;
 - four planted faults (`tests/faults.test`), each on a copy made at run
   time and each caught by a value on its arc, with the unplanted run passing
   the same check: NOR3xp33's tp_LH/tp_HL swapped (the NAND3/NOR3 chain's final
@@ -382,6 +455,11 @@ is a stage and prints its time. On a fixed sample, from a cold cache:
   NOR3xp33: +52 % / -32 %), NAND3xp33's bottom NFET at twice its length
   (cell_fall leaves the 10 % median against the shipped tables on every arc,
   cell_rise stays inside).
+
+Measured cold (a clean clone, empty `SWEPT_WORK`, `taskset -c 0,1`,
+`JOBS=2`): 276 tests in 38.5 min.  Stages: seq 755 s, set 515 s, faults
+348 s, badinput 243 s, balance 143 s, corners 116 s, qcrit 67 s, char 34 s,
+setsetup 30 s, engine 28 s, tools 15 s, runner 12 s, path 3 s.
 
 `UNMET.md` is the one list of figures not met as asked, with bound, measured
 value, where and the measured reason; CI prints it on every run, tests read
