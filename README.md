@@ -462,9 +462,9 @@ is a stage and prints its time. On a fixed sample, from a cold cache:
   cell_rise stays inside).
 
 Measured cold (a clean clone, empty `SWEPT_WORK`, `taskset -c 0,1`,
-`JOBS=2`): 276 tests in 38.5 min.  Stages: seq 755 s, set 515 s, faults
-348 s, badinput 243 s, balance 143 s, corners 116 s, qcrit 67 s, char 34 s,
-setsetup 30 s, engine 28 s, tools 15 s, runner 12 s, path 3 s.
+`JOBS=2`): 278 tests in 37.4 min.  Stages: seq 704 s, set 592 s, faults
+333 s, badinput 198 s, balance 134 s, corners 102 s, qcrit 67 s, char 37 s,
+engine 26 s, setsetup 24 s, tools 14 s, runner 12 s, path 3 s.
 
 `UNMET.md` is the one list of figures not met as asked, with bound, measured
 value, where and the measured reason; CI prints it on every run, tests read

@@ -16,7 +16,7 @@ so a row cannot go stale silently.
 | set-transfer-near | SET chains, SWEPT's transfer model: width error near the filtering edge (a width < 3 tp), absolute, along the chain | 3 ps | 37.78 ps (nn_l3 R TT fall narrow n5) | tests/set.test set-chains-transfer; full proof worst 68.70 ps | as set-transfer-stage: the error grows along a chain once the model misses the amplitude loss.  3 ps is the target from the transfer slope near the edge (about 2) times the leading-edge delay error of the tables in a chain (about 1 ps, measured on the INVx1 and NAND3/NOR3 chains). |
 | set-transfer-local-near | the same, stage-local (each stage fed the pulse ngspice measured at its input) | 3 ps | 16.49 ps (nn_l3 R TT fall narrow n5: 31.40 ps in, model 36.83 ps, ngspice 20.35 ps) | tests/set.test set-chains-local; full proof: median 1.66 ps, worst 37.94 ps | the input there is a partial-swing pulse (it crossed VDD/2 for 31.4 ps without reaching the rail); the transfer tables are indexed by width and edge only, measured on full-swing (or same-slope triangular) pulses. |
 | set-transfer-filter | SET chains, SWEPT's transfer model: stages filtered in ngspice but alive in the model | 0 | 39 stages, 2 of 12 chains end alive in the model only | tests/set.test set-chains-transfer; full proof: 1169 stages, 50 of 432 chains (45 of them the narrow stimuli) | as set-transfer-stage (the narrow stimuli: 2 tp at the input). |
-| set-transfer-final-full | SET chains, SWEPT's transfer model: final width vs ngspice over the full proof (chains with a pulse in both) | 10 % | 50 of 239 chains over 10 %, worst 74.8 % (inv4_l3 SL SS_lv rise strike out) | reports/chains_summary.txt (make set-chains: R/L/SL x TT/SS x 0.7/0.63/0.5 V, 432 cases); wide trapezoids alone: 4 of 120 over, median 2.1 %, worst 17.9 % | strikes: the stage right after the struck node broadens more than the delay tables say (inv1_l1 R SS_lv: +10.3 ps in ngspice, +2.5 ps in the model; the strike drives the node below ground and the receiver's input far past the table's ramp), and attenuating chains drift near the edge as in set-transfer-stage. |
+| set-transfer-final-full | SET chains, SWEPT's transfer model: final width vs ngspice over the full proof (chains with a pulse in both) | 10 % | 50 of 239 chains over 10 %, worst 74.8 % (inv4_l3 SL SS_lv rise strike out) | reports/chains_summary.txt (make set-chains: R/L/SL x TT/SS x 0.7/0.63/0.5 V, 432 cases); wide trapezoids alone: 4 of 120 over, median 2.1 %, worst 17.9 % | strikes: the stage right after the struck node broadens more than the delay tables say (inv1_l1 R SS_lv: +10.3 ps in ngspice, +2.5 ps in the model; the strike drives the node below ground and the receiver's input far past the table's ramp: INVx1 R TT, 0.6 fF, 3 Qcrit of finfet7 takes the node to -0.72 V, and its recovering edge is 11.9 ps from 10 to 90 % where the table's 50-60 % slope says 9.8 ps, 15.1 ps over 50-90 %.  Played into a real INVx1 receiver: the strike gives 28.9 -> 32.4 ps, a ramp of the table's slopes 28.9 -> 30.4 ps, a ramp with the 50-90 % slope 31.9 ps; at SS 0.5 V (node to -0.49 V) the strike gives +12.1 ps, ramps +3.2 ps (table slope, 18.0 ps) and +5.9 ps (50-90 % slope, 25.3 ps): no single ramp slope stands for the recovering edge, so the next step is a receiver-equivalent edge fitted per strike point), and attenuating chains drift near the edge as in set-transfer-stage. |
 | balance-rank | report_balance: ranking by dt (absolute) against ngspice's broadening per stage on 20-stage fanout-3 chains (R, TT), top three and bottom three in the same order | same order | 2 of 6 places differ: 3rd (NOR3xp33 by the tables, OAI22xp5 in ngspice: 4.33 vs 4.58 ps per stage) and 3rd from last (NAND3xp33 vs NAND2xp5: 1.15 vs 0.74 ps) | reports/balance_check.txt (scripts/balance.tcl) | the tables' per-stage broadening (each edge carried with its own slew) differs from ngspice by up to 0.8 ps per stage (NOR3xp33 5.14 vs 4.33, NAND2xp5 1.41 vs 0.74), more than the gaps between neighbours in ngspice (0.25 ps between OAI22xp5 and NOR3xp33; 0.14-0.41 ps among NAND2xp5, BUFx2 and NAND3xp33). Ranked by dt at the operating point alone (mean slew for both edges) the error is 6x larger (NOR3xp33 -11.9 vs -4.3 ps), because a slow output edge comes back as the next stage's slow input edge. |
 | setsetup-cone | report_set_setup proof: the widest pulse at a flop's D, surrogate (transfer model) vs ngspice of the whole cone, struck at three sites (worst) | 10 % | 10.85 % (struck at n6 with 5 fC: model 36.95 ps, ngspice 41.44 ps; n1 -4.8 %, n4 -8.0 %) | tests/setsetup.test setsetup-cone-ngspice (tests/cases/set_cone_R.v, R, TT) | the stage right after the struck node broadens more than the delay tables say (see set-transfer-final-full): from n6 only two stages follow, so that stage's shortfall (about 4 ps here) is most of the error. |
 | flop-setup-relative | DFFHQNx1 setup_rising vs the shipped SEQ tables: median error in % of max(abs(shipped), 1 ps) | 10 % (median, per table kind) | 16.56 % (CI subset: R, TT, D/CLK slews 5-20 ps, 18 points; 0.73 ps absolute) | tests/seq.test seq-accuracy-setup-relative; full grids (reports/flop_accuracy.txt, R/L/SL, 294 points per corner): TT 16.7 %, FF 22.1 %, SS 15.7 % (1.63, 1.59, 2.11 ps) | the values cross zero (-47 .. +52 ps, many within 5 ps of 0), so 1-2 ps of scatter is 10-30 % of them; the tests bound the median at 3 ps absolute instead.  The criterion is not the cause: SWEPT's 10 % clock-to-output push-out gives a signed median of -0.19 / -0.77 ps (D rise / fall, R TT full grid) against the shipped tables, 5 % gives +1.38 / +5.69 ps and 20 % gives -1.50 / -3.45 ps, so 10 % is the closest of the three and the residual is scatter, not bias.  The kit's driver waveform instead of ramps moves setup by under 0.5 ps (reports/flop_waveform.txt). |
