@@ -62,11 +62,10 @@ proc ::swept::logic::Find {arrName n} {
     return $n
 }
 
-# Pins and truth table of a cell from its plain netlist.
-# Returns dict: inputs {..} output Y truth {minterm-index -> 0/1 ...}
-# Minterm index: bit i (MSB first) is the value of input i.
-proc ::swept::logic::analyse {cell flavour} {
-    lassign [::swept::kit::transistors $cell $flavour] ports devices
+# Inputs (sorted) and the one output of CELL from its transistor network: a
+# port on a channel is the output, a port on gates only an input.  Shared by
+# the combinational and the sequential analysis.
+proc ::swept::logic::pins {cell ports devices} {
     set gate_nets {}
     set chan_nets {}
     foreach dev $devices {
@@ -89,8 +88,15 @@ proc ::swept::logic::analyse {cell flavour} {
     if {[llength $outputs] != 1} {
         ::swept::fail LOGIC-4 "$cell: expected one output, found '$outputs'"
     }
-    set out [lindex $outputs 0]
-    set inputs [lsort $inputs]
+    return [list [lsort $inputs] [lindex $outputs 0]]
+}
+
+# Pins and truth table of a cell from its plain netlist.
+# Returns dict: inputs {..} output Y truth {minterm-index -> 0/1 ...}
+# Minterm index: bit i (MSB first) is the value of input i.
+proc ::swept::logic::analyse {cell flavour} {
+    lassign [::swept::kit::transistors $cell $flavour] ports devices
+    lassign [pins $cell $ports $devices] inputs out
     set n [llength $inputs]
     set truth {}
     for {set m 0} {$m < (1 << $n)} {incr m} {

@@ -115,6 +115,29 @@ proc ::swept::path::out_edge {chain in_edge} {
     return $in_edge
 }
 
+# Verilog instance lines of a chain's STAGES, u1..uN from node 0 (in) to node
+# N (out), side inputs tied to tie0/tie1: shared by the chain and the
+# register-to-register netlists.
+proc ::swept::path::stage_instances {stages} {
+    set n [llength $stages]
+    set L {}
+    set i 0
+    foreach s $stages {
+        set conns {}
+        foreach p [dict get [dict get $s info] inputs] {
+            if {$p eq [dict get $s pin]} {
+                lappend conns ".$p\([node $i $n]\)"
+            } else {
+                lappend conns ".$p\([expr {[dict get $s side $p] ? "tie1" : "tie0"}]\)"
+            }
+        }
+        incr i
+        lappend conns ".[dict get $s out]\([node $i $n]\)"
+        lappend L "  [dict get $s name] u$i ([join $conns {, }]);"
+    }
+    return $L
+}
+
 # Node names along the chain: in, n1 .. n(N-1), out.
 proc ::swept::path::node {i n} {
     if {$i == 0} { return in }
@@ -290,20 +313,7 @@ proc ::swept::path::verilog {chain {module swept_path}} {
     for {set i 1} {$i < $n} {incr i} {
         lappend L "  wire [node $i $n];"
     }
-    set i 0
-    foreach s $stages {
-        set conns {}
-        foreach p [dict get [dict get $s info] inputs] {
-            if {$p eq [dict get $s pin]} {
-                lappend conns ".$p\([node $i $n]\)"
-            } else {
-                lappend conns ".$p\([expr {[dict get $s side $p] ? "tie1" : "tie0"}]\)"
-            }
-        }
-        incr i
-        lappend conns ".[dict get $s out]\([node $i $n]\)"
-        lappend L "  [dict get $s name] u$i ([join $conns {, }]);"
-    }
+    lappend L {*}[stage_instances $stages]
     lappend L "endmodule"
     return "[join $L \n]\n"
 }

@@ -141,28 +141,7 @@ proc ::swept::seq::phases {devices seed seq} {
 # Fails (SEQ-1) when no input makes the cell such a flop.
 proc ::swept::seq::analyse {cell flavour} {
     lassign [::swept::kit::transistors $cell $flavour] ports devices
-    set gate_nets {}
-    set chan_nets {}
-    foreach dev $devices {
-        lassign $dev name d g s
-        lappend gate_nets $g
-        lappend chan_nets $d $s
-    }
-    set inputs {}
-    set outputs {}
-    foreach p $ports {
-        if {[::swept::logic::is_supply $p]} continue
-        if {$p in $chan_nets} {
-            lappend outputs $p
-        } elseif {$p in $gate_nets} {
-            lappend inputs $p
-        }
-    }
-    if {[llength $outputs] != 1} {
-        ::swept::fail LOGIC-4 "$cell: expected one output, found '$outputs'"
-    }
-    set out [lindex $outputs 0]
-    set inputs [lsort $inputs]
+    lassign [::swept::logic::pins $cell $ports $devices] inputs out
     set why {}
     foreach clk $inputs {
         set data [lsearch -all -inline -exact -not $inputs $clk]
@@ -1525,20 +1504,7 @@ proc ::swept::seq::path_verilog {flopcell chain {module swept_regpath}} {
         "  wire in;" "  wire out;"]
     for {set i 1} {$i < $n} {incr i} { lappend L "  wire [::swept::path::node $i $n];" }
     lappend L "  $ff ff1 (.$clk\(clk\), .$d\(d\), .$q\(in\));"
-    set i 0
-    foreach s $stages {
-        set conns {}
-        foreach p [dict get [dict get $s info] inputs] {
-            if {$p eq [dict get $s pin]} {
-                lappend conns ".$p\([::swept::path::node $i $n]\)"
-            } else {
-                lappend conns ".$p\([expr {[dict get $s side $p] ? "tie1" : "tie0"}]\)"
-            }
-        }
-        incr i
-        lappend conns ".[dict get $s out]\([::swept::path::node $i $n]\)"
-        lappend L "  [dict get $s name] u$i ([join $conns {, }]);"
-    }
+    lappend L {*}[::swept::path::stage_instances $stages]
     lappend L "  $ff ff2 (.$clk\(clk\), .$d\(out\), .$q\(q\));" "endmodule"
     return "[join $L \n]\n"
 }
