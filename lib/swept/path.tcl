@@ -297,6 +297,41 @@ proc ::swept::path::spice {chain slew_ps load_ff corner} {
 
 # --- OpenSTA -----------------------------------------------------------------------
 
+# STA Tcl that leaves, at each stage u1..uN, exactly the arc from the path's
+# pin enabled (a conditional arc where several remain), disables the rest and
+# prints SWEPT_ARC (or SWEPT_ERROR): shared by check_path and check_reg_path.
+proc ::swept::path::sta_arc_selection {stages} {
+    set L {}
+    set pairs {}
+    set i 0
+    foreach s $stages {
+        incr i
+        lappend pairs u$i [dict get $s pin] [dict get $s out]
+    }
+    lappend L "set stages [list $pairs]"
+    lappend L {foreach {inst pin out} $stages {
+  set live {}
+  set edges [get_timing_edges -to [get_pins $inst/$out]]
+  foreach e $edges {
+    if {[get_full_name [$e from_pin]] eq "$inst/$pin" && ![$e is_disabled_constant]} {
+      lappend live $e
+    }
+  }
+  if {[llength $live] > 1} {
+    set live [lmap e $live {expr {[$e cond] ne "" ? $e : [continue]}}]
+  }
+  foreach e $edges {
+    if {$e ni $live} { set_disable_timing $e }
+  }
+  if {[llength $live] != 1} {
+    puts "SWEPT_ERROR $inst: [llength $live] arcs from $pin left enabled by case analysis"
+  } else {
+    puts "SWEPT_ARC $inst $pin [list [[lindex $live 0] cond]]"
+  }
+}}
+    return $L
+}
+
 # Verilog of the same chain: kit cell names, kit pin names, nets in, n1.., out.
 # Side inputs go to two primary inputs, tie0 and tie1, held by
 # set_case_analysis (see sta_script for why constants are needed at all).
@@ -368,33 +403,7 @@ proc ::swept::path::sta_script {chain liberty vfile slew load {module swept_path
     }
     lappend L "set_input_transition [::swept::decks::num $slew] \[get_ports in\]"
     lappend L "set_load [::swept::decks::num $load] \[get_ports out\]"
-    set pairs {}
-    set i 0
-    foreach s [dict get $chain stages] {
-        incr i
-        lappend pairs u$i [dict get $s pin] [dict get $s out]
-    }
-    lappend L "set stages [list $pairs]"
-    lappend L {foreach {inst pin out} $stages {
-  set live {}
-  set edges [get_timing_edges -to [get_pins $inst/$out]]
-  foreach e $edges {
-    if {[get_full_name [$e from_pin]] eq "$inst/$pin" && ![$e is_disabled_constant]} {
-      lappend live $e
-    }
-  }
-  if {[llength $live] > 1} {
-    set live [lmap e $live {expr {[$e cond] ne "" ? $e : [continue]}}]
-  }
-  foreach e $edges {
-    if {$e ni $live} { set_disable_timing $e }
-  }
-  if {[llength $live] != 1} {
-    puts "SWEPT_ERROR $inst: [llength $live] arcs from $pin left enabled by case analysis"
-  } else {
-    puts "SWEPT_ARC $inst $pin [list [[lindex $live 0] cond]]"
-  }
-}}
+    lappend L {*}[sta_arc_selection [dict get $chain stages]]
     foreach c $corners {
         set copt [expr {$c eq "" ? "" : " -corner $c"}]
         set tag [expr {$c eq "" ? "" : "$c "}]

@@ -1529,23 +1529,7 @@ proc ::swept::seq::path_sta {flopcell chain liberty clk_slew load} {
         "set_input_delay 0 -clock clk \[get_ports {d tie0 tie1}\]" \
         "set_case_analysis 0 \[get_ports tie0\]" "set_case_analysis 1 \[get_ports tie1\]" \
         "set_load [::swept::decks::num $load] \[get_ports q\]"]
-    set pairs {}
-    set i 0
-    foreach s [dict get $chain stages] {
-        incr i
-        lappend pairs u$i [dict get $s pin] [dict get $s out]
-    }
-    lappend L "set stages [list $pairs]"
-    lappend L {foreach {inst pin out} $stages {
-  set live {}
-  set edges [get_timing_edges -to [get_pins $inst/$out]]
-  foreach e $edges {
-    if {[get_full_name [$e from_pin]] eq "$inst/$pin" && ![$e is_disabled_constant]} { lappend live $e }
-  }
-  if {[llength $live] > 1} { set live [lmap e $live {expr {[$e cond] ne "" ? $e : [continue]}}] }
-  foreach e $edges { if {$e ni $live} { set_disable_timing $e } }
-  if {[llength $live] != 1} { puts "SWEPT_ERROR $inst: [llength $live] arcs from $pin left enabled" }
-}}
+    lappend L {*}[::swept::path::sta_arc_selection [dict get $chain stages]]
     foreach e {rise fall} {
         lappend L "report_checks -from \[get_pins ff1/$clk\] -${e}_through \[get_pins ff1/$q\] -to \[get_pins ff2/$d\] -path_delay max -fields {slew cap} -digits 4"
         lappend L "set ends \[find_timing_paths -from \[get_pins ff1/$clk\] -${e}_through \[get_pins ff1/$q\] -to \[get_pins ff2/$d\] -path_delay max\]"
