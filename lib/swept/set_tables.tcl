@@ -45,28 +45,22 @@ proc ::swept::settab::flist {l} { return "\"[join [lmap x $l {fmt $x}] {, }]\"" 
 
 proc ::swept::settab::table2 {L name tpl i1 i2 rows indent} {
     upvar 1 $L out
-    lappend out "$indent$name ($tpl) \{"
-    lappend out "$indent  index_1 ([flist $i1]);"
-    lappend out "$indent  index_2 ([flist $i2]);"
-    lappend out "$indent  values ( \\"
-    set n [llength $rows]
-    set i 0
-    foreach r $rows {
-        incr i
-        lappend out "$indent    [flist $r][expr {$i < $n ? ", \\" : " \\"}]"
-    }
-    lappend out "$indent  );"
-    lappend out "$indent\}"
+    Table out $name $tpl [list $i1 $i2] $rows $indent
 }
 
 proc ::swept::settab::table3 {L name tpl i1 i2 i3 blocks indent} {
     upvar 1 $L out
+    Table out $name $tpl [list $i1 $i2 $i3] [concat {*}$blocks] $indent
+}
+
+# A Liberty table group: index_1 .. index_N from INDICES, then the ROWS
+# (the last index varying fastest), one quoted row per line.
+proc ::swept::settab::Table {L name tpl indices rows indent} {
+    upvar 1 $L out
     lappend out "$indent$name ($tpl) \{"
-    lappend out "$indent  index_1 ([flist $i1]);"
-    lappend out "$indent  index_2 ([flist $i2]);"
-    lappend out "$indent  index_3 ([flist $i3]);"
+    set k 0
+    foreach ix $indices { lappend out "$indent  index_[incr k] ([flist $ix]);" }
     lappend out "$indent  values ( \\"
-    set rows [concat {*}$blocks]
     set n [llength $rows]
     set i 0
     foreach r $rows {
