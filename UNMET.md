@@ -21,4 +21,4 @@ so a row cannot go stale silently.
 | setsetup-cone | report_set_setup proof: the widest pulse at a flop's D, surrogate (transfer model) vs ngspice of the whole cone, struck at three sites (worst) | 10 % | 10.85 % (struck at n6 with 5 fC: model 36.95 ps, ngspice 41.44 ps; n1 -4.8 %, n4 -8.0 %) | tests/setsetup.test setsetup-cone-ngspice (tests/cases/set_cone_R.v, R, TT) | the stage right after the struck node broadens more than the delay tables say (see set-transfer-final-full): from n6 only two stages follow, so that stage's shortfall (about 4 ps here) is most of the error. |
 | flop-setup-relative | DFFHQNx1 setup_rising vs the shipped SEQ tables: median error in % of max(abs(shipped), 1 ps) | 10 % (median, per table kind) | 16.56 % (CI subset: R, TT, D/CLK slews 5-20 ps, 18 points; 0.73 ps absolute) | tests/seq.test seq-accuracy-setup-relative; full grids (reports/flop_accuracy.txt, R/L/SL, 294 points per corner): TT 16.7 %, FF 22.1 %, SS 15.7 % (1.63, 1.59, 2.11 ps) | the values cross zero (-47 .. +52 ps, many within 5 ps of 0), so 1-2 ps of scatter is 10-30 % of them; the tests bound the median at 3 ps absolute instead.  The criterion is not the cause: SWEPT's 10 % clock-to-output push-out gives a signed median of -0.19 / -0.77 ps (D rise / fall, R TT full grid) against the shipped tables, 5 % gives +1.38 / +5.69 ps and 20 % gives -1.50 / -3.45 ps, so 10 % is the closest of the three and the residual is scatter, not bias.  The kit's driver waveform instead of ramps moves setup by under 0.5 ps (reports/flop_waveform.txt). |
 | flop-hold-relative | DFFHQNx1 hold_rising vs the shipped SEQ tables: median error in % of max(abs(shipped), 1 ps) | 10 % (median, per table kind) | 15.89 % (CI subset: R, TT, 18 points; 0.70 ps absolute) | tests/seq.test seq-accuracy-hold-relative; full grids: TT 22.8 %, FF 23.8 %, SS 17.0 % (2.05, 1.88, 2.00 ps) | as flop-setup-relative: hold of a rising D lies within a few ps of zero on most of the grid (shipped -32 .. +6 ps), where a 2 ps difference is over 100 %; push-out 10 % gives signed medians -1.13 / +0.02 ps (D rise / fall), 5 % -0.76 / +3.92, 20 % -1.45 / -1.76. |
-| flop-lowvdd-coverage | DFFHQNx1 at the reduced supply: every flavour and corner characterised and checked against fresh ngspice | 9 of 9 (R/L/SL x TT/FF/SS at 0.5 V) | 2 of 9 (R at TT and FF 0.5 V: off-grid worst -1.04 / -0.94 %, register paths within 6.7 %) | reports/flop_0p50V.txt (scripts/flops.tcl; make libs-all SWEPT_FLOPS=1 writes all nine, unchecked) | time, not a failed check: a 0.5 V flop needs about 6,000 decks of 6-7 s each (R at FF 0.5 V: 2,263 run, 53.8 min at 6 processes; at TT 94.6 min at 2); SS at 0.5 V is slower again, and the L/SL runs were not started. |
+| flop-lowvdd-coverage | DFFHQNx1 at the reduced supply: every flavour and corner characterised and checked against fresh ngspice | 9 of 9 (R/L/SL x TT/FF/SS at 0.5 V) | 3 of 9 (R at TT and FF, L at TT, 0.5 V: off-grid worst -1.04 / -0.94 / -1.05 %, register paths within 6.9 %) | reports/flop_0p50V.txt (scripts/flops.tcl; make libs-all SWEPT_FLOPS=1 writes all nine, unchecked) | time, not a failed check: a 0.5 V flop needs about 6,000 decks of 6-7 s each (R at FF 0.5 V: 2,263 run, 53.8 min at 6 processes; at TT 94.6 min at 2); L at TT 0.5 V: 1,772 run, 37.6 min at 7); SS at 0.5 V is slower again, and the other six were not started. |
