@@ -20,7 +20,17 @@ define_strike finfet7
 set t0 [clock milliseconds]
 set res [::swept::setproof::run $cases $flavours [lmap c $contexts {lindex $c 0}] $chains]
 file mkdir $out
-::swept::write_text [file join $out chains.tsv] [::swept::setproof::chains_tsv $res]
+# Every stage of every chain goes to build/reports/chains_all.tsv (about 700 KiB);
+# the committed chains.tsv keeps the R flavour's rows (every corner, supply and chain)
+# so that the repository holds short reports only.
+set tsv [::swept::setproof::chains_tsv $res]
+file mkdir build/reports
+::swept::write_text build/reports/chains_all.tsv $tsv
+set keep {}
+foreach line [split [string trimright $tsv \n] \n] {
+    if {[string match "#*" $line] || [string match "chain\t*" $line] || [lindex [split $line \t] 1] eq "R"} { lappend keep $line }
+}
+::swept::write_text [file join $out chains.tsv] "[join $keep \n]\n"
 ::swept::write_text [file join $out k_fit.tsv] [::swept::setproof::k_tsv $res]
 set sum [::swept::setproof::summary $res]
 ::swept::write_text [file join $out chains_summary.txt] $sum

@@ -45,7 +45,7 @@ shared cache warm only where said.
 | `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` | seconds |
 | `make balance` | `reports/balance_<corner>_<vdd>.txt` (all 30 cells per corner and supply, ranked by broadening risk), bar charts in `build/reports/` (TT's committed as `reports/balance_TT_0p70V.png`), and `reports/balance_check.txt`: the ranking against ngspice on fanout-3 chains | about 2 min after `libs-all` |
 | `make flops` | `reports/flop_accuracy.txt`: the ten kinds and DFFHQNx1, R/L/SL, full grids, libraries in `build/libs_flop/` (`FLOP_CORNERS`, `FLOP_FLAVOURS` choose) | cold: FF 8.4 min, SS 58.7 min at JOBS=6; warm 1.2 min |
-| `make set-chains` | `reports/chains.tsv`, `reports/k_fit.tsv`, `reports/chains_summary.txt`, `reports/chains.png`: the SET surrogate (both models) against ngspice on the proof chains, R/L/SL x TT/SS x nominal/0.5 V | see the SET section |
+| `make set-chains` | `reports/chains.tsv` (R rows, every corner and supply; all flavours in `build/reports/chains_all.tsv`), `reports/k_fit.tsv`, `reports/chains_summary.txt`, `reports/chains.png`: the SET surrogate (both models) against ngspice on the proof chains, R/L/SL x TT/SS x nominal/0.5 V | see the SET section |
 
 `make lib` and the targets above print their plan at once and a progress
 line every 5 s; a warm run of any of them is much faster, since results are
