@@ -18,7 +18,7 @@ CLOAD out 0 @LOAD_F@
 * source whose current is integrated to check the injected charge
 ISTRIKE @FROM@ strike EXP(0 @I0@ @T_STRIKE@ @TAU_RISE@ @T_STRIKE@ @TAU_FALL@)
 VSENSE strike @TO@ 0
-
+@RECEIVERS@
 .tran @TSTEP@ @TSTOP@ 0 @TMAX@
 * operating point check: the output level before the strike begins
 .meas tran v_out_initial FIND v(out) AT=@T_CHECK@

@@ -81,8 +81,8 @@ test fault-1-nor3-tp-swap {tp_LH and tp_HL swapped on NOR3xp33: the Load3 NAND3/
 
 test fault-2-strike-x1000 {the strike current source x1000 in the deck: the simulated charge leaves 1 % of the analytic, the true deck does not} -setup {
     rename ::swept::qcrit::job ::swept::qcrit::job_true
-    proc ::swept::qcrit::job {p q {window 0}} {
-        set j [::swept::qcrit::job_true $p $q $window]
+    proc ::swept::qcrit::job {p q {window 0} {receivers {}}} {
+        set j [::swept::qcrit::job_true $p $q $window $receivers]
         if {$::fault_on} {
             set t [dict get $j text]
             regexp -line {^(ISTRIKE \S+ \S+ EXP\(0 )(\S+)( .*)$} $t - a i0 b

@@ -26,6 +26,13 @@ proc set_sample {} {
     return $keys
 }
 set ::set_keys [set_sample]
+# A measured figure against its row in UNMET.md (within 0.5 of its unit).
+proc unmet_agrees {id value} {
+    set row [::swept_unmet_row $id]
+    if {abs($value - [lindex $row 0]) <= 0.5} { return ok }
+    return "$id: UNMET.md says [lindex $row 0], measured [format %.2f $value]"
+}
+
 set ::set_file [file join $::set_dir swept_set_R_TT.set]
 write_set_tables $::set_file -corner TT -flavour R
 
@@ -99,6 +106,17 @@ test set-roundtrip {write_set_tables, read back by SWEPT's reader: every table v
                     if {abs($x - $y) > 1e-5 * max(abs($x), 1e-3)} { lappend bad "$name strike $k: $x vs $y" }
                 }
             }
+            if {[lsort [dict keys [dict get $s receivers]]] ne [lsort [dict keys [dict get $bs receivers]]]} {
+                lappend bad "$name strike receivers: [dict keys [dict get $s receivers]] vs [dict keys [dict get $bs receivers]]"
+            }
+            dict for {rname rt} [dict get $s receivers] {
+                dict for {k rows} $rt {
+                    foreach x [concat {*}$rows] y [concat {*}[dict get $bs receivers $rname $k]] {
+                        incr n
+                        if {abs($x - $y) > 1e-5 * max(abs($x), 1e-3)} { lappend bad "$name strike into $rname $k: $x vs $y" }
+                    }
+                }
+            }
         }
     }
     set k [::swept::setchar::k_fit [lmap key [::swept::setchar::k_keys $::set_keys] {::swept::setchar::result $key TT}]]
@@ -149,9 +167,106 @@ test set-strike-offgrid {strike widths interpolated at unseen charges and loads 
     }
     puts [format "strike widths off-grid: %d points, median |error| %.1f %%, worst %+.1f %% (%s)" [llength $errs] \
         [expr {100 * [::swept::report::median $errs]}] [expr {100 * $worst}] $where]
-    # Bound: see UNMET.md (strike-width interpolation) for the measured reason.
-    expr {abs($worst) <= 0.10}
+    # The figure asked of points the tables never saw (5 %); PCHIP along the
+    # charge ratio (interp.tcl) is what meets it.
+    expr {abs($worst) <= 0.05}
 } -result 1
+
+# The struck edges' receiver-equivalent corrections (fitted per receiver
+# kind at two loads), at the same unseen charges and node loads, read by
+# receivers at loads the fit never used: the receiver's output width
+# predicted from the tables vs fresh strike decks with that receiver, with
+# and without the corrections.
+proc set_arc_tables {key} {
+    set g [::swept::arcs::grid [::swept::arcs::cell $key] TT]
+    foreach a [dict get [::swept::arcs::result $key TT] arcs] {
+        if {![dict get $a default]} break
+    }
+    set t [dict create]
+    foreach kind {cell_rise cell_fall} {
+        dict set t $kind [dict create index_1 [dict get $g index_1] index_2 [dict get $g index_2] values [dict get $a tables $kind]]
+    }
+    return [dict create tables $t sense [dict get $a sense] pin [dict get $a pin]]
+}
+proc set_strike_receiver {rkind loads} {
+    set rkey ${rkind}_ASAP7_75t_R/extracted
+    set rname ${rkind}_ASAP7_75t_R
+    set rarc [set_arc_tables $rkey]
+    set sc [::swept::settab::read $::set_file]
+    set jobs {}
+    set pred {}
+    foreach key [lrange $::set_keys 0 2] {
+        set cell [::swept::arcs::cell $key]
+        set ct [dict get $sc cells [dict get $cell name]]
+        set sr [dict get $ct strike_ratios]
+        foreach tab [lrange [dict get $ct strikes] 0 3] {
+            set ld [dict get $tab loads]
+            foreach {li ri} {0 3 1 4 2 5} {
+                set c [format %.4g [expr {sqrt([lindex $ld $li] * [lindex $ld [expr {$li + 1}]])}]]
+                set ratio [expr {([lindex $sr $ri] + [lindex $sr [expr {$ri + 1}]]) / 2.0}]
+                set q [expr {$ratio * [dict get [::swept::surrogate::strike_lookup $tab $sr 1.0 $c] qcrit]}]
+                set lk [::swept::surrogate::strike_lookup $tab $sr $q $c]
+                set p [dict create cell $cell corner TT strike finfet7 state [dict get $tab state] side [dict get $tab side] load $c]
+                lappend jobs [::swept::qcrit::job $p [expr {$q * 1e-15}] 2e-9 [list [dict create key $rkey loads $loads]]]
+                set first [expr {[dict get $tab state] eq "high" ? "fall" : "rise"}]
+                set second [expr {$first eq "fall" ? "rise" : "fall"}]
+                set e1 [::swept::arcs::out_edge [dict get $rarc sense] $first]
+                set e2 [::swept::arcs::out_edge [dict get $rarc sense] $second]
+                # The corrections the surrogate gives this receiver.
+                set fl_ [::swept::surrogate::delay_fix [dict get $lk fix_lead] lead $rname R [dict get $rarc pin] $e1]
+                set ft_ [::swept::surrogate::delay_fix [dict get $lk fix_trail] trail $rname R [dict get $rarc pin] $e2]
+                set w {}
+                foreach cl $loads {
+                    foreach fix {1 0} {
+                        set dl [::swept::surrogate::delay $rarc cell_$e1 [dict get $lk s_lead] $cl [expr {$fix ? $fl_ : {}}]]
+                        set dtr [::swept::surrogate::delay $rarc cell_$e2 [dict get $lk s_trail] $cl [expr {$fix ? $ft_ : {}}]]
+                        lappend w [expr {[dict get $lk width] + $dtr - $dl}]
+                    }
+                }
+                lappend pred $w
+            }
+        }
+    }
+    set meas [::swept::runner::run $jobs "SET strike into $rkind"]
+    set errs {}
+    set errs0 {}
+    set worst 0.0
+    set where ""
+    foreach j $jobs m $meas w $pred {
+        foreach r {1 2} {
+            lassign [lrange $w [expr {2 * ($r - 1)}] end] wfix wraw
+            set ws [expr {([dict get $m t_rcv1_${r}_2] - [dict get $m t_rcv1_${r}_1]) / 1e-12}]
+            set e [expr {($wfix - $ws) / $ws}]
+            lappend errs [expr {abs($e)}]
+            lappend errs0 [expr {abs(($wraw - $ws) / $ws)}]
+            if {abs($e) > abs($worst)} {
+                set worst $e
+                set where "[dict get $j name] $rkind load [lindex $loads [expr {$r - 1}]]: tables [format %.2f $wfix] ps, ngspice [format %.2f $ws] ps"
+            }
+        }
+    }
+    set over [llength [lmap e $errs {expr {$e > 0.05 ? $e : [continue]}}]]
+    set res [dict create n [llength $errs] median [::swept::report::median $errs] worst $worst over $over \
+        median_raw [::swept::report::median $errs0] worst_raw [tcl::mathfunc::max {*}$errs0]]
+    puts [format "strike into %s: %d widths, corrected median %.1f %%, worst %+.1f %% (%s), %d over 5 %%; uncorrected median %.1f %%, worst %.1f %%" \
+        $rkind [dict get $res n] [expr {100 * [dict get $res median]}] [expr {100 * $worst}] $where $over \
+        [expr {100 * [dict get $res median_raw]}] [expr {100 * [dict get $res worst_raw]}]]
+    return $res
+}
+# Each receiver must be nearer the ngspice width with the corrections than
+# without (median); the worst point over the three is a row of UNMET.md
+# (set-strike-receiver), read back here.
+set ::set_rcv_worst 0.0
+foreach {rk loads} {INVx1 {1.2 1.8} NOR3xp33 {0.5 1.0} BUFx2 {1.1 2.3}} {
+    test set-strike-receiver-$rk "a $rk reading a struck node at unseen charges, node loads and its own loads: output width nearer ngspice with the corrections than without (median)" -body {
+        set r [set_strike_receiver $rk $loads]
+        set ::set_rcv_worst [expr {max($::set_rcv_worst, abs([dict get $r worst]))}]
+        expr {[dict get $r median] < [dict get $r median_raw]}
+    } -result 1
+}
+test set-strike-receiver-worst {the worst receiver width error over unseen strike points is the one UNMET.md lists} -body {
+    unmet_agrees set-strike-receiver [expr {100 * $::set_rcv_worst}]
+} -result ok
 
 # --- chains against ngspice ------------------------------------------------------
 
@@ -167,11 +282,6 @@ proc set_chain_cases {} {
 # and ngspice carry a pulse to the end; its per-stage, near-edge and
 # filtering figures are not met and are rows of UNMET.md, which must hold the
 # values measured here.
-proc unmet_agrees {id value} {
-    set row [::swept_unmet_row $id]
-    if {abs($value - [lindex $row 0]) <= 0.5} { return ok }
-    return "$id: UNMET.md says [lindex $row 0], measured [format %.2f $value]"
-}
 
 test set-chains-transfer {SWEPT's transfer model vs ngspice on Load3 chains: final width within 10 % where both carry a pulse; the unmet figures as listed} -body {
     set r [set_chain_cases]
@@ -181,6 +291,17 @@ test set-chains-transfer {SWEPT's transfer model vs ngspice on Load3 chains: fin
         [unmet_agrees set-transfer-near [expr {abs([dict get $e worst_near e])}]] \
         [unmet_agrees set-transfer-filter [dict get $e filtered_in_sim_only]]
 } -result {6 0 ok ok ok}
+
+# The full proof is a committed report (make set-chains); its final-width
+# figure for the transfer model is a row of UNMET.md and must agree with it.
+test set-chains-full-report {reports/chains_summary.txt: the transfer model's chains over 10 % are those UNMET.md lists} -body {
+    set f [open [file join $::swept_repo reports chains_summary.txt]]
+    set text [read $f]
+    close $f
+    set tr [string range $text [string first "model transfer:" $text] end]
+    regexp {final width \(432 chains\): ([0-9]+) with a pulse in both[^\n]*, ([0-9]+) over 10 %} $tr - nboth nover
+    list $nboth [unmet_agrees set-transfer-final-full $nover]
+} -result {239 ok}
 
 test set-chains-local {stage-local (each stage fed the pulse ngspice measured at its input): the transfer model within 10 % where the output is >= 3 tp; near the edge as listed in UNMET.md} -body {
     set r [set_chain_cases]

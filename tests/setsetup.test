@@ -37,14 +37,14 @@ test setsetup-cone-report {report_set_setup on the cone: one flop, three sites, 
 
 # Proof 1: the widest pulse at D from each site, surrogate vs ngspice of the
 # whole cone (strike site to D, the flop's D pin the load, its clock low).
-test setsetup-cone-ngspice {struck at n1, n4 and n6: the pulse at the flop's D against ngspice; the worst as listed in UNMET.md (bound 10 %, or the near-edge bound under 3 tp)} -body {
+test setsetup-cone-ngspice {struck at n1, n4 and n6: the pulse at the flop's D against ngspice within 10 % (or the near-edge bound under 3 tp)} -body {
     set nl [::swept::netlist::read [file join $::ss_cases set_cone_R.v] set_cone_R]
     set state [dict create ff [lindex [dict get [::swept::netlist::cell_info DFFHQNx1_ASAP7_75t_R R] next] 0]]
     set dcv [::swept::netlist::dc $nl {a 0 b 1 clk 0} $state]
     set data [::swept::surrogate::prepare $nl TT finfet7]
     set jobs {}
     set preds {}
-    set worst 0.0
+    set out {}
     foreach site {n1 n4 n6} {
         set s [dict create net $site strike finfet7 charge 5.0]
         set rows [::swept::surrogate::propagate $nl $dcv $data transfer $s]
@@ -61,11 +61,10 @@ test setsetup-cone-ngspice {struck at n1, n4 and n6: the pulse at the flop's D a
         set ok [expr {$near ? abs($d) <= [lindex [::swept_unmet_row set-transfer-local-near] 0] : abs($d) <= 0.10 * $sim}]
         puts [format "struck at %s (5 fC): pulse at D (n8) model %.2f ps, ngspice %.2f ps, %+.2f ps (%+.1f %%)%s" $site $wm $sim $d \
             [expr {100.0 * $d / $sim}] [expr {$ok ? "" : " OUT"}]]
-        if {!$near} { set worst [expr {max($worst, 100.0 * abs($d) / $sim)}] }
+        if {!$ok} { lappend out $site }
     }
-    set row [::swept_unmet_row setsetup-cone]
-    expr {abs($worst - [lindex $row 0]) <= 0.5 ? "ok" : "UNMET.md says [lindex $row 0] %, measured [format %.2f $worst] %"}
-} -result ok
+    set out
+} -result {}
 
 test setsetup-acc8 {report_set_setup on acc8 synthesised by Yosys onto SWEPT's R library (the cells above and the flop): every flop reported, in seconds} -body {
     set lib [file join $::ss_dir swept_R_TT_set.lib]

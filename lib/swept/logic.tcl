@@ -2,7 +2,10 @@
 # network (switch-level evaluation of the plain netlist), never from the
 # shipped Liberty.
 
-namespace eval ::swept::logic {}
+namespace eval ::swept::logic {
+    variable alone
+    array set alone {}
+}
 
 proc ::swept::logic::is_supply {net} {
     expr {[string toupper $net] in {VDD VSS}}
@@ -60,6 +63,32 @@ proc ::swept::logic::Find {arrName n} {
         set n $parent($n)
     }
     return $n
+}
+
+# Does input PIN of CELL switch its output alone for an output edge EDGE
+# (rise|fall)?  True when a transistor gated by PIN, of the type that makes
+# that edge (p for rise, n for fall), joins the output straight to the rail:
+# an inverter's input, one of a NAND's parallel pull-ups, one of a NOR's
+# parallel pull-downs; false inside a series stack or where the pin drives
+# an inner stage (BUFx2).  Decides whether a struck node's overdrive speeds
+# a receiver the way it speeds the strike decks' reference inverter.
+proc ::swept::logic::drives_alone {cell flavour pin edge} {
+    variable alone
+    set k [list $cell $flavour $pin $edge]
+    if {![info exists alone($k)]} {
+        lassign [::swept::kit::transistors $cell $flavour] ports devices
+        lassign [pins $cell $ports $devices] inputs out
+        set type [expr {$edge eq "rise" ? "p" : "n"}]
+        set rail [expr {$edge eq "rise" ? "VDD" : "VSS"}]
+        set alone($k) 0
+        foreach dev $devices {
+            lassign $dev name d g s t
+            if {$g ne $pin || $t ne $type} continue
+            set ends [lsort [list [string toupper $d] [string toupper $s]]]
+            if {$ends eq [lsort [list [string toupper $out] $rail]]} { set alone($k) 1 }
+        }
+    }
+    return $alone($k)
 }
 
 # Inputs (sorted) and the one output of CELL from its transistor network: a

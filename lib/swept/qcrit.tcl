@@ -153,7 +153,19 @@ proc ::swept::qcrit::side_text {side} {
 # One strike deck as a runner job: charge Q (coulombs) at problem P.
 # WINDOW (seconds, optional) lengthens the simulated time after the strike
 # (a node struck far above its critical charge recovers slowly).
-proc ::swept::qcrit::job {p q {window 0}} {
+# RECEIVERS (strike-width decks): a list of dicts {key, loads {c1 c2}}, each
+# naming a characterised cell whose copies, behind one ideal buffer, listen
+# to the struck node at two loads (library units); empty for critical-charge
+# decks, whose text this leaves exactly as it was.
+
+# The arc a receiver reads a node through: its first measured (not default) arc.
+proc ::swept::qcrit::first_arc {cell} {
+    foreach a [dict get $cell arcs] {
+        if {![dict get $a default]} { return $a }
+    }
+}
+
+proc ::swept::qcrit::job {p q {window 0} {receivers {}}} {
     set cell [dict get $p cell]
     set corner [dict get $p corner]
     set st [strike [dict get $p strike]]
@@ -183,12 +195,44 @@ proc ::swept::qcrit::job {p q {window 0}} {
         TSTEP [$num $tmax] TSTOP [$num $tstop] TMAX [$num $tmax] \
         T_FINAL [$num [expr {$t0 + 0.98 * ($tstop - $t0)}]] T_CHECK [$num [expr {$t0 / 2.0}]] \
         V_HALF [$num [expr {[dict get $cond vdd] / 2.0}]] V_40 [$num [expr {[dict get $cond vdd] * 0.4}]] \
-        V_60 [$num [expr {[dict get $cond vdd] * 0.6}]] PEAK [expr {$high ? "MIN" : "MAX"}]]
+        V_60 [$num [expr {[dict get $cond vdd] * 0.6}]] PEAK [expr {$high ? "MIN" : "MAX"}] RECEIVERS ""]
+    set optional {t_half_1 t_half_2 t_40_1 t_40_2 t_60_1 t_60_2}
+    if {[llength $receivers]} {
+        set frags [list [::swept::decks::render strike_buffer.sp {}]]
+        set netlists [list [dict get $cell netlist_text]]
+        set k 0
+        foreach rv $receivers {
+            incr k
+            set rc [::swept::arcs::cell [dict get $rv key]]
+            lassign [dict get $rv loads] c1 c2
+            # The receiver reads the node on the pin of its first measured
+            # arc, its other inputs tied as that arc sensitises them.
+            set rarc [first_arc $rc]
+            set rin [dict get $rarc pin]
+            set rout [dict get $rc info output]
+            # Its output moves up first when the node falls through an
+            # inverting receiver or rises through a non-inverting one.
+            set up_first [expr {$high == ([dict get $rarc sense] eq "negative_unate")}]
+            set vals [dict create K $k RCV_CELL [dict get $rc name] RCV_PIN $rin RCV_SIDE [side_text [dict get $rarc side]] \
+                RCV_LOAD_1 "[$num $c1] [join [dict get $cond cap_unit] {}]" RCV_LOAD_2 "[$num $c2] [join [dict get $cond cap_unit] {}]" \
+                RCV_C1 [$num [expr {$c1 * $cs}]] RCV_C2 [$num [expr {$c2 * $cs}]] V_HALF [dict get $values V_HALF] \
+                RCV_LEAD [expr {$up_first ? "RISE" : "FALL"}] RCV_TRAIL [expr {$up_first ? "FALL" : "RISE"}]]
+            foreach i {1 2} {
+                dict set vals RCV_NODES_$i [join [::swept::kit::port_nodes [dict get $rc name] [dict get $rc ports] \
+                    [dict create $rin rin $rout rcv${k}_$i] [dict get $rarc side]] " "]
+                foreach e {1 2} { lappend optional t_rcv${k}_${i}_$e }
+            }
+            lappend frags [::swept::decks::render strike_receiver.sp $vals]
+            if {[dict get $rc netlist_text] ni $netlists} { lappend netlists [dict get $rc netlist_text] }
+        }
+        dict set values RECEIVERS [join $frags ""]
+        dict set values NETLIST [join $netlists \n]
+    }
     set name "[dict get $cell name] [dict get $p state] [side_text [dict get $p side]] load=[dict get $p load]\
 strike=[dict get $st name] Q=[format %.5g [expr {$q * 1e15}]]fC \[$corner [dict get $cell netlist]\]"
     return [dict create name $name text [::swept::decks::render strike.sp $values] \
-        expect {v_out_initial v_peak q_sim v_out_final} optional {t_half_1 t_half_2 t_40_1 t_40_2 t_60_1 t_60_2} q $q window [expr {$tstop - $t0}] \
-        taur $taur tauf $tauf]
+        expect {v_out_initial v_peak q_sim v_out_final} optional $optional q $q window [expr {$tstop - $t0}] \
+        taur $taur tauf $tauf receivers $receivers]
 }
 
 # Signed distance past the flip threshold: > 0 when the output crossed VDD/2.

@@ -29,6 +29,14 @@
 #         strike, held_state, side_inputs, index_2 loads, qcrit_fC per load,
 #         width, lead_slew, trail_slew (swept_set_strike): charge ratio
 #                                   (collected charge / qcrit) x load
+#         swept_strike_receiver (CELL) {   one per receiver kind
+#           lead_rcv_shift, lead_rcv_drive, trail_rcv_shift, trail_rcv_drive
+#                                   (swept_set_strike) the receiver-equivalent
+#                                   corrections of each struck edge: a CELL
+#                                   reading the node at load C responds after
+#                                   D(slew, C) + shift + (drive - 1) b C, with
+#                                   b = dD/dC of its own table (setchar.tcl)
+#         }
 #       }
 #     }
 #   }
@@ -36,6 +44,11 @@
 # (index_1, index_2) pair, index_3 along the row.
 
 namespace eval ::swept::settab {
+    # The tables of a swept_strike group, and the strike result each holds.
+    variable strike_tables {width width lead_slew lead trail_slew trail}
+    # The tables of a swept_strike_receiver group, and the correction each holds.
+    variable receiver_tables {lead_rcv_shift lead_shift lead_rcv_drive lead_drive
+        trail_rcv_shift trail_shift trail_rcv_drive trail_drive}
     # Input widths of the paper table, as multiples of tp at the reference point.
     variable paper_multiples {0.5 1 1.2 1.5 2 2.5 3 4 6 10}
 }
@@ -189,8 +202,15 @@ proc ::swept::settab::write {file keys corner} {
             lappend L "      index_2 ([flist [dict get $s loads]]);"
             lappend L "      qcrit_fC ([flist [dict get $s qcrit]]);"
             lappend L "      search_runs ([flist [dict get $s runs]]);"
-            foreach {n k} {width width lead_slew lead trail_slew trail} {
+            foreach {n k} $::swept::settab::strike_tables {
                 table2 L $n swept_set_strike [dict get $r strike_ratios] [dict get $s loads] [dict get $s $k] "      "
+            }
+            dict for {rname rt} [dict get $s receivers] {
+                lappend L "      swept_strike_receiver ($rname) \{"
+                foreach {n k} $::swept::settab::receiver_tables {
+                    table2 L $n swept_set_strike [dict get $r strike_ratios] [dict get $s loads] [dict get $rt $k] "        "
+                }
+                lappend L "      \}"
             }
             lappend L "    \}"
         }
@@ -299,11 +319,18 @@ proc ::swept::settab::read {file} {
                 side [side_dict [::swept::lib::attr $g side_inputs ""]] loads [nums $g index_2] \
                 qcrit [nums $g qcrit_fC] runs [nums $g search_runs] \
                 tau_a [::swept::lib::attr $g tau_a] tau_b [::swept::lib::attr $g tau_b]]
-            foreach {n k} {width width lead_slew lead trail_slew trail} {
+            foreach {n k} $::swept::settab::strike_tables {
                 set t [get_table $g $n]
                 dict set s $k [dict get $t values]
                 set sratios [dict get $t index_1]
             }
+            set rtabs [dict create]
+            foreach rg [::swept::lib::groups $g swept_strike_receiver] {
+                foreach {n k} $::swept::settab::receiver_tables {
+                    dict set rtabs [lindex $rg 2 0] $k [dict get [get_table $rg $n] values]
+                }
+            }
+            dict set s receivers $rtabs
             lappend strikes $s
         }
         dict set cells [lindex $cg 2 0] [dict create slews $slews loads $loads ratios $ratios \

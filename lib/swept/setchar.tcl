@@ -34,6 +34,21 @@ namespace eval ::swept::setchar {
     variable ratios {1.02 1.1 1.25 1.5 2 3 5}
     # Strike charges, as multiples of the critical charge at each load.
     variable strike_ratios {1.1 1.25 1.5 2 3 5 7 10}
+    # Reference receiver of the strike-width decks (the struck cell's
+    # flavour), at two loads, fanouts of its own input capacitance.  A struck
+    # node swings past the rails and recovers along a slow tail: a gate
+    # reading it responds unlike one reading a ramp with the edge's slope
+    # (INVx1 R TT, 3 qcrit: leading delay 4.7 ps where a 2.3 ps ramp gives
+    # 5.5 ps, trailing 7.7 ps where the 8.8 ps ramp of its 50-60 % slope
+    # gives 6.8 ps).  Measured per receiver kind in one deck, receivers of
+    # several kinds did not converge at large charges (a node struck to
+    # several volts: 10 of 896 R TT decks failed every solver fallback), so
+    # one reference kind is measured and the surrogate applies its
+    # corrections by the rule in surrogate.tcl (proc delay_fix).
+    variable receiver_kind INVx1
+    variable receiver_fanouts {1 4}
+    # Names of a receiver's corrections, in the order receiver_fix gives them.
+    variable fix_names {lead_shift lead_drive trail_shift trail_drive}
     # Width search: resolution relative to the width (0.5 %).
     variable resolution 0.005
     # The paper's constant, for comparison only.
@@ -399,6 +414,7 @@ proc ::swept::setchar::assemble_arc {key corner arc pol pts} {
 # width lead_slew trail_slew runs} (tables ratio-major, load-minor).
 proc ::swept::setchar::strike_widths {keys corners strikes} {
     variable strike_ratios
+    set rcv [receivers $keys $corners]
     set problems {}
     foreach key $keys {
         set cell [::swept::arcs::cell $key]
@@ -412,7 +428,8 @@ proc ::swept::setchar::strike_widths {keys corners strikes} {
     set jobs {}
     foreach f $found {
         foreach r $strike_ratios {
-            lappend jobs [::swept::qcrit::job $f [expr {$r * [dict get $f qcrit]}]]
+            lappend jobs [::swept::qcrit::job $f [expr {$r * [dict get $f qcrit]}] 0 \
+                [dict get $rcv [dict get $f cell flavour],[dict get $f corner]]]
         }
     }
     set meas [::swept::runner::run $jobs "set: strike widths"]
@@ -435,7 +452,7 @@ proc ::swept::setchar::strike_widths {keys corners strikes} {
         foreach i $again {
             set j [lindex $jobs $i]
             set fi [expr {$i / [llength $strike_ratios]}]
-            lappend rj [::swept::qcrit::job [lindex $found $fi] [dict get $j q] [expr {2.0 * [dict get $j window]}]]
+            lappend rj [::swept::qcrit::job [lindex $found $fi] [dict get $j q] [expr {2.0 * [dict get $j window]}] [dict get $j receivers]]
         }
         set rm [::swept::runner::run $rj "set: strike widths (longer window)"]
         foreach i $again j $rj m $rm {
@@ -446,21 +463,27 @@ proc ::swept::setchar::strike_widths {keys corners strikes} {
     set i 0
     array set grp {}
     foreach f $found {
-        set ws {}
-        set ls {}
-        set tsl {}
+        foreach what {ws ls tsl} { set $what {} }
+        # rfix: receiver -> {correction name -> values over the ratios}
+        set rfix [dict create]
         foreach r $strike_ratios {
-            lassign [strike_pulse $f [lindex $jobs $i] [lindex $meas $i]] w sl st
-            lappend ws $w
-            lappend ls $sl
-            lappend tsl $st
+            set job [lindex $jobs $i]
+            set m [lindex $meas $i]
+            lassign [strike_pulse $f $job $m] w sl st
+            foreach what {ws ls tsl} v [list $w $sl $st] { lappend $what $v }
+            dict for {rname v} [receiver_fix $f $job $m $sl $st] {
+                foreach n $::swept::setchar::fix_names x $v {
+                    set l [expr {[dict exists $rfix $rname $n] ? [dict get $rfix $rname $n] : {}}]
+                    dict set rfix $rname $n [concat $l [list $x]]
+                }
+            }
             incr i
         }
         set cell [dict get $f cell]
         set k [list [dict get $cell key] [dict get $f corner] [dict get $f strike] [dict get $f state] \
             [::swept::qcrit::side_text [dict get $f side]]]
         lappend grp($k) [dict create load [dict get $f load] qcrit [dict get $f qcrit] runs [dict get $f runs] \
-            width $ws lead $ls trail $tsl side [dict get $f side]]
+            width $ws lead $ls trail $tsl receivers $rfix side [dict get $f side]]
     }
     set out [dict create]
     foreach key $keys {
@@ -480,6 +503,18 @@ proc ::swept::setchar::strike_widths {keys corners strikes} {
             }
             dict set tab $what $rows
         }
+        # Per receiver kind: its corrections, ratio x load like the width.
+        set rtabs [dict create]
+        foreach rname [dict keys [dict get [lindex $pts 0] receivers]] {
+            foreach what $::swept::setchar::fix_names {
+                set rows {}
+                for {set ri 0} {$ri < [llength $strike_ratios]} {incr ri} {
+                    lappend rows [lmap p $pts {lindex [dict get $p receivers $rname $what] $ri}]
+                }
+                dict set rtabs $rname $what $rows
+            }
+        }
+        dict set tab receivers $rtabs
         dict lappend out $key,$corner $tab
     }
     return $out
@@ -504,6 +539,72 @@ proc ::swept::setchar::strike_pulse {f job meas} {
     set sl [expr {8.0 * abs([dict get $meas t_half_1] - [dict get $meas ${near}_1]) / $ts}]
     set st [expr {8.0 * abs([dict get $meas ${near}_2] - [dict get $meas t_half_2]) / $ts}]
     return [list $w $sl $st]
+}
+
+# The receivers of the strike-width decks: for each flavour among KEYS and
+# corner, a list of {key loads} (see qcrit::job) holding the reference kind,
+# defined and characterised for delay when it is not yet.
+proc ::swept::setchar::receivers {keys corners} {
+    variable receiver_kind
+    variable receiver_fanouts
+    set out [dict create]
+    foreach fl [lsort -unique [lmap k $keys {dict get [::swept::arcs::cell $k] flavour}]] {
+        set rk [::swept::arcs::full_name $receiver_kind $fl]/extracted
+        if {$rk ni [::swept::arcs::cell_keys 1]} {
+            ::swept::info_msg "set: defining $receiver_kind ($fl), the strike decks' reference receiver"
+            ::swept::arcs::define_cell $receiver_kind $fl extracted {}
+        }
+        set need [lmap c $corners {expr {[catch {::swept::arcs::result $rk $c}] ? $c : [continue]}}]
+        if {[llength $need]} { ::swept::arcs::char_run $need [list $rk] }
+        foreach c $corners {
+            set cin [cin $rk $c]
+            dict set out $fl,$c [list [dict create key $rk loads [lmap f $receiver_fanouts {round3 [expr {$f * $cin}]}]]]
+        }
+    }
+    return $out
+}
+
+# Receiver-equivalent corrections of the two struck edges (library time
+# units), per receiver of the deck: each edge keeps the slew measured on the
+# node, and the receiver responds after its table delay
+# D(s, C) plus shift + (drive - 1) b(s) C, where b is the table's slope in
+# load at s.  shift and drive are fitted so that the receiver at its two
+# loads gives the delays measured in the deck (drive < 1: the node's swing
+# past the rail overdrives it; > 1: the slow recovering tail holds it back).
+# Where either copy filters the struck pulse there is nothing to fit: no
+# correction (0, 1).  Returns dict receiver cell name -> {lead_shift
+# lead_drive trail_shift trail_drive}.
+proc ::swept::setchar::receiver_fix {f job meas sl st} {
+    set ts [dict get [::swept::arcs::conditions [dict get $f cell] [dict get $f corner]] time_scale]
+    set corner [dict get $f corner]
+    set first [expr {[dict get $f state] eq "high" ? "fall" : "rise"}]
+    set second [expr {$first eq "fall" ? "rise" : "fall"}]
+    set out [dict create]
+    set k 0
+    foreach rv [dict get $job receivers] {
+        incr k
+        set rk [dict get $rv key]
+        set rname [dict get [::swept::arcs::cell $rk] name]
+        lassign [dict get $rv loads] c1 c2
+        set ok 1
+        foreach i {1 2} { foreach e {1 2} { if {![dict exists $meas t_rcv${k}_${i}_$e]} { set ok 0 } } }
+        if {!$ok} { dict set out $rname {0.0 1.0 0.0 1.0}; continue }
+        set arc [::swept::qcrit::first_arc [::swept::arcs::cell $rk]]
+        set fix {}
+        foreach e {1 2} s [list $sl $st] node_edge [list $first $second] {
+            set kind cell_[::swept::arcs::out_edge [dict get $arc sense] $node_edge]
+            set d1 [expr {([dict get $meas t_rcv${k}_1_$e] - [dict get $meas t_half_$e]) / $ts}]
+            set d2 [expr {([dict get $meas t_rcv${k}_2_$e] - [dict get $meas t_half_$e]) / $ts}]
+            set D1 [lookup $rk $corner $arc $kind $s $c1]
+            set D2 [lookup $rk $corner $arc $kind $s $c2]
+            set b [expr {($D2 - $D1) / ($c2 - $c1)}]
+            set drive [expr {(($d2 - $d1) / ($c2 - $c1)) / $b}]
+            set shift [expr {$d1 - $D1 - ($drive - 1.0) * $b * $c1}]
+            lappend fix $shift $drive
+        }
+        dict set out $rname $fix
+    }
+    return $out
 }
 
 # --- results and k ------------------------------------------------------------------------------

@@ -24,10 +24,16 @@
 #             table's widest ratio, tau + dt plus the table's residual there.
 # The output's leading edge arrives at t_a + tp with the arc's output
 # transition; the trailing edge follows at the output width.  Pulses that
-# overlap at an output are merged.
+# overlap at an output are merged.  The edges of a struck node carry their
+# receiver-equivalent corrections (strike tables, per receiver kind), which
+# the delays read for them add (proc delay); a receiver of a kind without
+# corrections, and the gates' own output edges, take the tables as they are.
 
 namespace eval ::swept::surrogate {
     variable models {paper transfer}
+    # Which end of the receivers' capacitance range the transfer model loads
+    # a net with (see net_load).
+    variable transfer_caps min
 }
 
 # --- the paper's model ------------------------------------------------------------
@@ -143,6 +149,40 @@ proc ::swept::surrogate::lookup3 {i1 i2 i3 blocks x1 x2 x3} {
     return [expr {(1 - $f) * $va + $f * $vb}]
 }
 
+# Delay of KIND through ARC at SLEW and LOAD from SWEPT's table; for an edge
+# that comes straight from a strike, FIX {shift drive} adds its
+# receiver-equivalent correction, shift + (drive - 1) b LOAD, with b the
+# table's slope in load at that slew and load (see setchar::receiver_fix).
+proc ::swept::surrogate::delay {arc kind slew load {fix {}}} {
+    set tab [dict get $arc tables $kind]
+    set d [lookup2 $tab $slew $load]
+    if {![llength $fix]} { return $d }
+    lassign $fix shift drive
+    if {$load <= 0} { return [expr {$d + $shift}] }
+    set lo [expr {$load / 1.1}]
+    set hi [expr {$load * 1.1}]
+    set b [expr {([lookup2 $tab $slew $hi] - [lookup2 $tab $slew $lo]) / ($hi - $lo)}]
+    return [expr {$d + $shift + ($drive - 1.0) * $b * $load}]
+}
+
+# The correction a receiver CELL (flavour FL, reading on PIN, its output
+# making edge OUT_EDGE) takes for a struck edge (WHICH: lead or trail) whose
+# corrections FIXES (receiver -> {shift drive}) were measured on the strike
+# decks' reference receiver.  The slow recovering tail (trail) holds every
+# gate back: its correction applies to all.  The swing past the rail (lead)
+# overdrives the reading transistor: its correction applies where that
+# transistor switches the output alone, as in the reference inverter
+# (logic::drives_alone); through a series stack or an inner stage it does
+# not (measured with NOR3xp33 A and BUFx2 receivers: tests/set.test).
+proc ::swept::surrogate::delay_fix {fixes which cell fl pin out_edge} {
+    if {![dict size $fixes]} { return {} }
+    if {[dict exists $fixes $cell]} { return [dict get $fixes $cell] }
+    set ref [lindex [dict values $fixes] 0]
+    if {$which eq "trail"} { return $ref }
+    if {[::swept::logic::drives_alone $cell $fl $pin $out_edge]} { return $ref }
+    return {}
+}
+
 # --- one gate ----------------------------------------------------------------------
 
 # Load on a net for an edge of direction DIR: the sum of its fanout pins'
@@ -155,7 +195,8 @@ proc ::swept::surrogate::lookup3 {i1 i2 i3 blocks x1 x2 x3} {
 # INVx1 behaves as 1.35 fF (3 x 0.45, range 0.449..0.615); NAND3xp33 driving
 # NOR3xp33 A as 0.34 fF (range 0.31..0.51).
 proc ::swept::surrogate::net_load {nl data net dir {model paper}} {
-    set which [expr {$model eq "paper" ? $dir : "${dir}_min"}]
+    variable transfer_caps
+    set which [expr {$model eq "paper" || $transfer_caps eq "max" ? $dir : "${dir}_min"}]
     set c 0.0
     foreach ld [dict get $nl nets $net loads] {
         lassign $ld inst pin
@@ -186,8 +227,10 @@ proc ::swept::surrogate::gate {nl dcv data model inst pulses} {
         if {![dict exists $pulses $n]} continue
         set v0 [dict get $dcv $n]
         foreach pu [dict get $pulses $n] {
-            lappend ev [list [dict get $pu t_lead] $p [expr {!$v0}] [dict get $pu s_lead]]
-            lappend ev [list [dict get $pu t_trail] $p $v0 [dict get $pu s_trail]]
+            set fl_ [expr {[dict exists $pu fix_lead] ? [dict get $pu fix_lead] : {}}]
+            set ft_ [expr {[dict exists $pu fix_trail] ? [dict get $pu fix_trail] : {}}]
+            lappend ev [list [dict get $pu t_lead] $p [expr {!$v0}] [dict get $pu s_lead] $fl_ lead]
+            lappend ev [list [dict get $pu t_trail] $p $v0 [dict get $pu s_trail] $ft_ trail]
         }
     }
     set ev [lsort -real -index 0 $ev]
@@ -197,13 +240,14 @@ proc ::swept::surrogate::gate {nl dcv data model inst pulses} {
     set cur $out0
     set trans {}
     foreach e $ev {
-        lassign $e t p v s
+        lassign $e t p v s fix which
         dict set vals $p $v
         set o [::swept::netlist::eval_cell $d [lmap q $inputs {dict get $vals $q}]]
         if {$o != $cur} {
             set side [dict create]
             foreach q $inputs { if {$q ne $p} { dict set side $q [dict get $vals $q] } }
-            lappend trans [dict create t $t pin $p in_edge [expr {$v ? "rise" : "fall"}] slew $s side $side]
+            set fix [delay_fix $fix $which $cell $fl $p [expr {$o ? "rise" : "fall"}]]
+            lappend trans [dict create t $t pin $p in_edge [expr {$v ? "rise" : "fall"}] slew $s side $side fix $fix]
             set cur $o
         }
     }
@@ -221,9 +265,10 @@ proc ::swept::surrogate::gate {nl dcv data model inst pulses} {
         set sb [dict get $b slew]
         set cl [net_load $nl $data $onet $lead_dir $model]
         set ct [net_load $nl $data $onet $trail_dir $model]
-        set tp [lookup2 [dict get $arc_a tables cell_$lead_dir] $sa $cl]
+        set tp_tab [delay $arc_a cell_$lead_dir $sa $cl]
+        set tp [delay $arc_a cell_$lead_dir $sa $cl [dict get $a fix]]
         set s_lead [lookup2 [dict get $arc_a tables ${lead_dir}_transition] $sa $cl]
-        set d_tr [lookup2 [dict get $arc_b tables cell_$trail_dir] $sb $ct]
+        set d_tr [delay $arc_b cell_$trail_dir $sb $ct [dict get $b fix]]
         set s_trail [lookup2 [dict get $arc_b tables ${trail_dir}_transition] $sb $ct]
         set dt [expr {$d_tr - $tp}]
         set tau [expr {[dict get $b t] - [dict get $a t]}]
@@ -238,7 +283,7 @@ proc ::swept::surrogate::gate {nl dcv data model inst pulses} {
             set ld [dict get $sc loads]
             set wmin [::swept::interp::table2 $sl $ld [dict get $sarc wmin] $sa $cl]
             # The table's own trailing edge: same arc, same slew as the leading.
-            set dt_ref [expr {[lookup2 [dict get $arc_a tables cell_$trail_dir] $sa $ct] - $tp}]
+            set dt_ref [expr {[lookup2 [dict get $arc_a tables cell_$trail_dir] $sa $ct] - $tp_tab}]
             set ratios [dict get $sc ratios]
             if {$tau < $wmin} {
                 set w 0.0
@@ -327,11 +372,25 @@ proc ::swept::surrogate::strike_lookup {tab sr charge_fc c} {
     # Width: at the critical charge the node only touches VDD/2 (width 0);
     # between it and the table's first ratio the width is interpolated from 0.
     set wt [dict get $tab width]
-    set w [::swept::interp::table2 [concat 1.0 $sr] $loads [concat [list [lrepeat [llength $loads] 0.0]] $wt] $ratio $c]
+    # Along the charge ratio the tables bend hard (width rises like a square
+    # root just above the critical charge): monotone cubic there, linear in load.
+    set w [::swept::interp::table2_pchip [concat 1.0 $sr] $loads [concat [list [lrepeat [llength $loads] 0.0]] $wt] $ratio $c]
     set r [expr {max($ratio, [lindex $sr 0])}]
-    set sl [::swept::interp::table2 $sr $loads [dict get $tab lead] $r $c]
-    set st [::swept::interp::table2 $sr $loads [dict get $tab trail] $r $c]
-    return [dict merge $info [dict create width $w t_lead 0.0 s_lead $sl t_trail $w s_trail $st]]
+    foreach {v k} {sl lead st trail} {
+        set $v [::swept::interp::table2_pchip $sr $loads [dict get $tab $k] $r $c]
+    }
+    # Receiver-equivalent corrections, per receiver kind: cell -> {shift drive}.
+    set fl [dict create]
+    set ft [dict create]
+    dict for {rname rt} [dict get $tab receivers] {
+        foreach x {lead_shift lead_drive trail_shift trail_drive} {
+            set $x [::swept::interp::table2_pchip $sr $loads [dict get $rt $x] $r $c]
+        }
+        dict set fl $rname [list $lead_shift $lead_drive]
+        dict set ft $rname [list $trail_shift $trail_drive]
+    }
+    return [dict merge $info [dict create width $w t_lead 0.0 s_lead $sl t_trail $w s_trail $st \
+        fix_lead $fl fix_trail $ft]]
 }
 
 # --- the walk -------------------------------------------------------------------------
@@ -581,7 +640,7 @@ proc ::swept::surrogate::command {cmd arglist} {
     set us [expr {[clock microseconds] - $t0}]
     set head [list "propagate_set [dict get $nl file] top [dict get $nl top] corner $corner model $model\
 k [format %.3f [dict get $data [lindex [dict keys $data] 0] set k k]]" \
-        "site [dict get $site net]: [expr {$bywidth ? "[dict get $site polarity] pulse width [dict get $site width] ps, edge [dict get $site edge] ps (the first stage sees this edge)" : "strike [dict get $site strike] [dict get $site charge] fC (the first stage sees the struck output's edges from the strike table)"}]" \
+        "site [dict get $site net]: [expr {$bywidth ? "[dict get $site polarity] pulse width [dict get $site width] ps, edge [dict get $site edge] ps (the first stage sees this edge)" : "strike [dict get $site strike] [dict get $site charge] fC (the first stage sees the struck output's edges from the strike table, with their receiver-equivalent corrections)"}]" \
         "times in ps, loads in fF; width_in_ps is the pulse at the gate's inputs (VDD/2), width_ps at its output; surrogate time [expr {$us / 1000.0}] ms"]
     set text [tsv $rows $head]
     if {[info exists keys(-tsv)]} { ::swept::write_text $keys(-tsv) $text }

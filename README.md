@@ -237,7 +237,21 @@ through the same runner and cache, from single-stage decks
   the cell's own input capacitance; k = filter width / tp at each point;
 - the width transfer: output width at 1.02-5 times that edge;
 - strike to first width: the critical charge at those loads and the width
-  (and edge slews) of the struck output at 1.1-10 times it.
+  (and edge slews) of the struck output at 1.1-10 times it, read between
+  charges by monotone cubic interpolation (PCHIP: just above the critical
+  charge the width rises like a square root, where linear interpolation
+  missed fresh strike decks by up to 8.6 %);
+- how a gate reads a struck node: the node swings past the rail and
+  recovers along a slow tail, so a gate reading it responds unlike one
+  reading a ramp of the edge's slope.  Each strike-width deck carries a
+  reference receiver (INVx1 of the flavour, at fanouts 1 and 4, behind an
+  ideal buffer so the node keeps the table's load), and each struck edge
+  gets a receiver-equivalent correction: a receiver's delay is its table
+  delay plus `shift + (drive - 1) b C` (b: its table's slope in load).  The
+  trailing (tail) correction applies to every receiver; the leading
+  (overdrive) one only where the reading transistor switches the output
+  alone, as in an inverter (not through a NOR3's series pull-up, nor BUFx2's
+  inner stage).
 
 `write_set_tables FILE -corner C -flavour F` writes them as a Liberty-style
 file (its grammar, units and table layout, documented at the top of
@@ -279,18 +293,31 @@ back in ngspice from the same Verilog):
 
 | | paper | transfer |
 |---|---|---|
-| final width, wide trapezoids (120 with a pulse in both): median / worst / over 10 % | 2.4 % / 61.7 % / 37 | 2.1 % / 17.9 % / 4 |
-| final width, strikes (111 / 107): median / worst / over 10 % | 21.4 % / 67.1 % / 61 | 7.0 % / 74.7 % / 38 |
-| each stage fed the pulse ngspice measured at its input (>= 3 tp): median / worst | 0.9 % / 20.5 % | 0.4 % / 14.6 % |
+| final width, wide trapezoids (120 with a pulse in both): median / worst / over 10 % | 2.3 % / 61.7 % / 37 | 2.1 % / 17.9 % / 4 |
+| final width, strikes (107 / 111 with a pulse in both): median / worst / over 10 % | 8.5 % / 66.8 % / 50 | 3.9 % / 88.5 % / 11 |
+| the same before the receiver corrections (committed at d90fdff) | 21.4 % / 67.1 % / 61 | 7.0 % / 74.7 % / 38 |
+| each stage fed the pulse ngspice measured at its input (>= 3 tp): median / worst | 0.9 % / 20.5 % | 0.4 % / 14.5 % |
 | the same near the filtering edge (< 3 tp): median / worst | 4.47 / 55.66 ps | 1.66 / 37.94 ps |
-| stages filtered in ngspice but alive in the model | 1796 | 1169 |
+| stages filtered in ngspice but alive in the model | 1798 | 1179 |
 | Load3 broadening direction as ngspice (72 chains) | 72 | 72 |
+
+The strikes gained most from the receiver-equivalent corrections: in the R
+flavour the transfer model's final widths after a strike went from a median
+of 11.2 % (19 of 34 chains over 10 %) to 4.1 % (5 of 34).  The first stage
+after the struck node, which the tables had short by 1.6-5.2 ps in R at TT
+(up to 16 ps at 0.5 V), is now off by -0.4 to +4.0 ps at TT over R/L/SL (up
+to 9.6 ps at 0.5 V); INVx1 R TT Load1: 28.9 -> 32.1 ps in ngspice, 28.6 ->
+31.5 ps in the model, 28.5 -> 30.0 ps before.  Gates reading a struck node
+at charges and loads the tables never saw (`tests/set.test`, 60 widths each):
+median 1.0 % (INVx1), 2.3 % (NOR3xp33), 7.3 % (BUFx2) against 6.6, 5.8 and
+9.8 % without the corrections; the worst points (19-25 %, 4-6 qcrit with the
+node driven volts past the rail) are a row of `UNMET.md`.  The cone into a
+flop of `report_set_setup` now meets its 10 % at all three strike sites.
 
 k (`reports/k_fit.tsv`) is 1.14-1.29 over flavours, corners and supplies
 (1.25-1.29 at 0.5 V), against the paper's 1.1.  The narrow pulses are the
 models' limit: a pulse of 2 tp loses amplitude in a chain, which tables
-indexed by width and edge cannot see; the stage right after a strike
-broadens more than the delay tables say.  These figures are rows of
+indexed by width and edge cannot see.  These figures are rows of
 `UNMET.md`.  `make bench` adds `reports/bench_set.txt`: the surrogate against
 ngspice on the same chains, one core each.
 
@@ -390,10 +417,10 @@ came from, the effective setup 3 x T_SET (Hass/Gambles) and the flop's own
 characterised setup time beside it, then a one-line design summary.  Free
 inputs sit at 0 and flops hold 0 unless given.  On `tests/cases/acc8.v`
 synthesised by Yosys onto SWEPT's R library (104 sites, 9 flops) the report
-takes about 1 s, 0.12 s of it in the surrogate.  Against ngspice of a cone
-into a flop (`tests/cases/set_cone_R.v`, struck at three sites): -4.8 %,
--8.0 % and -10.8 % at D (the last, two stages after the strike, is a row of
-`UNMET.md`).
+takes about 1 s, 0.15 s of it in the surrogate.  Against ngspice of a cone
+into a flop (`tests/cases/set_cone_R.v`, struck at three sites with 5 fC):
+-2.8 %, +2.5 % and -5.9 % at D (before the receiver corrections -4.8, -8.0
+and -10.8 %).
 
 ## Accuracy (measured; details in `reports/`)
 
