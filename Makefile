@@ -22,7 +22,7 @@ export SWEPT_JOBS := $(JOBS)
 # Temporary files go under the caller's TMPDIR (abc in Yosys needs one set).
 export TMPDIR     ?= /tmp
 
-.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains balance release flops
+.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains balance release flops flop-lowv
 all: lib
 
 # --- set-up ---------------------------------------------------------------------
@@ -88,6 +88,13 @@ FLOP_FLAVOURS ?= R L SL
 flops: reports/flop_accuracy.txt
 reports/flop_accuracy.txt: $(BUILD)/deps.stamp scripts/flops.tcl $(SOURCES)
 	$(SWEPT) scripts/flops.tcl $(BUILD)/libs_flop $@ "$(FLOP_CORNERS)" "$(FLOP_FLAVOURS)"
+
+# One flavour at one reduced-supply corner (about an hour cold), checked
+# against fresh ngspice and appended to reports/flop_0p50V.txt.
+FLAVOUR ?= R
+CORNER  ?= TT_lv
+flop-lowv: $(BUILD)/deps.stamp
+	$(SWEPT) scripts/flop_lowv.tcl $(FLAVOUR) $(CORNER) reports/flop_0p50V.txt
 
 bench: $(BUILD)/deps.stamp
 	$(SWEPT) scripts/bench.tcl reports/bench.txt

@@ -489,10 +489,13 @@ is a stage and prints its time. On a fixed sample, from a cold cache:
   (cell_fall leaves the 10 % median against the shipped tables on every arc,
   cell_rise stays inside).
 
-Measured cold (a clean clone, empty `SWEPT_WORK`, `taskset -c 0,1`,
-`JOBS=2`): 278 tests in 37.4 min.  Stages: seq 704 s, set 592 s, faults
-333 s, badinput 198 s, balance 134 s, corners 102 s, qcrit 67 s, char 37 s,
-engine 26 s, setsetup 24 s, tools 14 s, runner 12 s, path 3 s.
+Measured cold (a clean clone of 034c595, empty `SWEPT_WORK`, `taskset -c
+0,1`, `JOBS=2`, on an 8-core machine whose other cores ran another job):
+283 tests in 27.4 min.  Stages: set 488 s, seq 442 s, faults 254 s,
+balance 130 s, badinput 126 s, corners 78 s, qcrit 41 s, char 25 s,
+engine 19 s, setsetup 19 s, runner 11 s, tools 10 s, path 2 s.  (The
+previous measurement, 278 tests in 37.4 min, was on another, slower
+machine.)
 
 `UNMET.md` is the one list of figures not met as asked, with bound, measured
 value, where and the measured reason; CI prints it on every run, tests read
