@@ -79,6 +79,19 @@ test setsetup-acc8 {report_set_setup on acc8 synthesised by Yosys onto SWEPT's R
     list [dict size [dict get $res flops]] [expr {$nsites > 20}] [expr {[dict get $res us] / 1e6 < 10}]
 } -result {9 1 1}
 
+test setsetup-acc32 {report_set_setup on a few hundred cells (acc32 synthesised by Yosys onto the same library): every flop reported, in seconds} -body {
+    set lib [file join $::ss_dir swept_R_TT_set.lib]
+    if {![file exists $lib]} { ::swept::libwrite::write $lib $::ss_keys TT }
+    set m [::swept::tools::yosys_map $lib [file join $::ss_cases acc32.v] acc32 $::ss_dir]
+    if {![dict get $m ok]} { error "yosys: [dict get $m errors] [dict get $m outside] [dict get $m internal]" }
+    set t0 [clock milliseconds]
+    set res [report_set_setup -verilog [dict get $m netlist] -top acc32 -corner TT -charge 5 -file [file join $::ss_dir acc32.txt]]
+    set s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    set nsites [llength [dict get $res sites]]
+    puts "acc32: $nsites sites, [dict size [dict get $res flops]] flops, report in $s s (surrogate [expr {[dict get $res us] / 1e6}] s)"
+    list [dict size [dict get $res flops]] [expr {$nsites >= 300}] [expr {$s < 30}]
+} -result {33 1 1}
+
 test setsetup-bad {a design without flops, an unknown -state flop} -body {
     list [catch {report_set_setup -verilog [file join $::ss_cases set_reconv_R.v] -top set_reconv_R -corner TT} m1] \
         [string match "*SSU-1*has no flip-flop*" $m1] \

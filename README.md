@@ -417,7 +417,9 @@ came from, the effective setup 3 x T_SET (Hass/Gambles) and the flop's own
 characterised setup time beside it, then a one-line design summary.  Free
 inputs sit at 0 and flops hold 0 unless given.  On `tests/cases/acc8.v`
 synthesised by Yosys onto SWEPT's R library (104 sites, 9 flops) the report
-takes about 1 s, 0.15 s of it in the surrogate.  Against ngspice of a cone
+takes about 1 s, 0.15 s of it in the surrogate; on `tests/cases/acc32.v`
+(398 sites, 33 flops, a few hundred cells) 3.9-4.4 s, about 2 s of it in the
+surrogate.  Against ngspice of a cone
 into a flop (`tests/cases/set_cone_R.v`, struck at three sites with 5 fC):
 -2.8 %, +2.5 % and -5.9 % at D (before the receiver corrections -4.8, -8.0
 and -10.8 %).
