@@ -22,11 +22,11 @@ from the kit's extracted netlists: delays, the critical charge under the
 default strike, and the SET tables of the surrogate. It writes
 `build/lib/swept_R_TT_0p70V_25C.lib` and `build/lib/swept_set_R_TT_0p70V_25C.set`,
 and beside them an accuracy report, the critical-charge TSV and a histogram
-picture. Delays and critical charge alone took about 1.3 min cold on 8 cores
-(3.6 min at `JOBS=4` on a machine loaded 11-13 on 8 cores, 3,724 delay decks
-and the critical-charge rounds). The SET tables add 21,843 decks (12,750 run
-when INVx1, INVx4, NAND3xp33 and NOR3xp33 were already cached): 7.4 min at
-`JOBS=6` on a machine loaded 8-10. A warm run takes seconds, because results
+picture. Measured cold on a fresh clone (empty work folder, `JOBS=4`,
+while other jobs used the machine's other four cores): 16.9 min in all;
+3,724 delay decks in 58 s, the critical charge (1,143 strike decks) in 47 s,
+and the SET tables 15.1 min (21,843 decks, of which 1,984 strike-width decks
+with their reference receivers). A warm run takes seconds, because results
 are cached by deck text.
 
 Other targets, run by hand. Times: "8 cores" is from earlier runs on an
