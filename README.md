@@ -314,6 +314,13 @@ median 1.0 % (INVx1), 2.3 % (NOR3xp33), 7.3 % (BUFx2) against 6.6, 5.8 and
 node driven volts past the rail) are a row of `UNMET.md`.  The cone into a
 flop of `report_set_setup` now meets its 10 % at all three strike sites.
 
+Near the filtering edge the transfer model errs on the side a designer can
+budget for: in all 53 chains where only one of the two carries a pulse to
+the end, it is the model that keeps it alive and ngspice that filters it
+(none the other way); it filtered 6 stages that ngspice kept, against 1,179
+the other way (the paper's model: 4 chains and 139 stages filtered that
+ngspice kept).
+
 k (`reports/k_fit.tsv`) is 1.14-1.29 over flavours, corners and supplies
 (1.25-1.29 at 0.5 V), against the paper's 1.1.  The narrow pulses are the
 models' limit: a pulse of 2 tp loses amplitude in a chain, which tables
