@@ -422,4 +422,25 @@ test set-bad-args {-width without -polarity, both -width and -strike} -body {
         [catch {propagate_set -verilog $v -top set_noninv_R -site a -width 30 -strike finfet7 -charge 3} m2] $m2
 } -match glob -result {1 {*-width needs -polarity*} 1 {*give either -width and -polarity*}}
 
+# The strike decks' reference receiver is SWEPT's, not the user's: with
+# only NAND2xp5 defined, char_run -what set characterises INVx1 for the
+# receiver, and neither write_lib nor a second char_run picks it up.
+test set-receiver-internal {a user who defines NAND2xp5 alone gets NAND2xp5 alone in the Liberty; the SET tables name INVx1 as the receiver} -body {
+    swept_fresh
+    ::swept::setchar::clear
+    define_strike finfet7
+    define_cell NAND2xp5 -flavour R
+    char_run -what set -corners TT
+    set lib [file join $::set_dir nand2_only.lib]
+    write_lib $lib -corner TT -flavour R
+    set f [open $lib]
+    set text [read $f]
+    close $f
+    set setf [file join $::set_dir nand2_only.set]
+    write_set_tables $setf -corner TT -flavour R
+    set back [::swept::settab::read $setf]
+    set rcv [lsort -unique [concat {*}[lmap s [dict get $back cells NAND2xp5_ASAP7_75t_R strikes] {dict keys [dict get $s receivers]}]]]
+    list [regexp -all {cell \(} $text] [string match *INVx1* $text] [dict keys [dict get $back cells]] $rcv [::swept::arcs::cell_keys]
+} -result {1 0 NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R/extracted}
+
 cleanupTests

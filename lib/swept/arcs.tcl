@@ -55,15 +55,33 @@ proc ::swept::arcs::define_cell {name flavour netlist edits {max_slew ""} {max_l
 
 # Keys of the combinational cells; with ALL 1, the flops too (seq.tcl).
 # Rooms that handle only combinational cells (delay arcs, critical charge,
-# SET tables, reports) call it without ALL.
+# SET tables, reports) call it without ALL.  Cells SWEPT defined for its own
+# use (define_internal) are never listed: they are not the user's.
 proc ::swept::arcs::cell_keys {{all 0}} {
     variable cells
     set out {}
     foreach k [lsort [array names cells]] {
         if {!$all && [dict exists $cells($k) seq]} continue
+        if {[dict exists $cells($k) internal]} continue
         lappend out $k
     }
     return $out
+}
+
+proc ::swept::arcs::defined {key} {
+    variable cells
+    return [info exists cells($key)]
+}
+
+# A cell SWEPT needs for its own measurements (the strike decks' reference
+# receiver), defined like the user's but kept out of cell_keys, so that
+# neither write_lib nor a later char_run picks it up.  A define_cell of the
+# same cell by the user makes it theirs.
+proc ::swept::arcs::define_internal {name flavour} {
+    variable cells
+    set key [define_cell $name $flavour extracted {}]
+    dict set cells($key) internal 1
+    return $key
 }
 
 proc ::swept::arcs::cell {key} {

@@ -550,9 +550,9 @@ proc ::swept::setchar::receivers {keys corners} {
     set out [dict create]
     foreach fl [lsort -unique [lmap k $keys {dict get [::swept::arcs::cell $k] flavour}]] {
         set rk [::swept::arcs::full_name $receiver_kind $fl]/extracted
-        if {$rk ni [::swept::arcs::cell_keys 1]} {
-            ::swept::info_msg "set: defining $receiver_kind ($fl), the strike decks' reference receiver"
-            ::swept::arcs::define_cell $receiver_kind $fl extracted {}
+        if {![::swept::arcs::defined $rk]} {
+            ::swept::info_msg "set: characterising $receiver_kind ($fl), the strike decks' reference receiver (not written to your libraries)"
+            ::swept::arcs::define_internal $receiver_kind $fl
         }
         set need [lmap c $corners {expr {[catch {::swept::arcs::result $rk $c}] ? $c : [continue]}}]
         if {[llength $need]} { ::swept::arcs::char_run $need [list $rk] }

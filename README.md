@@ -245,7 +245,8 @@ through the same runner and cache, from single-stage decks
   recovers along a slow tail, so a gate reading it responds unlike one
   reading a ramp of the edge's slope.  Each strike-width deck carries a
   reference receiver (INVx1 of the flavour, at fanouts 1 and 4, behind an
-  ideal buffer so the node keeps the table's load), and each struck edge
+  ideal buffer so the node keeps the table's load; SWEPT characterises it
+  when you have not defined it, and keeps it out of your libraries), and each struck edge
   gets a receiver-equivalent correction: a receiver's delay is its table
   delay plus `shift + (drive - 1) b C` (b: its table's slope in load).  The
   trailing (tail) correction applies to every receiver; the leading
