@@ -37,20 +37,7 @@ foreach c $corners {
         write_lib $path -corner $c -flavour $flavour
         set msgs [check_lib_sta $path]
         lappend L [format "  %-32s OpenSTA: %s" [file tail $path] [expr {[llength $msgs] ? [join $msgs {; }] : "no warnings"}]]
-        set res [::swept::arcs::result DFFHQNx1_ASAP7_75t_$flavour/extracted $c]
-        lappend L [format "    relaxed timing: clock-to-output changes by %.3f %% with the relaxed time doubled" \
-            [expr {100 * [::swept::seq::relax_check DFFHQNx1_ASAP7_75t_$flavour/extracted $c]}]]
-        dict for {k l} [::swept::seq::run_counts $res] {
-            lappend L [format "    runs per %-15s point: mean %.1f, min %d, max %d over %d points (+1 relaxed deck each)" $k \
-                [expr {[::tcl::mathop::+ {*}$l] / double([llength $l])}] [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] [llength $l]]
-        }
-        foreach type {setup hold} {
-            foreach de {rise fall} {
-                set v [concat {*}[dict get $res constraints $type $de]]
-                lappend L [format "    %-5s D %-4s: %7.2f .. %7.2f %s" $type $de [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v] \
-                    [regsub {^1} [dict get $res cond time_unit] ""]]
-            }
-        }
+        lappend L {*}[::swept::seq::report_lines DFFHQNx1_ASAP7_75t_$flavour/extracted $c]
     }
 }
 set text "Flip-flop DFFHQNx1 with the ten combinational kinds: [join $flavours /] at [join $corners {, }], full grids\n"

@@ -347,6 +347,16 @@ proc ::swept::arcs::result {key corner} {
     return $results($key,$corner)
 }
 
+# Largest input-pin capacitance (Liberty max, library units) in a cell's
+# characterisation result RES.
+proc ::swept::arcs::max_cap {res} {
+    set m 0.0
+    dict for {pin d} [dict get $res caps] {
+        dict for {edge v} $d { set m [expr {max($m, [lindex $v 0])}] }
+    }
+    return $m
+}
+
 proc ::swept::arcs::result_keys {} {
     variable results
     return [lsort [array names results]]

@@ -53,15 +53,6 @@ proc ::swept::balance::lookup {g tab s l} {
     ::swept::interp::table2 [dict get $g index_1] [dict get $g index_2] $tab $s $l
 }
 
-# Largest input capacitance of a characterised cell (Liberty max).
-proc ::swept::balance::cin {res} {
-    set m 0.0
-    dict for {pin d} [dict get $res caps] {
-        dict for {e v} $d { set m [expr {max($m, [lindex $v 0])}] }
-    }
-    return $m
-}
-
 # One row per cell: the measured arc with the largest |dt| at the operating
 # point.  Returns dict with kind flavour name arc pin when sense slew load
 # tp_lh tp_hl dt worst worst_at broadens.
@@ -70,7 +61,7 @@ proc ::swept::balance::cell_row {key corner} {
     set res [::swept::arcs::result $key $corner]
     set g [dict get $res grid]
     set cell [dict get $res cell]
-    set load [expr {$fanout * [cin $res]}]
+    set load [expr {$fanout * [::swept::arcs::max_cap $res]}]
     set best {}
     foreach arc [dict get $res arcs] {
         if {[dict get $arc default]} continue

@@ -1728,6 +1728,27 @@ proc ::swept::seq::run_counts {res} {
     return $out
 }
 
+# The lines a flop report gives per library (scripts/flops.tcl and
+# scripts/flop_lowv.tcl): the relaxed-timing check, decks per searched point,
+# and the range of each constraint table.
+proc ::swept::seq::report_lines {key corner} {
+    set res [::swept::arcs::result $key $corner]
+    set unit [regsub {^1} [dict get $res cond time_unit] ""]
+    set L [list [format "    relaxed timing: clock-to-output changes by %.3f %% with the relaxed time doubled" \
+        [expr {100 * [relax_check $key $corner]}]]]
+    dict for {k l} [run_counts $res] {
+        lappend L [format "    runs per %-15s point: mean %.1f, min %d, max %d over %d points (+1 relaxed deck each)" $k \
+            [expr {[::tcl::mathop::+ {*}$l] / double([llength $l])}] [tcl::mathfunc::min {*}$l] [tcl::mathfunc::max {*}$l] [llength $l]]
+    }
+    foreach type {setup hold} {
+        foreach de {rise fall} {
+            set v [concat {*}[dict get $res constraints $type $de]]
+            lappend L [format "    %-5s D %-4s: %7.2f .. %7.2f %s" $type $de [tcl::mathfunc::min {*}$v] [tcl::mathfunc::max {*}$v] $unit]
+        }
+    }
+    return $L
+}
+
 # Playback of found constraints: fresh decks DELTA (seconds) either side of
 # the value written for each setup/hold point chosen by PICK (a list of
 # {type d_edge d_index clk_index}); the flop must fail the push-out

@@ -82,12 +82,7 @@ proc ::swept::setchar::slews {corner} {
 
 # Largest input-pin capacitance of a characterised cell (library units).
 proc ::swept::setchar::cin {key corner} {
-    set res [::swept::arcs::result $key $corner]
-    set m 0.0
-    dict for {pin d} [dict get $res caps] {
-        dict for {edge v} $d { set m [expr {max($m, [lindex $v 0])}] }
-    }
-    return $m
+    return [::swept::arcs::max_cap [::swept::arcs::result $key $corner]]
 }
 
 proc ::swept::setchar::loads {key corner} {
