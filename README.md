@@ -398,7 +398,8 @@ fresh ngspice: off-grid 48 values each, medians 0.28-0.33 %, worst -1.05 %;
 the same two register paths +1.4 % to +6.9 %.  The other six (SL; L at FF; SS)
 at 0.5 V come from `make libs-all SWEPT_FLOPS=1` and are not measured yet
 (a row of `UNMET.md`).  The flop's 4x4/3x3 CI subset took
-692 s cold at 2 cores (most of the seq.test stage).
+411 s cold at 2 cores in the CI run measured below (692 s on the slower
+machine before; most of the seq.test stage).
 
 ## Balance: which cells broaden pulses
 
