@@ -391,13 +391,13 @@ Against fresh ngspice (tests/seq.test, R at TT, every CI run): off-grid
 clock-to-output and transition, 36 values, median 0.43 %, worst -0.88 %;
 register-to-register paths timed by OpenSTA against ngspice of the same path,
 +4.1 % to +6.6 % on two paths of 4 and 6 cells, both launch edges, with the
-setup check using the flop's own table.  At 0.5 V there is no shipped reference; R at TT and FF 0.5 V and L at TT
-0.5 V (`reports/flop_0p50V.txt`, full grids; R FF 53.8 min cold at 6
-processes, L TT 37.6 min at 7, 8.0-8.9 decks per setup/hold point) against
-fresh ngspice: off-grid 48 values each, medians 0.28-0.33 %, worst -1.05 %;
-the same two register paths +1.4 % to +6.9 %.  The other six (SL; L at FF; SS)
-at 0.5 V come from `make libs-all SWEPT_FLOPS=1` and are not measured yet
-(a row of `UNMET.md`).  The flop's 4x4/3x3 CI subset took
+setup check using the flop's own table.  At 0.5 V there is no shipped reference; R, L and SL
+at TT and FF 0.5 V (`reports/flop_0p50V.txt`, full grids; `make flop-lowv
+FLAVOUR=SL CORNER=FF_lv` adds one, 45-67 min cold at 3-4 processes, 7.5-8.9
+decks per setup/hold point) against fresh ngspice: off-grid 48 values each,
+medians 0.28-0.35 %, worst -1.14 %; the same two register paths +1.4 % to
++6.9 %.  The three at SS 0.5 V come from `make libs-all SWEPT_FLOPS=1` and
+are not measured yet (a row of `UNMET.md`).  The flop's 4x4/3x3 CI subset took
 411 s cold at 2 cores in the CI run measured below (692 s on the slower
 machine before; most of the seq.test stage).
 
