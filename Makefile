@@ -22,7 +22,7 @@ export SWEPT_JOBS := $(JOBS)
 # Temporary files go under the caller's TMPDIR (abc in Yosys needs one set).
 export TMPDIR     ?= /tmp
 
-.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains balance release flops flop-lowv
+.PHONY: all lib test samples libs-all report-full report-corners qcrit-check bench refs deps clean set-chains balance release flops flop-lowv csmsim
 all: lib
 
 # --- set-up ---------------------------------------------------------------------
@@ -31,6 +31,13 @@ $(BUILD)/deps.stamp: scripts/install_deps.sh
 	@mkdir -p $(BUILD)
 	scripts/install_deps.sh
 	@touch $@
+
+# The CSM gate-level integrator (src/csmsim.c), C99 with libm only.
+CSMSIM := $(BUILD)/bin/csmsim
+csmsim: $(CSMSIM)
+$(CSMSIM): src/csmsim.c
+	@mkdir -p $(dir $@)
+	$(CC) -O2 -std=c99 -Wall -o $@ $< -lm
 
 # --- main job: characterise the default sample and write its Liberty -----------
 lib: $(BUILD)/lib/swept_R_$(CORNER_TAG).lib

@@ -60,6 +60,8 @@ proc ::swept_fresh {} {
     # Whoever starts afresh invalidates the CI sample's memo: its cells are gone.
     unset -nocomplain ::swept_ci_libs_memo
     ::swept::arcs::clear_cells
+    # (stage tables are keyed by cell name: a planted fault redefines a cell)
+    ::swept::csm::clear
     ::swept::kit::clear_corners
     ::swept::qcrit::clear
     ::swept::runner::reset_stats

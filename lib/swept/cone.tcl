@@ -12,6 +12,34 @@ namespace eval ::swept::cone {
 # SPICE node name of a net (Verilog names may hold [ ] . \ etc.).
 proc ::swept::cone::node {index} { return "w$index" }
 
+# Window after the stimulus (library time units): an upper bound on the
+# cone's path delay from NET, every stage at its slowest arc under the
+# slowest edge of the SET sweeps.  Shared by the playback and the waveform
+# model, so that both look at the same span.
+proc ::swept::cone::window {nl net data corner} {
+    set insts [dict get $nl insts]
+    set smax [lindex [::swept::setchar::slews $corner] end]
+    set arr [dict create $net 0.0]
+    foreach inst [::swept::netlist::cone $nl $net] {
+        set d [dict get $insts $inst]
+        set a 0.0
+        foreach p [dict get $d inputs] {
+            set n [dict get $d pins $p]
+            if {[dict exists $arr $n]} { set a [expr {max($a, [dict get $arr $n])}] }
+        }
+        set fl [dict get $d flavour]
+        set cl [expr {max([::swept::surrogate::net_load $nl $data [dict get $d out_net] rise], [::swept::surrogate::net_load $nl $data [dict get $d out_net] fall])}]
+        set dm 0.0
+        dict for {k arc} [dict get $data $fl lib [dict get $d type] arcs] {
+            foreach kind {cell_rise cell_fall} {
+                set dm [expr {max($dm, [::swept::surrogate::lookup2 [dict get $arc tables $kind] $smax $cl])}]
+            }
+        }
+        dict set arr [dict get $d out_net] [expr {$a + $dm}]
+    }
+    return [tcl::mathfunc::max {*}[dict values $arr]]
+}
+
 # Rendered deck as a runner job.  SITE as for the surrogate; DCV: DC values.
 proc ::swept::cone::job {nl dcv site corner data} {
     variable max_cross
@@ -90,31 +118,10 @@ proc ::swept::cone::job {nl dcv site corner data} {
         set tmax [expr {min($taur / 10.0, 0.25e-12)}]
         set span [expr {25 * $tauf}]
     }
-    # Window: an upper bound on the cone's path delay (every stage at its
-    # slowest arc, under the slowest edge of the SET sweeps) after the pulse.
-    set smax [lindex [::swept::setchar::slews $corner] end]
-    set arr [dict create $net 0.0]
-    set cone [::swept::netlist::cone $nl $net]
-    foreach inst $cone {
-        set d [dict get $insts $inst]
-        set a 0.0
-        foreach p [dict get $d inputs] {
-            set n [dict get $d pins $p]
-            if {[dict exists $arr $n]} { set a [expr {max($a, [dict get $arr $n])}] }
-        }
-        set fl [dict get $d flavour]
-        set cl [expr {max([::swept::surrogate::net_load $nl $data [dict get $d out_net] rise], [::swept::surrogate::net_load $nl $data [dict get $d out_net] fall])}]
-        set dm 0.0
-        dict for {k arc} [dict get $data $fl lib [dict get $d type] arcs] {
-            foreach kind {cell_rise cell_fall} {
-                set dm [expr {max($dm, [::swept::surrogate::lookup2 [dict get $arc tables $kind] $smax $cl])}]
-            }
-        }
-        dict set arr [dict get $d out_net] [expr {$a + $dm}]
-    }
-    set bound [tcl::mathfunc::max {*}[dict values $arr]]
+    set bound [window $nl $net $data $corner]
     set tstop [expr {$t_start + $span + 2.0 * $bound * $ts + 100e-12}]
     # Measurements: the site and every net of the cone.
+    set cone [::swept::netlist::cone $nl $net]
     set mnets [concat [list $net] [lmap i $cone {dict get $insts $i out_net}]]
     set vh [$num [expr {$vdd / 2.0}]]
     set dcm {}
@@ -227,7 +234,7 @@ proc ::swept::cone::table {res} {
 
 ::swept::define_cmd_args check_set {-verilog file -top module -corner name -site net\
     (-width ps -polarity rise|fall [-edge ps] | -strike name -charge fC) [-values {net 0|1 ...}]\
-    [-model paper|transfer] [-tsv file]}
+    [-model paper|transfer|waveform] [-tsv file]}
 proc check_set {args} {
     set res [::swept::surrogate::command check_set $args]
     set res [::swept::cone::compare $res]

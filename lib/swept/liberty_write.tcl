@@ -20,7 +20,7 @@ proc ::swept::libwrite::lib_name {flavour corner {netlist extracted}} {
     return "swept_${flavour}_[dict get $corner models]_[vtag [dict get $corner vdd]]_[format %g $tt]C$suffix"
 }
 
-proc ::swept::libwrite::header {name corner cond templates netlist flavour {qcrit 0}} {
+proc ::swept::libwrite::header {name corner cond templates netlist flavour {qcrit 0} {ccsn 0}} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set oc "PVT_[vtag $vdd]_[format %g $temp]C"
@@ -66,6 +66,7 @@ proc ::swept::libwrite::header {name corner cond templates netlist flavour {qcri
         set maxslew [expr {max($maxslew, [tcl::mathfunc::max {*}[dict get $t index_1]])}]
     }
     lappend L "  default_max_transition : [fmt $maxslew];"
+    if {$ccsn} { lappend L {*}[::swept::ccsn::header_lines] }
     if {$qcrit} {
         # SWEPT's critical charge: a user group on the output pin, one per
         # (strike, struck state, input state, load).  OpenSTA reads it
@@ -97,7 +98,7 @@ proc ::swept::libwrite::table {kind tpl grid rows indent} {
     return $L
 }
 
-proc ::swept::libwrite::cell_fragment {res {qres {}}} {
+proc ::swept::libwrite::cell_fragment {res {qres {}} {ccsn 0}} {
     set cell [dict get $res cell]
     set info [dict get $cell info]
     set grid [dict get $res grid]
@@ -125,6 +126,9 @@ proc ::swept::libwrite::cell_fragment {res {qres {}}} {
         lappend L "      fall_capacitance : [fmt $fmax];"
         lappend L "      fall_capacitance_range ([fmt $fmin], [fmt $fmax]);"
         lappend L "      max_transition : [fmt $maxslew];"
+        if {$ccsn} {
+            lappend L {*}[::swept::ccsn::pin_lines [dict get $cell name] $pin [dict get $res cond name] [dict get $res cond cap_scale] "      "]
+        }
         lappend L "    \}"
     }
     set out [dict get $info output]
@@ -172,7 +176,7 @@ proc ::swept::libwrite::cell_fragment {res {qres {}}} {
 
 # Write the fragments of one library into PARTS (header.lib, cells/*.lib),
 # then let make merge them into FILE.
-proc ::swept::libwrite::write {file keys corner_name} {
+proc ::swept::libwrite::write {file keys corner_name {ccsn 0}} {
     if {![llength $keys]} {
         ::swept::fail LIBW-1 "write_lib $file: no characterised cells to write"
     }
@@ -210,12 +214,12 @@ proc ::swept::libwrite::write {file keys corner_name} {
         if {[dict exists $res seq]} {
             puts -nonewline $f [::swept::seq::cell_fragment $res]
         } else {
-            puts -nonewline $f [cell_fragment $res $qres]
+            puts -nonewline $f [cell_fragment $res $qres $ccsn]
         }
         close $f
     }
     set f [open [file join $parts header.lib] w]
-    puts -nonewline $f [header $name $corner $cond $templates $netlist $flavour $has_qcrit]
+    puts -nonewline $f [header $name $corner $cond $templates $netlist $flavour $has_qcrit $ccsn]
     close $f
     merge $parts $file
     file delete -force $parts

@@ -398,6 +398,19 @@ proc ::swept::runner::collect {key job dir status} {
         return [list "deck '[dict get $job name]'$how ([file join $dir deck.sp]): [join $probs {; }]" $retry]
     }
     set vals [dict create]
+    # Data files the deck writes itself (tables from .control loops): each
+    # stored whole as the value file:NAME, a list of numbers.
+    if {[dict exists $job files]} {
+        foreach fn [dict get $job files] {
+            set fp [file join $dir $fn]
+            if {![file readable $fp]} {
+                return [list "deck '[dict get $job name]' ([file join $dir deck.sp]): data file $fn missing" 0]
+            }
+            set h [open $fp r]
+            dict set vals file:$fn [regexp -all -inline {\S+} [read $h]]
+            close $h
+        }
+    }
     foreach m [dict get $job expect] {
         dict set vals [string tolower $m] [dict get $parsed values [string tolower $m]]
     }

@@ -85,6 +85,7 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
     set jobs {}
     set kfits [dict create]
     set us 0
+    set wus 0
     set st0 [::swept::runner::stats]
     foreach fl $flavours {
         foreach corner $corners {
@@ -98,6 +99,8 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
                         vdd [dict get [::swept::kit::corner $corner] vdd] stim [dict get $s stim] pol [dict get $s pol] \
                         site [dict get $s site] nets [chain_nets $nl] nl $nl data $data]
                     foreach model $::swept::surrogate::models {
+                        # (the waveform model runs all cases of a corner at once, below)
+                        if {$model eq "waveform"} continue
                         set t [clock microseconds]
                         set rows [::swept::surrogate::propagate $nl [dict get $s dcv] $data $model [dict get $s site]]
                         incr us [expr {[clock microseconds] - $t}]
@@ -112,6 +115,30 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
             }
         }
     }
+    # The waveform model: every case of a corner in one csmsim run, after one
+    # pool of stage-table decks.
+    set wdecks [::swept::runner::stats]
+    set byc [dict create]
+    set i 0
+    foreach c $cases {
+        dict lappend byc [dict get $c corner] $i
+        incr i
+    }
+    dict for {corner idxs} $byc {
+        set wc [lmap i $idxs {
+            set c [lindex $cases $i]
+            list [dict get $c nl] [dict get $c dcv] [dict get $c site] [dict get $c data]
+        }]
+        ::swept::wave::prepare $wc $corner
+        set t [clock microseconds]
+        set sims [::swept::wave::simulate $wc $corner {}]
+        incr wus [expr {[clock microseconds] - $t}]
+        foreach i $idxs sim $sims w $wc {
+            set c [lindex $cases $i]
+            dict set c rows_waveform [::swept::wave::rows [lindex $w 0] [lindex $w 1] [lindex $w 2] $sim]
+            lset cases $i $c
+        }
+    }
     set st1 [::swept::runner::stats]
     set meas [::swept::runner::run $jobs "SET chain playback"]
     set out {}
@@ -121,7 +148,8 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
         lappend out $c
     }
     set st2 [::swept::runner::stats]
-    return [dict create cases $out k $kfits surrogate_us $us playback_decks [llength $jobs] \
+    return [dict create cases $out k $kfits surrogate_us $us waveform_us $wus playback_decks [llength $jobs] \
+        csm_decks [expr {[dict get $st1 decks] - [dict get $wdecks decks]}] \
         char_decks [expr {[dict get $st1 decks] - [dict get $st0 decks]}] \
         char_runs [expr {[dict get $st1 ngspice_runs] - [dict get $st0 ngspice_runs]}] \
         playback_runs [expr {[dict get $st2 ngspice_runs] - [dict get $st1 ngspice_runs]}]]
@@ -132,8 +160,10 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
 proc ::swept::setproof::stage_rows {c} {
     set byp [dict create]
     set byt [dict create]
+    set byw [dict create]
     foreach r [dict get $c rows_paper] { dict set byp [dict get $r net] $r }
     foreach r [dict get $c rows_transfer] { dict set byt [dict get $r net] $r }
+    foreach r [dict get $c rows_waveform] { dict set byw [dict get $r net] $r }
     set out {}
     foreach n [dict get $c nets] {
         if {![dict exists $byp $n]} continue
@@ -142,7 +172,8 @@ proc ::swept::setproof::stage_rows {c} {
         lappend out [dict create net $n stage [dict get $p stage] cell [dict get $p cell] \
             region [dict get $p region] region_transfer [dict get $t region] \
             w_in_paper [dict get $p width_in_ps] w_in_transfer [dict get $t width_in_ps] \
-            w_sim [dict get $c sim $n width] w_paper [dict get $p width_ps] w_transfer [dict get $t width_ps]]
+            w_sim [dict get $c sim $n width] w_paper [dict get $p width_ps] w_transfer [dict get $t width_ps] \
+            w_waveform [dict get $byw $n width_ps] peak_waveform [dict get $byw $n peak_v]]
     }
     return $out
 }
@@ -152,13 +183,15 @@ proc ::swept::setproof::chains_tsv {res} {
     lappend L "# SET chains: surrogate (paper model = width_model_ps; SWEPT's transfer model = width_transfer_ps) vs ngspice"
     lappend L "# playback of the same netlist (width_sim_ps); widths at VDD/2 in ps, 0 = filtered.  stimulus: wide/narrow"
     lappend L "# trapezoid at the input (6 / 2 x the first stage's tp, edge 5 ps) or strike (finfet7, 3 x qcrit at n1)."
-    lappend L [join {chain flavour corner vdd polarity stimulus stage net cell region width_sim_ps width_model_ps width_transfer_ps region_transfer} \t]
+    lappend L "# width_waveform_ps: the waveform model (per-stage current sources integrated in time); peak_waveform_v its"
+    lappend L "# largest excursion of the net from its DC value (V)."
+    lappend L [join {chain flavour corner vdd polarity stimulus stage net cell region width_sim_ps width_model_ps width_transfer_ps region_transfer width_waveform_ps peak_waveform_v} \t]
     foreach c [dict get $res cases] {
         foreach r [stage_rows $c] {
             lappend L [join [list [dict get $c chain] [dict get $c flavour] [dict get $c corner] [format %.2f [dict get $c vdd]] \
                 [dict get $c pol] [dict get $c stim] [dict get $r stage] [dict get $r net] [dict get $r cell] [dict get $r region] \
                 [format %.2f [dict get $r w_sim]] [format %.2f [dict get $r w_paper]] [format %.2f [dict get $r w_transfer]] \
-                [dict get $r region_transfer]] \t]
+                [dict get $r region_transfer] [format %.2f [dict get $r w_waveform]] [format %.3f [dict get $r peak_waveform]]] \t]
         }
     }
     return "[join $L \n]\n"
@@ -199,6 +232,10 @@ proc ::swept::setproof::errors {cases model {near 3.0}} {
         set rows [dict get $c rows_$model]
         set byn [dict create]
         foreach r $rows { dict set byn [dict get $r net] $r }
+        # The stage's tp (from its delay tables, as the paper model reads
+        # it) decides what is near the edge, for every model alike.
+        set tpof [dict create]
+        foreach r [dict get $c rows_paper] { dict set tpof [dict get $r net] [dict get $r tp_ps] }
         set last ""
         foreach n [dict get $c nets] {
             if {![dict exists $byn $n]} continue
@@ -207,7 +244,7 @@ proc ::swept::setproof::errors {cases model {near 3.0}} {
             set wm [dict get $r width_ps]
             set ws [dict get $c sim $n width]
             dict incr regions [dict get $r region]
-            set tp [dict get $r tp_ps]
+            set tp [dict get $tpof $n]
             set where "[dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol] [dict get $c stim] $n"
             if {$wm == 0 && $ws > 0} { incr filt_model; set last [list $wm $ws $where $tp]; continue }
             if {$ws == 0 && $wm > 0} { incr filt_sim; set last [list $wm $ws $where $tp]; continue }
@@ -330,7 +367,8 @@ proc ::swept::setproof::summary {res} {
     set cases [dict get $res cases]
     set L {}
     lappend L "SET chains: [llength $cases] cases ([dict get $res playback_decks] ngspice playback decks),\
-[dict get $res char_decks] characterisation decks ([dict get $res char_runs] run now); surrogate [format %.1f [expr {[dict get $res surrogate_us] / 1000.0}]] ms for all cases and both models"
+[dict get $res char_decks] characterisation decks ([dict get $res char_runs] run now, [dict get $res csm_decks] of them stage-table decks of the waveform model);\
+edge models [format %.1f [expr {[dict get $res surrogate_us] / 1000.0}]] ms for all cases, waveform model [format %.1f [expr {[dict get $res waveform_us] / 1000.0}]] ms"
     foreach model $::swept::surrogate::models {
         set e [errors $cases $model]
         lappend L "model $model:"
@@ -348,6 +386,12 @@ proc ::swept::setproof::summary {res} {
         foreach m [dict get $e final_miss] { lappend L "    filtered in one only: $m" }
         lappend L "  filtered by the model but alive in ngspice: [dict get $e filtered_by_model_only] stage(s); filtered in ngspice but alive in the model: [dict get $e filtered_in_sim_only]"
         lappend L "  paper regions of the stages: [join [lmap {k v} [dict get $e regions] {string cat $k " " $v}] {, }]"
+        if {$model eq "waveform"} {
+            lappend L "  (stage-local errors: not for the waveform model, which carries the waveform between stages, not a width)"
+            lassign [direction $cases $model] ag dis bad
+            lappend L "  Load3 broadening direction (wide pulses): $ag agree with ngspice, $dis disagree[expr {$dis ? ": [join $bad {; }]" : ""}]"
+            continue
+        }
         set le [local_errors $cases $model]
         lappend L [format "  stage-local (each stage fed the pulse ngspice measured at its input): %d points, median |error| %.1f %%, worst %+.1f %% (%s)" \
             [dict get $le n] [expr {100 * [dict get $le median]}] [expr {100 * [dict get $le worst e]}] [dict get $le worst where]]
@@ -390,11 +434,11 @@ proc ::swept::setproof::plot {res png} {
         set dat $base.$i.dat
         set f [open $dat w]
         foreach r [stage_rows $c] {
-            puts $f "[dict get $r stage] [dict get $r w_sim] [dict get $r w_paper] [dict get $r w_transfer]"
+            puts $f "[dict get $r stage] [dict get $r w_sim] [dict get $r w_paper] [dict get $r w_transfer] [dict get $r w_waveform]"
         }
         close $f
         lappend L "set title '$want: [dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol] pulse'"
-        lappend L "plot '$dat' using 1:2 with linespoints pt 7 lw 2 title 'ngspice', '$dat' using 1:3 with lines lw 2 title 'paper model', '$dat' using 1:4 with lines lw 2 dt 2 title 'transfer model'"
+        lappend L "plot '$dat' using 1:2 with linespoints pt 7 lw 2 title 'ngspice', '$dat' using 1:3 with lines lw 2 title 'paper model', '$dat' using 1:4 with lines lw 2 dt 2 title 'transfer model', '$dat' using 1:5 with lines lw 2 dt 3 title 'waveform model'"
         incr i
     }
     lappend L "unset multiplot"

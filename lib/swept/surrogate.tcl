@@ -30,7 +30,9 @@
 # corrections, and the gates' own output edges, take the tables as they are.
 
 namespace eval ::swept::surrogate {
-    variable models {paper transfer}
+    # waveform: the per-stage current-source model integrated in time
+    # (wave.tcl); paper and transfer carry two edges per pulse.
+    variable models {paper transfer waveform}
     # Which end of the receivers' capacitance range the transfer model loads
     # a net with (see net_load).
     variable transfer_caps min
@@ -399,6 +401,9 @@ proc ::swept::surrogate::strike_lookup {tab sr charge_fc c} {
 # width/polarity/edge (a primary input) or strike/charge (a cell output).
 # Returns a list of row dicts, one per net of the cone (the site first).
 proc ::swept::surrogate::propagate {nl dcv data model site} {
+    if {$model eq "waveform"} {
+        return [::swept::wave::propagate $nl $dcv $data $site [corner_of $data]]
+    }
     set net [dict get $site net]
     set drv [dict get $nl nets $net driver]
     set pulses [dict create]
@@ -481,9 +486,15 @@ proc ::swept::surrogate::propagate {nl dcv data model site} {
     return $rows
 }
 
-# TSV text of ROWS.
+# The corner the data were prepared at.
+proc ::swept::surrogate::corner_of {data} {
+    dict for {fl d} $data { return [dict get $d corner] }
+}
+
+# TSV text of ROWS (peak_v: the waveform model's largest excursion of the
+# net from its DC value, V; "-" in the edge models).
 proc ::swept::surrogate::tsv {rows {comment {}}} {
-    set cols {net cell stage polarity region tp_ps dt_ps width_in_ps width_ps t_lead_ps s_lead_ps s_trail_ps load_ff pulses}
+    set cols {net cell stage polarity region tp_ps dt_ps width_in_ps width_ps t_lead_ps s_lead_ps s_trail_ps load_ff pulses peak_v}
     set L {}
     foreach c $comment { lappend L "# $c" }
     lappend L [join $cols \t]
@@ -557,6 +568,7 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
         }
     }
     set data [load $files]
+    dict for {fl d} $data { dict set data $fl corner $corner }
     file delete -force $dir
     return $data
 }
@@ -565,7 +577,7 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
 
 ::swept::define_cmd_args propagate_set {-verilog file -top module -corner name -site net\
     (-width ps -polarity rise|fall [-edge ps] | -strike name -charge fC) [-values {net 0|1 ...}]\
-    [-model paper|transfer] [-tsv file]}
+    [-model paper|transfer|waveform] [-tsv file]}
 proc propagate_set {args} {
     set res [::swept::surrogate::command propagate_set $args]
     puts -nonewline [dict get $res text]
@@ -634,13 +646,18 @@ proc ::swept::surrogate::command {cmd arglist} {
         set strikes [list $keys(-strike)]
     }
     set dcv [::swept::netlist::dc $nl $vals]
-    set data [prepare $nl $corner $strikes]
+    # The waveform model needs no SET tables: delays (for pin loads and the
+    # window) and its own stage tables.
+    set wave [expr {$model eq "waveform"}]
+    set data [prepare $nl $corner $strikes [expr {!$wave}]]
+    if {$wave} { ::swept::wave::prepare [list [list $nl $dcv $site]] $corner }
     set t0 [clock microseconds]
     set rows [propagate $nl $dcv $data $model $site]
     set us [expr {[clock microseconds] - $t0}]
+    set fl0 [lindex [dict keys $data] 0]
     set head [list "propagate_set [dict get $nl file] top [dict get $nl top] corner $corner model $model\
-k [format %.3f [dict get $data [lindex [dict keys $data] 0] set k k]]" \
-        "site [dict get $site net]: [expr {$bywidth ? "[dict get $site polarity] pulse width [dict get $site width] ps, edge [dict get $site edge] ps (the first stage sees this edge)" : "strike [dict get $site strike] [dict get $site charge] fC (the first stage sees the struck output's edges from the strike table, with their receiver-equivalent corrections)"}]" \
+[expr {$wave ? "(per-stage current sources integrated in time)" : "k [format %.3f [dict get $data $fl0 set k k]]"}]" \
+        "site [dict get $site net]: [expr {$bywidth ? "[dict get $site polarity] pulse width [dict get $site width] ps, edge [dict get $site edge] ps (the first stage sees this edge)" : ($wave ? "strike [dict get $site strike] [dict get $site charge] fC: its current injected at the node" : "strike [dict get $site strike] [dict get $site charge] fC (the first stage sees the struck output's edges from the strike table, with their receiver-equivalent corrections)")}]" \
         "times in ps, loads in fF; width_in_ps is the pulse at the gate's inputs (VDD/2), width_ps at its output; surrogate time [expr {$us / 1000.0}] ms"]
     set text [tsv $rows $head]
     if {[info exists keys(-tsv)]} { ::swept::write_text $keys(-tsv) $text }

@@ -12,7 +12,7 @@ namespace eval ::swept {
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach f {cmd liberty_read kit logic decks measure runner search arcs seq qcrit setchar netlist liberty_write set_tables surrogate cone setproof balance setsetup interp report tools path} {
+foreach f {cmd liberty_read kit logic decks measure runner search arcs seq qcrit setchar netlist liberty_write set_tables csm ccsn wave surrogate cone setproof balance setsetup interp report tools path} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f
@@ -99,7 +99,7 @@ proc define_strike {args} {
     return
 }
 
-::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-what delay|qcrit|set|all] [-strikes {names}]\
+::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-what delay|qcrit|set|csm|all] [-strikes {names}]\
     [-loads {caps}] [-qcrit_method secant|bisect] [-engine local|parallel] [-sshloginfile file]}
 proc char_run {args} {
     ::swept::parse_key_args char_run args keys {-jobs -corners -engine -sshloginfile -what -strikes -loads -qcrit_method}
@@ -128,7 +128,7 @@ proc char_run {args} {
     }
     set strikes [expr {[info exists keys(-strikes)] ? $keys(-strikes) : [::swept::qcrit::strike_names]}]
     set what [expr {[info exists keys(-what)] ? $keys(-what) : ([llength $strikes] ? "all" : "delay")}]
-    ::swept::check_oneof char_run -what $what {delay qcrit set all}
+    ::swept::check_oneof char_run -what $what {delay qcrit set csm all}
     # The SET tables read the delay tables (tp, dt, pin capacitance): a set
     # run characterises delays first (served by the cache when done before).
     if {$what eq "set"} { set what {delay set} }
@@ -159,6 +159,20 @@ proc char_run {args} {
             $np $runs [expr {$np ? double($runs)/$np : 0}] $el]
         incr n $runs
     }
+    if {"csm" in $what} {
+        # Stage tables of the waveform model: every arc's pin and side-input
+        # state of the single-stage kinds defined.
+        set st0 [::swept::runner::stats]
+        set t1 [clock milliseconds]
+        set decks 0
+        foreach corner $corners {
+            incr decks [::swept::csm::char_run [::swept::csm::cell_stages [::swept::arcs::cell_keys]] $corner]
+        }
+        set st [::swept::runner::stats]
+        ::swept::info_msg [format "char_run: CSM stage tables: %d decks, %d ngspice runs, %.1f s" \
+            $decks [expr {[dict get $st ngspice_runs] - [dict get $st0 ngspice_runs]}] [expr {([clock milliseconds]-$t1)/1000.0}]]
+        incr n $decks
+    }
     if {"set" in $what || "all" in $what} {
         lassign [::swept::setchar::char_run $corners $strikes] decks runs el
         ::swept::info_msg [format "char_run: SET tables (filtering edges, width transfer, strike widths): %d decks, %d ngspice runs, %.1f s" \
@@ -168,13 +182,15 @@ proc char_run {args} {
     return $n
 }
 
-::swept::define_cmd_args write_lib {file [-flavour R|L|SL] [-corner name] [-netlist extracted|plain]}
+::swept::define_cmd_args write_lib {file [-flavour R|L|SL] [-corner name] [-netlist extracted|plain] [-ccsn]}
 proc write_lib {args} {
-    ::swept::parse_key_args write_lib args keys {-flavour -corner -netlist}
+    ::swept::parse_key_args write_lib args keys {-flavour -corner -netlist} flags {-ccsn}
     ::swept::check_positional write_lib $args 1 1
     set sel [::swept::select_results write_lib [array get keys]]
     lassign $sel cellkeys corner
-    return [::swept::libwrite::write [lindex $args 0] $cellkeys $corner]
+    # -ccsn: the stage tables characterised so far (char_run -what csm)
+    # beside each input pin: ccsn_first_stage and SWEPT's swept_csm_stage.
+    return [::swept::libwrite::write [lindex $args 0] $cellkeys $corner [info exists flags(-ccsn)]]
 }
 
 ::swept::define_cmd_args report_accuracy {[-corner name] [-file report] [-cells {keys}]}

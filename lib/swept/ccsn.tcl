@@ -1,0 +1,290 @@
+# CCSN room: the stage tables of the CSM room written as Liberty and read
+# back.  Liberty's own CCS noise names where they cover the model, in the
+# input pin's group, one per side-input state (when):
+#   ccsn_first_stage { is_needed, is_inverting, stage_type, miller_cap_rise,
+#     miller_cap_fall, when, dc_current (input_voltage x output_voltage) }
+# where dc_current is the current into the output (library current unit),
+# the internal node (if any) at its DC level.  SWEPT's own groups carry the
+# rest of the model, which Liberty has no names for (documented in the
+# header's define statements):
+#   swept_csm_stage { when, swept_terminals "in [int] out", swept_internal_net,
+#     swept_internal_node, swept_csm_current (TERMINAL) {index_1..3, values},
+#     swept_csm_capacitance (ROW_COL) {index_1..3, values} }
+# with every terminal's DC current over the full grid (input, [internal],
+# output voltage) and the full capacitance matrix C(row, column).
+# Tables of three indices are written as Liberty writes them: one string per
+# (index_1, index_2) pair holding the index_3 row.
+
+namespace eval ::swept::ccsn {
+    # Library units of the written tables (the shipped header's current unit).
+    variable current_unit "1mA"
+    variable current_scale 1e-3
+}
+
+proc ::swept::ccsn::fmt {x} { format %.6g $x }
+proc ::swept::ccsn::flist {l} { return "\"[join [lmap x $l {fmt $x}] {, }]\"" }
+
+# Header lines: units, the dc_current template and SWEPT's group definitions.
+proc ::swept::ccsn::header_lines {} {
+    variable current_unit
+    set L {}
+    lappend L "  current_unit : \"$current_unit\";"
+    lappend L "  dc_current_template (swept_ccsn_dc) \{"
+    lappend L "    variable_1 : input_voltage;"
+    lappend L "    variable_2 : output_voltage;"
+    lappend L "  \}"
+    lappend L "  define_group (swept_csm_stage, pin);"
+    lappend L "  define_group (swept_csm_current, swept_csm_stage);"
+    lappend L "  define_group (swept_csm_capacitance, swept_csm_stage);"
+    foreach a {swept_terminals swept_internal_net swept_internal_node} {
+        lappend L "  define ($a, swept_csm_stage, string);"
+    }
+    return $L
+}
+
+# Values of a table over AXES (row-major, last fastest) as Liberty rows:
+# one string per point of all but the last index.
+proc ::swept::ccsn::value_rows {axes vals scale} {
+    set n [llength [lindex $axes end]]
+    set rows {}
+    for {set i 0} {$i < [llength $vals]} {incr i $n} {
+        lappend rows [flist [lmap x [lrange $vals $i [expr {$i + $n - 1}]] {expr {$x * $scale}}]]
+    }
+    return $rows
+}
+
+proc ::swept::ccsn::table_lines {head axes vals scale indent {attrs {}}} {
+    set L [list "$indent$head \{"]
+    foreach a $attrs { lappend L "$indent  $a" }
+    set k 0
+    foreach a $axes { lappend L "$indent  index_[incr k] ([flist $a]);" }
+    set rows [value_rows $axes $vals $scale]
+    lappend L "$indent  values ( \\"
+    set i 0
+    foreach r $rows {
+        incr i
+        lappend L "$indent    $r[expr {$i < [llength $rows] ? ", \\" : " \\"}]"
+    }
+    lappend L "$indent  );" "$indent\}"
+    return $L
+}
+
+# The output current with the internal node at its DC level (iint = 0 along
+# the internal axis, linear between grid points): the 2-D dc_current of a
+# stage with three terminals.
+proc ::swept::ccsn::dc_slice {res} {
+    lassign [dict get $res dc_axes] ai ak ao
+    set iout [dict get $res dc iout]
+    set iint [dict get $res dc iint]
+    set nk [llength $ak]
+    set no [llength $ao]
+    set out {}
+    for {set i 0} {$i < [llength $ai]} {incr i} {
+        for {set o 0} {$o < $no} {incr o} {
+            set best ""
+            set prev ""
+            for {set k 0} {$k < $nk} {incr k} {
+                set j [expr {($i * $nk + $k) * $no + $o}]
+                set x [lindex $iint $j]
+                if {$prev ne "" && ($x == 0 || ($x > 0) != ([lindex $prev 0] > 0))} {
+                    lassign $prev xp jp
+                    set f [expr {$xp == $x ? 0.0 : $xp / ($xp - $x)}]
+                    set best [expr {(1 - $f) * [lindex $iout $jp] + $f * [lindex $iout $j]}]
+                    break
+                }
+                set prev [list $x $j]
+            }
+            if {$best eq ""} {
+                # No balance on the axis: the node sits at its end (a stack
+                # pinned at a rail); take the point of least internal current.
+                set m ""
+                for {set k 0} {$k < $nk} {incr k} {
+                    set j [expr {($i * $nk + $k) * $no + $o}]
+                    if {$m eq "" || abs([lindex $iint $j]) < abs([lindex $iint $m])} { set m $j }
+                }
+                set best [lindex $iout $m]
+            }
+            lappend out $best
+        }
+    }
+    return $out
+}
+
+# Miller capacitances of the ccsn group: -C(in,out) averaged along the
+# static transfer curve (output at the DC balance of each core input point),
+# over the points where the output is above VDD/2 (rise) or below (fall).
+proc ::swept::ccsn::miller {res iout2} {
+    set vdd [dict get $res vdd]
+    set ai [lindex [dict get $res dc_axes] 0]
+    set ao [lindex [dict get $res dc_axes] end]
+    set no [llength $ao]
+    set cax [dict get $res cap_axes]
+    set cio [dict get $res cap in,out]
+    set sums {rise {0.0 0} fall {0.0 0}}
+    for {set i 0} {$i < [llength $ai]} {incr i} {
+        set vi [lindex $ai $i]
+        if {$vi < 0 || $vi > $vdd} continue
+        for {set o 1} {$o < $no} {incr o} {
+            set a [lindex $iout2 [expr {$i * $no + $o - 1}]]
+            set b [lindex $iout2 [expr {$i * $no + $o}]]
+            if {($a > 0) == ($b > 0)} continue
+            set va [lindex $ao [expr {$o - 1}]]
+            set vo [expr {$va + ($a / ($a - $b)) * ([lindex $ao $o] - $va)}]
+            if {$vo < 0 || $vo > $vdd} continue
+            set pt [list $vi]
+            if {[llength $cax] == 3} { lappend pt [expr {$vdd / 2.0}] }
+            lappend pt $vo
+            set c [expr {-[::swept::ccsn::lookup $cax $cio $pt]}]
+            set e [expr {$vo > $vdd / 2.0 ? "rise" : "fall"}]
+            lassign [dict get $sums $e] s n
+            dict set sums $e [list [expr {$s + $c}] [incr n]]
+            break
+        }
+    }
+    set out {}
+    foreach e {rise fall} {
+        lassign [dict get $sums $e] s n
+        lappend out [expr {$n ? $s / $n : 0.0}]
+    }
+    return $out
+}
+
+# Multilinear lookup of a table (AXES, row-major VALS) at point PT.
+proc ::swept::ccsn::lookup {axes vals pt} {
+    set idx {}
+    set w {}
+    foreach a $axes x $pt {
+        lassign [::swept::interp::bracket $a $x] i j f
+        lappend idx [list $i $j]
+        lappend w $f
+    }
+    set nd [llength $axes]
+    set sum 0.0
+    for {set m 0} {$m < (1 << $nd)} {incr m} {
+        set j 0
+        set wt 1.0
+        for {set d 0} {$d < $nd} {incr d} {
+            set bit [expr {($m >> ($nd - 1 - $d)) & 1}]
+            set j [expr {$j * [llength [lindex $axes $d]] + [lindex $idx $d $bit]}]
+            set f [lindex $w $d]
+            set wt [expr {$wt * ($bit ? $f : 1.0 - $f)}]
+        }
+        if {$wt != 0.0} { set sum [expr {$sum + $wt * [lindex $vals $j]}] }
+    }
+    return $sum
+}
+
+# Lines for input PIN of cell NAME: every characterised stage from that pin
+# at CORNER, in CAP_SCALE (farads per library capacitance unit).
+proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent} {
+    variable current_scale
+    set L {}
+    foreach res [::swept::csm::all_results] {
+        if {[dict get $res cell] ne $name || [dict get $res pin] ne $pin || [dict get $res corner] ne $corner} continue
+        set terms [dict get $res terms]
+        set dax [dict get $res dc_axes]
+        set iout2 [expr {[llength $terms] == 3 ? [dc_slice $res] : [dict get $res dc iout]}]
+        lassign [miller $res $iout2] mr mf
+        set when [dict get $res when]
+        lappend L "${indent}ccsn_first_stage () \{"
+        if {$when ne ""} { lappend L "$indent  when : \"$when\";" }
+        lappend L "$indent  is_needed : true;"
+        if {[dict get $res inverting] ne ""} {
+            lappend L "$indent  is_inverting : [expr {[dict get $res inverting] ? "true" : "false"}];"
+        }
+        lappend L "$indent  stage_type : both;"
+        lappend L "$indent  miller_cap_rise : [fmt [expr {$mr / $cap_scale}]];"
+        lappend L "$indent  miller_cap_fall : [fmt [expr {$mf / $cap_scale}]];"
+        lappend L {*}[table_lines "dc_current (swept_ccsn_dc)" [list [lindex $dax 0] [lindex $dax end]] $iout2 [expr {1.0 / $current_scale}] "$indent  "]
+        lappend L "$indent\}"
+        lappend L "${indent}swept_csm_stage () \{"
+        if {$when ne ""} { lappend L "$indent  when : \"$when\";" }
+        lappend L "$indent  swept_terminals : \"[join $terms { }]\";"
+        if {[dict get $res int_net] ne ""} {
+            lappend L "$indent  swept_internal_net : \"[dict get $res int_net]\";"
+            lappend L "$indent  swept_internal_node : \"[dict get $res int_node]\";"
+        }
+        dict for {t vals} [dict get $res dc] {
+            lappend L {*}[table_lines "swept_csm_current ([string range $t 1 end])" $dax $vals [expr {1.0 / $current_scale}] "$indent  "]
+        }
+        dict for {rc vals} [dict get $res cap] {
+            lappend L {*}[table_lines "swept_csm_capacitance ([string map {, _} $rc])" [dict get $res cap_axes] $vals [expr {1.0 / $cap_scale}] "$indent  "]
+        }
+        lappend L "$indent\}"
+    }
+    return $L
+}
+
+# Read the stage tables of a Liberty file back: list of dicts as the CSM
+# room's results (cell pin when terms int_net int_node dc_axes dc cap_axes
+# cap, SI units) plus ccsn (the Liberty group's values: is_inverting
+# miller_cap_rise miller_cap_fall dc_axes dc_current, library units).
+proc ::swept::ccsn::read {file} {
+    variable current_scale
+    set lib [::swept::lib::read_library $file]
+    set cu [lindex [::swept::lib::cattrs $lib capacitive_load_unit] 0]
+    set cs [expr {[lindex $cu 0] * [dict get {ff 1e-15 pf 1e-12} [lindex $cu 1]]}]
+    set iu [::swept::lib::attr $lib current_unit ""]
+    if {![regexp {^1(mA|uA|A)$} $iu - u]} {
+        ::swept::fail CCSN-1 "$file: stage tables need current_unit 1mA, 1uA or 1A (found '$iu')"
+    }
+    set is [dict get {mA 1e-3 uA 1e-6 A 1.0} $u]
+    set out {}
+    foreach cg [::swept::lib::groups $lib cell] {
+        foreach pg [::swept::lib::groups $cg pin] {
+            set pin [lindex $pg 2 0]
+            set firsts [::swept::lib::groups $pg ccsn_first_stage]
+            foreach sg [::swept::lib::groups $pg swept_csm_stage] {
+                set when [::swept::lib::attr $sg when ""]
+                set r [dict create cell [lindex $cg 2 0] pin $pin when $when \
+                    terms [::swept::lib::attr $sg swept_terminals] \
+                    int_net [::swept::lib::attr $sg swept_internal_net ""] int_node [::swept::lib::attr $sg swept_internal_node ""]]
+                set dc [dict create]
+                foreach t [::swept::lib::groups $sg swept_csm_current] {
+                    lassign [table_of $t $file] axes vals
+                    dict set dc i[lindex $t 2 0] [lmap x $vals {expr {$x * $is}}]
+                    dict set r dc_axes $axes
+                }
+                set cap [dict create]
+                foreach t [::swept::lib::groups $sg swept_csm_capacitance] {
+                    lassign [table_of $t $file] axes vals
+                    dict set cap [string map {_ ,} [lindex $t 2 0]] [lmap x $vals {expr {$x * $cs}}]
+                    dict set r cap_axes $axes
+                }
+                dict set r dc $dc
+                dict set r cap $cap
+                foreach fg $firsts {
+                    if {[::swept::lib::attr $fg when ""] ne $when} continue
+                    set dg [lindex [::swept::lib::groups $fg dc_current] 0]
+                    lassign [table_of $dg $file] axes vals
+                    dict set r ccsn [dict create is_inverting [::swept::lib::attr $fg is_inverting ""] \
+                        miller_cap_rise [::swept::lib::attr $fg miller_cap_rise] miller_cap_fall [::swept::lib::attr $fg miller_cap_fall] \
+                        dc_axes $axes dc_current $vals]
+                }
+                if {![dict exists $r ccsn]} {
+                    ::swept::fail CCSN-2 "$file: [lindex $cg 2 0] pin $pin: swept_csm_stage when '$when' has no ccsn_first_stage beside it ([::swept::lib::where $sg])"
+                }
+                lappend out $r
+            }
+        }
+    }
+    return $out
+}
+
+# Axes and row-major values of a table group with index_1..3.
+proc ::swept::ccsn::table_of {node file} {
+    set axes {}
+    foreach k {1 2 3} {
+        set c [::swept::lib::cattrs $node index_$k]
+        if {![llength $c]} break
+        lappend axes [::swept::lib::numlist [lindex $c 0 0]]
+    }
+    set vals {}
+    foreach r [lindex [::swept::lib::cattrs $node values] 0] { lappend vals {*}[::swept::lib::numlist $r] }
+    set n 1
+    foreach a $axes { set n [expr {$n * [llength $a]}] }
+    if {[llength $vals] != $n} {
+        ::swept::fail CCSN-3 "$file: table at [::swept::lib::where $node] holds [llength $vals] values for [join [lmap a $axes {llength $a}] x] points"
+    }
+    return [list $axes $vals]
+}

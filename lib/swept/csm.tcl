@@ -1,0 +1,725 @@
+# CSM room: per-stage current-source models (the waveform SET model's data).
+# A stage is one channel-connected network of a cell seen from one switching
+# input pin with the other inputs held (a side-input state): its terminals are
+# the input, the output and, where the switching transistor does not sit next
+# to the output, the internal node of its series stack.  From the extracted
+# netlist, through the runner and cache:
+#   dc   the DC current the cell drives into every terminal, I(Vin[,Vint],Vout),
+#        on a grid of terminal voltages (nested sweeps, templates/csm_dc.sp);
+#   cap  the small-signal capacitance matrix C(r,c) = -Im(Y(r,c))/omega on a
+#        coarser bias grid (templates/csm_ac.sp).
+# Volts, amperes and farads (SI) at this room's interface; the Liberty writer
+# converts to library units.
+#
+# Grids (in units of VDD), and why:
+#  - core -0.1 .. 1.1 VDD in 85 points (2-D): measured, 21 x 21 put a stage
+#    21.6 ps off near the filtering edge, 85 x 85 within 4.1 ps; nodes
+#    overshoot the rails by 3-12 % of VDD in chains, so the core goes past them.
+#  - wings to -8 and +9 VDD, coarse: a struck node swings to -1.4 / +2.3 V at
+#    2 qcrit and further at 10 qcrit (INVx1 R TT, 5 qcrit on 0.6 fF: 3.5 V);
+#    the integration stops with an error past the wings, never extrapolates.
+#  - capacitances: 25 core points and 8 per wing (they vary slowly).
+#  - with an internal node (3-D): input and output 43 core points and 10 per
+#    wing, the internal node -0.3 .. 1.3 VDD in 49 (it stays inside the stack's
+#    rails); capacitances 17 / 4 / 17.
+
+namespace eval ::swept::csm {
+    variable results
+    array set results {}
+    variable stages
+    array set stages {}
+    # Uniform segments {from to step} in VDD; the high wings mirror the low
+    # ones about VDD/2 (x -> 1 - x).
+    variable core {-0.1 1.1}
+    variable dc_core_n 85
+    variable dc_wing {{-0.5 -0.15 0.05} {-2 -0.75 0.25} {-3 -2.5 0.5} {-8 -4 1}}
+    variable cap_core_n 25
+    variable cap_wing {{-0.35 -0.2 0.15} {-1 -0.5 0.5} {-3 -2 1} {-8 -5 3}}
+    variable dc3_core_n 43
+    variable dc3_wing {{-0.5 -0.2 0.15} {-2 -1 0.5} {-4 -3 1} {-8 -6 2}}
+    variable int_axis {-0.3 1.3 49}
+    variable cap3_core_n 17
+    variable cap3_wing {{-1 -0.3 0.7} {-8 -3 5}}
+    variable cap3_int {-0.3 1.3 17}
+    # Small-signal frequency of the AC decks.
+    variable freq 1e8
+}
+
+# --- grids ---------------------------------------------------------------------------
+
+# Segments of one axis (VDD units): low wings, the core, mirrored high wings.
+proc ::swept::csm::segments {core_n wing} {
+    variable core
+    lassign $core lo hi
+    set segs {}
+    foreach s [lsort -real -index 0 $wing] { lappend segs $s }
+    lappend segs [list $lo $hi [expr {($hi - $lo) / ($core_n - 1.0)}]]
+    foreach s [lsort -real -decreasing -index 0 $wing] {
+        lassign $s a b st
+        lappend segs [list [expr {1.0 - $b}] [expr {1.0 - $a}] $st]
+    }
+    return $segs
+}
+
+proc ::swept::csm::seg_points {seg} {
+    lassign $seg a b st
+    set n [expr {int(round(($b - $a) / $st))}]
+    set out {}
+    for {set i 0} {$i <= $n} {incr i} { lappend out [expr {$a + $st * $i}] }
+    return $out
+}
+
+proc ::swept::csm::uniform {lo hi n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$lo + ($hi - $lo) * $i / ($n - 1.0)}] }
+    return $out
+}
+
+# Axis values in volts from segments at supply VDD.
+proc ::swept::csm::volts {segs vdd} {
+    set out {}
+    foreach s $segs {
+        foreach x [seg_points $s] { lappend out [expr {$x * $vdd}] }
+    }
+    return $out
+}
+
+# The grids of a stage with NT terminals (2 or 3) at supply VDD: dict
+# dc_segs (output axis segments, volts), dc_axes, cap_axes (lists of axes in
+# terminal order in [int] out).
+proc ::swept::csm::grids {nt vdd} {
+    variable dc_core_n
+    variable dc_wing
+    variable cap_core_n
+    variable cap_wing
+    variable dc3_core_n
+    variable dc3_wing
+    variable int_axis
+    variable cap3_core_n
+    variable cap3_wing
+    variable cap3_int
+    set sc {{segs vdd} {
+        lmap s $segs { lassign $s a b st; list [expr {$a * $vdd}] [expr {$b * $vdd}] [expr {$st * $vdd}] }
+    }}
+    if {$nt == 2} {
+        set dsegs [segments $dc_core_n $dc_wing]
+        set dax [volts $dsegs $vdd]
+        set cax [volts [segments $cap_core_n $cap_wing] $vdd]
+        return [dict create dc_segs [apply $sc $dsegs $vdd] dc_axes [list $dax $dax] cap_axes [list $cax $cax]]
+    }
+    set dsegs [segments $dc3_core_n $dc3_wing]
+    set dax [volts $dsegs $vdd]
+    lassign $int_axis lo hi n
+    set iax [lmap x [uniform $lo $hi $n] {expr {$x * $vdd}}]
+    set cax [volts [segments $cap3_core_n $cap3_wing] $vdd]
+    lassign $cap3_int lo hi n
+    set ciax [lmap x [uniform $lo $hi $n] {expr {$x * $vdd}}]
+    return [dict create dc_segs [apply $sc $dsegs $vdd] dc_axes [list $dax $iax $dax] cap_axes [list $cax $ciax $cax]]
+}
+
+# --- the stage: terminals and the internal node ---------------------------------------------
+
+# Nets of the extracted subcircuit of CELL: the parasitic networks (PM_*
+# instances) joined, so that every electrical net is one set of node names.
+# Returns dict: net (node -> net id), ports (net id -> port name), devices
+# {name d g s type}.
+proc ::swept::csm::extracted_nets {cell flavour} {
+    set d [::swept::kit::subckts [::swept::kit::netlist_file $flavour extracted]]
+    lassign [dict get $d $cell] ports lines
+    array set parent {}
+    set find {{n} {
+        upvar 1 parent parent
+        set n [string tolower $n]
+        if {![info exists parent($n)]} { set parent($n) $n }
+        while {$parent($n) ne $n} { set n $parent($n) }
+        return $n
+    }}
+    set devices {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp -nocase {^x_?PM} $line]} {
+            set nodes [lrange $line 2 end-1]
+            set r [apply $find [lindex $nodes 0]]
+            foreach n [lrange $nodes 1 end] {
+                set p [apply $find $n]
+                if {$p ne $r} { set parent($p) $r }
+            }
+        } elseif {[regexp -nocase {^M} $line]} {
+            lassign $line name dn gn sn bn model
+            foreach n [list $dn $gn $sn] { apply $find $n }
+            set type [expr {[string match -nocase nmos* $model] ? "n" : "p"}]
+            lappend devices [list $name $dn $gn $sn $type]
+        }
+    }
+    set net [dict create]
+    foreach n [array names parent] { dict set net $n [apply $find $n] }
+    set pnames [dict create]
+    foreach p $ports {
+        set pl [string tolower $p]
+        if {[dict exists $net $pl]} { dict set pnames [dict get $net $pl] $p }
+    }
+    return [dict create net $net ports $pnames devices $devices]
+}
+
+# Signature of each non-port net: the sorted set of {type:gate-port} of the
+# transistors with a channel terminal on it.  NETOF: dict node -> net (node
+# names lower case), or "" where nodes are nets; PORTOF: dict net -> port.
+proc ::swept::csm::signatures {devices netof portof} {
+    set sig [dict create]
+    set nf {{netof n} { expr {$netof eq "" ? $n : [dict get $netof [string tolower $n]]} }}
+    set pf {{portof n} { expr {[dict exists $portof $n] ? [string toupper [dict get $portof $n]] : ""} }}
+    foreach dev $devices {
+        lassign $dev name dn gn sn type
+        set g [apply $pf $portof [apply $nf $netof $gn]]
+        foreach n [list $dn $sn] {
+            set nn [apply $nf $netof $n]
+            if {[apply $pf $portof $nn] ne ""} continue
+            dict lappend sig $nn "$type:$g"
+        }
+    }
+    dict for {k v} $sig { dict set sig $k [lsort -unique $v] }
+    return $sig
+}
+
+# Stage of cell KEY switched at PIN with the other inputs at SIDE (dict pin ->
+# 0/1).  Returns dict: key cell flavour pin out side when terms (in [int] out)
+# int_net (plain netlist name or "") int_node (extracted node or "") inverting.
+# The internal node: among the transistors gated by PIN that touch neither the
+# output nor, through conducting transistors (side inputs), ... the output
+# directly, the channel terminal nearest the output on a path whose other
+# transistors conduct in this side state; the deepest such node, the
+# pull-down's on a tie.  One internal node per stage: where both networks
+# hold the switching device away from the output (AOI21xp5 A2, MAJIxp5 C)
+# the other network's node settles with the terminals (DC).
+proc ::swept::csm::stage {key pin side} {
+    variable stages
+    set cell [::swept::arcs::cell $key]
+    # (a cell redefined with planted edits is another stage)
+    set sk [list $key $pin [lsort -stride 2 -index 0 $side] [dict get $cell edits]]
+    if {[info exists stages($sk)]} { return $stages($sk) }
+    set name [dict get $cell name]
+    set fl [dict get $cell flavour]
+    set info [dict get $cell info]
+    set out [dict get $info output]
+    set inputs [dict get $info inputs]
+    if {$pin ni $inputs} {
+        ::swept::fail CSM-1 "$name: $pin is not an input (inputs: [join $inputs {, }])"
+    }
+    foreach p $inputs {
+        if {$p ne $pin && ![dict exists $side $p]} {
+            ::swept::fail CSM-1 "$name: stage from $pin needs a value for side input $p"
+        }
+    }
+    if {![is_single_stage $name $fl]} {
+        ::swept::fail CSM-2 "$name: not a single channel-connected stage (an inner node drives transistor gates);\
+the waveform model covers single-stage kinds only so far (INVx1, INVx4, NAND2xp5, NAND3xp33, NOR3xp33, AOI21xp5, OAI22xp5, MAJIxp5)"
+    }
+    set truth [dict get $info truth]
+    set v0 [lindex $truth [::swept::logic::index_of $inputs [dict merge $side [list $pin 0]]]]
+    set v1 [lindex $truth [::swept::logic::index_of $inputs [dict merge $side [list $pin 1]]]]
+    lassign [internal_net $name $fl $pin $side $out] int_net
+    set int_node ""
+    if {$int_net ne ""} { set int_node [extracted_node $name $fl $int_net] }
+    set st [dict create key $key cell $name flavour $fl pin $pin out $out side $side edits [dict get $cell edits] \
+        when [expr {[dict size $side] ? [::swept::logic::when_string $side] : ""}] \
+        terms [expr {$int_net eq "" ? {in out} : {in int out}}] int_net $int_net int_node $int_node \
+        inverting [expr {$v0 == $v1 ? "" : ($v1 ? 0 : 1)}]]
+    set stages($sk) $st
+    return $st
+}
+
+# One stage: every transistor gate is an input port.
+proc ::swept::csm::is_single_stage {cell flavour} {
+    lassign [::swept::kit::transistors $cell $flavour] ports devices
+    set up [lmap p $ports {string toupper $p}]
+    foreach dev $devices {
+        if {[string toupper [lindex $dev 2]] ni $up} { return 0 }
+    }
+    return 1
+}
+
+# The plain netlist's internal net for a stage (see stage), or "".
+proc ::swept::csm::internal_net {cell flavour pin side out} {
+    lassign [::swept::kit::transistors $cell $flavour] ports devices
+    set rail {{n} { expr {[string toupper $n] in {VDD VSS}} }}
+    # Conducting transistors in this state (PIN itself counts as on: the stack
+    # conducts when the pulse turns it on).
+    set on {{dev} {
+        upvar 1 side side pin pin
+        lassign $dev name dn gn sn type
+        if {$gn eq $pin} { return 1 }
+        if {![dict exists $side $gn]} { return 0 }
+        expr {[dict get $side $gn] == ($type eq "n" ? 1 : 0)}
+    }}
+    # Distance from the output over conducting channels (BFS), per type.
+    set best ""
+    foreach type {n p} {
+        set dist [dict create $out 0]
+        set frontier [list $out]
+        while {[llength $frontier]} {
+            set next {}
+            foreach x $frontier {
+                foreach dev $devices {
+                    lassign $dev name dn gn sn t
+                    if {$t ne $type || ![apply $on $dev]} continue
+                    foreach {a b} [list $dn $sn $sn $dn] {
+                        if {$a eq $x && ![dict exists $dist $b] && ![apply $rail $b]} {
+                            dict set dist $b [expr {[dict get $dist $x] + 1}]
+                            lappend next $b
+                        }
+                    }
+                }
+            }
+            set frontier $next
+        }
+        foreach dev $devices {
+            lassign $dev name dn gn sn t
+            if {$t ne $type || $gn ne $pin || $dn eq $out || $sn eq $out} continue
+            # Away from the output: its terminal nearest the output, reached
+            # through conducting transistors.
+            set cand ""
+            foreach n [list $dn $sn] {
+                if {[apply $rail $n] || ![dict exists $dist $n]} continue
+                if {$cand eq "" || [dict get $dist $n] < [dict get $dist $cand]} { set cand $n }
+            }
+            if {$cand eq ""} continue
+            set d [dict get $dist $cand]
+            if {$best eq "" || $d > [lindex $best 1]} { set best [list $cand $d $type] }
+        }
+    }
+    return [expr {$best eq "" ? "" : [lindex $best 0]}]
+}
+
+# Extracted node of plain net NET, matched by the transistors on it.
+proc ::swept::csm::extracted_node {cell flavour net} {
+    lassign [::swept::kit::transistors $cell $flavour] ports devices
+    set pp [dict create]
+    foreach p $ports { dict set pp $p $p }
+    set psig [signatures $devices "" $pp]
+    set ex [extracted_nets $cell $flavour]
+    set netmap [dict get $ex net]
+    set esig [signatures [dict get $ex devices] $netmap [dict get $ex ports]]
+    if {![dict exists $psig $net]} {
+        ::swept::fail CSM-3 "$cell: internal net $net has no transistor channel on it"
+    }
+    set want [dict get $psig $net]
+    set hits [lmap {k v} $esig {expr {$v eq $want ? $k : [continue]}}]
+    if {[llength $hits] != 1} {
+        ::swept::fail CSM-3 "$cell: internal net $net ([join $want {, }]) matches [llength $hits] nets of the extracted netlist"
+    }
+    # A node name of that net that a transistor uses (the one SPICE sees).
+    set root [lindex $hits 0]
+    foreach dev [dict get $ex devices] {
+        foreach n [list [lindex $dev 1] [lindex $dev 3]] {
+            if {[dict get $netmap [string tolower $n]] eq $root} { return $n }
+        }
+    }
+    ::swept::fail CSM-3 "$cell: internal net $net not found on a transistor of the extracted netlist"
+}
+
+# --- decks -----------------------------------------------------------------------------
+
+proc ::swept::csm::side_text {side} {
+    set s {}
+    dict for {k v} $side { lappend s "$k=$v" }
+    return [expr {[llength $s] ? [join $s ,] : "none"}]
+}
+
+proc ::swept::csm::stage_name {st} {
+    return "[dict get $st cell] [dict get $st pin][expr {[dict get $st when] ne {} ? " when [dict get $st when]" : {}}]"
+}
+
+# Netlist text and subcircuit name: the internal node, when there is one, is
+# made a port (kint) of a renamed copy of the cell.
+proc ::swept::csm::netlist {st} {
+    set cell [::swept::arcs::cell [dict get $st key]]
+    set text [dict get $cell netlist_text]
+    set name [dict get $st cell]
+    set ports [dict get $cell ports]
+    if {[dict get $st int_node] eq ""} { return [list $text $name] }
+    set top ".subckt $name [join $ports { }]"
+    if {[string first $top $text] < 0} {
+        ::swept::fail CSM-3 "$name: subcircuit line not found in its netlist text"
+    }
+    set text [string map [list $top ".subckt ${name}_csm [join $ports { }] [dict get $st int_node]" ".ends $name" ".ends ${name}_csm"] $text]
+    return [list $text ${name}_csm]
+}
+
+proc ::swept::csm::common_values {st corner} {
+    set cell [::swept::arcs::cell [dict get $st key]]
+    set cond [::swept::arcs::conditions $cell $corner]
+    set models [::swept::kit::model_file [dict get $cond models]]
+    set num ::swept::decks::num
+    return [dict create CELL [dict get $st cell] FLAVOUR [dict get $st flavour] PIN [dict get $st pin] \
+        OUT [dict get $st out] SIDE [side_text [dict get $st side]] \
+        INT_TEXT [expr {[dict get $st int_net] eq "" ? "none (2-D)" : "[dict get $st int_net] = [dict get $st int_node] (3-D)"}] \
+        CORNER [dict get $cond name] VDD [$num [dict get $cond vdd]] TEMP [$num [dict get $cond temp]] \
+        DEPENDS [::swept::runner::depends $models] MODELS $models]
+}
+
+proc ::swept::csm::dut_nodes {st suffix} {
+    set cell [::swept::arcs::cell [dict get $st key]]
+    set nets [dict create [dict get $st pin] in$suffix [dict get $st out] out$suffix]
+    set nodes [::swept::kit::port_nodes [dict get $st cell] [dict get $cell ports] $nets [dict get $st side]]
+    if {[dict get $st int_node] ne ""} { lappend nodes int$suffix }
+    return $nodes
+}
+
+proc ::swept::csm::fmtv {l} { join [lmap x $l {format %.6g $x}] " " }
+
+proc ::swept::csm::dc_job {st corner} {
+    set vdd [dict get [::swept::kit::corner $corner] vdd]
+    set terms [dict get $st terms]
+    set g [grids [llength $terms] $vdd]
+    lassign [netlist $st] text sub
+    set src [list "VI in 0 0" "VO out 0 0"]
+    set cols {i(VO) i(VI)}
+    if {"int" in $terms} { lappend src "VK int 0 0"; lappend cols i(VK) }
+    # Loops: input (and internal node) by alter, the output by dc segments.
+    set axes [dict get $g dc_axes]
+    set L {}
+    lappend L "foreach vi [fmtv [lindex $axes 0]]" "  alter VI dc = \$vi"
+    set ind "  "
+    if {"int" in $terms} {
+        lappend L "  foreach vk [fmtv [lindex $axes 1]]" "    alter VK dc = \$vk"
+        set ind "    "
+    }
+    foreach s [dict get $g dc_segs] {
+        lassign $s a b stp
+        # (the end a hair past the last point: the sweep includes it)
+        lappend L "${ind}dc VO [format %.6g $a] [format %.9g [expr {$b + 1e-3 * $stp}]] [format %.6g $stp]" \
+            "${ind}wrdata dc.txt [join $cols { }]" "${ind}destroy all"
+    }
+    if {"int" in $terms} { lappend L "  end" }
+    lappend L "end"
+    set values [dict merge [common_values $st $corner] [dict create \
+        AXES_TEXT "[join [lmap t $terms a $axes {format "%s %d points %.4g..%.4g" $t [llength $a] [lindex $a 0] [lindex $a end]}] {; }]" \
+        COLUMNS [join $cols ", "] NETLIST $text SOURCES [join $src \n] DUT_NODES [join [dut_nodes $st ""] " "] \
+        SUBCKT $sub LOOPS [join $L \n]]]
+    return [dict create name "csm dc [stage_name $st] \[$corner\]" text [::swept::decks::render csm_dc.sp $values] \
+        expect {} files dc.txt timeout 900 axes $axes ncols [expr {[llength $cols] + 1}]]
+}
+
+proc ::swept::csm::ac_job {st corner} {
+    variable freq
+    set vdd [dict get [::swept::kit::corner $corner] vdd]
+    set terms [dict get $st terms]
+    set nt [llength $terms]
+    set g [grids $nt $vdd]
+    set axes [dict get $g cap_axes]
+    lassign [netlist $st] text sub
+    set srcname [dict create in VI int VK out VO]
+    set copies {}
+    for {set c 1} {$c <= $nt} {incr c} {
+        foreach t $terms {
+            set ac [expr {[lindex $terms [expr {$c - 1}]] eq $t ? 1 : 0}]
+            lappend copies "[dict get $srcname $t]$c $t$c 0 DC 0 AC $ac"
+        }
+        lappend copies "XDUT$c [join [dut_nodes $st $c] { }] $sub"
+    }
+    # Loops over the bias grid; every copy at the same bias.
+    set L {}
+    set ind ""
+    set vars {}
+    foreach t $terms a $axes {
+        set v v$t
+        lappend vars "\$$v"
+        lappend L "${ind}foreach $v [fmtv $a]"
+        for {set c 1} {$c <= $nt} {incr c} { lappend L "$ind  alter [dict get $srcname $t]$c dc = \$$v" }
+        append ind "  "
+    }
+    lappend L "${ind}ac lin 1 [format %g $freq] [format %g $freq]"
+    set outs {}
+    foreach r $terms {
+        for {set c 1} {$c <= $nt} {incr c} {
+            set cn [lindex $terms [expr {$c - 1}]]
+            lappend L "${ind}let c_${r}_$cn = -imag(i([dict get $srcname $r]$c))/(2*pi*[format %g $freq])"
+            lappend outs "\$&c_${r}_$cn"
+        }
+    }
+    lappend L "${ind}echo \"[join $vars { }] [join $outs { }]\" >> ac.txt" "${ind}destroy all"
+    foreach t $terms {
+        set ind [string range $ind 2 end]
+        lappend L "${ind}end"
+    }
+    set values [dict merge [common_values $st $corner] [dict create \
+        AXES_TEXT "[join [lmap t $terms a $axes {format "%s %d points %.4g..%.4g" $t [llength $a] [lindex $a 0] [lindex $a end]}] {; }]" \
+        FREQ [format %g $freq] TERMS [join $terms ,] NETLIST $text COPIES [join $copies \n] LOOPS [join $L \n]]]
+    return [dict create name "csm ac [stage_name $st] \[$corner\]" text [::swept::decks::render csm_ac.sp $values] \
+        expect {} files ac.txt timeout 900 axes $axes]
+}
+
+# --- measurements -> tables ---------------------------------------------------------------
+
+# DC rows -> tables iout, iin [, iint] (row-major over the axes, last fastest).
+proc ::swept::csm::dc_tables {st job vals} {
+    set data [dict get $vals file:dc.txt]
+    set axes [dict get $job axes]
+    set nc [dict get $job ncols]
+    set n 1
+    foreach a $axes { set n [expr {$n * [llength $a]}] }
+    if {[llength $data] != $n * $nc} {
+        ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt holds [llength $data] numbers, [expr {$n * $nc}] expected"
+    }
+    set vo [lindex $axes end]
+    set no [llength $vo]
+    set iout {}
+    set iin {}
+    set iint {}
+    set k 0
+    for {set r 0} {$r < $n} {incr r} {
+        set row [lrange $data $k [expr {$k + $nc - 1}]]
+        incr k $nc
+        set want [lindex $vo [expr {$r % $no}]]
+        if {![string is double -strict [lindex $row 0]] || abs([lindex $row 0] - $want) > 1e-6 + 1e-6 * abs($want)} {
+            ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt row [expr {$r + 1}] is at output [lindex $row 0] V, expected $want V"
+        }
+        foreach x [lrange $row 1 end] {
+            if {![string is double -strict $x]} {
+                ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt row [expr {$r + 1}] holds '$x'"
+            }
+        }
+        lappend iout [lindex $row 1]
+        lappend iin [lindex $row 2]
+        if {$nc > 3} { lappend iint [lindex $row 3] }
+    }
+    set t [dict create iout $iout iin $iin]
+    if {$nc > 3} { dict set t iint $iint }
+    return $t
+}
+
+# AC rows -> capacitance tables c(r,c) keyed "r,c".
+proc ::swept::csm::ac_tables {st job vals} {
+    set data [dict get $vals file:ac.txt]
+    set axes [dict get $job axes]
+    set terms [dict get $st terms]
+    set nt [llength $terms]
+    set nc [expr {$nt + $nt * $nt}]
+    set n 1
+    foreach a $axes { set n [expr {$n * [llength $a]}] }
+    if {[llength $data] != $n * $nc} {
+        ::swept::fail CSM-4 "deck '[dict get $job name]': ac.txt holds [llength $data] numbers, [expr {$n * $nc}] expected"
+    }
+    set c [dict create]
+    foreach r $terms { foreach cc $terms { dict set c $r,$cc {} } }
+    for {set k 0} {$k < $n * $nc} {incr k $nc} {
+        set row [lrange $data $k [expr {$k + $nc - 1}]]
+        set j $nt
+        foreach r $terms {
+            foreach cc $terms {
+                set x [lindex $row $j]
+                if {![string is double -strict $x]} {
+                    ::swept::fail CSM-4 "deck '[dict get $job name]': ac.txt row [expr {$k / $nc + 1}] holds '$x'"
+                }
+                dict lappend c $r,$cc $x
+                incr j
+            }
+        }
+    }
+    return $c
+}
+
+# Characterise STAGES (list of stage dicts) at CORNER, through the cache.
+# Stores results(stagekey,corner).  Returns the number of decks.
+proc ::swept::csm::char_run {stages corner} {
+    variable results
+    set todo {}
+    set jobs {}
+    foreach st $stages {
+        set k [rkey $st $corner]
+        if {[info exists results($k)] || [dict exists $todo $k]} continue
+        dict set todo $k $st
+        lappend jobs [dc_job $st $corner] [ac_job $st $corner]
+    }
+    if {![llength $jobs]} { return 0 }
+    set meas [::swept::runner::run $jobs "csm: stage tables"]
+    set i 0
+    dict for {k st} $todo {
+        set dj [lindex $jobs $i]
+        set aj [lindex $jobs [expr {$i + 1}]]
+        set dc [dc_tables $st $dj [lindex $meas $i]]
+        set cap [ac_tables $st $aj [lindex $meas [expr {$i + 1}]]]
+        incr i 2
+        set results($k) [dict merge $st [dict create corner $corner vdd [dict get [::swept::kit::corner $corner] vdd] \
+            dc_axes [dict get $dj axes] cap_axes [dict get $aj axes] dc $dc cap $cap]]
+    }
+    return [llength $jobs]
+}
+
+proc ::swept::csm::rkey {st corner} {
+    list [dict get $st key] [dict get $st pin] [lsort -stride 2 -index 0 [dict get $st side]] [dict get $st edits] $corner
+}
+
+proc ::swept::csm::result {st corner} {
+    variable results
+    set k [rkey $st $corner]
+    if {![info exists results($k)]} {
+        ::swept::fail CSM-5 "[stage_name $st]: no stage tables at corner $corner (not characterised)"
+    }
+    return $results($k)
+}
+
+proc ::swept::csm::has {st corner} {
+    variable results
+    info exists results([rkey $st $corner])
+}
+
+proc ::swept::csm::all_results {} {
+    variable results
+    set out {}
+    foreach k [lsort [array names results]] { lappend out $results($k) }
+    return $out
+}
+
+# Stages of every arc state (pin, side inputs) of the single-stage cells
+# among KEYS (extracted netlists); other kinds are left out.
+proc ::swept::csm::cell_stages {keys} {
+    set out {}
+    foreach key $keys {
+        set cell [::swept::arcs::cell $key]
+        if {[dict get $cell netlist] ne "extracted" || [dict exists $cell seq]} continue
+        if {![is_single_stage [dict get $cell name] [dict get $cell flavour]]} continue
+        foreach arc [dict get $cell arcs] {
+            if {[dict get $arc default]} continue
+            lappend out [stage $key [dict get $arc pin] [dict get $arc side]]
+        }
+    }
+    return $out
+}
+
+proc ::swept::csm::clear {} {
+    variable results
+    variable stages
+    array unset results
+    array unset stages
+}
+
+# --- independent checks: fresh ngspice at points the tables never saw ----------------------
+
+# One deck that sets the stage's terminals to each of PTS (list of voltage
+# lists in terminal order) and writes, per point, the DC currents from an
+# operating point (op, not the sweep of the table deck) and the capacitance
+# matrix from an AC run: rows "v... i_out i_in [i_int] C(r,c)...".
+proc ::swept::csm::check_job {st corner pts} {
+    variable freq
+    set terms [dict get $st terms]
+    set nt [llength $terms]
+    lassign [netlist $st] text sub
+    set srcname [dict create in VI int VK out VO]
+    set copies {}
+    for {set c 1} {$c <= $nt} {incr c} {
+        foreach t $terms {
+            set ac [expr {[lindex $terms [expr {$c - 1}]] eq $t ? 1 : 0}]
+            lappend copies "[dict get $srcname $t]$c $t$c 0 DC 0 AC $ac"
+        }
+        lappend copies "XDUT$c [join [dut_nodes $st $c] { }] $sub"
+    }
+    set L {}
+    set k 0
+    foreach pt $pts {
+        foreach t $terms v $pt {
+            for {set c 1} {$c <= $nt} {incr c} { lappend L "alter [dict get $srcname $t]$c dc = [format %.9g $v]" }
+        }
+        lappend L "op"
+        set outs {}
+        foreach t {out in int} {
+            if {$t ni $terms} continue
+            # (kept as a shell variable: the AC run below starts a new plot)
+            lappend L "let i_$t = i([dict get $srcname $t]1)" "set s_$t = \"\$&i_$t\""
+            lappend outs "\$s_$t"
+        }
+        lappend L "ac lin 1 [format %g $freq] [format %g $freq]"
+        foreach r $terms {
+            for {set c 1} {$c <= $nt} {incr c} {
+                set cn [lindex $terms [expr {$c - 1}]]
+                lappend L "let c_${r}_$cn = -imag(i([dict get $srcname $r]$c))/(2*pi*[format %g $freq])"
+                lappend outs "\$&c_${r}_$cn"
+            }
+        }
+        lappend L "echo \"[incr k] [join $outs { }]\" >> ac.txt" "destroy all"
+    }
+    set values [dict merge [common_values $st $corner] [dict create \
+        AXES_TEXT "check points (independent of the table grid): [llength $pts]" \
+        FREQ [format %g $freq] TERMS [join $terms ,] NETLIST $text COPIES [join $copies \n] LOOPS [join $L \n]]]
+    return [dict create name "csm check [stage_name $st] \[$corner\]" text [::swept::decks::render csm_ac.sp $values] \
+        expect {} files ac.txt timeout 900]
+}
+
+# Points off every grid of a stage's tables: in each dimension, midpoints
+# between grid points of the DC axis (inside the rails) chosen by a fixed
+# seed, N points.
+proc ::swept::csm::offgrid_points {res n {seed 7}} {
+    expr {srand($seed)}
+    set vdd [dict get $res vdd]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set pt {}
+        foreach a [dict get $res dc_axes] {
+            set in [lmap x $a {expr {$x >= -0.05 * $vdd && $x <= 1.05 * $vdd ? $x : [continue]}}]
+            set j [expr {int(rand() * ([llength $in] - 1))}]
+            set f [expr {0.3 + 0.4 * rand()}]
+            lappend pt [expr {(1 - $f) * [lindex $in $j] + $f * [lindex $in [expr {$j + 1}]]}]
+        }
+        lappend out $pt
+    }
+    return $out
+}
+
+# Table values at PT: dict of dc currents (iout iin [iint]) and c:r,c.
+proc ::swept::csm::table_at {res pt} {
+    set out [dict create]
+    dict for {t vals} [dict get $res dc] {
+        dict set out $t [::swept::ccsn::lookup [dict get $res dc_axes] $vals $pt]
+    }
+    dict for {rc vals} [dict get $res cap] {
+        dict set out c:$rc [::swept::ccsn::lookup [dict get $res cap_axes] $vals $pt]
+    }
+    return $out
+}
+
+# Compare the tables of characterised stages with fresh ngspice at N
+# off-grid points each.  Returns a list of dicts: stage, pt, kind (dc
+# current or capacitance name), table, sim, scale (the kind's largest
+# magnitude on the stage's check points, the yardstick of an absolute floor).
+proc ::swept::csm::check {stages corner n} {
+    set jobs {}
+    set ptsl {}
+    foreach st $stages {
+        set res [result $st $corner]
+        set pts [offgrid_points $res $n]
+        lappend ptsl $pts
+        lappend jobs [check_job $res $corner $pts]
+    }
+    set meas [::swept::runner::run $jobs "csm: off-grid check"]
+    set out {}
+    foreach st $stages pts $ptsl m $meas j $jobs {
+        set res [result $st $corner]
+        set terms [dict get $res terms]
+        set names {}
+        foreach t {out in int} { if {$t in $terms} { lappend names i$t } }
+        foreach r $terms { foreach c $terms { lappend names c:$r,$c } }
+        set data [dict get $m file:ac.txt]
+        set w [expr {1 + [llength $names]}]
+        if {[llength $data] != $w * [llength $pts]} {
+            ::swept::fail CSM-4 "deck '[dict get $j name]': ac.txt holds [llength $data] numbers, [expr {$w * [llength $pts]}] expected"
+        }
+        set rows {}
+        set k 0
+        foreach pt $pts {
+            set row [lrange $data [expr {$k * $w + 1}] [expr {$k * $w + $w - 1}]]
+            incr k
+            set tab [table_at $res $pt]
+            foreach nm $names x $row {
+                lappend rows [dict create stage [stage_name $res] pt $pt kind $nm table [dict get $tab $nm] sim $x]
+            }
+        }
+        # Each kind's yardstick: its largest simulated magnitude here.
+        set big [dict create]
+        foreach r $rows {
+            set kk [dict get $r kind]
+            if {![dict exists $big $kk] || abs([dict get $r sim]) > [dict get $big $kk]} { dict set big $kk [expr {abs([dict get $r sim])}] }
+        }
+        foreach r $rows { lappend out [dict set r scale [dict get $big [dict get $r kind]]] }
+    }
+    return $out
+}

@@ -1,0 +1,379 @@
+# Waveform room: the SET pulse as a waveform.  Every net of the site's fanout
+# cone is integrated in time from the per-stage current-source models of the
+# CSM room (each cell a current source I(Vin[,Vint],Vout) with its
+# voltage-dependent capacitance matrix), so that a pulse that loses amplitude
+# near the filtering edge is seen as it is, where two edges cannot be.  A
+# trapezoid at a primary input is an ideal source; a strike is its current
+# added at the struck node (no strike-width table, no receiver correction).
+# The inner loop is src/csmsim.c (built by make, -O2): this room writes its
+# input, runs it and reads the crossings of VDD/2 and each net's extremes.
+# Times in library units (ps) at this room's interface.
+
+namespace eval ::swept::wave {
+    # Stimulus start (s), as in the playback decks (cone.tcl).
+    variable t_start 20e-12
+    # Integration controls: largest voltage step of any node per time step
+    # (fraction of VDD) and the largest time step (s).  Measured on INVx1
+    # chains: widths move < 0.02 ps between 0.5 % and 0.25 % of VDD.
+    variable dvmax_frac 0.005
+    variable hmax 0.5e-12
+    variable table_text
+    array set table_text {}
+    variable runs 0
+}
+
+# The integrator's binary, built by make from src/csmsim.c when missing or
+# older than its source.
+proc ::swept::wave::binary {} {
+    set home $::swept::home
+    set bin [file join $home build bin csmsim]
+    set src [file join $home src csmsim.c]
+    if {![file exists $bin] || [file mtime $bin] < [file mtime $src]} {
+        if {[catch {exec make -s -C $home build/bin/csmsim 2>@1} msg]} {
+            ::swept::fail WAVE-1 "cannot build the waveform integrator from $src (make build/bin/csmsim): $msg"
+        }
+    }
+    return $bin
+}
+
+# Stage (CSM room) of each instance of the cone from SITE: dict instance ->
+# stage dict, plus the struck instance's own stage for a strike.  Every cell
+# of the cone switches on one input (the one on a moving net); a cell with
+# two moving inputs (reconvergence) is refused.
+proc ::swept::wave::stages {nl dcv site} {
+    set net [dict get $site net]
+    set moving [dict create $net 1]
+    set cone [::swept::netlist::cone $nl $net]
+    foreach i $cone { dict set moving [dict get $nl insts $i out_net] 1 }
+    set out [dict create]
+    foreach i $cone {
+        set d [dict get $nl insts $i]
+        set mv [lmap p [dict get $d inputs] {expr {[dict exists $moving [dict get $d pins $p]] ? $p : [continue]}}]
+        if {[llength $mv] != 1} {
+            ::swept::fail WAVE-2 "$i ([dict get $d type]): [llength $mv] inputs ([join $mv {, }]) are in the cone of $net;\
+the waveform model switches one input per cell so far (reconvergent cones: next issue)"
+        }
+        dict set out $i [inst_stage $nl $dcv $i [lindex $mv 0]]
+    }
+    if {[dict exists $site strike]} {
+        set drv [dict get $nl nets $net driver]
+        set i [lindex $drv 0]
+        if {![dict exists $nl insts $i]} {
+            ::swept::fail SUR-7 "site $net is not a cell output: a strike needs a struck cell (use -width for a primary input)"
+        }
+        set d [dict get $nl insts $i]
+        if {[::swept::netlist::is_seq $d]} {
+            ::swept::fail WAVE-4 "site $net is a flop output ($i): the waveform model strikes combinational cells only"
+        }
+        # Its inputs hold still: any pin gives the output's current; the one
+        # without an internal node is the simplest model of that network.
+        set pick ""
+        foreach p [dict get $d inputs] {
+            set st [inst_stage $nl $dcv $i $p]
+            if {$pick eq "" || ([dict get $pick int_net] ne "" && [dict get $st int_net] eq "")} { set pick $st }
+        }
+        dict set out $i $pick
+    }
+    return $out
+}
+
+proc ::swept::wave::inst_stage {nl dcv i pin} {
+    set d [dict get $nl insts $i]
+    set side [dict create]
+    foreach p [dict get $d inputs] {
+        if {$p ne $pin} { dict set side $p [dict get $dcv [dict get $d pins $p]] }
+    }
+    set key [::swept::arcs::full_name [dict get $d type] [dict get $d flavour]]/extracted
+    if {![::swept::arcs::defined $key]} {
+        ::swept::fail WAVE-5 "$i: cell [dict get $d type] is not defined (propagate_set defines the netlist's cells)"
+    }
+    return [::swept::csm::stage $key $pin $side]
+}
+
+# Characterise every stage the sites need at CORNER (one pool).  CASES: list
+# of {nl dcv site}.
+proc ::swept::wave::prepare {cases corner} {
+    set need {}
+    foreach c $cases {
+        lassign $c nl dcv site
+        dict for {i st} [stages $nl $dcv $site] { lappend need $st }
+    }
+    ::swept::csm::char_run $need $corner
+}
+
+# Table text of one characterised stage for csmsim, with table ids from
+# BASE: returns {text ids} where ids is dict name -> id (iout iin [iint]
+# and c:r,c).
+proc ::swept::wave::tables {res base} {
+    set name [::swept::csm::stage_name $res]
+    set L {}
+    set ids [dict create]
+    set id $base
+    set dims {{axes} { join [lmap a $axes {llength $a}] " " }}
+    set fmt {{l} { join [lmap x $l {format %.7g $x}] " " }}
+    set dax [dict get $res dc_axes]
+    foreach t [dict keys [dict get $res dc]] {
+        lappend L "table $id [llength $dax] [apply $dims $dax] $name $t"
+        foreach a $dax { lappend L [apply $fmt $a] }
+        lappend L [apply $fmt [dict get $res dc $t]]
+        dict set ids $t $id
+        incr id
+    }
+    set cax [dict get $res cap_axes]
+    dict for {rc vals} [dict get $res cap] {
+        lappend L "table $id [llength $cax] [apply $dims $cax] $name C($rc)"
+        foreach a $cax { lappend L [apply $fmt $a] }
+        lappend L [apply $fmt $vals]
+        dict set ids c:$rc $id
+        incr id
+    }
+    return [list [join $L \n] $ids]
+}
+
+# The csmsim circuit of one site: returns dict text (circuit lines), nets
+# (csmsim name -> netlist net), mnets (site first, then the cone's outputs),
+# tstop (s).  TABLES: dict stagekey -> ids.
+proc ::swept::wave::circuit {label nl dcv site corner data sts tabids} {
+    variable t_start
+    variable dvmax_frac
+    variable hmax
+    set net [dict get $site net]
+    set c [::swept::kit::corner $corner]
+    set insts [dict get $nl insts]
+    set any [lindex [dict keys $sts] 0]
+    set cond [::swept::arcs::conditions [::swept::arcs::cell [dict get $sts $any key]] $corner]
+    set vdd [dict get $c vdd]
+    set ts [dict get $cond time_scale]
+    set cs [dict get $cond cap_scale]
+    set idx [dict create]
+    set name {{n} {
+        upvar 1 idx idx
+        if {![dict exists $idx $n]} { dict set idx $n w[dict size $idx] }
+        return [dict get $idx $n]
+    }}
+    set L [list "circuit $label" "option dvmax [format %.6g [expr {$dvmax_frac * $vdd}]]" "option hmax [format %.6g $hmax]"]
+    # Nets: the moving ones are free, every other net a stage touches is held.
+    set free [dict create]
+    dict for {i st} $sts { dict set free [dict get $insts $i out_net] 1 }
+    set netlines {}
+    set pwl ""
+    set strike ""
+    if {[dict exists $site width]} {
+        set lo [dict get $cond slew_lower_threshold_pct_rise]
+        set hi [dict get $cond slew_upper_threshold_pct_rise]
+        set r [expr {[dict get $site edge] * $ts * [dict get $cond slew_derate_from_library] / (($hi - $lo) / 100.0)}]
+        set w [expr {[dict get $site width] * $ts}]
+        set v0 [expr {[dict get $dcv $net] ? $vdd : 0.0}]
+        set v1 [expr {$vdd - $v0}]
+        set pwl [::swept::setchar::pwl $v0 $v1 [expr {$t_start + $r / 2.0}] $w $r]
+        dict unset free $net
+        set span $w
+    } else {
+        set s [::swept::qcrit::strike [dict get $site strike]]
+        set taur [expr {[dict get $s tau_rise] * $ts}]
+        set tauf [expr {[dict get $s tau_fall] * $ts}]
+        set q [expr {[dict get $site charge] * 1e-15}]
+        set i0 [expr {$q / ($tauf - $taur)}]
+        # A node held high is pulled down: the current leaves it.
+        if {[dict get $dcv $net]} { set i0 [expr {-$i0}] }
+        set strike "strike [apply $name $net] [format %.9g $i0] [format %.9g $t_start] [format %.9g $taur] [format %.9g $tauf]"
+        set span [expr {25 * $tauf}]
+    }
+    set stl {}
+    set held [dict create]
+    dict for {i st} $sts {
+        set d [dict get $insts $i]
+        set terms [dict create in [dict get $d pins [dict get $st pin]] out [dict get $d out_net]]
+        foreach t {in out} {
+            set n [dict get $terms $t]
+            if {$n ne $net && ![dict exists $free $n]} { dict set held $n 1 }
+        }
+        set line "stage $i in [apply $name [dict get $terms in]] out [apply $name [dict get $terms out]]"
+        set ids [dict get $tabids [stage_key $st]]
+        if {[dict get $st int_net] ne ""} {
+            set k "$i/[dict get $st int_net]"
+            append line " int [apply $name $k]"
+            # The internal node's guess: the output's level (the DC solve settles it).
+            lappend netlines "net [apply $name $k] free [format %.6g [expr {[dict get $dcv [dict get $d out_net]] ? $vdd : 0.0}]]"
+            append line " iint [dict get $ids iint]"
+        }
+        append line " iout [dict get $ids iout] iin [dict get $ids iin]"
+        dict for {k v} $ids {
+            if {[string match c:* $k]} {
+                lassign [split [string range $k 2 end] ,] r cc
+                append line " cap $r $cc $v"
+            }
+        }
+        lappend stl $line
+    }
+    foreach n [lsort [dict keys $free]] {
+        lappend netlines "net [apply $name $n] free [format %.6g [expr {[dict get $dcv $n] ? $vdd : 0.0}]]"
+    }
+    if {$pwl ne ""} {
+        lappend netlines "net [apply $name $net] pwl $pwl"
+    } elseif {![dict exists $free $net]} {
+        lappend netlines "net [apply $name $net] free [format %.6g [expr {[dict get $dcv $net] ? $vdd : 0.0}]]"
+    }
+    foreach n [lsort [dict keys $held]] {
+        if {$n eq $net} continue
+        set v [expr {$n eq "1'b1" ? 1 : ($n eq "1'b0" ? 0 : [dict get $dcv $n])}]
+        lappend netlines "net [apply $name $n] fixed [format %.6g [expr {$v ? $vdd : 0.0}]]"
+    }
+    # Loads that are not cells of the model: a flop's data pin (its Liberty
+    # capacitance, the larger of rise and fall).
+    set loads {}
+    foreach n [concat [list $net] [dict keys $free]] {
+        if {![dict exists $nl nets $n]} continue
+        foreach ld [dict get $nl nets $n loads] {
+            lassign $ld li lp
+            set d [dict get $insts $li]
+            if {![::swept::netlist::is_seq $d]} continue
+            set fl [dict get $d flavour]
+            set cap [expr {max([dict get $data $fl lib [dict get $d type] caps $lp rise], [dict get $data $fl lib [dict get $d type] caps $lp fall])}]
+            lappend loads "load [apply $name $n] [format %.6g [expr {$cap * $cs}]]"
+        }
+    }
+    set bound [::swept::cone::window $nl $net $data $corner]
+    set tstop [expr {$t_start + $span + 2.0 * $bound * $ts + 100e-12}]
+    set L [concat $L $netlines $loads $stl [expr {$strike ne "" ? [list $strike] : {}}] [list "run 0 [format %.9g $tstop]"]]
+    set cone [::swept::netlist::cone $nl $net]
+    set mnets [concat [list $net] [lmap i $cone {dict get $insts $i out_net}]]
+    set back [dict create]
+    dict for {n w} $idx { dict set back $w $n }
+    return [dict create text [join $L \n] names $back mnets $mnets tstop $tstop ts $ts vdd $vdd]
+}
+
+proc ::swept::wave::stage_key {st} {
+    ::swept::csm::rkey $st ""
+}
+
+# Run csmsim on CASES (list of {nl dcv site [data]}) at CORNER with DATA
+# (the netlists' Liberty index, unless the case brings its own): one
+# csmsim run for all.  Returns one {result circuit} pair per case.
+proc ::swept::wave::simulate {cases corner data} {
+    variable runs
+    set bin [binary]
+    set tabtext {}
+    set tabids [dict create]
+    set next 1
+    set circs {}
+    set k 0
+    foreach c $cases {
+        lassign $c nl dcv site cdata
+        if {$cdata eq ""} { set cdata $data }
+        set sts [stages $nl $dcv $site]
+        dict for {i st} $sts {
+            set sk [stage_key $st]
+            if {[dict exists $tabids $sk]} continue
+            lassign [tables [::swept::csm::result $st $corner] $next] text ids
+            lappend tabtext $text
+            dict set tabids $sk $ids
+            incr next [dict size $ids]
+        }
+        lappend circs [circuit c[incr k] $nl $dcv $site $corner $cdata $sts $tabids]
+    }
+    set vdd [dict get [::swept::kit::corner $corner] vdd]
+    set dir [::swept::kit::work wave [pid].[incr runs]]
+    file mkdir $dir
+    set in [file join $dir problem.txt]
+    set f [open $in w]
+    puts $f "vdd [format %.9g $vdd]"
+    puts $f [join $tabtext \n]
+    foreach cc $circs { puts $f [dict get $cc text] }
+    close $f
+    if {[catch {exec $bin $in 2>@1} out opts]} {
+        set code [lindex [dict get $opts -errorcode] end]
+        ::swept::fail WAVE-3 "waveform integration failed ($in, exit $code): [string trim $out]"
+    }
+    set res {}
+    set cur -1
+    set per {}
+    foreach line [split $out \n] {
+        if {[lindex $line 0] eq "circuit"} {
+            if {$cur >= 0} { lappend res $per }
+            set per [dict create steps [lindex $line 3]]
+            incr cur
+        } elseif {[lindex $line 0] eq "net"} {
+            set d [dict create]
+            foreach {k v} [lrange $line 2 end] {
+                if {$k eq "cross"} break
+                dict set d $k $v
+            }
+            set ci [lsearch -exact $line cross]
+            dict set d cross [lrange $line [expr {$ci + 2}] end]
+            set w [lindex $line 1]
+            set cc [lindex $circs $cur]
+            if {[dict exists $cc names $w]} { dict set per nets [dict get $cc names $w] $d }
+        }
+    }
+    if {$cur >= 0} { lappend res $per }
+    if {[llength $res] != [llength $circs]} {
+        ::swept::fail WAVE-3 "waveform integration ($in): [llength $res] results for [llength $circs] circuits"
+    }
+    file delete -force $dir
+    set out {}
+    foreach r $res cc $circs { lappend out [list $r $cc] }
+    return $out
+}
+
+# Rows (as the surrogate's, plus peak_v: the largest excursion from the
+# net's DC value, V) of one simulated case.
+proc ::swept::wave::rows {nl dcv site sim} {
+    lassign $sim r cc
+    set ts [dict get $cc ts]
+    set vdd [dict get $cc vdd]
+    set insts [dict get $nl insts]
+    set net [dict get $site net]
+    set pulses [dict create]
+    set t_site ""
+    foreach n [dict get $cc mnets] {
+        set d [dict get $r nets $n]
+        set cr [dict get $d cross]
+        if {[llength $cr] % 2} {
+            ::swept::fail WAVE-6 "waveform model: net $n crossed VDD/2 [llength $cr] times and did not return within [format %.4g [expr {[dict get $cc tstop] / $ts}]] ps"
+        }
+        set w 0.0
+        foreach {a b} $cr { set w [expr {max($w, ($b - $a) / $ts)}] }
+        set peak [expr {[dict get $dcv $n] ? $vdd - [dict get $d vmin] : [dict get $d vmax]}]
+        dict set pulses $n [dict create width $w n [expr {[llength $cr] / 2}] cr $cr peak $peak]
+        if {$n eq $net && [llength $cr]} { set t_site [lindex $cr 0] }
+    }
+    set rows {}
+    set stage [dict create $net 0]
+    foreach n [dict get $cc mnets] {
+        set p [dict get $pulses $n]
+        if {$n eq $net} {
+            set drv [lindex [dict get $nl nets $n driver] 0]
+            set cell [expr {[dict exists $site strike] ? [dict get $insts $drv type] : "input"}]
+            set pol [expr {[dict get $dcv $n] ? "fall" : "rise"}]
+            set row [dict create net $n cell $cell stage 0 polarity $pol region [expr {[dict exists $site strike] ? "strike" : "site"}] \
+                tp_ps - dt_ps - width_in_ps - width_ps [dict get $p width] pulses [dict get $p n]]
+        } else {
+            set i [lindex [dict get $nl nets $n driver] 0]
+            set d [dict get $insts $i]
+            set st 0
+            set win 0.0
+            foreach q [dict get $d inputs] {
+                set m [dict get $d pins $q]
+                if {[dict exists $stage $m]} { set st [expr {max($st, [dict get $stage $m] + 1)}] }
+                if {[dict exists $pulses $m]} { set win [expr {max($win, [dict get $pulses $m width])}] }
+            }
+            dict set stage $n $st
+            set row [dict create net $n cell [dict get $d type] stage $st polarity [expr {[dict get $dcv $n] ? "fall" : "rise"}] \
+                region [expr {[dict get $p width] > 0 ? "waveform" : "filtered"}] tp_ps - dt_ps - width_in_ps $win \
+                width_ps [dict get $p width] pulses [dict get $p n]]
+        }
+        if {[dict get $p n] && $t_site ne ""} {
+            dict set row t_lead_ps [expr {([lindex [dict get $p cr] 0] - $t_site) / $ts}]
+        }
+        dict set row peak_v [dict get $p peak]
+        lappend rows $row
+    }
+    return $rows
+}
+
+# The surrogate's walk, by the waveform model: rows for one site.
+proc ::swept::wave::propagate {nl dcv data site corner} {
+    prepare [list [list $nl $dcv $site]] $corner
+    return [rows $nl $dcv $site [lindex [simulate [list [list $nl $dcv $site]] $corner $data] 0]]
+}
