@@ -45,7 +45,7 @@ $(BUILD)/lib/swept_R_$(CORNER_TAG).lib: $(BUILD)/deps.stamp scripts/default_samp
 	$(SWEPT) scripts/default_sample.tcl $(BUILD)/lib
 
 # --- tests (what CI runs) ---------------------------------------------------------
-test: $(BUILD)/deps.stamp
+test: $(BUILD)/deps.stamp $(CSMSIM)
 	$(TCLSH) tests/all.tcl
 
 # --- committed products: by hand ---------------------------------------------------
@@ -76,10 +76,16 @@ reports/tp_%.txt: $(BUILD)/libs.stamp scripts/tp_report.tcl
 reports/libs_check.txt: $(BUILD)/libs.stamp scripts/check_libs.tcl
 	$(SWEPT) scripts/check_libs.tcl $@ $(LIBS_DIR)
 
-# The SET surrogate against ngspice on the proof chains (tests/cases/chains).
-set-chains: reports/chains.tsv
-reports/chains.tsv: $(BUILD)/deps.stamp scripts/set_chains.tcl $(SOURCES)
+# The SET surrogate (three models) against ngspice on the proof chains
+# (tests/cases/chains); NAND3/NOR3 chains of SL at FF apart (the gates that
+# filter no slow pulse); strikes into struck nodes and critical charge.
+set-chains: reports/chains.tsv reports/chains_SL_FF.tsv reports/strikes.txt
+reports/chains.tsv: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_chains.tcl $(SOURCES)
 	$(SWEPT) scripts/set_chains.tcl reports
+reports/chains_SL_FF.tsv: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_chains.tcl $(SOURCES)
+	$(SWEPT) scripts/set_chains.tcl reports SL FF:FF:0 nn_l1,nn_l3,nnc_l1,nnc_l3 chains_SL_FF
+reports/strikes.txt: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_strikes.tcl $(SOURCES)
+	$(SWEPT) scripts/set_strikes.tcl $@
 
 # Broadening risk by cell at every corner and supply, and the ranking against
 # ngspice chains (R, TT).

@@ -3,7 +3,8 @@
 # asked of apt-get when every package is already there.
 set -euo pipefail
 # tclx8.4 lets bin/swept trap Ctrl-C (stop the ngspice pool, say so).
-pkgs=(tcl tcllib tclx8.4 gnuplot-nox parallel make coreutils procps)
+# gcc and libc6-dev build the waveform model's integrator (src/csmsim.c).
+pkgs=(tcl tcllib tclx8.4 gnuplot-nox parallel make coreutils procps gcc libc6-dev)
 missing=()
 for p in "${pkgs[@]}"; do
     dpkg -s "$p" >/dev/null 2>&1 || missing+=("$p")

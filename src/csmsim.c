@@ -198,6 +198,7 @@ static int *unet;              /* net of each unknown, in matrix (topological) o
 static int *rp, *ci, *dg;      /* LU pattern (CSR, rows sorted, with fill) */
 static double *lu;             /* Jacobian values, factored in place */
 static double *V, *Vn, *F, *Fn, *R, *dx, *x, *slope, *curv, *wk;
+static double *xund;           /* the last Newton iterate without damping */
 static long nsteps, nnewt, nrej;
 
 /* Order of the unknowns: topological (in, int -> out; in -> int) by Kahn's
@@ -323,6 +324,7 @@ static void setup(void)
     x = xrealloc(NULL, nb * sizeof(double)); slope = xrealloc(NULL, nb * sizeof(double));
     curv = xrealloc(NULL, nb * sizeof(double));
     wk = xrealloc(NULL, nb * sizeof(double));
+    xund = xrealloc(NULL, nb * sizeof(double));
 }
 
 /* In-place LU (no pivoting, IKJ on the static pattern). 0 if a pivot vanishes. */
@@ -460,6 +462,7 @@ static int newton(double h, double t, double a, double b)
         lusolve(dx);
         double m = 0;
         for (int k = 0; k < nu; k++) { if (!isfinite(dx[k])) return -1; if (fabs(dx[k]) > m) m = fabs(dx[k]); }
+        for (int k = 0; k < nu; k++) xund[k] = x[k] + dx[k];
         if (m > 0.2 * vdd) for (int k = 0; k < nu; k++) dx[k] *= 0.2 * vdd / m;  /* damping */
         for (int k = 0; k < nu; k++) x[k] += dx[k];
         if (m < opt_tol) {
@@ -586,7 +589,7 @@ static void run(double t0, double t1, int line)
     for (int k = 0; k < nu; k++) slope[k] = curv[k] = 0;
     double hl = 0;                  /* last accepted step */
     double t = t0, h = opt_hmax < 1e-14 ? opt_hmax : 1e-14;
-    int ib = 0, hitbp = 0;
+    int ib = 0, hitbp = 0, tent = 0;   /* tent: Vn holds a converged but rejected step */
     while (t1 - t > opt_hmin) {
         while (ib < nbp && bp[ib] <= t + opt_hmin) ib++;
         double tb = ib < nbp ? bp[ib] : t1, hh = h;
@@ -603,7 +606,16 @@ static void run(double t0, double t1, int line)
         int hit = 0;
         if (t + hh >= tb - 1e-9 * hh) { hh = tb - t; hit = 1; }
         else if (t + 1.25 * hh > tb) hh = 0.5 * (tb - t);   /* no sliver before a breakpoint */
-        if (hh < opt_hmin) die(4, "circuit %s: step %.3g below hmin at t=%.9g", clabel, hh, t);
+        if (hh < opt_hmin) {
+            /* a node driven past its tables even over the shortest step
+             * (a strike far beyond any charge the grid covers): that is
+             * the out-of-table error, not a solver failure */
+            if (tent) {
+                for (int k = 0; k < nu; k++) Vn[unet[k]] = xund[k];
+                check_range(Vn, t);
+            }
+            die(4, "circuit %s: step %.3g below hmin at t=%.9g", clabel, hh, t);
+        }
         if (nsteps + nrej >= MAXSTEPS) die(4, "circuit %s: more than %ld steps at t=%.9g", clabel, MAXSTEPS, t);
         double tn = hit ? tb : t + hh;
         /* quadratic predictor through the last three points: most steps
@@ -611,15 +623,23 @@ static void run(double t0, double t1, int line)
         for (int k = 0; k < nu; k++) x[k] = V[unet[k]] + hh * (slope[k] + (hh + hl) * curv[k]);
         if (newton(hh, tn, 0.5, 0.5) < 0) {
             nrej++; h = 0.5 * hh;
-            if (h < opt_hmin) die(4, "circuit %s: Newton failed, step below hmin at t=%.9g", clabel, t);
+            if (h < opt_hmin) {
+                /* where the last undamped iterate points: a node leaving
+                 * the tables even over the shortest step is that error */
+                for (int k = 0; k < nu; k++) Vn[unet[k]] = xund[k];
+                check_range(Vn, t);
+                die(4, "circuit %s: Newton failed, step below hmin at t=%.9g", clabel, t);
+            }
+            tent = 1;
             continue;
         }
         double m = 0;
         for (int k = 0; k < nu; k++) { double d = fabs(Vn[unet[k]] - V[unet[k]]); if (d > m) m = d; }
         if (m > dvmax * (1 + 1e-6)) {                  /* moved too far: shorter step */
-            nrej++; h = hh * 0.9 * dvmax / m;
+            nrej++; h = hh * 0.9 * dvmax / m; tent = 1;
             continue;
         }
+        tent = 0;
         check_range(Vn, tn);
         nsteps++;
         for (int k = 0; k < nu; k++) {

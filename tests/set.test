@@ -320,12 +320,58 @@ test set-chains-paper {the paper's model on the same chains: its errors are meas
 test set-chains-direction {Load3 chains broaden one polarity and attenuate the other; the model's direction matches ngspice in every chain} -body {
     set r [set_chain_cases]
     set out {}
-    foreach m {paper transfer} {
+    foreach m {paper transfer waveform} {
         lassign [::swept::setproof::direction [dict get $r cases] $m] ag dis bad
         lappend out $m $ag $dis
     }
     set out
-} -result {paper 4 0 transfer 4 0}
+} -result {paper 4 0 transfer 4 0 waveform 4 0}
+
+# The waveform model (per-stage current sources integrated in time) against
+# the proof's bounds: per stage where both widths are >= 3 tp within 10 %,
+# near the filtering edge within 3 ps, the final width within 10 %, no stage
+# filtered in one only.  Returns the list the tests compare.
+proc set_wave_bounds {e} {
+    list [expr {abs([dict get $e worst_stage e]) <= 0.10}] [expr {abs([dict get $e worst_near e]) <= 3.0}] \
+        [expr {abs([dict get $e worst_final e]) <= 0.10}] \
+        [expr {[dict get $e filtered_by_model_only] + [dict get $e filtered_in_sim_only]}] [llength [dict get $e final_miss]]
+}
+
+test set-wave-gate {the waveform bounds: 0.1 % (or 0.01 ps) inside passes, just past fails, on either side and of each kind} -body {
+    set base [dict create worst_stage {e 0.0} worst_near {e 0.0} worst_final {e 0.0} filtered_by_model_only 0 filtered_in_sim_only 0 final_miss {}]
+    set out {}
+    foreach {k v} {worst_stage 0.0999 worst_stage 0.1001 worst_stage -0.0999 worst_stage -0.1001
+                   worst_near 2.99 worst_near 3.01 worst_near -2.99 worst_near -3.01
+                   worst_final 0.0999 worst_final 0.1001 worst_final -0.0999 worst_final -0.1001} {
+        lappend out [expr {[set_wave_bounds [dict set base $k [dict create e $v]]] eq {1 1 1 0 0}}]
+    }
+    foreach {k v} {filtered_by_model_only 1 filtered_in_sim_only 1 final_miss {{one chain}}} {
+        lappend out [expr {[set_wave_bounds [dict replace $base $k $v]] eq {1 1 1 0 0}}]
+    }
+    set out
+} -result {1 0 1 0 1 0 1 0 1 0 1 0 0 0 0}
+
+test set-chains-waveform {the waveform model vs ngspice on the Load3 chains (INVx1, NAND3/NOR3 on pin A; wide, narrow, strike; both polarities): every bound met} -body {
+    set r [set_chain_cases]
+    set_wave_bounds [::swept::setproof::errors [dict get $r cases] waveform]
+} -result {1 1 1 0 0}
+
+# NAND3xp33/NOR3xp33 switched on pin C: the stack's internal nodes sit
+# between the switching transistor and the output, so the waveform model
+# carries the node next to the switching transistor as a state (3-D tables).
+proc set_chain_c_cases {} {
+    if {[info exists ::set_chain_c_memo]} { return $::set_chain_c_memo }
+    set r [::swept::setproof::run [file join $::set_cases chains] R TT {nnc_l3}]
+    puts [::swept::setproof::summary $r]
+    set ::set_chain_c_memo $r
+}
+
+test set-chains-pin-c {NAND3/NOR3 switched on pin C: the edge models run to the end; the waveform model within the bounds} -body {
+    set r [set_chain_c_cases]
+    set e [::swept::setproof::errors [dict get $r cases] waveform]
+    set te [::swept::setproof::errors [dict get $r cases] transfer]
+    list [dict get $te n_cases] [set_wave_bounds $e]
+} -result {6 {1 1 1 0 0}}
 
 # Non-inverting arcs: the leading edge is the one that starts the output's
 # departure, so tp is that edge's delay (cell_rise for a 0->1->0 pulse through

@@ -41,8 +41,10 @@ proc ::swept::cone::window {nl net data corner} {
 }
 
 # Rendered deck as a runner job.  SITE as for the surrogate; DCV: DC values.
-proc ::swept::cone::job {nl dcv site corner data} {
-    variable max_cross
+# MAXC: crossings measured per net (default max_cross; a node struck at
+# 10 qcrit kicks its readers' outputs more than twice).
+proc ::swept::cone::job {nl dcv site corner data {maxc ""}} {
+    set max_cross [expr {$maxc ne "" ? $maxc : $::swept::cone::max_cross}]
     set c [::swept::kit::corner $corner]
     set insts [dict get $nl insts]
     set first [lindex [dict keys $insts] 0]
@@ -148,13 +150,13 @@ proc ::swept::cone::job {nl dcv site corner data} {
     # Wall-clock limit: a whole netlist runs for many cell-decks' time (a
     # 20-stage NAND3/NOR3 chain at 0.5 ps: 43-73 s on a loaded machine).
     return [dict create name $name text [::swept::decks::render cone.sp $values] expect $expect optional $optional timeout 1800 \
-        idx $idx mnets $mnets tstop $tstop ts $ts vdd $vdd t_start $t_start]
+        idx $idx mnets $mnets tstop $tstop ts $ts vdd $vdd t_start $t_start max_cross $max_cross]
 }
 
 # Pulses measured on each net: dict net -> {width (widest) t_lead (of the
 # first pulse, from the site's leading crossing) pulses crossings}.
 proc ::swept::cone::measured {job meas dcv} {
-    variable max_cross
+    set max_cross [dict get $job max_cross]
     set ts [dict get $job ts]
     set vdd [dict get $job vdd]
     set out [dict create]

@@ -32,11 +32,11 @@ namespace eval ::swept::csm {
     # ones about VDD/2 (x -> 1 - x).
     variable core {-0.1 1.1}
     variable dc_core_n 85
-    variable dc_wing {{-0.5 -0.15 0.05} {-2 -0.75 0.25} {-3 -2.5 0.5} {-8 -4 1}}
+    variable dc_wing {{-0.5 -0.15 0.05} {-1.5 -0.6 0.1} {-4 -1.75 0.25} {-8 -4.5 0.5}}
     variable cap_core_n 25
-    variable cap_wing {{-0.35 -0.2 0.15} {-1 -0.5 0.5} {-3 -2 1} {-8 -5 3}}
+    variable cap_wing {{-0.5 -0.2 0.15} {-2 -0.75 0.25} {-4 -2.5 0.5} {-8 -5 1}}
     variable dc3_core_n 43
-    variable dc3_wing {{-0.5 -0.2 0.15} {-2 -1 0.5} {-4 -3 1} {-8 -6 2}}
+    variable dc3_wing {{-0.5 -0.2 0.15} {-2 -0.75 0.25} {-4 -2.5 0.5} {-8 -5 1}}
     variable int_axis {-0.3 1.3 49}
     variable cap3_core_n 17
     variable cap3_wing {{-1 -0.3 0.7} {-8 -3 5}}
@@ -367,6 +367,56 @@ proc ::swept::csm::dut_nodes {st suffix} {
 
 proc ::swept::csm::fmtv {l} { join [lmap x $l {format %.6g $x}] " " }
 
+# Sweep order of an axis built from SEGS (ascending, volts): the core (the
+# segment holding VDD/2) first, then the low wings from the rail outwards,
+# then the high wings likewise, so that every operating point starts from a
+# neighbour (an extracted NAND3xp33 at -5.6 V on its output failed its first
+# operating point when the sweep started there).  Returns a list of
+# {from to step} sweeps (steps signed) and the axis indices in that order.
+proc ::swept::csm::sweep_order {segs vdd} {
+    set core ""
+    set low {}
+    set high {}
+    foreach sg $segs {
+        lassign $sg a b st
+        if {$a <= $vdd / 2.0 && $b >= $vdd / 2.0} {
+            set core $sg
+        } elseif {$b < $vdd / 2.0} {
+            lappend low $sg
+        } else {
+            lappend high $sg
+        }
+    }
+    set sweeps [list $core]
+    foreach sg [lsort -real -decreasing -index 0 $low] {
+        lassign $sg a b st
+        lappend sweeps [list $b $a [expr {-$st}]]
+    }
+    foreach sg [lsort -real -index 0 $high] { lappend sweeps $sg }
+    # Indices into the ascending axis, in sweep order.
+    set axis [lsort -real [concat {*}[lmap sg $segs {seg_points [list {*}$sg]}]]]
+    set order {}
+    foreach sw $sweeps {
+        lassign $sw a b st
+        set n [expr {int(round(($b - $a) / $st))}]
+        for {set i 0} {$i <= $n} {incr i} {
+            lappend order [nearest $axis [expr {$a + $st * $i}]]
+        }
+    }
+    return [list $sweeps $order]
+}
+
+# Index of the value of sorted AXIS nearest to X.
+proc ::swept::csm::nearest {axis x} {
+    set lo 0
+    set hi [expr {[llength $axis] - 1}]
+    while {$hi - $lo > 1} {
+        set m [expr {($lo + $hi) / 2}]
+        if {[lindex $axis $m] <= $x} { set lo $m } else { set hi $m }
+    }
+    return [expr {abs([lindex $axis $lo] - $x) <= abs([lindex $axis $hi] - $x) ? $lo : $hi}]
+}
+
 proc ::swept::csm::dc_job {st corner} {
     set vdd [dict get [::swept::kit::corner $corner] vdd]
     set terms [dict get $st terms]
@@ -375,16 +425,24 @@ proc ::swept::csm::dc_job {st corner} {
     set src [list "VI in 0 0" "VO out 0 0"]
     set cols {i(VO) i(VI)}
     if {"int" in $terms} { lappend src "VK int 0 0"; lappend cols i(VK) }
-    # Loops: input (and internal node) by alter, the output by dc segments.
+    # Loops: input (and internal node) by alter, the output by dc sweeps;
+    # every axis from the core outwards (sweep_order).
     set axes [dict get $g dc_axes]
+    lassign [sweep_order [dict get $g dc_segs] $vdd] sweeps vo_order
+    set ai [lindex $axes 0]
+    set i_order [lindex [sweep_order [dict get $g dc_segs] $vdd] 1]
     set L {}
-    lappend L "foreach vi [fmtv [lindex $axes 0]]" "  alter VI dc = \$vi"
+    lappend L "foreach vi [fmtv [lmap i $i_order {lindex $ai $i}]]" "  alter VI dc = \$vi"
     set ind "  "
+    set k_order {0}
     if {"int" in $terms} {
-        lappend L "  foreach vk [fmtv [lindex $axes 1]]" "    alter VK dc = \$vk"
+        set ak [lindex $axes 1]
+        set k_order {}
+        for {set i 0} {$i < [llength $ak]} {incr i} { lappend k_order $i }
+        lappend L "  foreach vk [fmtv $ak]" "    alter VK dc = \$vk"
         set ind "    "
     }
-    foreach s [dict get $g dc_segs] {
+    foreach s $sweeps {
         lassign $s a b stp
         # (the end a hair past the last point: the sweep includes it)
         lappend L "${ind}dc VO [format %.6g $a] [format %.9g [expr {$b + 1e-3 * $stp}]] [format %.6g $stp]" \
@@ -397,7 +455,8 @@ proc ::swept::csm::dc_job {st corner} {
         COLUMNS [join $cols ", "] NETLIST $text SOURCES [join $src \n] DUT_NODES [join [dut_nodes $st ""] " "] \
         SUBCKT $sub LOOPS [join $L \n]]]
     return [dict create name "csm dc [stage_name $st] \[$corner\]" text [::swept::decks::render csm_dc.sp $values] \
-        expect {} files dc.txt timeout 900 axes $axes ncols [expr {[llength $cols] + 1}]]
+        expect {} files dc.txt timeout 900 axes $axes ncols [expr {[llength $cols] + 1}] \
+        i_order $i_order k_order $k_order vo_order $vo_order]
 }
 
 proc ::swept::csm::ac_job {st corner} {
@@ -463,28 +522,33 @@ proc ::swept::csm::dc_tables {st job vals} {
     }
     set vo [lindex $axes end]
     set no [llength $vo]
-    set iout {}
-    set iin {}
-    set iint {}
+    set nk [expr {[llength $axes] == 3 ? [llength [lindex $axes 1]] : 1}]
+    set names [expr {$nc > 3 ? {iout iin iint} : {iout iin}}]
+    foreach nm $names { set col_$nm [lrepeat $n 0.0] }
+    set r 0
     set k 0
-    for {set r 0} {$r < $n} {incr r} {
-        set row [lrange $data $k [expr {$k + $nc - 1}]]
-        incr k $nc
-        set want [lindex $vo [expr {$r % $no}]]
-        if {![string is double -strict [lindex $row 0]] || abs([lindex $row 0] - $want) > 1e-6 + 1e-6 * abs($want)} {
-            ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt row [expr {$r + 1}] is at output [lindex $row 0] V, expected $want V"
-        }
-        foreach x [lrange $row 1 end] {
-            if {![string is double -strict $x]} {
-                ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt row [expr {$r + 1}] holds '$x'"
+    foreach i [dict get $job i_order] {
+        foreach kk [dict get $job k_order] {
+            foreach o [dict get $job vo_order] {
+                set row [lrange $data $k [expr {$k + $nc - 1}]]
+                incr k $nc
+                incr r
+                set want [lindex $vo $o]
+                if {![string is double -strict [lindex $row 0]] || abs([lindex $row 0] - $want) > 1e-6 + 1e-6 * abs($want)} {
+                    ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt row $r is at output [lindex $row 0] V, expected $want V"
+                }
+                set j [expr {($i * $nk + $kk) * $no + $o}]
+                foreach nm $names x [lrange $row 1 end] {
+                    if {![string is double -strict $x]} {
+                        ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt row $r holds '$x'"
+                    }
+                    lset col_$nm $j $x
+                }
             }
         }
-        lappend iout [lindex $row 1]
-        lappend iin [lindex $row 2]
-        if {$nc > 3} { lappend iint [lindex $row 3] }
     }
-    set t [dict create iout $iout iin $iin]
-    if {$nc > 3} { dict set t iint $iint }
+    set t [dict create]
+    foreach nm $names { dict set t $nm [set col_$nm] }
     return $t
 }
 

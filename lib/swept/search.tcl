@@ -11,7 +11,11 @@
 #   what   {p}            -> text naming the search in errors
 # and settings: resolution (relative), x_min, x_max, method secant|bisect,
 # max_rounds, unit_scale/unit and msg_all_pass/msg_none_pass (for the error
-# when no bracket is found), code (the error code).
+# when no bracket is found), code (the error code), and all_pass_ok (default
+# 0): when 1, a search whose every try passed down to x_min is an answer, not
+# an error: x 0 and x_lo 0 (any x passes), flagged all_pass 1, with x_pass, the
+# job and the meas of the smallest passing try.  Never passing up to x_max
+# stays an error whatever all_pass_ok says.
 
 namespace eval ::swept::search {}
 
@@ -33,6 +37,12 @@ proc ::swept::search::next_x {sVar cfg} {
             set f [expr {$haveHi ? [dict get $cfg step_down] : [dict get $cfg step_up]}]
         }
         set next [expr {$x * $f}]
+        if {$haveHi && $next < [dict get $cfg x_min] && [dict get $cfg all_pass_ok]} {
+            # Every try passed down to x_min: the answer is 0 (see run).
+            dict set s all_pass 1
+            dict set s done 1
+            return {}
+        }
         if {$next < [dict get $cfg x_min] || $next > [dict get $cfg x_max]} {
             set sc [dict get $cfg unit_scale]
             set u [dict get $cfg unit]
@@ -85,13 +95,15 @@ proc ::swept::search::record {sVar x m exc} {
 # Default settings; a caller's cfg overrides them.
 proc ::swept::search::defaults {} {
     return [dict create resolution 0.005 x_min 0 x_max inf method secant max_rounds 40 \
-        step_up 4.0 step_down 0.25 unit_scale 1.0 unit "" code SRCH-1 \
+        step_up 4.0 step_down 0.25 unit_scale 1.0 unit "" code SRCH-1 all_pass_ok 0 \
         msg_all_pass "the output crosses at every value tried down to" \
         msg_none_pass "the output never crosses up to" excursion {} half 0.0]
 }
 
 # Run every search in PROBLEMS.  Returns, in order, one dict per problem:
-#   x (upper end of the bracket), x_lo, runs, job and meas of the deck at x.
+#   x (upper end of the bracket), x_lo, runs, job and meas of the deck at x;
+# with all_pass_ok, a search that passed at every x tried returns x 0, x_lo 0,
+# all_pass 1 and x_pass (the smallest x tried), job and meas of the deck there.
 proc ::swept::search::run {problems cfg {label search}} {
     set cfg [dict merge [defaults] $cfg]
     set states {}
@@ -141,6 +153,11 @@ proc ::swept::search::run {problems cfg {label search}} {
     }
     set out {}
     foreach s $states {
+        if {[dict exists $s all_pass]} {
+            lappend out [dict create x 0.0 x_lo 0.0 all_pass 1 x_pass [lindex [dict get $s hi] 0] \
+                runs [dict get $s runs] job [dict get $s hi_job] meas [dict get $s hi_meas]]
+            continue
+        }
         lappend out [dict create x [lindex [dict get $s hi] 0] x_lo [lindex [dict get $s lo] 0] \
             runs [dict get $s runs] job [dict get $s hi_job] meas [dict get $s hi_meas]]
     }

@@ -6,7 +6,9 @@
 # File layout (times in time_unit, capacitances in capacitive_load_unit):
 #   library (swept_set_<flavour>_<corner...>) {
 #     time_unit, capacitive_load_unit, voltage, thresholds, delay_library
-#     swept_k_fit () { k  k_p10  k_p90  k_min  k_max  points  search_runs  paper_k }
+#     swept_k_fit () { k  k_p10  k_p90  k_min  k_max  points  search_runs  paper_k
+#                      [all_pass_points] }   the points left out of k (filter_width 0);
+#                                   written only when there are any
 #     cell (NAME) {
 #       swept_set_arc () {          one per arc (related_pin, when) and polarity
 #         related_pin, when, side_inputs, timing_sense,
@@ -16,11 +18,25 @@
 #         dt (swept_set_edge)       trailing minus leading delay slew x load
 #         tp_lh, tp_hl (swept_set_edge)                          slew x load
 #         filter_width (swept_set_edge)  narrowest input pulse that crosses
-#                                   VDD/2 at the output (measured)
-#         k (swept_set_edge)        filter_width / tp
+#                                   VDD/2 at the output (measured); 0 where the
+#                                   output crosses at every width tried (down
+#                                   to 0.01-0.04 ps): such a point filters nothing
+#         k (swept_set_edge)        filter_width / tp (0 where filter_width is 0;
+#                                   swept_k_fit leaves those points out)
 #         search_runs (swept_set_edge)
+#         transfer_base, pass_width, pass_output_width (swept_set_edge)
+#                                   only in an arc with a filter_width of 0:
+#                                   the width output_width's ratios multiply
+#                                   (filter_width, or where that is 0 the arc's
+#                                   tp there: setchar::transfer_base), the
+#                                   smallest input width that passed
+#                                   (filter_width, or the smallest width tried)
+#                                   and the output width measured there.  A
+#                                   file or arc without them: transfer_base is
+#                                   filter_width (and no point has filter_width 0)
 #         output_width (swept_set_transfer)  measured output width at input
-#                                   width ratio x filter_width: ratio x slew x load
+#                                   width ratio x transfer_base (= filter_width
+#                                   where that is > 0): ratio x slew x load
 #         paper_output_width (swept_set_paper)  the paper's four-region model
 #                                   with this file's k: input width x load, at
 #                                   input slew paper_slew
@@ -51,6 +67,10 @@ namespace eval ::swept::settab {
         trail_rcv_shift trail_shift trail_rcv_drive trail_drive}
     # Input widths of the paper table, as multiples of tp at the reference point.
     variable paper_multiples {0.5 1 1.2 1.5 2 2.5 3 4 6 10}
+    # The per-point tables of an arc with a point that passes every width
+    # (filter_width 0), and the result each holds; absent from the results
+    # (and the file) of an arc without one.
+    variable pass_tables {transfer_base base pass_width pass pass_output_width pass_out}
 }
 
 proc ::swept::settab::fmt {x} { format %.6g $x }
@@ -124,7 +144,18 @@ proc ::swept::settab::write {file keys corner} {
     lappend L "   edge that starts the output pulse and dt = D(trailing) - D(leading), from SWEPT's delay tables."
     lappend L "   filter_width is measured (the narrowest input pulse whose output crosses VDD/2); k = filter_width / tp."
     lappend L "   Strike widths: width at VDD/2 of the struck output at charge ratio x qcrit; edge slews are 10-90 %"
-    lappend L "   equivalents of the slope between VDD/2 and 60 % (held high) or 40 % (held low) of VDD. */"
+    set any_all_pass 0
+    foreach r $reslist {
+        foreach a [dict get $r arcs] { if {[dict exists $a pass_out]} { set any_all_pass 1 } }
+    }
+    if {$any_all_pass} {
+        lappend L "   equivalents of the slope between VDD/2 and 60 % (held high) or 40 % (held low) of VDD."
+        lappend L "   filter_width 0: the output crosses VDD/2 at every input width tried (any pulse passes); that arc's"
+        lappend L "   output_width is measured at ratio x transfer_base (tp where filter_width is 0), and pass_width /"
+        lappend L "   pass_output_width give the smallest width that passed and its output width. */"
+    } else {
+        lappend L "   equivalents of the slope between VDD/2 and 60 % (held high) or 40 % (held low) of VDD. */"
+    }
     lappend L "library ($name) \{"
     lappend L "  comment : \"SWEPT SET tables, [dict get $c models] [fmt [dict get $c vdd]] V [fmt [dict get $c temp]] C\";"
     lappend L "  delay_library : \"[::swept::libwrite::lib_name $fl $c]\";"
@@ -140,6 +171,7 @@ proc ::swept::settab::write {file keys corner} {
         lappend L "    $a : [fmt [dict get $kf $k]];"
     }
     lappend L "    paper_k : [fmt $::swept::setchar::paper_k];"
+    if {[dict get $kf all_pass]} { lappend L "    all_pass_points : [dict get $kf all_pass];" }
     lappend L "    fitted_on : \"[join [lmap k $kkeys {dict get [::swept::arcs::cell $k] name}] { }]\";"
     lappend L "  \}"
     foreach {t v1 v2 v3} {swept_set_edge input_net_transition total_output_net_capacitance {}
@@ -185,6 +217,11 @@ proc ::swept::settab::write {file keys corner} {
                                filter_width [dict get $a wmin] k [dict get $a k] search_runs [dict get $a runs]] {
                 table2 L $n swept_set_edge $sl $ld $v "      "
             }
+            if {[dict exists $a pass_out]} {
+                foreach {n k} $::swept::settab::pass_tables {
+                    table2 L $n swept_set_edge $sl $ld [dict get $a $k] "      "
+                }
+            }
             table3 L output_width swept_set_transfer [dict get $r ratios] $sl $ld [dict get $a transfer] "      "
             lassign [paper_table $a $sl $ld [dict get $kf k]] sref widths rows
             lappend L "      paper_slew : [fmt $sref];"
@@ -226,6 +263,13 @@ proc ::swept::settab::write {file keys corner} {
 proc ::swept::settab::nums {node name} {
     set v [lindex [::swept::lib::cattrs $node $name] 0 0]
     return [::swept::lib::numlist $v]
+}
+
+proc ::swept::settab::has_table {g name} {
+    foreach c [::swept::lib::children $g] {
+        if {[lindex $c 0] eq "group" && [lindex $c 1] eq $name} { return 1 }
+    }
+    return 0
 }
 
 proc ::swept::settab::get_table {g name} {
@@ -287,6 +331,8 @@ proc ::swept::settab::read {file} {
         dict set kd $k [::swept::lib::attr $kg $a]
     }
     dict set out k $kd
+    # Points left out of k (filter_width 0); older files have none.
+    dict set out k all_pass [::swept::lib::attr $kg all_pass_points 0]
     dict set out paper_k [::swept::lib::attr $kg paper_k]
     set cells [dict create]
     foreach cg [::swept::lib::groups $lib cell] {
@@ -303,6 +349,15 @@ proc ::swept::settab::read {file} {
                 dict set a $k [dict get $t values]
                 set slews [dict get $t index_1]
                 set loads [dict get $t index_2]
+            }
+            # base: what output_width's ratios multiply; an arc (or an older
+            # file) without transfer_base has it equal to filter_width.
+            if {[has_table $g transfer_base]} {
+                foreach {n k} $::swept::settab::pass_tables {
+                    dict set a $k [dict get [get_table $g $n] values]
+                }
+            } else {
+                dict set a base [dict get $a wmin]
             }
             set t [get_table $g output_width]
             set ratios [dict get $t index_1]

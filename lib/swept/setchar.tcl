@@ -5,6 +5,11 @@
 #    load of a stated grid (these give k = w_min / tp);
 #  - the measured width transfer: output width at input widths of stated
 #    multiples of that edge (the improved model's table);
+#  - where a cell passes every pulse (a slow input edge into a gate whose
+#    switching threshold sits far from VDD/2: its output crosses VDD/2 at
+#    every width tried down to the search's x_min), the filtering edge is 0,
+#    as data; the transfer of those points is measured against a stated base
+#    instead (proc transfer_base) and k is fitted over the other points only;
 #  - strike to first width: the critical charge at each load and the width
 #    (and edge slews) of the struck output at stated multiples of it.
 # Times in the library's time unit (ps) and loads in its capacitance unit (fF)
@@ -286,13 +291,61 @@ proc ::swept::setchar::edge_problems {key corner} {
     return $out
 }
 
+# Filtering edges (searches, all PROBLEMS in one batch: see edge_problems),
+# then the width transfer of each.  Returns one point per problem, in order:
+# dict slew load tp dt wmin wmin_lo runs out (output widths over the ratios)
+# base all_pass pass pass_job pass_meas (see assemble_arc).
+proc ::swept::setchar::edge_points {problems} {
+    variable resolution
+    variable ratios
+    set cfg [dict create job ::swept::setchar::w_job margin ::swept::setchar::w_margin \
+        excursion ::swept::setchar::w_excursion first ::swept::setchar::w_first \
+        what ::swept::setchar::w_what half_of ::swept::setchar::w_half \
+        resolution $resolution x_min 0.01 x_max 20000 unit_scale 1.0 unit ps code SET-5 all_pass_ok 1 \
+        msg_all_pass "the output crosses VDD/2 at every width tried down to" \
+        msg_none_pass "the output never crosses VDD/2 up to"]
+    # A point that passes every width (filtering edge 0) is data, not an
+    # error: all_pass_ok (search.tcl).  Never passing up to x_max stays SET-5.
+    set found [::swept::search::run $problems $cfg "set: filtering edge"]
+    # Transfer: output width at multiples of the edge (of the base, where the
+    # edge is 0: proc transfer_base).
+    set jobs {}
+    foreach p $problems f $found {
+        set base [transfer_base $p $f]
+        foreach r $ratios {
+            lappend jobs [w_job $p [expr {$r * $base}]]
+        }
+    }
+    set meas [::swept::runner::run $jobs "set: width transfer"]
+    set i 0
+    set points {}
+    foreach p $problems f $found {
+        set wo {}
+        foreach r $ratios {
+            set w [out_width [lindex $jobs $i] [lindex $meas $i]]
+            if {$w <= 0} {
+                ::swept::fail SET-6 "deck '[dict get [lindex $jobs $i] name]': no output pulse at $r x the [expr {[dict exists $f all_pass] ? "transfer base (tp; every width passes)" : "filtering edge"}] [format %.4g [transfer_base $p $f]]"
+            }
+            lappend wo $w
+            incr i
+        }
+        # pass: the smallest width that passed (the filtering edge, or the
+        # smallest width tried where every width passed), with its deck.
+        lappend points [dict create slew [dict get $p slew] load [dict get $p load] tp [dict get $p tp] \
+            dt [dict get $p dt] wmin [dict get $f x] wmin_lo [dict get $f x_lo] runs [dict get $f runs] out $wo \
+            base [transfer_base $p $f] all_pass [dict exists $f all_pass] \
+            pass [expr {[dict exists $f all_pass] ? [dict get $f x_pass] : [dict get $f x]}] \
+            pass_job [dict get $f job] pass_meas [dict get $f meas]]
+    }
+    return $points
+}
+
 # --- char_run -what set -------------------------------------------------------------------
 
 # Characterise every defined cell at every corner: filtering edges, transfer
 # tables and strike widths.  Returns {decks runs seconds}.
 proc ::swept::setchar::char_run {corners strikes {keys {}}} {
     variable results
-    variable resolution
     variable ratios
     variable strike_ratios
     set t0 [clock milliseconds]
@@ -301,43 +354,18 @@ proc ::swept::setchar::char_run {corners strikes {keys {}}} {
     # the extracted netlists.
     set keys [lmap k $keys {expr {[dict get [::swept::arcs::cell $k] netlist] eq "extracted" ? $k : [continue]}}]
     set st0 [::swept::runner::stats]
-    # 1. Filtering edges (searches, all cells and corners in one batch).
+    # 1-2. Filtering edges (searches, all cells and corners in one batch) and
+    # the width transfer (proc edge_points).
     set problems {}
     foreach key $keys {
         foreach corner $corners {
             lappend problems {*}[edge_problems $key $corner]
         }
     }
-    set cfg [dict create job ::swept::setchar::w_job margin ::swept::setchar::w_margin \
-        excursion ::swept::setchar::w_excursion first ::swept::setchar::w_first \
-        what ::swept::setchar::w_what half_of ::swept::setchar::w_half \
-        resolution $resolution x_min 0.01 x_max 20000 unit_scale 1.0 unit ps code SET-5 \
-        msg_all_pass "the output crosses VDD/2 at every width tried down to" \
-        msg_none_pass "the output never crosses VDD/2 up to"]
-    set found [::swept::search::run $problems $cfg "set: filtering edge"]
-    # 2. Transfer: output width at multiples of the edge.
-    set jobs {}
-    foreach p $problems f $found {
-        foreach r $ratios {
-            lappend jobs [w_job $p [expr {$r * [dict get $f x]}]]
-        }
-    }
-    set meas [::swept::runner::run $jobs "set: width transfer"]
-    set i 0
+    set points [edge_points $problems]
     array set acc {}
-    foreach p $problems f $found {
-        set wo {}
-        foreach r $ratios {
-            set w [out_width [lindex $jobs $i] [lindex $meas $i]]
-            if {$w <= 0} {
-                ::swept::fail SET-6 "deck '[dict get [lindex $jobs $i] name]': no output pulse at $r x the filtering edge [format %.4g [dict get $f x]]"
-            }
-            lappend wo $w
-            incr i
-        }
-        set k [list [dict get $p key] [dict get $p corner] [dict get $p ai] [dict get $p pol]]
-        lappend acc($k) [dict create slew [dict get $p slew] load [dict get $p load] tp [dict get $p tp] \
-            dt [dict get $p dt] wmin [dict get $f x] wmin_lo [dict get $f x_lo] runs [dict get $f runs] out $wo]
+    foreach p $problems pt $points {
+        lappend acc([list [dict get $p key] [dict get $p corner] [dict get $p ai] [dict get $p pol]]) $pt
     }
     # 3. Strike widths.
     set strike_res [strike_widths $keys $corners $strikes]
@@ -364,7 +392,30 @@ proc ::swept::setchar::char_run {corners strikes {keys {}}} {
     return [list $decks $runs [expr {([clock milliseconds] - $t0) / 1000.0}]]
 }
 
+# The input width a point's transfer table is measured against: its
+# filtering edge; where every width passes (filtering edge 0, search
+# all_pass), the arc's tp at that point (leading delay from SWEPT's delay
+# table), and never below the smallest width tried.  Why tp: ratio x 0 is no
+# width at all, and ratio x the smallest width tried (0.01-0.04 ps) would
+# measure seven copies of the same flat output; 1.02-5 tp spans the widths
+# where the transfer bends (the paper's regions 4 and 3) and is what the
+# neighbouring points' own bases are (their filtering edge is k tp, k near 1),
+# so the surrogate's interpolation in ratio compares like with like.
+# Measured: NAND3xp33 C and NOR3xp33 A, SL FF, rise pulse, edge 80 ps, 0.25x
+# load: every width passes down to 0.012 ps (output 4.4-4.5 ps wide there), tp
+# 2.8-2.9 ps, where the neighbouring edge 40 ps has a filtering edge of 3.0-3.2 ps.
+proc ::swept::setchar::transfer_base {p f} {
+    if {![dict exists $f all_pass]} { return [dict get $f x] }
+    return [expr {max([dict get $p tp], [dict get $f x_pass])}]
+}
+
 # Tables of one arc and polarity from its points (slew-major, load-minor).
+# An arc with a point that passes every width (wmin 0) also gets, per point,
+# base (the width its transfer row is measured against: proc transfer_base),
+# pass (the smallest width that passed: the filtering edge, or the smallest
+# width tried) and pass_out (the output width measured at pass, from the
+# search's own deck there), the surrogate's anchor below the first ratio.  An
+# arc without one gets none of these, so its tables are as before.
 proc ::swept::setchar::assemble_arc {key corner arc pol pts} {
     variable ratios
     set sl [slews $corner]
@@ -397,9 +448,26 @@ proc ::swept::setchar::assemble_arc {key corner arc pol pts} {
         }
     }
     lassign [out_edges [dict get $arc sense] $pol] lead trail
-    return [dict create pin [dict get $arc pin] when [dict get $arc when] side [dict get $arc side] \
+    set res [dict create pin [dict get $arc pin] when [dict get $arc when] side [dict get $arc side] \
         sense [dict get $arc sense] pol $pol out_lead $lead wmin $wmin tp $tp dt $dt runs $runs k $kval \
         transfer $transfer]
+    if {[llength [lsearch -all -exact [lmap p $pts {dict get $p all_pass}] 1]]} {
+        foreach name {base pass pass_out} { set $name {} }
+        foreach s $sl {
+            foreach name {base pass pass_out} { set row_$name {} }
+            foreach l $ld {
+                set p [dict get $byp [list $s $l]]
+                lappend row_base [dict get $p base]
+                lappend row_pass [dict get $p pass]
+                lappend row_pass_out [out_width [dict get $p pass_job] [dict get $p pass_meas]]
+            }
+            foreach name {base pass pass_out} { lappend $name [set row_$name] }
+        }
+        dict set res base $base
+        dict set res pass $pass
+        dict set res pass_out $pass_out
+    }
+    return $res
 }
 
 # --- strike widths --------------------------------------------------------------------------
@@ -624,14 +692,21 @@ proc ::swept::setchar::k_keys {keys} {
     return [expr {[llength $ref] ? $ref : $keys}]
 }
 
-# k over every point of the given results: dict k (median), lo, hi (10th and
-# 90th percentiles), min, max, n (points), runs (search decks).
+# k over every point of the given results with a filtering edge: dict k
+# (median), lo, hi (10th and 90th percentiles), min, max, n (points), runs
+# (search decks, all points), all_pass (points left out: every width passes
+# there, wmin 0 and k 0, which says nothing of k as a ratio to tp).
 proc ::swept::setchar::k_fit {reslist} {
     set ks {}
     set runs 0
+    set all_pass 0
     foreach r $reslist {
         foreach a [dict get $r arcs] {
-            foreach row [dict get $a k] { lappend ks {*}$row }
+            foreach row [dict get $a k] wrow [dict get $a wmin] {
+                foreach v $row w $wrow {
+                    if {$w > 0} { lappend ks $v } else { incr all_pass }
+                }
+            }
             foreach row [dict get $a runs] { foreach v $row { incr runs $v } }
         }
     }
@@ -641,5 +716,6 @@ proc ::swept::setchar::k_fit {reslist} {
     set s [lsort -real $ks]
     set n [llength $s]
     return [dict create k [::swept::report::median $s] lo [lindex $s [expr {int(0.1 * ($n - 1))}]] \
-        hi [lindex $s [expr {int(ceil(0.9 * ($n - 1)))}]] min [lindex $s 0] max [lindex $s end] n $n runs $runs]
+        hi [lindex $s [expr {int(ceil(0.9 * ($n - 1)))}]] min [lindex $s 0] max [lindex $s end] n $n runs $runs \
+        all_pass $all_pass]
 }

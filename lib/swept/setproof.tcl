@@ -452,11 +452,12 @@ proc ::swept::setproof::plot {res png} {
     return $png
 }
 
-# Bench: the surrogate (both models, every stage of every case, REPEAT times)
-# against ngspice playing back the same chains, each timed on one core, one
-# after the other (cache bypassed: the decks run in a scratch folder).
-# Returns dict: cases, surrogate_s (per evaluation of all cases, one model),
-# ngspice_s, ratio, stages.
+# Bench: the surrogate (the transfer model, every stage of every case, REPEAT
+# times; the waveform model, all cases in one integrator run) against ngspice
+# playing back the same chains, each timed on one core, one after the other
+# (cache bypassed: the decks run in a scratch folder).  Returns dict: cases,
+# surrogate_s (per evaluation of all cases), ngspice_s, ratio, stages,
+# waveform_s, waveform_ratio.
 proc ::swept::setproof::bench {cases_dir flavour corner chains {repeat 20}} {
     set items {}
     foreach ch $chains {
@@ -474,6 +475,18 @@ proc ::swept::setproof::bench {cases_dir flavour corner chains {repeat 20}} {
         }
     }
     set sur [expr {([clock microseconds] - $t0) / 1e6 / $repeat}]
+    # The waveform model: every case in one csmsim run (stage tables
+    # characterised before the clock starts; the first run formats them).
+    set wc [lmap it $items {
+        lassign $it nl data s
+        list $nl [dict get $s dcv] [dict get $s site] $data
+    }]
+    ::swept::wave::prepare $wc $corner
+    ::swept::wave::simulate $wc $corner {}
+    set wrep [expr {max(1, $repeat / 5)}]
+    set t0 [clock microseconds]
+    for {set i 0} {$i < $wrep} {incr i} { ::swept::wave::simulate $wc $corner {} }
+    set wav [expr {([clock microseconds] - $t0) / 1e6 / $wrep}]
     set t0 [clock microseconds]
     foreach it $items {
         lassign $it nl data s
@@ -487,5 +500,141 @@ proc ::swept::setproof::bench {cases_dir flavour corner chains {repeat 20}} {
         file delete -force $dir
     }
     set sp [expr {([clock microseconds] - $t0) / 1e6}]
-    return [dict create cases [llength $items] stages $stages surrogate_s $sur ngspice_s $sp ratio [expr {$sp / $sur}]]
+    return [dict create cases [llength $items] stages $stages surrogate_s $sur ngspice_s $sp ratio [expr {$sp / $sur}] \
+        waveform_s $wav waveform_ratio [expr {$sp / $wav}]]
+}
+
+# --- strikes: the waveform model at a struck node and its readers ---------------------------
+
+# Strikes into the struck nodes SITES of the netlist FILE (top TOP, input a
+# holding them high with 0 and low with 1), at RATIOS x the node's critical
+# charge (the model's own, at that node), in the waveform model and in
+# ngspice playback of the same netlist.  Returns a list of dicts: site state
+# ratio q net role (node|receiver) w_model w_sim peak_model.
+proc ::swept::setproof::strikes {file top corner sites ratios states} {
+    variable strike
+    set nl [::swept::netlist::read $file $top]
+    set data [::swept::surrogate::prepare $nl $corner [list $strike] 0]
+    set cases {}
+    set meta {}
+    foreach state $states {
+        set dcv [::swept::netlist::dc $nl [dict create a [expr {$state eq "high" ? 0 : 1}]]]
+        foreach net $sites {
+            set q [dict get [::swept::wave::qcrit $nl $dcv $net $strike $corner $data 0.0] qcrit]
+            foreach r $ratios {
+                lappend cases [list $nl $dcv [dict create net $net strike $strike charge [format %.5g [expr {$r * $q}]]] $data]
+                lappend meta [list $state $net $r $q]
+            }
+        }
+    }
+    ::swept::wave::prepare $cases $corner
+    set sims [::swept::wave::simulate $cases $corner $data]
+    # (8 crossings per net: a node struck at 10 qcrit kicks its readers'
+    # outputs through their gate-drain capacitance more than once)
+    set jobs [lmap c $cases { ::swept::cone::job [lindex $c 0] [lindex $c 1] [lindex $c 2] $corner $data 8 }]
+    set meas [::swept::runner::run $jobs "SET strike playback"]
+    set out {}
+    foreach c $cases sim $sims j $jobs m $meas md $meta {
+        lassign $c nl dcv site
+        lassign $md state net r q
+        set rows [::swept::wave::rows $nl $dcv $site $sim]
+        set ms [::swept::cone::measured $j $m $dcv]
+        foreach row $rows {
+            set n [dict get $row net]
+            lappend out [dict create site $net state $state ratio $r q [dict get $site charge] qcrit $q net $n \
+                role [expr {$n eq $net ? "node" : "receiver"}] cell [dict get $row cell] tp [net_tp $nl $data $n] \
+                w_model [dict get $row width_ps] w_sim [dict get $ms $n width] peak_model [dict get $row peak_v]]
+        }
+    }
+    return $out
+}
+
+# Critical charge by the waveform model (struck cell alone, its output
+# loaded by a capacitor) against SWEPT's critical-charge search (qcrit room)
+# on the same cell, state and loads.  Returns a list of dicts: cell state
+# load q_model q_search runs_model runs_search.
+proc ::swept::setproof::qcrit_compare {file top corner loads} {
+    variable strike
+    set nl [::swept::netlist::read $file $top]
+    set data [::swept::surrogate::prepare $nl $corner [list $strike] 0]
+    set out {}
+    set problems {}
+    set model {}
+    foreach state {high low} {
+        set dcv [::swept::netlist::dc $nl [dict create a [expr {$state eq "high" ? 0 : 1}]]]
+        dict for {i d} [dict get $nl insts] {
+            set key [::swept::arcs::full_name [dict get $d type] [dict get $d flavour]]/extracted
+            set cell [::swept::arcs::cell $key]
+            set side [dict create]
+            foreach p [dict get $d inputs] { dict set side $p [dict get $dcv [dict get $d pins $p]] }
+            foreach p [::swept::qcrit::problems $cell $corner $strike $loads] {
+                if {[dict get $p side] ne $side} continue
+                lappend problems $p
+                set w [::swept::wave::qcrit $nl $dcv [dict get $d out_net] $strike $corner $data [dict get $p load]]
+                lappend model $w
+            }
+        }
+    }
+    set found [::swept::qcrit::search $problems "qcrit (search) vs the waveform model"]
+    foreach p $found w $model {
+        lappend out [dict create cell [dict get $p cell name] state [dict get $p state] load [dict get $p load] \
+            q_model [dict get $w qcrit] q_search [expr {[dict get $p qcrit] * 1e15}] runs_model [dict get $w runs] runs_search [dict get $p runs]]
+    }
+    return $out
+}
+
+# A net's tp for the near-edge rule of the strike proof: the mean of its
+# driver's cell_rise and cell_fall (first arc of its Liberty) at a 5 ps edge
+# and the net's load, as the chains' rule reads the paper model's tp.
+proc ::swept::setproof::net_tp {nl data net} {
+    variable edge
+    set i [lindex [dict get $nl nets $net driver] 0]
+    set d [dict get $nl insts $i]
+    set arcs [dict get $data [dict get $d flavour] lib [dict get $d type] arcs]
+    set arc [lindex [dict values $arcs] 0]
+    set c [::swept::surrogate::net_load $nl $data $net rise]
+    set a [::swept::surrogate::lookup2 [dict get $arc tables cell_rise] $edge $c]
+    set b [::swept::surrogate::lookup2 [dict get $arc tables cell_fall] $edge $c]
+    return [expr {($a + $b) / 2.0}]
+}
+
+# Errors of strike rows (strikes): where both widths are >= 3 tp, relative;
+# below, absolute (ps); a pulse in one only is counted apart.
+proc ::swept::setproof::strike_errors {rows {near 3.0}} {
+    set rel {}
+    set nearl {}
+    set worst_rel [dict create e 0.0 where ""]
+    set worst_near [dict create e 0.0 where ""]
+    set one {}
+    set both0 0
+    foreach r $rows {
+        set wm [dict get $r w_model]
+        set ws [dict get $r w_sim]
+        set where "[dict get $r site] [dict get $r state] [dict get $r ratio] x qcrit ([format %.3g [dict get $r q]] fC) [dict get $r net] ([dict get $r role]): model [format %.2f $wm] ps, ngspice [format %.2f $ws] ps"
+        if {$wm == 0 && $ws == 0} { incr both0; continue }
+        if {$wm == 0 || $ws == 0} { lappend one $where; continue }
+        if {min($wm, $ws) < $near * [dict get $r tp]} {
+            set e [expr {$wm - $ws}]
+            lappend nearl [expr {abs($e)}]
+            if {abs($e) > abs([dict get $worst_near e])} { set worst_near [dict create e $e where $where] }
+        } else {
+            set e [expr {($wm - $ws) / $ws}]
+            lappend rel [expr {abs($e)}]
+            if {abs($e) > abs([dict get $worst_rel e])} { set worst_rel [dict create e $e where $where] }
+        }
+    }
+    return [dict create n [expr {[llength $rel] + [llength $nearl]}] n_rel [llength $rel] n_near [llength $nearl] \
+        median_rel [::swept::report::median $rel] worst_rel [expr {abs([dict get $worst_rel e])}] worst_rel_at [dict get $worst_rel where] \
+        median_near [::swept::report::median $nearl] worst_near [expr {abs([dict get $worst_near e])}] worst_near_at [dict get $worst_near where] \
+        one_only [llength $one] one_only_at $one both_filtered $both0]
+}
+
+proc ::swept::setproof::strike_summary {e} {
+    set L {}
+    lappend L [format "strikes, waveform model vs ngspice: %d widths (%d >= 3 tp: median %.2f %%, worst %.2f %% at %s)" \
+        [dict get $e n] [dict get $e n_rel] [expr {100 * [dict get $e median_rel]}] [expr {100 * [dict get $e worst_rel]}] [dict get $e worst_rel_at]]
+    lappend L [format "  near the edge (< 3 tp): %d widths, median %.2f ps, worst %.2f ps at %s" \
+        [dict get $e n_near] [dict get $e median_near] [dict get $e worst_near] [dict get $e worst_near_at]]
+    lappend L "  a pulse in one only: [dict get $e one_only][expr {[dict get $e one_only] ? " ([join [lrange [dict get $e one_only_at] 0 4] {; }])" : ""}]; filtered in both: [dict get $e both_filtered]"
+    return [join $L \n]
 }

@@ -284,17 +284,37 @@ proc ::swept::surrogate::gate {nl dcv data model inst pulses} {
             set sl [dict get $sc slews]
             set ld [dict get $sc loads]
             set wmin [::swept::interp::table2 $sl $ld [dict get $sarc wmin] $sa $cl]
+            # The width the transfer's ratios multiply: wmin, except at grid
+            # points where every width passes (wmin 0: tp there, set_tables.tcl
+            # transfer_base).  Interpolated like wmin; > 0 at every grid point,
+            # so a point between wmin 0 and wmin > 0 filters below the
+            # interpolated wmin (never where that is 0) and divides by base,
+            # not wmin.  Where no such point takes part, base == wmin.
+            set base [expr {[dict exists $sarc base] ? [::swept::interp::table2 $sl $ld [dict get $sarc base] $sa $cl] : $wmin}]
             # The table's own trailing edge: same arc, same slew as the leading.
             set dt_ref [expr {[lookup2 [dict get $arc_a tables cell_$trail_dir] $sa $ct] - $tp_tab}]
             set ratios [dict get $sc ratios]
+            set x0 [expr {[lindex $ratios 0] * $base}]
+            if {$base != $wmin && ($base <= 0 || $x0 <= [::swept::interp::table2 $sl $ld [dict get $sarc pass] $sa $cl])} {
+                ::swept::fail SUR-12 "$cell: the SET transfer base of pin [dict get $a pin] ($pol pulse) extrapolates to [format %.4g $base] ps at edge [format %.4g $sa] ps, load [format %.4g $cl] fF, outside [dict get $data $fl set_file]'s grid"
+            }
             if {$tau < $wmin} {
                 set w 0.0
-            } elseif {$tau / $wmin <= [lindex $ratios end]} {
-                set w [expr {[lookup3 $ratios $sl $ld [dict get $sarc transfer] [expr {$tau / $wmin}] $sa $cl] + $dt - $dt_ref}]
+            } elseif {$base != $wmin && $tau < $x0} {
+                # Below the first ratio, where a grid point passing every width
+                # takes part: linear in width from the smallest width that
+                # passed (pass_width, its measured output pass_output_width)
+                # to the first ratio's measured output; flat below pass_width.
+                set xp [::swept::interp::table2 $sl $ld [dict get $sarc pass] $sa $cl]
+                set op [::swept::interp::table2 $sl $ld [dict get $sarc pass_out] $sa $cl]
+                set t0 [lookup3 $ratios $sl $ld [dict get $sarc transfer] [lindex $ratios 0] $sa $cl]
+                set w [expr {$op + max(0.0, ($tau - $xp) / ($x0 - $xp)) * ($t0 - $op) + $dt - $dt_ref}]
+            } elseif {$tau / $base <= [lindex $ratios end]} {
+                set w [expr {[lookup3 $ratios $sl $ld [dict get $sarc transfer] [expr {$tau / $base}] $sa $cl] + $dt - $dt_ref}]
             } else {
                 set rmax [lindex $ratios end]
                 set tmax [lookup3 $ratios $sl $ld [dict get $sarc transfer] $rmax $sa $cl]
-                set resid [expr {$tmax - ($rmax * $wmin + $dt_ref)}]
+                set resid [expr {$tmax - ($rmax * $base + $dt_ref)}]
                 set w [expr {$tau + $dt + $resid}]
             }
             set w [expr {max(0.0, $w)}]

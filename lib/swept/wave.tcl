@@ -44,6 +44,9 @@ proc ::swept::wave::stages {nl dcv site} {
     set net [dict get $site net]
     set moving [dict create $net 1]
     set cone [::swept::netlist::cone $nl $net]
+    if {![llength $cone] && ![dict exists $site allow_empty]} {
+        ::swept::fail SUR-10 "site $net has no fanout cone (no cell reads it)"
+    }
     foreach i $cone { dict set moving [dict get $nl insts $i out_net] 1 }
     set out [dict create]
     foreach i $cone {
@@ -105,6 +108,10 @@ proc ::swept::wave::prepare {cases corner} {
 # BASE: returns {text ids} where ids is dict name -> id (iout iin [iint]
 # and c:r,c).
 proc ::swept::wave::tables {res base} {
+    variable table_text
+    # (formatting a stage's tables costs more than integrating a chain: kept)
+    set mk [list [stage_key $res] [dict get $res corner] $base]
+    if {[info exists table_text($mk)]} { return $table_text($mk) }
     set name [::swept::csm::stage_name $res]
     set L {}
     set ids [dict create]
@@ -127,7 +134,7 @@ proc ::swept::wave::tables {res base} {
         dict set ids c:$rc $id
         incr id
     }
-    return [list [join $L \n] $ids]
+    return [set table_text($mk) [list [join $L \n] $ids]]
 }
 
 # The csmsim circuit of one site: returns dict text (circuit lines), nets
@@ -232,6 +239,10 @@ proc ::swept::wave::circuit {label nl dcv site corner data sts tabids} {
             set cap [expr {max([dict get $data $fl lib [dict get $d type] caps $lp rise], [dict get $data $fl lib [dict get $d type] caps $lp fall])}]
             lappend loads "load [apply $name $n] [format %.6g [expr {$cap * $cs}]]"
         }
+    }
+    # An explicit capacitance at the site (fF), as the critical-charge decks load it.
+    if {[dict exists $site cload]} {
+        lappend loads "load [apply $name $net] [format %.6g [expr {[dict get $site cload] * $cs}]]"
     }
     set bound [::swept::cone::window $nl $net $data $corner]
     set tstop [expr {$t_start + $span + 2.0 * $bound * $ts + 100e-12}]
@@ -376,4 +387,44 @@ proc ::swept::wave::rows {nl dcv site sim} {
 proc ::swept::wave::propagate {nl dcv data site corner} {
     prepare [list [list $nl $dcv $site]] $corner
     return [rows $nl $dcv $site [lindex [simulate [list [list $nl $dcv $site]] $corner $data] 0]]
+}
+
+# Critical charge by the waveform model: the smallest charge of STRIKE at
+# the output NET of a struck cell (loaded by CLOAD fF besides its netlist
+# readers) whose node crosses VDD/2, by bisection to RES (relative) after
+# bracketing by doubling.  Returns dict qcrit (fC), runs.
+proc ::swept::wave::qcrit {nl dcv net strike corner data cload {res 0.005}} {
+    set site [dict create net $net strike $strike charge 1.0 cload $cload allow_empty 1]
+    prepare [list [list $nl $dcv $site]] $corner
+    set high [dict get $dcv $net]
+    set vdd [dict get [::swept::kit::corner $corner] vdd]
+    set runs 0
+    set flips {{q} {
+        upvar 1 site site nl nl dcv dcv corner corner data data high high vdd vdd net net runs runs
+        dict set site charge $q
+        incr runs
+        set r [lindex [::swept::wave::simulate [list [list $nl $dcv $site]] $corner $data] 0 0]
+        set d [dict get $r nets $net]
+        expr {$high ? [dict get $d vmin] <= $vdd / 2.0 : [dict get $d vmax] >= $vdd / 2.0}
+    }}
+    set lo 0.0
+    set hi 1.0
+    while {![apply $flips $hi]} {
+        set lo $hi
+        set hi [expr {2.0 * $hi}]
+        if {$hi > 1e4} { ::swept::fail WAVE-7 "critical charge at $net: no flip up to 1e4 fC" }
+    }
+    if {$lo == 0.0} {
+        set lo [expr {$hi / 2.0}]
+        while {[apply $flips $lo]} {
+            set hi $lo
+            set lo [expr {$lo / 2.0}]
+            if {$lo < 1e-4} { ::swept::fail WAVE-7 "critical charge at $net: flips down to 1e-4 fC" }
+        }
+    }
+    while {$hi - $lo > $res * $hi} {
+        set m [expr {($lo + $hi) / 2.0}]
+        if {[apply $flips $m]} { set hi $m } else { set lo $m }
+    }
+    return [dict create qcrit $hi q_lo $lo runs $runs]
 }

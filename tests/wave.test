@@ -1,0 +1,233 @@
+# The waveform SET model: per-stage current-source models (CSM room: DC
+# currents and capacitance matrices from the extracted netlists), written as
+# Liberty (ccsn_first_stage and SWEPT's swept_csm_stage) and integrated
+# through the cone (wave room, src/csmsim.c).  A fixed CI sample, afresh on
+# every landing, R at TT: the stages of INVx1 and of NAND3xp33/NOR3xp33 on
+# pin A (2-D) and pin C (3-D, the stack's internal node a state); their
+# tables against fresh ngspice at points the grids never saw; the Liberty
+# read by OpenSTA, Yosys (abc) and SWEPT's reader; strikes into struck nodes
+# against ngspice playback; critical charge against SWEPT's search; bad
+# input.  The chains are in set.test (with the other two models).
+source [file join [file dirname [info script]] common.tcl]
+
+set ::wave_dir [file join $::swept_tmp wave]
+file mkdir $::wave_dir
+set ::wave_cases [file join $::swept_repo tests cases]
+
+# The CI sample's stages, characterised once per run (cache after that).
+proc wave_setup {} {
+    if {[info exists ::wave_stages]} { return $::wave_stages }
+    set libs [swept_ci_libs]
+    define_strike finfet7
+    set t0 [clock milliseconds]
+    set st0 [::swept::runner::stats]
+    set ::wave_stages [list \
+        [::swept::csm::stage INVx1_ASAP7_75t_R/extracted A {}] \
+        [::swept::csm::stage NAND3xp33_ASAP7_75t_R/extracted A {B 1 C 1}] \
+        [::swept::csm::stage NAND3xp33_ASAP7_75t_R/extracted C {A 1 B 1}] \
+        [::swept::csm::stage NOR3xp33_ASAP7_75t_R/extracted A {B 0 C 0}] \
+        [::swept::csm::stage NOR3xp33_ASAP7_75t_R/extracted C {A 0 B 0}]]
+    ::swept::csm::char_run $::wave_stages TT
+    set st [::swept::runner::stats]
+    puts [format "CSM sample: %d stages, %d decks, %d ngspice runs, %.1f s" [llength $::wave_stages] \
+        [expr {[dict get $st decks] - [dict get $st0 decks]}] [expr {[dict get $st ngspice_runs] - [dict get $st0 ngspice_runs]}] \
+        [expr {([clock milliseconds] - $t0) / 1000.0}]]
+    return $::wave_stages
+}
+
+# --- the stage: terminals and the internal node -------------------------------------------
+
+test wave-internal-node {the internal node is a state exactly where the switching transistor is away from the output; found in the extracted netlist} -body {
+    swept_fresh
+    foreach k {INVx1 NAND2xp5 NAND3xp33 NOR3xp33} { define_cell $k -flavour R }
+    set out {}
+    foreach {kind pin side} {INVx1 A {} NAND2xp5 A {B 1} NAND2xp5 B {A 1} NAND3xp33 A {B 1 C 1} NAND3xp33 B {A 1 C 1}
+                             NAND3xp33 C {A 1 B 1} NOR3xp33 A {B 0 C 0} NOR3xp33 B {A 0 C 0} NOR3xp33 C {A 0 B 0}} {
+        set st [::swept::csm::stage ${kind}_ASAP7_75t_R/extracted $pin $side]
+        set node [dict get $st int_node]
+        # The extracted node must be a transistor terminal of that cell's netlist.
+        set text [dict get [::swept::arcs::cell ${kind}_ASAP7_75t_R/extracted] netlist_text]
+        lappend out "$kind/$pin:[expr {[dict get $st int_net] eq "" ? "-" : [dict get $st int_net]}][expr {$node ne "" && ![regexp "\\s$node\\s" $text] ? " (node $node not found)" : ""}]"
+    }
+    set out
+} -result {INVx1/A:- NAND2xp5/A:net16 NAND2xp5/B:- NAND3xp33/A:- NAND3xp33/B:net22 NAND3xp33/C:net21 NOR3xp33/A:- NOR3xp33/B:net22 NOR3xp33/C:net21}
+
+test wave-multistage-refused {a kind whose network has several stages (BUFx2, XOR2xp5) has no stage tables yet: refused by name} -body {
+    swept_fresh
+    foreach k {BUFx2 XOR2xp5} { define_cell $k -flavour R }
+    list [catch {::swept::csm::stage BUFx2_ASAP7_75t_R/extracted A {}} m1] $m1 \
+        [catch {::swept::csm::stage XOR2xp5_ASAP7_75t_R/extracted A {B 0}} m2] $m2
+} -match glob -result {1 {*SWEPT-CSM-2: BUFx2_ASAP7_75t_R: not a single channel-connected stage*} 1 {*SWEPT-CSM-2: XOR2xp5_ASAP7_75t_R*}}
+
+# --- the tables against fresh ngspice ---------------------------------------------------------
+
+# The gate on a table value: |table - ngspice| within REL of the simulated
+# value plus FLOOR of the largest magnitude of that kind on the stage's check
+# points (near a zero crossing a relative error says nothing).
+set ::wave_rel 0.05
+set ::wave_floor 0.05
+proc wave_table_ok {table sim scale} {
+    expr {abs($table - $sim) <= $::wave_rel * abs($sim) + $::wave_floor * $scale}
+}
+
+test wave-table-gate {the table gate: a value 0.1 % inside its limit passes, 0.1 % past it fails, on either side} -body {
+    set out {}
+    # Limit at sim 1.0, scale 1.0: 0.05 + 0.05 = 0.10.
+    foreach v {1.0999 1.1001 0.9001 0.8999} { lappend out [wave_table_ok $v 1.0 1.0] }
+    set out
+} -result {1 0 1 0}
+
+proc wave_check_rows {} {
+    if {[info exists ::wave_check_memo]} { return $::wave_check_memo }
+    set ::wave_check_memo [::swept::csm::check [wave_setup] TT 10]
+}
+
+test wave-tables-offgrid {every DC current and capacitance entry of the sample's stages vs a fresh operating point and AC run at 10 off-grid points each} -body {
+    set rows [wave_check_rows]
+    set bad {}
+    set by [dict create]
+    foreach r $rows {
+        set e [expr {abs([dict get $r table] - [dict get $r sim]) / max(abs([dict get $r sim]), $::wave_floor * [dict get $r scale])}]
+        dict lappend by [dict get $r kind] $e
+        if {![wave_table_ok [dict get $r table] [dict get $r sim] [dict get $r scale]]} {
+            lappend bad "[dict get $r stage] [dict get $r kind] at [lmap v [dict get $r pt] {format %.3f $v}] V: table [format %.4g [dict get $r table]], ngspice [format %.4g [dict get $r sim]]"
+        }
+    }
+    dict for {k es} $by {
+        puts [format "CSM tables vs fresh ngspice, %-9s %3d points: median %.2f %%, worst %.2f %% (relative, floor %.0f %% of the largest)" \
+            $k [llength $es] [expr {100 * [::swept::report::median $es]}] [expr {100 * [tcl::mathfunc::max {*}$es]}] [expr {100 * $::wave_floor}]]
+    }
+    list [llength $rows] [lrange $bad 0 4]
+} -result {420 {}}
+
+# Planted in copies of the checked values, never in the tables: each mistake
+# must fail the same gate on at least one point of its kind.
+test wave-tables-mutants {a table x2, a current of the wrong sign, C(in,out) swapped with C(out,in), and the internal node's current read for the output's: each caught} -body {
+    set rows [wave_check_rows]
+    set byk [dict create]
+    foreach r $rows { dict lappend byk "[dict get $r stage]|[dict get $r pt]" $r }
+    set caught {}
+    foreach {name kind fn} {
+        x2            iout     {{r other} {expr {2.0 * [dict get $r table]}}}
+        sign          iout     {{r other} {expr {-[dict get $r table]}}}
+        miller-swap   c:in,out {{r other} {dict get $other c:out,in}}
+        int-for-out   iout     {{r other} {expr {[dict exists $other iint] ? [dict get $other iint] : [dict get $r table]}}}
+    } {
+        set n 0
+        dict for {k rs} $byk {
+            set other [dict create]
+            foreach r $rs { dict set other [dict get $r kind] [dict get $r table] }
+            foreach r $rs {
+                if {[dict get $r kind] ne $kind} continue
+                set v [apply $fn $r $other]
+                if {![wave_table_ok $v [dict get $r sim] [dict get $r scale]]} { incr n }
+            }
+        }
+        lappend caught $name [expr {$n > 0}]
+    }
+    set caught
+} -result {x2 1 sign 1 miller-swap 1 int-for-out 1}
+
+# --- Liberty: ccsn_first_stage and swept_csm_stage ----------------------------------------
+
+test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys maps a design with abc on it, SWEPT's reader gives back every table value} -body {
+    wave_setup
+    set lib [file join $::wave_dir swept_R_TT_ccsn.lib]
+    write_lib $lib -corner TT -flavour R -ccsn
+    set sta [check_lib_sta $lib]
+    set y [check_lib_yosys $lib -design [file join $::wave_cases adder4.v] -top adder4]
+    set back [::swept::ccsn::read $lib]
+    set bad {}
+    set n 0
+    foreach b $back {
+        set orig {}
+        foreach o [::swept::csm::all_results] {
+            if {[dict get $o cell] eq [dict get $b cell] && [dict get $o pin] eq [dict get $b pin] && [dict get $o when] eq [dict get $b when]} { set orig $o }
+        }
+        if {$orig eq ""} { lappend bad "[dict get $b cell] [dict get $b pin] [dict get $b when]: not characterised"; continue }
+        if {[dict get $b terms] ne [join [dict get $orig terms] " "] || [dict get $b int_node] ne [dict get $orig int_node]} {
+            lappend bad "[dict get $b cell] [dict get $b pin]: terminals [dict get $b terms] / [dict get $b int_node]"
+        }
+        foreach part {dc cap} {
+            dict for {k vals} [dict get $orig $part] {
+                foreach x $vals y [dict get $b $part $k] {
+                    incr n
+                    if {abs($x - $y) > 1e-5 * abs($x) + 1e-12 * ($part eq "dc" ? 1 : 1e-3)} { lappend bad "[dict get $b cell] [dict get $b pin] $k: $x vs $y" }
+                }
+            }
+        }
+        # The Liberty dc_current of a 2-D stage is its output current (mA).
+        if {[llength [dict get $orig terms]] == 2} {
+            foreach x [dict get $orig dc iout] y [dict get $b ccsn dc_current] {
+                if {abs($x * 1e3 - $y) > 1e-5 * abs($x * 1e3) + 1e-12} { lappend bad "[dict get $b cell] dc_current: $x vs $y"; break }
+            }
+        }
+        # Miller capacitances: positive and below the input's own capacitance.
+        foreach e {rise fall} {
+            set m [dict get $b ccsn miller_cap_$e]
+            if {$m <= 0 || $m > 2.0} { lappend bad "[dict get $b cell] [dict get $b pin] miller_cap_$e $m fF" }
+        }
+    }
+    list $sta [expr {[llength [dict get $y cells]] > 0}] [llength $back] [expr {$n > 100000}] [lrange $bad 0 3]
+} -result {{} 1 5 1 {}}
+
+# --- strikes: the node and its readers, critical charge --------------------------------------
+
+proc wave_strikes {} {
+    if {[info exists ::wave_strike_memo]} { return $::wave_strike_memo }
+    wave_setup
+    set t0 [clock milliseconds]
+    set ::wave_strike_memo [::swept::setproof::strikes [file join $::wave_cases set_strike_R.v] set_strike_R TT \
+        {si1 si3 si6 sa1 sa3 sa6 so1 so3 so6} {1.1 3 10} {high low}]
+    puts "strike cases: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    return $::wave_strike_memo
+}
+
+test wave-strikes {strikes of 1.1, 3 and 10 x qcrit into INVx1, NAND3xp33 and NOR3xp33 read by 1, 3 and 6 gates, held high and low: the waveform model's width at the node and at every reader vs ngspice} -body {
+    set e [::swept::setproof::strike_errors [wave_strikes]]
+    puts [::swept::setproof::strike_summary $e]
+    list [expr {[dict get $e n] > 100}] [dict get $e one_only] [expr {[dict get $e worst_rel] <= 0.10}] [expr {[dict get $e worst_near] <= 3.0}]
+} -result {1 0 1 1}
+
+test wave-qcrit {critical charge by the waveform model vs SWEPT's critical-charge search (ngspice), INVx1, NAND3xp33, NOR3xp33, both states, three loads: within 2 %} -body {
+    wave_setup
+    set bad {}
+    set worst 0.0
+    set rows [::swept::setproof::qcrit_compare [file join $::wave_cases set_qcrit_R.v] set_qcrit_R TT {0.72 2.88 11.52}]
+    foreach r $rows {
+        set e [expr {[dict get $r q_model] / [dict get $r q_search] - 1}]
+        set worst [expr {max($worst, abs($e))}]
+        if {abs($e) > 0.02} { lappend bad "[dict get $r cell] [dict get $r state] [dict get $r load] fF: model [dict get $r q_model], search [dict get $r q_search] fC" }
+    }
+    puts [format "qcrit, waveform model vs search: %d cases, worst %.2f %%" [llength $rows] [expr {100 * $worst}]]
+    list [llength $rows] $bad
+} -result {18 {}}
+
+# --- bad input --------------------------------------------------------------------------------
+
+test wave-bad-range {a strike that drives a node past the tables' voltage range is refused, naming the stage table and the voltage (never extrapolated)} -body {
+    wave_setup
+    catch {propagate_set -verilog [file join $::wave_cases chains chain_inv1_l3_R.v] -top chain_inv1_l3_R -corner TT \
+        -site n1 -strike finfet7 -charge 1000 -values {in 0} -model waveform} m
+    set m
+} -match glob -result {*SWEPT-WAVE-3: waveform integration failed*table * (INVx1_ASAP7_75t_R A *): axis * value * outside*}
+
+test wave-bad-reconvergent {a cell with two inputs in the cone is refused by the waveform model, naming it} -body {
+    wave_setup
+    catch {propagate_set -verilog [file join $::wave_cases set_reconv_R.v] -top set_reconv_R -corner TT -site a -width 40 -polarity rise -model waveform} m
+    set m
+} -match glob -result {*SWEPT-WAVE-2: * inputs (*) are in the cone of a*}
+
+test wave-bad-kind {a multi-stage kind in the cone is refused by the waveform model, naming the cell} -body {
+    wave_setup
+    catch {propagate_set -verilog [file join $::wave_cases set_noninv_R.v] -top set_noninv_R -corner TT -site a -width 30 -polarity rise -values {b 0} -model waveform} m
+    set m
+} -match glob -result {*SWEPT-CSM-2: BUFx2_ASAP7_75t_R: not a single channel-connected stage*}
+
+test wave-bad-cone {a site with no fanout cone} -body {
+    wave_setup
+    catch {propagate_set -verilog [file join $::wave_cases set_reconv_R.v] -top set_reconv_R -corner TT -site o1 -strike finfet7 -charge 5 -values {a 0} -model waveform} m
+    set m
+} -match glob -result {*SWEPT-SUR-10: site o1 has no fanout cone*}
+
+cleanupTests
