@@ -83,7 +83,7 @@ set-chains: reports/chains.tsv reports/chains_SL_FF.tsv reports/strikes.txt
 reports/chains.tsv: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_chains.tcl $(SOURCES)
 	$(SWEPT) scripts/set_chains.tcl reports
 reports/chains_SL_FF.tsv: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_chains.tcl $(SOURCES)
-	$(SWEPT) scripts/set_chains.tcl reports SL FF:FF:0 nn_l1,nn_l3,nnc_l1,nnc_l3 chains_SL_FF
+	$(SWEPT) scripts/set_chains.tcl reports SL FF:FF:0 nn_l1,nn_l3,nnc_l1,nnc_l3 chains_SL_FF nostrike
 reports/strikes.txt: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_strikes.tcl $(SOURCES)
 	$(SWEPT) scripts/set_strikes.tcl $@
 

@@ -343,7 +343,7 @@ test set-wave-gate {the waveform bounds: 0.1 % (or 0.01 ps) inside passes, just 
     foreach {k v} {worst_stage 0.0999 worst_stage 0.1001 worst_stage -0.0999 worst_stage -0.1001
                    worst_near 2.99 worst_near 3.01 worst_near -2.99 worst_near -3.01
                    worst_final 0.0999 worst_final 0.1001 worst_final -0.0999 worst_final -0.1001} {
-        lappend out [expr {[set_wave_bounds [dict set base $k [dict create e $v]]] eq {1 1 1 0 0}}]
+        lappend out [expr {[set_wave_bounds [dict replace $base $k [dict create e $v]]] eq {1 1 1 0 0}}]
     }
     foreach {k v} {filtered_by_model_only 1 filtered_in_sim_only 1 final_miss {{one chain}}} {
         lappend out [expr {[set_wave_bounds [dict replace $base $k $v]] eq {1 1 1 0 0}}]

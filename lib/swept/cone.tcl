@@ -236,7 +236,7 @@ proc ::swept::cone::table {res} {
 
 ::swept::define_cmd_args check_set {-verilog file -top module -corner name -site net\
     (-width ps -polarity rise|fall [-edge ps] | -strike name -charge fC) [-values {net 0|1 ...}]\
-    [-model paper|transfer|waveform] [-tsv file]}
+    [-model waveform|transfer|paper] [-tsv file]}
 proc check_set {args} {
     set res [::swept::surrogate::command check_set $args]
     set res [::swept::cone::compare $res]

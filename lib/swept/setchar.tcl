@@ -680,9 +680,16 @@ proc ::swept::setchar::result {key corner} {
     return $results($key,$corner)
 }
 
-proc ::swept::setchar::has {key corner} {
+# SET tables of KEY at CORNER, with strike widths for every strike of
+# STRIKES (a trapezoid needs none; a strike site its own).
+proc ::swept::setchar::has {key corner {strikes {}}} {
     variable results
-    return [info exists results($key,$corner)]
+    if {![info exists results($key,$corner)]} { return 0 }
+    set have [lsort -unique [lmap s [dict get $results($key,$corner) strikes] {dict get $s strike}]]
+    foreach sn $strikes {
+        if {$sn ni $have} { return 0 }
+    }
+    return 1
 }
 
 # The reference kinds' keys among KEYS (all of KEYS when none is there).

@@ -12,6 +12,9 @@
 # Pulse polarity: rise = 0->1->0 at the stimulated net.
 
 namespace eval ::swept::setproof {
+    # 0: no strike stimulus and no strike tables (SL at FF: some strike decks
+    # at 7-10 qcrit cannot be integrated, UNMET.md set-strike-tables-sl-ff).
+    variable with_strikes 1
     variable edge 5.0
     variable wide 6.0
     variable narrow 2.0
@@ -50,6 +53,7 @@ proc ::swept::setproof::stimuli {nl data} {
                 site [dict create net in width [format %.4g [expr {$m * $tp1}]] edge $edge polarity $pol]]
         }
         # The strike at n1: its state follows from the input's DC value.
+        if {!$::swept::setproof::with_strikes} continue
         set inst [lindex [dict get $nl nets n1 driver] 0]
         set sp [::swept::surrogate::strike_pulse $nl $dcv $data $inst $strike 1.0]
         set q [format %.4g [expr {$strike_ratio * [dict get $sp qcrit]}]]
@@ -80,7 +84,8 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
         set key
     }]
     ::swept::arcs::char_run $corners $keys
-    ::swept::setchar::char_run $corners [list $::swept::setproof::strike] $keys
+    set strikes [expr {$::swept::setproof::with_strikes ? [list $::swept::setproof::strike] : {}}]
+    ::swept::setchar::char_run $corners $strikes $keys
     set cases {}
     set jobs {}
     set kfits [dict create]
@@ -92,7 +97,7 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
             foreach ch $chains {
                 set file [file join $cases_dir chain_${ch}_$fl.v]
                 set nl [::swept::netlist::read $file chain_${ch}_$fl]
-                set data [::swept::surrogate::prepare $nl $corner [list $::swept::setproof::strike]]
+                set data [::swept::surrogate::prepare $nl $corner $strikes]
                 dict set kfits $fl,$corner [dict get $data $fl set k]
                 foreach s [stimuli $nl $data] {
                     set c [dict create chain $ch flavour $fl corner $corner \
@@ -232,8 +237,9 @@ proc ::swept::setproof::errors {cases model {near 3.0}} {
         set rows [dict get $c rows_$model]
         set byn [dict create]
         foreach r $rows { dict set byn [dict get $r net] $r }
-        # The stage's tp (from its delay tables, as the paper model reads
-        # it) decides what is near the edge, for every model alike.
+        # The stage's tp decides what is near the edge: the model's own; for
+        # the waveform model, which has none, the paper model's (its delay
+        # tables at the edge's slew and the net's load).
         set tpof [dict create]
         foreach r [dict get $c rows_paper] { dict set tpof [dict get $r net] [dict get $r tp_ps] }
         set last ""
@@ -244,7 +250,8 @@ proc ::swept::setproof::errors {cases model {near 3.0}} {
             set wm [dict get $r width_ps]
             set ws [dict get $c sim $n width]
             dict incr regions [dict get $r region]
-            set tp [dict get $tpof $n]
+            set tp [dict get $r tp_ps]
+            if {![string is double -strict $tp]} { set tp [dict get $tpof $n] }
             set where "[dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol] [dict get $c stim] $n"
             if {$wm == 0 && $ws > 0} { incr filt_model; set last [list $wm $ws $where $tp]; continue }
             if {$ws == 0 && $wm > 0} { incr filt_sim; set last [list $wm $ws $where $tp]; continue }
@@ -366,6 +373,9 @@ proc ::swept::setproof::direction {cases model} {
 proc ::swept::setproof::summary {res} {
     set cases [dict get $res cases]
     set L {}
+    if {!$::swept::setproof::with_strikes} {
+        lappend L "(trapezoids only: no strike stimulus and no strike tables here; UNMET.md set-strike-tables-sl-ff)"
+    }
     lappend L "SET chains: [llength $cases] cases ([dict get $res playback_decks] ngspice playback decks),\
 [dict get $res char_decks] characterisation decks ([dict get $res char_runs] run now, [dict get $res csm_decks] of them stage-table decks of the waveform model);\
 edge models [format %.1f [expr {[dict get $res surrogate_us] / 1000.0}]] ms for all cases, waveform model [format %.1f [expr {[dict get $res waveform_us] / 1000.0}]] ms"

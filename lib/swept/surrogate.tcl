@@ -33,6 +33,7 @@ namespace eval ::swept::surrogate {
     # waveform: the per-stage current-source model integrated in time
     # (wave.tcl); paper and transfer carry two edges per pulse.
     variable models {paper transfer waveform}
+    variable default_model waveform
     # Which end of the receivers' capacitance range the transfer model loads
     # a net with (see net_load).
     variable transfer_caps min
@@ -417,6 +418,20 @@ proc ::swept::surrogate::strike_lookup {tab sr charge_fc c} {
 
 # --- the walk -------------------------------------------------------------------------
 
+# A trapezoid site: a primary input (or any net, for report_set_setup
+# -width: key any) whose DC value lets the pulse's polarity start there.
+proc ::swept::surrogate::check_width_site {nl dcv site} {
+    set net [dict get $site net]
+    set drv [dict get $nl nets $net driver]
+    if {[lindex $drv 0] ne "port" && ![dict exists $site any]} {
+        ::swept::fail SUR-8 "site $net is not a primary input: -width drives primary inputs (use -strike for a cell output)"
+    }
+    set pol [dict get $site polarity]
+    if {($pol eq "rise") != ([dict get $dcv $net] == 0)} {
+        ::swept::fail SUR-9 "site $net is held at [dict get $dcv $net]: a $pol pulse ([expr {$pol eq "rise" ? "0->1->0" : "1->0->1"}]) cannot start there"
+    }
+}
+
 # Propagate from SITE through the cone.  SITE: dict with net, and either
 # width/polarity/edge (a primary input) or strike/charge (a cell output).
 # Returns a list of row dicts, one per net of the cone (the site first).
@@ -446,14 +461,8 @@ proc ::swept::surrogate::propagate {nl dcv data model site} {
         }
         dict set row note [format "Q=%.4g fC = %.3f x qcrit %.4g fC" [dict get $site charge] [dict get $sp ratio] [dict get $sp qcrit]]
     } else {
-        # (any: a pulse of given width on any net, for report_set_setup -width)
-        if {[lindex $drv 0] ne "port" && ![dict exists $site any]} {
-            ::swept::fail SUR-8 "site $net is not a primary input: -width drives primary inputs (use -strike for a cell output)"
-        }
+        check_width_site $nl $dcv $site
         set pol [dict get $site polarity]
-        if {($pol eq "rise") != ([dict get $dcv $net] == 0)} {
-            ::swept::fail SUR-9 "site $net is held at [dict get $dcv $net]: a $pol pulse ([expr {$pol eq "rise" ? "0->1->0" : "1->0->1"}]) cannot start there"
-        }
         set e [dict get $site edge]
         set w [dict get $site width]
         dict set pulses $net [list [dict create t_lead 0.0 s_lead $e t_trail $w s_trail $e width $w]]
@@ -568,7 +577,7 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
     set seqk [lmap k $need_delay {expr {[apply $isflop $k] ? $k : [continue]}}]
     if {[llength $comb]} { ::swept::arcs::char_run [list $corner] $comb }
     if {[llength $seqk]} { ::swept::seq::char_run [list $corner] $seqk }
-    set need_set [lmap k $keys {expr {[apply $isflop $k] || [::swept::setchar::has $k $corner] ? [continue] : $k}}]
+    set need_set [lmap k $keys {expr {[apply $isflop $k] || [::swept::setchar::has $k $corner $strikes] ? [continue] : $k}}]
     if {$with_set && [llength $need_set]} { ::swept::setchar::char_run [list $corner] $strikes $need_set }
     # A fresh folder per call: SWEPT's Liberty reader memoises files by path.
     variable prepared
@@ -597,7 +606,7 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
 
 ::swept::define_cmd_args propagate_set {-verilog file -top module -corner name -site net\
     (-width ps -polarity rise|fall [-edge ps] | -strike name -charge fC) [-values {net 0|1 ...}]\
-    [-model paper|transfer|waveform] [-tsv file]}
+    [-model waveform|transfer|paper] [-tsv file]}
 proc propagate_set {args} {
     set res [::swept::surrogate::command propagate_set $args]
     puts -nonewline [dict get $res text]
@@ -619,7 +628,9 @@ proc ::swept::surrogate::command {cmd arglist} {
         ::swept::fail CMD-9 "$cmd: several corners ([join $corners {, }]); choose one with -corner"
     }
     set corner [lindex $corners 0]
-    set model [expr {[info exists keys(-model)] ? $keys(-model) : "paper"}]
+    # The default: the model with the least error on the proof chains
+    # (reports/chains_summary.txt; README, "SET pulses as waveforms").
+    set model [expr {[info exists keys(-model)] ? $keys(-model) : $::swept::surrogate::default_model}]
     ::swept::check_oneof $cmd -model $model $::swept::surrogate::models
     set bywidth [info exists keys(-width)]
     set bystrike [info exists keys(-strike)]
@@ -654,7 +665,10 @@ proc ::swept::surrogate::command {cmd arglist} {
         if {$net in [dict get $nl inputs] && ![dict exists $vals $net]} {
             dict set vals $net [expr {$keys(-polarity) eq "rise" ? 0 : 1}]
         }
-        set strikes [expr {[llength [::swept::qcrit::strike_names]] ? [::swept::qcrit::strike_names] : "finfet7"}]
+        # A trapezoid reads no strike table: none is characterised for it
+        # (SL at FF, some strike decks at 7-10 qcrit cannot be integrated;
+        # UNMET.md set-strike-tables-sl-ff).
+        set strikes {}
     } else {
         if {![info exists keys(-charge)]} {
             ::swept::fail CMD-1 "$cmd: -strike needs -charge fC. Usage: [::swept::usage $cmd]"

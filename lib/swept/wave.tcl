@@ -42,6 +42,7 @@ proc ::swept::wave::binary {} {
 # two moving inputs (reconvergence) is refused.
 proc ::swept::wave::stages {nl dcv site} {
     set net [dict get $site net]
+    if {[dict exists $site width]} { ::swept::surrogate::check_width_site $nl $dcv $site }
     set moving [dict create $net 1]
     set cone [::swept::netlist::cone $nl $net]
     if {![llength $cone] && ![dict exists $site allow_empty]} {
