@@ -11,7 +11,8 @@ and as an independent reference to compare against.
 
 On a fresh machine these do all the set-up. They install the Debian packages
 SWEPT uses with `apt-get` (tcllib, tclx8.4, gnuplot-nox, GNU parallel,
-procps), and only when a package is missing; `scripts/install_deps.sh` says
+procps, gcc and libc6-dev for the waveform model's integrator), and only when
+a package is missing; `scripts/install_deps.sh` says
 so on the line before it runs `apt-get`.
 
     make lib     # main job: characterise the default sample and write its Liberty
@@ -171,6 +172,11 @@ then tables, then writers. There is one file per concern in `lib/swept/`:
   `surrogate.tcl` propagates pulses (never ngspice), `cone.tcl` plays a
   netlist back in ngspice (`templates/cone.sp`), and `setproof.tcl` compares
   the two on the proof chains.
+- `csm.tcl` characterises the waveform model's stages (per-stage current
+  sources: `templates/csm_dc.sp`, `templates/csm_ac.sp`), `ccsn.tcl` writes
+  and reads them as Liberty, `wave.tcl` builds the circuit of a site's cone
+  and runs the integrator `src/csmsim.c` (C99, built by make at `-O2` into
+  `build/bin/csmsim`; see "SET pulses as waveforms").
 - `measure.tcl` parses `.meas` output. `arcs.tcl` builds one deck per arc,
   input edge, slew and load, and assembles the tables. `liberty_write.tcl`
   writes one fragment per cell and a header; `mk/merge.mk` merges them.
@@ -261,7 +267,7 @@ and the paper model's output-width table; SWEPT's reader reads it back.
 
 `propagate_set -verilog FILE -top MODULE -corner C -site NET (-width PS
 -polarity rise|fall [-edge PS] | -strike NAME -charge FC) [-values {net 0|1}]
-[-model paper|transfer] [-tsv FILE]` reads the netlist through Yosys,
+[-model waveform|transfer|paper] [-tsv FILE]` reads the netlist through Yosys,
 evaluates every net's DC value, characterises what it needs (through the
 cache), and walks the fanout cone.  Pulses are carried as two edges (arrival
 and slew at VDD/2); pulses meeting at one gate combine by its function over
@@ -271,9 +277,11 @@ width_in_ps width_ps ...`.  A primary-input site sees the trapezoid's edge; a
 struck output the edges measured in its strike table.  `check_set` takes the
 same arguments and plays the netlist back in ngspice beside the surrogate.
 
-Two models:
+Three models; `waveform` is the default of `propagate_set` and `check_set`
+(the least error on the proof chains, next section); the two edge models
+stay selectable and are reported beside it:
 
-- `paper` (default, as asked): Ribeiro/Wirth/Kastensmidt's four regions with
+- `paper` (as asked): Ribeiro/Wirth/Kastensmidt's four regions with
   SWEPT's k (fitted per flavour, corner and supply on INVx1, NAND3xp33 and
   NOR3xp33: R TT k = 1.19, 10-90 % spread 0.99-1.41, against the paper's
   1.1); tp = the delay of the edge that starts the output pulse and dt =
@@ -328,6 +336,83 @@ models' limit: a pulse of 2 tp loses amplitude in a chain, which tables
 indexed by width and edge cannot see.  These figures are rows of
 `UNMET.md`.  `make bench` adds `reports/bench_set.txt`: the surrogate against
 ngspice on the same chains, one core each.
+
+## SET pulses as waveforms
+
+Near the filtering edge a pulse loses amplitude: it crosses VDD/2 for a
+while but turns before the rail, and two edges cannot carry that.  The
+`waveform` model integrates every net of the site's cone in time, each cell
+a current source with its capacitances, the way CCS noise models a stage:
+
+- **Stage tables** (`char_run -what csm`, or on demand): a stage is a cell
+  seen from one switching input with the other inputs held (every arc's
+  side-input state).  From the extracted netlist, one nested DC sweep
+  (`templates/csm_dc.sp`) gives the current the cell drives into each
+  terminal, I(Vin, Vout), and one small-signal AC deck
+  (`templates/csm_ac.sp`) the capacitance matrix C(r, c) = -Im(Y)/omega
+  (input, output, both Miller terms; quasi-static at 100 MHz).  Where the
+  switching transistor is not next to the output (NAND3xp33/NOR3xp33 on B
+  and C, NAND2xp5 on A, the complex gates' stacked inputs), the stack's node
+  next to it is a third terminal and a state of the model (3-D tables); it
+  is found by switch-level analysis of the plain netlist and matched to the
+  extracted node by the transistors on it.  One internal node per stage:
+  where both networks hold the switching transistor away from the output
+  (AOI21xp5 A2, MAJIxp5 C), the pull-down's.  Grids, in VDD (why in
+  `lib/swept/csm.tcl`): 85 core points from -0.1 to 1.1 VDD (21 points had
+  put a stage 21.6 ps off near the edge), coarse wings to -8 and +9 VDD for
+  struck nodes (a node struck at 10 qcrit swings to -2.3 / +3.5 V at 0.7 V);
+  the internal node -0.3 to 1.3 VDD.  A voltage the integration reaches
+  outside the tables is an error naming the stage table and the voltage,
+  never an extrapolation.  The sweeps run from the core outwards (an
+  extracted NAND3xp33 failed its operating point when a sweep started at
+  -5.6 V).  Two decks per stage: INVx1 1.5-3 s, a stage with an internal node
+  about 1-2 min.
+- **Integration** (`src/csmsim.c`, built by make, `-O2`): every net's
+  equation, the capacitance entries of every pin on it times dV/dt equal to
+  its drivers' currents, by the trapezoidal rule with the capacitance at the
+  step's midpoint, Newton with a sparse LU in topological order, steps ending
+  on every breakpoint and moving no node more than 0.5 % of VDD.  A
+  trapezoid is an ideal source at the site; a strike is its current added at
+  the struck node (no strike-width table, no receiver correction).  The
+  first state is a DC solution of the same tables.
+- **Liberty** (`write_lib FILE -ccsn`): Liberty's own CCS noise names where
+  they cover the model, in each input pin, one per `when`:
+  `ccsn_first_stage` with `is_needed`, `is_inverting`, `stage_type`,
+  `miller_cap_rise`/`_fall` (-C(in,out) along the static transfer curve) and
+  `dc_current` (input x output voltage, current_unit 1mA; with an internal
+  node, at its DC balance); and SWEPT's documented `swept_csm_stage` groups
+  (`define_group`) with every terminal's current over the full grid and the
+  full capacitance matrix.  OpenSTA reads it with no warning, Yosys maps onto
+  it, `::swept::ccsn::read` reads every value back.  A library with 3-D
+  stages is large (about 10 MB per such stage), so `-ccsn` is asked for, not
+  written by `make lib`.
+- **Cost**: the 20-stage Load3 chains take 10-50 ms each in the integrator.
+
+`propagate_set ... -model waveform` prints the same TSV columns as the edge
+models plus `peak_v`, each net's largest excursion from its DC value (V).  A
+cell whose network has several stages (BUFx2, XOR2xp5) has no stage tables
+yet, and a cell with two inputs in the cone (reconvergence) is refused by
+name: both come with the next issue; `-model transfer` covers them today.
+`report_set_setup` keeps `transfer` as its default for that reason (a
+design's cones reconverge), and `report_balance` ranks from the delay tables.
+
+Measured in CI (`tests/wave.test`, `tests/set.test`; R at TT):
+
+- stage tables against fresh operating points and AC runs at 10 off-grid
+  points per stage (5 stages, 420 values): median 0.01-0.9 % per entry
+  kind, worst 2.3 % except the internal node's coupling to the output
+  (C(int,out) 47 %, C(out,int) 16 %, where they are near zero: the gate
+  bounds each value at 5 % of itself plus 5 % of its kind's largest);
+- the Load3 INVx1 and NAND3/NOR3 chains (12 cases): per stage worst 0.3 %,
+  near the edge (< 3 tp) worst 0.67 ps, final width worst 0.1 %, no stage
+  filtered in one only (the transfer model on the same chains: 18.2 %,
+  37.8 ps, 39 stages);
+- strikes of 1.1, 3 and 10 qcrit into INVx1, NAND3xp33 and NOR3xp33 read by
+  1, 3 and 6 gates, held high and low (174 widths at the node and every
+  reader): median 0.3 %, worst 7.2 % (10 qcrit), near the edge worst
+  0.67 ps, no pulse in one only;
+- critical charge by the model against SWEPT's search, 18 cases: worst
+  0.32 % (the two searches' resolution is 0.5 %).
 
 ## The flip-flop: DFFHQNx1
 
@@ -516,6 +601,10 @@ its measured values back, and `make release` refuses while it holds a row.
 
 - ngspice 45 with the kit's `bsimcmg.osdi`, OpenSTA 3.1 (`sta`) and Yosys 0.69,
   as found on the machine.
+- The waveform model's inner loop is a small C file built by make with
+  Debian's gcc (not `critcl`, which the issue named as one option: a plain
+  C program fed a text file needs no Tcl build glue and runs the same from
+  the tests, the scripts and a user's shell).
 - Hashing uses coreutils' `sha256sum`, not tcllib's pure-Tcl sha256, which
   takes about 70 ms per deck.
 - Tests use tcltest; numbers are matched with a stated tolerance through
@@ -523,7 +612,8 @@ its measured values back, and `make release` refuses while it holds a row.
 
 ## Layout
 
-`lib/swept/` is the package and `bin/swept` the runner. `templates/` holds the
+`lib/swept/` is the package and `bin/swept` the runner. `src/` holds the
+waveform model's C integrator (built by make). `templates/` holds the
 SPICE deck templates and `mk/` the merge makefile. `scripts/` holds the
 scripts behind the make targets. `tests/` holds the tcltest files;
 `tests/cases/` has inputs written for the tests. `samples/` has the committed
