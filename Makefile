@@ -77,11 +77,14 @@ reports/libs_check.txt: $(BUILD)/libs.stamp scripts/check_libs.tcl
 	$(SWEPT) scripts/check_libs.tcl $@ $(LIBS_DIR)
 
 # The SET surrogate (three models) against ngspice on the proof chains
-# (tests/cases/chains); NAND3/NOR3 chains of SL at FF apart (the gates that
-# filter no slow pulse); strikes into struck nodes and critical charge.
-set-chains: reports/chains.tsv reports/chains_SL_FF.tsv reports/strikes.txt
+# (tests/cases/chains); apart: NAND3/NOR3 switched on pin C, and NAND3/NOR3
+# of SL at FF (gates that filter no slow pulse); strikes into struck nodes
+# and critical charge.
+set-chains: reports/chains.tsv reports/chains_pinC.tsv reports/chains_SL_FF.tsv reports/strikes.txt
 reports/chains.tsv: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_chains.tcl $(SOURCES)
 	$(SWEPT) scripts/set_chains.tcl reports
+reports/chains_pinC.tsv: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_chains.tcl $(SOURCES)
+	$(SWEPT) scripts/set_chains.tcl reports R,L,SL TT:TT:0,TT_lv:TT:1,SS:SS:0,SS_lv:SS:1 nnc_l1,nnc_l3 chains_pinC
 reports/chains_SL_FF.tsv: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_chains.tcl $(SOURCES)
 	$(SWEPT) scripts/set_chains.tcl reports SL FF:FF:0 nn_l1,nn_l3,nnc_l1,nnc_l3 chains_SL_FF nostrike
 reports/strikes.txt: $(BUILD)/deps.stamp $(CSMSIM) scripts/set_strikes.tcl $(SOURCES)

@@ -10,7 +10,7 @@ proc arg {i default} {
 }
 set flavours [arg 1 R,L,SL]
 set contexts [lmap c [arg 2 TT:TT:0,TT_lv:TT:1,SS:SS:0,SS_lv:SS:1] {split $c :}]
-set chains [arg 3 inv1_l1,inv1_l3,inv4_l1,inv4_l3,nn_l1,nn_l3,nnc_l1,nnc_l3]
+set chains [arg 3 inv1_l1,inv1_l3,inv4_l1,inv4_l3,nn_l1,nn_l3]
 set prefix [expr {[llength $argv] > 4 ? [lindex $argv 4] : "chains"}]
 # A 6th argument nostrike: trapezoids only, no strike tables (SL at FF).
 if {[lindex $argv 5] eq "nostrike"} { set ::swept::setproof::with_strikes 0 }

@@ -548,12 +548,15 @@ static void dc(double t0, double tstop)
         if (h > 1.0) h = 1.0;
     }
     if (!ok) die(4, "circuit %s: no DC solution at t=%.9g (pseudo-transient did not settle)", clabel, t0);
-    /* Check: each net would drift less than 10 tol over the run at the rate
-     * its residual current gives. */
+    /* Check: each net would drift less than 0.1 % of VDD over the run at the
+     * rate its residual current gives (Newton stops at tol in voltage, which
+     * leaves up to g * tol of current: an INVx1 output at the rail, 25 pA,
+     * drifts 1e-5 V over a 0.8 ns window). */
     assemble(1.0, t0, 0.0, 0.0);          /* h = 1, a = 0: diagonal = capacitance */
     for (int k = 0; k < nu; k++) {
         double c = fabs(lu[dg[k]]); if (c < 1e-21) c = 1e-21;
-        if (fabs(Fn[k]) / c * (tstop - t0 > opt_settle ? tstop - t0 : opt_settle) > 10 * opt_tol)
+        double lim = 1e-3 * vdd > 10 * opt_tol ? 1e-3 * vdd : 10 * opt_tol;
+        if (fabs(Fn[k]) / c * (tstop - t0 > opt_settle ? tstop - t0 : opt_settle) > lim)
             die(4, "circuit %s: no DC solution at t=%.9g: net %s residual %.3g A",
                 clabel, t0, net[unet[k]].name, Fn[k]);
     }

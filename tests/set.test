@@ -254,8 +254,9 @@ proc set_strike_receiver {rkind loads} {
     return $res
 }
 # Each receiver must be nearer the ngspice width with the corrections than
-# without (median); the worst point over the three is a row of UNMET.md
-# (set-strike-receiver), read back here.
+# without (median).  The figure of a gate reading a struck node is now the
+# waveform model's (tests/wave.test, UNMET.md set-strike-receiver); the
+# transfer model's worst is printed beside it.
 set ::set_rcv_worst 0.0
 foreach {rk loads} {INVx1 {1.2 1.8} NOR3xp33 {0.5 1.0} BUFx2 {1.1 2.3}} {
     test set-strike-receiver-$rk "a $rk reading a struck node at unseen charges, node loads and its own loads: output width nearer ngspice with the corrections than without (median)" -body {
@@ -264,9 +265,10 @@ foreach {rk loads} {INVx1 {1.2 1.8} NOR3xp33 {0.5 1.0} BUFx2 {1.1 2.3}} {
         expr {[dict get $r median] < [dict get $r median_raw]}
     } -result 1
 }
-test set-strike-receiver-worst {the worst receiver width error over unseen strike points is the one UNMET.md lists} -body {
-    unmet_agrees set-strike-receiver [expr {100 * $::set_rcv_worst}]
-} -result ok
+test set-strike-receiver-worst {the transfer model's worst receiver width error over unseen strike points: measured and printed, far above the waveform model's} -body {
+    puts [format "transfer model, a gate reading a struck node: worst %.1f %% (the waveform model: UNMET.md set-strike-receiver)" [expr {100 * $::set_rcv_worst}]]
+    expr {100 * $::set_rcv_worst > [lindex [::swept_unmet_row set-strike-receiver] 0]}
+} -result 1
 
 # --- chains against ngspice ------------------------------------------------------
 
@@ -278,37 +280,38 @@ proc set_chain_cases {} {
     return $r
 }
 
-# The transfer model meets the final-width bound on every chain where both it
-# and ngspice carry a pulse to the end; its per-stage, near-edge and
-# filtering figures are not met and are rows of UNMET.md, which must hold the
-# values measured here.
+# The transfer model (an edge model, selectable) meets the final-width bound
+# on every chain where both it and ngspice carry a pulse to the end; its
+# per-stage, near-edge and filtering figures are printed by the summary (the
+# bounds are met by the default, waveform, model below).
 
-test set-chains-transfer {SWEPT's transfer model vs ngspice on Load3 chains: final width within 10 % where both carry a pulse; the unmet figures as listed} -body {
+test set-chains-transfer {SWEPT's transfer model vs ngspice on Load3 chains: final width within 10 % where both carry a pulse} -body {
     set r [set_chain_cases]
     set e [::swept::setproof::errors [dict get $r cases] transfer]
-    list [dict get $e n_final] [dict get $e final_over_10] \
-        [unmet_agrees set-transfer-stage [expr {100 * abs([dict get $e worst_stage e])}]] \
-        [unmet_agrees set-transfer-near [expr {abs([dict get $e worst_near e])}]] \
-        [unmet_agrees set-transfer-filter [dict get $e filtered_in_sim_only]]
-} -result {6 0 ok ok ok}
+    list [dict get $e n_final] [dict get $e final_over_10]
+} -result {6 0}
 
-# The full proof is a committed report (make set-chains); its final-width
-# figure for the transfer model is a row of UNMET.md and must agree with it.
-test set-chains-full-report {reports/chains_summary.txt: the transfer model's chains over 10 % are those UNMET.md lists} -body {
+# The full proof is a committed report (make set-chains): the waveform model
+# meets every bound there on the 432 chains switched on pin A, and the
+# summary states the edge models' figures beside it.
+test set-chains-full-report {reports/chains_summary.txt: on every chain, the waveform model within the bounds; the edge models' figures reported} -body {
     set f [open [file join $::swept_repo reports chains_summary.txt]]
     set text [read $f]
     close $f
-    set tr [string range $text [string first "model transfer:" $text] end]
-    regexp {final width \(432 chains\): ([0-9]+) with a pulse in both[^\n]*, ([0-9]+) over 10 %} $tr - nboth nover
-    list $nboth [unmet_agrees set-transfer-final-full $nover]
-} -result {239 ok}
+    set out {}
+    foreach m {paper transfer waveform} { lappend out [expr {[string first "model $m:" $text] >= 0}] }
+    set w [string range $text [string first "model waveform:" $text] end]
+    regexp {per stage \(both widths >= 3 tp\): [0-9]+ points, median \|error\| [0-9.]+ %, worst ([-+0-9.]+) %} $w - ws
+    regexp {near the filtering edge \(a width < 3 tp\): [0-9]+ points, median \|error\| [0-9.]+ ps, worst ([-+0-9.]+) ps \(([^ ]+)} $w - wn chain
+    regexp {final width \(([0-9]+) chains\): [0-9]+ with a pulse in both, median \|error\| [0-9.]+ %, worst ([-+0-9.]+) %[^;]*, ([0-9]+) over 10 %;\s*[0-9]+ filtered in both; ([0-9]+) filtered in one only} $w - n wf over one
+    list {*}$out [expr {abs($ws) <= 10}] [expr {abs($wn) <= 3}] [expr {abs($wf) <= 10}] $over $one
+} -result {1 1 1 1 1 1 0 0}
 
-test set-chains-local {stage-local (each stage fed the pulse ngspice measured at its input): the transfer model within 10 % where the output is >= 3 tp; near the edge as listed in UNMET.md} -body {
+test set-chains-local {stage-local (each stage fed the pulse ngspice measured at its input): the transfer model within 10 % where the output is >= 3 tp} -body {
     set r [set_chain_cases]
     set le [::swept::setproof::local_errors [dict get $r cases] transfer]
-    list [expr {[dict get $le n] > 50}] [expr {abs([dict get $le worst e]) <= 0.10}] \
-        [unmet_agrees set-transfer-local-near [expr {abs([dict get $le worst_near e])}]]
-} -result {1 1 ok}
+    list [expr {[dict get $le n] > 50}] [expr {abs([dict get $le worst e]) <= 0.10}]
+} -result {1 1}
 
 test set-chains-paper {the paper's model on the same chains: its errors are measured and are the rows of UNMET.md} -body {
     set r [set_chain_cases]

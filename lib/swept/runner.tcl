@@ -348,6 +348,11 @@ proc ::swept::runner::prepare_rundir {key job} {
     # folder never touch each other's run; the cache entry is what they share.
     set dir [::swept::kit::work runs $key.[info hostname].[pid]]
     file mkdir $dir
+    # Data files a deck appends to start empty: a solver fallback runs the
+    # deck again in the same folder.
+    if {[dict exists $job files]} {
+        foreach fn [dict get $job files] { file delete [file join $dir $fn] }
+    }
     set f [open [file join $dir deck.sp] w]
     fconfigure $f -translation lf
     puts -nonewline $f [dict get $job text]
