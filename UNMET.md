@@ -21,4 +21,4 @@ so a row cannot go stale silently.
 | balance-rank | report_balance: ranking by dt (absolute) against ngspice's broadening per stage on 20-stage fanout-3 chains (R, TT), top three and bottom three in the same order | same order | 2 of 6 places differ: 3rd (NOR3xp33 by the tables, OAI22xp5 in ngspice: 4.33 vs 4.58 ps per stage) and 3rd from last (NAND3xp33 vs NAND2xp5: 1.15 vs 0.74 ps) | reports/balance_check.txt (scripts/balance.tcl) | the tables' per-stage broadening (each edge carried with its own slew) differs from ngspice by up to 0.8 ps per stage (NOR3xp33 5.14 vs 4.33, NAND2xp5 1.41 vs 0.74), more than the gaps between neighbours in ngspice (0.25 ps between OAI22xp5 and NOR3xp33; 0.14-0.41 ps among NAND2xp5, BUFx2 and NAND3xp33). Ranked by dt at the operating point alone (mean slew for both edges) the error is 6x larger (NOR3xp33 -11.9 vs -4.3 ps), because a slow output edge comes back as the next stage's slow input edge. |
 | flop-setup-relative | DFFHQNx1 setup_rising vs the shipped SEQ tables: median error in % of max(abs(shipped), 1 ps) | 10 % (median, per table kind) | 16.56 % (CI subset: R, TT, D/CLK slews 5-20 ps, 18 points; 0.73 ps absolute) | tests/seq.test seq-accuracy-setup-relative; full grids (reports/flop_accuracy.txt, R/L/SL, 294 points per corner): TT 16.7 %, FF 22.1 %, SS 15.7 % (1.63, 1.59, 2.11 ps) | the values cross zero (-47 .. +52 ps, many within 5 ps of 0), so 1-2 ps of scatter is 10-30 % of them; the tests bound the median at 3 ps absolute instead.  The criterion is not the cause: SWEPT's 10 % clock-to-output push-out gives a signed median of -0.19 / -0.77 ps (D rise / fall, R TT full grid) against the shipped tables, 5 % gives +1.38 / +5.69 ps and 20 % gives -1.50 / -3.45 ps, so 10 % is the closest of the three and the residual is scatter, not bias.  The kit's driver waveform instead of ramps moves setup by under 0.5 ps (reports/flop_waveform.txt). |
 | flop-hold-relative | DFFHQNx1 hold_rising vs the shipped SEQ tables: median error in % of max(abs(shipped), 1 ps) | 10 % (median, per table kind) | 15.89 % (CI subset: R, TT, 18 points; 0.70 ps absolute) | tests/seq.test seq-accuracy-hold-relative; full grids: TT 22.8 %, FF 23.8 %, SS 17.0 % (2.05, 1.88, 2.00 ps) | as flop-setup-relative: hold of a rising D lies within a few ps of zero on most of the grid (shipped -32 .. +6 ps), where a 2 ps difference is over 100 %; push-out 10 % gives signed medians -1.13 / +0.02 ps (D rise / fall), 5 % -0.76 / +3.92, 20 % -1.45 / -1.76. |
-| flop-lowvdd-coverage | DFFHQNx1 at the reduced supply: every flavour and corner characterised and checked against fresh ngspice | 9 of 9 (R/L/SL x TT/FF/SS at 0.5 V) | 6 of 9 (R, L and SL at TT and FF, 0.5 V: off-grid worst -1.04 / -0.94 / -1.05 / -1.11 / -1.04 / -1.14 %, register paths within 6.9 %) | reports/flop_0p50V.txt (scripts/flop_lowv.tcl, make flop-lowv FLAVOUR= CORNER=; make libs-all SWEPT_FLOPS=1 writes all nine, SS_lv unchecked) | time, not a failed check: a 0.5 V flop needs about 5,800-6,000 decks (L FF_lv 66.5 min cold at 3 processes, SL TT_lv 63.8 min at 3, SL FF_lv 45.2 min at 4; R TT_lv re-run cold here 59.8 min at 3 with the same figures); SS at 0.5 V is slower again and was still running (R) when this row was written. |
+| flop-lowvdd-coverage | DFFHQNx1 at the reduced supply: every flavour and corner characterised and checked against fresh ngspice | 9 of 9 (R/L/SL x TT/FF/SS at 0.5 V) | 7 of 9 (R, L and SL at TT and FF, R at SS, 0.5 V: off-grid worst -1.04 / -0.94 / -1.05 / -1.11 / -1.04 / -1.14 / -1.10 %, register paths within 7.4 %) | reports/flop_0p50V.txt (scripts/flop_lowv.tcl, make flop-lowv FLAVOUR= CORNER=; make libs-all SWEPT_FLOPS=1 writes all nine, SS_lv unchecked) | time, not a failed check: a 0.5 V flop needs about 5,800-6,000 decks (L FF_lv 66.5 min cold at 3 processes, SL TT_lv 63.8 min at 3, SL FF_lv 45.2 min at 4; R TT_lv re-run cold here 59.8 min at 3 with the same figures); SS at 0.5 V is slower again (R SS_lv: 5,969 decks, 71.7 min at 3 processes); L and SL at SS_lv are not run yet. |
