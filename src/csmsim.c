@@ -488,6 +488,17 @@ static void check_range(const double *W, double t)
 {
     for (int s = 0; s < nstg; s++) {
         Stage *S = &stg[s];
+        /* a table point not characterised ("nan": input and output both
+         * past the near band) reached: the same error as leaving a table */
+        int bad = isnan(S->io) || (S->tii >= 0 && isnan(S->ii)) || (S->tin >= 0 && isnan(S->in));
+        for (int r = 0; r < S->nt; r++) for (int c = 0; c < S->nt; c++) if (isnan(S->C[r][c])) bad = 1;
+        if (bad) {
+            fprintf(stderr, "csmsim: circuit %s: table %s (%s): a point not characterised (nan) at", clabel,
+                    tab[S->tio].id, tab[S->tio].name);
+            for (int a = 0; a < S->nt; a++) fprintf(stderr, " %s=%.6g", a == 0 ? "in" : a == S->nt - 1 ? "out" : "int", W[S->term[a]]);
+            fprintf(stderr, " V at t=%.9g\n", t);
+            die(3, "(stage %s line %d)", S->name, S->line);
+        }
         for (int a = 0; a < S->nt; a++) {
             double v = W[S->term[a]];
             int tb = v < S->lo[a] ? S->lot[a] : v > S->hi[a] ? S->hit[a] : -1;
@@ -827,7 +838,9 @@ static void parse(FILE *fp)
                 for (size_t q = 0; q < cnt; q++) {
                     if (lj < nln && tj >= ln[lj].nt) { lj++; tj = 0; }
                     if (lj >= nln) die(2, "line %d: table %s: data ends early", ln[nln - 1].no, T.id);
-                    d[q] = num(ln[lj].t[tj++], ln[lj].no);
+                    /* "nan": a point the tables do not cover (check_range) */
+                    const char *w = ln[lj].t[tj++];
+                    d[q] = !strcmp(w, "nan") ? NAN : num(w, ln[lj].no);
                 }
             }
             if (lj < nln && tj != 0 && tj < ln[lj].nt)

@@ -152,7 +152,10 @@ test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys
             dict for {k vals} [dict get $orig $part] {
                 foreach x $vals y [dict get $b $part $k] {
                     incr n
-                    if {abs($x - $y) > 1e-5 * abs($x) + 1e-12 * ($part eq "dc" ? 1 : 1e-3)} { lappend bad "[dict get $b cell] [dict get $b pin] $k: $x vs $y" }
+                    # ("nan": not characterised, input and output past the near band)
+                    if {[string equal nan $x] || [string equal nan $y]} {
+                        if {$x ne $y} { lappend bad "[dict get $b cell] [dict get $b pin] $k: $x vs $y" }
+                    } elseif {abs($x - $y) > 1e-5 * abs($x) + 1e-12 * ($part eq "dc" ? 1 : 1e-3)} { lappend bad "[dict get $b cell] [dict get $b pin] $k: $x vs $y" }
                 }
             }
         }

@@ -21,7 +21,9 @@ namespace eval ::swept::ccsn {
     variable current_scale 1e-3
 }
 
-proc ::swept::ccsn::fmt {x} { format %.6g $x }
+# ("nan": a point not characterised, both input and output past the near
+# band of the CSM room; written as such in SWEPT's own groups only)
+proc ::swept::ccsn::fmt {x} { if {[string equal nan $x]} { return nan }; format %.6g $x }
 proc ::swept::ccsn::flist {l} { return "\"[join [lmap x $l {fmt $x}] {, }]\"" }
 
 # Header lines: units, the dc_current template and SWEPT's group definitions.
@@ -48,7 +50,7 @@ proc ::swept::ccsn::value_rows {axes vals scale} {
     set n [llength [lindex $axes end]]
     set rows {}
     for {set i 0} {$i < [llength $vals]} {incr i $n} {
-        lappend rows [flist [lmap x [lrange $vals $i [expr {$i + $n - 1}]] {expr {$x * $scale}}]]
+        lappend rows [flist [lmap x [lrange $vals $i [expr {$i + $n - 1}]] {if {[string equal nan $x]} {string cat nan} else {expr {$x * $scale}}}]]
     }
     return $rows
 }
@@ -72,14 +74,14 @@ proc ::swept::ccsn::table_lines {head axes vals scale indent {attrs {}}} {
 # The output current with the internal node at its DC level (iint = 0 along
 # the internal axis, linear between grid points): the 2-D dc_current of a
 # stage with three terminals.
-proc ::swept::ccsn::dc_slice {res} {
+proc ::swept::ccsn::dc_slice {res rows} {
     lassign [dict get $res dc_axes] ai ak ao
     set iout [dict get $res dc iout]
     set iint [dict get $res dc iint]
     set nk [llength $ak]
     set no [llength $ao]
     set out {}
-    for {set i 0} {$i < [llength $ai]} {incr i} {
+    foreach i $rows {
         for {set o 0} {$o < $no} {incr o} {
             set best ""
             set prev ""
@@ -113,9 +115,9 @@ proc ::swept::ccsn::dc_slice {res} {
 # Miller capacitances of the ccsn group: -C(in,out) averaged along the
 # static transfer curve (output at the DC balance of each core input point),
 # over the points where the output is above VDD/2 (rise) or below (fall).
-proc ::swept::ccsn::miller {res iout2} {
+# IOUT2 and AI: the 2-D output current over input axis AI and the output axis.
+proc ::swept::ccsn::miller {res iout2 ai} {
     set vdd [dict get $res vdd]
-    set ai [lindex [dict get $res dc_axes] 0]
     set ao [lindex [dict get $res dc_axes] end]
     set no [llength $ao]
     set cax [dict get $res cap_axes]
@@ -183,8 +185,20 @@ proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent} {
         if {[dict get $res cell] ne $name || [dict get $res pin] ne $pin || [dict get $res corner] ne $corner} continue
         set terms [dict get $res terms]
         set dax [dict get $res dc_axes]
-        set iout2 [expr {[llength $terms] == 3 ? [dc_slice $res] : [dict get $res dc iout]}]
-        lassign [miller $res $iout2] mr mf
+        # Liberty's dc_current over the inputs of the near band, where every
+        # output voltage is characterised (no "nan" in a Liberty table).
+        lassign [::swept::csm::near_band [dict get $res vdd]] nlo nhi
+        set ai [lindex $dax 0]
+        set rows [lmap i [lsearch -all $ai *] {expr {[lindex $ai $i] >= $nlo - 1e-9 && [lindex $ai $i] <= $nhi + 1e-9 ? $i : [continue]}}]
+        set no [llength [lindex $dax end]]
+        if {[llength $terms] == 3} {
+            set iout2 [dc_slice $res $rows]
+        } else {
+            set iout2 {}
+            foreach i $rows { lappend iout2 {*}[lrange [dict get $res dc iout] [expr {$i * $no}] [expr {$i * $no + $no - 1}]] }
+        }
+        set ai [lmap i $rows {lindex $ai $i}]
+        lassign [miller $res $iout2 $ai] mr mf
         set when [dict get $res when]
         lappend L "${indent}ccsn_first_stage () \{"
         if {$when ne ""} { lappend L "$indent  when : \"$when\";" }
@@ -195,7 +209,7 @@ proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent} {
         lappend L "$indent  stage_type : both;"
         lappend L "$indent  miller_cap_rise : [fmt [expr {$mr / $cap_scale}]];"
         lappend L "$indent  miller_cap_fall : [fmt [expr {$mf / $cap_scale}]];"
-        lappend L {*}[table_lines "dc_current (swept_ccsn_dc)" [list [lindex $dax 0] [lindex $dax end]] $iout2 [expr {1.0 / $current_scale}] "$indent  "]
+        lappend L {*}[table_lines "dc_current (swept_ccsn_dc)" [list $ai [lindex $dax end]] $iout2 [expr {1.0 / $current_scale}] "$indent  "]
         lappend L "$indent\}"
         lappend L "${indent}swept_csm_stage () \{"
         if {$when ne ""} { lappend L "$indent  when : \"$when\";" }
@@ -242,13 +256,13 @@ proc ::swept::ccsn::read {file} {
                 set dc [dict create]
                 foreach t [::swept::lib::groups $sg swept_csm_current] {
                     lassign [table_of $t $file] axes vals
-                    dict set dc i[lindex $t 2 0] [lmap x $vals {expr {$x * $is}}]
+                    dict set dc i[lindex $t 2 0] [lmap x $vals {if {[string equal nan $x]} {string cat nan} else {expr {$x * $is}}}]
                     dict set r dc_axes $axes
                 }
                 set cap [dict create]
                 foreach t [::swept::lib::groups $sg swept_csm_capacitance] {
                     lassign [table_of $t $file] axes vals
-                    dict set cap [string map {_ ,} [lindex $t 2 0]] [lmap x $vals {expr {$x * $cs}}]
+                    dict set cap [string map {_ ,} [lindex $t 2 0]] [lmap x $vals {if {[string equal nan $x]} {string cat nan} else {expr {$x * $cs}}}]
                     dict set r cap_axes $axes
                 }
                 dict set r dc $dc

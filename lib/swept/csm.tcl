@@ -41,6 +41,14 @@ namespace eval ::swept::csm {
     variable cap3_core_n 17
     variable cap3_wing {{-1 -0.3 0.7} {-8 -3 5}}
     variable cap3_int {-0.3 1.3 17}
+    # Where both the input and the output are past this band (VDD units), no
+    # point is characterised ("nan" in the tables): no gate sees both (a
+    # struck node moves a cell's output with its inputs at the rails, a
+    # reader's input with its output near them), and there BSIM-CMG's
+    # operating point can fail (NAND3xp33 L at SS on A: input -3.25, output
+    # -5 VDD, "trouble with node n_m0_d").  The integrator stops with an
+    # error if it ever reaches such a point.
+    variable near {-0.5 1.5}
     # Small-signal frequency of the AC decks.
     variable freq 1e8
 }
@@ -417,6 +425,13 @@ proc ::swept::csm::nearest {axis x} {
     return [expr {abs([lindex $axis $lo] - $x) <= abs([lindex $axis $hi] - $x) ? $lo : $hi}]
 }
 
+# The near band in volts.
+proc ::swept::csm::near_band {vdd} {
+    variable near
+    lassign $near lo hi
+    return [list [expr {$lo * $vdd}] [expr {$hi * $vdd}]]
+}
+
 proc ::swept::csm::dc_job {st corner} {
     set vdd [dict get [::swept::kit::corner $corner] vdd]
     set terms [dict get $st terms]
@@ -426,37 +441,52 @@ proc ::swept::csm::dc_job {st corner} {
     set cols {i(VO) i(VI)}
     if {"int" in $terms} { lappend src "VK int 0 0"; lappend cols i(VK) }
     # Loops: input (and internal node) by alter, the output by dc sweeps;
-    # every axis from the core outwards (sweep_order).
+    # every axis from the core outwards (sweep_order).  Inputs past the near
+    # band sweep the output only inside it (variable near).
     set axes [dict get $g dc_axes]
     lassign [sweep_order [dict get $g dc_segs] $vdd] sweeps vo_order
     set ai [lindex $axes 0]
+    set ao [lindex $axes end]
     set i_order [lindex [sweep_order [dict get $g dc_segs] $vdd] 1]
-    set L {}
-    lappend L "foreach vi [fmtv [lmap i $i_order {lindex $ai $i}]]" "  alter VI dc = \$vi"
-    set ind "  "
+    lassign [near_band $vdd] nlo nhi
+    set i_near [lmap i $i_order {expr {[lindex $ai $i] >= $nlo && [lindex $ai $i] <= $nhi ? $i : [continue]}}]
+    set i_far [lmap i $i_order {expr {$i in $i_near ? [continue] : $i}}]
+    set near_sweeps [lmap sw $sweeps {
+        lassign $sw a b stp
+        expr {min($a, $b) >= $nlo - 1e-9 && max($a, $b) <= $nhi + 1e-9 ? $sw : [continue]}
+    }]
+    set vo_near [lmap o $vo_order {expr {[lindex $ao $o] >= $nlo - 1e-9 && [lindex $ao $o] <= $nhi + 1e-9 ? $o : [continue]}}]
     set k_order {0}
-    if {"int" in $terms} {
-        set ak [lindex $axes 1]
-        set k_order {}
-        for {set i 0} {$i < [llength $ak]} {incr i} { lappend k_order $i }
-        lappend L "  foreach vk [fmtv $ak]" "    alter VK dc = \$vk"
-        set ind "    "
+    set L {}
+    set blocks {}
+    foreach {ilist sws volist} [list $i_near $sweeps $vo_order $i_far $near_sweeps $vo_near] {
+        if {![llength $ilist]} continue
+        lappend blocks [list $ilist $volist]
+        lappend L "foreach vi [fmtv [lmap i $ilist {lindex $ai $i}]]" "  alter VI dc = \$vi"
+        set ind "  "
+        if {"int" in $terms} {
+            set ak [lindex $axes 1]
+            set k_order {}
+            for {set i 0} {$i < [llength $ak]} {incr i} { lappend k_order $i }
+            lappend L "  foreach vk [fmtv $ak]" "    alter VK dc = \$vk"
+            set ind "    "
+        }
+        foreach sw $sws {
+            lassign $sw a b stp
+            # (the end a hair past the last point: the sweep includes it)
+            lappend L "${ind}dc VO [format %.6g $a] [format %.9g [expr {$b + 1e-3 * $stp}]] [format %.6g $stp]" \
+                "${ind}wrdata dc.txt [join $cols { }]" "${ind}destroy all"
+        }
+        if {"int" in $terms} { lappend L "  end" }
+        lappend L "end"
     }
-    foreach s $sweeps {
-        lassign $s a b stp
-        # (the end a hair past the last point: the sweep includes it)
-        lappend L "${ind}dc VO [format %.6g $a] [format %.9g [expr {$b + 1e-3 * $stp}]] [format %.6g $stp]" \
-            "${ind}wrdata dc.txt [join $cols { }]" "${ind}destroy all"
-    }
-    if {"int" in $terms} { lappend L "  end" }
-    lappend L "end"
     set values [dict merge [common_values $st $corner] [dict create \
         AXES_TEXT "[join [lmap t $terms a $axes {format "%s %d points %.4g..%.4g" $t [llength $a] [lindex $a 0] [lindex $a end]}] {; }]" \
         COLUMNS [join $cols ", "] NETLIST $text SOURCES [join $src \n] DUT_NODES [join [dut_nodes $st ""] " "] \
         SUBCKT $sub LOOPS [join $L \n]]]
     return [dict create name "csm dc [stage_name $st] \[$corner\]" text [::swept::decks::render csm_dc.sp $values] \
         expect {} files dc.txt timeout 900 axes $axes ncols [expr {[llength $cols] + 1}] \
-        i_order $i_order k_order $k_order vo_order $vo_order]
+        blocks $blocks k_order $k_order]
 }
 
 proc ::swept::csm::ac_job {st corner} {
@@ -476,30 +506,41 @@ proc ::swept::csm::ac_job {st corner} {
         }
         lappend copies "XDUT$c [join [dut_nodes $st $c] { }] $sub"
     }
-    # Loops over the bias grid; every copy at the same bias.
+    # Loops over the bias grid, every copy at the same bias, each axis from
+    # the core outwards; inputs past the near band only with the output
+    # inside it (as the DC deck).
+    lassign [near_band $vdd] nlo nhi
+    set ai [outward [lindex $axes 0] $vdd]
+    set ao [outward [lindex $axes end] $vdd]
+    set inb {{l lo hi} { lmap x $l {expr {$x >= $lo - 1e-9 && $x <= $hi + 1e-9 ? $x : [continue]}} }}
     set L {}
-    set ind ""
-    set vars {}
-    foreach t $terms a $axes {
-        set v v$t
-        lappend vars "\$$v"
-        lappend L "${ind}foreach $v [fmtv $a]"
-        for {set c 1} {$c <= $nt} {incr c} { lappend L "$ind  alter [dict get $srcname $t]$c dc = \$$v" }
-        append ind "  "
-    }
-    lappend L "${ind}ac lin 1 [format %g $freq] [format %g $freq]"
-    set outs {}
-    foreach r $terms {
-        for {set c 1} {$c <= $nt} {incr c} {
-            set cn [lindex $terms [expr {$c - 1}]]
-            lappend L "${ind}let c_${r}_$cn = -imag(i([dict get $srcname $r]$c))/(2*pi*[format %g $freq])"
-            lappend outs "\$&c_${r}_$cn"
+    foreach {vis vos} [list [apply $inb $ai $nlo $nhi] $ao [lmap x $ai {expr {$x >= $nlo - 1e-9 && $x <= $nhi + 1e-9 ? [continue] : $x}}] [apply $inb $ao $nlo $nhi]] {
+        if {![llength $vis]} continue
+        set lists [dict create in $vis out $vos]
+        if {"int" in $terms} { dict set lists int [lindex $axes 1] }
+        set ind ""
+        set vars {}
+        foreach t $terms {
+            set v v$t
+            lappend vars "\$$v"
+            lappend L "${ind}foreach $v [fmtv [dict get $lists $t]]"
+            for {set c 1} {$c <= $nt} {incr c} { lappend L "$ind  alter [dict get $srcname $t]$c dc = \$$v" }
+            append ind "  "
         }
-    }
-    lappend L "${ind}echo \"[join $vars { }] [join $outs { }]\" >> ac.txt" "${ind}destroy all"
-    foreach t $terms {
-        set ind [string range $ind 2 end]
-        lappend L "${ind}end"
+        lappend L "${ind}ac lin 1 [format %g $freq] [format %g $freq]"
+        set outs {}
+        foreach r $terms {
+            for {set c 1} {$c <= $nt} {incr c} {
+                set cn [lindex $terms [expr {$c - 1}]]
+                lappend L "${ind}let c_${r}_$cn = -imag(i([dict get $srcname $r]$c))/(2*pi*[format %g $freq])"
+                lappend outs "\$&c_${r}_$cn"
+            }
+        }
+        lappend L "${ind}echo \"[join $vars { }] [join $outs { }]\" >> ac.txt" "${ind}destroy all"
+        foreach t $terms {
+            set ind [string range $ind 2 end]
+            lappend L "${ind}end"
+        }
     }
     set values [dict merge [common_values $st $corner] [dict create \
         AXES_TEXT "[join [lmap t $terms a $axes {format "%s %d points %.4g..%.4g" $t [llength $a] [lindex $a 0] [lindex $a end]}] {; }]" \
@@ -517,19 +558,24 @@ proc ::swept::csm::dc_tables {st job vals} {
     set nc [dict get $job ncols]
     set n 1
     foreach a $axes { set n [expr {$n * [llength $a]}] }
-    if {[llength $data] != $n * $nc} {
-        ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt holds [llength $data] numbers, [expr {$n * $nc}] expected"
-    }
     set vo [lindex $axes end]
     set no [llength $vo]
     set nk [expr {[llength $axes] == 3 ? [llength [lindex $axes 1]] : 1}]
     set names [expr {$nc > 3 ? {iout iin iint} : {iout iin}}]
-    foreach nm $names { set col_$nm [lrepeat $n 0.0] }
+    # Points not characterised (input and output past the near band): nan.
+    foreach nm $names { set col_$nm [lrepeat $n nan] }
+    set want_rows 0
+    foreach b [dict get $job blocks] { incr want_rows [expr {[llength [lindex $b 0]] * $nk * [llength [lindex $b 1]]}] }
+    if {[llength $data] != $want_rows * $nc} {
+        ::swept::fail CSM-4 "deck '[dict get $job name]': dc.txt holds [llength $data] numbers, [expr {$want_rows * $nc}] expected"
+    }
     set r 0
     set k 0
-    foreach i [dict get $job i_order] {
+    foreach blk [dict get $job blocks] {
+      lassign $blk ilist volist
+      foreach i $ilist {
         foreach kk [dict get $job k_order] {
-            foreach o [dict get $job vo_order] {
+            foreach o $volist {
                 set row [lrange $data $k [expr {$k + $nc - 1}]]
                 incr k $nc
                 incr r
@@ -546,10 +592,21 @@ proc ::swept::csm::dc_tables {st job vals} {
                 }
             }
         }
+      }
     }
     set t [dict create]
     foreach nm $names { dict set t $nm [set col_$nm] }
     return $t
+}
+
+# Values of an ascending AXIS from the core [0, VDD] outwards: the core
+# ascending, the low side descending, the high side ascending (each
+# operating point starts from a neighbour).
+proc ::swept::csm::outward {axis vdd} {
+    set core [lmap x $axis {expr {$x >= 0 && $x <= $vdd ? $x : [continue]}}]
+    set low [lsort -real -decreasing [lmap x $axis {expr {$x < 0 ? $x : [continue]}}]]
+    set high [lmap x $axis {expr {$x > $vdd ? $x : [continue]}}]
+    return [concat $core $low $high]
 }
 
 # AC rows -> capacitance tables c(r,c) keyed "r,c".
@@ -561,25 +618,37 @@ proc ::swept::csm::ac_tables {st job vals} {
     set nc [expr {$nt + $nt * $nt}]
     set n 1
     foreach a $axes { set n [expr {$n * [llength $a]}] }
-    if {[llength $data] != $n * $nc} {
-        ::swept::fail CSM-4 "deck '[dict get $job name]': ac.txt holds [llength $data] numbers, [expr {$n * $nc}] expected"
+    if {[llength $data] % $nc} {
+        ::swept::fail CSM-4 "deck '[dict get $job name]': ac.txt holds [llength $data] numbers, not rows of $nc"
     }
-    set c [dict create]
-    foreach r $terms { foreach cc $terms { dict set c $r,$cc {} } }
-    for {set k 0} {$k < $n * $nc} {incr k $nc} {
+    # Rows carry their bias: placed by value; points not characterised
+    # (input and output past the near band) stay nan.
+    foreach r $terms { foreach cc $terms { set col_$r,$cc [lrepeat $n nan] } }
+    set seen 0
+    for {set k 0} {$k < [llength $data]} {incr k $nc} {
         set row [lrange $data $k [expr {$k + $nc - 1}]]
-        set j $nt
+        set j 0
+        foreach a $axes x [lrange $row 0 [expr {$nt - 1}]] {
+            if {![string is double -strict $x]} {
+                ::swept::fail CSM-4 "deck '[dict get $job name]': ac.txt row [expr {$k / $nc + 1}] holds bias '$x'"
+            }
+            set j [expr {$j * [llength $a] + [nearest $a $x]}]
+        }
+        set i $nt
         foreach r $terms {
             foreach cc $terms {
-                set x [lindex $row $j]
+                set x [lindex $row $i]
                 if {![string is double -strict $x]} {
                     ::swept::fail CSM-4 "deck '[dict get $job name]': ac.txt row [expr {$k / $nc + 1}] holds '$x'"
                 }
-                dict lappend c $r,$cc $x
-                incr j
+                lset col_$r,$cc $j $x
+                incr i
             }
         }
+        incr seen
     }
+    set c [dict create]
+    foreach r $terms { foreach cc $terms { dict set c $r,$cc [set col_$r,$cc] } }
     return $c
 }
 

@@ -118,7 +118,8 @@ proc ::swept::wave::tables {res base} {
     set ids [dict create]
     set id $base
     set dims {{axes} { join [lmap a $axes {llength $a}] " " }}
-    set fmt {{l} { join [lmap x $l {format %.7g $x}] " " }}
+    # ("nan": a point not characterised; csmsim stops if it is ever reached)
+    set fmt {{l} { join [lmap x $l {if {[string equal nan $x]} {string cat nan} else {format %.7g $x}}] " " }}
     set dax [dict get $res dc_axes]
     foreach t [dict keys [dict get $res dc]] {
         lappend L "table $id [llength $dax] [apply $dims $dax] $name $t"
