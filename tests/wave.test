@@ -135,7 +135,7 @@ test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys
     set lib [file join $::wave_dir swept_R_TT_ccsn.lib]
     write_lib $lib -corner TT -flavour R -ccsn
     set sta [check_lib_sta $lib]
-    set y [check_lib_yosys $lib -design [file join $::wave_cases adder4.v] -top adder4]
+    set ymap [check_lib_yosys $lib -design [file join $::wave_cases adder4.v] -top adder4]
     set back [::swept::ccsn::read $lib]
     set bad {}
     set n 0
@@ -159,9 +159,20 @@ test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys
                 }
             }
         }
-        # The Liberty dc_current of a 2-D stage is its output current (mA).
+        # The Liberty dc_current of a 2-D stage is its output current (mA),
+        # over the inputs of the near band.
         if {[llength [dict get $orig terms]] == 2} {
-            foreach x [dict get $orig dc iout] y [dict get $b ccsn dc_current] {
+            lassign [::swept::csm::near_band [dict get $orig vdd]] nlo nhi
+            set ai [lindex [dict get $orig dc_axes] 0]
+            set no [llength [lindex [dict get $orig dc_axes] 1]]
+            set want {}
+            set i 0
+            foreach v $ai {
+                if {$v >= $nlo - 1e-9 && $v <= $nhi + 1e-9} { lappend want {*}[lrange [dict get $orig dc iout] [expr {$i * $no}] [expr {$i * $no + $no - 1}]] }
+                incr i
+            }
+            if {[llength $want] != [llength [dict get $b ccsn dc_current]]} { lappend bad "[dict get $b cell] dc_current: [llength [dict get $b ccsn dc_current]] values, [llength $want] expected" }
+            foreach x $want y [dict get $b ccsn dc_current] {
                 if {abs($x * 1e3 - $y) > 1e-5 * abs($x * 1e3) + 1e-12} { lappend bad "[dict get $b cell] dc_current: $x vs $y"; break }
             }
         }
@@ -171,7 +182,7 @@ test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys
             if {$m <= 0 || $m > 2.0} { lappend bad "[dict get $b cell] [dict get $b pin] miller_cap_$e $m fF" }
         }
     }
-    list $sta [expr {[llength [dict get $y cells]] > 0}] [llength $back] [expr {$n > 100000}] [lrange $bad 0 3]
+    list $sta [expr {[llength [dict get $ymap cells]] > 0}] [llength $back] [expr {$n > 100000}] [lrange $bad 0 3]
 } -result {{} 1 5 1 {}}
 
 # --- strikes: the node and its readers, critical charge --------------------------------------

@@ -238,10 +238,9 @@ proc ::swept::setproof::errors {cases model {near 3.0}} {
         set byn [dict create]
         foreach r $rows { dict set byn [dict get $r net] $r }
         # The stage's tp decides what is near the edge: the model's own; for
-        # the waveform model, which has none, the paper model's (its delay
-        # tables at the edge's slew and the net's load).
+        # the waveform model, which has none, the driver's from its delay
+        # tables (net_tp: a 5 ps edge, the net's load), defined on every net.
         set tpof [dict create]
-        foreach r [dict get $c rows_paper] { dict set tpof [dict get $r net] [dict get $r tp_ps] }
         set last ""
         foreach n [dict get $c nets] {
             if {![dict exists $byn $n]} continue
@@ -251,7 +250,10 @@ proc ::swept::setproof::errors {cases model {near 3.0}} {
             set ws [dict get $c sim $n width]
             dict incr regions [dict get $r region]
             set tp [dict get $r tp_ps]
-            if {![string is double -strict $tp]} { set tp [dict get $tpof $n] }
+            if {$model eq "waveform"} {
+                if {![dict exists $tpof $n]} { dict set tpof $n [net_tp [dict get $c nl] [dict get $c data] $n] }
+                set tp [dict get $tpof $n]
+            }
             set where "[dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol] [dict get $c stim] $n"
             if {$wm == 0 && $ws > 0} { incr filt_model; set last [list $wm $ws $where $tp]; continue }
             if {$ws == 0 && $wm > 0} { incr filt_sim; set last [list $wm $ws $where $tp]; continue }
