@@ -12,6 +12,21 @@ namespace eval ::swept::cone {
 # SPICE node name of a net (Verilog names may hold [ ] . \ etc.).
 proc ::swept::cone::node {index} { return "w$index" }
 
+# The trapezoid of a -width SITE as PWL text starting at T_START (s), from
+# the net's DC value (DCV) and the header's slew thresholds (COND); and its
+# width in seconds.  Shared by the playback and the waveform model.
+proc ::swept::cone::site_pwl {site dcv cond t_start} {
+    set ts [dict get $cond time_scale]
+    set vdd [dict get $cond vdd]
+    set lo [dict get $cond slew_lower_threshold_pct_rise]
+    set hi [dict get $cond slew_upper_threshold_pct_rise]
+    set r [expr {[dict get $site edge] * $ts * [dict get $cond slew_derate_from_library] / (($hi - $lo) / 100.0)}]
+    set w [expr {[dict get $site width] * $ts}]
+    set v0 [expr {[dict get $dcv [dict get $site net]] ? $vdd : 0.0}]
+    set v1 [expr {$vdd - $v0}]
+    return [list [::swept::setchar::pwl $v0 $v1 [expr {$t_start + $r / 2.0}] $w $r] $w]
+}
+
 # Window after the stimulus (library time units): an upper bound on the
 # cone's path delay from NET, every stage at its slowest arc under the
 # slowest edge of the SET sweeps.  Shared by the playback and the waveform
@@ -92,14 +107,8 @@ proc ::swept::cone::job {nl dcv site corner data {maxc ""}} {
         lappend inputs "VIN[dict get $idx $n] [apply $nodeof $n] 0 [expr {[dict get $dcv $n] ? [$num $vdd] : 0}]"
     }
     if {[dict exists $site width]} {
-        set lo [dict get $cond slew_lower_threshold_pct_rise]
-        set hi [dict get $cond slew_upper_threshold_pct_rise]
-        set r [expr {[dict get $site edge] * $ts * [dict get $cond slew_derate_from_library] / (($hi - $lo) / 100.0)}]
-        set w [expr {[dict get $site width] * $ts}]
-        set v0 [expr {[dict get $dcv $net] ? $vdd : 0.0}]
-        set v1 [expr {$vdd - $v0}]
-        set t_lead [expr {$t_start + $r / 2.0}]
-        set stim "VSITE [apply $nodeof $net] 0 PWL([::swept::setchar::pwl $v0 $v1 $t_lead $w $r])"
+        lassign [site_pwl $site $dcv $cond $t_start] pwl w
+        set stim "VSITE [apply $nodeof $net] 0 PWL($pwl)"
         set stext "[dict get $site polarity] pulse of width [dict get $site width] at VDD/2, edge [dict get $site edge] (10-90 %)"
         # Measured on a 20-stage NAND3/NOR3 chain: crossings at 0.5 ps agree
         # with 0.25 ps within 0.01 ps (1 ps: 0.03 ps) in 60 % of the time.

@@ -489,6 +489,22 @@ proc ::swept::csm::dc_job {st corner} {
         blocks $blocks k_order $k_order]
 }
 
+# One copy of the cell per terminal, copy c excited (AC 1) at terminal c:
+# one AC run gives every column of the capacitance matrix.
+proc ::swept::csm::ac_copies {st sub srcname} {
+    set terms [dict get $st terms]
+    set nt [llength $terms]
+    set copies {}
+    for {set c 1} {$c <= $nt} {incr c} {
+        foreach t $terms {
+            set ac [expr {[lindex $terms [expr {$c - 1}]] eq $t ? 1 : 0}]
+            lappend copies "[dict get $srcname $t]$c $t$c 0 DC 0 AC $ac"
+        }
+        lappend copies "XDUT$c [join [dut_nodes $st $c] { }] $sub"
+    }
+    return $copies
+}
+
 proc ::swept::csm::ac_job {st corner} {
     variable freq
     set vdd [dict get [::swept::kit::corner $corner] vdd]
@@ -498,14 +514,7 @@ proc ::swept::csm::ac_job {st corner} {
     set axes [dict get $g cap_axes]
     lassign [netlist $st] text sub
     set srcname [dict create in VI int VK out VO]
-    set copies {}
-    for {set c 1} {$c <= $nt} {incr c} {
-        foreach t $terms {
-            set ac [expr {[lindex $terms [expr {$c - 1}]] eq $t ? 1 : 0}]
-            lappend copies "[dict get $srcname $t]$c $t$c 0 DC 0 AC $ac"
-        }
-        lappend copies "XDUT$c [join [dut_nodes $st $c] { }] $sub"
-    }
+    set copies [ac_copies $st $sub $srcname]
     # Loops over the bias grid, every copy at the same bias, each axis from
     # the core outwards; inputs past the near band only with the output
     # inside it (as the DC deck).
@@ -739,14 +748,7 @@ proc ::swept::csm::check_job {st corner pts} {
     set nt [llength $terms]
     lassign [netlist $st] text sub
     set srcname [dict create in VI int VK out VO]
-    set copies {}
-    for {set c 1} {$c <= $nt} {incr c} {
-        foreach t $terms {
-            set ac [expr {[lindex $terms [expr {$c - 1}]] eq $t ? 1 : 0}]
-            lappend copies "[dict get $srcname $t]$c $t$c 0 DC 0 AC $ac"
-        }
-        lappend copies "XDUT$c [join [dut_nodes $st $c] { }] $sub"
-    }
+    set copies [ac_copies $st $sub $srcname]
     set L {}
     set k 0
     foreach pt $pts {

@@ -168,15 +168,8 @@ proc ::swept::wave::circuit {label nl dcv site corner data sts tabids} {
     set pwl ""
     set strike ""
     if {[dict exists $site width]} {
-        set lo [dict get $cond slew_lower_threshold_pct_rise]
-        set hi [dict get $cond slew_upper_threshold_pct_rise]
-        set r [expr {[dict get $site edge] * $ts * [dict get $cond slew_derate_from_library] / (($hi - $lo) / 100.0)}]
-        set w [expr {[dict get $site width] * $ts}]
-        set v0 [expr {[dict get $dcv $net] ? $vdd : 0.0}]
-        set v1 [expr {$vdd - $v0}]
-        set pwl [::swept::setchar::pwl $v0 $v1 [expr {$t_start + $r / 2.0}] $w $r]
+        lassign [::swept::cone::site_pwl $site $dcv [dict merge $cond [dict create vdd $vdd]] $t_start] pwl span
         dict unset free $net
-        set span $w
     } else {
         set s [::swept::qcrit::strike [dict get $site strike]]
         set taur [expr {[dict get $s tau_rise] * $ts}]
