@@ -44,11 +44,12 @@ namespace eval ::swept::csm {
     # Where both the input and the output are past this band (VDD units), no
     # point is characterised ("nan" in the tables): no gate sees both (a
     # struck node moves a cell's output with its inputs at the rails, a
-    # reader's input with its output near them), and there BSIM-CMG's
-    # operating point can fail (NAND3xp33 L at SS on A: input -3.25, output
-    # -5 VDD, "trouble with node n_m0_d").  The integrator stops with an
-    # error if it ever reaches such a point.
-    variable near {-0.5 1.5}
+    # reader's input with its output near them; at 0.5 V a reader of a node
+    # struck to -0.7 VDD is kicked to -0.73 VDD through its gate-drain
+    # capacitance), and there BSIM-CMG's operating point can fail
+    # (NAND3xp33 L at SS on A: input -3.25, output -5 VDD, "trouble with node
+    # n_m0_d").  The integrator stops with an error if it reaches one.
+    variable near {-1.5 2.5}
     # Small-signal frequency of the AC decks.
     variable freq 1e8
 }
