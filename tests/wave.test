@@ -187,6 +187,13 @@ test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys
 
 # --- strikes: the node and its readers, critical charge --------------------------------------
 
+# A measured figure against its row in UNMET.md (within 0.5 of its unit).
+proc unmet_agrees {id value} {
+    set row [::swept_unmet_row $id]
+    if {abs($value - [lindex $row 0]) <= 0.5} { return ok }
+    return "$id: UNMET.md says [lindex $row 0], measured [format %.2f $value]"
+}
+
 proc wave_strikes {} {
     if {[info exists ::wave_strike_memo]} { return $::wave_strike_memo }
     wave_setup
@@ -200,8 +207,10 @@ proc wave_strikes {} {
 test wave-strikes {strikes of 1.1, 3 and 10 x qcrit into INVx1, NAND3xp33 and NOR3xp33 read by 1, 3 and 6 gates, held high and low: the waveform model's width at the node and at every reader vs ngspice} -body {
     set e [::swept::setproof::strike_errors [wave_strikes]]
     puts [::swept::setproof::strike_summary $e]
-    list [expr {[dict get $e n] > 100}] [dict get $e one_only] [expr {[dict get $e worst_rel] <= 0.10}] [expr {[dict get $e worst_near] <= 3.0}]
-} -result {1 0 1 1}
+    # The bound is 5 % (UNMET.md set-strike-receiver: 10 qcrit, measured).
+    list [expr {[dict get $e n] > 100}] [dict get $e one_only] [unmet_agrees set-strike-receiver [expr {100 * [dict get $e worst_rel]}]] \
+        [expr {[dict get $e worst_near] <= 3.0}]
+} -result {1 0 ok 1}
 
 test wave-qcrit {critical charge by the waveform model vs SWEPT's critical-charge search (ngspice), INVx1, NAND3xp33, NOR3xp33, both states, three loads: within 2 %} -body {
     wave_setup

@@ -665,19 +665,26 @@ proc ::swept::csm::ac_tables {st job vals} {
 # Characterise STAGES (list of stage dicts) at CORNER, through the cache.
 # Stores results(stagekey,corner).  Returns the number of decks.
 proc ::swept::csm::char_run {stages corner} {
+    return [char_pairs [lmap st $stages {list $st $corner}]]
+}
+
+# The same for PAIRS of {stage corner}, all in one pool (several corners).
+proc ::swept::csm::char_pairs {pairs} {
     variable results
     set todo {}
     set jobs {}
-    foreach st $stages {
+    foreach pr $pairs {
+        lassign $pr st corner
         set k [rkey $st $corner]
         if {[info exists results($k)] || [dict exists $todo $k]} continue
-        dict set todo $k $st
+        dict set todo $k [list $st $corner]
         lappend jobs [dc_job $st $corner] [ac_job $st $corner]
     }
     if {![llength $jobs]} { return 0 }
     set meas [::swept::runner::run $jobs "csm: stage tables"]
     set i 0
-    dict for {k st} $todo {
+    dict for {k pr} $todo {
+        lassign $pr st corner
         set dj [lindex $jobs $i]
         set aj [lindex $jobs [expr {$i + 1}]]
         set dc [dc_tables $st $dj [lindex $meas $i]]

@@ -129,12 +129,20 @@ proc ::swept::setproof::run {cases_dir flavours corners chains} {
         dict lappend byc [dict get $c corner] $i
         incr i
     }
+    # (every corner's stage tables in one pool first)
+    set pairs {}
+    dict for {corner idxs} $byc {
+        lappend pairs {*}[::swept::wave::need [lmap i $idxs {
+            set c [lindex $cases $i]
+            list [dict get $c nl] [dict get $c dcv] [dict get $c site]
+        }] $corner]
+    }
+    ::swept::csm::char_pairs $pairs
     dict for {corner idxs} $byc {
         set wc [lmap i $idxs {
             set c [lindex $cases $i]
             list [dict get $c nl] [dict get $c dcv] [dict get $c site] [dict get $c data]
         }]
-        ::swept::wave::prepare $wc $corner
         set t [clock microseconds]
         set sims [::swept::wave::simulate $wc $corner {}]
         incr wus [expr {[clock microseconds] - $t}]

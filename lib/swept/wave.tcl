@@ -97,12 +97,17 @@ proc ::swept::wave::inst_stage {nl dcv i pin} {
 # Characterise every stage the sites need at CORNER (one pool).  CASES: list
 # of {nl dcv site}.
 proc ::swept::wave::prepare {cases corner} {
+    ::swept::csm::char_pairs [need $cases $corner]
+}
+
+# The {stage corner} pairs CASES need at CORNER.
+proc ::swept::wave::need {cases corner} {
     set need {}
     foreach c $cases {
         lassign $c nl dcv site
-        dict for {i st} [stages $nl $dcv $site] { lappend need $st }
+        dict for {i st} [stages $nl $dcv $site] { lappend need [list $st $corner] }
     }
-    ::swept::csm::char_run $need $corner
+    return $need
 }
 
 # Table text of one characterised stage for csmsim, with table ids from
