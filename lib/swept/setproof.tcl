@@ -444,10 +444,20 @@ proc ::swept::setproof::plot {res png} {
         }
     }
     if {[llength $pick] != 4} { ::swept::fail SET-14 "no broadening and attenuating pair of chains to plot" }
+    # And a narrow pulse (2 tp) that ngspice filters on the way: near the
+    # filtering edge, where the edge models keep it alive.
+    foreach c [dict get $res cases] {
+        if {[dict get $c stim] ne "narrow"} continue
+        set rows [stage_rows $c]
+        if {[dict get [lindex $rows end] w_sim] == 0 && [dict get [lindex $rows end] w_transfer] > 0} {
+            lappend pick "narrow pulse" $c
+            break
+        }
+    }
     file mkdir [file dirname $png]
     set base [file rootname $png]
     set gp $base.gp
-    set L [list "set terminal pngcairo size 900,380 noenhanced" "set output '$png'" "set multiplot layout 1,2" \
+    set L [list "set terminal pngcairo size [expr {450 * [llength $pick] / 2}],380 noenhanced" "set output '$png'" "set multiplot layout 1,[expr {[llength $pick] / 2}]" \
         "set grid" "set xlabel 'stage'" "set ylabel 'pulse width at VDD/2 (ps)'" "set key left top"]
     set i 0
     foreach {want c} $pick {
@@ -458,7 +468,7 @@ proc ::swept::setproof::plot {res png} {
         }
         close $f
         lappend L "set title '$want: [dict get $c chain] [dict get $c flavour] [dict get $c corner] [dict get $c pol] pulse'"
-        lappend L "plot '$dat' using 1:2 with linespoints pt 7 lw 2 title 'ngspice', '$dat' using 1:3 with lines lw 2 title 'paper model', '$dat' using 1:4 with lines lw 2 dt 2 title 'transfer model', '$dat' using 1:5 with lines lw 2 dt 3 title 'waveform model'"
+        lappend L "plot '$dat' using 1:2 with linespoints pt 7 lw 2 title 'ngspice', '$dat' using 1:3 with lines lw 2 title 'paper model', '$dat' using 1:4 with lines lw 2 dt 2 title 'transfer model', '$dat' using 1:5 with points pt 6 ps 1.5 title 'waveform model'"
         incr i
     }
     lappend L "unset multiplot"
@@ -468,7 +478,7 @@ proc ::swept::setproof::plot {res png} {
     if {[catch {exec gnuplot $gp 2>@1} err]} {
         ::swept::fail REP-4 "gnuplot failed on $gp: $err"
     }
-    file delete $gp $base.0.dat $base.1.dat
+    file delete $gp {*}[glob -nocomplain $base.\[0-9\].dat]
     return $png
 }
 
