@@ -456,7 +456,14 @@ proc ::swept::csm::dc_job {st corner} {
         lassign $sw a b stp
         expr {min($a, $b) >= $nlo - 1e-9 && max($a, $b) <= $nhi + 1e-9 ? $sw : [continue]}
     }]
-    set vo_near [lmap o $vo_order {expr {[lindex $ao $o] >= $nlo - 1e-9 && [lindex $ao $o] <= $nhi + 1e-9 ? $o : [continue]}}]
+    # (the output points those sweeps give, in their order: a segment that
+    # straddles the band's edge is left out whole)
+    set vo_near {}
+    foreach sw $near_sweeps {
+        lassign $sw a b stp
+        set nn [expr {int(round(($b - $a) / $stp))}]
+        for {set q 0} {$q <= $nn} {incr q} { lappend vo_near [nearest $ao [expr {$a + $stp * $q}]] }
+    }
     set k_order {0}
     set L {}
     set blocks {}
