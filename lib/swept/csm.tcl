@@ -42,14 +42,15 @@ namespace eval ::swept::csm {
     variable cap3_wing {{-1 -0.3 0.7} {-8 -3 5}}
     variable cap3_int {-0.3 1.3 17}
     # Where both the input and the output are past this band (VDD units), no
-    # point is characterised ("nan" in the tables): no gate sees both (a
-    # struck node moves a cell's output with its inputs at the rails, a
-    # reader's input with its output near them; at 0.5 V a reader of a node
-    # struck to -0.7 VDD is kicked to -0.73 VDD through its gate-drain
-    # capacitance), and there BSIM-CMG's operating point can fail
-    # (NAND3xp33 L at SS on A: input -3.25, output -5 VDD, "trouble with node
-    # n_m0_d").  The integrator stops with an error if it reaches one.
-    variable near {-1.5 2.5}
+    # point is characterised ("nan" in the tables): there BSIM-CMG's
+    # operating point can fail (NAND3xp33 L at SS on A: input -3.25, output
+    # -5 VDD, "trouble with node n_m0_d"), and no gate goes there: a struck
+    # node moves a cell's output with its inputs at the rails, a reader's
+    # input with its output kicked through its gate-drain capacitance (a
+    # reader of a node struck to +4.95 VDD at 10 qcrit: +2.5 VDD; at 0.5 V,
+    # to -0.7 VDD: -0.73 VDD).  The integrator stops with an error if it
+    # reaches such a point.
+    variable near {-3 4}
     # Small-signal frequency of the AC decks.
     variable freq 1e8
 }

@@ -414,6 +414,31 @@ Measured in CI (`tests/wave.test`, `tests/set.test`; R at TT):
 - critical charge by the model against SWEPT's search, 18 cases: worst
   0.32 % (the two searches' resolution is 0.5 %).
 
+The full proof (`make set-chains`; the edge models' figures in the same
+reports):
+
+| chains, against ngspice | waveform | transfer | paper |
+|---|---|---|---|
+| 432 switched on pin A (`reports/chains_summary.txt`): per stage, >= 3 tp: median / worst | 0.0 % / 33.5 % | 2.1 % / 125.6 % | 3.4 % / 84.6 % |
+| the same, near the edge (< 3 tp): median / worst | 0.07 / 18.83 ps | 3.45 / 68.70 ps | 11.88 / 115.70 ps |
+| final width (239 with a pulse in both): median / over 10 % | 0.1 % / 1 | 2.6 % / 23 | 5.4 % / 95 |
+| chains ending filtered in one only; stages | 0; 12 | 53; 1185 | 118; 1937 |
+| 144 NAND3/NOR3 switched on pin C (`reports/chains_pinC_summary.txt`): per stage median / worst | 0.6 % / 17.8 % | 3.1 % / 17.0 % | 13.0 % / 38.9 % |
+| the same, near the edge: median / worst | 0.63 / 13.56 ps | 3.16 / 64.21 ps | 11.40 / 101.90 ps |
+| the same, final width (55 with a pulse in both): median / over 10 %; chains ending filtered in one only | 1.0 % / 2; 0 | 6.0 % / 6; 24 | 24.3 % / 46; 59 |
+
+On pin A every figure but one chain's is inside the bounds (10 % per
+stage and final, 3 ps near the edge, nothing filtered in one only): 47 of
+the 8,929 stage widths differ from ngspice by more than 1 ps, and the worst
+are one narrow pulse that hovers at the filtering edge for ten stages of
+the L flavour's NAND3/NOR3 chain at SS before it recovers (`UNMET.md`
+set-wave-*).  On pin C (the stack's two internal nodes between the switching
+transistor and the output) the model carries one of them as a state: per
+stage it is within 0.6 % in median, but it keeps a pulse 0.3-0.5 ps wider
+per stage than ngspice, which an attenuating chain carries to the
+filtering edge (finer 3-D tables and a 5 times smaller integration step
+change it by under 0.1 ps; `UNMET.md` set-wave-pin-c).
+
 ## The flip-flop: DFFHQNx1
 
 `define_cell DFFHQNx1 -flavour R` (L, SL) adds the kit's flop; `char_run`
