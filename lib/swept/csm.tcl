@@ -453,12 +453,21 @@ proc ::swept::csm::dc_job {st corner} {
     lassign [near_band $vdd] nlo nhi
     set i_near [lmap i $i_order {expr {[lindex $ai $i] >= $nlo && [lindex $ai $i] <= $nhi ? $i : [continue]}}]
     set i_far [lmap i $i_order {expr {$i in $i_near ? [continue] : $i}}]
-    set near_sweeps [lmap sw $sweeps {
+    # Each sweep clipped to the band (its points from the rail side up to
+    # the last one inside; sweeps run from the core outwards).
+    set near_sweeps {}
+    foreach sw $sweeps {
         lassign $sw a b stp
-        expr {min($a, $b) >= $nlo - 1e-9 && max($a, $b) <= $nhi + 1e-9 ? $sw : [continue]}
-    }]
-    # (the output points those sweeps give, in their order: a segment that
-    # straddles the band's edge is left out whole)
+        set nn [expr {int(round(($b - $a) / $stp))}]
+        set last -1
+        for {set q 0} {$q <= $nn} {incr q} {
+            set v [expr {$a + $stp * $q}]
+            if {$v < $nlo - 1e-9 || $v > $nhi + 1e-9} break
+            set last $q
+        }
+        if {$last >= 0} { lappend near_sweeps [list $a [expr {$a + $stp * $last}] $stp] }
+    }
+    # (the output points those sweeps give, in their order)
     set vo_near {}
     foreach sw $near_sweeps {
         lassign $sw a b stp
