@@ -46,7 +46,7 @@ shared cache warm only where said.
 | `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` | seconds |
 | `make balance` | `reports/balance_<corner>_<vdd>.txt` (all 30 cells per corner and supply, ranked by broadening risk), bar charts in `build/reports/` (TT's committed as `reports/balance_TT_0p70V.png`), and `reports/balance_check.txt`: the ranking against ngspice on fanout-3 chains | about 2 min after `libs-all` |
 | `make flops` | `reports/flop_accuracy.txt`: the ten kinds and DFFHQNx1, R/L/SL, full grids, libraries in `build/libs_flop/` (`FLOP_CORNERS`, `FLOP_FLAVOURS` choose) | cold: FF 8.4 min, SS 58.7 min at JOBS=6; warm 1.2 min |
-| `make set-chains` | `reports/chains.tsv` (R rows, every corner and supply; all flavours in `build/reports/chains_all.tsv`), `reports/k_fit.tsv`, `reports/chains_summary.txt`, `reports/chains.png`: the SET surrogate (both models) against ngspice on the proof chains, R/L/SL x TT/SS x nominal/0.5 V | see the SET section |
+| `make set-chains` | `reports/chains.tsv` (R rows, every corner and supply; all flavours in `build/reports/chains_all.tsv`), `reports/k_fit.tsv`, `reports/chains_summary.txt`, `reports/chains.png`: the SET surrogate (three models) against ngspice on the proof chains, R/L/SL x TT/SS x nominal/0.5 V; the same for NAND3/NOR3 switched on pin C (`reports/chains_pinC*`) and for NAND3/NOR3 of SL at FF (`reports/chains_SL_FF*`); `reports/strikes.txt` | see "SET pulses as waveforms" |
 
 `make lib` and the targets above print their plan at once and a progress
 line every 5 s; a warm run of any of them is much faster, since results are
@@ -414,6 +414,14 @@ Measured in CI (`tests/wave.test`, `tests/set.test`; R at TT):
 - critical charge by the model against SWEPT's search, 18 cases: worst
   0.32 % (the two searches' resolution is 0.5 %).
 
+Strikes in full (`reports/strikes.txt`, R at TT and TT 0.5 V, 1.1 to 10
+qcrit, 950 widths at struck nodes and their readers): median 0.17 % (TT) and
+0.14 % (0.5 V); every width within 1.1 ps of ngspice up to 5 qcrit; the
+worst, 7.2 % (6.95 ps), is a NOR3xp33 reading on A a node struck 2.25 V past
+the rail at 10 qcrit (`UNMET.md` set-strike-receiver); no pulse alive in
+one only; the critical charge within 0.32 % of SWEPT's search at both
+supplies.
+
 The full proof (`make set-chains`; the edge models' figures in the same
 reports):
 
@@ -593,7 +601,18 @@ is a stage and prints its time. On a fixed sample, from a cold cache:
   arrivals);
 - critical charges are played back at 0.99 and 1.01 of their value; strike
   widths at unseen charges and loads; SET filtering edges 2 % either side;
-  SET chains (R, TT, Load3 INVx1 and NAND3/NOR3) in ngspice;
+  SET chains (R, TT, Load3 INVx1 and NAND3/NOR3 on pin A and on pin C) in
+  ngspice, all three models; gates that filter no pulse (NAND3xp33 and
+  NOR3xp33 SL at FF: a filtering edge of 0, `tests/allpass.test`);
+- the waveform model (`tests/wave.test`): five stages (INVx1, NAND3xp33 and
+  NOR3xp33 on A, the two on C with their internal node) characterised
+  afresh, every table entry against fresh operating points and AC runs at
+  off-grid points (and planted mistakes in copies of them: x2, a sign, the
+  Miller terms swapped, the internal node's current for the output's, each
+  caught), written with `-ccsn` and read by OpenSTA, Yosys and SWEPT;
+  strikes into struck nodes and their readers against ngspice; critical
+  charge against SWEPT's search; bad input (a voltage past the tables, a
+  multi-stage kind, a reconvergent cone, a site without a cone);
 - the flop DFFHQNx1 (R, TT, a stated 4x4 / 3x3 subset of its grids) is
   characterised afresh, written with the combinational cells, read by
   OpenSTA with no warning, timed on register-to-register paths against
