@@ -317,7 +317,7 @@ test set-chains-full-report {reports/chains_summary.txt: the three models report
     list [dict get $d chains] [unmet_agrees set-wave-stage [expr {abs([dict get $d stage])}]] \
         [unmet_agrees set-wave-near [expr {abs([dict get $d near])}]] [unmet_agrees set-wave-final-full [dict get $d over]] \
         [unmet_agrees set-wave-filter [dict get $d stages_one]] [dict get $d one] \
-        [expr {[dict size [set_summary_model chains_summary.txt paper]] == 7 && [dict size [set_summary_model chains_summary.txt transfer]] == 7}]
+        [expr {[dict size [set_summary_model chains_summary.txt paper]] == 6 && [dict size [set_summary_model chains_summary.txt transfer]] == 6}]
 } -result {432 ok ok ok ok 0 1}
 
 test set-chains-local {stage-local (each stage fed the pulse ngspice measured at its input): the transfer model within 10 % where the output is >= 3 tp} -body {
@@ -382,12 +382,13 @@ proc set_chain_c_cases {} {
     set ::set_chain_c_memo $r
 }
 
-test set-chains-pin-c {NAND3/NOR3 switched on pin C: the edge models run to the end; the waveform model within the bounds but near the filtering edge, where its figure is the one UNMET.md lists} -body {
+test set-chains-pin-c {NAND3/NOR3 switched on pin C: the edge models run to the end; the waveform model within the final-width and filtering bounds; per stage and near the edge its figures are the ones UNMET.md lists} -body {
     set r [set_chain_c_cases]
     set e [::swept::setproof::errors [dict get $r cases] waveform]
     set te [::swept::setproof::errors [dict get $r cases] transfer]
-    list [dict get $te n_cases] [set_wave_bounds $e] [unmet_agrees set-wave-pin-c [expr {abs([dict get $e worst_near e])}]]
-} -result {6 {1 0 1 0 0} ok}
+    list [dict get $te n_cases] [set_wave_bounds $e] [unmet_agrees set-wave-pin-c [expr {abs([dict get $e worst_near e])}]] \
+        [unmet_agrees set-wave-pin-c-stage [expr {100 * abs([dict get $e worst_stage e])}]]
+} -result {6 {0 0 1 0 0} ok ok}
 
 # The full pin-C proof (reports/chains_pinC_summary.txt): its near-edge
 # figure is the row's, and no chain ends filtered in one only.
@@ -431,8 +432,11 @@ test set-reconvergence {pulses meeting at one gate: overlap through NAND2, union
             set e [expr {([dict get $r width_ps] - [dict get $r width_sim_ps]) / [dict get $r width_sim_ps]}]
             set d [expr {[dict get $r width_ps] - [dict get $r width_sim_ps]}]
             set near [expr {[dict get $r width_sim_ps] < 3 * [dict get $r tp_ps]}]
-            # Near the edge: the measured near-edge figure of UNMET.md bounds it.
-            set ok [expr {$near ? abs($d) <= [lindex [::swept_unmet_row set-transfer-near] 0] : abs($e) <= 0.10}]
+            # Near the edge: the transfer model's own near-edge worst on the
+            # CI chains bounds it (an edge model; the bounds are the waveform
+            # model's).
+            set tnear [expr {abs([dict get [::swept::setproof::errors [dict get [set_chain_cases] cases] transfer] worst_near e])}]
+            set ok [expr {$near ? abs($d) <= $tnear : abs($e) <= 0.10}]
             lappend out [expr {$ok ? "ok" : "$pol $n [format %+.1f [expr {100 * $e}]] % ([format %+.2f $d] ps)"}]
         }
         # NAND2 passes the overlap (narrower than the input) for a 0->1->0

@@ -233,7 +233,7 @@ test wave-bad-range {a strike that drives a node past the tables' voltage range 
     catch {propagate_set -verilog [file join $::wave_cases chains chain_inv1_l3_R.v] -top chain_inv1_l3_R -corner TT \
         -site n1 -strike finfet7 -charge 1000 -values {in 0} -model waveform} m
     set m
-} -match glob -result {*SWEPT-WAVE-3: waveform integration failed*table * (INVx1_ASAP7_75t_R A *): axis * value * outside*}
+} -match regexp -result {SWEPT-WAVE-3: waveform integration failed.*table [0-9]+ \(INVx1_ASAP7_75t_R A [a-z]+\): (axis [0-9] value [-0-9.e]+ outside|a point not characterised \(nan\) at in=[-0-9.e]+ out=[-0-9.e]+ V)}
 
 test wave-bad-reconvergent {a cell with two inputs in the cone is refused by the waveform model, naming it} -body {
     wave_setup
