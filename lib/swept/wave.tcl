@@ -13,9 +13,11 @@ namespace eval ::swept::wave {
     # Stimulus start (s), as in the playback decks (cone.tcl).
     variable t_start 20e-12
     # Integration controls: largest voltage step of any node per time step
-    # (fraction of VDD) and the largest time step (s).  Measured on INVx1
-    # chains: widths move < 0.02 ps between 0.5 % and 0.25 % of VDD.
-    variable dvmax_frac 0.005
+    # (fraction of VDD) and the largest time step (s).  Measured on 24 chain
+    # cases (R TT, INVx1 and NAND3/NOR3, Load1 and Load3): widths move by at
+    # most 0.018 ps from 0.5 % to 1 % of VDD and 0.065 ps to 2 %, which takes
+    # the integration from 1.14 to 0.51 s; 0.1 % gave the 0.5 % widths.
+    variable dvmax_frac 0.02
     variable hmax 0.5e-12
     variable table_text
     array set table_text {}
