@@ -371,8 +371,9 @@ a current source with its capacitances, the way CCS noise models a stage:
   equation, the capacitance entries of every pin on it times dV/dt equal to
   its drivers' currents, by the trapezoidal rule with the capacitance at the
   step's midpoint, Newton with a sparse LU in topological order, steps ending
-  on every breakpoint and moving no node more than 0.5 % of VDD.  A
-  trapezoid is an ideal source at the site; a strike is its current added at
+  on every breakpoint and moving no node more than 2 % of VDD (widths within
+  0.07 ps of 0.5 %, except a marginal chain, below).  A trapezoid is an
+  ideal source at the site; a strike is its current added at
   the struck node (no strike-width table, no receiver correction).  The
   first state is a DC solution of the same tables.
 - **Liberty** (`write_lib FILE -ccsn`): Liberty's own CCS noise names where
@@ -386,7 +387,15 @@ a current source with its capacitances, the way CCS noise models a stage:
   it, `::swept::ccsn::read` reads every value back.  A library with 3-D
   stages is large (about 10 MB per such stage), so `-ccsn` is asked for, not
   written by `make lib`.
-- **Cost**: the 20-stage Load3 chains take 10-50 ms each in the integrator.
+- **Cost** (`make bench`, `reports/bench_set.txt`): the 36 chain cases of
+  R at TT (1,068 stages) take 0.75 s in one integrator run against 272 s of
+  ngspice playback, one core each (365x; Garg/Khatri's figure is 275x).
+  Two decks per stage against 480-1,430 decks of SET tables per cell.  A
+  cold `propagate_set` on `tests/cases/chains/chain_mixed_R.v` (ten cells,
+  six of them with an internal node) at JOBS=3: 3,252 decks in 15.5 min,
+  against 18,885 decks in 8.8 min for the transfer model: a sixth of the
+  decks, but the DC deck of a stage with an internal node runs 3-5 min on
+  its own.
 
 `propagate_set ... -model waveform` prints the same TSV columns as the edge
 models plus `peak_v`, each net's largest excursion from its DC value (V).  A
@@ -427,12 +436,12 @@ reports):
 
 | chains, against ngspice | waveform | transfer | paper |
 |---|---|---|---|
-| 432 switched on pin A (`reports/chains_summary.txt`): per stage, >= 3 tp: median / worst | 0.0 % / 33.5 % | 2.1 % / 125.6 % | 3.4 % / 84.6 % |
-| the same, near the edge (< 3 tp): median / worst | 0.07 / 18.83 ps | 3.45 / 68.70 ps | 11.88 / 115.70 ps |
+| 432 switched on pin A (`reports/chains_summary.txt`): per stage, >= 3 tp: median / worst | 0.0 % / 32.6 % | 2.1 % / 125.6 % | 3.4 % / 84.6 % |
+| the same, near the edge (< 3 tp): median / worst | 0.07 / 15.41 ps | 3.45 / 68.70 ps | 11.88 / 115.70 ps |
 | final width (239 with a pulse in both): median / over 10 % | 0.1 % / 1 | 2.6 % / 23 | 5.4 % / 95 |
 | chains ending filtered in one only; stages | 0; 12 | 53; 1185 | 118; 1937 |
 | 144 NAND3/NOR3 switched on pin C (`reports/chains_pinC_summary.txt`): per stage median / worst | 0.6 % / 17.8 % | 3.1 % / 17.0 % | 13.0 % / 38.9 % |
-| the same, near the edge: median / worst | 0.63 / 13.56 ps | 3.16 / 64.21 ps | 11.40 / 101.90 ps |
+| the same, near the edge: median / worst | 0.63 / 13.54 ps | 3.16 / 64.21 ps | 11.40 / 101.90 ps |
 | the same, final width (55 with a pulse in both): median / over 10 %; chains ending filtered in one only | 1.0 % / 2; 0 | 6.0 % / 6; 24 | 24.3 % / 46; 59 |
 
 On pin A every figure but one chain's is inside the bounds (10 % per
