@@ -418,18 +418,19 @@ Measured in CI (`tests/wave.test`, `tests/set.test`; R at TT):
   37.8 ps, 39 stages);
 - strikes of 1.1, 3 and 10 qcrit into INVx1, NAND3xp33 and NOR3xp33 read by
   1, 3 and 6 gates, held high and low (174 widths at the node and every
-  reader): median 0.3 %, worst 7.2 % (10 qcrit), near the edge worst
+  reader): median 0.3 %, worst 7.6 % (10 qcrit), near the edge worst
   0.67 ps, no pulse in one only;
 - critical charge by the model against SWEPT's search, 18 cases: worst
   0.32 % (the two searches' resolution is 0.5 %).
 
 Strikes in full (`reports/strikes.txt`, R at TT and TT 0.5 V, 1.1 to 10
-qcrit, 950 widths at struck nodes and their readers): median 0.17 % (TT) and
-0.14 % (0.5 V); every width within 1.1 ps of ngspice up to 5 qcrit; the
-worst, 7.2 % (6.95 ps), is a NOR3xp33 reading on A a node struck 2.25 V past
-the rail at 10 qcrit (`UNMET.md` set-strike-receiver); no pulse alive in
-one only; the critical charge within 0.32 % of SWEPT's search at both
-supplies.
+qcrit, 950 widths at struck nodes and their readers): median 0.15 % (TT) and
+0.14 % (0.5 V); up to 7 qcrit every width within 2 ps of ngspice but one
+reader's runt at its own filtering edge (0.5 V: 1.1 against 6.9 ps,
+`UNMET.md` set-strike-near); the worst relative, 7.6 % (7.3 ps), is a
+NOR3xp33 reading on A a node struck 2.25 V past the rail at 10 qcrit
+(set-strike-receiver); no pulse alive in one only; the critical charge
+within 0.43 % of SWEPT's search at both supplies.
 
 The full proof (`make set-chains`; the edge models' figures in the same
 reports):
