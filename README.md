@@ -639,13 +639,13 @@ is a stage and prints its time. On a fixed sample, from a cold cache:
   (cell_fall leaves the 10 % median against the shipped tables on every arc,
   cell_rise stays inside).
 
-Measured cold (a clean clone of 034c595, empty `SWEPT_WORK`, `taskset -c
-0,1`, `JOBS=2`, on an 8-core machine whose other cores ran another job):
-283 tests in 27.4 min.  Stages: set 488 s, seq 442 s, faults 254 s,
-balance 130 s, badinput 126 s, corners 78 s, qcrit 41 s, char 25 s,
-engine 19 s, setsetup 19 s, runner 11 s, tools 10 s, path 2 s.  (The
-previous measurement, 278 tests in 37.4 min, was on another, slower
-machine.)
+Measured cold (a clean clone of the commit that made the waveform model the
+default, an empty HOME so an empty `~/.cache/swept`, `taskset` on 2 cores,
+JOBS from `nproc` = 2, on an 8-core machine whose other cores ran the SET
+proof): 305 tests in 30.5 min.  Stages: set 683 s, seq 349 s, faults 217 s,
+wave 142 s, badinput 121 s, allpass 94 s, balance 60 s, corners 54 s,
+qcrit 38 s, char 18 s, engine 17 s, setsetup 16 s, runner 10 s, tools 7 s,
+path 2 s.  (Before this issue: 283 tests in 27.4 min.)
 
 `UNMET.md` is the one list of figures not met as asked, with bound, measured
 value, where and the measured reason; CI prints it on every run, tests read
