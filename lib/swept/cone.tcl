@@ -27,6 +27,17 @@ proc ::swept::cone::site_pwl {site dcv cond t_start} {
     return [list [::swept::setchar::pwl $v0 $v1 [expr {$t_start + $r / 2.0}] $w $r] $w]
 }
 
+# A strike SITE's double exponential in seconds and amperes (TS: the
+# library time unit): {I0 tau_rise tau_fall strike}, Q = I0 (tau_fall -
+# tau_rise).  Shared by the playback and the waveform model.
+proc ::swept::cone::strike_current {site ts} {
+    set st [::swept::qcrit::strike [dict get $site strike]]
+    set taur [expr {[dict get $st tau_rise] * $ts}]
+    set tauf [expr {[dict get $st tau_fall] * $ts}]
+    set q [expr {[dict get $site charge] * 1e-15}]
+    return [list [expr {$q / ($tauf - $taur)}] $taur $tauf $st]
+}
+
 # Window after the stimulus (library time units): an upper bound on the
 # cone's path delay from NET, every stage at its slowest arc under the
 # slowest edge of the SET sweeps.  Shared by the playback and the waveform
@@ -115,11 +126,7 @@ proc ::swept::cone::job {nl dcv site corner data {maxc ""}} {
         set tmax 0.5e-12
         set span $w
     } else {
-        set st [::swept::qcrit::strike [dict get $site strike]]
-        set taur [expr {[dict get $st tau_rise] * $ts}]
-        set tauf [expr {[dict get $st tau_fall] * $ts}]
-        set q [expr {[dict get $site charge] * 1e-15}]
-        set i0 [expr {$q / ($tauf - $taur)}]
+        lassign [strike_current $site $ts] i0 taur tauf st
         set high [dict get $dcv $net]
         set nd [apply $nodeof $net]
         set from [expr {$high ? $nd : "0"}]

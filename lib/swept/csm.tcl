@@ -523,6 +523,23 @@ proc ::swept::csm::ac_copies {st sub srcname} {
     return $copies
 }
 
+# The AC run at the present bias and the capacitance entries it gives, as
+# control lines (indented IND) and the echo references of C(r,c), row by row.
+proc ::swept::csm::ac_lines {terms srcname ind} {
+    variable freq
+    set nt [llength $terms]
+    set L [list "${ind}ac lin 1 [format %g $freq] [format %g $freq]"]
+    set outs {}
+    foreach r $terms {
+        for {set c 1} {$c <= $nt} {incr c} {
+            set cn [lindex $terms [expr {$c - 1}]]
+            lappend L "${ind}let c_${r}_$cn = -imag(i([dict get $srcname $r]$c))/(2*pi*[format %g $freq])"
+            lappend outs "\$&c_${r}_$cn"
+        }
+    }
+    return [list $L $outs]
+}
+
 proc ::swept::csm::ac_job {st corner} {
     variable freq
     set vdd [dict get [::swept::kit::corner $corner] vdd]
@@ -554,16 +571,8 @@ proc ::swept::csm::ac_job {st corner} {
             for {set c 1} {$c <= $nt} {incr c} { lappend L "$ind  alter [dict get $srcname $t]$c dc = \$$v" }
             append ind "  "
         }
-        lappend L "${ind}ac lin 1 [format %g $freq] [format %g $freq]"
-        set outs {}
-        foreach r $terms {
-            for {set c 1} {$c <= $nt} {incr c} {
-                set cn [lindex $terms [expr {$c - 1}]]
-                lappend L "${ind}let c_${r}_$cn = -imag(i([dict get $srcname $r]$c))/(2*pi*[format %g $freq])"
-                lappend outs "\$&c_${r}_$cn"
-            }
-        }
-        lappend L "${ind}echo \"[join $vars { }] [join $outs { }]\" >> ac.txt" "${ind}destroy all"
+        lassign [ac_lines $terms $srcname $ind] lines outs
+        lappend L {*}$lines "${ind}echo \"[join $vars { }] [join $outs { }]\" >> ac.txt" "${ind}destroy all"
         foreach t $terms {
             set ind [string range $ind 2 end]
             lappend L "${ind}end"
@@ -788,15 +797,8 @@ proc ::swept::csm::check_job {st corner pts} {
             lappend L "let i_$t = i([dict get $srcname $t]1)" "set s_$t = \"\$&i_$t\""
             lappend outs "\$s_$t"
         }
-        lappend L "ac lin 1 [format %g $freq] [format %g $freq]"
-        foreach r $terms {
-            for {set c 1} {$c <= $nt} {incr c} {
-                set cn [lindex $terms [expr {$c - 1}]]
-                lappend L "let c_${r}_$cn = -imag(i([dict get $srcname $r]$c))/(2*pi*[format %g $freq])"
-                lappend outs "\$&c_${r}_$cn"
-            }
-        }
-        lappend L "echo \"[incr k] [join $outs { }]\" >> ac.txt" "destroy all"
+        lassign [ac_lines $terms $srcname ""] lines cs
+        lappend L {*}$lines "echo \"[incr k] [join [concat $outs $cs] { }]\" >> ac.txt" "destroy all"
     }
     set values [dict merge [common_values $st $corner] [dict create \
         AXES_TEXT "check points (independent of the table grid): [llength $pts]" \

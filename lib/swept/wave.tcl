@@ -178,11 +178,7 @@ proc ::swept::wave::circuit {label nl dcv site corner data sts tabids} {
         lassign [::swept::cone::site_pwl $site $dcv [dict merge $cond [dict create vdd $vdd]] $t_start] pwl span
         dict unset free $net
     } else {
-        set s [::swept::qcrit::strike [dict get $site strike]]
-        set taur [expr {[dict get $s tau_rise] * $ts}]
-        set tauf [expr {[dict get $s tau_fall] * $ts}]
-        set q [expr {[dict get $site charge] * 1e-15}]
-        set i0 [expr {$q / ($tauf - $taur)}]
+        lassign [::swept::cone::strike_current $site $ts] i0 taur tauf
         # A node held high is pulled down: the current leaves it.
         if {[dict get $dcv $net]} { set i0 [expr {-$i0}] }
         set strike "strike [apply $name $net] [format %.9g $i0] [format %.9g $t_start] [format %.9g $taur] [format %.9g $tauf]"
