@@ -185,6 +185,60 @@ test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys
     list $sta [expr {[llength [dict get $ymap cells]] > 0}] [llength $back] [expr {$n > 100000}] [lrange $bad 0 3]
 } -result {{} 1 5 1 {}}
 
+# The Liberty Miller capacitances against fresh ngspice: -C(in,out) from a
+# fresh operating point and AC run at every point of the static transfer
+# curve they average (ccsn::miller_points), per output edge.
+proc wave_miller_ok {written fresh} { expr {abs($written - $fresh) <= 0.02 * abs($fresh)} }
+
+test wave-miller-gate {the Miller gate (2 %): 0.1 % of the limit inside passes, past it fails, on either side} -body {
+    list [wave_miller_ok 1.0199 1.0] [wave_miller_ok 1.0201 1.0] [wave_miller_ok 0.9801 1.0] [wave_miller_ok 0.9799 1.0]
+} -result {1 0 1 0}
+
+test wave-miller-fresh {miller_cap_rise/fall as written against fresh ngspice at the transfer curve's points; x2 and rise for fall caught} -body {
+    set sts [wave_setup]
+    set lib [file join $::wave_dir swept_R_TT_miller.lib]
+    write_lib $lib -corner TT -flavour R -ccsn
+    set back [::swept::ccsn::read $lib]
+    set jobs {}
+    set info {}
+    foreach st $sts {
+        set res [::swept::csm::result $st TT]
+        lassign [::swept::ccsn::dc2 $res] ai iout2
+        set mp [::swept::ccsn::miller_points $res $iout2 $ai]
+        set pts [concat [dict get $mp rise] [dict get $mp fall]]
+        lappend jobs [::swept::csm::check_job $res TT $pts]
+        lappend info [list $res [llength [dict get $mp rise]] [llength $pts]]
+    }
+    set meas [::swept::runner::run $jobs "csm: Miller check"]
+    set bad {}
+    set caught [dict create x2 0 swap 0]
+    foreach inf $info m $meas {
+        lassign $inf res nr np
+        set nt [llength [dict get $res terms]]
+        set w [expr {1 + $nt + $nt * $nt}]
+        # C(in,out): after the currents, row "in", last column.
+        set col [expr {1 + $nt + $nt - 1}]
+        set data [dict get $m file:ac.txt]
+        set fresh {}
+        foreach {lo hi} [list 0 $nr $nr $np] {
+            set sum 0.0
+            for {set k $lo} {$k < $hi} {incr k} { set sum [expr {$sum - [lindex $data [expr {$k * $w + $col}]]}] }
+            lappend fresh [expr {$hi > $lo ? $sum / ($hi - $lo) / 1e-15 : 0.0}]
+        }
+        foreach b $back {
+            if {[dict get $b cell] ne [dict get $res cell] || [dict get $b pin] ne [dict get $res pin] || [dict get $b when] ne [dict get $res when]} continue
+            set wr [list [dict get $b ccsn miller_cap_rise] [dict get $b ccsn miller_cap_fall]]
+            foreach e {rise fall} x $wr f $fresh {
+                puts [format "Miller %s %-40s written %.5f fF, fresh ngspice %.5f fF (%+.2f %%)" $e [::swept::csm::stage_name $res] $x $f [expr {100 * ($x / $f - 1)}]]
+                if {![wave_miller_ok $x $f]} { lappend bad "[::swept::csm::stage_name $res] $e: $x vs $f fF" }
+                if {![wave_miller_ok [expr {2 * $x}] $f]} { dict incr caught x2 }
+            }
+            if {![wave_miller_ok [lindex $wr 1] [lindex $fresh 0]] || ![wave_miller_ok [lindex $wr 0] [lindex $fresh 1]]} { dict incr caught swap }
+        }
+    }
+    list $bad [expr {[dict get $caught x2] == 2 * [llength $sts]}] [expr {[dict get $caught swap] > 0}]
+} -result {{} 1 1}
+
 # --- strikes: the node and its readers, critical charge --------------------------------------
 
 # A measured figure against its row in UNMET.md (within 0.5 of its unit).
@@ -193,6 +247,16 @@ proc unmet_agrees {id value} {
     if {abs($value - [lindex $row 0]) <= 0.5} { return ok }
     return "$id: UNMET.md says [lindex $row 0], measured [format %.2f $value]"
 }
+
+# Gates of the strike figures: near the filtering edge 3 ps, the critical
+# charge 2 % of SWEPT's search.
+proc wave_near_ok {d} { expr {abs($d) <= 3.0} }
+proc wave_qcrit_ok {e} { expr {abs($e) <= 0.02} }
+
+test wave-strike-gates {the near-edge (3 ps) and critical-charge (2 %) gates: just inside passes, just past fails, on either side} -body {
+    list [wave_near_ok 2.99] [wave_near_ok 3.01] [wave_near_ok -2.99] [wave_near_ok -3.01] \
+        [wave_qcrit_ok 0.0199] [wave_qcrit_ok 0.0201] [wave_qcrit_ok -0.0199] [wave_qcrit_ok -0.0201]
+} -result {1 0 1 0 1 0 1 0}
 
 proc wave_strikes {} {
     if {[info exists ::wave_strike_memo]} { return $::wave_strike_memo }
@@ -209,7 +273,7 @@ test wave-strikes {strikes of 1.1, 3 and 10 x qcrit into INVx1, NAND3xp33 and NO
     puts [::swept::setproof::strike_summary $e]
     # The bound is 5 % (UNMET.md set-strike-receiver: 10 qcrit, measured).
     list [expr {[dict get $e n] > 100}] [dict get $e one_only] [unmet_agrees set-strike-receiver [expr {100 * [dict get $e worst_rel]}]] \
-        [expr {[dict get $e worst_near] <= 3.0}]
+        [wave_near_ok [dict get $e worst_near]]
 } -result {1 0 ok 1}
 
 test wave-qcrit {critical charge by the waveform model vs SWEPT's critical-charge search (ngspice), INVx1, NAND3xp33, NOR3xp33, both states, three loads: within 2 %} -body {
@@ -220,7 +284,7 @@ test wave-qcrit {critical charge by the waveform model vs SWEPT's critical-charg
     foreach r $rows {
         set e [expr {[dict get $r q_model] / [dict get $r q_search] - 1}]
         set worst [expr {max($worst, abs($e))}]
-        if {abs($e) > 0.02} { lappend bad "[dict get $r cell] [dict get $r state] [dict get $r load] fF: model [dict get $r q_model], search [dict get $r q_search] fC" }
+        if {![wave_qcrit_ok $e]} { lappend bad "[dict get $r cell] [dict get $r state] [dict get $r load] fF: model [dict get $r q_model], search [dict get $r q_search] fC" }
     }
     puts [format "qcrit, waveform model vs search: %d cases, worst %.2f %%" [llength $rows] [expr {100 * $worst}]]
     list [llength $rows] $bad

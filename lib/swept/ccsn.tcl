@@ -112,17 +112,17 @@ proc ::swept::ccsn::dc_slice {res rows} {
     return $out
 }
 
-# Miller capacitances of the ccsn group: -C(in,out) averaged along the
-# static transfer curve (output at the DC balance of each core input point),
-# over the points where the output is above VDD/2 (rise) or below (fall).
-# IOUT2 and AI: the 2-D output current over input axis AI and the output axis.
-proc ::swept::ccsn::miller {res iout2 ai} {
+# The points of the static transfer curve (output at the DC balance of each
+# core input point, IOUT2 the 2-D output current over input axis AI and the
+# output axis): dict rise {points} fall {points}, a point in the terminal
+# order of the capacitance tables (the internal node, if any, at VDD/2);
+# rise where the output is above VDD/2, fall below.
+proc ::swept::ccsn::miller_points {res iout2 ai} {
     set vdd [dict get $res vdd]
     set ao [lindex [dict get $res dc_axes] end]
     set no [llength $ao]
-    set cax [dict get $res cap_axes]
-    set cio [dict get $res cap in,out]
-    set sums {rise {0.0 0} fall {0.0 0}}
+    set three [expr {[llength [dict get $res cap_axes]] == 3}]
+    set out [dict create rise {} fall {}]
     for {set i 0} {$i < [llength $ai]} {incr i} {
         set vi [lindex $ai $i]
         if {$vi < 0 || $vi > $vdd} continue
@@ -134,21 +134,44 @@ proc ::swept::ccsn::miller {res iout2 ai} {
             set vo [expr {$va + ($a / ($a - $b)) * ([lindex $ao $o] - $va)}]
             if {$vo < 0 || $vo > $vdd} continue
             set pt [list $vi]
-            if {[llength $cax] == 3} { lappend pt [expr {$vdd / 2.0}] }
+            if {$three} { lappend pt [expr {$vdd / 2.0}] }
             lappend pt $vo
-            set c [expr {-[::swept::ccsn::lookup $cax $cio $pt]}]
-            set e [expr {$vo > $vdd / 2.0 ? "rise" : "fall"}]
-            lassign [dict get $sums $e] s n
-            dict set sums $e [list [expr {$s + $c}] [incr n]]
+            dict lappend out [expr {$vo > $vdd / 2.0 ? "rise" : "fall"}] $pt
             break
         }
     }
+    return $out
+}
+
+# Miller capacitances of the ccsn group: -C(in,out) averaged over the
+# static transfer curve's points (miller_points), rise and fall.
+proc ::swept::ccsn::miller {res iout2 ai} {
+    set cax [dict get $res cap_axes]
+    set cio [dict get $res cap in,out]
     set out {}
-    foreach e {rise fall} {
-        lassign [dict get $sums $e] s n
-        lappend out [expr {$n ? $s / $n : 0.0}]
+    dict for {e pts} [miller_points $res $iout2 $ai] {
+        set s 0.0
+        foreach pt $pts { set s [expr {$s - [lookup $cax $cio $pt]}] }
+        lappend out [expr {[llength $pts] ? $s / [llength $pts] : 0.0}]
     }
     return $out
+}
+
+# The 2-D output current of a stage over the inputs of the near band (the
+# internal node, if any, at its DC balance): {ai iout2}.
+proc ::swept::ccsn::dc2 {res} {
+    set dax [dict get $res dc_axes]
+    lassign [::swept::csm::near_band [dict get $res vdd]] nlo nhi
+    set ai [lindex $dax 0]
+    set rows [lmap i [lsearch -all $ai *] {expr {[lindex $ai $i] >= $nlo - 1e-9 && [lindex $ai $i] <= $nhi + 1e-9 ? $i : [continue]}}]
+    set no [llength [lindex $dax end]]
+    if {[llength [dict get $res terms]] == 3} {
+        set iout2 [dc_slice $res $rows]
+    } else {
+        set iout2 {}
+        foreach i $rows { lappend iout2 {*}[lrange [dict get $res dc iout] [expr {$i * $no}] [expr {$i * $no + $no - 1}]] }
+    }
+    return [list [lmap i $rows {lindex $ai $i}] $iout2]
 }
 
 # Multilinear lookup of a table (AXES, row-major VALS) at point PT.
@@ -187,17 +210,7 @@ proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent} {
         set dax [dict get $res dc_axes]
         # Liberty's dc_current over the inputs of the near band, where every
         # output voltage is characterised (no "nan" in a Liberty table).
-        lassign [::swept::csm::near_band [dict get $res vdd]] nlo nhi
-        set ai [lindex $dax 0]
-        set rows [lmap i [lsearch -all $ai *] {expr {[lindex $ai $i] >= $nlo - 1e-9 && [lindex $ai $i] <= $nhi + 1e-9 ? $i : [continue]}}]
-        set no [llength [lindex $dax end]]
-        if {[llength $terms] == 3} {
-            set iout2 [dc_slice $res $rows]
-        } else {
-            set iout2 {}
-            foreach i $rows { lappend iout2 {*}[lrange [dict get $res dc iout] [expr {$i * $no}] [expr {$i * $no + $no - 1}]] }
-        }
-        set ai [lmap i $rows {lindex $ai $i}]
+        lassign [dc2 $res] ai iout2
         lassign [miller $res $iout2 $ai] mr mf
         set when [dict get $res when]
         lappend L "${indent}ccsn_first_stage () \{"
