@@ -129,10 +129,13 @@ release:
 	git diff --quiet && git diff --cached --quiet || { echo "release refused: uncommitted changes"; exit 1; }; \
 	git tag -a v$(VERSION) -m "SWEPT $(VERSION)" && echo "tagged v$(VERSION)"
 
-# Reference papers, copied by command (never retyped).
+# Reference papers, copied by command (never retyped), named by authors and
+# title as ../shared/refs names them; copies of an older naming are removed.
 refs:
 	@mkdir -p docs/refs
+	rm -f docs/refs/*.txt docs/refs/INDEX.md
 	cp $(SHARED_REFS)/*.txt $(SHARED_REFS)/INDEX.md docs/refs/
+	chmod u+w docs/refs/*
 
 clean:
 	rm -rf $(BUILD)
