@@ -120,34 +120,84 @@ foreach fl {R L SL} {
     } -result ok
 }
 
-# --- Proof 2: off-grid points against fresh ngspice runs --------------------------
-# Geometric midpoints of grid intervals, spread over the grid; the library
-# value is looked up from the written file exactly as OpenSTA does (bilinear).
-#
-# Bound: |lib - spice| <= 5 % of spice, except where that is under 0.5 ps.
-# Measured reason for the 0.5 ps floor: on the kit's own grid the delay of a
-# light-loaded cell under a slow input bends between grid slews (NOR3xp33_SL
-# A fall: 6.55 ps at 160 ps, 6.68 ps at 226 ps, 0.66 ps at 320 ps, load 0.36 to
-# 0.72 fF), so bilinear interpolation of exact grid values misses by 0.40 ps
-# (-6.1 %) at the midpoint; the same points with tmax 2 ps -> 0.1 ps move by
-# 0.02 ps, so this is the grid, not the simulation.  offgrid-2 keeps the
-# floor from hiding more than a handful of points.
-set ::offgrid_cells {}
-foreach key [::swept::arcs::cell_keys] {
-    if {[string match */extracted $key]} { lappend ::offgrid_cells $key }
+# --- Proof 2: the gates of the written libraries -------------------------------------
+# write_lib judged each library it wrote (gates::liberty, on the file as
+# written): per arc and table kind the median against the shipped table
+# (10 % extracted, 25 % plain) and the worst against fresh ngspice at the
+# geometric midpoint of every grid cell (5 %, or the deck's measured
+# resolution: 0.036 ps delay, 0.31 ps transition), looked up as OpenSTA does
+# (bilinear on each table's own indices, refined where the kit's grid bends).
+# Every verdict passes, or its cell is left out of the library and stands in
+# UNMET.md by name.
+set ::ci_gates [dict create]
+foreach k {R L SL plain} {
+    dict set ::ci_gates $k $::swept::libwrite::verdicts([file normalize [dict get $libs $k]])
 }
-set ::og [::swept::arcs::offgrid_check $::offgrid_cells TT $libs]
-puts "off-grid: [dict get $::og decks] decks, [dict get $::og n] values, median |error| [format %.2f [expr {100*[dict get $::og median]}]] %,\
-worst [format %+.2f [expr {100*[dict get $::og worst]}]] % ([dict get $::og where]); [dict get $::og beyond] beyond 5 %"
+foreach k {R L SL plain} {
+    set og [dict get $::ci_gates $k offgrid]
+    puts "off-grid ($k): [dict get $og decks] decks, [dict get $og n] values, median |error| [format %.2f [expr {100*[dict get $og median]}]] %,\
+worst [format %+.2f [expr {100*[dict get $og worst]}]] % ([dict get $og where]); [dict get $og beyond] beyond 5 %"
+}
 
-test offgrid-1 {off-grid points vs fresh ngspice: every value within 5 % (or 0.5 ps, see above)} -body {
-    expr {[dict get $::og n] > 0 && ![llength [dict get $::og floor_fail]] ? "ok" : [dict get $::og floor_fail]}
-} -result ok
+test gates-ci-sample {every gate verdict of the CI sample's libraries: the items that miss are exactly the left-out rows of UNMET.md for the CI sample} -body {
+    set missed {}
+    set n 0
+    dict for {k g} $::ci_gates {
+        foreach v [dict get $g verdicts] {
+            incr n
+            if {![dict get $v pass]} { lappend missed "[dict get $v cell] [dict get $v item] [dict get $v gate]" }
+        }
+    }
+    set want [::swept_unmet_leftouts ci-sample]
+    list [expr {$n > 400}] [expr {[lsort $missed] eq [lsort $want] ? "same" : "missed: $missed; UNMET.md: $want"}]
+} -result {1 same}
 
-test offgrid-2 {off-grid: under 1 % of the values rely on the 0.5 ps floor; none is beyond 10 %} -body {
-    expr {[dict get $::og beyond] <= 0.01 * [dict get $::og n] && abs([dict get $::og worst]) <= 0.10
-          ? "ok" : "[dict get $::og beyond] values beyond 5 %, worst [dict get $::og worst] [dict get $::og where]"}
-} -result ok
+test gates-offgrid-every-arc {the off-grid gate judged every measured arc and table kind of every CI cell, 36 points each} -body {
+    set bad {}
+    dict for {k g} $::ci_gates {
+        foreach v [dict get $g verdicts] {
+            if {[dict get $v gate] ne "offgrid"} continue
+            if {![regexp {^36 points} [dict get $v where]]} { lappend bad "[dict get $v cell] [dict get $v item]: [dict get $v where]" }
+        }
+    }
+    set n 0
+    foreach key [::swept::arcs::cell_keys] {
+        foreach arc [dict get [::swept::arcs::cell $key] arcs] { if {![dict get $arc default]} { incr n 4 } }
+    }
+    set m 0
+    dict for {k g} $::ci_gates { foreach v [dict get $g verdicts] { if {[dict get $v gate] eq "offgrid"} { incr m } } }
+    list $bad [expr {$m == $n}]
+} -result {{} 1}
+
+test gates-leftout-files {each library's left-out list is written beside it, read back, and names no cell that is in the library} -body {
+    set out {}
+    foreach k {R L SL plain} {
+        set lo [::swept::gates::read_leftout "[file rootname [dict get $libs $k]].leftout"]
+        set cells [::swept::tools::lib_cells [dict get $libs $k]]
+        foreach l $lo { if {[dict get $l cell] in $cells && [dict get $l gate] ne "qcrit_playback"} { lappend out "[dict get $l cell] is written and left out" } }
+    }
+    set out
+} -result {}
+
+# The gates on synthetic values: just inside passes, just past fails, on each
+# side and of each kind.
+test gates-offgrid-limit {off-grid: 4.9 % slow or fast passes, 5.1 % slow or fast fails; within the floor passes near zero, past it fails} -body {
+    set b [::swept::gates::bound offgrid]
+    set fd [::swept::gates::bound offgrid_floor_delay_ps]
+    list [::swept::gates::rel_ok 104.9 100 $b $fd] [::swept::gates::rel_ok 95.1 100 $b $fd] \
+        [::swept::gates::rel_ok 105.1 100 $b $fd] [::swept::gates::rel_ok 94.9 100 $b $fd] \
+        [::swept::gates::rel_ok [expr {0.2 + 0.99 * $fd}] 0.2 $b $fd] [::swept::gates::rel_ok [expr {0.2 - 0.99 * $fd}] 0.2 $b $fd] \
+        [::swept::gates::rel_ok [expr {0.2 + 1.01 * $fd}] 0.2 $b $fd] [::swept::gates::rel_ok [expr {0.2 - 1.01 * $fd}] 0.2 $b $fd]
+} -result {1 1 0 0 1 1 0 0}
+
+test gates-median-limit {kit median: 9.9 % either way passes, 10.1 % either way fails (extracted); 24.9 / 25.1 % (plain); no points fails} -body {
+    set e [::swept::gates::bound kit_median_extracted]
+    set p [::swept::gates::bound kit_median_plain]
+    list [::swept::gates::median_ok {0.01 0.099 0.2} $e] [::swept::gates::median_ok {-0.01 -0.099 -0.2} $e] \
+        [::swept::gates::median_ok {0.01 0.101 0.2} $e] [::swept::gates::median_ok {-0.01 -0.101 -0.2} $e] \
+        [::swept::gates::median_ok {0.249 0.249 0.3} $p] [::swept::gates::median_ok {-0.251 -0.251 0.0} $p] \
+        [::swept::gates::median_ok {} $e]
+} -result {1 1 0 0 1 0 0}
 
 # --- Proof 5: the cache --------------------------------------------------------------
 test cache-1 {a second char_run of the sample runs no ngspice and writes identical bytes} -body {

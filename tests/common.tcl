@@ -133,8 +133,21 @@ proc compare_libs {fresh committed tol} {
                     return "$name [::swept::lib::attr $ta related_pin]: timing_sense [::swept::lib::attr $ta timing_sense] vs [::swept::lib::attr $tb timing_sense]"
                 }
                 foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                    set xa [dict get [::swept::lib::timing_table $ta $kind] values]
-                    set xb [dict get [::swept::lib::timing_table $tb $kind] values]
+                    set tta [::swept::lib::timing_table $ta $kind]
+                    set ttb [::swept::lib::timing_table $tb $kind]
+                    # The same index points (refinement adds its own per table).
+                    foreach ax {index_1 index_2} {
+                        if {[llength [dict get $tta $ax]] != [llength [dict get $ttb $ax]]} {
+                            return "$name [::swept::lib::attr $ta related_pin] $kind: $ax has [llength [dict get $tta $ax]] points, [llength [dict get $ttb $ax]] in $committed"
+                        }
+                        foreach xa [dict get $tta $ax] xb [dict get $ttb $ax] {
+                            if {abs($xa - $xb) > 1e-6 * max(abs($xb), 1e-9)} {
+                                return "$name [::swept::lib::attr $ta related_pin] $kind: $ax point $xa vs $xb in $committed"
+                            }
+                        }
+                    }
+                    set xa [dict get $tta values]
+                    set xb [dict get $ttb values]
                     foreach ra $xa rb $xb {
                         foreach va $ra vb $rb {
                             set e [expr {abs($va - $vb) / max(abs($vb), 1.0)}]
@@ -165,4 +178,27 @@ proc ::swept_unmet_row {id} {
         }
     }
     error "UNMET.md has no row $id"
+}
+
+# The left-out rows of UNMET.md ("## Left out": | id | leaves | in | gate |
+# bound | measured | where | measured reason |) for the product or sample IN
+# (ci-sample, corner-sample, libs-all, waveform-model, ...): a list of the
+# items each row names in its 'leaves' column ("cell item gate[@corner]",
+# separated by "; ").
+proc ::swept_unmet_leftouts {in} {
+    set f [open [file join $::swept_repo UNMET.md]]
+    set text [read $f]
+    close $f
+    set out {}
+    set sect ""
+    foreach line [split $text \n] {
+        if {[regexp {^## (.*)$} $line - sect]} continue
+        if {$sect ne "Left out" || ![regexp {^\| [a-z0-9]+(-[a-z0-9]+)+ \|} $line]} continue
+        set cells [lmap c [split [string trim $line |] |] {string trim $c}]
+        if {[lindex $cells 2] ne $in} continue
+        foreach item [split [string map {"; " \x1f} [string trim [lindex $cells 1] `]] \x1f] {
+            lappend out [string trim $item " `"]
+        }
+    }
+    return $out
 }

@@ -79,16 +79,24 @@ foreach c $::corner_names {
     } -result ok
 }
 
-# --- Proof 2 at 0.5 V: off-grid points vs fresh ngspice -----------------------
-# Same points and the same bound as char.test (5 %, with the 0.5 ps floor whose
-# measured reason is written there).
-foreach c {TT_lv FF_lv SS_lv} {
-    test corner-offgrid-$c "$c: off-grid points vs fresh ngspice within 5 % (0.5 ps floor), none beyond 10 %" -body {
-        set og [::swept::arcs::offgrid_check [::swept::arcs::cell_keys] $c [dict create R [dict get $libs $c]]]
-        puts "off-grid at $c: [dict get $og decks] decks, worst [format %+.2f [expr {100*[dict get $og worst]}]] %"
-        expr {[dict get $og n] > 0 && ![llength [dict get $og floor_fail]] && abs([dict get $og worst]) <= 0.10
-              ? "ok" : "[dict get $og floor_fail] worst [dict get $og worst]"}
-    } -result ok
+# --- Proof 2 at every corner: the gates write_lib ran on each library --------------
+# The same gates as char.test (gates::liberty): at the nominal corners the
+# kit median and the off-grid check; at 0.5 V, with no shipped reference,
+# the off-grid check against fresh ngspice (5 %, or the deck's measured
+# resolution) alone.  Every verdict passes, or its cell is a left-out row of
+# UNMET.md for this sample.
+foreach c $::corner_names {
+    test corner-gates-$c "$c: every gate verdict of the R library: the misses are exactly UNMET.md's left-out rows for the corner sample" -body {
+        set g $::swept::libwrite::verdicts([file normalize [dict get $libs $c]])
+        set og [dict get $g offgrid]
+        puts "off-grid at $c: [dict get $og decks] decks, worst [format %+.2f [expr {100*[dict get $og worst]}]] % ([dict get $og where])"
+        set missed {}
+        foreach v [dict get $g verdicts] {
+            if {![dict get $v pass]} { lappend missed "[dict get $v cell] [dict get $v item] [dict get $v gate]" }
+        }
+        set want [lmap x [::swept_unmet_leftouts corner-sample] {expr {[string match "*@$c" $x] ? [string range $x 0 end-[string length "@$c"]] : [continue]}}]
+        list [expr {[dict get $og n] > 0}] [expr {[lsort $missed] eq [lsort $want] ? "same" : "missed: $missed; UNMET.md: $want"}]
+    } -result {1 same}
 }
 
 # --- Proof 2 at 0.5 V: a timed path of 9 different cells at each corner ------

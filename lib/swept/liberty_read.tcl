@@ -238,10 +238,12 @@ proc ::swept::lib::table {node} {
 # Read a Liberty file (plain or .gz) as text; memoised per path.
 proc ::swept::lib::read_text {path} {
     variable text_cache
-    if {[info exists text_cache($path)]} { return $text_cache($path) }
     if {![file readable $path]} {
         ::swept::fail LIB-3 "cannot read Liberty file $path"
     }
+    # Memoised by path, size and time: a file written again is read again.
+    set key "$path|[file size $path]|[file mtime $path]"
+    if {[info exists text_cache($key)]} { return $text_cache($key) }
     set f [open $path rb]
     set data [read $f]
     close $f
@@ -251,8 +253,14 @@ proc ::swept::lib::read_text {path} {
         }
     }
     set data [encoding convertfrom utf-8 $data]
-    set text_cache($path) $data
+    set text_cache($key) $data
     return $data
+}
+
+# Forget what was read of PATH (its writer calls this after writing it).
+proc ::swept::lib::forget {path} {
+    variable text_cache
+    array unset text_cache "[string map {* \\* ? \\? [ \\[ ] \\]} $path]|*"
 }
 
 # The library group with its header statements only (no cells), parsed.

@@ -147,15 +147,18 @@ proc ::swept::libwrite::cell_fragment {res {qres {}} {ccsn 0}} {
             lappend L "        when : \"[dict get $arc when]\";"
             lappend L "        sdf_cond : \"[::swept::logic::sdf_cond_string [dict get $arc side]]\";"
         }
+        # Each table with its own index_1/index_2 (the kit's points, plus
+        # those refinement added to this table: arcs::refine).
         foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-            lappend L {*}[table $kind $tpl $grid [dict get $arc tables $kind] "        "]
+            set tb [::swept::arcs::table_of $arc $kind $grid]
+            lappend L {*}[table $kind $tpl $tb [dict get $tb values] "        "]
         }
         lappend L "      \}"
     }
     foreach q $qres {
         set st [::swept::qcrit::strike [dict get $q strike]]
         set side [dict get $q side]
-        set tag "[dict get $q strike]_[dict get $q state]_[join [lmap {k v} $side {string cat $k $v}] _]_[string map {. p} [fmt [dict get $q load]]]"
+        set tag [qcrit_tag $q]
         lappend L "      swept_qcrit ($tag) \{"
         lappend L "        strike : \"[dict get $q strike]\";"
         lappend L "        struck_state : \"[dict get $q state]\";"
@@ -174,9 +177,62 @@ proc ::swept::libwrite::cell_fragment {res {qres {}} {ccsn 0}} {
     return "[join $L \n]\n"
 }
 
+# Write one library FILE of the cells KEYS at CORNER_NAME, judged by the
+# gates (gates::liberty) on what was written: a cell with an arc or table
+# that misses its gate is left out (a cell without one of its arcs would
+# leave STA without a path through that pin), a critical-charge group whose
+# playback misses leaves alone; the library is written again without them,
+# and the left-out list goes beside it (FILE's root + .leftout) and to the
+# terminal.  GATE 0 writes without judging (SWEPT's own scratch copies
+# only; write_lib always judges).
+namespace eval ::swept::libwrite {
+    # The verdicts of the last judged library, by file (tests read them).
+    variable verdicts
+    array set verdicts {}
+}
+proc ::swept::libwrite::write {file keys corner_name {ccsn 0} {gate 1}} {
+    variable verdicts
+    set name [write_cells $file $keys $corner_name $ccsn]
+    if {!$gate} { return $name }
+    set g [::swept::gates::liberty $file $keys $corner_name]
+    set vs [dict get $g verdicts]
+    set verdicts([file normalize $file]) $g
+    set drop {}
+    set skipq [dict create]
+    foreach v $vs {
+        if {[dict get $v pass]} continue
+        if {[dict get $v gate] eq "qcrit_playback"} {
+            regexp {^swept_qcrit \((.*)\)$} [dict get $v item] - tag
+            dict lappend skipq [dict get $v cell] $tag
+        } elseif {[dict get $v cell] ni $drop} {
+            lappend drop [dict get $v cell]
+        }
+    }
+    set keep [lmap k $keys {expr {[dict get [::swept::arcs::cell $k] name] in $drop ? [continue] : $k}}]
+    set leftout "[file rootname $file].leftout"
+    set extra [lmap l [dict get $g text] {string cat "# " $l}]
+    ::swept::write_text $leftout [::swept::gates::leftout_text [file tail $file] $vs $extra]
+    set nq [llength [concat {*}[dict values $skipq]]]
+    if {![llength $keep]} {
+        file delete $file
+        ::swept::fail LIBW-4 "write_lib $file: no cell passed its gates ([llength $drop] left out: [join $drop {, }]); see $leftout"
+    }
+    if {[llength $drop] || $nq} {
+        set name [write_cells $file $keep $corner_name $ccsn $skipq]
+    }
+    ::swept::info_msg "write_lib: [file tail $file]: [llength $keep] of [llength $keys] cells written[expr {[llength $drop] ? ", left out: [join $drop {, }]" : ""}][expr {$nq ? ", $nq critical-charge group(s) left out" : ""}]; gates in $leftout"
+    foreach v $vs {
+        if {![dict get $v pass]} {
+            ::swept::info_msg "write_lib: left out: [dict get $v cell] [dict get $v item]: [dict get $v gate] [::swept::gates::fmt_value [dict get $v measured] [dict get $v unit]] (bound [::swept::gates::fmt_value [dict get $v bound] [dict get $v unit]])"
+        }
+    }
+    return $name
+}
+
 # Write the fragments of one library into PARTS (header.lib, cells/*.lib),
-# then let make merge them into FILE.
-proc ::swept::libwrite::write {file keys corner_name {ccsn 0}} {
+# then let make merge them into FILE.  SKIPQ: cell name -> critical-charge
+# group tags left out.
+proc ::swept::libwrite::write_cells {file keys corner_name {ccsn 0} {skipq {}}} {
     if {![llength $keys]} {
         ::swept::fail LIBW-1 "write_lib $file: no characterised cells to write"
     }
@@ -209,6 +265,10 @@ proc ::swept::libwrite::write {file keys corner_name {ccsn 0}} {
             }
         }
         set qres [::swept::qcrit::cell_results $key $corner_name]
+        set cname [dict get $res cell name]
+        if {[dict exists $skipq $cname]} {
+            set qres [lmap q $qres {expr {[qcrit_tag $q] in [dict get $skipq $cname] ? [continue] : $q}}]
+        }
         if {[llength $qres]} { set has_qcrit 1 }
         set f [open [file join $parts cells [dict get $res cell name].lib] w]
         if {[dict exists $res seq]} {
@@ -222,9 +282,15 @@ proc ::swept::libwrite::write {file keys corner_name {ccsn 0}} {
     puts -nonewline $f [header $name $corner $cond $templates $netlist $flavour $has_qcrit $ccsn]
     close $f
     merge $parts $file
+    ::swept::lib::forget $file
     file delete -force $parts
     catch {file delete [file dirname $parts]}
     return $name
+}
+
+# The name of a swept_qcrit group: strike, struck state, side inputs, load.
+proc ::swept::libwrite::qcrit_tag {q} {
+    return "[dict get $q strike]_[dict get $q state]_[join [lmap {k v} [dict get $q side] {string cat $k $v}] _]_[string map {. p} [fmt [dict get $q load]]]"
 }
 
 proc ::swept::libwrite::merge {parts file} {

@@ -20,6 +20,9 @@ namespace eval ::swept::qcrit {
     # Default loads (library cap units): the same absolute loads for every
     # cell so that cells can be compared (INVx4 vs INVx1).
     variable loads {0.72 2.88 11.52}
+    # The critical charge flips the node: its peak excursion reaches this
+    # fraction of VDD.
+    variable threshold 0.5
     # Search settings: resolution relative to Q; bracket limits in coulombs.
     variable resolution 0.005
     variable q_min 1e-21
@@ -279,8 +282,9 @@ proc ::swept::qcrit::what {p} {
 }
 
 proc ::swept::qcrit::half {p} {
+    variable threshold
     set cond [::swept::arcs::conditions [dict get $p cell] [dict get $p corner]]
-    return [expr {[dict get $cond vdd] / 2.0}]
+    return [expr {[dict get $cond vdd] * $threshold}]
 }
 
 # Run every search in PROBLEMS to its resolution (search room).  Returns the
