@@ -199,6 +199,81 @@ test gates-median-limit {kit median: 9.9 % either way passes, 10.1 % either way 
         [::swept::gates::median_ok {} $e]
 } -result {1 1 0 0 1 0 0}
 
+# Planted in copies of the written libraries (never in SWEPT): one table of
+# one arc scaled, or one row of refinement's added points moved; the gates
+# run on the copy must name that item alone (the rest of the library passes),
+# and the unplanted library passes in the same run.
+# A copy of library SRC into DST whose first lines say it is a deliberate
+# test bug, with table KIND of cell CELL, arc PIN (no when) changed by the
+# command prefix FN applied to {index_1 value rows} (returns the new rows).
+proc plant_table {src dst cell pin kind what fn} {
+    set f [open $src]; set t [read $f]; close $f
+    set a [string first "  cell ($cell)" $t]
+    set b [string first "\n  cell (" $t [expr {$a + 10}]]
+    if {$b < 0} { set b [string length $t] }
+    set body [string range $t $a $b]
+    set ta [string first "related_pin : \"$pin\";" $body]
+    set ka [string first "$kind (" $body $ta]
+    set ke [string first "\n        \}" $body $ka]
+    set tab [string range $body $ka $ke]
+    regexp {index_1 \("([^"]*)"\)} $tab - i1
+    set i1 [lmap x [split $i1 ,] {string trim $x}]
+    set rows [lmap r [regexp -all -inline {"[^"]*"} [string range $tab [string first values $tab] end]] {lmap x [split [string trim $r \"] ,] {string trim $x}}]
+    set new [{*}$fn $i1 $rows]
+    if {$new eq $rows} { error "the planted change left $cell $pin $kind as it was" }
+    set tab2 [string range $tab 0 [expr {[string first values $tab] - 1}]]
+    append tab2 "values ( \\\n"
+    set n 0
+    foreach r $new {
+        incr n
+        append tab2 "            \"[join $r {, }]\"[expr {$n < [llength $new] ? ", \\" : " \\"}]\n"
+    }
+    append tab2 "          );"
+    set body2 "[string range $body 0 [expr {$ka - 1}]]$tab2[string range $body [expr {$ke}] end]"
+    set hdr "/* DELIBERATE TEST BUG (tests/char.test): $what in $cell $pin $kind.\n   This copy must fail SWEPT's gates on that item; it is not a characterisation. */\n"
+    ::swept::write_text $dst "$hdr[string range $t 0 [expr {$a - 1}]]$body2[string range $t [expr {$b + 1}] end]"
+    return $dst
+}
+proc scale_rows {f i1 rows} { lmap r $rows {lmap x $r {format %.6g [expr {$x * $f}]}} }
+proc scale_row_at {slew f i1 rows} {
+    set i [lsearch -real $i1 $slew]
+    if {$i < 0} { error "no index_1 point $slew" }
+    lset rows $i [lmap x [lindex $rows $i] {format %.6g [expr {$x * $f}]}]
+    return $rows
+}
+proc planted_misses {lib keys} {
+    set g [::swept::gates::liberty $lib $keys TT]
+    lsort [lmap v [dict get $g verdicts] {expr {[dict get $v pass] ? [continue] : "[dict get $v cell] [dict get $v item] [dict get $v gate]"}}]
+}
+
+test gates-planted-one-table {one table of one arc 10 % fast or 10 % slow in a copy: the gates name that arc's table alone; the unplanted library passes} -body {
+    set keys [lmap k [::swept::arcs::cell_keys] {expr {[dict get [::swept::arcs::cell $k] flavour] eq "R" && [dict get [::swept::arcs::cell $k] netlist] eq "extracted" ? $k : [continue]}}]
+    set out [list [planted_misses [dict get $libs R] $keys]]
+    foreach {tag f} {fast 0.90 slow 1.10} {
+        set lib [plant_table [dict get $libs R] [file join $::swept_tmp planted_$tag.lib] NAND2xp5_ASAP7_75t_R A cell_rise \
+            "cell_rise x $f" [list scale_rows $f]]
+        lappend out [planted_misses $lib $keys]
+    }
+    set out
+} -match glob -result {{} {*NAND2xp5_ASAP7_75t_R A cell_rise offgrid*} {*NAND2xp5_ASAP7_75t_R A cell_rise offgrid*}}
+
+test gates-planted-one-table-alone {the same plants: no other cell or table is named} -body {
+    set keys [lmap k [::swept::arcs::cell_keys] {expr {[dict get [::swept::arcs::cell $k] flavour] eq "R" && [dict get [::swept::arcs::cell $k] netlist] eq "extracted" ? $k : [continue]}}]
+    set out {}
+    foreach {tag f} {fast 0.90 slow 1.10} {
+        set lib [file join $::swept_tmp planted_$tag.lib]
+        lappend out [lsort -unique [lmap m [planted_misses $lib $keys] {lrange $m 0 2}]]
+    }
+    set out
+} -result {{{NAND2xp5_ASAP7_75t_R A cell_rise}} {{NAND2xp5_ASAP7_75t_R A cell_rise}}}
+
+test gates-planted-added-points {a row of refinement's added index points 20 % off in a copy (the kit's points untouched): the off-grid gate names that table, the kit median does not} -body {
+    set keys [lmap k [::swept::arcs::cell_keys] {expr {[dict get [::swept::arcs::cell $k] flavour] eq "SL" ? $k : [continue]}}]
+    set lib [plant_table [dict get $libs SL] [file join $::swept_tmp planted_added.lib] NOR3xp33_ASAP7_75t_SL A cell_fall \
+        "the added slew row 240 ps x 1.2" [list scale_row_at 240 1.2]]
+    planted_misses $lib $keys
+} -result {{NOR3xp33_ASAP7_75t_SL A cell_fall offgrid}}
+
 # --- Proof 5: the cache --------------------------------------------------------------
 test cache-1 {a second char_run of the sample runs no ngspice and writes identical bytes} -body {
     set before [dict create]
