@@ -38,16 +38,55 @@ test bad-header {a malformed Liberty header (unknown time unit) is named} -body 
     swept_script "read_kit -liberty [file join $::swept_repo tests cases bad_header]; define_corner TT -models TT"
 } -match glob -result {1 *malformed Liberty header in *bad_header/asap7sc7p5t_INVBUF_RVT_TT_nldm_bad.lib, line 5: time_unit '1parsec'*}
 
+# Planted copies of the kit's extracted R netlist file (define_cell -spice),
+# each opened by lines saying that it is a deliberate test bug.
+set ::bad_kit_sp [::swept::kit::netlist_file R extracted]
+proc bad_spice {name dev from to what} {
+    swept_spice_copy $::bad_kit_sp [file join $::swept_tmp $name] INVx1_ASAP7_75t_R $dev $from $to \
+"DELIBERATE TEST BUG, planted by tests/badinput.test in this copy for one test run.
+A copy of the kit's $::bad_kit_sp with one line changed: in subcircuit INVx1_ASAP7_75t_R,
+$what  SWEPT must refuse it with an error.  Not a netlist to use."
+}
+
 # (In a work folder of its own: a failed deck keeps its run folder for people
 # to read, and these 98 would pile up in the shared cache run after run.)
+# L=bogus is a readable parameter=value line; ngspice finds no parameter bogus.
 test bad-deck {a deck ngspice rejects: the error names the deck, ngspice's message and the measurement} -body {
+    lassign [bad_spice inv_bogus_l.sp M0 L=2e-08 L=bogus "transistor M0 has L=bogus instead of the kit's L=2e-08."] f
     swept_script "read_kit -work [file join $::swept_tmp work-baddeck]; define_corner TT -models TT
-        define_cell INVx1 -flavour R -edit {M0 L bogus}; char_run"
+        define_cell INVx1 -flavour R -spice $f; char_run"
 } -match glob -result {1 *SWEPT-RUN-1: 98 deck(s) failed*deck 'INVx1_ASAP7_75t_R A *deck.sp): ngspice: Undefined parameter \[bogus\]*measurement delay missing*}
 
-test bad-edit {an edit naming a parameter the device does not have} -body {
-    swept_script {read_kit; define_cell INVx1 -flavour R -edit {M0 nosuch 1}}
-} -match glob -result {1 *device M0 of INVx1_ASAP7_75t_R has no nosuch=*}
+test bad-spice-missing {define_cell -spice with a file that does not exist names the file} -body {
+    set f [file join $::swept_tmp no_such_cells.sp]
+    lassign [swept_script "read_kit; define_cell INVx1 -flavour R -spice $f"] rc out
+    list $rc [string match "*SWEPT-KIT-10: SPICE file $f does not exist*" $out]
+} -result {1 1}
+
+test bad-spice-nosubckt {a SPICE file without the cell's .subckt: the error names the file and the subcircuit} -body {
+    set f [file join $::swept_tmp other_cell.sp]
+    ::swept::write_text $f "* Written by tests/badinput.test: a SPICE file that holds no INVx1_ASAP7_75t_R.\n.subckt OTHERx1 A Y VDD VSS\nMM0 Y A VSS VSS nmos_rvt w=81.0n l=20n nfin=3\n.ends\n"
+    lassign [swept_script "read_kit; define_cell INVx1 -flavour R -spice $f"] rc out
+    list $rc [string match "*SWEPT-KIT-11: SPICE file $f has no .subckt INVx1_ASAP7_75t_R*" $out]
+} -result {1 1}
+
+test bad-spice-garbled {a device line that cannot be read (a transistor without its model): the error names file, line and why} -body {
+    lassign [bad_spice inv_garbled.sp M0 " nmos_rvt" "" "transistor M0 has lost its model name (nmos_rvt)."] f n
+    lassign [swept_script "read_kit; define_cell INVx1 -flavour R -spice $f"] rc out
+    list $rc [string match "*SWEPT-KIT-12: SPICE file $f, line $n: a device line of INVx1_ASAP7_75t_R cannot be read: a transistor needs drain, gate, source and bulk nodes and a model: 'M0 N_M0_d N_M0_g VSS VSS L=2e-08 *" $out]
+} -result {1 1}
+
+test bad-spice-kind {an extracted-style file read as -netlist plain: its instance of a parasitic subcircuit is named with file and line} -body {
+    lassign [swept_script "read_kit; define_cell INVx1 -flavour R -netlist plain -spice $::bad_kit_sp"] rc out
+    list $rc [regexp "SWEPT-KIT-12: SPICE file [string map {. \\.} $::bad_kit_sp], line \\d+: a device line of INVx1_ASAP7_75t_R cannot be read: it instantiates PM_INVx1_ASAP7_75t_R%\\S+, which is not among the subcircuits of this cell" $out]
+} -result {1 1}
+
+test bad-spice-ports {a subcircuit whose ports are not the cell's pins: the error names file, line and both port lists} -body {
+    set f [file join $::swept_tmp inv_ports.sp]
+    ::swept::write_text $f "* Written by tests/badinput.test: INVx1_ASAP7_75t_R with its output named Z, not Y.\n.subckt INVx1_ASAP7_75t_R A VDD VSS Z\nMM0 Z A VSS VSS nmos_rvt w=81.0n l=20n nfin=3\nMM1 Z A VDD VDD pmos_rvt w=81.0n l=20n nfin=3\n.ends\n"
+    lassign [swept_script "read_kit; define_cell INVx1 -flavour R -netlist plain -spice $f"] rc out
+    list $rc [string match "*SWEPT-KIT-14: SPICE file $f, line 2: .subckt INVx1_ASAP7_75t_R has ports A VDD VSS Z, but its plain netlist*has A VDD VSS Y*" $out]
+} -result {1 1}
 
 test bad-corner {char_run on a corner never defined} -body {
     swept_script {read_kit; define_cell INVx1 -flavour R; char_run -corners XX}

@@ -60,7 +60,8 @@ proc ::swept_fresh {} {
     # Whoever starts afresh invalidates the CI sample's memo: its cells are gone.
     unset -nocomplain ::swept_ci_libs_memo
     ::swept::arcs::clear_cells
-    # (stage tables are keyed by cell name: a planted fault redefines a cell)
+    # (stage tables are keyed by cell and netlist source: a cell redefined
+    # from a planted copy of a netlist file is another stage)
     ::swept::csm::clear
     ::swept::kit::clear_corners
     ::swept::qcrit::clear
@@ -150,6 +151,31 @@ proc compare_libs {fresh committed tol} {
     return "ok $n"
 }
 
+# A planted bug in a SPICE netlist file: a copy of SRC at DST with one device
+# line of subcircuit CELL changed (in the line of device DEV, FROM replaced
+# by TO, once), opened by SPICE comment lines NOTE, which must say that it is
+# a deliberate test bug.  Nothing else differs from SRC.  Returns {DST N}: N
+# is the changed line's number in the copy.
+proc ::swept_spice_copy {src dst cell dev from to note} {
+    if {![string match "DELIBERATE TEST BUG*" $note]} { error "a planted copy's first line says DELIBERATE TEST BUG" }
+    set f [open $src]
+    set t [read $f]
+    close $f
+    set a [string first "\n.subckt $cell " $t]
+    if {$a < 0} { error "no .subckt $cell in $src" }
+    set e [string first "\n.ends" $t $a]
+    set d [string first "\n$dev " $t $a]
+    if {$d < 0 || $d > $e} { error "no device $dev in $cell of $src" }
+    set eol [string first "\n" $t [expr {$d + 1}]]
+    set line [string range $t [expr {$d + 1}] [expr {$eol - 1}]]
+    set at [string first $from $line]
+    if {$at < 0} { error "device $dev of $cell in $src has no '$from': $line" }
+    set line2 [string replace $line $at [expr {$at + [string length $from] - 1}] $to]
+    set head [lmap l [split $note \n] {string cat "* " $l}]
+    ::swept::write_text $dst "[join $head \n]\n[string range $t 0 $d]$line2[string range $t $eol end]"
+    set n [expr {[llength $head] + [regexp -all \n [string range $t 0 $d]] + 1}]
+    return [list $dst $n]
+}
 
 # A row of UNMET.md (the one list of unmet figures) by its id: returns the
 # measured value (the first number in its 'measured' column) and its bound.

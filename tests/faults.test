@@ -1,15 +1,25 @@
-# The CI gate's planted faults.  Each is planted on a copy made at run time
-# (a Liberty file, a deck, a cell definition: never a committed source) and
-# must be caught by a value on its arc against its stated tolerance, while
-# the unplanted run passes the same check in the same test.
+# The CI gate's planted faults.  Each is a patch this file applies at run
+# time to a copy (of a written Liberty or SET tables file, of a rendered
+# deck, of the kit's SPICE netlist file), never to a committed source and
+# never through a switch in SWEPT; each patched copy starts with lines that
+# say it is a deliberate test bug.  Each must be caught by a value on its arc
+# against its stated tolerance, while the unplanted run passes the same
+# check in the same test.
 source [file join [file dirname [info script]] common.tcl]
 
 set ::fault_dir [expr {[info exists ::swept_tmp] ? [file join $::swept_tmp faults] : "/tmp/swept-tests/faults"}]
 file mkdir $::fault_dir
 set ::fault_cases [file join $::swept_repo tests cases]
 
-# A copy of Liberty file SRC with EDIT applied to the text of cell CELL only.
-proc fault_lib {src cell dst edit} {
+# A Liberty-syntax comment (written Liberty and SET tables files) that opens
+# a planted copy: what was changed, and that it must be caught.
+proc fault_note {what} {
+    return "/* DELIBERATE TEST BUG, planted by tests/faults.test in this copy for one test run:\n   $what\n   SWEPT's checks must catch it.  Not a library to use. */\n"
+}
+
+# A copy of Liberty file SRC with EDIT applied to the text of cell CELL only,
+# opened by a comment saying so (WHAT: the change, for the comment).
+proc fault_lib {src cell dst edit what} {
     set f [open $src]
     set t [read $f]
     close $f
@@ -20,7 +30,7 @@ proc fault_lib {src cell dst edit} {
     set body [string range $t $a $b]
     set body2 [{*}$edit $body]
     if {$body2 eq $body} { error "the edit changed nothing in $cell" }
-    ::swept::write_text $dst "[string range $t 0 [expr {$a - 1}]]$body2[string range $t [expr {$b + 1}] end]"
+    ::swept::write_text $dst "[fault_note "$what (cell $cell only; copied from $src)."][string range $t 0 [expr {$a - 1}]]$body2[string range $t [expr {$b + 1}] end]"
     return $dst
 }
 
@@ -51,8 +61,10 @@ test fault-1-nor3-tp-swap {tp_LH and tp_HL swapped on NOR3xp33: the Load3 NAND3/
     write_lib $lib -corner TT -flavour R
     write_set_tables $set -corner TT -flavour R
     set data [::swept::surrogate::load [dict create R [list $lib $set]]]
-    fault_lib $lib NOR3xp33_ASAP7_75t_R [file join $::fault_dir nor3_swapped.lib] swap_rise_fall
-    fault_lib $set NOR3xp33_ASAP7_75t_R [file join $::fault_dir nor3_swapped.set] swap_set_polarity
+    fault_lib $lib NOR3xp33_ASAP7_75t_R [file join $::fault_dir nor3_swapped.lib] swap_rise_fall \
+        "every cell_rise table renamed cell_fall and every cell_fall renamed cell_rise"
+    fault_lib $set NOR3xp33_ASAP7_75t_R [file join $::fault_dir nor3_swapped.set] swap_set_polarity \
+        "pulse_polarity rise and fall swapped, output_leading_edge rise and fall swapped, tp_lh and tp_hl swapped"
     set bad [::swept::surrogate::load [dict create R [list [file join $::fault_dir nor3_swapped.lib] [file join $::fault_dir nor3_swapped.set]]]]
     set out {}
     foreach pol {rise fall} {
@@ -79,14 +91,18 @@ test fault-1-nor3-tp-swap {tp_LH and tp_HL swapped on NOR3xp33: the Load3 NAND3/
 
 # --- 2. the strike current scaled by 1000: the critical-charge check ---------------------
 
+# The patch goes into each rendered deck (a copy: the template and the
+# product are untouched) while fault_on is 1; the patched deck opens with
+# comment lines that say so (ngspice reads the first line as the title).
 test fault-2-strike-x1000 {the strike current source x1000 in the deck: the simulated charge leaves 1 % of the analytic, the true deck does not} -setup {
     rename ::swept::qcrit::job ::swept::qcrit::job_true
     proc ::swept::qcrit::job {p q {window 0} {receivers {}}} {
         set j [::swept::qcrit::job_true $p $q $window $receivers]
         if {$::fault_on} {
             set t [dict get $j text]
-            regexp -line {^(ISTRIKE \S+ \S+ EXP\(0 )(\S+)( .*)$} $t - a i0 b
-            dict set j text [string map [list "$a$i0$b" "$a[expr {$i0 * 1000}]$b"] $t]
+            if {![regexp -line {^(ISTRIKE \S+ \S+ EXP\(0 )(\S+)( .*)$} $t - a i0 b]} { error "no ISTRIKE line to patch" }
+            set t [string map [list "$a$i0$b" "$a[expr {$i0 * 1000}]$b"] $t]
+            dict set j text "* DELIBERATE TEST BUG, planted by tests/faults.test (fault-2-strike-x1000) in this copy of the deck:\n*   the ISTRIKE amplitude is 1000 times the rendered $i0 A; the charge check must catch it.\n$t"
         }
         return $j
     }
@@ -116,7 +132,8 @@ proc flip_sense {body} {
 test fault-3-aoi21-sense {AOI21xp5's timing_sense inverted: STA vs ngspice on INVx1 -> AOI21xp5 A1 -> NOR3xp33 leaves 10 %, the true library does not} -body {
     set libs [swept_ci_libs]
     set lib [dict get $libs R]
-    set badlib [fault_lib $lib AOI21xp5_ASAP7_75t_R [file join $::fault_dir aoi21_sense.lib] flip_sense]
+    set badlib [fault_lib $lib AOI21xp5_ASAP7_75t_R [file join $::fault_dir aoi21_sense.lib] flip_sense \
+        "every timing_sense negative_unate written as positive_unate"]
     set chain [::swept::path::chain {INVx1 {AOI21xp5 A1 {A2 1 B 0}} {NOR3xp33 A {B 0 C 0}}} R]
     set out {}
     foreach {tag l} [list true $lib planted $badlib] {
@@ -135,9 +152,10 @@ test fault-3-aoi21-sense {AOI21xp5's timing_sense inverted: STA vs ngspice on IN
 # --- 4. one series NFET of NAND3xp33 with its length doubled --------------------------------
 
 # Median |error| per table kind of NAND3xp33 R against the shipped TT tables,
-# from a separate SWEPT process (the edited cell shares the kit cell's name).
-proc nand3_medians {edit} {
-    set e [expr {$edit eq "" ? "" : "-edit {$edit}"}]
+# from a separate SWEPT process (the cell read from a copied netlist file
+# keeps the kit cell's name), with the kit's netlist or with -spice SPICE.
+proc nand3_medians {spice} {
+    set e [expr {$spice eq "" ? "" : "-spice {$spice}"}]
     lassign [swept_script "read_kit; define_corner TT -models TT
 define_cell NAND3xp33 -flavour R $e
 char_run -what delay -corners TT
@@ -152,10 +170,19 @@ foreach r \[::swept::report::compare NAND3xp33_ASAP7_75t_R/extracted TT\] {
     return $out
 }
 
-test fault-4-nand3-nfet {the NFET at C (the stack's bottom, in every pull-down path) of NAND3xp33 doubled in length: tp_HL (cell_fall) of every arc leaves the 10 % median against the shipped tables; tp_LH (cell_rise) stays inside, and the true cell passes both} -body {
+# In the kit's extracted NAND3xp33_ASAP7_75t_R, M2 is the NFET whose gate
+# net reaches pin C (through PM_NAND3xp33_ASAP7_75t_R%C) and whose drain is
+# VSS: the bottom of the series pull-down stack.
+test fault-4-nand3-nfet {the NFET at C (the stack's bottom, in every pull-down path) of NAND3xp33 doubled in length, in a copy of the kit's netlist file read with -spice: tp_HL (cell_fall) of every arc leaves the 10 % median against the shipped tables; tp_LH (cell_rise) stays inside, and the true cell passes both} -body {
+    set kit [::swept::kit::netlist_file R extracted]
+    set bad [lindex [swept_spice_copy $kit [file join $::fault_dir nand3_m2_long.sp] NAND3xp33_ASAP7_75t_R M2 L=2e-08 L=4e-08 \
+"DELIBERATE TEST BUG, planted by tests/faults.test (fault-4-nand3-nfet) in this copy for one test run.
+A copy of the kit's $kit with one line changed: in subcircuit NAND3xp33_ASAP7_75t_R,
+transistor M2 (the NFET gated by C at the bottom of the pull-down stack) has L=4e-08 instead of
+the kit's L=2e-08, twice its length.  SWEPT's accuracy check must catch it.  Not a netlist to use."] 0]
     set out {}
-    foreach {tag edit} {true {} planted {M2 L 4e-08}} {
-        foreach row [nand3_medians $edit] {
+    foreach {tag spice} [list true "" planted $bad] {
+        foreach row [nand3_medians $spice] {
             lassign $row pin table med
             if {$table ni {cell_rise cell_fall}} continue
             set ok [expr {$med <= 0.10}]

@@ -24,33 +24,53 @@ proc ::swept::arcs::full_name {name flavour} {
     return ${name}_ASAP7_75t_$flavour
 }
 
-proc ::swept::arcs::define_cell {name flavour netlist edits {max_slew ""} {max_load ""} {max_cslew ""}} {
+# SPICE: "" for the kit's netlist of NETLIST (extracted|plain), else the
+# user's SPICE file holding the subcircuit (define_cell -spice), read and
+# rewritten the same way.  The netlist text goes into every deck, so the
+# cache keeps a user's cell apart from the kit's unless the two are the same
+# text.
+proc ::swept::arcs::define_cell {name flavour netlist spice {max_slew ""} {max_load ""} {max_cslew ""}} {
     variable cells
     set full [full_name $name $flavour]
-    if {![::swept::kit::has_subckt $full $flavour $netlist]} {
-        ::swept::fail KIT-5 "unknown cell $full: no such subcircuit in [::swept::kit::netlist_file $flavour $netlist]"
-    }
-    if {![::swept::kit::has_subckt $full $flavour plain]} {
-        ::swept::fail KIT-5 "unknown cell $full: no plain netlist for logic evaluation"
+    if {$spice ne ""} {
+        set spice [::swept::kit::spice_file $spice]
+        set text [::swept::kit::cell_netlist $full $flavour $netlist $spice]
+        ::swept::kit::check_ports $full $flavour $netlist $spice
+    } else {
+        if {![::swept::kit::has_subckt $full $flavour $netlist]} {
+            ::swept::fail KIT-5 "unknown cell $full: no such subcircuit in [::swept::kit::netlist_file $flavour $netlist]"
+        }
+        if {![::swept::kit::has_subckt $full $flavour plain]} {
+            ::swept::fail KIT-5 "unknown cell $full: no plain netlist for logic evaluation"
+        }
+        set text [::swept::kit::cell_netlist $full $flavour $netlist]
     }
     set key $full/$netlist
     # A flip-flop (its output floats in some clock phase): the sequential room.
-    if {[::swept::seq::is_sequential $full $flavour]} {
-        set cells($key) [::swept::seq::define_cell $full $flavour $netlist $edits $max_slew $max_load $max_cslew]
+    if {[::swept::seq::is_sequential $full $flavour $spice]} {
+        set cells($key) [::swept::seq::define_cell $full $flavour $netlist $spice $max_slew $max_load $max_cslew]
         return $key
     }
-    set info [::swept::logic::analyse $full $flavour]
+    set info [::swept::logic::analyse $full $flavour $spice]
     set cells($key) [dict create key $key name $full kind [regsub {_ASAP7_75t_.*} $full ""] \
-        flavour $flavour netlist $netlist edits $edits info $info \
+        flavour $flavour netlist $netlist spice $spice source [source_of $flavour $netlist $spice] info $info \
         function [::swept::logic::sop [dict get $info inputs] [dict get $info truth]] \
         arcs [::swept::logic::arcs $info] area [::swept::kit::area $full $flavour] \
-        netlist_text [::swept::kit::cell_netlist $full $flavour $netlist $edits] \
-        ports [::swept::kit::ports $full $flavour $netlist] \
+        netlist_text $text \
+        ports [::swept::kit::ports $full $flavour $netlist $spice] \
         max_slew $max_slew max_load $max_load]
     if {$max_cslew ne ""} {
         ::swept::fail CMD-10 "$full: -max_constraint_slew applies to flip-flops only"
     }
     return $key
+}
+
+# Where a cell's netlist came from, for keys of things derived from it (the
+# waveform model's stages): the kit's file, or the user's file with the
+# sha256 of its content (a file rewritten in place is another source).
+proc ::swept::arcs::source_of {flavour netlist spice} {
+    if {$spice eq ""} { return "kit [::swept::kit::netlist_file $flavour $netlist]" }
+    return "$spice sha256=[::swept::runner::file_hash $spice]"
 }
 
 # Keys of the combinational cells; with ALL 1, the flops too (seq.tcl).
@@ -79,7 +99,7 @@ proc ::swept::arcs::defined {key} {
 # same cell by the user makes it theirs.
 proc ::swept::arcs::define_internal {name flavour} {
     variable cells
-    set key [define_cell $name $flavour extracted {}]
+    set key [define_cell $name $flavour extracted ""]
     dict set cells($key) internal 1
     return $key
 }

@@ -133,9 +133,8 @@ proc ::swept::csm::grids {nt vdd} {
 # instances) joined, so that every electrical net is one set of node names.
 # Returns dict: net (node -> net id), ports (net id -> port name), devices
 # {name d g s type}.
-proc ::swept::csm::extracted_nets {cell flavour} {
-    set d [::swept::kit::subckts [::swept::kit::netlist_file $flavour extracted]]
-    lassign [dict get $d $cell] ports lines
+proc ::swept::csm::extracted_nets {cell flavour {src ""}} {
+    lassign [::swept::kit::subckt $cell $flavour extracted $src] ports lines
     array set parent {}
     set find {{n} {
         upvar 1 parent parent
@@ -204,8 +203,8 @@ proc ::swept::csm::signatures {devices netof portof} {
 proc ::swept::csm::stage {key pin side} {
     variable stages
     set cell [::swept::arcs::cell $key]
-    # (a cell redefined with planted edits is another stage)
-    set sk [list $key $pin [lsort -stride 2 -index 0 $side] [dict get $cell edits]]
+    # (a cell redefined from another netlist source is another stage)
+    set sk [list $key $pin [lsort -stride 2 -index 0 $side] [dict get $cell source]]
     if {[info exists stages($sk)]} { return $stages($sk) }
     set name [dict get $cell name]
     set fl [dict get $cell flavour]
@@ -220,17 +219,18 @@ proc ::swept::csm::stage {key pin side} {
             ::swept::fail CSM-1 "$name: stage from $pin needs a value for side input $p"
         }
     }
-    if {![is_single_stage $name $fl]} {
+    set src [dict get $cell spice]
+    if {![is_single_stage $name $fl $src]} {
         ::swept::fail CSM-2 "$name: not a single channel-connected stage (an inner node drives transistor gates);\
 the waveform model covers single-stage kinds only so far (INVx1, INVx4, NAND2xp5, NAND3xp33, NOR3xp33, AOI21xp5, OAI22xp5, MAJIxp5)"
     }
     set truth [dict get $info truth]
     set v0 [lindex $truth [::swept::logic::index_of $inputs [dict merge $side [list $pin 0]]]]
     set v1 [lindex $truth [::swept::logic::index_of $inputs [dict merge $side [list $pin 1]]]]
-    lassign [internal_net $name $fl $pin $side $out] int_net
+    lassign [internal_net $name $fl $pin $side $out $src] int_net
     set int_node ""
-    if {$int_net ne ""} { set int_node [extracted_node $name $fl $int_net] }
-    set st [dict create key $key cell $name flavour $fl pin $pin out $out side $side edits [dict get $cell edits] \
+    if {$int_net ne ""} { set int_node [extracted_node $name $fl $int_net $src] }
+    set st [dict create key $key cell $name flavour $fl pin $pin out $out side $side source [dict get $cell source] \
         when [expr {[dict size $side] ? [::swept::logic::when_string $side] : ""}] \
         terms [expr {$int_net eq "" ? {in out} : {in int out}}] int_net $int_net int_node $int_node \
         inverting [expr {$v0 == $v1 ? "" : ($v1 ? 0 : 1)}]]
@@ -239,8 +239,8 @@ the waveform model covers single-stage kinds only so far (INVx1, INVx4, NAND2xp5
 }
 
 # One stage: every transistor gate is an input port.
-proc ::swept::csm::is_single_stage {cell flavour} {
-    lassign [::swept::kit::transistors $cell $flavour] ports devices
+proc ::swept::csm::is_single_stage {cell flavour {src ""}} {
+    lassign [::swept::kit::transistors $cell $flavour $src] ports devices
     set up [lmap p $ports {string toupper $p}]
     foreach dev $devices {
         if {[string toupper [lindex $dev 2]] ni $up} { return 0 }
@@ -249,8 +249,8 @@ proc ::swept::csm::is_single_stage {cell flavour} {
 }
 
 # The plain netlist's internal net for a stage (see stage), or "".
-proc ::swept::csm::internal_net {cell flavour pin side out} {
-    lassign [::swept::kit::transistors $cell $flavour] ports devices
+proc ::swept::csm::internal_net {cell flavour pin side out {src ""}} {
+    lassign [::swept::kit::transistors $cell $flavour $src] ports devices
     set rail {{n} { expr {[string toupper $n] in {VDD VSS}} }}
     # Conducting transistors in this state (PIN itself counts as on: the stack
     # conducts when the pulse turns it on).
@@ -301,12 +301,12 @@ proc ::swept::csm::internal_net {cell flavour pin side out} {
 }
 
 # Extracted node of plain net NET, matched by the transistors on it.
-proc ::swept::csm::extracted_node {cell flavour net} {
-    lassign [::swept::kit::transistors $cell $flavour] ports devices
+proc ::swept::csm::extracted_node {cell flavour net {src ""}} {
+    lassign [::swept::kit::transistors $cell $flavour $src] ports devices
     set pp [dict create]
     foreach p $ports { dict set pp $p $p }
     set psig [signatures $devices "" $pp]
-    set ex [extracted_nets $cell $flavour]
+    set ex [extracted_nets $cell $flavour $src]
     set netmap [dict get $ex net]
     set esig [signatures [dict get $ex devices] $netmap [dict get $ex ports]]
     if {![dict exists $psig $net]} {
@@ -723,7 +723,7 @@ proc ::swept::csm::char_pairs {pairs} {
 }
 
 proc ::swept::csm::rkey {st corner} {
-    list [dict get $st key] [dict get $st pin] [lsort -stride 2 -index 0 [dict get $st side]] [dict get $st edits] $corner
+    list [dict get $st key] [dict get $st pin] [lsort -stride 2 -index 0 [dict get $st side]] [dict get $st source] $corner
 }
 
 proc ::swept::csm::result {st corner} {
@@ -754,7 +754,7 @@ proc ::swept::csm::cell_stages {keys} {
     foreach key $keys {
         set cell [::swept::arcs::cell $key]
         if {[dict get $cell netlist] ne "extracted" || [dict exists $cell seq]} continue
-        if {![is_single_stage [dict get $cell name] [dict get $cell flavour]]} continue
+        if {![is_single_stage [dict get $cell name] [dict get $cell flavour] [dict get $cell spice]]} continue
         foreach arc [dict get $cell arcs] {
             if {[dict get $arc default]} continue
             lappend out [stage $key [dict get $arc pin] [dict get $arc side]]

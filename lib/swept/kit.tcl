@@ -1,6 +1,7 @@
 # Kit room: where the ASAP7 files are, the shipped Liberty header (units,
-# thresholds, grids), cell netlists (extracted .sp and plain .cdl) rewritten
-# for ngspice's OSDI BSIM-CMG at run time, and cell areas from the LEF.
+# thresholds, grids), cell netlists (extracted .sp and plain .cdl, or a
+# user's SPICE file) rewritten for ngspice's OSDI BSIM-CMG at run time, and
+# cell areas from the LEF.
 
 namespace eval ::swept::kit {
     variable cfg
@@ -178,6 +179,10 @@ proc ::swept::kit::delay_grid {cell flavour models} {
 
 # --- netlists ---------------------------------------------------------------------
 
+# A cell's netlist comes from the kit's file of its flavour and kind, or from
+# a SPICE file of the user's (define_cell -spice FILE): SRC is "" for the
+# kit, else the file's path.  Both are read and rewritten by the same code.
+
 proc ::swept::kit::netlist_file {flavour kind} {
     set ext [dict get {extracted sp plain cdl} $kind]
     set p [file join [need pdk] netlist asap7sc7p5t_28_${flavour}.$ext]
@@ -187,60 +192,112 @@ proc ::swept::kit::netlist_file {flavour kind} {
     return $p
 }
 
-# All subcircuits of a netlist file: dict name -> {ports body-lines}.  The
-# extracted file is 7 MB; read once per run.
+# The file a cell's netlist of KIND is read from.
+proc ::swept::kit::source_path {flavour kind src} {
+    if {$src ne ""} { return $src }
+    return [netlist_file $flavour $kind]
+}
+
+# A user's SPICE file, checked for existence; returns its normalised path.
+proc ::swept::kit::spice_file {path} {
+    set p [file normalize $path]
+    if {![file exists $p]} {
+        ::swept::fail KIT-10 "SPICE file $p does not exist"
+    }
+    if {![file isfile $p] || ![file readable $p]} {
+        ::swept::fail KIT-10 "SPICE file $p is not a readable file"
+    }
+    return $p
+}
+
+# All subcircuits of a netlist file: dict name -> {ports lines linenos
+# subckt-line ended}.  LINES are the statements of the body, continuation
+# lines ('+') joined to the line before with one space; LINENOS the file
+# line each statement starts on.  The extracted file is 7 MB; read once per
+# run (the cache notices a file that changed).
 proc ::swept::kit::subckts {path} {
     variable subckt_cache
-    if {[info exists subckt_cache($path)]} { return $subckt_cache($path) }
+    if {![file readable $path]} {
+        ::swept::fail KIT-10 "SPICE file $path does not exist or is not readable"
+    }
+    file stat $path st
+    set ck "$path:$st(mtime):$st(size)"
+    if {[info exists subckt_cache($ck)]} { return $subckt_cache($ck) }
     set f [open $path r]
     set text [read $f]
     close $f
-    # Join continuation lines first: port lists and devices wrap with '+'.
-    regsub -all {\n\+} $text " " text
+    set text [string map [list \r\n \n] $text]
+    # Statements: continuation lines (port lists and devices wrap with '+')
+    # joined first.
+    set stmts {}
+    set nos {}
+    set i 0
+    foreach l [split $text \n] {
+        incr i
+        if {[string index $l 0] eq "+" && [llength $stmts]} {
+            lset stmts end "[lindex $stmts end] [string range $l 1 end]"
+            continue
+        }
+        lappend stmts $l
+        lappend nos $i
+    }
     set d [dict create]
     set cur ""
-    foreach line [split $text \n] {
+    foreach line $stmts no $nos {
         if {[regexp -nocase {^\.subckt\s+(\S+)\s*(.*)$} $line - name ports]} {
+            if {$cur ne ""} { dict set d $cur [list $plist $lines $lnos $at 0] }
             set cur $name
+            set at $no
             set lines {}
+            set lnos {}
             set plist [regexp -all -inline {\S+} $ports]
             continue
         }
         if {$cur eq ""} continue
         if {[regexp -nocase {^\.ends} $line]} {
-            dict set d $cur [list $plist $lines]
+            dict set d $cur [list $plist $lines $lnos $at 1]
             set cur ""
             continue
         }
         lappend lines $line
+        lappend lnos $no
     }
-    set subckt_cache($path) $d
+    if {$cur ne ""} { dict set d $cur [list $plist $lines $lnos $at 0] }
+    set subckt_cache($ck) $d
     return $d
 }
 
-proc ::swept::kit::has_subckt {cell flavour kind} {
-    dict exists [subckts [netlist_file $flavour $kind]] $cell
+proc ::swept::kit::has_subckt {cell flavour kind {src ""}} {
+    dict exists [subckts [source_path $flavour $kind $src]] $cell
 }
 
-proc ::swept::kit::ports {cell flavour kind} {
-    set d [subckts [netlist_file $flavour $kind]]
+# The subcircuit CELL of the netlist source: {ports lines linenos
+# subckt-line ended}, or an error naming the file.
+proc ::swept::kit::subckt {cell flavour kind {src ""}} {
+    set path [source_path $flavour $kind $src]
+    set d [subckts $path]
     if {![dict exists $d $cell]} {
-        ::swept::fail KIT-5 "unknown cell $cell: not in [netlist_file $flavour $kind]"
+        if {$src ne ""} {
+            ::swept::fail KIT-11 "SPICE file $path has no .subckt $cell"
+        }
+        ::swept::fail KIT-5 "unknown cell $cell: not in $path"
     }
-    return [lindex [dict get $d $cell] 0]
+    set s [dict get $d $cell]
+    if {![lindex $s 4]} {
+        ::swept::fail KIT-11 "SPICE file $path, line [lindex $s 3]: .subckt $cell has no .ends"
+    }
+    return $s
 }
 
-# One cell's netlist text for ngspice's OSDI BSIM-CMG: the cell subcircuit and,
-# for extracted netlists, its PM_* parasitic subcircuits.  Rewrites (each
-# needed, see kit-notes): device names start with N; W= dropped (nfin sets
-# width); 1e-5 ohm tie resistors raised to 0.01 ohm for the solver; layout
-# '$X=' annotations dropped.  L= and nfin= stay as the kit has them.
-# Optional edits (a list of {device param value}) let tests plant faults.
-proc ::swept::kit::cell_netlist {cell flavour kind {edits {}}} {
-    set d [subckts [netlist_file $flavour $kind]]
-    if {![dict exists $d $cell]} {
-        ::swept::fail KIT-5 "unknown cell $cell: not in [netlist_file $flavour $kind]"
-    }
+# Port order of CELL as its .subckt line gives it (connect by name).
+proc ::swept::kit::ports {cell flavour kind {src ""}} {
+    lindex [subckt $cell $flavour $kind $src] 0
+}
+
+# Names of the subcircuits that make CELL's netlist of KIND: for extracted
+# netlists its PM_* parasitic subcircuits, then the cell.
+proc ::swept::kit::netlist_parts {cell flavour kind src} {
+    set d [subckts [source_path $flavour $kind $src]]
     set names {}
     if {$kind eq "extracted"} {
         foreach n [dict keys $d] {
@@ -248,9 +305,84 @@ proc ::swept::kit::cell_netlist {cell flavour kind {edits {}}} {
         }
     }
     lappend names $cell
+    return $names
+}
+
+# Why a statement of a subcircuit cannot be read, or "" when it can: the
+# elements SWEPT writes for ngspice (M, R, C, X), with their fields.  PARTS:
+# the subcircuits the cell's netlist holds (what an X line may instantiate).
+proc ::swept::kit::unreadable {line parts} {
+    set t [string trim $line]
+    if {$t eq "" || [string index $t 0] eq "*"} { return "" }
+    regsub -all {\s\$\S+} $t "" t
+    set w [regexp -all -inline {\S+} $t]
+    set num {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?[a-zA-Z]*$}
+    set par {^[A-Za-z_][A-Za-z0-9_]*=[^=]+$}
+    switch -- [string toupper [string index $t 0]] {
+        M {
+            if {[llength $w] < 6 || [string first = [join [lrange $w 0 5] " "]] >= 0} {
+                return "a transistor needs drain, gate, source and bulk nodes and a model"
+            }
+            set model [lindex $w 5]
+            if {![string match -nocase nmos* $model] && ![string match -nocase pmos* $model]} {
+                return "model '$model' is none of the kit's (nmos_*, pmos_*)"
+            }
+            set have {}
+            foreach p [lrange $w 6 end] {
+                if {![regexp $par $p]} { return "'$p' is not a parameter=value" }
+                lappend have [string tolower [lindex [split $p =] 0]]
+            }
+            foreach p {l nfin} {
+                if {$p ni $have} { return "no $p= (the kit's transistors give l= and nfin=)" }
+            }
+        }
+        R - C {
+            if {[llength $w] < 4} { return "needs two nodes and a value" }
+            if {![regexp $num [lindex $w 3]]} { return "value '[lindex $w 3]' is not a number" }
+            foreach p [lrange $w 4 end] {
+                if {![regexp $par $p]} { return "'$p' is not a parameter=value" }
+            }
+        }
+        X {
+            if {[llength $w] < 3 || [string first = $t] >= 0} {
+                return "an instance needs its nodes and a subcircuit name (no parameters)"
+            }
+            if {[lindex $w end] ni $parts} {
+                return "it instantiates [lindex $w end], which is not among the subcircuits of this cell ([join $parts {, }])"
+            }
+        }
+        . { return "a control line inside the subcircuit (SWEPT reads M, R, C and X lines there)" }
+        default { return "element type '[string index $t 0]' is not one SWEPT reads (M, R, C, X)" }
+    }
+    return ""
+}
+
+# One cell's netlist text for ngspice's OSDI BSIM-CMG: the cell subcircuit and,
+# for extracted netlists, its PM_* parasitic subcircuits, from the kit's file
+# or from the user's (SRC).  Rewrites (each needed, see kit-notes): device
+# names start with N; W= dropped (nfin sets width); 1e-5 ohm tie resistors
+# raised to 0.01 ohm for the solver; layout '$X=' annotations dropped.  L= and
+# nfin= stay as the file has them.  A user's file is checked line by line
+# first: a statement that cannot be read is an error naming file and line.
+proc ::swept::kit::cell_netlist {cell flavour kind {src ""}} {
+    set path [source_path $flavour $kind $src]
+    subckt $cell $flavour $kind $src
+    set d [subckts $path]
+    set names [netlist_parts $cell $flavour $kind $src]
     set out {}
     foreach n $names {
-        lassign [dict get $d $n] ports lines
+        lassign [dict get $d $n] ports lines nos at ended
+        if {$src ne ""} {
+            if {!$ended} {
+                ::swept::fail KIT-11 "SPICE file $path, line $at: .subckt $n has no .ends"
+            }
+            foreach line $lines no $nos {
+                set why [unreadable $line $names]
+                if {$why ne ""} {
+                    ::swept::fail KIT-12 "SPICE file $path, line $no: a device line of $n cannot be read: $why: '[string trim $line]'"
+                }
+            }
+        }
         lappend out ".subckt $n [join $ports { }]"
         foreach line $lines {
             set line [string trim $line]
@@ -260,14 +392,6 @@ proc ::swept::kit::cell_netlist {cell flavour kind {edits {}}} {
             if {$first eq "M"} {
                 set line "N$line"
                 regsub -nocase {\s[wW]=\S+} $line "" line
-                foreach e $edits {
-                    lassign $e dev par val
-                    if {[string equal -nocase [lindex $line 0] "N$dev"]} {
-                        if {![regsub -nocase "\\s${par}=\\S+" $line " ${par}=$val" line]} {
-                            ::swept::fail KIT-6 "edit: device $dev of $cell has no $par="
-                        }
-                    }
-                }
             } elseif {$first eq "R"} {
                 set val [lindex $line 3]
                 if {[string is double -strict $val] && $val < 1e-3} {
@@ -280,6 +404,22 @@ proc ::swept::kit::cell_netlist {cell flavour kind {edits {}}} {
         lappend out ".ends $n"
     }
     return [join $out \n]
+}
+
+# A cell read from the user's file SRC must have the ports of the plain
+# netlist its logic comes from (they are connected by name).
+proc ::swept::kit::check_ports {cell flavour kind src} {
+    lassign [subckt $cell $flavour $kind $src] mine - - at
+    set logic [lindex [transistors $cell $flavour $src] 0]
+    # (supplies in any case, as port_nodes connects them; pins as spelt)
+    set norm {{p} { expr {[string toupper $p] in {VDD VSS} ? [string toupper $p] : $p} }}
+    set a [lsort [lmap p $mine {apply $norm $p}]]
+    set b [lsort [lmap p $logic {apply $norm $p}]]
+    if {$a ne $b} {
+        set from [expr {[has_subckt $cell $flavour plain] ? [netlist_file $flavour plain] : $src}]
+        ::swept::fail KIT-14 "SPICE file $src, line $at: .subckt $cell has ports [join $mine { }], but its plain netlist\
+for logic evaluation ($from) has [join $logic { }]: the names must be the same (ports are connected by name)"
+    }
 }
 
 # Nodes for a subcircuit instance, by port name (port order differs between
@@ -304,16 +444,39 @@ proc ::swept::kit::port_nodes {cell ports nets side} {
     return $nodes
 }
 
-# Transistors of the plain (.cdl) netlist, for logic evaluation:
-# list of {name drain gate source type} with type n or p.
-proc ::swept::kit::transistors {cell flavour} {
-    set d [subckts [netlist_file $flavour plain]]
-    if {![dict exists $d $cell]} {
-        ::swept::fail KIT-5 "unknown cell $cell: not in [netlist_file $flavour plain]"
+# Transistors of a plain netlist, for logic evaluation: {ports devices},
+# devices a list of {name drain gate source type} with type n or p.  The
+# kit's plain (.cdl) netlist of CELL when it has one; else, for a cell read
+# from the user's file SRC, that file's subcircuit when it is a plain
+# netlist (M lines only, each with w=, l= and nfin=).
+proc ::swept::kit::transistors {cell flavour {src ""}} {
+    set kit [netlist_file $flavour plain]
+    set d [subckts $kit]
+    if {[dict exists $d $cell]} {
+        set path $kit
+        lassign [dict get $d $cell] ports lines nos
+    } elseif {$src eq ""} {
+        ::swept::fail KIT-5 "unknown cell $cell: not in $kit"
+    } else {
+        set path $src
+        lassign [subckt $cell $flavour plain $src] ports lines nos at
+        set plain [expr {[llength $lines] > 0}]
+        foreach line $lines no $nos {
+            set t [string trim $line]
+            if {$t eq "" || [string index $t 0] eq "*"} continue
+            set why [unreadable $t [list $cell]]
+            if {$why ne ""} {
+                ::swept::fail KIT-12 "SPICE file $src, line $no: a device line of $cell cannot be read: $why: '$t'"
+            }
+            if {![regexp -nocase {^M} $t] || ![regexp -nocase {\sw=} $t]} { set plain 0 }
+        }
+        if {!$plain} {
+            ::swept::fail KIT-13 "$cell: no plain netlist for logic evaluation: the kit's $kit has no such cell, and its\
+subcircuit in SPICE file $src (line $at) is not a plain netlist (M lines only, each with w=, l= and nfin=)"
+        }
     }
-    lassign [dict get $d $cell] ports lines
     set out {}
-    foreach line $lines {
+    foreach line $lines no $nos {
         set line [string trim $line]
         if {![regexp -nocase {^M} $line]} continue
         lassign $line name dn gn sn bn model
@@ -322,7 +485,7 @@ proc ::swept::kit::transistors {cell flavour} {
         } elseif {[string match -nocase pmos* $model]} {
             set type p
         } else {
-            ::swept::fail KIT-7 "$cell: device $name has unknown model $model"
+            ::swept::fail KIT-7 "$cell: device $name has unknown model $model ($path, line $no)"
         }
         lappend out [list $name $dn $gn $sn $type]
     }

@@ -120,11 +120,13 @@ proc ::swept::logic::pins {cell ports devices} {
     return [list [lsort $inputs] [lindex $outputs 0]]
 }
 
-# Pins and truth table of a cell from its plain netlist.
+# Pins and truth table of a cell from its plain netlist (the kit's; SRC, a
+# user's SPICE file, only for a cell the kit has no plain netlist of: see
+# kit::transistors).
 # Returns dict: inputs {..} output Y truth {minterm-index -> 0/1 ...}
 # Minterm index: bit i (MSB first) is the value of input i.
-proc ::swept::logic::analyse {cell flavour} {
-    lassign [::swept::kit::transistors $cell $flavour] ports devices
+proc ::swept::logic::analyse {cell flavour {src ""}} {
+    lassign [::swept::kit::transistors $cell $flavour $src] ports devices
     lassign [pins $cell $ports $devices] inputs out
     set n [llength $inputs]
     set truth {}

@@ -139,8 +139,8 @@ proc ::swept::seq::phases {devices seed seq} {
 #   next (truth of the output after the edge, minterm over data, MSB first),
 #   next_state (Liberty expression), state {IQN IQNN}, clocked_on.
 # Fails (SEQ-1) when no input makes the cell such a flop.
-proc ::swept::seq::analyse {cell flavour} {
-    lassign [::swept::kit::transistors $cell $flavour] ports devices
+proc ::swept::seq::analyse {cell flavour {src ""}} {
+    lassign [::swept::kit::transistors $cell $flavour $src] ports devices
     lassign [::swept::logic::pins $cell $ports $devices] inputs out
     set why {}
     foreach clk $inputs {
@@ -201,8 +201,8 @@ proc ::swept::seq::Flop {devices out clk data rest active} {
 
 # Is the cell sequential?  Its output floats (or never settles) for some
 # input vector when evaluated as a combinational network.
-proc ::swept::seq::is_sequential {cell flavour} {
-    if {[catch {::swept::logic::analyse $cell $flavour} msg opts]} {
+proc ::swept::seq::is_sequential {cell flavour {src ""}} {
+    if {[catch {::swept::logic::analyse $cell $flavour $src} msg opts]} {
         set code [lindex [dict get $opts -errorcode] 1]
         if {$code in {LOGIC-5 LOGIC-2}} { return 1 }
         return -options $opts $msg
@@ -214,8 +214,8 @@ proc ::swept::seq::is_sequential {cell flavour} {
 
 # Define a flop (called by arcs::define_cell for a sequential cell): the cell
 # record lives with the combinational ones (arcs::cells), marked seq 1.
-proc ::swept::seq::define_cell {full flavour netlist edits max_slew max_load {max_cslew ""}} {
-    set info [analyse $full $flavour]
+proc ::swept::seq::define_cell {full flavour netlist spice max_slew max_load {max_cslew ""}} {
+    set info [analyse $full $flavour $spice]
     if {[llength [dict get $info data]] != 1} {
         ::swept::fail SEQ-2 "$full: flops with [llength [dict get $info data]] data inputs are not characterised (one D only)"
     }
@@ -224,10 +224,11 @@ proc ::swept::seq::define_cell {full flavour netlist edits max_slew max_load {ma
     }
     set key $full/$netlist
     return [dict create key $key name $full kind [regsub {_ASAP7_75t_.*} $full ""] \
-        flavour $flavour netlist $netlist edits $edits info $info seq 1 \
+        flavour $flavour netlist $netlist spice $spice source [::swept::arcs::source_of $flavour $netlist $spice] \
+        info $info seq 1 \
         function [lindex [dict get $info state] 0] arcs {} area [::swept::kit::area $full $flavour] \
-        netlist_text [::swept::kit::cell_netlist $full $flavour $netlist $edits] \
-        ports [::swept::kit::ports $full $flavour $netlist] \
+        netlist_text [::swept::kit::cell_netlist $full $flavour $netlist $spice] \
+        ports [::swept::kit::ports $full $flavour $netlist $spice] \
         max_slew $max_slew max_load $max_load max_constraint_slew $max_cslew]
 }
 

@@ -54,10 +54,10 @@ proc define_corner {args} {
     return
 }
 
-::swept::define_cmd_args define_cell {name -flavour R|L|SL [-netlist extracted|plain] [-edit {device param value}]\
+::swept::define_cmd_args define_cell {name -flavour R|L|SL [-netlist extracted|plain] [-spice file]\
     [-max_slew time] [-max_load cap] [-max_constraint_slew time]}
 proc define_cell {args} {
-    ::swept::parse_key_args define_cell args keys {-flavour -netlist -edit -max_slew -max_load -max_constraint_slew}
+    ::swept::parse_key_args define_cell args keys {-flavour -netlist -spice -max_slew -max_load -max_constraint_slew}
     ::swept::check_positional define_cell $args 1 1
     if {![info exists keys(-flavour)]} {
         ::swept::fail CMD-1 "define_cell: -flavour is required. Usage: [::swept::usage define_cell]"
@@ -65,12 +65,17 @@ proc define_cell {args} {
     ::swept::check_oneof define_cell -flavour $keys(-flavour) {R L SL}
     set netlist [expr {[info exists keys(-netlist)] ? $keys(-netlist) : "extracted"}]
     ::swept::check_oneof define_cell -netlist $netlist {extracted plain}
-    set edits [expr {[info exists keys(-edit)] ? [list $keys(-edit)] : {}}]
+    # -spice FILE: the subcircuit NAME from the user's SPICE file (of the
+    # style -netlist says) instead of the kit's netlist.
+    set spice [expr {[info exists keys(-spice)] ? $keys(-spice) : ""}]
+    if {[info exists keys(-spice)] && $spice eq ""} {
+        ::swept::fail CMD-1 "define_cell: -spice needs a file name. Usage: [::swept::usage define_cell]"
+    }
     set lim {}
     foreach k {-max_slew -max_load -max_constraint_slew} {
         lappend lim [expr {[info exists keys($k)] ? [::swept::check_positive define_cell $k $keys($k)] : ""}]
     }
-    return [::swept::arcs::define_cell [lindex $args 0] $keys(-flavour) $netlist $edits {*}$lim]
+    return [::swept::arcs::define_cell [lindex $args 0] $keys(-flavour) $netlist $spice {*}$lim]
 }
 
 ::swept::define_cmd_args define_strike {name [-tau_a time] [-tau_b time] [-polarity auto|fall|rise] [-node OUT]}

@@ -69,6 +69,7 @@ one folder per run under it and remove it at the end. In the environment,
     define_corner TT -models TT            ;# supply and temperature from the shipped TT header
     define_corner SS_lv -models SS -reduced  ;# 0.5 V (or -vdd V) at SS's own temperature
     define_cell NAND3xp33 -flavour R       ;# -netlist extracted (default) | plain
+    define_cell NAND3xp33 -flavour R -spice my.sp  ;# NAND3xp33_ASAP7_75t_R from your SPICE file, not the kit's
     char_run -jobs 8                       ;# progress: decks done/total, cache hits, time left
     char_run -engine parallel [-sshloginfile hosts]  ;# the same decks through GNU parallel
     write_lib out/swept_R_TT.lib -corner TT -flavour R
