@@ -76,12 +76,14 @@ test deps-release-refused {make release refuses while UNMET.md holds a row, nami
     set text [read $f]
     close $f
     set ids [lmap l [split $text \n] {expr {[regexp {^\| ([a-z0-9]+(-[a-z0-9]+)+) \|} $l - id] ? $id : [continue]}}]
+    set note "<!-- A copy of UNMET.md written by tests/deps.test (deps-release-refused) for one test run; make release must refuse it. -->\n"
     if {![llength $ids]} {
         # An empty list: plant one row so the refusal is still exercised.
         append text "| planted-row | a figure | 1 | 2 | here | a reason |\n"
         set ids planted-row
+        set note "<!-- DELIBERATE TEST BUG, planted by tests/deps.test (deps-release-refused) in this copy of UNMET.md\n     for one test run: the row planted-row added.  make release must refuse it. -->\n"
     }
-    ::swept::write_text [file join $d UNMET.md] $text
+    ::swept::write_text [file join $d UNMET.md] "$note$text"
     set rc [catch {exec make -s -C $d release 2>@1} out]
     list $rc [regexp {release refused: UNMET.md lists (\d+) unmet} $out - n] [expr {$n == [llength $ids]}] \
         [llength [lmap id $ids {expr {[string first $id $out] >= 0 ? [continue] : $id}}]]
@@ -99,12 +101,14 @@ test deps-release-refused {make release refuses while UNMET.md holds a row, nami
     set text [read $f]
     close $f
     set ids [lmap l [split $text \n] {expr {[regexp {^\| ([a-z0-9]+(-[a-z0-9]+)+) \|} $l - id] ? $id : [continue]}}]
+    set note "<!-- A copy of UNMET.md written by tests/deps.test (deps-release-refused) for one test run; make release must refuse it. -->\n"
     if {![llength $ids]} {
         # An empty list: plant one row so the refusal is still exercised.
         append text "| planted-row | a figure | 1 | 2 | here | a reason |\n"
         set ids planted-row
+        set note "<!-- DELIBERATE TEST BUG, planted by tests/deps.test (deps-release-refused) in this copy of UNMET.md\n     for one test run: the row planted-row added.  make release must refuse it. -->\n"
     }
-    ::swept::write_text [file join $d UNMET.md] $text
+    ::swept::write_text [file join $d UNMET.md] "$note$text"
     set rc [catch {exec make -s -C $d release 2>@1} out]
     list $rc [regexp {release refused: UNMET.md lists (\d+) unmet} $out - n] [expr {$n == [llength $ids]}] \
         [llength [lmap id $ids {expr {[string first $id $out] >= 0 ? [continue] : $id}}]]

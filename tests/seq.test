@@ -225,10 +225,13 @@ test seq-yosys-command {check_lib_yosys -sim_clock/-sim_reset maps and simulates
     list [dict get $r ok] [dict get $r sim mismatches] [dict get $r sim compared]
 } -result {1 0 98}
 
+# Planted in a copy of the written library, opened by a comment saying so.
 test seq-yosys-sim-negative {the simulation check fails a library whose flop stores D instead of !D} -body {
     set f [open $::lib]; set t [read $f]; close $f
     set bad [file join $::seq_work wrong_polarity.lib]
-    ::swept::tools::write_file $bad [string map {{next_state : "!D";} {next_state : "D";}} $t]
+    set t2 [string map {{next_state : "!D";} {next_state : "D";}} $t]
+    if {$t2 eq $t} { error "no next_state : \"!D\" in $::lib" }
+    ::swept::tools::write_file $bad "/* DELIBERATE TEST BUG, planted by tests/seq.test (seq-yosys-sim-negative) in this copy of\n   $::lib for one test run: every next_state \"!D\" written as \"D\".\n   The simulation check must catch it.  Not a library to use. */\n$t2"
     set s [::swept::tools::sim_check $bad [file join $::swept_repo tests cases acc8.v] acc8 [dict get $::ym netlist] \
         [file join [dict get $::ym dir] mapped.json] clk rst 400 $::seq_work]
     expr {[dict get $s mismatches] > 0}

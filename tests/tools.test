@@ -167,6 +167,8 @@ test tools-yosys-negative-onecell "check_lib_yosys reports a one-cell library as
 } -result {1 {SWEPT TOOL-4} 1}
 
 # Cut cell groups out of a SWEPT library (into the test run's temporary folder): a library missing a class.
+# A copy of library SRC at DST without the cells of KINDS, opened by a comment
+# saying so (a deliberate test input).
 proc drop_cells {src dst kinds} {
     set text [::swept::tools::read_file $src]
     foreach k $kinds {
@@ -184,7 +186,7 @@ proc drop_cells {src dst kinds} {
         }
         set text [string replace $text [lindex $m 0] $i]
     }
-    ::swept::tools::write_file $dst $text
+    ::swept::tools::write_file $dst "/* DELIBERATE TEST BUG, planted by tests/tools.test in this copy of\n   $src for one test run: the cells of [join $kinds {, }] removed.\n   The check must report the library, not crash.  Not a library to use. */\n$text"
 }
 
 test tools-yosys-negative-noinv "a library without inverters or buffers is reported, not crashed on" -body {
