@@ -89,29 +89,4 @@ test deps-release-refused {make release refuses while UNMET.md holds a row, nami
         [llength [lmap id $ids {expr {[string first $id $out] >= 0 ? [continue] : $id}}]]
 } -result {1 1 1 0}
 
-# make release refuses while UNMET.md lists a figure, and names each one.  Run
-# on a copy (Makefile, UNMET.md, the package's version line) so that the test
-# can never tag: the copy is not a git repository.
-test deps-release-refused {make release refuses while UNMET.md holds a row, naming every row} -body {
-    set d [file join $::swept_tmp release]
-    file mkdir [file join $d lib swept]
-    file copy -force [file join $::swept_repo Makefile] [file join $d Makefile]
-    file copy -force [file join $::swept_repo lib swept swept.tcl] [file join $d lib swept swept.tcl]
-    set f [open [file join $::swept_repo UNMET.md]]
-    set text [read $f]
-    close $f
-    set ids [lmap l [split $text \n] {expr {[regexp {^\| ([a-z0-9]+(-[a-z0-9]+)+) \|} $l - id] ? $id : [continue]}}]
-    set note "<!-- A copy of UNMET.md written by tests/deps.test (deps-release-refused) for one test run; make release must refuse it. -->\n"
-    if {![llength $ids]} {
-        # An empty list: plant one row so the refusal is still exercised.
-        append text "| planted-row | a figure | 1 | 2 | here | a reason |\n"
-        set ids planted-row
-        set note "<!-- DELIBERATE TEST BUG, planted by tests/deps.test (deps-release-refused) in this copy of UNMET.md\n     for one test run: the row planted-row added.  make release must refuse it. -->\n"
-    }
-    ::swept::write_text [file join $d UNMET.md] "$note$text"
-    set rc [catch {exec make -s -C $d release 2>@1} out]
-    list $rc [regexp {release refused: UNMET.md lists (\d+) unmet} $out - n] [expr {$n == [llength $ids]}] \
-        [llength [lmap id $ids {expr {[string first $id $out] >= 0 ? [continue] : $id}}]]
-} -result {1 1 1 0}
-
 cleanupTests

@@ -170,16 +170,23 @@ foreach r \[::swept::report::compare NAND3xp33_ASAP7_75t_R/extracted TT\] {
     return $out
 }
 
+proc nand3_bad_copy {} {
+    set dst [file join $::fault_dir nand3_m2_long.sp]
+    if {[file exists $dst]} { return $dst }
+    if {[catch {::swept::kit::netlist_file R extracted}]} { read_kit }
+    set kit [::swept::kit::netlist_file R extracted]
+    return [lindex [swept_spice_copy $kit $dst NAND3xp33_ASAP7_75t_R M2 L=2e-08 L=4e-08 \
+"DELIBERATE TEST BUG, planted by tests/faults.test (fault-4) in this copy for one test run.
+A copy of the kit's $kit with one line changed: in subcircuit NAND3xp33_ASAP7_75t_R,
+transistor M2 (the NFET gated by C at the bottom of the pull-down stack) has L=4e-08 instead of
+the kit's L=2e-08, twice its length.  SWEPT's accuracy check must catch it.  Not a netlist to use."] 0]
+}
+
 # In the kit's extracted NAND3xp33_ASAP7_75t_R, M2 is the NFET whose gate
 # net reaches pin C (through PM_NAND3xp33_ASAP7_75t_R%C) and whose drain is
 # VSS: the bottom of the series pull-down stack.
 test fault-4-nand3-nfet {the NFET at C (the stack's bottom, in every pull-down path) of NAND3xp33 doubled in length, in a copy of the kit's netlist file read with -spice: tp_HL (cell_fall) of every arc leaves the 10 % median against the shipped tables; tp_LH (cell_rise) stays inside, and the true cell passes both} -body {
-    set kit [::swept::kit::netlist_file R extracted]
-    set bad [lindex [swept_spice_copy $kit [file join $::fault_dir nand3_m2_long.sp] NAND3xp33_ASAP7_75t_R M2 L=2e-08 L=4e-08 \
-"DELIBERATE TEST BUG, planted by tests/faults.test (fault-4-nand3-nfet) in this copy for one test run.
-A copy of the kit's $kit with one line changed: in subcircuit NAND3xp33_ASAP7_75t_R,
-transistor M2 (the NFET gated by C at the bottom of the pull-down stack) has L=4e-08 instead of
-the kit's L=2e-08, twice its length.  SWEPT's accuracy check must catch it.  Not a netlist to use."] 0]
+    set bad [nand3_bad_copy]
     set out {}
     foreach {tag spice} [list true "" planted $bad] {
         foreach row [nand3_medians $spice] {
@@ -194,5 +201,26 @@ the kit's L=2e-08, twice its length.  SWEPT's accuracy check must catch it.  Not
     lsort $out
 } -result [lsort {{true A cell_rise 1} {true A cell_fall 1} {true B cell_rise 1} {true B cell_fall 1} {true C cell_rise 1} {true C cell_fall 1}
     {planted A cell_rise 1} {planted A cell_fall 0} {planted B cell_rise 1} {planted B cell_fall 0} {planted C cell_rise 1} {planted C cell_fall 0}}]
+
+# The same planted copy through write_lib: the library written with it leaves
+# NAND3xp33 out and names it (the kit median of its cell_fall arcs) in the
+# left-out list beside it; with the kit's netlist the cell is written.
+proc nand3_written {spice tag} {
+    set e [expr {$spice eq "" ? "" : "-spice {$spice}"}]
+    set lib [file join $::fault_dir nand3_$tag.lib]
+    lassign [swept_script "read_kit; define_corner TT -models TT
+define_cell NAND3xp33 -flavour R $e
+define_cell INVx1 -flavour R
+char_run -what delay -corners TT
+write_lib $lib -corner TT -flavour R"] rc text
+    if {$rc != 0} { error $text }
+    set lo [::swept::gates::read_leftout [file rootname $lib].leftout]
+    list [lsort [::swept::tools::lib_cells $lib]] \
+        [lsort -unique [lmap l $lo {string cat [dict get $l cell] " " [lindex [dict get $l item] end] " " [dict get $l gate]}]]
+}
+
+test fault-4-nand3-leaves {the library written with the planted NAND3xp33 leaves it out and names it (kit median of cell_fall and fall_transition); the true library keeps it} -body {
+    list [nand3_written "" true] [nand3_written [nand3_bad_copy] planted]
+} -result {{{INVx1_ASAP7_75t_R NAND3xp33_ASAP7_75t_R} {}} {INVx1_ASAP7_75t_R {{NAND3xp33_ASAP7_75t_R cell_fall kit_median_extracted} {NAND3xp33_ASAP7_75t_R fall_transition kit_median_extracted}}}}
 
 cleanupTests
