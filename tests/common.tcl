@@ -190,17 +190,25 @@ proc ::swept_spice_copy {src dst cell dev from to note} {
     return [list $dst $n]
 }
 
-# A row of UNMET.md (the one list of unmet figures) by its id: returns the
-# measured value (the first number in its 'measured' column) and its bound.
+# A row of UNMET.md (the one list) by its id, in any of its tables: returns
+# the measured value (the first number in its 'measured' column) and its
+# 'bound' column.  A row without a number in 'measured' is an error.
 proc ::swept_unmet_row {id} {
     set f [open [file join $::swept_repo UNMET.md]]
     set text [read $f]
     close $f
+    set header {}
     foreach line [split $text \n] {
+        if {![string match |* $line]} { set header {}; continue }
         set cells [lmap c [split [string trim $line |] |] {string trim $c}]
+        if {![llength $header]} { set header $cells; continue }
         if {[lindex $cells 0] eq $id} {
-            regexp {[-+]?[0-9]+(\.[0-9]+)?} [lindex $cells 3] v
-            return [list $v [lindex $cells 2]]
+            set mi [lsearch -exact $header measured]
+            set bi [lsearch -exact $header bound]
+            if {$mi < 0 || ![regexp {[-+]?[0-9]+(\.[0-9]+)?} [lindex $cells $mi] v]} {
+                error "UNMET.md row $id has no measured number"
+            }
+            return [list $v [expr {$bi >= 0 ? [lindex $cells $bi] : ""}]]
         }
     }
     error "UNMET.md has no row $id"
