@@ -614,9 +614,20 @@ static void run(double t0, double t1, int line)
             double s = fabs(pwl_at(&net[i], tb) - pwl_at(&net[i], t)) / (tb - t);
             if (s * hh > dvmax) hh = dvmax / s;
         }
-        /* strikes: resolve the rise (tau_r) while it lasts */
+        /* strikes: resolve the rise while it lasts (10 tau_r from the
+         * onset) with steps of at most tau_r/40.  Measured: a NAND3xp33
+         * reading a NOR3xp33 struck at 1.5 qcrit (R, TT 0.5 V) peaks 0.9 mV
+         * above VDD/2, so its runt's width follows the injected charge's
+         * timing to a fraction of a mV; at tau_r/4 the first 2 ps after the
+         * onset left its peak 0.8 mV low and the width 1.14 ps against the
+         * converged 5.15 ps (2 % of VDD per step and 0.025 ps steps give
+         * 5.14 ps).  At tau_r/40 every width of the strike proof at TT and
+         * TT 0.5 V (950) is within 0.03 ps of the converged model, for 2 %
+         * more steps on the 36 chain cases of the bench (tau_r/20: 0.10 ps).
+         * A step limit by the local truncation error (predictor against
+         * corrector) does not see it: it stalled at 4.0 ps. */
         for (int s = 0; s < nstk; s++)
-            if (t >= stk[s].td && t < stk[s].td + 10 * stk[s].taur && hh > 0.25 * stk[s].taur) hh = 0.25 * stk[s].taur;
+            if (t >= stk[s].td && t < stk[s].td + 10 * stk[s].taur && hh > stk[s].taur / 40) hh = stk[s].taur / 40;
         int hit = 0;
         if (t + hh >= tb - 1e-9 * hh) { hh = tb - t; hit = 1; }
         else if (t + 1.25 * hh > tb) hh = 0.5 * (tb - t);   /* no sliver before a breakpoint */
