@@ -20,17 +20,32 @@ lappend L "of the net's driver (5 ps edge, the net's load)."
 foreach corner {TT TT_lv} {
     set rows [::swept::setproof::strikes [file join $cases set_strike_R.v] set_strike_R $corner \
         {si1 si3 si6 sa1 sa3 sa6 so1 so3 so6} {1.1 1.5 2 3 5 7 10} {high low}]
-    set e [::swept::setproof::strike_errors $rows]
+    lassign $::swept::wave::proven plo phi
+    set rin [lmap r $rows {expr {[dict get $r proven] ? $r : [continue]}}]
+    set rout [lmap r $rows {expr {[dict get $r proven] ? [continue] : $r}}]
     lappend L "" "$corner ([format %.2f [dict get [::swept::kit::corner $corner] vdd]] V): 9 struck nodes x 2 states x 7 charges"
-    foreach l [split [::swept::setproof::strike_summary $e] \n] { lappend L "  $l" }
-    set by [dict create]
-    foreach r $rows {
-        if {[dict get $r w_sim] > 0 && [dict get $r w_model] > 0} {
-            dict lappend by "[dict get $r role] at [dict get $r ratio] x qcrit" [expr {abs([dict get $r w_model] - [dict get $r w_sim])}]
+    lappend L "  within the proven range ($plo-$phi x qcrit):"
+    foreach l [split [::swept::setproof::strike_summary [::swept::setproof::strike_errors $rin]] \n] { lappend L "    $l" }
+    lappend L "  past it ([join [lsort -real -unique [lmap r $rout {dict get $r ratio}]] {, }] x qcrit; propagate_set refuses them, SWEPT-WAVE-8; measured here):"
+    foreach l [split [::swept::setproof::strike_summary [::swept::setproof::strike_errors $rout]] \n] { lappend L "    $l" }
+    lappend L "  per charge and role: every width in both (|error|), widths >= 3 tp (relative), near the edge (< 3 tp, absolute)"
+    set keys {}
+    foreach r $rows { lappend keys [list [dict get $r ratio] [dict get $r role]] }
+    foreach k [lsort -unique -command {apply {{a b} {
+        set d [expr {[lindex $a 0] - [lindex $b 0]}]
+        expr {$d < 0 ? -1 : ($d > 0 ? 1 : [string compare [lindex $a 1] [lindex $b 1]])}
+    }}} $keys] {
+        lassign $k ratio role
+        set sel [lmap r $rows {expr {[dict get $r ratio] == $ratio && [dict get $r role] eq $role ? $r : [continue]}}]
+        set v {}
+        foreach r $sel {
+            if {[dict get $r w_sim] > 0 && [dict get $r w_model] > 0} { lappend v [expr {abs([dict get $r w_model] - [dict get $r w_sim])}] }
         }
-    }
-    dict for {k v} $by {
-        lappend L [format "    %-26s %3d widths: median |error| %.2f ps, worst %.2f ps" $k [llength $v] [::swept::report::median $v] [tcl::mathfunc::max {*}$v]]
+        if {![llength $v]} continue
+        set e [::swept::setproof::strike_errors $sel]
+        lappend L [format "    %-8s at %4s x qcrit %3d widths: median |error| %.2f ps, worst %.2f ps; >= 3 tp %3d, worst %.2f %%; < 3 tp %3d, worst %.2f ps" \
+            $role $ratio [llength $v] [::swept::report::median $v] [tcl::mathfunc::max {*}$v] \
+            [dict get $e n_rel] [expr {100 * [dict get $e worst_rel]}] [dict get $e n_near] [dict get $e worst_near]]
     }
     set q [::swept::setproof::qcrit_compare [file join $cases set_qcrit_R.v] set_qcrit_R $corner {0.72 2.88 11.52}]
     set worst 0.0

@@ -268,13 +268,54 @@ proc wave_strikes {} {
     return $::wave_strike_memo
 }
 
-test wave-strikes {strikes of 1.1, 3 and 10 x qcrit into INVx1, NAND3xp33 and NOR3xp33 read by 1, 3 and 6 gates, held high and low: the waveform model's width at the node and at every reader vs ngspice} -body {
-    set e [::swept::setproof::strike_errors [wave_strikes]]
-    puts [::swept::setproof::strike_summary $e]
-    # The bound is 5 % (UNMET.md set-strike-receiver: 10 qcrit, measured).
-    list [expr {[dict get $e n] > 100}] [dict get $e one_only] [unmet_agrees set-strike-receiver [expr {100 * [dict get $e worst_rel]}]] \
-        [wave_near_ok [dict get $e worst_near]]
-} -result {1 0 ok 1}
+proc wave_rel_ok {e} { expr {abs($e) <= 0.05} }
+
+test wave-strikes {strikes of 1.1, 3 and 10 x qcrit into INVx1, NAND3xp33 and NOR3xp33 read by 1, 3 and 6 gates, held high and low: the waveform model's width at the node and at every reader vs ngspice; within the proven range (1.1-7 x qcrit) every bound met, 10 x qcrit (refused to users) measured as UNMET.md lists it} -body {
+    set rows [wave_strikes]
+    set in [lmap r $rows {expr {[dict get $r proven] ? $r : [continue]}}]
+    set out [lmap r $rows {expr {[dict get $r proven] ? [continue] : $r}}]
+    set e [::swept::setproof::strike_errors $rows]
+    set ei [::swept::setproof::strike_errors $in]
+    set eo [::swept::setproof::strike_errors $out]
+    puts "within the proven range:\n[::swept::setproof::strike_summary $ei]"
+    puts "past it (10 x qcrit):\n[::swept::setproof::strike_summary $eo]"
+    # The bound is 5 % (widths >= 3 tp) and 3 ps near the edge; past the
+    # range the figure is UNMET.md set-strike-receiver's.
+    list [expr {[dict get $ei n] > 90}] [expr {[dict get $eo n] > 50}] [dict get $e one_only] [wave_rel_ok [dict get $ei worst_rel]] \
+        [wave_near_ok [dict get $e worst_near]] [unmet_agrees set-strike-receiver [expr {100 * [dict get $eo worst_rel]}]]
+} -result {1 1 0 1 1 ok}
+
+test wave-rel-gate {the 5 % gate of the strike widths: just inside passes, just past fails, on either side} -body {
+    list [wave_rel_ok 0.0499] [wave_rel_ok 0.0501] [wave_rel_ok -0.0499] [wave_rel_ok -0.0501]
+} -result {1 0 1 0}
+
+# The waveform model refuses a strike past the charges it is proven over
+# (::swept::wave::proven, from reports/strikes.txt), naming the node, the
+# charge, its critical charge and the range; just inside, it runs.
+test wave-strike-refused {a strike just past 7 x the struck node's critical charge (the model's own) is refused by name (SWEPT-WAVE-8); just inside it runs} -body {
+    wave_setup
+    set file [file join $::wave_cases set_strike_R.v]
+    set nl [::swept::netlist::read $file set_strike_R]
+    set data [::swept::surrogate::prepare $nl TT [list finfet7] 0]
+    set dcv [::swept::netlist::dc $nl [dict create a 1]]
+    set q [dict get [::swept::wave::qcrit $nl $dcv so6 finfet7 TT $data 0.0] qcrit]
+    set hi [lindex $::swept::wave::proven 1]
+    set out {}
+    foreach f {1.01 0.99} {
+        set c [format %.5g [expr {$f * $hi * $q}]]
+        set code [catch {propagate_set -verilog $file -top set_strike_R -corner TT -site so6 -strike finfet7 -charge $c -values {a 1} -model waveform} m]
+        if {$f > 1} {
+            set want "*SWEPT-WAVE-8: strike of [format %.4g $c] fC at node so6 (NOR3xp33_ASAP7_75t_R) is * x its critical charge ([format %.4g $q] fC by the waveform model*proven over 1.1-$hi x qcrit*"
+            lappend out [expr {$code && [string match $want $m] ? 1 : $m}]
+        } else {
+            if {$code} { lappend out $m; continue }
+            set by [dict create]
+            foreach r $m { dict set by [dict get $r net] [dict get $r width_ps] }
+            lappend out [expr {[dict get $by so6] > 0 && [dict get $by ro6_2] > 0}]
+        }
+    }
+    set out
+} -result {1 1}
 
 test wave-qcrit {critical charge by the waveform model vs SWEPT's critical-charge search (ngspice), INVx1, NAND3xp33, NOR3xp33, both states, three loads: within 2 %} -body {
     wave_setup
@@ -294,8 +335,13 @@ test wave-qcrit {critical charge by the waveform model vs SWEPT's critical-charg
 
 test wave-bad-range {a strike that drives a node past the tables' voltage range is refused, naming the stage table and the voltage (never extrapolated)} -body {
     wave_setup
+    # (1000 fC is far past the proven range, which propagate_set refuses
+    # first (WAVE-8): the proof's own switch lets the integration reach the
+    # tables' edge, as the proof measures past the range)
+    set ::swept::wave::measure_beyond 1
     catch {propagate_set -verilog [file join $::wave_cases chains chain_inv1_l3_R.v] -top chain_inv1_l3_R -corner TT \
         -site n1 -strike finfet7 -charge 1000 -values {in 0} -model waveform} m
+    set ::swept::wave::measure_beyond 0
     set m
 } -match regexp -result {SWEPT-WAVE-3: waveform integration failed.*table [0-9]+ \(INVx1_ASAP7_75t_R A [a-z]+\): (axis [0-9] value [-0-9.e]+ outside|a point not characterised \(nan\) at in=[-0-9.e]+ out=[-0-9.e]+ V)}
 

@@ -539,8 +539,11 @@ proc ::swept::setproof::bench {cases_dir flavour corner chains {repeat 20}} {
 # Strikes into the struck nodes SITES of the netlist FILE (top TOP, input a
 # holding them high with 0 and low with 1), at RATIOS x the node's critical
 # charge (the model's own, at that node), in the waveform model and in
-# ngspice playback of the same netlist.  Returns a list of dicts: site state
-# ratio q net role (node|receiver) w_model w_sim peak_model.
+# ngspice playback of the same netlist.  Ratios past the model's proven range
+# (::swept::wave::proven), which propagate_set refuses (WAVE-8), are measured
+# too: the proof turns the refusal off (::swept::wave::measure_beyond) for
+# its own runs.  Returns a list of dicts: site state ratio q net role
+# (node|receiver) w_model w_sim peak_model proven (ratio within the range).
 proc ::swept::setproof::strikes {file top corner sites ratios states} {
     variable strike
     set nl [::swept::netlist::read $file $top]
@@ -558,7 +561,11 @@ proc ::swept::setproof::strikes {file top corner sites ratios states} {
         }
     }
     ::swept::wave::prepare $cases $corner
-    set sims [::swept::wave::simulate $cases $corner $data]
+    set was $::swept::wave::measure_beyond
+    set ::swept::wave::measure_beyond 1
+    set code [catch {::swept::wave::simulate $cases $corner $data} sims opts]
+    set ::swept::wave::measure_beyond $was
+    if {$code} { return -options $opts $sims }
     # (8 crossings per net: a node struck at 10 qcrit kicks its readers'
     # outputs through their gate-drain capacitance more than once)
     set jobs [lmap c $cases { ::swept::cone::job [lindex $c 0] [lindex $c 1] [lindex $c 2] $corner $data 8 }]
@@ -573,7 +580,8 @@ proc ::swept::setproof::strikes {file top corner sites ratios states} {
             set n [dict get $row net]
             lappend out [dict create site $net state $state ratio $r q [dict get $site charge] qcrit $q net $n \
                 role [expr {$n eq $net ? "node" : "receiver"}] cell [dict get $row cell] tp [net_tp $nl $data $n] \
-                w_model [dict get $row width_ps] w_sim [dict get $ms $n width] peak_model [dict get $row peak_v]]
+                w_model [dict get $row width_ps] w_sim [dict get $ms $n width] peak_model [dict get $row peak_v] \
+                proven [expr {$r <= [lindex $::swept::wave::proven 1]}]]
         }
     }
     return $out

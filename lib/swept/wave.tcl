@@ -22,6 +22,23 @@ namespace eval ::swept::wave {
     variable table_text
     array set table_text {}
     variable runs 0
+    # The strike charges the model is proven over, in multiples of the
+    # struck node's critical charge (the model's own, at that node with its
+    # readers): reports/strikes.txt (R at TT and TT 0.5 V; INVx1, NAND3xp33
+    # and NOR3xp33 struck, read by 1, 3 and 6 gates, held high and low; 1.1,
+    # 1.5, 2, 3, 5, 7 and 10 qcrit).  Up to 7 every width >= 3 tp is within
+    # 4.27 % of ngspice and every width near the filtering edge within
+    # 1.71 ps; at 10 (TT) a NOR3xp33 reading on A a node driven 2.25 V past
+    # the rail is 7.2 % off and a struck NAND3xp33 itself 5.3 %, the same
+    # with a 20 times finer integration step and with ngspice at a quarter of
+    # its time step (UNMET.md set-strike-receiver).  A larger strike is
+    # refused by name (WAVE-8).
+    variable proven {1.1 7}
+    # Internal, never a user option: the proof (setproof::strikes) sets it
+    # while it measures the model past the proven range, against ngspice.
+    variable measure_beyond 0
+    variable qcrit_memo
+    array set qcrit_memo {}
 }
 
 # The integrator's binary, built by make from src/csmsim.c when missing or
@@ -261,6 +278,7 @@ proc ::swept::wave::stage_key {st} {
 # csmsim run for all.  Returns one {result circuit} pair per case.
 proc ::swept::wave::simulate {cases corner data} {
     variable runs
+    check_charges $cases $corner $data
     set bin [binary]
     set tabtext {}
     set tabids [dict create]
@@ -323,6 +341,47 @@ proc ::swept::wave::simulate {cases corner data} {
     set out {}
     foreach r $res cc $circs { lappend out [list $r $cc] }
     return $out
+}
+
+# Refuse a strike past the proven range (variable proven): its charge
+# against the critical charge of the struck node by the model itself, at
+# that node with its readers (and the site's cload), as the proof measures
+# it.  The critical-charge searches' own strikes are not checked, and the
+# proof turns the check off while it measures past the range
+# (measure_beyond).
+proc ::swept::wave::check_charges {cases corner data} {
+    variable proven
+    variable measure_beyond
+    if {$measure_beyond} return
+    foreach c $cases {
+        lassign $c nl dcv site cdata
+        if {![dict exists $site strike] || [dict exists $site qcrit_probe]} continue
+        if {$cdata eq ""} { set cdata $data }
+        set net [dict get $site net]
+        set cload [expr {[dict exists $site cload] ? [dict get $site cload] : 0.0}]
+        set q [node_qcrit $nl $dcv $net [dict get $site strike] $corner $cdata $cload]
+        set hi [lindex $proven 1]
+        set charge [dict get $site charge]
+        if {$charge > $hi * $q * (1 + 1e-9)} {
+            set drv [lindex [dict get $nl nets $net driver] 0]
+            set cell [expr {[dict exists $nl insts $drv] ? " ([dict get $nl insts $drv type])" : ""}]
+            ::swept::fail WAVE-8 "strike of [format %.4g $charge] fC at node $net$cell is [format %.2f [expr {$charge / $q}]] x its\
+critical charge ([format %.4g $q] fC by the waveform model, strike [dict get $site strike], $corner): the waveform model is\
+proven over [lindex $proven 0]-$hi x qcrit (reports/strikes.txt); past it a reader of a node driven far past the rail\
+is off ngspice by more than its 5 % bound (UNMET.md set-strike-receiver)"
+        }
+    }
+}
+
+# The model's critical charge at a struck node (fC), once per netlist,
+# node, DC state, strike, corner and load.
+proc ::swept::wave::node_qcrit {nl dcv net strike corner data cload} {
+    variable qcrit_memo
+    set key [list [dict get $nl file] [dict get $nl top] $net $strike $corner $cload [lsort -stride 2 [dict get $dcv]]]
+    if {![info exists qcrit_memo($key)]} {
+        set qcrit_memo($key) [dict get [qcrit $nl $dcv $net $strike $corner $data $cload] qcrit]
+    }
+    return $qcrit_memo($key)
 }
 
 # Rows (as the surrogate's, plus peak_v: the largest excursion from the
@@ -392,7 +451,7 @@ proc ::swept::wave::propagate {nl dcv data site corner} {
 # readers) whose node crosses VDD/2, by bisection to RES (relative) after
 # bracketing by doubling.  Returns dict qcrit (fC), runs.
 proc ::swept::wave::qcrit {nl dcv net strike corner data cload {res 0.005}} {
-    set site [dict create net $net strike $strike charge 1.0 cload $cload allow_empty 1]
+    set site [dict create net $net strike $strike charge 1.0 cload $cload allow_empty 1 qcrit_probe 1]
     prepare [list [list $nl $dcv $site]] $corner
     set high [dict get $dcv $net]
     set vdd [dict get [::swept::kit::corner $corner] vdd]
