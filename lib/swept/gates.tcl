@@ -31,6 +31,10 @@ namespace eval ::swept::gates {
         flop_median          0.10 \
         flop_offgrid         0.05 \
         csm_table            0.05 \
+        csm_floor_cap_fF     4.9e-4 \
+        csm_floor_iout_uA    5.5e-5 \
+        csm_floor_iint_uA    4.0e-4 \
+        csm_floor_iin_uA     4.2e-11 \
         miller               0.02 \
         setdata_width        0.05 \
         setdata_near_ps      3.0 \
@@ -55,6 +59,20 @@ proc ::swept::gates::bounds {} {
 proc ::swept::gates::rel_ok {value ref bound {floor 0.0}} {
     set d [expr {abs($value - $ref)}]
     expr {$d <= $bound * abs($ref) || $d <= $floor}
+}
+
+# A stage-table entry of KIND (iout, iin, iint, c:r,c) in SI units against a
+# fresh ngspice value: within the stage-table bound of the simulated value,
+# or within the reference's measured resolution for that kind.
+proc ::swept::gates::csm_ok {kind table sim} {
+    switch -glob -- $kind {
+        c:*  { set floor [expr {[bound csm_floor_cap_fF] * 1e-15}] }
+        iout { set floor [expr {[bound csm_floor_iout_uA] * 1e-6}] }
+        iint { set floor [expr {[bound csm_floor_iint_uA] * 1e-6}] }
+        iin  { set floor [expr {[bound csm_floor_iin_uA] * 1e-6}] }
+        default { ::swept::fail GATE-1 "stage-table entry kind $kind has no gate" }
+    }
+    rel_ok $table $sim [bound csm_table] $floor
 }
 
 # The relative error of VALUE against REF with the denominator floored at

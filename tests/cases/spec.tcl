@@ -83,6 +83,13 @@ dict set ::swept_spec qcrit {threshold 0.5 loads {0.72 2.88 11.52} resolution 0.
 # transition move when the deck's time step is quartered (tmax -> tmax/4),
 # worst over 224 off-grid points of five cells at TT (scripts/resolution.tcl,
 # reports/resolution.txt): 0.036 ps (delay), 0.31 ps (transition, XOR2xp5).
+# The stage-table floors: how far fresh ngspice moves between equivalent
+# decks at the check's points (AC at 10 MHz / 1 GHz against 100 MHz, an AC
+# amplitude of 0.1, an operating point against the table's DC sweep), the
+# largest per kind over the CI stages (R TT; scripts/csm_resolution.tcl,
+# reports/csm_resolution.txt): capacitances
+# 4.9e-4 fF, output current 5.5e-5 uA, internal node 4.0e-4 uA, input
+# (gate) current 4.2e-11 uA.
 dict set ::swept_spec gates {
     kit_median_extracted 0.10
     kit_median_plain     0.25
@@ -105,6 +112,10 @@ dict set ::swept_spec gates {
     flop_median          0.10
     flop_offgrid         0.05
     csm_table            0.05
+    csm_floor_cap_fF     4.9e-4
+    csm_floor_iout_uA    5.5e-5
+    csm_floor_iint_uA    4.0e-4
+    csm_floor_iin_uA     4.2e-11
     miller               0.02
     setdata_width        0.05
     setdata_near_ps      3.0
