@@ -535,33 +535,46 @@ proc ::swept::arcs::table_of {arc kind g} {
     dict create index_1 [dict get $g index_1] index_2 [dict get $g index_2] values [dict get $arc tables $kind]
 }
 
-# The arc without 'when' of a pin with several sensitising states is a copy of
-# one measured conditional arc (as the kit's libraries do): the slowest one,
-# by the mean of its cell_rise and cell_fall tables, so that a tool that
-# ignores 'when' stays pessimistic.
+# The arc without 'when' of a pin with several sensitising states copies
+# measured conditional arcs, output edge by output edge: the cell_<edge> and
+# <edge>_transition tables of the state whose cell_<edge> table is the
+# slowest (largest mean), so that a tool that ignores 'when' stays
+# pessimistic on each edge.  This is the kit's own convention: its default
+# arcs copy, table by table, one conditional arc, and per output edge the
+# slowest state by that measure in 272 of 296 tables of the ten kinds
+# (R/L/SL x TT/FF/SS, read from the shipped libraries' structure: which of
+# their conditional tables equals the default one); the other 24 are states
+# whose mean delays lie close together.  (A single state for both edges, the
+# slowest by the mean of cell_rise and cell_fall, put MAJIxp5's B cell_rise
+# 12.8-15.7 % off the kit's default arc at FF: the kit's default copies
+# (A * !C) for the rising edge and (!A * C) for the falling one.)
 proc ::swept::arcs::fill_default_arcs {arcs} {
     set out {}
     foreach arc $arcs {
         if {[dict get $arc default]} {
-            set best {}
-            set bestv -1
-            foreach a $arcs {
-                if {[dict get $a default] || [dict get $a pin] ne [dict get $arc pin]} continue
-                set s 0.0
-                set n 0
-                foreach k {cell_rise cell_fall} {
-                    foreach row [dict get $a tables $k] {
+            set from {}
+            foreach edge {rise fall} {
+                set best {}
+                set bestv -Inf
+                foreach a $arcs {
+                    if {[dict get $a default] || [dict get $a pin] ne [dict get $arc pin]} continue
+                    set s 0.0
+                    set n 0
+                    foreach row [dict get $a tables cell_$edge] {
                         foreach v $row { set s [expr {$s + $v}]; incr n }
                     }
+                    if {$s / $n > $bestv} {
+                        set bestv [expr {$s / $n}]
+                        set best $a
+                    }
                 }
-                if {$s / $n > $bestv} {
-                    set bestv [expr {$s / $n}]
-                    set best $a
+                foreach k [list cell_$edge ${edge}_transition] {
+                    dict set arc tables $k [dict get $best tables $k]
+                    if {[dict exists $best fine $k]} { dict set arc fine $k [dict get $best fine $k] }
                 }
+                dict set from $edge [dict get $best when]
             }
-            dict set arc tables [dict get $best tables]
-            if {[dict exists $best fine]} { dict set arc fine [dict get $best fine] }
-            dict set arc copied_from [dict get $best when]
+            dict set arc copied_from $from
         }
         lappend out $arc
     }
