@@ -61,9 +61,11 @@ reports/qcrit_check.txt: $(BUILD)/libs.stamp scripts/qcrit_check.tcl
 	$(SWEPT) scripts/qcrit_check.tcl $@
 
 # The committed samples are copies of some of those.
+# Each with the left-out list its gates wrote beside it.
 samples: $(addprefix samples/,$(addsuffix .lib,$(SAMPLE_NAMES)))
 samples/%.lib: $(BUILD)/libs.stamp
 	cp $(LIBS_DIR)/$*.lib $@
+	cp $(LIBS_DIR)/$*.leftout samples/$*.leftout
 
 # Accuracy of all 30 cells, extracted and plain, vs the shipped tables.
 report-full: reports/accuracy_TT.txt
