@@ -2,8 +2,8 @@
 # currents and capacitance matrices from the extracted netlists), written as
 # Liberty (ccsn_first_stage and SWEPT's swept_csm_stage) and integrated
 # through the cone (wave room, src/csmsim.c).  A fixed CI sample, afresh on
-# every landing, R at TT: the stages of INVx1 and of NAND3xp33/NOR3xp33 on
-# pin A (2-D) and pin C (3-D, the stack's internal node a state); their
+# every landing, R at TT: the stages of INVx1 (2-D) and of NAND3xp33/NOR3xp33
+# on pin A and pin C (3-D, a stack's internal node a state); their
 # tables against fresh ngspice at points the grids never saw; the Liberty
 # read by OpenSTA, Yosys (abc) and SWEPT's reader; strikes into struck nodes
 # against ngspice playback; critical charge against SWEPT's search; bad
@@ -37,7 +37,11 @@ proc wave_setup {} {
 
 # --- the stage: terminals and the internal node -------------------------------------------
 
-test wave-internal-node {the internal node is a state exactly where the switching transistor is away from the output; found in the extracted netlist} -body {
+# NAND3xp33/NOR3xp33 on A: the switching transistor sits at the output on
+# top of two held transistors; the stack node below it is the state (far
+# side, csm::far_net: measured on the L SS chain that hovers at its
+# filtering edge); NAND2xp5 on B (one held transistor below) stays 2-D.
+test wave-internal-node {the internal node is a state where the switching transistor is away from the output, or on top of a held stack of two; found in the extracted netlist} -body {
     swept_fresh
     foreach k {INVx1 NAND2xp5 NAND3xp33 NOR3xp33} { define_cell $k -flavour R }
     set out {}
@@ -50,7 +54,7 @@ test wave-internal-node {the internal node is a state exactly where the switchin
         lappend out "$kind/$pin:[expr {[dict get $st int_net] eq "" ? "-" : [dict get $st int_net]}][expr {$node ne "" && ![regexp "\\s$node\\s" $text] ? " (node $node not found)" : ""}]"
     }
     set out
-} -result {INVx1/A:- NAND2xp5/A:net16 NAND2xp5/B:- NAND3xp33/A:- NAND3xp33/B:net22 NAND3xp33/C:net21 NOR3xp33/A:- NOR3xp33/B:net22 NOR3xp33/C:net21}
+} -result {INVx1/A:- NAND2xp5/A:net16 NAND2xp5/B:- NAND3xp33/A:net22 NAND3xp33/B:net22 NAND3xp33/C:net21 NOR3xp33/A:net22 NOR3xp33/B:net22 NOR3xp33/C:net21}
 
 test wave-multistage-refused {a kind whose network has several stages (BUFx2, XOR2xp5) has no stage tables yet: refused by name} -body {
     swept_fresh
@@ -98,7 +102,7 @@ test wave-tables-offgrid {every DC current and capacitance entry of the sample's
             $k [llength $es] [expr {100 * [::swept::report::median $es]}] [expr {100 * [tcl::mathfunc::max {*}$es]}] [expr {100 * $::wave_floor}]]
     }
     list [llength $rows] [lrange $bad 0 4]
-} -result {420 {}}
+} -result {540 {}}
 
 # Planted in copies of the checked values, never in the tables: each mistake
 # must fail the same gate on at least one point of its kind.

@@ -206,6 +206,8 @@ proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent} {
     set L {}
     foreach res [::swept::csm::all_results] {
         if {[dict get $res cell] ne $name || [dict get $res pin] ne $pin || [dict get $res corner] ne $corner} continue
+        # (a struck cell's 2-D form of a stage with a far-side node: csm::stage)
+        if {[dict exists $res far_dropped] && [dict get $res far_dropped]} continue
         set terms [dict get $res terms]
         set dax [dict get $res dc_axes]
         # Liberty's dc_current over the inputs of the near band, where every

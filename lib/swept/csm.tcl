@@ -41,6 +41,13 @@ namespace eval ::swept::csm {
     variable cap3_core_n 17
     variable cap3_wing {{-1 -0.3 0.7} {-8 -3 5}}
     variable cap3_int {-0.3 1.3 17}
+    # A far-side stack node (far_net) sits next to the output through the
+    # switching transistor and follows it past the rails: readers on A of a
+    # node struck at 10 qcrit (R TT) took it to -0.31 VDD (NOR3xp33) and
+    # past 1.6 VDD (NAND3xp33).  Segments {from to step} in VDD: int_axis's
+    # points and spacing in -0.3 .. 1.3, coarser out to -1 and 2 VDD.
+    variable far_int_segs {{-1.0 -0.35 0.05} {-0.3 1.3 0.0333333333333} {1.35 2.0 0.05}}
+    variable far_cap3_segs {{-1.0 -0.4 0.2} {-0.3 1.3 0.1} {1.4 2.0 0.2}}
     # Where both the input and the output are past this band (VDD units), no
     # point is characterised ("nan" in the tables): there BSIM-CMG's
     # operating point can fail (NAND3xp33 L at SS on A: input -3.25, output
@@ -53,6 +60,9 @@ namespace eval ::swept::csm {
     variable near {-3 4}
     # Small-signal frequency of the AC decks.
     variable freq 1e8
+    # Held transistors in series below a switching transistor at the output
+    # that make its far-side stack node a state (far_net).
+    variable far_stack_min 2
 }
 
 # --- grids ---------------------------------------------------------------------------
@@ -96,8 +106,9 @@ proc ::swept::csm::volts {segs vdd} {
 
 # The grids of a stage with NT terminals (2 or 3) at supply VDD: dict
 # dc_segs (output axis segments, volts), dc_axes, cap_axes (lists of axes in
-# terminal order in [int] out).
-proc ::swept::csm::grids {nt vdd} {
+# terminal order in [int] out).  FAR 1: the internal node is a far-side
+# stack node (far_net), on the far_int axes.
+proc ::swept::csm::grids {nt vdd {far 0}} {
     variable dc_core_n
     variable dc_wing
     variable cap_core_n
@@ -108,6 +119,8 @@ proc ::swept::csm::grids {nt vdd} {
     variable cap3_core_n
     variable cap3_wing
     variable cap3_int
+    variable far_int_segs
+    variable far_cap3_segs
     set sc {{segs vdd} {
         lmap s $segs { lassign $s a b st; list [expr {$a * $vdd}] [expr {$b * $vdd}] [expr {$st * $vdd}] }
     }}
@@ -119,12 +132,24 @@ proc ::swept::csm::grids {nt vdd} {
     }
     set dsegs [segments $dc3_core_n $dc3_wing]
     set dax [volts $dsegs $vdd]
-    lassign $int_axis lo hi n
-    set iax [lmap x [uniform $lo $hi $n] {expr {$x * $vdd}}]
+    if {$far} {
+        # (to the nV: the core's step of 1/30 VDD is not exact in binary)
+        set iax [lmap x [volts $far_int_segs $vdd] {expr {round($x * 1e9) / 1e9}}]
+        set ciax [lmap x [volts $far_cap3_segs $vdd] {expr {round($x * 1e9) / 1e9}}]
+    } else {
+        lassign $int_axis lo hi n
+        set iax [lmap x [uniform $lo $hi $n] {expr {$x * $vdd}}]
+        lassign $cap3_int lo hi n
+        set ciax [lmap x [uniform $lo $hi $n] {expr {$x * $vdd}}]
+    }
     set cax [volts [segments $cap3_core_n $cap3_wing] $vdd]
-    lassign $cap3_int lo hi n
-    set ciax [lmap x [uniform $lo $hi $n] {expr {$x * $vdd}}]
-    return [dict create dc_segs [apply $sc $dsegs $vdd] dc_axes [list $dax $iax $dax] cap_axes [list $cax $ciax $cax]]
+    # A far-side stage's input axis of the capacitances has the 2-D stages'
+    # wings (cap_wing): a reader on A of a node struck to 2.9 V (R TT) needs
+    # C(in,in), which rises from 0.42 to 0.65 fF between 1.4 and 2.0 V
+    # (NAND3xp33; fresh ngspice), where cap3_wing has no point (1.4 to 2.8 V:
+    # 0.54 fF at 2.0 V, the struck node 3.1 ps narrow at 10 qcrit).
+    set caxi [expr {$far ? [volts [segments $cap3_core_n $cap_wing] $vdd] : $cax}]
+    return [dict create dc_segs [apply $sc $dsegs $vdd] dc_axes [list $dax $iax $dax] cap_axes [list $caxi $ciax $cax]]
 }
 
 # --- the stage: terminals and the internal node ---------------------------------------------
@@ -200,12 +225,18 @@ proc ::swept::csm::signatures {devices netof portof} {
 # transistors conduct in this side state; the deepest such node, the
 # pull-down's on a tie.  One internal node per stage: where both networks
 # hold the switching device away from the output (AOI21xp5 A2, MAJIxp5 C)
-# the other network's node settles with the terminals (DC).
-proc ::swept::csm::stage {key pin side} {
+# the other network's node settles with the terminals (DC).  Where no
+# network holds it away but the switching transistor sits on top of a held
+# stack (far_stack_min, below: NAND3xp33/NOR3xp33 on A), the stack node on
+# its far side is the state (FAR 1, the default); FAR 0 gives the 2-D stage
+# with that node settled (DC), as a struck cell's stage is taken (its inputs
+# hold still and its output swings far past the rails, where the internal
+# node's table axis does not go).
+proc ::swept::csm::stage {key pin side {far 1}} {
     variable stages
     set cell [::swept::arcs::cell $key]
     # (a cell redefined with planted edits is another stage)
-    set sk [list $key $pin [lsort -stride 2 -index 0 $side] [dict get $cell edits]]
+    set sk [list $key $pin [lsort -stride 2 -index 0 $side] [dict get $cell edits] $far]
     if {[info exists stages($sk)]} { return $stages($sk) }
     set name [dict get $cell name]
     set fl [dict get $cell flavour]
@@ -228,14 +259,32 @@ the waveform model covers single-stage kinds only so far (INVx1, INVx4, NAND2xp5
     set v0 [lindex $truth [::swept::logic::index_of $inputs [dict merge $side [list $pin 0]]]]
     set v1 [lindex $truth [::swept::logic::index_of $inputs [dict merge $side [list $pin 1]]]]
     lassign [internal_net $name $fl $pin $side $out] int_net
+    set int_far 0
+    set far_dropped 0
+    if {$int_net eq ""} {
+        set fn [far_net $name $fl $pin $side $out]
+        if {$far} {
+            set int_net $fn
+            set int_far [expr {$fn ne ""}]
+        } else {
+            # (the 2-D form of a stage that has a far-side node: a struck
+            # cell's own; the Liberty writes the 3-D form only)
+            set far_dropped [expr {$fn ne ""}]
+        }
+    }
     set int_node ""
     if {$int_net ne ""} { set int_node [extracted_node $name $fl $int_net] }
     set st [dict create key $key cell $name flavour $fl pin $pin out $out side $side edits [dict get $cell edits] \
         when [expr {[dict size $side] ? [::swept::logic::when_string $side] : ""}] \
-        terms [expr {$int_net eq "" ? {in out} : {in int out}}] int_net $int_net int_node $int_node \
+        terms [expr {$int_net eq "" ? {in out} : {in int out}}] int_net $int_net int_node $int_node int_far $int_far far_dropped $far_dropped \
         inverting [expr {$v0 == $v1 ? "" : ($v1 ? 0 : 1)}]]
     set stages($sk) $st
     return $st
+}
+
+# 1 where the stage's internal node is a far-side stack node (far_net).
+proc ::swept::csm::stage_far {st} {
+    expr {[dict exists $st int_far] && [dict get $st int_far]}
 }
 
 # One stage: every transistor gate is an input port.
@@ -298,6 +347,62 @@ proc ::swept::csm::internal_net {cell flavour pin side out} {
         }
     }
     return [expr {$best eq "" ? "" : [lindex $best 0]}]
+}
+
+# The stack node on the far side of a switching transistor that touches the
+# output, where the side inputs hold at least FAR_STACK_MIN transistors of its
+# network conducting in series from that node on (a held stack), or "".
+# Measured (2026-12-17, NAND3xp33 L at SS on A, B = C = 1, a 20.29 ps
+# 1->0->1 pulse from an ideal source): with the stack's nodes settled (2-D)
+# the output's rising edge comes 0.034 ps late into a fixed 0.5 fF and
+# 0.060 ps late into a NOR3xp33 on A (ngspice at tmax 0.0625 ps, converged);
+# with the node next to A as the state 0.002 and 0.003 ps (the falling edge:
+# +0.003 -> +0.011 and +0.037 -> +0.028 ps).  Neither the grids (169 / 49
+# instead of 85 / 25 points) nor the AC frequency (10 MHz, 1 GHz) move it by
+# 0.001 ps.  On the L SS NAND3/NOR3 Load1 chain that hovers at its filtering
+# edge (each stage's width error doubled by the next; a 0.05 ps wider input
+# takes its end from filtered to 92 ps) the waveform model then meets every
+# bound against the playback: per stage +5.1 % (was -32.6 %), near the edge
+# +1.89 ps (-15.41), final +2.4 % (-19.7 %), none filtered in one only; the
+# R TT Load3 chains (CI sample): per stage |error| median 0.015 -> 0.005 ps,
+# worst 0.66 -> 0.32 ps.  Stacks of one held transistor (NAND2xp5 B,
+# AOI21xp5 B, OAI22xp5 A2, MAJIxp5 A) are not measured: 2-D as before.
+proc ::swept::csm::far_net {cell flavour pin side out} {
+    variable far_stack_min
+    lassign [::swept::kit::transistors $cell $flavour] ports devices
+    set rail {{n} { expr {[string toupper $n] in {VDD VSS}} }}
+    set held {{dev side} {
+        lassign $dev name dn gn sn type
+        expr {[dict exists $side $gn] && [dict get $side $gn] == ($type eq "n" ? 1 : 0)}
+    }}
+    foreach type {n p} {
+        foreach dev $devices {
+            lassign $dev name dn gn sn t
+            if {$t ne $type || $gn ne $pin} continue
+            if {$dn eq $out} { set o $sn } elseif {$sn eq $out} { set o $dn } else continue
+            if {[apply $rail $o]} continue
+            # Walk the held transistors of this network in series from o:
+            # each node met must have exactly one held transistor onward.
+            set n 0
+            set x $o
+            set used [list $name]
+            while {![apply $rail $x]} {
+                set next {}
+                foreach d2 $devices {
+                    lassign $d2 n2 d g s t2
+                    if {$t2 ne $type || $n2 in $used || ($d ne $x && $s ne $x)} continue
+                    if {![apply $held $d2 $side]} continue
+                    lappend next [list $n2 [expr {$d eq $x ? $s : $d}]]
+                }
+                if {[llength $next] != 1} break
+                lassign [lindex $next 0] n2 x
+                lappend used $n2
+                incr n
+            }
+            if {[apply $rail $x] && $n >= $far_stack_min} { return $o }
+        }
+    }
+    return ""
 }
 
 # Extracted node of plain net NET, matched by the transistors on it.
@@ -437,7 +542,7 @@ proc ::swept::csm::near_band {vdd} {
 proc ::swept::csm::dc_job {st corner} {
     set vdd [dict get [::swept::kit::corner $corner] vdd]
     set terms [dict get $st terms]
-    set g [grids [llength $terms] $vdd]
+    set g [grids [llength $terms] $vdd [stage_far $st]]
     lassign [netlist $st] text sub
     set src [list "VI in 0 0" "VO out 0 0"]
     set cols {i(VO) i(VI)}
@@ -483,10 +588,13 @@ proc ::swept::csm::dc_job {st corner} {
         lappend L "foreach vi [fmtv [lmap i $ilist {lindex $ai $i}]]" "  alter VI dc = \$vi"
         set ind "  "
         if {"int" in $terms} {
+            # (a far-side node's axis reaches past the rails: from the core
+            # outwards, as the other axes; the near node's in ascending order)
             set ak [lindex $axes 1]
             set k_order {}
             for {set i 0} {$i < [llength $ak]} {incr i} { lappend k_order $i }
-            lappend L "  foreach vk [fmtv $ak]" "    alter VK dc = \$vk"
+            if {[stage_far $st]} { set k_order [lmap x [outward $ak $vdd] {lsearch -exact -real $ak $x}] }
+            lappend L "  foreach vk [fmtv [lmap i $k_order {lindex $ak $i}]]" "    alter VK dc = \$vk"
             set ind "    "
         }
         foreach sw $sws {
@@ -545,7 +653,7 @@ proc ::swept::csm::ac_job {st corner} {
     set vdd [dict get [::swept::kit::corner $corner] vdd]
     set terms [dict get $st terms]
     set nt [llength $terms]
-    set g [grids $nt $vdd]
+    set g [grids $nt $vdd [stage_far $st]]
     set axes [dict get $g cap_axes]
     lassign [netlist $st] text sub
     set srcname [dict create in VI int VK out VO]
@@ -561,7 +669,9 @@ proc ::swept::csm::ac_job {st corner} {
     foreach {vis vos} [list [apply $inb $ai $nlo $nhi] $ao [lmap x $ai {expr {$x >= $nlo - 1e-9 && $x <= $nhi + 1e-9 ? [continue] : $x}}] [apply $inb $ao $nlo $nhi]] {
         if {![llength $vis]} continue
         set lists [dict create in $vis out $vos]
-        if {"int" in $terms} { dict set lists int [lindex $axes 1] }
+        if {"int" in $terms} {
+            dict set lists int [expr {[stage_far $st] ? [outward [lindex $axes 1] $vdd] : [lindex $axes 1]}]
+        }
         set ind ""
         set vars {}
         foreach t $terms {
@@ -723,7 +833,8 @@ proc ::swept::csm::char_pairs {pairs} {
 }
 
 proc ::swept::csm::rkey {st corner} {
-    list [dict get $st key] [dict get $st pin] [lsort -stride 2 -index 0 [dict get $st side]] [dict get $st edits] $corner
+    list [dict get $st key] [dict get $st pin] [lsort -stride 2 -index 0 [dict get $st side]] [dict get $st edits] $corner \
+        [dict get $st int_net]
 }
 
 proc ::swept::csm::result {st corner} {

@@ -72,10 +72,12 @@ the waveform model switches one input per cell so far (reconvergent cones: next 
             ::swept::fail WAVE-4 "site $net is a flop output ($i): the waveform model strikes combinational cells only"
         }
         # Its inputs hold still: any pin gives the output's current; the one
-        # without an internal node is the simplest model of that network.
+        # without an internal node is the simplest model of that network
+        # (far 0: no far-side stack node, csm::stage; a struck output swings
+        # far past the rails, where an internal node's table axis ends).
         set pick ""
         foreach p [dict get $d inputs] {
-            set st [inst_stage $nl $dcv $i $p]
+            set st [inst_stage $nl $dcv $i $p 0]
             if {$pick eq "" || ([dict get $pick int_net] ne "" && [dict get $st int_net] eq "")} { set pick $st }
         }
         dict set out $i $pick
@@ -83,7 +85,7 @@ the waveform model switches one input per cell so far (reconvergent cones: next 
     return $out
 }
 
-proc ::swept::wave::inst_stage {nl dcv i pin} {
+proc ::swept::wave::inst_stage {nl dcv i pin {far 1}} {
     set d [dict get $nl insts $i]
     set side [dict create]
     foreach p [dict get $d inputs] {
@@ -93,7 +95,7 @@ proc ::swept::wave::inst_stage {nl dcv i pin} {
     if {![::swept::arcs::defined $key]} {
         ::swept::fail WAVE-5 "$i: cell [dict get $d type] is not defined (propagate_set defines the netlist's cells)"
     }
-    return [::swept::csm::stage $key $pin $side]
+    return [::swept::csm::stage $key $pin $side $far]
 }
 
 # Characterise every stage the sites need at CORNER (one pool).  CASES: list
