@@ -66,6 +66,15 @@ proc ::swept::setproof::stimuli {nl data} {
 # Run everything.  Returns dict: cases (list), k (dict "fl,corner" -> k fit),
 # runs (set decks/ngspice runs), surrogate_us, playback_decks.
 proc ::swept::setproof::run {cases_dir flavours corners chains} {
+    # The proof measures every stage, those left out of the waveform model
+    # too (wave::left_out: their listed misses).
+    set was $::swept::wave::measure_left_out
+    set ::swept::wave::measure_left_out 1
+    set code [catch {Run $cases_dir $flavours $corners $chains} res opts]
+    set ::swept::wave::measure_left_out $was
+    return -options $opts $res
+}
+proc ::swept::setproof::Run {cases_dir flavours corners chains} {
     # Characterise every cell of every chain (and k's reference kinds) at
     # every corner in one batch, so that the pool stays full; the per-chain
     # preparation below is then served by the results in memory.

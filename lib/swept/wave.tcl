@@ -37,6 +37,26 @@ namespace eval ::swept::wave {
     # Internal, never a user option: the proof (setproof::strikes) sets it
     # while it measures the model past the proven range, against ngspice.
     variable measure_beyond 0
+    # Stages left out of the waveform model (UNMET.md leftout-wave-pin-c): a
+    # cone that switches one of them is refused by name (WAVE-9) before any
+    # stage is characterised.  NAND3xp33/NOR3xp33 switched on C: the stack
+    # has two nodes between the switching transistor and the output, the
+    # model carries one (the switching transistor's own) and settles the
+    # other with the terminals; a single NAND3xp33 R TT stage on C is +0.094
+    # ps wide of ngspice, +0.286 ps with 0.1 fF added on the settled node and
+    # +0.110 ps with it on the carried one, and attenuating chains add that
+    # up: near the filtering edge 4.0-13.6 ps over R/L/SL x TT/SS x nominal
+    # and 0.5 V (bound 3 ps), per stage 2.4-17.8 % (bound 10 %); the stage
+    # tables miss their 5 % off the grid (C(int,out) +47 %).  A 4-D stage
+    # (both nodes as states) was costed, not built: its DC deck 35-159 s at
+    # 21-31 points per axis, its AC deck about 10-32 min.
+    variable left_out {
+        {NAND3xp33 C} {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
+        {NOR3xp33 C}  {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
+    }
+    # Internal, never a user option: the proof (setproof::run) sets it while
+    # it measures the left-out stages against ngspice (the listed misses).
+    variable measure_left_out 0
     variable qcrit_memo
     array set qcrit_memo {}
 }
@@ -76,6 +96,7 @@ proc ::swept::wave::stages {nl dcv site} {
             ::swept::fail WAVE-2 "$i ([dict get $d type]): [llength $mv] inputs ([join $mv {, }]) are in the cone of $net;\
 the waveform model switches one input per cell so far (reconvergent cones: next issue)"
         }
+        check_left_out $i [dict get $d type] [lindex $mv 0]
         dict set out $i [inst_stage $nl $dcv $i [lindex $mv 0]]
     }
     if {[dict exists $site strike]} {
@@ -100,6 +121,18 @@ the waveform model switches one input per cell so far (reconvergent cones: next 
         dict set out $i $pick
     }
     return $out
+}
+
+# Refuse a cone through a stage left out of the model (variable left_out).
+proc ::swept::wave::check_left_out {inst type pin} {
+    variable left_out
+    variable measure_left_out
+    if {$measure_left_out} return
+    set kind [regsub {_ASAP7_75t_.*} $type ""]
+    if {[dict exists $left_out [list $kind $pin]]} {
+        ::swept::fail WAVE-9 "$inst ($type) switches on pin $pin: the stage $kind $pin is left out of the waveform model\
+([dict get $left_out [list $kind $pin]]; UNMET.md leftout-wave-pin-c); the edge models (-model transfer) are comparisons only"
+    }
 }
 
 proc ::swept::wave::inst_stage {nl dcv i pin {far 1}} {
