@@ -214,6 +214,24 @@ proc ::swept_unmet_row {id} {
     error "UNMET.md has no row $id"
 }
 
+# Every number in the 'measured' column of UNMET.md's row ID, in order.
+proc ::swept_unmet_numbers {id} {
+    set f [open [file join $::swept_repo UNMET.md]]
+    set text [read $f]
+    close $f
+    set header {}
+    foreach line [split $text \n] {
+        if {![string match |* $line]} { set header {}; continue }
+        set cells [lmap c [split [string trim $line |] |] {string trim $c}]
+        if {![llength $header]} { set header $cells; continue }
+        if {[lindex $cells 0] eq $id} {
+            set mi [lsearch -exact $header measured]
+            return [regexp -all -inline {[-+]?[0-9]+(?:\.[0-9]+)?} [lindex $cells $mi]]
+        }
+    }
+    error "UNMET.md has no row $id"
+}
+
 # The left-out rows of UNMET.md ("## Left out": | id | leaves | in | gate |
 # bound | measured | where | measured reason |) for the product or sample IN
 # (ci-sample, corner-sample, libs-all, waveform-model, ...): a list of the

@@ -26,12 +26,6 @@ proc set_sample {} {
     return $keys
 }
 set ::set_keys [set_sample]
-# A measured figure against its row in UNMET.md (within 0.5 of its unit).
-proc unmet_agrees {id value} {
-    set row [::swept_unmet_row $id]
-    if {abs($value - [lindex $row 0]) <= 0.5} { return ok }
-    return "$id: UNMET.md says [lindex $row 0], measured [format %.2f $value]"
-}
 
 set ::set_file [file join $::set_dir swept_set_R_TT.set]
 write_set_tables $::set_file -corner TT -flavour R
@@ -169,7 +163,7 @@ test set-strike-offgrid {strike widths interpolated at unseen charges and loads 
         [expr {100 * [::swept::report::median $errs]}] [expr {100 * $worst}] $where]
     # The figure asked of points the tables never saw (5 %); PCHIP along the
     # charge ratio (interp.tcl) is what meets it.
-    expr {abs($worst) <= 0.05}
+    expr {abs($worst) <= [::swept::gates::bound offgrid]}
 } -result 1
 
 # The struck edges' receiver-equivalent corrections (fitted per receiver
@@ -245,7 +239,7 @@ proc set_strike_receiver {rkind loads} {
             }
         }
     }
-    set over [llength [lmap e $errs {expr {$e > 0.05 ? $e : [continue]}}]]
+    set over [llength [lmap e $errs {expr {$e > [::swept::gates::bound strike] ? $e : [continue]}}]]
     set res [dict create n [llength $errs] median [::swept::report::median $errs] worst $worst over $over \
         median_raw [::swept::report::median $errs0] worst_raw [tcl::mathfunc::max {*}$errs0]]
     puts [format "strike into %s: %d widths, corrected median %.1f %%, worst %+.1f %% (%s), %d over 5 %%; uncorrected median %.1f %%, worst %.1f %%" \
@@ -255,7 +249,7 @@ proc set_strike_receiver {rkind loads} {
 }
 # Each receiver must be nearer the ngspice width with the corrections than
 # without (median).  The figure of a gate reading a struck node is now the
-# waveform model's (tests/wave.test, UNMET.md set-strike-receiver); the
+# waveform model's (tests/wave.test, UNMET.md leftout-strike-range); the
 # transfer model's worst is printed beside it.
 set ::set_rcv_worst 0.0
 foreach {rk loads} {INVx1 {1.2 1.8} NOR3xp33 {0.5 1.0} BUFx2 {1.1 2.3}} {
@@ -266,8 +260,8 @@ foreach {rk loads} {INVx1 {1.2 1.8} NOR3xp33 {0.5 1.0} BUFx2 {1.1 2.3}} {
     } -result 1
 }
 test set-strike-receiver-worst {the transfer model's worst receiver width error over unseen strike points: measured and printed, far above the waveform model's} -body {
-    puts [format "transfer model, a gate reading a struck node: worst %.1f %% (the waveform model: UNMET.md set-strike-receiver)" [expr {100 * $::set_rcv_worst}]]
-    expr {100 * $::set_rcv_worst > [lindex [::swept_unmet_row set-strike-receiver] 0]}
+    puts [format "transfer model, a gate reading a struck node: worst %.1f %% (the waveform model at 10 qcrit: UNMET.md leftout-strike-range)" [expr {100 * $::set_rcv_worst}]]
+    expr {100 * $::set_rcv_worst > [lindex [::swept_unmet_row leftout-strike-range] 0]}
 } -result 1
 
 # --- chains against ngspice ------------------------------------------------------
@@ -292,9 +286,8 @@ test set-chains-transfer {SWEPT's transfer model vs ngspice on Load3 chains: fin
 } -result {6 0}
 
 # The full proof is a committed report (make set-chains): the waveform
-# model's figures over the 432 chains switched on pin A are rows of
-# UNMET.md (set-wave-*) and must agree with it; the summary states the edge
-# models' figures beside them.
+# model's figures over the 432 chains switched on pin A must meet the chain
+# gates; the summary states the edge models' figures beside them.
 proc set_summary_model {file model} {
     set f [open [file join $::swept_repo reports $file]]
     set text [read $f]
@@ -312,26 +305,38 @@ proc set_summary_model {file model} {
     return $d
 }
 
-test set-chains-full-report {reports/chains_summary.txt: the three models reported; the waveform model's figures over the 432 chains are those UNMET.md lists} -body {
+test set-chains-full-report {reports/chains_summary.txt (make set-chains, the committed run): the three models reported; the waveform model meets every chain gate over the 432 chains switched on pin A} -body {
     set d [set_summary_model chains_summary.txt waveform]
-    list [dict get $d chains] [unmet_agrees set-wave-stage [expr {abs([dict get $d stage])}]] \
-        [unmet_agrees set-wave-near [expr {abs([dict get $d near])}]] [unmet_agrees set-wave-final-full [dict get $d over]] \
-        [unmet_agrees set-wave-filter [dict get $d stages_one]] [dict get $d one] \
+    list [dict get $d chains] [expr {abs([dict get $d stage]) <= 100 * [::swept::gates::bound chain_stage]}] \
+        [expr {abs([dict get $d near]) <= [::swept::gates::bound chain_near_ps]}] [dict get $d over] \
+        [dict get $d stages_one] [dict get $d one] \
         [expr {[dict size [set_summary_model chains_summary.txt paper]] == 6 && [dict size [set_summary_model chains_summary.txt transfer]] == 6}]
-} -result {432 ok ok ok ok 0 1}
+} -result {432 1 1 0 0 0 1}
 
 test set-chains-local {stage-local (each stage fed the pulse ngspice measured at its input): the transfer model within 10 % where the output is >= 3 tp} -body {
     set r [set_chain_cases]
     set le [::swept::setproof::local_errors [dict get $r cases] transfer]
-    list [expr {[dict get $le n] > 50}] [expr {abs([dict get $le worst e]) <= 0.10}]
+    list [expr {[dict get $le n] > 50}] [expr {abs([dict get $le worst e]) <= [::swept::gates::bound chain_stage]}]
 } -result {1 1}
 
-test set-chains-paper {the paper's model on the same chains: its errors are measured and are the rows of UNMET.md} -body {
+test set-chains-paper {the paper's model on the same chains (a comparison, left out of SWEPT's SET data): its final-width and filtering misses are the ones UNMET.md lists (leftout-model-paper)} -body {
     set r [set_chain_cases]
     set e [::swept::setproof::errors [dict get $r cases] paper]
-    list [unmet_agrees set-paper-final [expr {100 * abs([dict get $e worst_final e])}]] \
-        [unmet_agrees set-paper-filter [dict get $e filtered_in_sim_only]]
+    set m [::swept_unmet_numbers leftout-model-paper]
+    list [expr {abs(100 * abs([dict get $e worst_final e]) - [lindex $m 0]) <= 0.5 ? "ok" : "final [format %.2f [expr {100 * abs([dict get $e worst_final e])}]] vs [lindex $m 0]"}] \
+        [expr {[dict get $e filtered_in_sim_only] == [lindex $m 1] ? "ok" : "filtered [dict get $e filtered_in_sim_only] vs [lindex $m 1]"}]
 } -result {ok ok}
+
+test set-chains-transfer-listed {the transfer model on the same chains (a comparison, left out of SWEPT's SET data): its per-stage, near-edge and filtering misses are the ones UNMET.md lists (leftout-model-transfer)} -body {
+    set r [set_chain_cases]
+    set e [::swept::setproof::errors [dict get $r cases] transfer]
+    set m [::swept_unmet_numbers leftout-model-transfer]
+    set got [list [expr {100 * abs([dict get $e worst_stage e])}] [expr {abs([dict get $e worst_near e])}] \
+        [expr {[dict get $e filtered_by_model_only] + [dict get $e filtered_in_sim_only]}]]
+    set out {}
+    foreach g $got w [lrange $m 0 2] { lappend out [expr {abs($g - $w) <= 0.5 ? "ok" : "[format %.2f $g] vs $w"}] }
+    set out
+} -result {ok ok ok}
 
 test set-chains-direction {Load3 chains broaden one polarity and attenuate the other; the model's direction matches ngspice in every chain} -body {
     set r [set_chain_cases]
@@ -348,8 +353,9 @@ test set-chains-direction {Load3 chains broaden one polarity and attenuate the o
 # near the filtering edge within 3 ps, the final width within 10 %, no stage
 # filtered in one only.  Returns the list the tests compare.
 proc set_wave_bounds {e} {
-    list [expr {abs([dict get $e worst_stage e]) <= 0.10}] [expr {abs([dict get $e worst_near e]) <= 3.0}] \
-        [expr {abs([dict get $e worst_final e]) <= 0.10}] \
+    list [expr {abs([dict get $e worst_stage e]) <= [::swept::gates::bound chain_stage]}] \
+        [expr {abs([dict get $e worst_near e]) <= [::swept::gates::bound chain_near_ps]}] \
+        [expr {abs([dict get $e worst_final e]) <= [::swept::gates::bound chain_final]}] \
         [expr {[dict get $e filtered_by_model_only] + [dict get $e filtered_in_sim_only]}] [llength [dict get $e final_miss]]
 }
 
@@ -382,19 +388,27 @@ proc set_chain_c_cases {} {
     set ::set_chain_c_memo $r
 }
 
-test set-chains-pin-c {NAND3/NOR3 switched on pin C: the edge models run to the end; the waveform model within the final-width and filtering bounds; per stage and near the edge its figures are the ones UNMET.md lists} -body {
+test set-chains-pin-c {NAND3/NOR3 switched on pin C (left out of the waveform model): propagate_set refuses them by name; measured, the edge models run to the end, and the waveform model's near-edge and per-stage misses are the ones UNMET.md lists (leftout-wave-pin-c)} -body {
     set r [set_chain_c_cases]
     set e [::swept::setproof::errors [dict get $r cases] waveform]
     set te [::swept::setproof::errors [dict get $r cases] transfer]
-    list [dict get $te n_cases] [set_wave_bounds $e] [unmet_agrees set-wave-pin-c [expr {abs([dict get $e worst_near e])}]] \
-        [unmet_agrees set-wave-pin-c-stage [expr {100 * abs([dict get $e worst_stage e])}]]
-} -result {6 {0 0 1 0 0} ok ok}
+    set m [::swept_unmet_numbers leftout-wave-pin-c]
+    set near [expr {abs([dict get $e worst_near e])}]
+    set stage [expr {100 * abs([dict get $e worst_stage e])}]
+    set refused [catch {propagate_set -verilog [file join $::set_cases chains chain_nnc_l3_R.v] -top chain_nnc_l3_R -corner TT \
+        -site in -width 60 -polarity rise} msg]
+    list [dict get $te n_cases] [set_wave_bounds $e] [expr {abs($near - [lindex $m 0]) <= 0.5 ? "ok" : "near [format %.2f $near] vs [lindex $m 0]"}] \
+        [expr {abs($stage - [lindex $m 1]) <= 0.5 ? "ok" : "stage [format %.2f $stage] vs [lindex $m 1]"}] \
+        $refused [string match "*SWEPT-WAVE-9*NAND3xp33*pin C*left out of the waveform model*" $msg]
+} -result {6 {0 0 1 0 0} ok ok 1 1}
 
-# The full pin-C proof (reports/chains_pinC_summary.txt): its near-edge
-# figure is the row's, and no chain ends filtered in one only.
-test set-chains-pin-c-report {reports/chains_pinC_summary.txt: 144 chains; the waveform model's near-edge worst is the one UNMET.md lists; no chain filtered in one only} -body {
+# The full pin-C proof (reports/chains_pinC_summary.txt, the committed run):
+# its near-edge figure is within the row's range, and no chain ends filtered
+# in one only.
+test set-chains-pin-c-report {reports/chains_pinC_summary.txt: 144 chains; the waveform model's near-edge worst is the one UNMET.md lists for the full proof; no chain filtered in one only} -body {
     set d [set_summary_model chains_pinC_summary.txt waveform]
-    list [dict get $d chains] [unmet_agrees set-wave-pin-c [expr {abs([dict get $d near])}]] [dict get $d one]
+    set m [::swept_unmet_numbers leftout-wave-pin-c]
+    list [dict get $d chains] [expr {abs(abs([dict get $d near]) - [lindex $m 2]) <= 0.5 ? "ok" : "near [dict get $d near] vs [lindex $m 2]"}] [dict get $d one]
 } -result {144 ok 0}
 
 # Non-inverting arcs: the leading edge is the one that starts the output's
@@ -413,7 +427,7 @@ test set-noninverting {BUFx2 and XOR2xp5 (B=0): tp is the leading edge's delay; 
         lappend out [expr {abs($tp - [dict get $n1 tp_ps]) < 1e-6}]
         foreach r [lrange $rows 1 end] {
             set e [expr {([dict get $r width_ps] - [dict get $r width_sim_ps]) / [dict get $r width_sim_ps]}]
-            if {abs($e) > 0.05} { lappend out "$pol [dict get $r net]: [format %+.1f [expr {100 * $e}]] %" }
+            if {abs($e) > [::swept::gates::bound setdata_width]} { lappend out "$pol [dict get $r net]: [format %+.1f [expr {100 * $e}]] %" }
         }
     }
     set out
@@ -436,7 +450,7 @@ test set-reconvergence {pulses meeting at one gate: overlap through NAND2, union
             # CI chains bounds it (an edge model; the bounds are the waveform
             # model's).
             set tnear [expr {abs([dict get [::swept::setproof::errors [dict get [set_chain_cases] cases] transfer] worst_near e])}]
-            set ok [expr {$near ? abs($d) <= $tnear : abs($e) <= 0.10}]
+            set ok [expr {$near ? abs($d) <= $tnear : abs($e) <= [::swept::gates::bound chain_stage]}]
             lappend out [expr {$ok ? "ok" : "$pol $n [format %+.1f [expr {100 * $e}]] % ([format %+.2f $d] ps)"}]
         }
         # NAND2 passes the overlap (narrower than the input) for a 0->1->0

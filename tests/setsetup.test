@@ -37,7 +37,7 @@ test setsetup-cone-report {report_set_setup on the cone: one flop, three sites, 
 
 # Proof 1: the widest pulse at D from each site, surrogate vs ngspice of the
 # whole cone (strike site to D, the flop's D pin the load, its clock low).
-test setsetup-cone-ngspice {struck at n1, n4 and n6: the pulse at the flop's D against ngspice within 10 % (or the near-edge bound under 3 tp)} -body {
+test setsetup-cone-ngspice {struck at n1, n4 and n6: the pulse at the flop's D against ngspice within 10 % (or 3 ps, the near-edge bound, under 3 tp)} -body {
     set nl [::swept::netlist::read [file join $::ss_cases set_cone_R.v] set_cone_R]
     set state [dict create ff [lindex [dict get [::swept::netlist::cell_info DFFHQNx1_ASAP7_75t_R R] next] 0]]
     set dcv [::swept::netlist::dc $nl {a 0 b 1 clk 0} $state]
@@ -58,7 +58,7 @@ test setsetup-cone-ngspice {struck at n1, n4 and n6: the pulse at the flop's D a
         set wm [dict get $r width_ps]
         set d [expr {$wm - $sim}]
         set near [expr {min($wm, $sim) < 3 * [dict get $r tp_ps]}]
-        set ok [expr {$near ? abs($d) <= [lindex [::swept_unmet_row set-transfer-local-near] 0] : abs($d) <= 0.10 * $sim}]
+        set ok [expr {$near ? abs($d) <= [::swept::gates::bound chain_near_ps] : abs($d) <= [::swept::gates::bound chain_stage] * $sim}]
         puts [format "struck at %s (5 fC): pulse at D (n8) model %.2f ps, ngspice %.2f ps, %+.2f ps (%+.1f %%)%s" $site $wm $sim $d \
             [expr {100.0 * $d / $sim}] [expr {$ok ? "" : " OUT"}]]
         if {!$ok} { lappend out $site }

@@ -106,10 +106,16 @@ test wave-tables-offgrid {every DC current and capacitance entry of the sample's
             $k [llength $es] [expr {100 * [::swept::report::median $es]}] [expr {100 * [tcl::mathfunc::max {*}$es]}]]
     }
     foreach b $bad { puts "CSM table miss: $b" }
-    set want [lmap x [::swept_unmet_leftouts waveform-model] {expr {[string match "* csm_table" $x] ? [string range $x 0 end-10] : [continue]}}]
-    set got [lmap st $badst {lrange $st 0 1}]
+    # (UNMET.md names a stage left out by kind and pin, e.g. "NAND3xp33 C")
+    set want [lmap x [::swept_unmet_leftouts waveform-model] {expr {[regexp {^[A-Za-z0-9]+ [A-Z][0-9]?$} $x] ? $x : [continue]}}]
+    set got [lmap st $badst {list [regsub {_ASAP7_75t_.*} [lindex $st 0] ""] [lindex $st 1]}]
     list [llength $rows] [expr {[lsort -unique $got] eq [lsort -unique $want] ? "same" : "missed: $got; UNMET.md: $want"}]
 } -result {540 same}
+
+test wave-left-out-listed {the stages the waveform model refuses (wave::left_out) are exactly the stages UNMET.md leaves out of it} -body {
+    set want [lmap x [::swept_unmet_leftouts waveform-model] {expr {[regexp {^[A-Za-z0-9]+ [A-Z][0-9]?$} $x] ? $x : [continue]}}]
+    expr {[lsort [dict keys $::swept::wave::left_out]] eq [lsort $want] ? "same" : "[dict keys $::swept::wave::left_out] vs $want"}
+} -result same
 
 # Planted in copies of the checked values, never in the tables: each mistake
 # must fail the same gate on at least one point of its kind.
@@ -199,7 +205,7 @@ test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys
 # The Liberty Miller capacitances against fresh ngspice: -C(in,out) from a
 # fresh operating point and AC run at every point of the static transfer
 # curve they average (ccsn::miller_points), per output edge.
-proc wave_miller_ok {written fresh} { expr {abs($written - $fresh) <= 0.02 * abs($fresh)} }
+proc wave_miller_ok {written fresh} { expr {abs($written - $fresh) <= [::swept::gates::bound miller] * abs($fresh)} }
 
 test wave-miller-gate {the Miller gate (2 %): 0.1 % of the limit inside passes, past it fails, on either side} -body {
     list [wave_miller_ok 1.0199 1.0] [wave_miller_ok 1.0201 1.0] [wave_miller_ok 0.9801 1.0] [wave_miller_ok 0.9799 1.0]
@@ -261,8 +267,8 @@ proc unmet_agrees {id value} {
 
 # Gates of the strike figures: near the filtering edge 3 ps, the critical
 # charge 2 % of SWEPT's search.
-proc wave_near_ok {d} { expr {abs($d) <= 3.0} }
-proc wave_qcrit_ok {e} { expr {abs($e) <= 0.02} }
+proc wave_near_ok {d} { expr {abs($d) <= [::swept::gates::bound strike_near_ps]} }
+proc wave_qcrit_ok {e} { expr {abs($e) <= [::swept::gates::bound qcrit_model]} }
 
 test wave-strike-gates {the near-edge (3 ps) and critical-charge (2 %) gates: just inside passes, just past fails, on either side} -body {
     list [wave_near_ok 2.99] [wave_near_ok 3.01] [wave_near_ok -2.99] [wave_near_ok -3.01] \
@@ -279,7 +285,7 @@ proc wave_strikes {} {
     return $::wave_strike_memo
 }
 
-proc wave_rel_ok {e} { expr {abs($e) <= 0.05} }
+proc wave_rel_ok {e} { expr {abs($e) <= [::swept::gates::bound strike]} }
 
 test wave-strikes {strikes of 1.1, 3 and 10 x qcrit into INVx1, NAND3xp33 and NOR3xp33 read by 1, 3 and 6 gates, held high and low: the waveform model's width at the node and at every reader vs ngspice; within the proven range (1.1-7 x qcrit) every bound met, 10 x qcrit (refused to users) measured as UNMET.md lists it} -body {
     set rows [wave_strikes]
@@ -291,9 +297,10 @@ test wave-strikes {strikes of 1.1, 3 and 10 x qcrit into INVx1, NAND3xp33 and NO
     puts "within the proven range:\n[::swept::setproof::strike_summary $ei]"
     puts "past it (10 x qcrit):\n[::swept::setproof::strike_summary $eo]"
     # The bound is 5 % (widths >= 3 tp) and 3 ps near the edge; past the
-    # range the figure is UNMET.md set-strike-receiver's.
+    # range the figure is UNMET.md leftout-strike-range's (the range that
+    # leaves the model).
     list [expr {[dict get $ei n] > 90}] [expr {[dict get $eo n] > 50}] [dict get $e one_only] [wave_rel_ok [dict get $ei worst_rel]] \
-        [wave_near_ok [dict get $e worst_near]] [unmet_agrees set-strike-receiver [expr {100 * [dict get $eo worst_rel]}]]
+        [wave_near_ok [dict get $e worst_near]] [unmet_agrees leftout-strike-range [expr {100 * [dict get $eo worst_rel]}]]
 } -result {1 1 0 1 1 ok}
 
 test wave-rel-gate {the 5 % gate of the strike widths: just inside passes, just past fails, on either side} -body {

@@ -13,7 +13,7 @@
 
 namespace eval ::swept::setproof {
     # 0: no strike stimulus and no strike tables (SL at FF: some strike decks
-    # at 7-10 qcrit cannot be integrated, UNMET.md set-strike-tables-sl-ff).
+    # at 7-10 qcrit cannot be integrated, UNMET.md leftout-edge-strikes-sl-ff).
     variable with_strikes 1
     variable edge 5.0
     variable wide 6.0
@@ -393,7 +393,7 @@ proc ::swept::setproof::summary {res} {
     set cases [dict get $res cases]
     set L {}
     if {!$::swept::setproof::with_strikes} {
-        lappend L "(trapezoids only: no strike stimulus and no strike tables here; UNMET.md set-strike-tables-sl-ff)"
+        lappend L "(trapezoids only: no strike stimulus and no strike tables here; UNMET.md leftout-edge-strikes-sl-ff)"
     }
     lappend L "SET chains: [llength $cases] cases ([dict get $res playback_decks] ngspice playback decks),\
 [dict get $res char_decks] characterisation decks ([dict get $res char_runs] run now, [dict get $res csm_decks] of them stage-table decks of the waveform model);\

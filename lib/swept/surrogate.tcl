@@ -667,7 +667,7 @@ proc ::swept::surrogate::command {cmd arglist} {
         }
         # A trapezoid reads no strike table: none is characterised for it
         # (SL at FF, some strike decks at 7-10 qcrit cannot be integrated;
-        # UNMET.md set-strike-tables-sl-ff).
+        # UNMET.md leftout-edge-strikes-sl-ff).
         set strikes {}
     } else {
         if {![info exists keys(-charge)]} {

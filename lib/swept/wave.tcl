@@ -31,7 +31,7 @@ namespace eval ::swept::wave {
     # 1.71 ps; at 10 (TT) a NOR3xp33 reading on A a node driven 2.25 V past
     # the rail is 7.2 % off and a struck NAND3xp33 itself 5.3 %, the same
     # with a 20 times finer integration step and with ngspice at a quarter of
-    # its time step (UNMET.md set-strike-receiver).  A larger strike is
+    # its time step (UNMET.md leftout-strike-range).  A larger strike is
     # refused by name (WAVE-8).
     variable proven {1.1 7}
     # Internal, never a user option: the proof (setproof::strikes) sets it
@@ -403,7 +403,7 @@ proc ::swept::wave::check_charges {cases corner data} {
             ::swept::fail WAVE-8 "strike of [format %.4g $charge] fC at node $net$cell is [format %.2f [expr {$charge / $q}]] x its\
 critical charge ([format %.4g $q] fC by the waveform model, strike [dict get $site strike], $corner): the waveform model is\
 proven over [lindex $proven 0]-$hi x qcrit (reports/strikes.txt); past it a reader of a node driven far past the rail\
-is off ngspice by more than its 5 % bound (UNMET.md set-strike-receiver)"
+is off ngspice by more than its 5 % bound (UNMET.md leftout-strike-range)"
         }
     }
 }
