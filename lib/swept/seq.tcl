@@ -11,6 +11,16 @@ namespace eval ::swept::seq {
     # Push-out criterion of the constraint and pulse-width searches: the
     # clock-to-output delay may grow by at most this fraction over its value
     # at relaxed timing, and the output must end in the right state.
+    # Measured against the shipped tables (R TT, tcq-vs-offset curves of the
+    # 36 CI points, 1188 decks): at the kit's values the push-out is about
+    # 9-13 % (setup D rise), 8.5 % (setup D fall), 8.5-12 % (hold D fall)
+    # and 0-2 % (hold D rise, which instead follows how long the new data
+    # sat at its rail before the clock: hold_settle below).  9 % with
+    # hold_settle 16 ps meets a 10 % median per table kind on the CI subset
+    # (5.6, 7.4, 9.0, 4.4 %) but not on the full R TT grid (13.4, 13.3, 35.1,
+    # 12.0 %), whose errors grow with the slews (setup -3..-9 ps and hold
+    # +2..+8 ps at CLK slews 160-320 ps, as SWEPT's clock-to-output exceeds
+    # the kit's there by 5-9 ps), so the default stays 10 % relaxed.
     variable pushout 0.10
     # Resolution of the setup/hold searches, seconds (absolute: the values
     # cross zero), and of the pulse-width searches (relative).
@@ -47,6 +57,20 @@ namespace eval ::swept::seq {
     # Clock-to-output decks ramp the data (long before the clock) with this
     # index of the grid's slews.
     variable tcq_data_slew_index 0
+    # Factor on every flop deck's time step (1: as below in job); 0.5 halves
+    # it, for measuring how far a found value moves with the step.
+    variable tstep_scale 1.0
+    # Hold decks: how long the new data has settled at its rail before the
+    # clock ramp begins (seconds); "" for the relaxed timing (data changed
+    # about 2 x relax before the clock).  Storing D=0 ends with the master
+    # node MH rising through a PMOS stack whose last approach to VDD is slow
+    # (setup D fall still pushed out 3.4 % at 7 ps past the kit's value), so
+    # hold D rise depends on it: at D/CLK 10/10 ps, R TT, 10 % push-out,
+    # hold rise minus the kit's is -1.52 ps relaxed, -1.16 ps with the data
+    # 40 ps before the clock, -0.28 ps at 30 ps; hold D fall moves < 0.3 ps.
+    # 16 ps fitted the CI subset's hold rise (median 8.3-9.0 %), not the full
+    # grid (reports/flop_criterion.txt).
+    variable hold_settle ""
 }
 
 # --- function: switch-level evaluation with stored charge --------------------------
@@ -464,7 +488,15 @@ proc ::swept::seq::timeline {p x} {
         }
         hold {
             set tpf [expr {$tp + $Rc + $X}]
-            set sh [expr {$Rc / 2.0 + $Rd + 2 * $X}]
+            variable hold_settle
+            if {$hold_settle eq ""} {
+                set sh [expr {$Rc / 2.0 + $Rd + 2 * $X}]
+            } else {
+                # The new data reaches its rail hold_settle before the clock
+                # ramp begins, and at least 1 ps before its return ramp
+                # begins (a full-swing pulse).
+                set sh [expr {max($Rc / 2.0 + $Rd / 2.0 + $hold_settle, $Rd - $x + 1e-12)}]
+            }
             set tm [expr {$tpf + $Rc / 2.0 + $gap + $Rd / 2.0 + $sh}]
             set hmax [expr {$Rc / 2.0 + $Rd / 2.0 + $X}]
             set dev [list [list [expr {$tm - $sh}] $dnew] [list [expr {$tm + $x}] $dold]]
@@ -529,7 +561,8 @@ proc ::swept::seq::job {p {x 0}} {
     # ngspice reached a corner (or the stop time) short by ~1e-25 s and
     # stalled there ("Timestep too small" at exactly that time, two hold
     # decks at TT); the same decks passed with this factor.
-    set tmax [expr {min(2.0, max(0.25, 0.05 * $sl * $ts / 1e-12)) * 0.997131e-12}]
+    variable tstep_scale
+    set tmax [expr {min(2.0, max(0.25, 0.05 * $sl * $ts / 1e-12)) * 0.997131e-12 * $tstep_scale}]
     set Rc [dict get $T Rc]
     set Rd [dict get $T Rd]
     set td [expr {[dict get $T t_begin] - 1e-12}]
