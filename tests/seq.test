@@ -98,6 +98,26 @@ test seq-playback {setup/hold playback: 0.3 ps inside each written value fails t
     list $n $bad
 } -result {4 {}}
 
+test seq-hold-settle {hold_settle (off by default): the new data reaches its rail that long before the clock ramp, and a full-swing pulse at any hold} -body {
+    set ps [lmap p [dict get [::swept::seq::problems [::swept::arcs::cell $::flop] TT] cons] \
+        {expr {[dict get $p type] eq "hold" && [dict get $p slew_d] == 20 && [dict get $p slew_c] == 5 ? $p : [continue]}}]
+    set p [lindex $ps 0]
+    set out [list $::swept::seq::hold_settle]
+    set ::swept::seq::hold_settle 16e-12
+    try {
+        foreach x {0 -30e-12} {
+            set T [::swept::seq::timeline $p $x]
+            lassign [dict get $T d_events] e1 e2
+            set end1 [expr {[lindex $e1 0] + [dict get $T Rd] / 2.0}]
+            lappend out [format %.3f [expr {([dict get $T t_m] - [dict get $T Rc] / 2.0 - $end1) / 1e-12}]] \
+                [format %.3f [expr {([lindex $e2 0] - [dict get $T Rd] / 2.0 - $end1) / 1e-12}]]
+        }
+    } finally {
+        set ::swept::seq::hold_settle ""
+    }
+    set out
+} -result {{} 16.000 6.625 40.375 1.000}
+
 test seq-relaxed {relaxed timing is relaxed: doubling it moves the reference clock-to-output by under 0.5 %} -body {
     set w [::swept::seq::relax_check $::flop TT]
     expr {$w < 0.005 ? "ok" : $w}
