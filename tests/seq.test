@@ -60,8 +60,17 @@ char_run -corners TT
 set ::flop_s [expr {([clock milliseconds] - $::ft0) / 1000.0}]
 set ::st1 [::swept::runner::stats]
 set ::res [::swept::arcs::result $::flop TT]
-set ::lib [file join $::seq_work swept_R_TT_0p70V_25C_flop.lib]
-write_lib $::lib -corner TT -flavour R
+# write_lib judges the flop like every cell (gates::liberty): its setup and
+# hold tables miss the kit median (UNMET.md leftout-flop-constraints), so
+# the library it writes leaves the flop out and names it.  The flop's other
+# entries are checked below on an unjudged copy written by the same writer
+# (::swept::libwrite::write, GATE 0), SWEPT's own scratch file, never a
+# product: OpenSTA and SWEPT's reader on it, its clock-to-output against
+# fresh ngspice, register paths, Yosys mapping and simulation.
+set ::judged [file join $::seq_work swept_R_TT_0p70V_25C_flop.lib]
+write_lib $::judged -corner TT -flavour R
+set ::lib [file join $::seq_work unjudged_R_TT_flop.lib]
+::swept::libwrite::write $::lib [lmap k [::swept::arcs::cell_keys 1] {expr {[dict get [::swept::arcs::cell $k] flavour] eq "R" && [dict get [::swept::arcs::cell $k] netlist] eq "extracted" ? $k : [continue]}}] TT 0 0
 set ::counts [::swept::seq::run_counts $::res]
 set ::flop_decks [expr {2 * [llength [concat {*}[dict get $::res tables cell_rise]]]}]
 dict for {k l} $::counts { incr ::flop_decks [expr {[::tcl::mathop::+ {*}$l] + [llength $l]}] }
@@ -164,29 +173,39 @@ proc class_errs {class} {
     return $out
 }
 
-foreach {class bound unit} {clock-to-output 0.10 "" transition 0.10 "" min_pulse_width 0.10 "" setup 3.0 ps hold 3.0 ps} {
-    test seq-accuracy-$class "median |error| of $class vs the shipped tables at most $bound$unit" -body {
-        set m [::swept::report::median [class_errs $class]]
-        expr {[llength [class_errs $class]] > 0 && $m <= $bound ? "ok" : "median $m"}
-    } -result ok
+# Every table kind of the flop against the shipped SEQ tables (the gate:
+# median |error| in % of max(|shipped|, 1 ps) at most flop_median per table):
+# clock-to-output, transition and minimum pulse width meet it; the setup and
+# hold tables that miss are exactly UNMET.md's leftout-flop-constraints, at
+# the values it lists, and write_lib left the flop out naming them.
+foreach class {clock-to-output transition min_pulse_width} {
+    test seq-accuracy-$class "median |error| of each $class table vs the shipped tables at most the flop gate" -body {
+        set bad {}
+        foreach r $::acc {
+            if {[dict get $r class] ne $class} continue
+            if {![::swept::gates::median_ok [::swept::seq::rel_errs $r] [::swept::gates::bound flop_median]]} {
+                lappend bad "[dict get $r table] [::swept::report::median [lmap e [::swept::seq::rel_errs $r] {expr {abs($e)}}]]"
+            }
+        }
+        set bad
+    } -result {}
 }
 
-# The CI gate's bound is a median of at most 10 % per table kind.  Setup and
-# hold cross zero, so the tests above bound them in ps; in % of
-# max(|shipped|, 1 ps) they are over 10 % and rows of UNMET.md, which must
-# hold the value measured here.
-foreach {class id} {setup flop-setup-relative hold flop-hold-relative} {
-    test seq-accuracy-$class-relative "median |error| of $class in % of max(|shipped|, 1 ps): as listed in UNMET.md ($id)" -body {
-        set a {}
-        foreach r $::acc {
-            if {[dict get $r class] eq $class} { lappend a {*}[lmap e [::swept::seq::rel_errs $r] {expr {100 * abs($e)}}] }
-        }
-        set m [::swept::report::median $a]
-        puts [format "flop %s: median |error| %.2f %% of max(|shipped|, 1 ps) over %d points" $class $m [llength $a]]
-        set row [::swept_unmet_row $id]
-        expr {[llength $a] > 0 && abs($m - [lindex $row 0]) <= 0.5 ? "ok" : "UNMET.md says [lindex $row 0], measured [format %.2f $m]"}
-    } -result ok
-}
+test seq-left-out {write_lib left the flop out of the library it wrote and named the setup and hold tables that miss; they and their medians are UNMET.md's (leftout-flop-constraints)} -body {
+    set lo [::swept::gates::read_leftout "[file rootname $::judged].leftout"]
+    set missed [lsort [lmap l $lo {string cat [dict get $l cell] " " [dict get $l item] " " [dict get $l gate] "@TT"}]]
+    set want [lsort [::swept_unmet_leftouts ci-flop]]
+    set m [::swept_unmet_numbers leftout-flop-constraints]
+    set meas {}
+    foreach l [lsort -index 0 [lmap l $lo {list [dict get $l item] [dict get $l measured]}]] {
+        regexp {[-+]?[0-9.]+} [lindex $l 1] v
+        lappend meas $v
+    }
+    # UNMET lists them in the order hold D rise, setup D fall (sorted by item).
+    set agree [expr {[llength $meas] == 2 && abs([lindex $meas 0] - [lindex $m 1]) <= 0.5 && abs([lindex $meas 1] - [lindex $m 0]) <= 0.5}]
+    list [expr {"DFFHQNx1_ASAP7_75t_R" ni [::swept::tools::lib_cells $::judged]}] \
+        [expr {$missed eq $want ? "same" : "missed: $missed; UNMET.md: $want"}] [expr {$agree ? "ok" : "measured $meas, UNMET.md $m"}]
+} -result {1 same ok}
 
 # --- off-grid clock-to-output vs fresh ngspice ------------------------------------------------
 set ::og [::swept::seq::offgrid_check $::flop TT $::lib]
@@ -194,7 +213,7 @@ puts [format "flop off-grid: %d decks, %d values, median |error| %.2f %%, worst 
     [dict get $::og n] [expr {100 * [dict get $::og median]}] [expr {100 * [dict get $::og worst]}] [dict get $::og where]]
 
 test seq-offgrid {off-grid clock-to-output and transition vs fresh ngspice: every value within 5 %} -body {
-    expr {[dict get $::og n] >= 8 && abs([dict get $::og worst]) <= 0.05 ? "ok" : "[dict get $::og worst] [dict get $::og where]"}
+    expr {[dict get $::og n] >= 8 && abs([dict get $::og worst]) <= [::swept::gates::bound flop_offgrid] ? "ok" : "[dict get $::og worst] [dict get $::og where]"}
 } -result ok
 
 # --- register-to-register path: OpenSTA vs ngspice ------------------------------------------------
@@ -211,7 +230,7 @@ test seq-regpath {register-to-register paths: OpenSTA's arrival at ff2/D within 
     set bad {}
     foreach r $::rp {
         foreach row [dict get $r rows] {
-            if {abs([dict get $row error]) > 0.10} { lappend bad "[dict get $r chain] [dict get $row edge]: [dict get $row error]" }
+            if {abs([dict get $row error]) > [::swept::gates::bound path]} { lappend bad "[dict get $r chain] [dict get $row edge]: [dict get $row error]" }
         }
         lappend bad {*}[dict get $r sta warnings]
     }
