@@ -33,8 +33,8 @@ test search-all-pass-ok {search: all_pass_ok turns "passes at every x down to x_
 # NAND3xp33 C and NOR3xp33 A in SL at FF, a rise pulse with an 80 ps edge at
 # 0.25x load: the output crosses VDD/2 at every width down to 0.01 ps.  Their
 # filtering edges and transfer tables (no strike widths: 16 of those decks at
-# SL FF fail every solver fallback, see the report), the tables written and
-# read back, and one unloaded NOR3xp33 through the transfer model against ngspice.
+# SL FF fail every solver fallback, see the report), the edge-model tables
+# (a comparison) written and read back, and one unloaded NOR3xp33 through the transfer model against ngspice.
 proc allpass_sample {} {
     if {[info exists ::allpass_memo]} { return $::allpass_memo }
     swept_fresh
@@ -99,11 +99,11 @@ test set-all-pass-tables {SL FF: the points that pass every width are recorded w
     list $out $bad [dict get $kf all_pass] [dict get $kf n] [expr {[dict get $kf min] > 0}]
 } -result {{{NAND3xp33 C rise 80 0.152} {NOR3xp33 A rise 80 0.152}} {} 2 238 1}
 
-test set-all-pass-roundtrip {SL FF: write_set_tables and SWEPT's reader round-trip filter_width 0 and the transfer_base / pass tables; an arc without a zero reads base = filter_width} -body {
+test set-all-pass-roundtrip {SL FF: the edge-model tables (a comparison) written and read back round-trip filter_width 0 and the transfer_base / pass tables; an arc without a zero reads base = filter_width} -body {
     set keys [allpass_sample]
-    set f [file join $::swept_tmp swept_set_SL_FF.set]
-    write_set_tables $f -corner FF -flavour SL
-    set back [::swept::settab::read $f]
+    set f [file join $::swept_tmp swept_edge_set_SL_FF.set]
+    ::swept::edgetab::write $f $keys FF
+    set back [::swept::edgetab::read $f]
     set n 0
     set bad {}
     set with 0
@@ -132,9 +132,9 @@ test set-all-pass-roundtrip {SL FF: write_set_tables and SWEPT's reader round-tr
 test set-all-pass-surrogate {SL FF: an unloaded NOR3xp33 read on A with an 80 ps edge: the transfer model never filters, within 20 % of ngspice; the paper model filters the two narrowest} -body {
     set keys [allpass_sample]
     set lib [file join $::swept_tmp swept_SL_FF.lib]
-    set set [file join $::swept_tmp swept_set_SL_FF_2.set]
+    set set [file join $::swept_tmp swept_edge_set_SL_FF_2.set]
     ::swept::libwrite::write $lib $keys FF
-    write_set_tables $set -corner FF -flavour SL
+    ::swept::edgetab::write $set $keys FF
     set data [::swept::surrogate::load [dict create SL [list $lib $set]]]
     dict set data SL corner FF
     set v [::tcltest::makeFile "module ap (in, out);\n  input in;\n  output out;\n  NOR3xp33_ASAP7_75t_SL u1 (.A(in), .B(1'b0), .C(1'b0), .Y(out));\nendmodule\n" ap_nor3.v $::swept_tmp]

@@ -47,9 +47,10 @@ test fault-1-nor3-tp-swap {tp_LH and tp_HL swapped on NOR3xp33: the Load3 NAND3/
     set nl [::swept::netlist::read [file join $::fault_cases chains chain_nn_l3_R.v] chain_nn_l3_R]
     set data [::swept::surrogate::prepare $nl TT finfet7]
     set lib [file join $::fault_dir swept_R_TT.lib]
-    set set [file join $::fault_dir swept_set_R_TT.set]
+    set set [file join $::fault_dir swept_edge_set_R_TT.set]
     write_lib $lib -corner TT -flavour R
-    write_set_tables $set -corner TT -flavour R
+    # the edge models' tables (a comparison; the transfer model reads them)
+    ::swept::edgetab::write $set [::swept::arcs::cell_keys] TT
     set data [::swept::surrogate::load [dict create R [list $lib $set]]]
     fault_lib $lib NOR3xp33_ASAP7_75t_R [file join $::fault_dir nor3_swapped.lib] swap_rise_fall
     fault_lib $set NOR3xp33_ASAP7_75t_R [file join $::fault_dir nor3_swapped.set] swap_set_polarity

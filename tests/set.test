@@ -33,8 +33,11 @@ proc unmet_agrees {id value} {
     return "$id: UNMET.md says [lindex $row 0], measured [format %.2f $value]"
 }
 
-set ::set_file [file join $::set_dir swept_set_R_TT.set]
-write_set_tables $::set_file -corner TT -flavour R
+# The edge models' tables, a comparison (SWEPT's SET data is the waveform
+# model's: write_set_tables, tests/setdata.test), through the internal
+# writer propagate_set uses for -model transfer|paper.
+set ::set_file [file join $::set_dir swept_edge_set_R_TT.set]
+::swept::edgetab::write $::set_file $::set_keys TT
 
 test set-tables-sane {every arc and polarity: filtering edge > 0 and output width growing with input width} -body {
     set bad {}
@@ -83,8 +86,8 @@ test set-filter-playback {2 % under the filtering edge the output stays, 2 % ove
     list [llength $jobs] $bad
 } -result {112 {}}
 
-test set-roundtrip {write_set_tables, read back by SWEPT's reader: every table value and k equal (6 digits)} -body {
-    set back [::swept::settab::read $::set_file]
+test set-roundtrip {the edge-model tables (a comparison) written and read back by SWEPT's reader: every table value and k equal (6 digits)} -body {
+    set back [::swept::edgetab::read $::set_file]
     set bad {}
     set n 0
     foreach key $::set_keys {
@@ -124,7 +127,7 @@ test set-roundtrip {write_set_tables, read back by SWEPT's reader: every table v
 } -result {1 {} 1}
 
 test set-k-fit {k is fitted on INVx1, NAND3xp33 and NOR3xp33 and reported with its spread and runs} -body {
-    set back [::swept::settab::read $::set_file]
+    set back [::swept::edgetab::read $::set_file]
     set k [dict get $back k]
     puts [format "k (R, TT): %.3f, 10..90 %%: %.3f..%.3f, min..max %.3f..%.3f, %d points, %d search decks (paper: 1.1)" \
         [dict get $k k] [dict get $k lo] [dict get $k hi] [dict get $k min] [dict get $k max] [dict get $k n] [dict get $k runs]]
@@ -138,7 +141,7 @@ test set-strike-offgrid {strike widths interpolated at unseen charges and loads 
     set pred {}
     foreach key [lrange $::set_keys 0 2] {
         set cell [::swept::arcs::cell $key]
-        set sc [::swept::settab::read $::set_file]
+        set sc [::swept::edgetab::read $::set_file]
         set ct [dict get $sc cells [dict get $cell name]]
         set sr [dict get $ct strike_ratios]
         foreach tab [lrange [dict get $ct strikes] 0 3] {
@@ -192,7 +195,7 @@ proc set_strike_receiver {rkind loads} {
     set rkey ${rkind}_ASAP7_75t_R/extracted
     set rname ${rkind}_ASAP7_75t_R
     set rarc [set_arc_tables $rkey]
-    set sc [::swept::settab::read $::set_file]
+    set sc [::swept::edgetab::read $::set_file]
     set jobs {}
     set pred {}
     foreach key [lrange $::set_keys 0 2] {
@@ -498,7 +501,7 @@ test set-bad-args {-width without -polarity, both -width and -strike} -body {
 # The strike decks' reference receiver is SWEPT's, not the user's: with
 # only NAND2xp5 defined, char_run -what set characterises INVx1 for the
 # receiver, and neither write_lib nor a second char_run picks it up.
-test set-receiver-internal {a user who defines NAND2xp5 alone gets NAND2xp5 alone in the Liberty; the SET tables name INVx1 as the receiver} -body {
+test set-receiver-internal {a user who defines NAND2xp5 alone gets NAND2xp5 alone in the Liberty; the edge-model tables name INVx1 as the receiver} -body {
     swept_fresh
     ::swept::setchar::clear
     define_strike finfet7
@@ -510,8 +513,8 @@ test set-receiver-internal {a user who defines NAND2xp5 alone gets NAND2xp5 alon
     set text [read $f]
     close $f
     set setf [file join $::set_dir nand2_only.set]
-    write_set_tables $setf -corner TT -flavour R
-    set back [::swept::settab::read $setf]
+    ::swept::edgetab::write $setf [::swept::arcs::cell_keys] TT
+    set back [::swept::edgetab::read $setf]
     set rcv [lsort -unique [concat {*}[lmap s [dict get $back cells NAND2xp5_ASAP7_75t_R strikes] {dict keys [dict get $s receivers]}]]]
     list [regexp -all {cell \(} $text] [string match *INVx1* $text] [dict keys [dict get $back cells]] $rcv [::swept::arcs::cell_keys]
 } -result {1 0 NAND2xp5_ASAP7_75t_R INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R/extracted}

@@ -104,7 +104,7 @@ proc ::swept::surrogate::load {files} {
     set out [dict create]
     dict for {fl pair} $files {
         lassign $pair libf setf
-        dict set out $fl [dict create lib [lib_index $libf] set [expr {$setf eq "" ? {} : [::swept::settab::read $setf]}] \
+        dict set out $fl [dict create lib [lib_index $libf] set [expr {$setf eq "" ? {} : [::swept::edgetab::read $setf]}] \
             lib_file $libf set_file $setf]
     }
     return $out
@@ -590,7 +590,7 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
         set base [file join $dir [::swept::libwrite::lib_name $fl $c]]
         ::swept::libwrite::write $base.lib $fk $corner
         if {$with_set} {
-            ::swept::settab::write $base.set [lmap k $fk {expr {[apply $isflop $k] ? [continue] : $k}}] $corner
+            ::swept::edgetab::write $base.set [lmap k $fk {expr {[apply $isflop $k] ? [continue] : $k}}] $corner
             dict set files $fl [list $base.lib $base.set]
         } else {
             dict set files $fl [list $base.lib ""]

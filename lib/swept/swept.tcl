@@ -12,7 +12,7 @@ namespace eval ::swept {
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach f {cmd liberty_read kit logic decks measure runner search arcs seq qcrit setchar netlist liberty_write set_tables csm ccsn wave surrogate cone setproof balance setsetup interp report tools path} {
+foreach f {cmd liberty_read kit logic decks measure runner search arcs seq qcrit setchar netlist liberty_write edge_tables csm ccsn wave surrogate cone setproof balance setsetup interp report tools path} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f

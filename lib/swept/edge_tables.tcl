@@ -1,10 +1,15 @@
-# SET tables room: writes the SET characterisation of one flavour and corner
-# as a Liberty-style text file (its own file beside the delay library, in
-# Liberty's grammar, units and table layout) and reads it back.  The
-# surrogate reads these files, never ngspice.
+# Edge-model SET tables (a comparison, not SWEPT's SET data): the tables of
+# the two edge models (propagate_set -model transfer|paper, README "SET pulse
+# widths: the surrogate") as a Liberty-style text file, and its reader.
+# propagate_set writes and reads them in a run folder when asked for an edge
+# model; tests/set.test, allpass.test and faults.test (fault 1) read them.
+# SWEPT's SET data, written by write_set_tables and make lib, is the waveform
+# model's (set_tables.tcl): the edge models miss the accuracy gates (UNMET.md
+# set-paper-*, reports/chains_summary.txt), so they are kept selectable and
+# reported beside it, never written as SWEPT's SET data.
 #
 # File layout (times in time_unit, capacitances in capacitive_load_unit):
-#   library (swept_set_<flavour>_<corner...>) {
+#   library (swept_edge_set_<flavour>_<corner...>) {
 #     time_unit, capacitive_load_unit, voltage, thresholds, delay_library
 #     swept_k_fit () { k  k_p10  k_p90  k_min  k_max  points  search_runs  paper_k
 #                      [all_pass_points] }   the points left out of k (filter_width 0);
@@ -59,7 +64,7 @@
 # 3-D values are written as Liberty writes them: one quoted row per
 # (index_1, index_2) pair, index_3 along the row.
 
-namespace eval ::swept::settab {
+namespace eval ::swept::edgetab {
     # The tables of a swept_strike group, and the strike result each holds.
     variable strike_tables {width width lead_slew lead trail_slew trail}
     # The tables of a swept_strike_receiver group, and the correction each holds.
@@ -73,22 +78,22 @@ namespace eval ::swept::settab {
     variable pass_tables {transfer_base base pass_width pass pass_output_width pass_out}
 }
 
-proc ::swept::settab::fmt {x} { format %.6g $x }
-proc ::swept::settab::flist {l} { return "\"[join [lmap x $l {fmt $x}] {, }]\"" }
+proc ::swept::edgetab::fmt {x} { format %.6g $x }
+proc ::swept::edgetab::flist {l} { return "\"[join [lmap x $l {fmt $x}] {, }]\"" }
 
-proc ::swept::settab::table2 {L name tpl i1 i2 rows indent} {
+proc ::swept::edgetab::table2 {L name tpl i1 i2 rows indent} {
     upvar 1 $L out
     Table out $name $tpl [list $i1 $i2] $rows $indent
 }
 
-proc ::swept::settab::table3 {L name tpl i1 i2 i3 blocks indent} {
+proc ::swept::edgetab::table3 {L name tpl i1 i2 i3 blocks indent} {
     upvar 1 $L out
     Table out $name $tpl [list $i1 $i2 $i3] [concat {*}$blocks] $indent
 }
 
 # A Liberty table group: index_1 .. index_N from INDICES, then the ROWS
 # (the last index varying fastest), one quoted row per line.
-proc ::swept::settab::Table {L name tpl indices rows indent} {
+proc ::swept::edgetab::Table {L name tpl indices rows indent} {
     upvar 1 $L out
     lappend out "$indent$name ($tpl) \{"
     set k 0
@@ -106,7 +111,7 @@ proc ::swept::settab::Table {L name tpl indices rows indent} {
 
 # The paper table of one arc: input widths (multiples of tp at the reference
 # slew and middle load) x loads, at the reference slew.
-proc ::swept::settab::paper_table {a slews loads k} {
+proc ::swept::edgetab::paper_table {a slews loads k} {
     variable paper_multiples
     set si [expr {min(1, [llength $slews] - 1)}]
     set sref [lindex $slews $si]
@@ -125,7 +130,7 @@ proc ::swept::settab::paper_table {a slews loads k} {
 }
 
 # Write the SET tables of cells KEYS at CORNER into FILE.  Returns FILE.
-proc ::swept::settab::write {file keys corner} {
+proc ::swept::edgetab::write {file keys corner} {
     set reslist [lmap key $keys {::swept::setchar::result $key $corner}]
     set cells [lmap key $keys {::swept::arcs::cell $key}]
     set flavours [lsort -unique [lmap c $cells {dict get $c flavour}]]
@@ -137,9 +142,9 @@ proc ::swept::settab::write {file keys corner} {
     set cond [::swept::arcs::conditions [lindex $cells 0] $corner]
     set kkeys [::swept::setchar::k_keys $keys]
     set kf [::swept::setchar::k_fit [lmap key $kkeys {::swept::setchar::result $key $corner}]]
-    set name [string map {swept_ swept_set_} [::swept::libwrite::lib_name $fl $c]]
+    set name [string map {swept_ swept_edge_set_} [::swept::libwrite::lib_name $fl $c]]
     set L {}
-    lappend L "/* SWEPT SET tables: single-stage ngspice runs of the ASAP7 kit's $fl netlists, models 7nm_[dict get $c models]."
+    lappend L "/* SWEPT edge-model SET tables (a comparison, not SWEPT's SET data): single-stage ngspice runs of the ASAP7 kit's $fl netlists, models 7nm_[dict get $c models]."
     lappend L "   Pulse polarity names the input pulse by its leading edge (rise = 0->1->0); tp is the delay of the"
     lappend L "   edge that starts the output pulse and dt = D(trailing) - D(leading), from SWEPT's delay tables."
     lappend L "   filter_width is measured (the narrowest input pulse whose output crosses VDD/2); k = filter_width / tp."
@@ -218,7 +223,7 @@ proc ::swept::settab::write {file keys corner} {
                 table2 L $n swept_set_edge $sl $ld $v "      "
             }
             if {[dict exists $a pass_out]} {
-                foreach {n k} $::swept::settab::pass_tables {
+                foreach {n k} $::swept::edgetab::pass_tables {
                     table2 L $n swept_set_edge $sl $ld [dict get $a $k] "      "
                 }
             }
@@ -239,12 +244,12 @@ proc ::swept::settab::write {file keys corner} {
             lappend L "      index_2 ([flist [dict get $s loads]]);"
             lappend L "      qcrit_fC ([flist [dict get $s qcrit]]);"
             lappend L "      search_runs ([flist [dict get $s runs]]);"
-            foreach {n k} $::swept::settab::strike_tables {
+            foreach {n k} $::swept::edgetab::strike_tables {
                 table2 L $n swept_set_strike [dict get $r strike_ratios] [dict get $s loads] [dict get $s $k] "      "
             }
             dict for {rname rt} [dict get $s receivers] {
                 lappend L "      swept_strike_receiver ($rname) \{"
-                foreach {n k} $::swept::settab::receiver_tables {
+                foreach {n k} $::swept::edgetab::receiver_tables {
                     table2 L $n swept_set_strike [dict get $r strike_ratios] [dict get $s loads] [dict get $rt $k] "        "
                 }
                 lappend L "      \}"
@@ -260,19 +265,19 @@ proc ::swept::settab::write {file keys corner} {
 
 # --- reader ----------------------------------------------------------------------------
 
-proc ::swept::settab::nums {node name} {
+proc ::swept::edgetab::nums {node name} {
     set v [lindex [::swept::lib::cattrs $node $name] 0 0]
     return [::swept::lib::numlist $v]
 }
 
-proc ::swept::settab::has_table {g name} {
+proc ::swept::edgetab::has_table {g name} {
     foreach c [::swept::lib::children $g] {
         if {[lindex $c 0] eq "group" && [lindex $c 1] eq $name} { return 1 }
     }
     return 0
 }
 
-proc ::swept::settab::get_table {g name} {
+proc ::swept::edgetab::get_table {g name} {
     foreach c [::swept::lib::children $g] {
         if {[lindex $c 0] eq "group" && [lindex $c 1] eq $name} {
             set i1 [nums $c index_1]
@@ -294,7 +299,7 @@ proc ::swept::settab::get_table {g name} {
     ::swept::fail SET-11 "SET tables: group [lindex $g 1] has no table $name"
 }
 
-proc ::swept::settab::side_dict {text} {
+proc ::swept::edgetab::side_dict {text} {
     set d [dict create]
     foreach kv [split $text ,] {
         if {$kv eq ""} continue
@@ -308,7 +313,7 @@ proc ::swept::settab::side_dict {text} {
 # temp, time_unit, cap_unit, k (dict as k_fit), paper_k, delay_library, and
 # cells: dict cell -> {slews loads ratios strike_ratios arcs strikes} in the
 # shape of the SET characterisation results.
-proc ::swept::settab::read {file} {
+proc ::swept::edgetab::read {file} {
     if {![file readable $file]} {
         ::swept::fail SET-12 "SET tables file $file does not exist"
     }
@@ -353,7 +358,7 @@ proc ::swept::settab::read {file} {
             # base: what output_width's ratios multiply; an arc (or an older
             # file) without transfer_base has it equal to filter_width.
             if {[has_table $g transfer_base]} {
-                foreach {n k} $::swept::settab::pass_tables {
+                foreach {n k} $::swept::edgetab::pass_tables {
                     dict set a $k [dict get [get_table $g $n] values]
                 }
             } else {
@@ -374,14 +379,14 @@ proc ::swept::settab::read {file} {
                 side [side_dict [::swept::lib::attr $g side_inputs ""]] loads [nums $g index_2] \
                 qcrit [nums $g qcrit_fC] runs [nums $g search_runs] \
                 tau_a [::swept::lib::attr $g tau_a] tau_b [::swept::lib::attr $g tau_b]]
-            foreach {n k} $::swept::settab::strike_tables {
+            foreach {n k} $::swept::edgetab::strike_tables {
                 set t [get_table $g $n]
                 dict set s $k [dict get $t values]
                 set sratios [dict get $t index_1]
             }
             set rtabs [dict create]
             foreach rg [::swept::lib::groups $g swept_strike_receiver] {
-                foreach {n k} $::swept::settab::receiver_tables {
+                foreach {n k} $::swept::edgetab::receiver_tables {
                     dict set rtabs [lindex $rg 2 0] $k [dict get [get_table $rg $n] values]
                 }
             }
@@ -393,30 +398,4 @@ proc ::swept::settab::read {file} {
     }
     dict set out cells $cells
     return $out
-}
-
-# --- user command --------------------------------------------------------------------------
-
-::swept::define_cmd_args write_set_tables {file -corner name -flavour R|L|SL}
-proc write_set_tables {args} {
-    ::swept::parse_key_args write_set_tables args keys {-corner -flavour}
-    ::swept::check_positional write_set_tables $args 1 1
-    foreach k {-corner -flavour} {
-        if {![info exists keys($k)]} {
-            ::swept::fail CMD-1 "write_set_tables: $k is required. Usage: [::swept::usage write_set_tables]"
-        }
-    }
-    ::swept::check_oneof write_set_tables -flavour $keys(-flavour) {R L SL}
-    ::swept::kit::corner $keys(-corner)
-    set sel {}
-    foreach key [::swept::arcs::cell_keys] {
-        set c [::swept::arcs::cell $key]
-        if {[dict get $c flavour] ne $keys(-flavour) || [dict get $c netlist] ne "extracted"} continue
-        if {![::swept::setchar::has $key $keys(-corner)]} continue
-        lappend sel $key
-    }
-    if {![llength $sel]} {
-        ::swept::fail SET-13 "write_set_tables: no $keys(-flavour) cell has SET tables at $keys(-corner) (run char_run -what set)"
-    }
-    return [::swept::settab::write [lindex $args 0] $sel $keys(-corner)]
 }
