@@ -12,7 +12,7 @@ namespace eval ::swept {
     variable home [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-foreach f {cmd liberty_read kit logic decks measure runner search arcs seq qcrit setchar netlist liberty_write edge_tables csm ccsn wave surrogate cone setproof balance setsetup interp report tools path} {
+foreach f {cmd liberty_read kit logic decks measure runner search arcs seq qcrit setchar netlist liberty_write edge_tables set_tables csm ccsn wave surrogate cone setproof balance setsetup interp report tools path} {
     source [file join [file dirname [info script]] $f.tcl]
 }
 unset f
@@ -99,7 +99,7 @@ proc define_strike {args} {
     return
 }
 
-::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-what delay|qcrit|set|csm|all] [-strikes {names}]\
+::swept::define_cmd_args char_run {[-jobs N] [-corners {names}] [-what delay|qcrit|set|csm|all (or a list of them)] [-strikes {names}]\
     [-loads {caps}] [-qcrit_method secant|bisect] [-engine local|parallel] [-sshloginfile file]}
 proc char_run {args} {
     ::swept::parse_key_args char_run args keys {-jobs -corners -engine -sshloginfile -what -strikes -loads -qcrit_method}
@@ -128,10 +128,12 @@ proc char_run {args} {
     }
     set strikes [expr {[info exists keys(-strikes)] ? $keys(-strikes) : [::swept::qcrit::strike_names]}]
     set what [expr {[info exists keys(-what)] ? $keys(-what) : ([llength $strikes] ? "all" : "delay")}]
-    ::swept::check_oneof char_run -what $what {delay qcrit set csm all}
-    # The SET tables read the delay tables (tp, dt, pin capacitance): a set
-    # run characterises delays first (served by the cache when done before).
-    if {$what eq "set"} { set what {delay set} }
+    if {![llength $what]} { ::swept::fail CMD-4 "char_run: -what is empty. Usage: [::swept::usage char_run]" }
+    foreach w $what { ::swept::check_oneof char_run -what $w {delay qcrit set csm all} }
+    # The edge models' SET tables read the delay tables (tp, dt, pin
+    # capacitance): a set run characterises delays first (served by the
+    # cache when done before).
+    if {"set" in $what && "delay" ni $what && "all" ni $what} { set what [linsert $what 0 delay] }
     set corners [::swept::corners_or_default [expr {[info exists keys(-corners)] ? $keys(-corners) : ""}]]
     set t0 [clock milliseconds]
     set n 0
