@@ -15,10 +15,14 @@ foreach kind {INVx1 INVx4 NAND3xp33 NOR3xp33 AOI21xp5 OAI22xp5 MAJIxp5 XOR2xp5 B
     define_cell $kind -flavour R
 }
 define_strike finfet7
-char_run -what {delay qcrit csm}
-set name [write_lib $outdir/swept_R_TT_0p70V_25C.lib -corner TT -ccsn]
-puts "wrote $outdir/$name.lib"
+char_run -what {delay qcrit}
+# The stage tables of every arc state of the single-stage kinds (what
+# char_run -what csm does), characterised by write_set_tables on demand: a
+# stage whose decks fail every solver fallback is not built, and the
+# .leftout file names it with the deck, where char_run would stop.
 write_set_tables $outdir/swept_set_R_TT_0p70V_25C.set -corner TT -flavour R
 puts "wrote $outdir/swept_set_R_TT_0p70V_25C.set and $outdir/swept_set_R_TT_0p70V_25C.set.leftout"
+set name [write_lib $outdir/swept_R_TT_0p70V_25C.lib -corner TT -ccsn]
+puts "wrote $outdir/$name.lib"
 report_accuracy -file $outdir/accuracy_R_TT.txt
 report_qcrit -corner TT -tsv $outdir/qcrit_R_TT.tsv -png $outdir/qcrit_R_TT.png

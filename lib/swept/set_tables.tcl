@@ -28,8 +28,8 @@
 #     left_out_file : "NAME.leftout"   the arcs and kinds not written
 #     lu_table_template (swept_set_filter) { input_net_transition x
 #                                 total_output_net_capacitance }
-#     lu_table_template (swept_set_width) { input_pulse_width x
-#                                 total_output_net_capacitance }
+#     lu_table_template (swept_set_width) { input_pulse_width_above_filter
+#                                 x total_output_net_capacitance }
 #     cell (NAME) {
 #       swept_set_arc () {        one per arc and pulse polarity that passed
 #         related_pin, when, side_inputs ("B=1,C=1"), timing_sense,
@@ -39,15 +39,18 @@
 #         stage_terminals         "in out", or "in int out" where the stack's
 #                                 node next to the switching transistor is a
 #                                 state of the stage (csm.tcl)
-#         filter_width (swept_set_filter)   slew x load: the narrowest input
-#                                 width whose output crosses VDD/2 (search on
-#                                 the integrator to 1e-4 of itself); 0 where
-#                                 every width down to 0.01 ps crosses
+#         filter_width (swept_set_filter)   slew x load: F, the narrowest
+#                                 input width whose output crosses VDD/2
+#                                 (search on the integrator to 1e-4 of
+#                                 itself); 0 where every width down to
+#                                 0.01 ps crosses
 #         output_width (swept_set_width) {  one per input slew
 #           input_net_transition : S;       the slew (10-90 %) of both edges
-#           index_1 input widths at VDD/2, index_2 loads,
-#           values: the output width at VDD/2; 0 where the output does not
-#           cross VDD/2 (filtered)
+#           index_1: u = W - F(S, C), the input width at VDD/2 above that
+#           load's filtering edge; index_2: the loads of filter_width;
+#           values: the output width at VDD/2 for W = F(S, C) + u (at u = 0,
+#           just at the edge: a narrow output; where F is 0, row u = 0 holds
+#           the output at the smallest width tried, 0.01 ps)
 #         }
 #         check_points, check_wide_points, check_worst_wide_pct,
 #         check_near_points, check_worst_near_ps, check_one_only,
@@ -55,42 +58,52 @@
 #       }
 #     }
 #   }
+# FILE.leftout, beside it (plain text): '#' lines (what it is, the bounds),
+# then one tab-separated row per miss: cell, arc ("A", "B when (...)"),
+# pulse polarity, what missed, the measured value (with its point), the
+# bound; a kind not built: cell, -, -, "not built: ...", -, -.
+#
+# Reading a table (SWEPT's reader, proc output_width; the rule the check
+# holds the tables to): the slew must be one of the tables' (slews are not
+# interpolated); the load within index_2 and u within index_1 (never
+# extrapolated):
+#   F = filter_width(S, C), linear in C between its loads;
+#   W < F: filtered (output width 0);
+#   else the output width is output_width(S) at (u = W - F, C), bilinear.
+# An index of widths above the edge keeps every column's points just above
+# its own filtering edge, where the output width rises like the square
+# root of W - F (INVx1 R TT, 80 ps edges, 2.46 fF: 4.7, 8.2, 15.0, 26.0 ps
+# at 0.1, 0.3, 1, 3 ps above the edge), so bilinear reading never mixes a
+# filtered point with a passing one.
 #
 # Grids (stated): slews 5, 20, 80 ps at the nominal supply and 10, 40, 160 ps
 # at a reduced one (setchar.tcl: the span of the kit's output transitions
-# from fanout 1 to 8); loads 0.25, 0.5, 1, 2, 4 and 8 times the cell's largest
-# input capacitance (3 significant digits); widths, per slew table: the union
-# over the loads of F x {1, 1.003, 1.01, 1.03, 1.07, 1.15, 1.3, 1.6, 2}, F the
-# load's filter_width (where it is 0, the load's tp, with 0.01 ps, 0.1 tp and
-# 0.3 tp), and Fmax x {2.5, 3.5, 5, 7, 10, 15, 25}, Fmax the largest of
-# those F: dense just above each load's filtering edge, where the output
-# width rises like the square root of W - F (INVx1 R TT, 80 ps edges, 0.2
-# fF: 0 at 15 ps, 14.2 ps at 20 ps, 31.6 ps at 30 ps).
+# from fanout 1 to 8); loads: the cell's largest input capacitance times
+# 2^(k/4), k = -8..12 (0.25 to 8 times it, 21 loads, 3 significant digits):
+# F is concave in C (INVx1 R TT rise, 80 ps: 44.80, 52.46, 61.52 ps at 2.46,
+# 3.48, 4.92 fF), and linear interpolation over a factor 2 puts it 0.7-1.0
+# ps off, over 2^(1/4) 0.07 ps (measured on the integrator at 41 loads,
+# INVx1 and NOR3xp33 A); u: Fmax x {0, 1e-4, 2e-4, 5e-4, 1e-3, 2e-3, 5e-3,
+# 0.01, 0.02, 0.035, 0.05, 0.075, 0.1, 0.15, 0.2, 0.27, 0.35, 0.5, 0.75, 1,
+# 1.5, 2, 3, 5, 8, 12, 20} (27 points), Fmax the table's largest F (or,
+# where F is 0 at a load, that load's tp): dense at the edge, up to 20 Fmax
+# above it.
 #
-# Reading a table (SWEPT's reader, proc output_width; the rule the check
-# holds the tables to): the slew must be one of the tables' (no
-# interpolation across slews); the load within index_2 (never
-# extrapolated).  With C between loads C1 and C2 (fraction f along it):
-#   F = (1 - f) filter_width(S, C1) + f filter_width(S, C2);
-#   W < F: filtered (output width 0);
-#   else, u = W - F, and the output width is (1 - f) w1 + f w2, where wk is
-#   column Ck of the table read linearly along index_1 at filter_width(S, Ck)
-#   + u (index_1 holds that filtering edge itself, so wk never mixes a
-#   filtered point with a passing one).
-# Far from the edge this is plain bilinear interpolation shifted by the
-# filtering edge's movement with load (the output is W + dt there).
-#
-# The check (proc check, run by write_set_tables; bounds in variable bounds):
-#   - at off-grid loads (the geometric midpoints of index_2) and off-grid
-#     widths (0.96, 1.05 and 1.25 x the interpolated filtering edge F, and
-#     F + 4 tp and F + 12 tp, tp the arc's leading-edge delay from SWEPT's
-#     delay table at that slew and load), at every slew: the width read from
-#     the written file vs a fresh single-stage ngspice deck of the extracted
-#     cell (setchar::pulse_job): within 5 % where both widths are >= 3 tp,
-#     within 3 ps otherwise, and never a pulse in only one of the two;
-#   - at every (slew, load) of filter_width: ngspice 2 % under it must not
-#     cross VDD/2 and 2 % over it must (where it is 0: the smallest width
-#     tried, 0.0102 ps, must cross).
+# The check (proc check, run by write_set_tables; bounds in variable
+# bounds), for every arc and polarity that was built, on the file as
+# written and read back:
+#   - widths: at each slew, at the geometric midpoints of every third load
+#     interval (staggered by slew so that the three slews cover every
+#     interval: 20 loads per arc and polarity), at 0.96, 1.05 and 1.25 F and
+#     at F + 5 tp (F read at that load, tp the arc's leading-edge delay from
+#     SWEPT's delay table at that slew and load): the width read from the
+#     file vs a fresh single-stage ngspice deck of the extracted cell
+#     (setchar::pulse_job, the same trapezoid the integrator saw): within
+#     5 % where both widths are >= 3 tp, within 3 ps otherwise, and never a
+#     pulse in only one of the two (80 points);
+#   - the filtering edge: at every third load of filter_width (staggered
+#     likewise: 21 loads), ngspice 2 % under F must not cross VDD/2 and 2 %
+#     over F must (where F is 0: 0.0102 ps must cross).
 
 namespace eval ::swept::settab {
     variable slews_nominal {5 20 80}
@@ -523,10 +536,10 @@ proc ::swept::settab::text {arctabs flavour corner leftout_name} {
     set L {}
     lappend L "/* SWEPT SET data: the waveform model (per-stage current sources of the ASAP7 kit's $flavour extracted"
     lappend L "   netlists, models 7nm_[dict get $c models], integrated one stage per point) for a trapezoid of width W at"
-    lappend L "   VDD/2 with both edges of the table's slew, into a load C.  filter_width: the narrowest W whose output"
-    lappend L "   crosses VDD/2.  Read a table as lib/swept/set_tables.tcl says: with C between loads C1, C2 (fraction f),"
-    lappend L "   F = (1-f) filter(C1) + f filter(C2); W < F is filtered; else read each column Ck at filter(Ck) + (W - F)"
-    lappend L "   along index_1 and blend them (1-f, f).  Every arc here was checked against fresh ngspice at widths and"
+    lappend L "   VDD/2 with both edges of the table's slew, into a load C.  filter_width F: the narrowest W whose output"
+    lappend L "   crosses VDD/2.  Read as lib/swept/set_tables.tcl says: F(S, C) linear in C; W < F is filtered; else"
+    lappend L "   output_width(S) is bilinear in (W - F, C), index_1 being the width above the edge.  Slews are not"
+    lappend L "   interpolated, nothing is extrapolated.  Every arc here was checked against fresh ngspice at widths and"
     lappend L "   loads the tables never saw ([bounds_text]);"
     lappend L "   the arcs that missed, and the kinds not built, are listed in $leftout_name. */"
     lappend L "library ($name) \{"
@@ -928,6 +941,32 @@ proc ::swept::settab::check_file {file corner} {
 
 # --- writing with the check ------------------------------------------------------------------------
 
+# Stage tables of PAIRS ({stage corner}), all in one pool; where a stage's
+# decks fail every solver fallback (the runner's RUN-1: the others are then
+# cached), that stage is characterised no further.  Returns dict stage key
+# (csm::rkey) -> why, for those.
+proc ::swept::settab::stage_tables {pairs} {
+    if {![catch {::swept::csm::char_pairs $pairs} msg opts]} { return {} }
+    if {[lindex [dict get $opts -errorcode] 1] ne "RUN-1"} { return -options $opts $msg }
+    set failed [dict create]
+    foreach pr $pairs {
+        lassign $pr st corner
+        set jobs [list [::swept::csm::dc_job $st $corner] [::swept::csm::ac_job $st $corner]]
+        set keys [::swept::runner::hash_texts [lmap j $jobs {dict get $j text}]]
+        set bad [lmap j $jobs k $keys {expr {[dict size [::swept::runner::cache_read $k]] ? [continue] : [dict get $j name]}}]
+        if {![llength $bad]} {
+            ::swept::csm::char_pairs [list $pr]
+            continue
+        }
+        # The runner's own lines about those decks, else its first line.
+        set lines [lmap l [split $msg \n] {expr {[string first [lindex $bad 0] $l] >= 0 ? [string trim $l] : [continue]}}]
+        dict set failed [::swept::csm::rkey $st $corner] \
+            "stage tables failed (deck(s) [join $bad {, }] fail every solver fallback[expr {[llength $lines] ? ": [lindex $lines 0]" : ""}])"
+    }
+    if {![dict size $failed]} { return -options $opts $msg }
+    return $failed
+}
+
 # Build the SET data of KEYS (one flavour) at CORNER (ONLY: see arcs_of),
 # write it to a candidate file, read that back, check it against ngspice,
 # and write FILE with the arcs that passed and FILE.leftout with those that
@@ -946,7 +985,18 @@ proc ::swept::settab::write_checked {file keys corner {only {}}} {
     set need [lmap a $arcs {expr {[::swept::csm::has [dict get $a st] $corner] ? [continue] : [list [dict get $a st] $corner]}}]
     if {[llength $need]} {
         ::swept::info_msg "write_set_tables: stage tables of [llength $need] stage(s) (char_run -what csm)"
-        ::swept::csm::char_pairs $need
+        set failed [stage_tables $need]
+        # An arc whose stage tables could not be characterised is not built.
+        set kept {}
+        foreach a $arcs {
+            set sk [::swept::csm::rkey [dict get $a st] $corner]
+            if {[dict exists $failed $sk]} {
+                lappend skipped [list [dict get $a key] "not built: [::swept::csm::stage_name [dict get $a st]]: [dict get $failed $sk]" [dict get $a arc]]
+            } else {
+                lappend kept $a
+            }
+        }
+        set arcs $kept
     }
     set t1 [clock milliseconds]
     set tabs [expr {[llength $arcs] ? [build $arcs $corner] : {}}]
@@ -956,7 +1006,7 @@ proc ::swept::settab::write_checked {file keys corner {only {}}} {
     ::swept::write_text $cand [text $tabs $fl $corner $leftname]
     set back [dict get [read $cand] arcs]
     file delete $cand
-    set ck [check $back $corner]
+    set ck [expr {[llength $back] ? [check $back $corner] : {}}]
     set t3 [clock milliseconds]
     set kept {}
     set rows {}
@@ -970,8 +1020,8 @@ proc ::swept::settab::write_checked {file keys corner {only {}}} {
         }
     }
     foreach sk $skipped {
-        lassign $sk key why
-        lappend rows [list [dict get [::swept::arcs::cell $key] name] - - $why - -]
+        lassign $sk key why arc
+        lappend rows [list [dict get [::swept::arcs::cell $key] name] [expr {$arc eq "" ? "-" : [arc_name $arc]}] - $why - -]
     }
     ::swept::write_text $file [text $kept $fl $corner $leftname]
     set L [list "# SWEPT SET data: what $file leaves out (tab-separated: cell, arc, polarity, what missed, measured, bound)." \

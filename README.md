@@ -167,7 +167,9 @@ then tables, then writers. There is one file per concern in `lib/swept/`:
 - `search.tcl` is the bracket-and-close-in search (Illinois regula falsi or
   bisection) that the critical charge and the SET filtering edge share.
 - `setchar.tcl` runs the SET sweeps (`templates/pulse.sp`), `set_tables.tcl`
-  writes and reads the SET tables, `netlist.tcl` reads Verilog through Yosys
+  builds, checks, writes and reads SWEPT's SET data (the waveform model's
+  output-width tables), `edge_tables.tcl` the edge models' tables (a
+  comparison), `netlist.tcl` reads Verilog through Yosys
   (blackbox stubs from SWEPT's own logic analysis) and evaluates DC values,
   `surrogate.tcl` propagates pulses (never ngspice), `cone.tcl` plays a
   netlist back in ngspice (`templates/cone.sp`), and `setproof.tcl` compares
@@ -260,10 +262,41 @@ through the same runner and cache, from single-stage decks
   alone, as in an inverter (not through a NOR3's series pull-up, nor BUFx2's
   inner stage).
 
-`write_set_tables FILE -corner C -flavour F` writes them as a Liberty-style
-file (its grammar, units and table layout, documented at the top of
-`lib/swept/set_tables.tcl`), with k, tp_lh, tp_hl and dt per edge and load,
-and the paper model's output-width table; SWEPT's reader reads it back.
+These edge-model tables are a comparison, not SWEPT's SET data: `propagate_set
+-model transfer|paper` (and `check_set`, `report_set_setup`) characterise
+and read them on demand (`lib/swept/edge_tables.tcl`, a Liberty-style file
+in a run folder, with k, tp_lh, tp_hl and dt per edge and load, and the
+paper model's output-width table).
+
+`write_set_tables FILE -corner C -flavour F` writes SWEPT's SET data: the
+waveform model's (next section), the model that passes its gates.  Per arc
+(related_pin, when) and pulse polarity of every single-stage kind of that
+flavour characterised at C: the filtering edge F (slew x load: the narrowest
+input width at VDD/2 whose output crosses VDD/2, found by search on the
+integrator) and, per input slew (5, 20, 80 ps; 10, 40, 160 ps at a reduced
+supply), the output width at VDD/2 of a trapezoid of width W into a load C,
+indexed by the width above the edge (W - F, 27 points from 0 to 20 times the
+largest F, dense at the edge) and the load (21 loads, 0.25-8 times the cell's
+input capacitance in steps of 2^(1/4)).  Read it as F linear in load, W < F
+filtered, else bilinear in (W - F, C); the layout and the rule are at the top
+of `lib/swept/set_tables.tcl`, and `::swept::settab::read` reads it back.
+Every value is the integrator on one stage (milliseconds per point; stage
+tables characterised on demand through the cache).  Before anything is
+written, every arc and polarity is played back in fresh ngspice (the
+extracted cell's single-stage pulse deck) at 80 widths and loads the tables
+never saw and at the filtering edge 2 % under and over at 21 loads; an arc
+whose tables miss (5 % where both widths are >= 3 tp, tp the arc's delay
+from SWEPT's delay table; 3 ps nearer the edge; a pulse in only one of the
+two; the edge's playback) is left out of FILE and listed, with what missed,
+the measured value and the bound, in `FILE.leftout` and on the terminal.
+Kinds with several stages (BUFx2, XOR2xp5) have no stage tables yet: the
+`.leftout` file names them as not built.  Each written arc carries its own
+check figures.  Measured in CI (`tests/setdata.test`, R TT): INVx1 A and
+NAND3xp33/NOR3xp33 on A and C, 10 arc tables: pin A worst 0.08 % (wide) and
+0.24 ps (near the edge); pin C worst 0.41 % and 3.63 ps, and two of its four
+tables (NAND3xp33 C rise, NOR3xp33 C fall) miss at 80 ps edges into the
+smallest loads (the model's edge 2-3 % narrow there: UNMET.md
+set-wave-pin-c) and are left out.
 
 `propagate_set -verilog FILE -top MODULE -corner C -site NET (-width PS
 -polarity rise|fall [-edge PS] | -strike NAME -charge FC) [-values {net 0|1}]
