@@ -933,6 +933,30 @@ proc ::swept::settab::check {arctabs corner} {
     return $out
 }
 
+# The check's figures per cell kind: one line each (arc tables, how many
+# passed, width errors where both are >= 3 tp and nearer the edge: median
+# and worst; pulses in one only; edge playbacks that failed).
+proc ::swept::settab::summary {ck} {
+    set bykind [dict create]
+    foreach c $ck { dict lappend bykind [dict get $c kind] $c }
+    set out {}
+    dict for {kind cs} $bykind {
+        set ew {}; set en {}; set one 0; set ef 0; set en_n 0; set pass 0
+        foreach c $cs {
+            lappend ew {*}[dict get $c errs_wide]
+            lappend en {*}[dict get $c errs_near]
+            incr one [llength [dict get $c one_only]]
+            incr ef [llength [dict get $c edge_fail]]
+            incr en_n [dict get $c edge_n]
+            incr pass [dict get $c ok]
+        }
+        lappend out [format "%s: %d arc tables, %d passed; wide %d points median %.3f %% worst %.3f %%; near %d points median %.3f ps worst %.3f ps; one only %d; edge playback %d of %d" \
+            $kind [llength $cs] $pass [llength $ew] [expr {100 * [::swept::report::median $ew]}] [expr {[llength $ew] ? 100 * [tcl::mathfunc::max {*}$ew] : 0}] \
+            [llength $en] [::swept::report::median $en] [expr {[llength $en] ? [tcl::mathfunc::max {*}$en] : 0}] $one [expr {$en_n - $ef}] $en_n]
+    }
+    return $out
+}
+
 # Check a written SET data FILE at CORNER (cells defined and characterised
 # for delay): the figures of every arc in it.
 proc ::swept::settab::check_file {file corner} {
@@ -958,10 +982,15 @@ proc ::swept::settab::stage_tables {pairs} {
             ::swept::csm::char_pairs [list $pr]
             continue
         }
-        # The runner's own lines about those decks, else its first line.
-        set lines [lmap l [split $msg \n] {expr {[string first [lindex $bad 0] $l] >= 0 ? [string trim $l] : [continue]}}]
+        # The runner's line about the deck: its run folder and ngspice's
+        # first complaint about a node.
+        set line [lindex [lmap l [split $msg \n] {expr {[string first [lindex $bad 0] $l] >= 0 ? [string trim $l] : [continue]}}] 0]
+        set why ""
+        regexp {\(([^()]*/deck\.sp)\)} $line - deck
+        regexp {(doAnalyses: [^"]*trouble with node "[^"]*")} $line - why
         dict set failed [::swept::csm::rkey $st $corner] \
-            "stage tables failed (deck(s) [join $bad {, }] fail every solver fallback[expr {[llength $lines] ? ": [lindex $lines 0]" : ""}])"
+            "stage tables failed: deck(s) [join $bad {, }] fail every solver fallback[expr {$why ne "" ? " ($why)" : ""}][expr {[info exists deck] ? ", $deck" : ""}]"
+        unset -nocomplain deck
     }
     if {![dict size $failed]} { return -options $opts $msg }
     return $failed
@@ -1032,7 +1061,8 @@ proc ::swept::settab::write_checked {file keys corner {only {}}} {
     foreach r $rows {
         ::swept::info_msg "write_set_tables: left out [join [lrange $r 0 2] { }]: [lindex $r 3]; measured [lindex $r 4], bound [lindex $r 5]"
     }
-    ::swept::info_msg [format "write_set_tables: %d arc tables written, %d left out, %d kind(s) not built; stage tables %.1f s, integration %.1f s, check %.1f s" \
+    foreach line [summary $ck] { ::swept::info_msg "write_set_tables: check, $line" }
+    ::swept::info_msg [format "write_set_tables: %d arc tables written, %d left out, %d stage(s) or kind(s) not built; stage tables %.1f s, integration %.1f s, check %.1f s" \
         [llength $kept] [expr {[llength $back] - [llength $kept]}] [llength $skipped] \
         [expr {($t1 - $t0) / 1000.0}] [expr {($t2 - $t1) / 1000.0}] [expr {($t3 - $t2) / 1000.0}]]
     return [dict create file $file leftout $file.leftout written [llength $kept] left $rows check $ck skipped $skipped tables $tabs \

@@ -20,15 +20,37 @@ so on the line before it runs `apt-get`.
 
 `make lib` characterises ten cell kinds in the R flavour at TT (0.7 V, 25 C)
 from the kit's extracted netlists: delays, the critical charge under the
-default strike, and the SET tables of the surrogate. It writes
-`build/lib/swept_R_TT_0p70V_25C.lib` and `build/lib/swept_set_R_TT_0p70V_25C.set`,
-and beside them an accuracy report, the critical-charge TSV and a histogram
-picture. Measured cold on a fresh clone (empty work folder, `JOBS=4`,
-while other jobs used the machine's other four cores): 16.9 min in all;
-3,724 delay decks in 58 s, the critical charge (1,143 strike decks) in 47 s,
-and the SET tables 15.1 min (21,843 decks, of which 1,984 strike-width decks
-with their reference receivers). A warm run takes seconds, because results
-are cached by deck text.
+default strike, and SWEPT's SET data, the waveform model's: the stage tables
+of every arc state of the single-stage kinds (33 stages, 20 of them with an
+internal node), written into the Liberty with `-ccsn`, and the output-width
+tables with their filtering edges, checked against fresh ngspice
+(`write_set_tables`, below). It writes `build/lib/swept_R_TT_0p70V_25C.lib`,
+`build/lib/swept_set_R_TT_0p70V_25C.set` and, beside it,
+`swept_set_R_TT_0p70V_25C.set.leftout` (the arcs that missed the check and
+the kinds and stages not built), an accuracy report, the critical-charge
+TSV and a histogram picture. The edge models' tables are not written (a
+comparison: `propagate_set -model transfer|paper` makes them on demand).
+Measured cold (an empty work folder, `JOBS=2`, on the 8-core machine while
+other jobs kept its load at 8-13), in two sessions on one work folder (the
+first stopped at the stage tables' solver fallbacks, when the script was
+changed to go on past a stage that fails them; failed decks are not
+cached, so the second ran their first attempt again): delays 3,724 decks in
+248 s; critical charge 1,143 strike decks in 134 s; stage tables 66 decks in
+5,796 s, of which 12 (MAJIxp5 B and C, OAI22xp5 B1 and B2 stages) failed
+their operating point and took 2,862 s more of solver fallbacks (10 passed
+without KLU, 2 OAI22xp5 AC decks failed every fallback: those two stages are
+not built); the output-width tables 327 s on the integrator; the check 7,564
+pulse decks in 506 s. 43 arc tables written, 19 left out (`.leftout`:
+mostly the filtering edge's playback 2 % under or over at 5 ps edges into
+the smallest loads, on the stages with an internal node), BUFx2, XOR2xp5
+and the two OAI22xp5 stages not built. About 2.8 hours for one cold run at
+`JOBS=2` (the sessions' sum less the repeated attempts), against 15.1 min
+at `JOBS=4` for the edge models' tables before; the Liberty is 216 MB, of
+which 212 MB are the 31 stages' `swept_csm_stage` groups (OpenSTA reads it
+in 3.1 s with no warning). A warm run took 20 min: ngspice results are
+cached by deck text, but failed decks are not, so the two AC decks that fail
+every fallback run again (839 s), then the integrator (295 s) and the -ccsn
+Liberty writer (46 s).
 
 Other targets, run by hand. Times: "8 cores" is from earlier runs on an
 idle machine; "JOBS=4" was measured for issue 10 on the same 8-core machine
@@ -418,8 +440,8 @@ a current source with its capacitances, the way CCS noise models a stage:
   (`define_group`) with every terminal's current over the full grid and the
   full capacitance matrix.  OpenSTA reads it with no warning, Yosys maps onto
   it, `::swept::ccsn::read` reads every value back.  A library with 3-D
-  stages is large (about 10 MB per such stage), so `-ccsn` is asked for, not
-  written by `make lib`.
+  stages is large (about 10 MB per such stage): `make lib` writes it (216 MB
+  for its 31 stages).
 - **Cost** (`make bench`, `reports/bench_set.txt`): the 36 chain cases of
   R at TT (1,068 stages) take 0.75 s in one integrator run against 272 s of
   ngspice playback, one core each (365x; Garg/Khatri's figure is 275x).
