@@ -191,8 +191,9 @@ proc ::swept::settab::arcs_of {keys {only {}}} {
     return [list $out $skipped]
 }
 
-# csmsim circuit of one point: stage result RES with table ids IDS, the
-# input pulse (polarity POL, WIDTH at VDD/2, edges of SLEW) into LOAD.
+# csmsim circuit of one point: arc A (see arcs_of) with its stage's table
+# ids IDS (wave::tables), the input pulse (polarity POL, WIDTH at VDD/2,
+# edges of SLEW) into LOAD.
 # The input pulse and the window are those of the ngspice pulse deck
 # (setchar::pulse_job), so that both see the same stimulus.
 proc ::swept::settab::circuit {label a corner ids pol width slew load} {
@@ -405,6 +406,9 @@ proc ::swept::settab::edges {arcs corner problems} {
 # (dicts: cell key pin when side sense pol out_lead terms slews loads filter
 # (slew x load) tables (list per slew of {widths rows}, rows width-major)).
 proc ::swept::settab::build {arcs corner} {
+    # (the windows come from the delay tables of the cells as now defined)
+    variable tails
+    array unset tails
     set problems {}
     set ai 0
     foreach a $arcs {
