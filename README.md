@@ -41,9 +41,10 @@ their operating point and took 2,862 s more of solver fallbacks (10 passed
 without KLU, 2 OAI22xp5 AC decks failed every fallback: those two stages are
 not built); the output-width tables 327 s on the integrator; the check 7,564
 pulse decks in 506 s. 43 arc tables written, 19 left out (`.leftout`:
-mostly the filtering edge's playback 2 % under or over at 5 ps edges into
-the smallest loads, on the stages with an internal node), BUFx2, XOR2xp5
-and the two OAI22xp5 stages not built. About 2.8 hours for one cold run at
+each misses the filtering edge's playback 2 % under or over somewhere, 16
+of them first at 5 ps edges into the smallest loads; all are on stages with
+an internal node: AOI21xp5, MAJIxp5, OAI22xp5, NAND3xp33/NOR3xp33 on C),
+BUFx2, XOR2xp5 and the two OAI22xp5 stages not built. About 2.8 hours for one cold run at
 `JOBS=2` (the sessions' sum less the repeated attempts), against 15.1 min
 at `JOBS=4` for the edge models' tables before; the Liberty is 216 MB, of
 which 212 MB are the 31 stages' `swept_csm_stage` groups (OpenSTA reads it
@@ -317,8 +318,8 @@ check figures.  Measured in CI (`tests/setdata.test`, R TT): INVx1 A and
 NAND3xp33/NOR3xp33 on A and C, 10 arc tables: pin A worst 0.08 % (wide) and
 0.24 ps (near the edge); pin C worst 0.41 % and 3.63 ps, and two of its four
 tables (NAND3xp33 C rise, NOR3xp33 C fall) miss at 80 ps edges into the
-smallest loads (the model's edge 2-3 % narrow there: UNMET.md
-set-wave-pin-c) and are left out.
+smallest loads (ngspice does not cross 2 % above the model's edge there:
+cf. UNMET.md set-wave-pin-c) and are left out.
 
 `propagate_set -verilog FILE -top MODULE -corner C -site NET (-width PS
 -polarity rise|fall [-edge PS] | -strike NAME -charge FC) [-values {net 0|1}]
