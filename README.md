@@ -20,15 +20,38 @@ so on the line before it runs `apt-get`.
 
 `make lib` characterises ten cell kinds in the R flavour at TT (0.7 V, 25 C)
 from the kit's extracted netlists: delays, the critical charge under the
-default strike, and the SET tables of the surrogate. It writes
-`build/lib/swept_R_TT_0p70V_25C.lib` and `build/lib/swept_set_R_TT_0p70V_25C.set`,
-and beside them an accuracy report, the critical-charge TSV and a histogram
-picture. Measured cold on a fresh clone (empty work folder, `JOBS=4`,
-while other jobs used the machine's other four cores): 16.9 min in all;
-3,724 delay decks in 58 s, the critical charge (1,143 strike decks) in 47 s,
-and the SET tables 15.1 min (21,843 decks, of which 1,984 strike-width decks
-with their reference receivers). A warm run takes seconds, because results
-are cached by deck text.
+default strike, and SWEPT's SET data, the waveform model's: the stage tables
+of every arc state of the single-stage kinds (33 stages, 20 of them with an
+internal node), written into the Liberty with `-ccsn`, and the output-width
+tables with their filtering edges, checked against fresh ngspice
+(`write_set_tables`, below). It writes `build/lib/swept_R_TT_0p70V_25C.lib`,
+`build/lib/swept_set_R_TT_0p70V_25C.set` and, beside it,
+`swept_set_R_TT_0p70V_25C.set.leftout` (the arcs that missed the check and
+the kinds and stages not built), an accuracy report, the critical-charge
+TSV and a histogram picture. The edge models' tables are not written (a
+comparison: `propagate_set -model transfer|paper` makes them on demand).
+Measured cold (an empty work folder, `JOBS=2`, on the 8-core machine while
+other jobs kept its load at 8-13), in two sessions on one work folder (the
+first stopped at the stage tables' solver fallbacks, when the script was
+changed to go on past a stage that fails them; failed decks are not
+cached, so the second ran their first attempt again): delays 3,724 decks in
+248 s; critical charge 1,143 strike decks in 134 s; stage tables 66 decks in
+5,796 s, of which 12 (MAJIxp5 B and C, OAI22xp5 B1 and B2 stages) failed
+their operating point and took 2,862 s more of solver fallbacks (10 passed
+without KLU, 2 OAI22xp5 AC decks failed every fallback: those two stages are
+not built); the output-width tables 327 s on the integrator; the check 7,564
+pulse decks in 506 s. 43 arc tables written, 19 left out (`.leftout`:
+each misses the filtering edge's playback 2 % under or over somewhere, 16
+of them first at 5 ps edges into the smallest loads; all are on stages with
+an internal node: AOI21xp5, MAJIxp5, OAI22xp5, NAND3xp33/NOR3xp33 on C),
+BUFx2, XOR2xp5 and the two OAI22xp5 stages not built. About 2.8 hours for one cold run at
+`JOBS=2` (the sessions' sum less the repeated attempts), against 15.1 min
+at `JOBS=4` for the edge models' tables before; the Liberty is 216 MB, of
+which 212 MB are the 31 stages' `swept_csm_stage` groups (OpenSTA reads it
+in 3.1 s with no warning). A warm run took 20 min: ngspice results are
+cached by deck text, but failed decks are not, so the two AC decks that fail
+every fallback run again (839 s), then the integrator (295 s) and the -ccsn
+Liberty writer (46 s).
 
 Other targets, run by hand. Times: "8 cores" is from earlier runs on an
 idle machine; "JOBS=4" was measured for issue 10 on the same 8-core machine
@@ -168,7 +191,9 @@ then tables, then writers. There is one file per concern in `lib/swept/`:
 - `search.tcl` is the bracket-and-close-in search (Illinois regula falsi or
   bisection) that the critical charge and the SET filtering edge share.
 - `setchar.tcl` runs the SET sweeps (`templates/pulse.sp`), `set_tables.tcl`
-  writes and reads the SET tables, `netlist.tcl` reads Verilog through Yosys
+  builds, checks, writes and reads SWEPT's SET data (the waveform model's
+  output-width tables), `edge_tables.tcl` the edge models' tables (a
+  comparison), `netlist.tcl` reads Verilog through Yosys
   (blackbox stubs from SWEPT's own logic analysis) and evaluates DC values,
   `surrogate.tcl` propagates pulses (never ngspice), `cone.tcl` plays a
   netlist back in ngspice (`templates/cone.sp`), and `setproof.tcl` compares
@@ -261,10 +286,41 @@ through the same runner and cache, from single-stage decks
   alone, as in an inverter (not through a NOR3's series pull-up, nor BUFx2's
   inner stage).
 
-`write_set_tables FILE -corner C -flavour F` writes them as a Liberty-style
-file (its grammar, units and table layout, documented at the top of
-`lib/swept/set_tables.tcl`), with k, tp_lh, tp_hl and dt per edge and load,
-and the paper model's output-width table; SWEPT's reader reads it back.
+These edge-model tables are a comparison, not SWEPT's SET data: `propagate_set
+-model transfer|paper` (and `check_set`, `report_set_setup`) characterise
+and read them on demand (`lib/swept/edge_tables.tcl`, a Liberty-style file
+in a run folder, with k, tp_lh, tp_hl and dt per edge and load, and the
+paper model's output-width table).
+
+`write_set_tables FILE -corner C -flavour F` writes SWEPT's SET data: the
+waveform model's (next section), the model that passes its gates.  Per arc
+(related_pin, when) and pulse polarity of every single-stage kind of that
+flavour characterised at C: the filtering edge F (slew x load: the narrowest
+input width at VDD/2 whose output crosses VDD/2, found by search on the
+integrator) and, per input slew (5, 20, 80 ps; 10, 40, 160 ps at a reduced
+supply), the output width at VDD/2 of a trapezoid of width W into a load C,
+indexed by the width above the edge (W - F, 27 points from 0 to 20 times the
+largest F, dense at the edge) and the load (21 loads, 0.25-8 times the cell's
+input capacitance in steps of 2^(1/4)).  Read it as F linear in load, W < F
+filtered, else bilinear in (W - F, C); the layout and the rule are at the top
+of `lib/swept/set_tables.tcl`, and `::swept::settab::read` reads it back.
+Every value is the integrator on one stage (milliseconds per point; stage
+tables characterised on demand through the cache).  Before anything is
+written, every arc and polarity is played back in fresh ngspice (the
+extracted cell's single-stage pulse deck) at 80 widths and loads the tables
+never saw and at the filtering edge 2 % under and over at 21 loads; an arc
+whose tables miss (5 % where both widths are >= 3 tp, tp the arc's delay
+from SWEPT's delay table; 3 ps nearer the edge; a pulse in only one of the
+two; the edge's playback) is left out of FILE and listed, with what missed,
+the measured value and the bound, in `FILE.leftout` and on the terminal.
+Kinds with several stages (BUFx2, XOR2xp5) have no stage tables yet: the
+`.leftout` file names them as not built.  Each written arc carries its own
+check figures.  Measured in CI (`tests/setdata.test`, R TT): INVx1 A and
+NAND3xp33/NOR3xp33 on A and C, 10 arc tables: pin A worst 0.08 % (wide) and
+0.24 ps (near the edge); pin C worst 0.41 % and 3.63 ps, and two of its four
+tables (NAND3xp33 C rise, NOR3xp33 C fall) miss at 80 ps edges into the
+smallest loads (ngspice does not cross 2 % above the model's edge there:
+cf. UNMET.md set-wave-pin-c) and are left out.
 
 `propagate_set -verilog FILE -top MODULE -corner C -site NET (-width PS
 -polarity rise|fall [-edge PS] | -strike NAME -charge FC) [-values {net 0|1}]
@@ -386,8 +442,8 @@ a current source with its capacitances, the way CCS noise models a stage:
   (`define_group`) with every terminal's current over the full grid and the
   full capacitance matrix.  OpenSTA reads it with no warning, Yosys maps onto
   it, `::swept::ccsn::read` reads every value back.  A library with 3-D
-  stages is large (about 10 MB per such stage), so `-ccsn` is asked for, not
-  written by `make lib`.
+  stages is large (about 10 MB per such stage): `make lib` writes it (216 MB
+  for its 31 stages).
 - **Cost** (`make bench`, `reports/bench_set.txt`): the 36 chain cases of
   R at TT (1,068 stages) take 0.75 s in one integrator run against 272 s of
   ngspice playback, one core each (365x; Garg/Khatri's figure is 275x).
