@@ -26,15 +26,21 @@ namespace eval ::swept::ccsn {
 proc ::swept::ccsn::fmt {x} { if {[string equal nan $x]} { return nan }; format %.6g $x }
 proc ::swept::ccsn::flist {l} { return "\"[join [lmap x $l {fmt $x}] {, }]\"" }
 
-# Header lines: units, the dc_current template and SWEPT's group definitions.
-proc ::swept::ccsn::header_lines {} {
+# Header lines.  PART first: the units and the dc_current template of the
+# main Liberty's ccsn_first_stage groups; PART stage: the units and SWEPT's
+# group definitions of the companion file (<library>_csm.lib) that holds the
+# swept_csm_stage groups.
+proc ::swept::ccsn::header_lines {{part first}} {
     variable current_unit
     set L {}
     lappend L "  current_unit : \"$current_unit\";"
-    lappend L "  dc_current_template (swept_ccsn_dc) \{"
-    lappend L "    variable_1 : input_voltage;"
-    lappend L "    variable_2 : output_voltage;"
-    lappend L "  \}"
+    if {$part eq "first"} {
+        lappend L "  dc_current_template (swept_ccsn_dc) \{"
+        lappend L "    variable_1 : input_voltage;"
+        lappend L "    variable_2 : output_voltage;"
+        lappend L "  \}"
+        return $L
+    }
     lappend L "  define_group (swept_csm_stage, pin);"
     lappend L "  define_group (swept_csm_current, swept_csm_stage);"
     lappend L "  define_group (swept_csm_capacitance, swept_csm_stage);"
@@ -42,6 +48,20 @@ proc ::swept::ccsn::header_lines {} {
         lappend L "  define ($a, swept_csm_stage, string);"
     }
     return $L
+}
+
+# The stages written for cell NAME at CORNER: every characterised stage but a
+# struck cell's 2-D form of a stage with a far-side node (csm::stage) and
+# those named in SKIP (stage names, csm::stage_name: left out by the gates).
+proc ::swept::ccsn::stages_of {name corner {skip {}}} {
+    set out {}
+    foreach res [::swept::csm::all_results] {
+        if {[dict get $res cell] ne $name || [dict get $res corner] ne $corner} continue
+        if {[dict exists $res far_dropped] && [dict get $res far_dropped]} continue
+        if {[::swept::csm::stage_name $res] in $skip} continue
+        lappend out $res
+    }
+    return $out
 }
 
 # Values of a table over AXES (row-major, last fastest) as Liberty rows:
@@ -199,33 +219,36 @@ proc ::swept::ccsn::lookup {axes vals pt} {
     return $sum
 }
 
-# Lines for input PIN of cell NAME: every characterised stage from that pin
-# at CORNER, in CAP_SCALE (farads per library capacitance unit).
-proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent} {
+# Lines for input PIN of cell NAME: every stage written from that pin at
+# CORNER (stages_of), in CAP_SCALE (farads per library capacitance unit).
+# PART first: Liberty's ccsn_first_stage groups (the main library); PART
+# stage: SWEPT's swept_csm_stage groups (the companion file).
+proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent {part first} {skip {}}} {
     variable current_scale
     set L {}
-    foreach res [::swept::csm::all_results] {
-        if {[dict get $res cell] ne $name || [dict get $res pin] ne $pin || [dict get $res corner] ne $corner} continue
-        # (a struck cell's 2-D form of a stage with a far-side node: csm::stage)
-        if {[dict exists $res far_dropped] && [dict get $res far_dropped]} continue
+    foreach res [stages_of $name $corner $skip] {
+        if {[dict get $res pin] ne $pin} continue
         set terms [dict get $res terms]
         set dax [dict get $res dc_axes]
-        # Liberty's dc_current over the inputs of the near band, where every
-        # output voltage is characterised (no "nan" in a Liberty table).
-        lassign [dc2 $res] ai iout2
-        lassign [miller $res $iout2 $ai] mr mf
         set when [dict get $res when]
-        lappend L "${indent}ccsn_first_stage () \{"
-        if {$when ne ""} { lappend L "$indent  when : \"$when\";" }
-        lappend L "$indent  is_needed : true;"
-        if {[dict get $res inverting] ne ""} {
-            lappend L "$indent  is_inverting : [expr {[dict get $res inverting] ? "true" : "false"}];"
+        if {$part eq "first"} {
+            # Liberty's dc_current over the inputs of the near band, where every
+            # output voltage is characterised (no "nan" in a Liberty table).
+            lassign [dc2 $res] ai iout2
+            lassign [miller $res $iout2 $ai] mr mf
+            lappend L "${indent}ccsn_first_stage () \{"
+            if {$when ne ""} { lappend L "$indent  when : \"$when\";" }
+            lappend L "$indent  is_needed : true;"
+            if {[dict get $res inverting] ne ""} {
+                lappend L "$indent  is_inverting : [expr {[dict get $res inverting] ? "true" : "false"}];"
+            }
+            lappend L "$indent  stage_type : both;"
+            lappend L "$indent  miller_cap_rise : [fmt [expr {$mr / $cap_scale}]];"
+            lappend L "$indent  miller_cap_fall : [fmt [expr {$mf / $cap_scale}]];"
+            lappend L {*}[table_lines "dc_current (swept_ccsn_dc)" [list $ai [lindex $dax end]] $iout2 [expr {1.0 / $current_scale}] "$indent  "]
+            lappend L "$indent\}"
+            continue
         }
-        lappend L "$indent  stage_type : both;"
-        lappend L "$indent  miller_cap_rise : [fmt [expr {$mr / $cap_scale}]];"
-        lappend L "$indent  miller_cap_fall : [fmt [expr {$mf / $cap_scale}]];"
-        lappend L {*}[table_lines "dc_current (swept_ccsn_dc)" [list $ai [lindex $dax end]] $iout2 [expr {1.0 / $current_scale}] "$indent  "]
-        lappend L "$indent\}"
         lappend L "${indent}swept_csm_stage () \{"
         if {$when ne ""} { lappend L "$indent  when : \"$when\";" }
         lappend L "$indent  swept_terminals : \"[join $terms { }]\";"
@@ -244,6 +267,22 @@ proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent} {
     return $L
 }
 
+# The stages of the cells KEYS at CORNER that a -ccsn library would write.
+proc ::swept::ccsn::all_stages {keys corner} {
+    set out {}
+    foreach key $keys {
+        set c [::swept::arcs::cell $key]
+        if {[dict exists $c seq]} continue
+        lappend out {*}[stages_of [dict get $c name] $corner]
+    }
+    return $out
+}
+
+# The companion file of library FILE: its stage tables (swept_csm_stage).
+proc ::swept::ccsn::companion {file} {
+    return "[file rootname $file]_csm.lib"
+}
+
 # Read the stage tables of a Liberty file back: list of dicts as the CSM
 # room's results (cell pin when terms int_net int_node dc_axes dc cap_axes
 # cap, SI units) plus ccsn (the Liberty group's values: is_inverting
@@ -251,18 +290,39 @@ proc ::swept::ccsn::pin_lines {name pin corner cap_scale indent} {
 proc ::swept::ccsn::read {file} {
     variable current_scale
     set lib [::swept::lib::read_library $file]
-    set cu [lindex [::swept::lib::cattrs $lib capacitive_load_unit] 0]
+    # The swept_csm_stage groups are in the companion file; a library with
+    # ccsn_first_stage groups and no companion is an error naming it.
+    set comp [companion $file]
+    set firsts_by [dict create]
+    foreach cg [::swept::lib::groups $lib cell] {
+        foreach pg [::swept::lib::groups $cg pin] {
+            set fs [::swept::lib::groups $pg ccsn_first_stage]
+            if {[llength $fs]} { dict set firsts_by [lindex $cg 2 0]/[lindex $pg 2 0] $fs }
+        }
+    }
+    if {![file exists $comp]} {
+        if {[dict size $firsts_by]} {
+            ::swept::fail CCSN-4 "$file has ccsn_first_stage groups but its stage tables $comp are missing"
+        }
+        return {}
+    }
+    set clib [::swept::lib::read_library $comp]
+    set cu [lindex [::swept::lib::cattrs $clib capacitive_load_unit] 0]
     set cs [expr {[lindex $cu 0] * [dict get {ff 1e-15 pf 1e-12} [lindex $cu 1]]}]
-    set iu [::swept::lib::attr $lib current_unit ""]
+    set iu [::swept::lib::attr $clib current_unit ""]
+    if {[::swept::lib::attr $lib current_unit ""] ne $iu || [lindex [::swept::lib::cattrs $lib capacitive_load_unit] 0] ne $cu} {
+        ::swept::fail CCSN-1 "$comp: units ($iu, $cu) differ from $file's"
+    }
     if {![regexp {^1(mA|uA|A)$} $iu - u]} {
         ::swept::fail CCSN-1 "$file: stage tables need current_unit 1mA, 1uA or 1A (found '$iu')"
     }
     set is [dict get {mA 1e-3 uA 1e-6 A 1.0} $u]
     set out {}
-    foreach cg [::swept::lib::groups $lib cell] {
+    foreach cg [::swept::lib::groups $clib cell] {
         foreach pg [::swept::lib::groups $cg pin] {
             set pin [lindex $pg 2 0]
-            set firsts [::swept::lib::groups $pg ccsn_first_stage]
+            set k [lindex $cg 2 0]/$pin
+            set firsts [expr {[dict exists $firsts_by $k] ? [dict get $firsts_by $k] : {}}]
             foreach sg [::swept::lib::groups $pg swept_csm_stage] {
                 set when [::swept::lib::attr $sg when ""]
                 set r [dict create cell [lindex $cg 2 0] pin $pin when $when \
@@ -291,7 +351,7 @@ proc ::swept::ccsn::read {file} {
                         dc_axes $axes dc_current $vals]
                 }
                 if {![dict exists $r ccsn]} {
-                    ::swept::fail CCSN-2 "$file: [lindex $cg 2 0] pin $pin: swept_csm_stage when '$when' has no ccsn_first_stage beside it ([::swept::lib::where $sg])"
+                    ::swept::fail CCSN-2 "$comp: [lindex $cg 2 0] pin $pin: swept_csm_stage when '$when' has no ccsn_first_stage in $file ([::swept::lib::where $sg])"
                 }
                 lappend out $r
             }

@@ -63,6 +63,15 @@ namespace eval ::swept::csm {
     # Held transistors in series below a switching transistor at the output
     # that make its far-side stack node a state (far_net).
     variable far_stack_min 2
+    # Whether far-side stack nodes are states (far_net): off.  Measured
+    # (2026-12-17, R TT): as 3-D stages, NAND3xp33 and NOR3xp33 on A meet
+    # the chain gates on the L SS chain that the 2-D stages miss (far_net's
+    # comment), but their tables miss the stage-table gate against fresh
+    # ngspice at off-grid points (5 %, or the reference's measured
+    # resolution): NAND3xp33 A iout 20.6 % at a zero crossing, NOR3xp33 A
+    # C(out,int) 129 % (0.93 against 0.41 aF), where the 2-D stages pass.
+    # Kept for measurement (set to 1); UNMET.md leftout-wave-pin-a-l-ss.
+    variable far_stack 0
 }
 
 # --- grids ---------------------------------------------------------------------------
@@ -369,6 +378,8 @@ proc ::swept::csm::internal_net {cell flavour pin side out {src ""}} {
 # AOI21xp5 B, OAI22xp5 A2, MAJIxp5 A) are not measured: 2-D as before.
 proc ::swept::csm::far_net {cell flavour pin side out {src ""}} {
     variable far_stack_min
+    variable far_stack
+    if {!$far_stack} { return "" }
     lassign [::swept::kit::transistors $cell $flavour $src] ports devices
     set rail {{n} { expr {[string toupper $n] in {VDD VSS}} }}
     set held {{dev side} {

@@ -101,10 +101,13 @@ proc ::swept::gates::verdict {cell item gate measured unit pass {where ""} {boun
         bound $bound pass [expr {$pass ? 1 : 0}] where $where
 }
 
-# Cells with at least one failing verdict.
+# Cells with at least one failing verdict of a gate that leaves the whole
+# cell out (not a stage's tables or a critical-charge group, which leave
+# alone).
 proc ::swept::gates::failing_cells {verdicts} {
     set out {}
     foreach v $verdicts {
+        if {[dict get $v gate] in {csm_table qcrit_playback}} continue
         if {![dict get $v pass] && [dict get $v cell] ni $out} { lappend out [dict get $v cell] }
     }
     return [lsort $out]
@@ -145,7 +148,8 @@ proc ::swept::gates::leftout_text {product verdicts {extra {}}} {
         lappend counts "$g: $j judged, $m missed"
     }
     lappend L "# gates: [join $counts {; }]"
-    lappend L "# left out: $n item(s)[expr {$n ? "; cells: [join [failing_cells $verdicts] {, }]" : ""}]"
+    set fc [failing_cells $verdicts]
+    lappend L "# left out: $n item(s)[expr {[llength $fc] ? "; whole cells: [join $fc {, }]" : ""}]"
     return "[join $L \n]\n"
 }
 
@@ -349,4 +353,40 @@ proc ::swept::gates::qcrit_verdicts {file keys corner} {
         incr i 2
     }
     return $verdicts
+}
+
+# The stage tables a -ccsn library would write (ccsn::all_stages), each
+# against fresh operating points and AC runs at ten off-grid points
+# (csm::check): a stage passes when every entry is within csm_ok.  One
+# verdict per stage (dict with stage: its csm::stage_name).
+proc ::swept::gates::ccsn_verdicts {keys corner} {
+    set stages [::swept::ccsn::all_stages $keys $corner]
+    if {![llength $stages]} { return {} }
+    set rows [::swept::csm::check $stages $corner 10]
+    set by [dict create]
+    foreach r $rows { dict lappend by [dict get $r stage] $r }
+    set out {}
+    foreach st $stages {
+        set name [::swept::csm::stage_name $st]
+        set n 0
+        set miss 0
+        set worst 0.0
+        set where ""
+        foreach r [dict get $by $name] {
+            incr n
+            set e [expr {abs([dict get $r table] - [dict get $r sim]) / max(abs([dict get $r sim]), 1e-30)}]
+            if {![csm_ok [dict get $r kind] [dict get $r table] [dict get $r sim]]} {
+                incr miss
+                if {$e > $worst} {
+                    set worst $e
+                    set where "[dict get $r kind] at [lmap v [dict get $r pt] {format %.3f $v}] V: table [format %.4g [dict get $r table]], ngspice [format %.4g [dict get $r sim]]"
+                }
+            }
+        }
+        set v [verdict [dict get $st cell] "[regsub {^\S+ } $name {}] stage tables" csm_table $worst % [expr {$n > 0 && !$miss}] \
+            "$n entries, $miss missed[expr {$miss ? "; worst $where" : ""}]"]
+        dict set v stage $name
+        lappend out $v
+    }
+    return $out
 }

@@ -66,7 +66,7 @@ proc ::swept::libwrite::header {name corner cond templates netlist flavour {qcri
         set maxslew [expr {max($maxslew, [tcl::mathfunc::max {*}[dict get $t index_1]])}]
     }
     lappend L "  default_max_transition : [fmt $maxslew];"
-    if {$ccsn} { lappend L {*}[::swept::ccsn::header_lines] }
+    if {$ccsn} { lappend L {*}[::swept::ccsn::header_lines first] }
     if {$qcrit} {
         # SWEPT's critical charge: a user group on the output pin, one per
         # (strike, struck state, input state, load).  OpenSTA reads it
@@ -98,7 +98,7 @@ proc ::swept::libwrite::table {kind tpl grid rows indent} {
     return $L
 }
 
-proc ::swept::libwrite::cell_fragment {res {qres {}} {ccsn 0}} {
+proc ::swept::libwrite::cell_fragment {res {qres {}} {ccsn 0} {skip {}}} {
     set cell [dict get $res cell]
     set info [dict get $cell info]
     set grid [dict get $res grid]
@@ -127,7 +127,7 @@ proc ::swept::libwrite::cell_fragment {res {qres {}} {ccsn 0}} {
         lappend L "      fall_capacitance_range ([fmt $fmin], [fmt $fmax]);"
         lappend L "      max_transition : [fmt $maxslew];"
         if {$ccsn} {
-            lappend L {*}[::swept::ccsn::pin_lines [dict get $cell name] $pin [dict get $res cond name] [dict get $res cond cap_scale] "      "]
+            lappend L {*}[::swept::ccsn::pin_lines [dict get $cell name] $pin [dict get $res cond name] [dict get $res cond cap_scale] "      " first $skip]
         }
         lappend L "    \}"
     }
@@ -192,10 +192,23 @@ namespace eval ::swept::libwrite {
 }
 proc ::swept::libwrite::write {file keys corner_name {ccsn 0} {gate 1}} {
     variable verdicts
-    set name [write_cells $file $keys $corner_name $ccsn]
+    # -ccsn: the stage tables judged first (fresh operating points and AC
+    # runs at off-grid points, gates::ccsn_verdicts); a stage that misses is
+    # left out of the ccsn groups (its cell's timing stays).
+    set skip {}
+    set cv {}
+    if {$ccsn && $gate} {
+        if {![llength [::swept::ccsn::all_stages $keys $corner_name]]} {
+            ::swept::fail LIBW-5 "write_lib $file -ccsn: no stage tables of [join [lmap k $keys {dict get [::swept::arcs::cell $k] name}] {, }] at $corner_name (char_run -what csm first)"
+        }
+        set cv [::swept::gates::ccsn_verdicts $keys $corner_name]
+        foreach v $cv { if {![dict get $v pass]} { lappend skip [dict get $v stage] } }
+    }
+    set name [write_cells $file $keys $corner_name $ccsn {} $skip]
     if {!$gate} { return $name }
     set g [::swept::gates::liberty $file $keys $corner_name]
-    set vs [dict get $g verdicts]
+    set vs [concat [dict get $g verdicts] $cv]
+    dict set g verdicts $vs
     set verdicts([file normalize $file]) $g
     set drop {}
     set skipq [dict create]
@@ -204,6 +217,8 @@ proc ::swept::libwrite::write {file keys corner_name {ccsn 0} {gate 1}} {
         if {[dict get $v gate] eq "qcrit_playback"} {
             regexp {^swept_qcrit \((.*)\)$} [dict get $v item] - tag
             dict lappend skipq [dict get $v cell] $tag
+        } elseif {[dict get $v gate] eq "csm_table"} {
+            # (a stage: left out of the ccsn groups above, not the cell)
         } elseif {[dict get $v cell] ni $drop} {
             lappend drop [dict get $v cell]
         }
@@ -218,7 +233,7 @@ proc ::swept::libwrite::write {file keys corner_name {ccsn 0} {gate 1}} {
         ::swept::fail LIBW-4 "write_lib $file: no cell passed its gates ([llength $drop] left out: [join $drop {, }]); see $leftout"
     }
     if {[llength $drop] || $nq} {
-        set name [write_cells $file $keep $corner_name $ccsn $skipq]
+        set name [write_cells $file $keep $corner_name $ccsn $skipq $skip]
     }
     ::swept::info_msg "write_lib: [file tail $file]: [llength $keep] of [llength $keys] cells written[expr {[llength $drop] ? ", left out: [join $drop {, }]" : ""}][expr {$nq ? ", $nq critical-charge group(s) left out" : ""}]; gates in $leftout"
     foreach v $vs {
@@ -232,7 +247,7 @@ proc ::swept::libwrite::write {file keys corner_name {ccsn 0} {gate 1}} {
 # Write the fragments of one library into PARTS (header.lib, cells/*.lib),
 # then let make merge them into FILE.  SKIPQ: cell name -> critical-charge
 # group tags left out.
-proc ::swept::libwrite::write_cells {file keys corner_name {ccsn 0} {skipq {}}} {
+proc ::swept::libwrite::write_cells {file keys corner_name {ccsn 0} {skipq {}} {skip {}}} {
     if {![llength $keys]} {
         ::swept::fail LIBW-1 "write_lib $file: no characterised cells to write"
     }
@@ -274,7 +289,7 @@ proc ::swept::libwrite::write_cells {file keys corner_name {ccsn 0} {skipq {}}} 
         if {[dict exists $res seq]} {
             puts -nonewline $f [::swept::seq::cell_fragment $res]
         } else {
-            puts -nonewline $f [cell_fragment $res $qres $ccsn]
+            puts -nonewline $f [cell_fragment $res $qres $ccsn $skip]
         }
         close $f
     }
@@ -283,9 +298,49 @@ proc ::swept::libwrite::write_cells {file keys corner_name {ccsn 0} {skipq {}}} 
     close $f
     merge $parts $file
     ::swept::lib::forget $file
+    if {$ccsn} {
+        write_companion $file $name $keys $corner_name $cond $skip
+    } else {
+        file delete [::swept::ccsn::companion $file]
+    }
     file delete -force $parts
     catch {file delete [file dirname $parts]}
     return $name
+}
+
+# The companion of a -ccsn library (ccsn::companion): SWEPT's full stage
+# tables (swept_csm_stage), in Liberty's grammar, cell by cell and pin by
+# pin as the main library holds their ccsn_first_stage groups.  Kept apart
+# because they are large (about 10 MB per stage with an internal node) and
+# no timing tool reads them; SWEPT's reader reads both files.
+proc ::swept::libwrite::write_companion {file name keys corner_name cond skip} {
+    set comp [::swept::ccsn::companion $file]
+    set f [open $comp.tmp w]
+    puts $f "/* SWEPT stage tables (swept_csm_stage) of $name: the waveform model's per-stage current sources,"
+    puts $f "   the companion of [file tail $file], which holds the ccsn_first_stage groups. */"
+    puts $f "library (${name}_csm) \{"
+    puts $f "  time_unit : \"[dict get $cond time_unit]\";"
+    puts $f "  voltage_unit : \"[dict get $cond voltage_unit]\";"
+    puts $f "  capacitive_load_unit ([join [dict get $cond cap_unit] ,]);"
+    puts $f [join [::swept::ccsn::header_lines stage] \n]
+    foreach key $keys {
+        set res [::swept::arcs::result $key $corner_name]
+        if {[dict exists $res seq]} continue
+        set cell [dict get $res cell]
+        set pins {}
+        foreach pin [dict get $cell info inputs] {
+            set pl [::swept::ccsn::pin_lines [dict get $cell name] $pin $corner_name [dict get $res cond cap_scale] "      " stage $skip]
+            if {[llength $pl]} { lappend pins "    pin ($pin) \{" {*}$pl "    \}" }
+        }
+        if {![llength $pins]} continue
+        puts $f "  cell ([dict get $cell name]) \{"
+        puts $f [join $pins \n]
+        puts $f "  \}"
+    }
+    puts $f "\}"
+    close $f
+    file rename -force $comp.tmp $comp
+    ::swept::lib::forget $comp
 }
 
 # The name of a swept_qcrit group: strike, struck state, side inputs, load.

@@ -122,8 +122,9 @@ namespace eval ::swept::settab {
     variable x_max 20000
     # The check's bounds: relative where both widths are >= wide_tp x tp,
     # absolute (library time units) otherwise; the filtering edge's playback
-    # at 1 -/+ edge_rel.
-    variable bounds {wide_rel 0.05 wide_tp 3.0 near_abs 3.0 edge_rel 0.02}
+    # at 1 -/+ edge_rel.  The specification's, from the gates room.
+    variable bounds [dict create wide_rel [::swept::gates::bound setdata_width] wide_tp [::swept::gates::bound near_tp] \
+        near_abs [::swept::gates::bound setdata_near_ps] edge_rel [::swept::gates::bound setdata_filter_play]]
     # Check points: at each slew, the geometric midpoints of every third
     # load interval (from the slew's index on, so the three slews cover
     # every interval), widths check_f x F and F + check_tp x tp there (F the

@@ -137,7 +137,9 @@ proc ::swept::setchar::tp_dt {key corner arc pol slew load} {
 proc ::swept::setchar::pwl {v0 v1 t_lead w r} {
     set num ::swept::decks::num
     set t0 [expr {$t_lead - $r / 2.0}]
-    if {$w >= $r} {
+    # (a width equal to the full ramp is the triangle's limit: a trapezoid
+    # would put two corners at one time, which the integrator refuses)
+    if {$w > $r * (1 + 1e-6)} {
         set pts [list 0 $v0 $t0 $v0 [expr {$t0 + $r}] $v1 [expr {$t_lead + $w - $r / 2.0}] $v1 \
             [expr {$t_lead + $w + $r / 2.0}] $v0]
     } else {

@@ -398,9 +398,33 @@ proc ::swept::setproof::summary {res} {
     lappend L "SET chains: [llength $cases] cases ([dict get $res playback_decks] ngspice playback decks),\
 [dict get $res char_decks] characterisation decks ([dict get $res char_runs] run now, [dict get $res csm_decks] of them stage-table decks of the waveform model);\
 edge models [format %.1f [expr {[dict get $res surrogate_us] / 1000.0}]] ms for all cases, waveform model [format %.1f [expr {[dict get $res waveform_us] / 1000.0}]] ms"
+    # The waveform model is judged on the chains through no stage it leaves
+    # out (wave::left_out); the others are measured and reported apart.
+    set covered {}
+    set out {}
+    foreach c $cases {
+        set site [dict get $c site]
+        if {[dict exists $c dcv] && [::swept::wave::left_out_of [dict get $c nl] [dict get $c dcv] $site [dict get $c corner]] ne ""} {
+            lappend out $c
+        } else {
+            lappend covered $c
+        }
+    }
+    set blocks {}
     foreach model $::swept::surrogate::models {
-        set e [errors $cases $model]
-        lappend L "model $model:"
+        if {$model eq "waveform"} {
+            lappend blocks [list $model "model $model:" $covered]
+            if {[llength $out]} {
+                lappend blocks [list $model "model waveform, chains through a stage it leaves out (UNMET.md), measured: [llength $out] cases" $out]
+            }
+        } else {
+            lappend blocks [list $model "model $model:" $cases]
+        }
+    }
+    foreach blk $blocks {
+        lassign $blk model title bcases
+        set e [errors $bcases $model]
+        lappend L $title
         lappend L [format "  per stage (both widths >= 3 tp): %d points, median |error| %.1f %%, worst %+.1f %% (%s: model %.2f ps, ngspice %.2f ps)" \
             [dict get $e n_rel] [expr {100 * [dict get $e median]}] [expr {100 * [dict get $e worst_stage e]}] \
             [dict get $e worst_stage where] [dict get $e worst_stage model] [dict get $e worst_stage sim]]
@@ -417,17 +441,17 @@ edge models [format %.1f [expr {[dict get $res surrogate_us] / 1000.0}]] ms for 
         lappend L "  paper regions of the stages: [join [lmap {k v} [dict get $e regions] {string cat $k " " $v}] {, }]"
         if {$model eq "waveform"} {
             lappend L "  (stage-local errors: not for the waveform model, which carries the waveform between stages, not a width)"
-            lassign [direction $cases $model] ag dis bad
+            lassign [direction $bcases $model] ag dis bad
             lappend L "  Load3 broadening direction (wide pulses): $ag agree with ngspice, $dis disagree[expr {$dis ? ": [join $bad {; }]" : ""}]"
             continue
         }
-        set le [local_errors $cases $model]
+        set le [local_errors $bcases $model]
         lappend L [format "  stage-local (each stage fed the pulse ngspice measured at its input): %d points, median |error| %.1f %%, worst %+.1f %% (%s)" \
             [dict get $le n] [expr {100 * [dict get $le median]}] [expr {100 * [dict get $le worst e]}] [dict get $le worst where]]
         lappend L [format "    near the edge: %d points, median |error| %.2f ps, worst %+.2f ps (%s); filtered by the model only: %d, by ngspice only: %d" \
             [dict get $le n_near] [dict get $le median_near] [dict get $le worst_near e] [dict get $le worst_near where] \
             [dict get $le filt_model] [dict get $le filt_sim]]
-        lassign [direction $cases $model] ag dis bad
+        lassign [direction $bcases $model] ag dis bad
         lappend L "  Load3 broadening direction (wide pulses): $ag agree with ngspice, $dis disagree[expr {$dis ? ": [join $bad {; }]" : ""}]"
     }
     return "[join $L \n]\n"

@@ -37,9 +37,11 @@ namespace eval ::swept::wave {
     # Internal, never a user option: the proof (setproof::strikes) sets it
     # while it measures the model past the proven range, against ngspice.
     variable measure_beyond 0
-    # Stages left out of the waveform model (UNMET.md leftout-wave-pin-c): a
-    # cone that switches one of them is refused by name (WAVE-9) before any
-    # stage is characterised.  NAND3xp33/NOR3xp33 switched on C: the stack
+    # Stages left out of the waveform model (UNMET.md leftout-wave-pin-c,
+    # leftout-wave-pin-a-l-ss), {kind pin flavour corner} ("*": every
+    # flavour, every corner; a corner by its models at their nominal
+    # supply): a cone that switches one of them is refused by name (WAVE-9)
+    # before any stage is characterised.  NAND3xp33/NOR3xp33 switched on C: the stack
     # has two nodes between the switching transistor and the output, the
     # model carries one (the switching transistor's own) and settles the
     # other with the terminals; a single NAND3xp33 R TT stage on C is +0.094
@@ -51,8 +53,10 @@ namespace eval ::swept::wave {
     # (both nodes as states) was costed, not built: its DC deck 35-159 s at
     # 21-31 points per axis, its AC deck about 10-32 min.
     variable left_out {
-        {NAND3xp33 C} {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
-        {NOR3xp33 C}  {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
+        {NAND3xp33 C * *} {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
+        {NOR3xp33 C * *}  {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
+        {NAND3xp33 A L SS} {the NAND3/NOR3 Load1 chain of L at SS: per stage 32.6 %, bound 10 %; near the filtering edge 15.41 ps, bound 3 ps; reports/chains_summary.txt}
+        {NOR3xp33 A L SS}  {the NAND3/NOR3 Load1 chain of L at SS: per stage 32.6 %, bound 10 %; near the filtering edge 15.41 ps, bound 3 ps; reports/chains_summary.txt}
     }
     # Internal, never a user option: the proof (setproof::run) sets it while
     # it measures the left-out stages against ngspice (the listed misses).
@@ -79,7 +83,7 @@ proc ::swept::wave::binary {} {
 # stage dict, plus the struck instance's own stage for a strike.  Every cell
 # of the cone switches on one input (the one on a moving net); a cell with
 # two moving inputs (reconvergence) is refused.
-proc ::swept::wave::stages {nl dcv site} {
+proc ::swept::wave::stages {nl dcv site corner} {
     set net [dict get $site net]
     if {[dict exists $site width]} { ::swept::surrogate::check_width_site $nl $dcv $site }
     set moving [dict create $net 1]
@@ -96,7 +100,7 @@ proc ::swept::wave::stages {nl dcv site} {
             ::swept::fail WAVE-2 "$i ([dict get $d type]): [llength $mv] inputs ([join $mv {, }]) are in the cone of $net;\
 the waveform model switches one input per cell so far (reconvergent cones: next issue)"
         }
-        check_left_out $i [dict get $d type] [lindex $mv 0]
+        check_left_out $i [dict get $d type] [lindex $mv 0] $corner
         dict set out $i [inst_stage $nl $dcv $i [lindex $mv 0]]
     }
     if {[dict exists $site strike]} {
@@ -123,16 +127,37 @@ the waveform model switches one input per cell so far (reconvergent cones: next 
     return $out
 }
 
-# Refuse a cone through a stage left out of the model (variable left_out).
-proc ::swept::wave::check_left_out {inst type pin} {
+# Refuse a cone through a stage left out of the model (variable left_out)
+# at CORNER.
+proc ::swept::wave::check_left_out {inst type pin corner} {
     variable left_out
     variable measure_left_out
     if {$measure_left_out} return
     set kind [regsub {_ASAP7_75t_.*} $type ""]
-    if {[dict exists $left_out [list $kind $pin]]} {
-        ::swept::fail WAVE-9 "$inst ($type) switches on pin $pin: the stage $kind $pin is left out of the waveform model\
-([dict get $left_out [list $kind $pin]]; UNMET.md leftout-wave-pin-c); the edge models (-model transfer) are comparisons only"
+    set fl [regsub {^.*_ASAP7_75t_} $type ""]
+    set c [::swept::kit::corner $corner]
+    dict for {k why} $left_out {
+        lassign $k lk lp lf lc
+        if {$lk ne $kind || $lp ne $pin} continue
+        if {$lf ne "*" && $lf ne $fl} continue
+        if {$lc ne "*" && !([dict get $c models] eq $lc && [dict get $c nominal])} continue
+        set where [expr {$lf eq "*" && $lc eq "*" ? "" : " in $fl at $corner"}]
+        ::swept::fail WAVE-9 "$inst ($type) switches on pin $pin: the stage $kind $pin is left out of the waveform model$where\
+($why; UNMET.md [expr {$lp eq "C" ? "leftout-wave-pin-c" : "leftout-wave-pin-a-l-ss"}]); the edge models (-model transfer) are comparisons only"
     }
+}
+
+# "" when the cone of SITE switches no stage left out of the model at
+# CORNER, else the refusal (for the proof's summaries: covered or left out).
+proc ::swept::wave::left_out_of {nl dcv site corner} {
+    variable measure_left_out
+    set was $measure_left_out
+    set measure_left_out 0
+    set code [catch {stages $nl $dcv $site $corner} msg]
+    set measure_left_out $was
+    if {$code && [string match "*SWEPT-WAVE-9*" $msg]} { return $msg }
+    if {$code} { return -code error -errorcode $::errorCode $msg }
+    return ""
 }
 
 proc ::swept::wave::inst_stage {nl dcv i pin {far 1}} {
@@ -159,7 +184,7 @@ proc ::swept::wave::need {cases corner} {
     set need {}
     foreach c $cases {
         lassign $c nl dcv site
-        dict for {i st} [stages $nl $dcv $site] { lappend need [list $st $corner] }
+        dict for {i st} [stages $nl $dcv $site $corner] { lappend need [list $st $corner] }
     }
     return $need
 }
@@ -323,7 +348,7 @@ proc ::swept::wave::simulate {cases corner data} {
     foreach c $cases {
         lassign $c nl dcv site cdata
         if {$cdata eq ""} { set cdata $data }
-        set sts [stages $nl $dcv $site]
+        set sts [stages $nl $dcv $site $corner]
         dict for {i st} $sts {
             set sk [stage_key $st]
             if {[dict exists $tabids $sk]} continue
