@@ -24,7 +24,7 @@ proc ss_sample {} {
 }
 set ::ss_keys [ss_sample]
 
-test setsetup-cone-report {report_set_setup on the cone: one flop, three sites, T_SET, 3 x T_SET and the flop's setup} -body {
+test setsetup-cone-report {report_set_setup on the cone: one flop, three sites, T_SET, 3 x T_SET; the flop's setup said to be left out (its tables miss the kit), never a number} -body {
     set res [report_set_setup -verilog [file join $::ss_cases set_cone_R.v] -top set_cone_R -corner TT \
         -sites {n1 n4 n6} -charge 5 -file [file join $::ss_dir cone.txt]]
     set f [dict get $res flops ff]
@@ -32,8 +32,10 @@ test setsetup-cone-report {report_set_setup on the cone: one flop, three sites, 
     set text [read $f2]
     close $f2
     list [dict size [dict get $res flops]] [llength [dict get $res sites]] [expr {[dict get $f t_set] > 0}] \
-        [regexp {design: 1 flops, 3 sites, widest T_SET [0-9.]+ ps \(flop ff from n[146]\), effective setup [0-9.]+ ps} $text]
-} -result {1 3 1 1}
+        [regexp {design: 1 flops, 3 sites, widest T_SET [0-9.]+ ps \(flop ff from n[146]\), effective setup [0-9.]+ ps} $text] \
+        [regexp {DFFHQNx1_ASAP7_75t_R: setup not judged, the flop is left out of SWEPT's library \(setup D fall [0-9.]+ %, hold D rise [0-9.]+ %} $text] \
+        [regexp {\n(ff)\s+n8\s+[0-9.]+\s+n[146]\s+[0-9.]+\s+left out\n} $text]
+} -result {1 3 1 1 1 1}
 
 # Proof 1: the widest pulse at D from each site, surrogate vs ngspice of the
 # whole cone (strike site to D, the flop's D pin the load, its clock low).
@@ -67,8 +69,13 @@ test setsetup-cone-ngspice {struck at n1, n4 and n6: the pulse at the flop's D a
 } -result {}
 
 test setsetup-acc8 {report_set_setup on acc8 synthesised by Yosys onto SWEPT's R library (the cells above and the flop): every flop reported, in seconds} -body {
-    set lib [file join $::ss_dir swept_R_TT_set.lib]
-    ::swept::libwrite::write $lib $::ss_keys TT
+    # Yosys maps the design onto an unjudged scratch copy written by the same
+    # writer (GATE 0): write_lib leaves the flop out (UNMET.md
+    # leftout-flop-constraints), and dfflibmap needs one; report_set_setup
+    # then prepares its own, judged, data (the flop a load, its setup not
+    # reported).
+    set lib [file join $::ss_dir unjudged_R_TT_set.lib]
+    ::swept::libwrite::write $lib $::ss_keys TT 0 0
     set m [::swept::tools::yosys_map $lib [file join $::ss_cases acc8.v] acc8 $::ss_dir]
     if {![dict get $m ok]} { error "yosys: [dict get $m errors] [dict get $m outside] [dict get $m internal]" }
     set t0 [clock milliseconds]
@@ -80,8 +87,8 @@ test setsetup-acc8 {report_set_setup on acc8 synthesised by Yosys onto SWEPT's R
 } -result {9 1 1}
 
 test setsetup-acc32 {report_set_setup on a few hundred cells (acc32 synthesised by Yosys onto the same library): every flop reported, in seconds} -body {
-    set lib [file join $::ss_dir swept_R_TT_set.lib]
-    if {![file exists $lib]} { ::swept::libwrite::write $lib $::ss_keys TT }
+    set lib [file join $::ss_dir unjudged_R_TT_set.lib]
+    if {![file exists $lib]} { ::swept::libwrite::write $lib $::ss_keys TT 0 0 }
     set m [::swept::tools::yosys_map $lib [file join $::ss_cases acc32.v] acc32 $::ss_dir]
     if {![dict get $m ok]} { error "yosys: [dict get $m errors] [dict get $m outside] [dict get $m internal]" }
     set t0 [clock milliseconds]

@@ -113,8 +113,11 @@ test wave-tables-offgrid {every DC current and capacitance entry of the sample's
 } -result {540 same}
 
 test wave-left-out-listed {the stages the waveform model refuses (wave::left_out) are exactly the stages UNMET.md leaves out of it} -body {
-    set want [lmap x [::swept_unmet_leftouts waveform-model] {expr {[regexp {^[A-Za-z0-9]+ [A-Z][0-9]?$} $x] ? $x : [continue]}}]
-    expr {[lsort [dict keys $::swept::wave::left_out]] eq [lsort $want] ? "same" : "[dict keys $::swept::wave::left_out] vs $want"}
+    # (UNMET.md: "kind pin" where every flavour and corner leaves, else
+    # "kind pin flavour corner")
+    set want [lmap x [::swept_unmet_leftouts waveform-model] {expr {[regexp {^[A-Za-z0-9]+ [A-Z][0-9]?( [A-Z]+ [A-Z]+)?$} $x] ? $x : [continue]}}]
+    set have [lmap k [dict keys $::swept::wave::left_out] {expr {[lrange $k 2 3] eq {* *} ? [join [lrange $k 0 1]] : [join $k]}}]
+    expr {[lsort $have] eq [lsort $want] ? "same" : "$have vs $want"}
 } -result same
 
 # Planted in copies of the checked values, never in the tables: each mistake

@@ -51,19 +51,29 @@ proc ::swept::setsetup::own_setup {libfile cell d_slew clk_slew} {
 proc ::swept::setsetup::text {nl res data corner head clk_slew} {
     set flops [::swept::netlist::flops $nl]
     set rows {}
+    set notes {}
     dict for {f b} [dict get $res flops] {
         set d [dict get $flops $f]
         lassign [::swept::netlist::split_type [dict get $d type]] kind fl
         set s [expr {[dict get $b s_trail] > 0 ? [dict get $b s_trail] : $clk_slew}]
-        set own [own_setup [dict get $data $fl lib_file] [dict get $d type] $s $clk_slew]
+        # (a flop left out of the library for its setup and hold tables:
+        # surrogate::prepare; its setup is not reported)
+        if {[dict exists $data $fl lib [dict get $d type] left_out]} {
+            set own "left out"
+            lappend notes "[dict get $d type]: setup not judged, the flop is left out of SWEPT's library ([dict get $data $fl lib [dict get $d type] left_out] against the kit; UNMET.md leftout-flop-constraints)"
+        } else {
+            set own [own_setup [dict get $data $fl lib_file] [dict get $d type] $s $clk_slew]
+        }
         lappend rows [list $f [dict get $d data_net] [dict get $b t_set] [dict get $b site] $own]
     }
     set rows [lsort -real -decreasing -index 2 $rows]
     set L $head
+    foreach n [lsort -unique $notes] { lappend L $n }
     lappend L [format "%-14s %-12s %9s %-12s %14s %11s" flop D T_SET_ps site eff_setup_ps setup_ps]
     foreach r $rows {
         lassign $r f dn t site own
-        lappend L [format "%-14s %-12s %9.2f %-12s %14.2f %11.2f" $f $dn $t $site [expr {3 * $t}] $own]
+        lappend L [format "%-14s %-12s %9.2f %-12s %14.2f %11s" $f $dn $t $site [expr {3 * $t}] \
+            [expr {[string is double -strict $own] ? [format %.2f $own] : $own}]]
     }
     set w [lindex $rows 0]
     lappend L [format "design: %d flops, %d sites, widest T_SET %.2f ps (flop %s from %s), effective setup %.2f ps; surrogate %.3f s" \

@@ -598,6 +598,31 @@ proc ::swept::surrogate::prepare {nl corner strikes {with_set 1}} {
     }
     set data [load $files]
     dict for {fl d} $data { dict set data $fl corner $corner }
+    # A flop that the gates left out only for its setup and hold tables
+    # (UNMET.md leftout-flop-constraints) is still a load on its data net:
+    # its input pin capacitances passed their gate, and are taken from its
+    # characterisation; its setup is marked left out, never read.
+    dict for {fl pair} $files {
+        set lf [lindex $pair 0]
+        if {![info exists ::swept::libwrite::verdicts([file normalize $lf])]} continue
+        set vs [dict get $::swept::libwrite::verdicts([file normalize $lf]) verdicts]
+        foreach k $keys {
+            if {![apply $isflop $k]} continue
+            set name [dict get [::swept::arcs::cell $k] name]
+            if {[dict exists $data $fl lib $name]} continue
+            set miss [lmap v $vs {expr {[dict get $v cell] eq $name && ![dict get $v pass] ? $v : [continue]}}]
+            set other [lmap v $miss {expr {[dict get $v gate] eq "flop_median" && [regexp {^(setup|hold) } [dict get $v item]] ? [continue] : $v}}]
+            if {![llength $miss] || [llength $other]} continue
+            set res [::swept::arcs::result $k $corner]
+            set caps [dict create]
+            dict for {pin d} [dict get $res caps] {
+                dict set caps $pin [dict create rise [lindex [dict get $d rise] 0] fall [lindex [dict get $d fall] 0] \
+                    rise_min [lindex [dict get $d rise] 1] fall_min [lindex [dict get $d fall] 1]]
+            }
+            dict set data $fl lib $name [dict create caps $caps arcs {} \
+                left_out [join [lmap v $miss {format "%s %.2f %%" [dict get $v item] [expr {100 * [dict get $v measured]}]}] {, }]]
+        }
+    }
     file delete -force $dir
     return $data
 }
