@@ -124,7 +124,7 @@ test setdata-check {the fresh-ngspice check of every arc and polarity: the writt
     foreach row [dict get $r left] { dict lappend byleft [join [lrange $row 0 2] " "] [lrange $row 3 end] }
     foreach c [dict get $r check] {
         set id "[dict get $c cell] [dict get $c arc] [dict get $c pol]"
-        set within [expr {abs([dict get $c worst_wide]) <= 0.05 && abs([dict get $c worst_near]) <= 3.0 && ![llength [dict get $c one_only]] && ![llength [dict get $c edge_fail]]}]
+        set within [expr {abs([dict get $c worst_wide]) <= [::swept::gates::bound setdata_width] && abs([dict get $c worst_near]) <= [::swept::gates::bound setdata_near_ps] && ![llength [dict get $c one_only]] && ![llength [dict get $c edge_fail]]}]
         if {$within != [dict get $c ok]} { lappend bad "$id: verdict [dict get $c ok] against figures" }
         if {[dict get $c ok] == [dict exists $byleft $id]} { lappend bad "$id: ok [dict get $c ok], left out [dict exists $byleft $id]" }
         if {[dict get $c n] != 80 || [dict get $c edge_n] != 21 || [dict get $c n_wide] < 15 || [dict get $c n_near] < 30} { lappend bad "$id: [dict get $c n] points, [dict get $c n_wide] wide, [dict get $c n_near] near, [dict get $c edge_n] edges" }

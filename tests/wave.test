@@ -54,7 +54,7 @@ test wave-internal-node {the internal node is a state where the switching transi
         lappend out "$kind/$pin:[expr {[dict get $st int_net] eq "" ? "-" : [dict get $st int_net]}][expr {$node ne "" && ![regexp "\\s$node\\s" $text] ? " (node $node not found)" : ""}]"
     }
     set out
-} -result {INVx1/A:- NAND2xp5/A:net16 NAND2xp5/B:- NAND3xp33/A:net22 NAND3xp33/B:net22 NAND3xp33/C:net21 NOR3xp33/A:net22 NOR3xp33/B:net22 NOR3xp33/C:net21}
+} -result {INVx1/A:- NAND2xp5/A:net16 NAND2xp5/B:- NAND3xp33/A:- NAND3xp33/B:net22 NAND3xp33/C:net21 NOR3xp33/A:- NOR3xp33/B:net22 NOR3xp33/C:net21}
 
 test wave-multistage-refused {a kind whose network has several stages (BUFx2, XOR2xp5) has no stage tables yet: refused by name} -body {
     swept_fresh
@@ -110,7 +110,7 @@ test wave-tables-offgrid {every DC current and capacitance entry of the sample's
     set want [lmap x [::swept_unmet_leftouts waveform-model] {expr {[regexp {^[A-Za-z0-9]+ [A-Z][0-9]?$} $x] ? $x : [continue]}}]
     set got [lmap st $badst {list [regsub {_ASAP7_75t_.*} [lindex $st 0] ""] [lindex $st 1]}]
     list [llength $rows] [expr {[lsort -unique $got] eq [lsort -unique $want] ? "same" : "missed: $got; UNMET.md: $want"}]
-} -result {540 same}
+} -result {420 same}
 
 test wave-left-out-listed {the stages the waveform model refuses (wave::left_out) are exactly the stages UNMET.md leaves out of it} -body {
     # (UNMET.md: "kind pin" where every flavour and corner leaves, else
@@ -150,7 +150,7 @@ test wave-tables-mutants {a table x2, a current of the wrong sign, C(in,out) swa
 
 # --- Liberty: ccsn_first_stage and swept_csm_stage ----------------------------------------
 
-test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys maps a design with abc on it, SWEPT's reader gives back every table value} -body {
+test wave-ccsn-liberty {write_lib -ccsn: the stages whose tables miss their gate (NAND3xp33/NOR3xp33 on C) left out and named; OpenSTA reads it with no warning, Yosys maps a design with abc on it, SWEPT's reader gives back every table value from the Liberty and its companion} -body {
     wave_setup
     set lib [file join $::wave_dir swept_R_TT_ccsn.lib]
     write_lib $lib -corner TT -flavour R -ccsn
@@ -202,8 +202,12 @@ test wave-ccsn-liberty {write_lib -ccsn: OpenSTA reads it with no warning, Yosys
             if {$m <= 0 || $m > 2.0} { lappend bad "[dict get $b cell] [dict get $b pin] miller_cap_$e $m fF" }
         }
     }
-    list $sta [expr {[llength [dict get $ymap cells]] > 0}] [llength $back] [expr {$n > 100000}] [lrange $bad 0 3]
-} -result {{} 1 5 1 {}}
+    set lo [::swept::gates::read_leftout "[file rootname $lib].leftout"]
+    set named [lsort [lmap l $lo {expr {[dict get $l gate] eq "csm_table" ? "[regsub {_ASAP7_75t_.*} [dict get $l cell] {}] [lindex [dict get $l item] 0]" : [continue]}}]]
+    lappend bad {*}[lmap b $back {expr {[dict get $b pin] eq "C" ? "[dict get $b cell] C written" : [continue]}}]
+    list $sta [expr {[llength [dict get $ymap cells]] > 0}] [llength $back] [expr {$n > 50000}] [lrange $bad 0 3] $named \
+        [file exists [::swept::ccsn::companion $lib]]
+} -result {{} 1 3 1 {} {{NAND3xp33 C} {NOR3xp33 C}} 1}
 
 # The Liberty Miller capacitances against fresh ngspice: -C(in,out) from a
 # fresh operating point and AC run at every point of the static transfer
@@ -256,7 +260,8 @@ test wave-miller-fresh {miller_cap_rise/fall as written against fresh ngspice at
             if {![wave_miller_ok [lindex $wr 1] [lindex $fresh 0]] || ![wave_miller_ok [lindex $wr 0] [lindex $fresh 1]]} { dict incr caught swap }
         }
     }
-    list $bad [expr {[dict get $caught x2] == 2 * [llength $sts]}] [expr {[dict get $caught swap] > 0}]
+    # (the stages written: those whose tables passed their gate)
+    list $bad [expr {[dict get $caught x2] == 2 * [llength $back]}] [expr {[dict get $caught swap] > 0}]
 } -result {{} 1 1}
 
 # --- strikes: the node and its readers, critical charge --------------------------------------

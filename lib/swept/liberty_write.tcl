@@ -80,6 +80,31 @@ proc ::swept::libwrite::header {name corner cond templates netlist flavour {qcri
     return "[join $L \n]\n"
 }
 
+# Templates of refined tables, per library being written: dict
+# {template index_1 index_2} -> name (reset by write_cells).
+namespace eval ::swept::libwrite {
+    variable fine_tpls [dict create]
+}
+
+# The template a table TB ({index_1 index_2 values}) of a cell whose grid
+# template is TPL names: TPL itself when TB has TPL's points count, else a
+# template of TB's own points (TPL's variables), named TPL_<n1>x<n2>_<k>.
+proc ::swept::libwrite::table_template {tpl tb} {
+    variable fine_tpls
+    variable cur_templates
+    set base [dict get $cur_templates $tpl]
+    if {[llength [dict get $tb index_1]] == [llength [dict get $base index_1]] &&
+        [llength [dict get $tb index_2]] == [llength [dict get $base index_2]]} {
+        return $tpl
+    }
+    set k [list $tpl [dict get $tb index_1] [dict get $tb index_2]]
+    if {![dict exists $fine_tpls $k]} {
+        set name "${tpl}_[llength [dict get $tb index_1]]x[llength [dict get $tb index_2]]_[expr {[dict size $fine_tpls] + 1}]"
+        dict set fine_tpls $k $name
+    }
+    return [dict get $fine_tpls $k]
+}
+
 proc ::swept::libwrite::table {kind tpl grid rows indent} {
     set L {}
     lappend L "$indent$kind ($tpl) \{"
@@ -148,10 +173,12 @@ proc ::swept::libwrite::cell_fragment {res {qres {}} {ccsn 0} {skip {}}} {
             lappend L "        sdf_cond : \"[::swept::logic::sdf_cond_string [dict get $arc side]]\";"
         }
         # Each table with its own index_1/index_2 (the kit's points, plus
-        # those refinement added to this table: arcs::refine).
+        # those refinement added to this table: arcs::refine); a refined
+        # table names a template of its own size (ABC in Yosys asserts that
+        # a table's index has as many points as its template's).
         foreach kind {cell_rise rise_transition cell_fall fall_transition} {
             set tb [::swept::arcs::table_of $arc $kind $grid]
-            lappend L {*}[table $kind $tpl $tb [dict get $tb values] "        "]
+            lappend L {*}[table $kind [table_template $tpl $tb] $tb [dict get $tb values] "        "]
         }
         lappend L "      \}"
     }
@@ -264,12 +291,17 @@ proc ::swept::libwrite::write_cells {file keys corner_name {ccsn 0} {skipq {}} {
     set templates {}
     set has_qcrit 0
     set cond [dict get $first cond]
+    variable fine_tpls
+    variable cur_templates
+    set fine_tpls [dict create]
+    set cur_templates [dict get $cond templates]
     foreach key $keys {
         set res [::swept::arcs::result $key $corner_name]
         set g [dict get $res grid]
         set tpl [dict get $g template]
         set hdr_tpl [dict get [dict get $res cond] templates $tpl]
         dict set templates $tpl $hdr_tpl
+        dict set cur_templates $tpl $hdr_tpl
         if {[dict exists $res seq]} {
             set templates [dict merge $templates [::swept::seq::templates $res]]
         }
@@ -292,6 +324,11 @@ proc ::swept::libwrite::write_cells {file keys corner_name {ccsn 0} {skipq {}} {
             puts -nonewline $f [cell_fragment $res $qres $ccsn $skip]
         }
         close $f
+    }
+    # The refined tables' templates (table_template), in the header too.
+    dict for {k tname} $fine_tpls {
+        lassign $k tpl i1 i2
+        dict set templates $tname [dict merge [dict get $cur_templates $tpl] [dict create index_1 $i1 index_2 $i2]]
     }
     set f [open [file join $parts header.lib] w]
     puts -nonewline $f [header $name $corner $cond $templates $netlist $flavour $has_qcrit $ccsn]
