@@ -175,7 +175,7 @@ proc ::swept::settab::u_grid {bases} {
 # The arcs to build: every measured arc of the single-stage KEYS (ONLY, when
 # given: a list of {kind pin} to keep), as dicts key arc st; and the kinds
 # with several stages: {key reason}.
-proc ::swept::settab::arcs_of {keys {only {}}} {
+proc ::swept::settab::arcs_of {keys {only {}} {corner ""}} {
     set out {}
     set skipped {}
     foreach key $keys {
@@ -186,6 +186,14 @@ proc ::swept::settab::arcs_of {keys {only {}}} {
         }
         foreach arc [::swept::setchar::cell_arcs $key] {
             if {[llength $only] && [list [dict get $cell kind] [dict get $arc pin]] ni $only} continue
+            # A stage the waveform model leaves out (wave::left_out) is no SET data.
+            if {$corner ne ""} {
+                set why [::swept::wave::left_out_reason [dict get $cell kind] [dict get $arc pin] [dict get $cell flavour] $corner]
+                if {$why ne ""} {
+                    lappend skipped [list $key "left out: $why" $arc]
+                    continue
+                }
+            }
             lappend out [dict create key $key arc $arc st [::swept::csm::stage $key [dict get $arc pin] [dict get $arc side]]]
         }
     }
@@ -1014,7 +1022,7 @@ proc ::swept::settab::write_checked {file keys corner {only {}}} {
         ::swept::fail SET-10 "write_set_tables: cells of several flavours ([join $flavours {, }])"
     }
     set fl [lindex $flavours 0]
-    lassign [arcs_of $keys $only] arcs skipped
+    lassign [arcs_of $keys $only $corner] arcs skipped
     set t0 [clock milliseconds]
     set need [lmap a $arcs {expr {[::swept::csm::has [dict get $a st] $corner] ? [continue] : [list [dict get $a st] $corner]}}]
     if {[llength $need]} {

@@ -127,14 +127,10 @@ the waveform model switches one input per cell so far (reconvergent cones: next 
     return $out
 }
 
-# Refuse a cone through a stage left out of the model (variable left_out)
-# at CORNER.
-proc ::swept::wave::check_left_out {inst type pin corner} {
+# Why the stage of KIND (a kit kind, e.g. NAND3xp33) switched on PIN, in
+# flavour FL at CORNER, is left out of the model (variable left_out), or "".
+proc ::swept::wave::left_out_reason {kind pin fl corner} {
     variable left_out
-    variable measure_left_out
-    if {$measure_left_out} return
-    set kind [regsub {_ASAP7_75t_.*} $type ""]
-    set fl [regsub {^.*_ASAP7_75t_} $type ""]
     set c [::swept::kit::corner $corner]
     dict for {k why} $left_out {
         lassign $k lk lp lf lc
@@ -142,8 +138,19 @@ proc ::swept::wave::check_left_out {inst type pin corner} {
         if {$lf ne "*" && $lf ne $fl} continue
         if {$lc ne "*" && !([dict get $c models] eq $lc && [dict get $c nominal])} continue
         set where [expr {$lf eq "*" && $lc eq "*" ? "" : " in $fl at $corner"}]
-        ::swept::fail WAVE-9 "$inst ($type) switches on pin $pin: the stage $kind $pin is left out of the waveform model$where\
-($why; UNMET.md [expr {$lp eq "C" ? "leftout-wave-pin-c" : "leftout-wave-pin-a-l-ss"}]); the edge models (-model transfer) are comparisons only"
+        return "the stage $kind $pin is left out of the waveform model$where\
+($why; UNMET.md [expr {$lp eq "C" ? "leftout-wave-pin-c" : "leftout-wave-pin-a-l-ss"}])"
+    }
+    return ""
+}
+
+# Refuse a cone through a stage left out of the model at CORNER.
+proc ::swept::wave::check_left_out {inst type pin corner} {
+    variable measure_left_out
+    if {$measure_left_out} return
+    set why [left_out_reason [regsub {_ASAP7_75t_.*} $type ""] $pin [regsub {^.*_ASAP7_75t_} $type ""] $corner]
+    if {$why ne ""} {
+        ::swept::fail WAVE-9 "$inst ($type) switches on pin $pin: $why; the edge models (-model transfer) are comparisons only"
     }
 }
 
