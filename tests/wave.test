@@ -41,7 +41,7 @@ proc wave_setup {} {
 # top of two held transistors; the stack node below it is the state (far
 # side, csm::far_net: measured on the L SS chain that hovers at its
 # filtering edge); NAND2xp5 on B (one held transistor below) stays 2-D.
-test wave-internal-node {the internal node is a state where the switching transistor is away from the output, or on top of a held stack of two; found in the extracted netlist} -body {
+test wave-internal-node {the internal node is a state exactly where the switching transistor is away from the output (far-side stack nodes off: csm::far_stack); found in the extracted netlist} -body {
     swept_fresh
     foreach k {INVx1 NAND2xp5 NAND3xp33 NOR3xp33} { define_cell $k -flavour R }
     set out {}
@@ -115,7 +115,7 @@ test wave-tables-offgrid {every DC current and capacitance entry of the sample's
 test wave-left-out-listed {the stages the waveform model refuses (wave::left_out) are exactly the stages UNMET.md leaves out of it} -body {
     # (UNMET.md: "kind pin" where every flavour and corner leaves, else
     # "kind pin flavour corner")
-    set want [lmap x [::swept_unmet_leftouts waveform-model] {expr {[regexp {^[A-Za-z0-9]+ [A-Z][0-9]?( [A-Z]+ [A-Z]+)?$} $x] ? $x : [continue]}}]
+    set want [lmap x [::swept_unmet_leftouts waveform-model] {expr {[regexp {^[A-Za-z0-9]+ [A-Z][0-9]?( [A-Z]+ [A-Za-z_]+)?$} $x] ? $x : [continue]}}]
     set have [lmap k [dict keys $::swept::wave::left_out] {expr {[lrange $k 2 3] eq {* *} ? [join [lrange $k 0 1]] : [join $k]}}]
     expr {[lsort $have] eq [lsort $want] ? "same" : "$have vs $want"}
 } -result same

@@ -57,6 +57,16 @@ namespace eval ::swept::wave {
         {NOR3xp33 C * *}  {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
         {NAND3xp33 A L SS} {the NAND3/NOR3 Load1 chain of L at SS: per stage 32.6 %, bound 10 %; near the filtering edge 15.41 ps, bound 3 ps; reports/chains_summary.txt}
         {NOR3xp33 A L SS}  {the NAND3/NOR3 Load1 chain of L at SS: per stage 32.6 %, bound 10 %; near the filtering edge 15.41 ps, bound 3 ps; reports/chains_summary.txt}
+        {INVx4 A R TT}     {a narrow pulse kept (3.82 ps) where ngspice filters it; bound: no stage filtered in one only; reports/chains_summary.txt}
+        {INVx4 A L TT}     {a narrow pulse kept (0.70 ps) where ngspice filters it; reports/chains_summary.txt}
+        {INVx4 A L SS_lv}  {narrow pulses kept (3.57, 3.84 ps) where ngspice filters them; reports/chains_summary.txt}
+        {INVx4 A SL TT}    {a narrow pulse kept (2.72 ps) where ngspice filters it; reports/chains_summary.txt}
+        {INVx4 A SL TT_lv} {a narrow pulse kept (3.40 ps) where ngspice filters it; reports/chains_summary.txt}
+        {INVx4 A SL SS}    {narrow pulses kept (2.33, 2.60 ps) where ngspice filters them; reports/chains_summary.txt}
+        {INVx4 A SL SS_lv} {a narrow pulse kept (1.31 ps) where ngspice filters it; reports/chains_summary.txt}
+        {INVx1 A R TT_lv}  {a narrow pulse kept (1.89 ps) where ngspice filters it; reports/chains_summary.txt}
+        {NAND3xp33 A L TT_lv} {a runt after a strike kept (1.26 ps) where ngspice filters it; reports/chains_summary.txt}
+        {NOR3xp33 A L TT_lv}  {a narrow pulse filtered where ngspice keeps 5.53 ps; reports/chains_summary.txt}
     }
     # Internal, never a user option: the proof (setproof::run) sets it while
     # it measures the left-out stages against ngspice (the listed misses).
@@ -127,6 +137,24 @@ the waveform model switches one input per cell so far (reconvergent cones: next 
     return $out
 }
 
+# Corner C (a dict of kit::corner) as a left_out tag: TT, FF, SS (the
+# models at their nominal supply) or TT_lv, FF_lv, SS_lv (at the reduced
+# supply, ::swept::reduced_vdd).
+proc ::swept::wave::corner_is {c tag} {
+    if {[regexp {^(TT|FF|SS)_lv$} $tag - m]} {
+        return [expr {[dict get $c models] eq $m && abs([dict get $c vdd] - $::swept::reduced_vdd) < 1e-9}]
+    }
+    expr {[dict get $c models] eq $tag && [dict get $c nominal]}
+}
+
+# The UNMET.md row of a left_out entry.
+proc ::swept::wave::unmet_id {k} {
+    lassign $k kind pin fl corner
+    if {$pin eq "C"} { return leftout-wave-pin-c }
+    if {[regexp {^(NAND3xp33|NOR3xp33)$} $kind] && $fl eq "L" && $corner eq "SS"} { return leftout-wave-pin-a-l-ss }
+    return leftout-wave-filter
+}
+
 # Why the stage of KIND (a kit kind, e.g. NAND3xp33) switched on PIN, in
 # flavour FL at CORNER, is left out of the model (variable left_out), or "".
 proc ::swept::wave::left_out_reason {kind pin fl corner} {
@@ -136,10 +164,9 @@ proc ::swept::wave::left_out_reason {kind pin fl corner} {
         lassign $k lk lp lf lc
         if {$lk ne $kind || $lp ne $pin} continue
         if {$lf ne "*" && $lf ne $fl} continue
-        if {$lc ne "*" && !([dict get $c models] eq $lc && [dict get $c nominal])} continue
+        if {$lc ne "*" && ![corner_is $c $lc]} continue
         set where [expr {$lf eq "*" && $lc eq "*" ? "" : " in $fl at $corner"}]
-        return "the stage $kind $pin is left out of the waveform model$where\
-($why; UNMET.md [expr {$lp eq "C" ? "leftout-wave-pin-c" : "leftout-wave-pin-a-l-ss"}])"
+        return "the stage $kind $pin is left out of the waveform model$where ($why; UNMET.md [unmet_id $k])"
     }
     return ""
 }
