@@ -129,7 +129,12 @@ test set-all-pass-roundtrip {SL FF: the edge-model tables (a comparison) written
     list [expr {$n > 2000}] $with [lrange $bad 0 3] [dict get $back k all_pass]
 } -result {1 2 {} 2}
 
-test set-all-pass-surrogate {SL FF: an unloaded NOR3xp33 read on A with an 80 ps edge: the transfer model never filters, within 20 % of ngspice; the paper model filters the two narrowest} -body {
+# The paper model (a comparison) filters below k tp, with tp read from the
+# delay tables: on the kit's grid it filtered the 0.5 and 2 ps pulses; on
+# the tables as SWEPT writes them now (refined where the kit's grid bends)
+# it filters the 0.5 ps pulse and passes 2 ps (15.10 ps; ngspice 13.28 ps),
+# measured 2026-12-17.
+test set-all-pass-surrogate {SL FF: an unloaded NOR3xp33 read on A with an 80 ps edge: the transfer model never filters, within 20 % of ngspice; the paper model filters the narrowest} -body {
     set keys [allpass_sample]
     set lib [file join $::swept_tmp swept_SL_FF.lib]
     set set [file join $::swept_tmp swept_edge_set_SL_FF_2.set]
@@ -151,6 +156,6 @@ test set-all-pass-surrogate {SL FF: an unloaded NOR3xp33 read on A with an 80 ps
         lappend out [list $w [expr {$ws > 0 && $wt > 0 && abs($wt - $ws) <= 0.2 * $ws}] [expr {$wp == 0}]]
     }
     set out
-} -result {{0.5 1 1} {2 1 1} {5 1 0}}
+} -result {{0.5 1 1} {2 1 0} {5 1 0}}
 
 cleanupTests

@@ -55,21 +55,22 @@ Liberty writer (46 s).
 
 Other targets, run by hand. Times: "8 cores" is from earlier runs on an
 idle machine; "JOBS=4" was measured for issue 10 on the same 8-core machine
-while another engineer's ngspice runs kept the load average at 8-14, with the
-shared cache warm only where said.
+while other ngspice runs kept the load average at 8-14, with the shared
+cache warm only where said; runs named L1, C1, ... are listed in "Runs
+behind the figures" at the end.
 
 | target | product | time |
 |---|---|---|
-| `make libs-all` | all 18 libraries in `build/libs/`: R/L/SL x TT/FF/SS x nominal supply and 0.5 V, 10 kinds each (67,032 delay decks, then the critical-charge search: 3,348 cases, about 20,000 strike decks) | about 10 min on 8 cores; 56 min at JOBS=4 (7,154 decks cached) |
-| `make samples` | the committed `samples/`: TT of every flavour, every corner and supply of R, TT 0.5 V of L and SL (copies from `libs-all`) | builds `libs-all` first; then 0.1 s |
+| `make libs-all` | all 18 libraries in `build/libs/`: R/L/SL x TT/FF/SS x nominal supply and 0.5 V, 10 kinds each (67,032 delay decks on the kit's grids and 56,639 of table refinement, then the critical-charge search: 3,348 cases, about 20,000 strike decks), each judged by its gates (below) with its left-out list beside it; `reports/gates_libs.txt` | cold 2 h 13 min at JOBS=3 while 7-9 other ngspice processes ran (run L1 in "Runs behind the figures"); warm 10 min at JOBS=4 (L2) |
+| `make samples` | the committed `samples/`: TT of every flavour, every corner and supply of R, TT 0.5 V of L and SL (copies from `libs-all`, each with its `.leftout` list) | builds `libs-all` first; then 0.1 s |
 | `make report-full` | `reports/accuracy_TT.txt`: all 30 cells, extracted and plain, against the shipped tables (22,344 decks) | 4.4 min at JOBS=4 after `libs-all` (the extracted half cached) |
 | `make report-corners` | the same for FF and SS, the tp_LH/tp_HL table at nominal vs 0.5 V (`reports/tp_TT.txt`), and OpenSTA/Yosys on all 18 libraries (`reports/libs_check.txt`) | builds `libs-all` first; then 14.6 min at JOBS=4 (22,344 plain decks run) |
 | `make qcrit-check` | `reports/qcrit_check.txt`: playback at 0.99 Q and 1.01 Q of all 3,348 cases, charge integral and sanity | builds `libs-all` first; then 4.0 min at JOBS=4 |
 | `make bench` | `reports/bench.txt` and `reports/bench_qcrit.txt`: decks per second at 1, 2, 4 and 8 processes, model loading against transient time, search cost of bisect vs secant. **Overwrites the committed bench reports.** | about 8 min (it chooses its own process counts) |
-| `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/` | seconds |
+| `make refs` | copies the reference papers from `../shared/refs` into `docs/refs/`, named by authors and title as there (older copies removed) | seconds |
 | `make balance` | `reports/balance_<corner>_<vdd>.txt` (all 30 cells per corner and supply, ranked by broadening risk), bar charts in `build/reports/` (TT's committed as `reports/balance_TT_0p70V.png`), and `reports/balance_check.txt`: the ranking against ngspice on fanout-3 chains | about 2 min after `libs-all` |
-| `make flops` | `reports/flop_accuracy.txt`: the ten kinds and DFFHQNx1, R/L/SL, full grids, libraries in `build/libs_flop/` (`FLOP_CORNERS`, `FLOP_FLAVOURS` choose) | cold: FF 8.4 min, SS 58.7 min at JOBS=6; warm 1.2 min |
-| `make set-chains` | `reports/chains.tsv` (R rows, every corner and supply; all flavours in `build/reports/chains_all.tsv`), `reports/k_fit.tsv`, `reports/chains_summary.txt`, `reports/chains.png`: the SET surrogate (three models) against ngspice on the proof chains, R/L/SL x TT/SS x nominal/0.5 V; the same for NAND3/NOR3 switched on pin C (`reports/chains_pinC*`) and for NAND3/NOR3 of SL at FF (`reports/chains_SL_FF*`); `reports/strikes.txt` | see "SET pulses as waveforms" |
+| `make flops` | `reports/flop_accuracy.txt`: the ten kinds and DFFHQNx1, R/L/SL, full grids, libraries in `build/libs_flop/` (`FLOP_CORNERS`, `FLOP_FLAVOURS` choose); write_lib leaves the flop out of them (its setup and hold tables miss the kit median: "The flip-flop") | cold: FF 8.4 min, SS 58.7 min at JOBS=6 (an earlier session's run, 2026-12-16); warm 1.2 min |
+| `make set-chains` | `reports/chains.tsv` (R rows, every corner and supply; all flavours in `build/reports/chains_all.tsv`), `reports/k_fit.tsv`, `reports/chains_summary.txt`, `reports/chains.png`: the SET models (the waveform model and the two edge models) against ngspice on the proof chains, R/L/SL x TT/SS x nominal/0.5 V; the same for NAND3/NOR3 switched on pin C (`reports/chains_pinC*`) and for NAND3/NOR3 of SL at FF (`reports/chains_SL_FF*`); `reports/strikes.txt` | pin A: 94 min cold at 8 processes beside 4-6 others (run C1), 5 min warm (C3) |
 
 `make lib` and the targets above print their plan at once and a progress
 line every 5 s; a warm run of any of them is much faster, since results are
@@ -95,7 +96,8 @@ one folder per run under it and remove it at the end. In the environment,
     define_cell NAND3xp33 -flavour R -spice my.sp  ;# NAND3xp33_ASAP7_75t_R from your SPICE file, not the kit's
     char_run -jobs 8                       ;# progress: decks done/total, cache hits, time left
     char_run -engine parallel [-sshloginfile hosts]  ;# the same decks through GNU parallel
-    write_lib out/swept_R_TT.lib -corner TT -flavour R
+    write_lib out/swept_R_TT.lib -corner TT -flavour R  ;# judged by its gates: out/swept_R_TT.leftout says what was left out
+    write_lib out/swept_R_TT.lib -corner TT -flavour R -ccsn  ;# + ccsn_first_stage; SWEPT's stage tables in out/swept_R_TT_csm.lib
     report_accuracy -file out/accuracy.txt ;# against the shipped tables, point by point
     define_strike finfet7                  ;# or -tau_a T -tau_b T [-polarity auto|fall|rise]
     char_run -what all                     ;# delays, then critical charge by search on the strike
@@ -170,8 +172,12 @@ then tables, then writers. There is one file per concern in `lib/swept/`:
 - `logic.tcl` evaluates the plain netlist's transistor network at switch
   level. From that it gets the function and the arcs: every side-input state
   that makes the output sensitive to a pin. A pin with several such states
-  gets one `when` arc per state. A unate pin also gets a default arc, copied
-  from its slowest state. XOR2 gets conditional arcs only, each with its own
+  gets one `when` arc per state. A unate pin also gets a default arc that
+  copies, output edge by output edge, the state whose cell table of that
+  edge is the slowest (the kit's own convention in 272 of its 296 such
+  tables of the ten kinds, read from which of its conditional tables equals
+  its default one; the other 24 are states whose delays lie close
+  together). XOR2 gets conditional arcs only, each with its own
   `timing_sense`.
 - `decks.tcl` renders `templates/*.sp` (named `@PLACEHOLDER@`s). A missing or
   unused value is an error.
@@ -204,9 +210,13 @@ then tables, then writers. There is one file per concern in `lib/swept/`:
   and runs the integrator `src/csmsim.c` (C99, built by make at `-O2` into
   `build/bin/csmsim`; see "SET pulses as waveforms").
 - `measure.tcl` parses `.meas` output. `arcs.tcl` builds one deck per arc,
-  input edge, slew and load, and assembles the tables. `liberty_write.tcl`
-  writes one fragment per cell and a header; `mk/merge.mk` merges them.
-  `report.tcl` compares against the shipped tables.
+  input edge, slew and load, assembles the tables, refines them where the
+  kit's grid bends (next section) and runs the off-grid gate.
+  `liberty_write.tcl` writes one fragment per cell and a header (`mk/merge.mk`
+  merges them), judges the written file by the gates and writes it again
+  without what missed. `gates.tcl` holds the bounds and the verdicts, and
+  writes and reads the left-out lists. `report.tcl` compares against the
+  shipped tables.
 
 The delay deck (`templates/delay.sp`) drives a linear ramp whose 10-90 % time is
 the index slew times `slew_derate_from_library`. It ties side inputs to the
@@ -222,6 +232,66 @@ capacitance. It runs with `.options klu rshunt=1e12 autostop`. It measures:
 
 One deck per point costs 10-400 ms; model loading is about 10 ms of that (see
 `reports/bench.txt`).
+
+## Gates: what SWEPT writes, and what it leaves out
+
+SWEPT's specification is one file, `tests/cases/spec.tcl`: the kinds and
+flavours, the corners (TT 0.7 V 25 C, FF 0.77 V 0 C, SS 0.63 V 100 C from
+the shipped headers, and 0.5 V at each corner's temperature), thresholds,
+units, grids, pin limits, the SDC of the timed-path checks, the strikes and
+the critical-charge definition, and every gate's bound.  `lib/swept/gates.tcl`
+holds the bounds SWEPT judges by; `tests/spec.test` holds the two equal and
+compares the rest with what SWEPT reads from the kit, uses and writes.
+
+| gate | bound | judged on |
+|---|---|---|
+| kit median | 10 % extracted, 25 % plain; error = (SWEPT - shipped) / max(|shipped|, 1 ps) | each cell, arc (pin, `when`) and table kind at a nominal corner, on the kit's points of the table as written |
+| off-grid | 5 %, or the delay deck's measured resolution: 0.036 ps (delay), 0.31 ps (transition) | each arc and table kind against fresh ngspice at the geometric midpoint of every grid cell (36 points per arc and input edge) |
+| flop | 10 % median per table kind against the kit; 5 % off-grid clock-to-output | the flop |
+| critical charge | playback at 0.99 Q stays short of VDD/2 and at 1.01 Q reaches it; simulated charge within 1 % of the analytic | each `swept_qcrit` group as written |
+| stage tables | 5 %, or the reference's measured resolution per kind (4.9e-4 fF, 5.5e-5 uA output, 4.0e-4 uA internal node, 4.2e-11 uA input current) | each stage against fresh operating points and AC runs at 10 off-grid points |
+| SET data | 5 % (both widths >= 3 tp), 3 ps near the filtering edge, no pulse in one only; the filtering edge played back 2 % under and over | each arc and polarity against fresh single-stage pulse decks at unseen widths and loads |
+| SET chains | per stage 10 % (>= 3 tp), 3 ps near the edge, final width 10 %, no stage filtered in one only | each chain of the proof against ngspice of the whole netlist |
+| strikes | 5 % (>= 3 tp), 3 ps near the edge; critical charge model vs search 2 % | each struck node and reader against ngspice |
+| timed paths | 10 % | OpenSTA against ngspice of the same path |
+
+Where a gate misses, what missed leaves what SWEPT writes, by name:
+
+- `write_lib` judges the library it writes (the file as written, read back)
+  and writes it again without a cell that misses a kit-median, off-grid or
+  flop gate (a cell without one of its arcs would leave STA without a path
+  through that pin), without a `swept_qcrit` group whose playback misses,
+  and, with `-ccsn`, without the stage tables of a stage that misses (the
+  cell's timing stays).  The left-out list goes beside the library
+  (`<library>.leftout`: cell, item, gate, measured, bound, worst point, and
+  a count of what each gate judged) and to the terminal.  `make lib`,
+  `make libs-all` and `make samples` write theirs beside their libraries
+  (`samples/*.leftout`, `reports/gates_libs.txt`).
+- Where the kit's grid bends between its points (a light-loaded cell under a
+  slow input), bilinear interpolation of exact grid values misses: SWEPT
+  keeps the kit's index points and adds its own to that table.  Every grid
+  cell's arithmetic midpoint is probed by a fresh deck; where interpolation
+  misses it by more than 0.6 x the off-grid bound (3 %) and the deck's
+  resolution, the cell's midpoints join that table's indices and the new
+  sub-cells are probed once more.  Such a table names a template of its own
+  size (ABC in Yosys asserts that a table's index has as many points as its
+  template's).  The off-grid gate then judges the written tables at points
+  neither the grid nor the probes used.  Over the 18 libraries of `make
+  libs-all`: 1,368 tables probed, 134 gained points (56,639 decks with the
+  probes); the CI sample (14 cells at TT): 100 tables, 8 gained points.
+- `write_set_tables` writes only the arcs whose output-width tables pass,
+  and lists the others in `FILE.leftout`.
+- `propagate_set` and `check_set` refuse by name a cone through a stage the
+  waveform model leaves out (`SWEPT-WAVE-9`), and a strike past the charge
+  range the model was proven over (`SWEPT-WAVE-8`, 1.1-7 x qcrit).
+- The edge models (`-model transfer|paper`) stay selectable and are reported
+  beside the waveform model on every proof, but their tables are not SWEPT's
+  SET data.
+
+`UNMET.md` names each of these by id, with its measured error and reason,
+beside the figures not met that are not gates (coverage, speed) and the
+items of open issues not built yet; tests compare each left-out list with
+it.  No accuracy gate stands there: a test fails CI when one is missed.
 
 ## Critical charge
 
@@ -315,12 +385,9 @@ two; the edge's playback) is left out of FILE and listed, with what missed,
 the measured value and the bound, in `FILE.leftout` and on the terminal.
 Kinds with several stages (BUFx2, XOR2xp5) have no stage tables yet: the
 `.leftout` file names them as not built.  Each written arc carries its own
-check figures.  Measured in CI (`tests/setdata.test`, R TT): INVx1 A and
-NAND3xp33/NOR3xp33 on A and C, 10 arc tables: pin A worst 0.08 % (wide) and
-0.24 ps (near the edge); pin C worst 0.41 % and 3.63 ps, and two of its four
-tables (NAND3xp33 C rise, NOR3xp33 C fall) miss at 80 ps edges into the
-smallest loads (ngspice does not cross 2 % above the model's edge there:
-cf. UNMET.md set-wave-pin-c) and are left out.
+check figures.  A stage the waveform model leaves out (`UNMET.md`
+leftout-wave-*) writes no SET data and is named in `FILE.leftout`.
+Measured in CI (`tests/setdata.test`, R TT, run CI1): SETDATA_CI
 
 `propagate_set -verilog FILE -top MODULE -corner C -site NET (-width PS
 -polarity rise|fall [-edge PS] | -strike NAME -charge FC) [-values {net 0|1}]
@@ -351,20 +418,21 @@ stay selectable and are reported beside it:
   the driver's output reaches VDD/2 carries no Miller charge of the
   receivers: INVx1 into three INVx1 behaves as 3 x 0.45 fF, not 3 x 0.615).
 
-Measured (`reports/chains_summary.txt`, `make set-chains`: 20-stage Load1
-and Load3 chains of INVx1, INVx4 and NAND3/NOR3 in R/L/SL at TT and SS, at
-nominal supply and 0.5 V; a wide (6 tp) and a narrow (2 tp) trapezoid and a
-strike of 3 qcrit at the first node, both polarities: 432 chains, each played
-back in ngspice from the same Verilog):
+Measured (`reports/chains_summary.txt`, `make set-chains`, run C3: 20-stage
+Load1 and Load3 chains of INVx1, INVx4 and NAND3/NOR3 in R/L/SL at TT and SS,
+at nominal supply and 0.5 V; a wide (6 tp) and a narrow (2 tp) trapezoid and
+a strike of 3 qcrit at the first node, both polarities: 432 chains, each
+played back in ngspice from the same Verilog; the final widths per stimulus
+from `build/reports/chains_all.tsv` of the same run):
 
 | | paper | transfer |
 |---|---|---|
-| final width, wide trapezoids (120 with a pulse in both): median / worst / over 10 % | 2.3 % / 61.7 % / 37 | 2.1 % / 17.9 % / 4 |
-| final width, strikes (107 / 111 with a pulse in both): median / worst / over 10 % | 8.5 % / 66.8 % / 50 | 3.9 % / 88.5 % / 11 |
-| the same before the receiver corrections (committed at d90fdff) | 21.4 % / 67.1 % / 61 | 7.0 % / 74.7 % / 38 |
+| final width, wide trapezoids (120 with a pulse in both): median / worst / over 10 % | 2.4 % / 61.7 % / 37 | 2.1 % / 18.3 % / 4 |
+| final width, strikes (108 / 111 with a pulse in both): median / worst / over 10 % | 8.3 % / 66.8 % / 52 | 3.9 % / 88.5 % / 11 |
+| the same before the receiver corrections (an earlier session, committed at d90fdff) | 21.4 % / 67.1 % / 61 | 7.0 % / 74.7 % / 38 |
 | each stage fed the pulse ngspice measured at its input (>= 3 tp): median / worst | 0.9 % / 20.5 % | 0.4 % / 14.5 % |
-| the same near the filtering edge (< 3 tp): median / worst | 4.47 / 55.66 ps | 1.66 / 37.94 ps |
-| stages filtered in ngspice but alive in the model | 1798 | 1179 |
+| the same near the filtering edge (< 3 tp): median / worst | 4.48 / 55.66 ps | 1.66 / 37.94 ps |
+| stages filtered in ngspice but alive in the model | 1781 | 1173 |
 | Load3 broadening direction as ngspice (72 chains) | 72 | 72 |
 
 The strikes gained most from the receiver-equivalent corrections: in the R
@@ -377,21 +445,23 @@ to 9.6 ps at 0.5 V); INVx1 R TT Load1: 28.9 -> 32.1 ps in ngspice, 28.6 ->
 at charges and loads the tables never saw (`tests/set.test`, 60 widths each):
 median 1.0 % (INVx1), 2.3 % (NOR3xp33), 7.3 % (BUFx2) against 6.6, 5.8 and
 9.8 % without the corrections; the worst points (19-25 %, 4-6 qcrit with the
-node driven volts past the rail) are a row of `UNMET.md`.  The cone into a
-flop of `report_set_setup` now meets its 10 % at all three strike sites.
+node driven volts past the rail) are printed by `tests/set.test` beside the
+waveform model's (the transfer model is a comparison: `UNMET.md`
+leftout-model-transfer).  The cone into a flop of `report_set_setup` meets
+its 10 % at all three strike sites.
 
 Near the filtering edge the transfer model errs on the side a designer can
-budget for: in all 53 chains where only one of the two carries a pulse to
-the end, it is the model that keeps it alive and ngspice that filters it
-(none the other way); it filtered 6 stages that ngspice kept, against 1,179
-the other way (the paper's model: 4 chains and 139 stages filtered that
-ngspice kept).
+budget for: in the 51 chains where only one of the two carries a pulse to
+the end, it is the model that keeps it alive and ngspice that filters it;
+it filtered 6 stages that ngspice kept, against 1,173 the other way (the
+paper's model: 136 stages filtered that ngspice kept; run C3).
 
 k (`reports/k_fit.tsv`) is 1.14-1.29 over flavours, corners and supplies
 (1.25-1.29 at 0.5 V), against the paper's 1.1.  The narrow pulses are the
 models' limit: a pulse of 2 tp loses amplitude in a chain, which tables
-indexed by width and edge cannot see.  These figures are rows of
-`UNMET.md`.  `make bench` adds `reports/bench_set.txt`: the surrogate against
+indexed by width and edge cannot see.  Both edge models miss the chain
+gates, so they are comparisons, not SWEPT's SET data (`UNMET.md`
+leftout-model-paper, leftout-model-transfer).  `make bench` adds `reports/bench_set.txt`: the surrogate against
 ngspice on the same chains, one core each.
 
 ## SET pulses as waveforms
@@ -429,21 +499,28 @@ a current source with its capacitances, the way CCS noise models a stage:
   its drivers' currents, by the trapezoidal rule with the capacitance at the
   step's midpoint, Newton with a sparse LU in topological order, steps ending
   on every breakpoint and moving no node more than 2 % of VDD (widths within
-  0.07 ps of 0.5 %, except a marginal chain, below).  A trapezoid is an
-  ideal source at the site; a strike is its current added at
-  the struck node (no strike-width table, no receiver correction).  The
-  first state is a DC solution of the same tables.
+  0.07 ps of 0.5 %, except a marginal chain, below), and, over the first 10
+  rise constants of a strike, steps of at most tau_rise/40 (a reader's runt
+  at its filtering edge at 0.5 V took 1.14 ps at the former tau_rise/4, 5.14
+  ps converged, ngspice converged 6.64 ps; the other 950 strike widths moved
+  by under 0.03 ps and the integration steps by +2.3 %).  A trapezoid is an
+  ideal source at the site; a strike is its current added at the struck
+  node (no strike-width table, no receiver correction).  The first state is
+  a DC solution of the same tables.
 - **Liberty** (`write_lib FILE -ccsn`): Liberty's own CCS noise names where
   they cover the model, in each input pin, one per `when`:
   `ccsn_first_stage` with `is_needed`, `is_inverting`, `stage_type`,
   `miller_cap_rise`/`_fall` (-C(in,out) along the static transfer curve) and
   `dc_current` (input x output voltage, current_unit 1mA; with an internal
-  node, at its DC balance); and SWEPT's documented `swept_csm_stage` groups
-  (`define_group`) with every terminal's current over the full grid and the
-  full capacitance matrix.  OpenSTA reads it with no warning, Yosys maps onto
-  it, `::swept::ccsn::read` reads every value back.  A library with 3-D
-  stages is large (about 10 MB per such stage): `make lib` writes it (216 MB
-  for its 31 stages).
+  node, at its DC balance).  SWEPT's documented `swept_csm_stage` groups
+  (`define_group`), with every terminal's current over the full grid and the
+  full capacitance matrix, go to a companion file `FILE`'s root + `_csm.lib`
+  (about 10 MB per stage with an internal node; no timing tool reads them).
+  Each stage is judged first against fresh operating points and AC runs at
+  ten off-grid points (the stage-table gate); a stage that misses is left
+  out of both files and named in the left-out list.  OpenSTA reads the
+  library with no warning, Yosys maps onto it, `::swept::ccsn::read` reads
+  every value back from both files.
 - **Cost** (`make bench`, `reports/bench_set.txt`): the 36 chain cases of
   R at TT (1,068 stages) take 0.75 s in one integrator run against 272 s of
   ngspice playback, one core each (365x; Garg/Khatri's figure is 275x).
@@ -458,67 +535,99 @@ a current source with its capacitances, the way CCS noise models a stage:
 models plus `peak_v`, each net's largest excursion from its DC value (V).  A
 cell whose network has several stages (BUFx2, XOR2xp5) has no stage tables
 yet, and a cell with two inputs in the cone (reconvergence) is refused by
-name: both come with the next issue; `-model transfer` covers them today.
+name: both come with a later issue; `-model transfer` (a comparison) covers
+them today.  Refused by name too, before any stage is characterised
+(`SWEPT-WAVE-9`): a cone that switches a stage the model leaves out
+(`lib/swept/wave.tcl` left_out, `UNMET.md`): NAND3xp33/NOR3xp33 on C in every
+flavour and corner; NAND3xp33/NOR3xp33 on A in L at SS and at TT 0.5 V;
+INVx4 in R at TT, L at TT and SS 0.5 V, SL at TT, TT 0.5 V, SS and SS 0.5 V;
+INVx1 in R at TT 0.5 V.  And a strike of more than 7 times the struck
+node's critical charge (`SWEPT-WAVE-8`: the model is proven over 1.1-7
+qcrit).
 `report_set_setup` keeps `transfer` as its default for that reason (a
 design's cones reconverge), and `report_balance` ranks from the delay tables.
 
-Measured in CI (`tests/wave.test`, `tests/set.test`; R at TT):
+Measured in CI (`tests/wave.test`, `tests/set.test`; R at TT; the figures
+of run CI1):
 
 - stage tables against fresh operating points and AC runs at 10 off-grid
-  points per stage (5 stages, 420 values): median 0.01-0.9 % per entry
-  kind, worst 2.3 % except the internal node's coupling to the output
-  (C(int,out) 47 %, C(out,int) 16 %, where they are near zero: the gate
-  bounds each value at 5 % of itself plus 5 % of its kind's largest);
+  points per stage (5 stages, 420 values), each within 5 % or the
+  reference's measured resolution for its kind (the floors in "Gates"):
+  INVx1 and NAND3xp33/NOR3xp33 on A pass; NAND3xp33/NOR3xp33 on C miss
+  (C(int,out) 47 %, C(out,int) 24 %, iin 10 %, iout 6.3 % near zero
+  crossings of the 3-D tables) and are left out;
 - the Load3 INVx1 and NAND3/NOR3 chains (12 cases): per stage worst 0.3 %,
   near the edge (< 3 tp) worst 0.67 ps, final width worst 0.1 %, no stage
   filtered in one only (the transfer model on the same chains: 18.2 %,
   37.8 ps, 39 stages);
 - strikes of 1.1, 3 and 10 qcrit into INVx1, NAND3xp33 and NOR3xp33 read by
   1, 3 and 6 gates, held high and low (174 widths at the node and every
-  reader): median 0.3 %, worst 7.6 % (10 qcrit), near the edge worst
-  0.67 ps, no pulse in one only;
+  reader): within the proven range (1.1 and 3 qcrit) every width within 5 %
+  and 3 ps near the edge, no pulse in one only; at 10 qcrit (refused to
+  users) 7.21 %;
 - critical charge by the model against SWEPT's search, 18 cases: worst
-  0.32 % (the two searches' resolution is 0.5 %).
+  0.43 % (the two searches' resolution is 0.5 %).
 
-Strikes in full (`reports/strikes.txt`, R at TT and TT 0.5 V, 1.1 to 10
-qcrit, 950 widths at struck nodes and their readers): median 0.15 % (TT) and
-0.14 % (0.5 V); up to 7 qcrit every width within 2 ps of ngspice but one
-reader's runt at its own filtering edge (0.5 V: 1.1 against 6.9 ps,
-`UNMET.md` set-strike-near); the worst relative, 7.6 % (7.3 ps), is a
-NOR3xp33 reading on A a node struck 2.25 V past the rail at 10 qcrit
-(set-strike-receiver); no pulse alive in one only; the critical charge
-within 0.43 % of SWEPT's search at both supplies.
+Strikes in full (`reports/strikes.txt`, `swept scripts/set_strikes.tcl`
+at 83d1b47, 2026-12-17: R at TT and TT 0.5 V, 1.1 to 10 qcrit, 950 widths at
+struck nodes and their readers): within 1.1-7 qcrit the worst is 4.27 % at
+TT (a struck NAND3xp33 at 7 qcrit: 47.91 against 45.95 ps) and 0.51 % at
+0.5 V, near the edge 0.58 ps (TT) and 1.71 ps (0.5 V, a reader's runt:
+5.17 against 6.88 ps, where ngspice itself moves 1.6 ps between its time
+step and a quarter of it); at 10 qcrit 7.21 % (a NOR3xp33 reading on A a
+node struck 2.25 V past the rail; a 20 times finer integration step gives
+the same, and so does ngspice at a quarter of its step): the model refuses
+strikes past 7 qcrit (`UNMET.md` leftout-strike-range).  No pulse alive in
+one only; the critical charge within 0.43 % of SWEPT's search at both
+supplies.
 
-The full proof (`make set-chains`; the edge models' figures in the same
-reports):
+The full proof (`make set-chains`, run C3 for pin A; the edge models'
+figures in the same reports; the waveform model is judged on the chains
+through no stage it leaves out, and the others are measured apart):
 
-| chains, against ngspice | waveform | transfer | paper |
-|---|---|---|---|
-| 432 switched on pin A (`reports/chains_summary.txt`): per stage, >= 3 tp: median / worst | 0.0 % / 32.6 % | 2.1 % / 125.6 % | 3.4 % / 84.6 % |
-| the same, near the edge (< 3 tp): median / worst | 0.07 / 15.41 ps | 3.45 / 68.70 ps | 11.88 / 115.70 ps |
-| final width (239 with a pulse in both): median / over 10 % | 0.1 % / 1 | 2.6 % / 23 | 5.4 % / 95 |
-| chains ending filtered in one only; stages | 0; 12 | 53; 1185 | 118; 1937 |
-| 144 NAND3/NOR3 switched on pin C (`reports/chains_pinC_summary.txt`): per stage median / worst | 0.6 % / 17.8 % | 3.1 % / 17.0 % | 13.0 % / 38.9 % |
-| the same, near the edge: median / worst | 0.63 / 13.54 ps | 3.16 / 64.21 ps | 11.40 / 101.90 ps |
-| the same, final width (55 with a pulse in both): median / over 10 %; chains ending filtered in one only | 1.0 % / 2; 0 | 6.0 % / 6; 24 | 24.3 % / 46; 59 |
+| chains, against ngspice | waveform: 312 covered | waveform: 120 through a left-out stage | transfer (432) | paper (432) |
+|---|---|---|---|---|
+| switched on pin A (`reports/chains_summary.txt`): per stage, >= 3 tp: median / worst | 0.0 % / 2.0 % | 0.1 % / 32.6 % | 2.1 % / 125.6 % | 3.4 % / 84.6 % |
+| the same, near the edge (< 3 tp): median / worst | 0.07 / 2.28 ps | 0.12 / 15.41 ps | 3.45 / 68.70 ps | 11.88 / 115.70 ps |
+| final width (with a pulse in both): median / over 10 % | 0.0 % / 0 of 168 | 0.1 % / 1 of 71 | 2.7 % / 23 of 239 | 5.1 % / 97 of 236 |
+| chains ending filtered in one only; stages | 0; 0 | 0; 12 | 51; 1179 | 116; 1917 |
+| 144 NAND3/NOR3 switched on pin C (`reports/chains_pinC_summary.txt`, 2026-12-16; all left out): per stage median / worst | | 0.6 % / 17.8 % | 3.1 % / 17.0 % | 13.0 % / 38.9 % |
+| the same, near the edge: median / worst | | 0.63 / 13.54 ps | 3.16 / 64.21 ps | 11.40 / 101.90 ps |
+| the same, final width (55 with a pulse in both): median / over 10 %; chains ending filtered in one only | | 1.0 % / 2; 0 | 6.0 % / 6; 24 | 24.3 % / 46; 59 |
 
-On pin A every figure but one chain's is inside the bounds (10 % per
-stage and final, 3 ps near the edge, nothing filtered in one only): 47 of
-the 8,929 stage widths differ from ngspice by more than 1 ps, and the worst
-are one narrow pulse that hovers at the filtering edge for ten stages of
-the L flavour's NAND3/NOR3 chain at SS before it recovers (`UNMET.md`
-set-wave-*).  On pin C (the stack's two internal nodes between the switching
-transistor and the output) the model carries one of them as a state: per
-stage it is within 0.6 % in median, but it keeps a pulse 0.3-0.5 ps wider
-per stage than ngspice, which an attenuating chain carries to the
-filtering edge (finer 3-D tables and a 5 times smaller integration step
-change it by under 0.1 ps; `UNMET.md` set-wave-pin-c).
+On pin A the covered chains meet every bound (10 % per stage and final,
+3 ps near the edge, nothing filtered in one only).  What is left out: one
+narrow pulse that hovers at the filtering edge for ten stages of the L
+flavour's NAND3/NOR3 chain at SS before it recovers (each stage's width
+error doubles at the next; carrying the held stack's node below A as a
+state meets this chain's gates, but its 3-D tables miss the stage-table
+gate; `UNMET.md` leftout-wave-pin-a-l-ss), and 12 stages where a narrow
+pulse decays to a runt of 0.7-3.8 ps that the model keeps and ngspice
+filters, or the reverse (9 of them INVx4; `UNMET.md` leftout-wave-filter).
+On pin C (the stack's two internal nodes between the switching transistor
+and the output) the model carries one of them as a state: per stage it is
+within 0.6 % in median, but it keeps a pulse 0.3-0.5 ps wider per stage
+than ngspice, which an attenuating chain carries to the filtering edge
+(finer 3-D tables and a 5 times smaller integration step change it by under
+0.1 ps; 0.1 fF added on the settled node widens a single stage's error from
+0.094 to 0.286 ps, on the carried one to 0.110 ps): left out (`UNMET.md`
+leftout-wave-pin-c; the pin-C figures above are from the committed report
+of an earlier session, 2026-12-16).
 
 ## The flip-flop: DFFHQNx1
 
+**Left out of SWEPT's libraries** (`UNMET.md` leftout-flop-constraints,
+leftout-flop-full): its setup and hold tables miss the kit median (10 % per
+table kind) at every flavour and corner measured, so `write_lib` judges the
+flop like every cell and writes the library without it, naming the tables
+that missed.  Its clock-to-output, transition, minimum pulse width and pin
+capacitances meet their gates; the tests check them on an unjudged scratch
+copy written by the same writer.  `report_set_setup` takes the flop as a
+load by its input pin capacitances and says that its setup is left out.
+
 `define_cell DFFHQNx1 -flavour R` (L, SL) adds the kit's flop; `char_run`
-characterises it with the combinational cells and `write_lib` writes it into
-the same library.  Its function is derived from the transistor network
+characterises it with the combinational cells and `write_lib` judges it
+for the same library.  Its function is derived from the transistor network
 (switch level, clock phase by clock phase): `ff (IQN,IQNN)` with
 `clocked_on : "CLK"` and `next_state : "!D"`, as the kit's own SEQ library
 says (a test checks the two agree; SWEPT does not read it from there).  It
@@ -548,11 +657,13 @@ and pin capacitances.
   R/L/SL, full grids, one library per flavour and corner, each read by
   OpenSTA with no warning, and the flop against the shipped SEQ tables.
   Cold, FF took 8.4 min and SS 58.7 min at `JOBS=6` on a machine loaded 6-8
-  (SS's slow corner needs more search rounds); warm, 1.2 min for all three.
-  `make libs-all SWEPT_FLOPS=1` puts the flop into all 18 libraries.
+  (SS's slow corner needs more search rounds); warm, 1.2 min for all three
+  (an earlier session, 2026-12-16; the committed report is from then, before
+  write_lib judged the flop).  `make libs-all SWEPT_FLOPS=1` characterises
+  the flop for all 18 libraries, which leave it out.
 
 Measured against the shipped SEQ tables (`reports/flop_accuracy.txt`, TT/FF/SS,
-R/L/SL, full grids; median |error| per table kind):
+R/L/SL, full grids, an earlier session's run; median |error| per table kind):
 
 | corner | clock-to-output | transition | setup | hold | min pulse width | pin cap |
 |---|---|---|---|---|---|---|
@@ -562,10 +673,23 @@ R/L/SL, full grids; median |error| per table kind):
 
 - Clock-to-output is worst at the slowest clock slew (320 ps) and lightest
   load, +9 to +14 %.
-- Setup and hold cross zero, so they are compared in ps.  In % of
-  max(|shipped|, 1 ps) their medians are 16-24 %, over the CI gate's 10 %:
-  two rows of `UNMET.md`.  The 10 % push-out is the best match of 5, 10 and
-  20 % (signed medians nearest zero); what remains is scatter of 1-2 ps.
+- Setup and hold cross zero; the gate judges them in % of max(|shipped|,
+  1 ps), per table kind, at 10 %.  Measured (`reports/flop_criterion.txt`,
+  2026-12-17, on e8817ca..db81add, full grids): R TT 12.9 / 17.1 / 43.0 /
+  10.0 % (setup rise, setup fall, hold rise, hold fall) with SWEPT's 10 %
+  push-out; no push-out level, relative or absolute, fits all four (at the
+  kit's values the push-out is 9-13 % for setup rise, 8.5 % for setup fall,
+  8.5-12 % for hold fall and 0-2 % for hold rise), and the best rule measured
+  (9 % push-out, the new data settled 16 ps before the clock in hold decks,
+  `::swept::seq::hold_settle`, off by default) passes the R TT CI subset but
+  no full grid (R TT 13.4 / 13.3 / 35.1 / 12.0 %; hold rise 111-144 % in
+  L/SL and at FF, where the kit's values lie within about 2 ps of zero).
+  The errors follow the slews: at clock slews of 160-320 ps SWEPT's
+  clock-to-output is 5.3-9.3 ps slower than the kit's, and setup comes 3-9
+  ps small and hold 2-8 ps large there.  SWEPT's own value moves at most
+  0.075 ps when the search resolution halves; the kit's tables change
+  direction 0-35 times per row or column, by a median 0.68 ps
+  (`reports/flop_roughness.txt`).
 - Minimum pulse width: at clock slews of 40 ps and more both SWEPT and the
   kit are limited by the slew itself (80 vs 80.57 ps), which sets the
   0.7 % median.  Over the 98 points below that limit the median is 3.4 %,
@@ -582,9 +706,8 @@ FLAVOUR=SL CORNER=FF_lv` adds one, 45-67 min cold at 3-4 processes, 7.5-8.9
 decks per setup/hold point) against fresh ngspice: off-grid 48 values each,
 medians 0.28-0.35 %, worst -1.14 %; the same two register paths +1.4 % to
 +6.9 %.  The three at SS 0.5 V come from `make libs-all SWEPT_FLOPS=1` and
-are not measured yet (a row of `UNMET.md`).  The flop's 4x4/3x3 CI subset took
-411 s cold at 2 cores in the CI run measured below (692 s on the slower
-machine before; most of the seq.test stage).
+are not measured yet (a row of `UNMET.md`).  These figures are an earlier
+session's (2026-12-16).
 
 ## Balance: which cells broaden pulses
 
@@ -608,20 +731,29 @@ combinational cell output (or the listed sites; by default the `finfet7`
 strike at 5 fC), carries each pulse with the surrogate (transfer model) to
 every flop's D input, and prints per flop the widest pulse T_SET, the site it
 came from, the effective setup 3 x T_SET (Hass/Gambles) and the flop's own
-characterised setup time beside it, then a one-line design summary.  Free
+characterised setup time beside it, then a one-line design summary.  The
+flop DFFHQNx1 is left out of SWEPT's libraries (its setup and hold tables
+miss the kit median): the report takes it as a load by its input pin
+capacitances, which pass their gates, and says its setup is left out
+instead of printing a number.  The transfer model it runs on is a
+comparison model (the sign-off issue moves it to the waveform model).  Free
 inputs sit at 0 and flops hold 0 unless given.  On `tests/cases/acc8.v`
-synthesised by Yosys onto SWEPT's R library (104 sites, 9 flops) the report
+synthesised by Yosys onto SWEPT's R library (an unjudged scratch copy with
+the flop, for `dfflibmap`; 104 sites, 9 flops) the report
 takes about 1 s, 0.15 s of it in the surrogate; on `tests/cases/acc32.v`
 (398 sites, 33 flops, a few hundred cells) 3.9-4.4 s, about 2 s of it in the
-surrogate.  Against ngspice of a cone
+surrogate (an earlier session's timings).  Against ngspice of a cone
 into a flop (`tests/cases/set_cone_R.v`, struck at three sites with 5 fC):
 -2.8 %, +2.5 % and -5.9 % at D (before the receiver corrections -4.8, -8.0
-and -10.8 %).
+and -10.8 %; an earlier session's figures, which `tests/setsetup.test`
+bounds at 10 % on every run).
 
 ## Accuracy (measured; details in `reports/`)
 
 Against the shipped TT tables, over every point of every table of all 30 cells
-(`reports/accuracy_TT.txt`):
+(`reports/accuracy_TT.txt`, `make report-full`, an earlier session's run;
+the kit's points of the tables are unchanged by refinement, which adds
+points between them):
 
 - extracted netlists: median |error| is 2.5 % for delay and 2.1 % for
   transition;
@@ -630,15 +762,18 @@ Against the shipped TT tables, over every point of every table of all 30 cells
 The worst points are at the slowest input slew with the lightest load. There
 SWEPT's `cell_fall` is 4-7 ps above the kit's, on delays of 0-30 ps.
 
-At FF and SS (nominal supply, `reports/accuracy_{FF,SS}.txt`):
+At FF and SS (nominal supply, `reports/accuracy_{FF,SS}.txt`, the same
+session):
 
 | corner | extracted delay | extracted transition | plain delay | plain transition |
 |---|---|---|---|---|
 | FF | 2.0 % | 1.5 % | 6.3 % | 6.5 % |
 | SS | 3.4 % | 2.9 % | 5.7 % | 5.4 % |
 
-Critical charge (`reports/qcrit_check.txt`) covers 3,348 cases (10 kinds x 3
-flavours x 6 corners x every held input state x 3 loads):
+Critical charge (`reports/qcrit_check.txt`, `make qcrit-check`, an earlier
+session's run; `make libs-all` run L1 played back every written charge again
+as a gate: 3,348 of 3,348 pass) covers 3,348 cases (10 kinds x 3 flavours x
+6 corners x every held input state x 3 loads):
 
 - 19,816 strike decks, 5.9 per case.
 - Playback at 0.99 Q and 1.01 Q: 3,348 of 3,348 cases land below and above
@@ -649,10 +784,15 @@ flavours x 6 corners x every held input state x 3 loads):
   supply, a lower threshold voltage gives the restoring transistor more
   current, so more charge is needed to flip the output.
 
-Off-grid points (geometric midpoints), interpolated from the written Liberty
-as OpenSTA does and compared with fresh ngspice runs: median 0.16 %, worst
-6.1 %. That worst point is a 6.7 ps delay under a 226 ps input slew, where the
-kit's grid is too coarse for bilinear interpolation (see `tests/char.test`).
+Off-grid, the gate of every library (`reports/gates_libs.txt`, `make
+libs-all` run L3): every arc and table kind of the 18 libraries against fresh
+ngspice at the geometric midpoint of every grid cell (49,248 decks, 98,496
+values), interpolated from the written Liberty as OpenSTA does: no item
+misses; the worst relative error is -3.40 % or less in 16 of the 18
+libraries, and -75 % (SL TT) and -34 % (SL FF) at points that pass by the
+floor, delays within the deck's 0.036 ps resolution of ngspice.  Before refinement the
+worst was -6.1 % (NOR3xp33_SL A cell_fall at 226 ps: 6.26 against 6.66 ps;
+the kit's own tables miss 11 % off their grid).
 
 ## The CI gate
 
@@ -660,53 +800,87 @@ kit's grid is too coarse for bilinear interpolation (see `tests/char.test`).
 is a stage and prints its time. On a fixed sample, from a cold cache:
 
 - delays of 14 cells (every kind in R, one L, one SL, two plain) are
-  characterised afresh, written as Liberty, read by OpenSTA with zero
-  Warning/Error lines and mapped by Yosys; medians against the shipped tables
-  per flavour and table kind (at most 10 % extracted, 25 % plain);
-- off-grid points and whole timed paths against fresh ngspice; the timed
-  path's SDF is written by OpenSTA and read back (zero warnings, same
-  arrivals);
-- critical charges are played back at 0.99 and 1.01 of their value; strike
-  widths at unseen charges and loads; SET filtering edges 2 % either side;
-  SET chains (R, TT, Load3 INVx1 and NAND3/NOR3 on pin A and on pin C) in
-  ngspice, all three models; gates that filter no pulse (NAND3xp33 and
-  NOR3xp33 SL at FF: a filtering edge of 0, `tests/allpass.test`);
+  characterised afresh and refined, written as Liberty (judged by the
+  gates: every verdict must pass or be a left-out row of `UNMET.md`), read
+  by OpenSTA with zero Warning/Error lines and mapped by Yosys; medians
+  against the shipped tables per flavour and table kind and per cell;
+- the spec (`tests/spec.test`): the gates' bounds, corners, supplies,
+  temperatures, thresholds, units, grids, pin limits, strikes, SDC and no
+  derate, against what SWEPT uses and writes, and a garbled spec caught;
+- the gates on just-past-the-limit values on each side and of each kind
+  (4.9 / 5.1 % off-grid either way, within and past the measured floor; 9.9
+  / 10.1 % and 24.9 / 25.1 % kit medians; the stage-table, SET-data, chain,
+  strike, critical-charge and Miller bounds), and on planted copies of the
+  written libraries (one table 10 % fast, one 10 % slow, a row of added
+  index points 20 % off: the gates name that table alone);
+- whole timed paths against fresh ngspice; the timed path's SDF is written
+  by OpenSTA and read back (zero warnings, same arrivals);
+- critical charges are played back at 0.99 and 1.01 of their value; SET
+  chains (R, TT, Load3 INVx1 and NAND3/NOR3 on pin A and on pin C) in
+  ngspice, all three models; the edge models' tables (filtering edges,
+  strike widths at unseen charges and loads) and gates that filter no pulse
+  (NAND3xp33 and NOR3xp33 SL at FF, `tests/allpass.test`);
+- SWEPT's SET data (`tests/setdata.test`): the waveform model's output-width
+  tables of INVx1 and NAND3xp33/NOR3xp33, written, read back, judged
+  against fresh pulse decks, planted misses in copies caught;
 - the waveform model (`tests/wave.test`): five stages (INVx1, NAND3xp33 and
   NOR3xp33 on A, the two on C with their internal node) characterised
   afresh, every table entry against fresh operating points and AC runs at
-  off-grid points (and planted mistakes in copies of them: x2, a sign, the
-  Miller terms swapped, the internal node's current for the output's, each
-  caught), written with `-ccsn` and read by OpenSTA, Yosys and SWEPT;
-  strikes into struck nodes and their readers against ngspice; critical
-  charge against SWEPT's search; bad input (a voltage past the tables, a
-  multi-stage kind, a reconvergent cone, a site without a cone);
+  off-grid points (the stages on C miss and are left out; planted mistakes
+  in copies of the values: x2, a sign, the Miller terms swapped, the
+  internal node's current for the output's, each caught), written with
+  `-ccsn` and read by OpenSTA, Yosys and SWEPT; strikes into struck nodes
+  and their readers against ngspice, the refusal past 7 qcrit; critical
+  charge against SWEPT's search; bad input;
 - the flop DFFHQNx1 (R, TT, a stated 4x4 / 3x3 subset of its grids) is
-  characterised afresh, written with the combinational cells, read by
-  OpenSTA with no warning, timed on register-to-register paths against
-  ngspice, and used by Yosys to map an 8-bit accumulator (`dfflibmap` +
-  `abc`) that iverilog then simulates against its RTL;
-  `report_set_setup` runs on that mapped accumulator and on a cone into a
-  flop played back in ngspice;
-- four planted faults (`tests/faults.test`), each on a copy made at run
-  time and each caught by a value on its arc, with the unplanted run passing
-  the same check: NOR3xp33's tp_LH/tp_HL swapped (the NAND3/NOR3 chain's final
-  width leaves 10 %), the strike current x1000 (the charge check), an
-  inverted timing_sense on AOI21xp5 (STA vs ngspice on INVx1 -> AOI21xp5 A1 ->
-  NOR3xp33: +52 % / -32 %), NAND3xp33's bottom NFET at twice its length
-  (cell_fall leaves the 10 % median against the shipped tables on every arc,
-  cell_rise stays inside).
+  characterised afresh; `write_lib` leaves it out and names its setup and
+  hold tables; on an unjudged scratch copy it is read by OpenSTA with no
+  warning, timed on register-to-register paths against ngspice, and used
+  by Yosys to map an 8-bit accumulator (`dfflibmap` + `abc`) that iverilog
+  then simulates against its RTL; `report_set_setup` runs on that mapped
+  accumulator and on a cone into a flop played back in ngspice;
+- planted faults (`tests/faults.test`, each a patch on a copy whose first
+  lines say it is a deliberate test bug), each caught by a value on its
+  arc, with the unplanted run passing the same check: NOR3xp33's tp_LH/tp_HL
+  swapped in the edge model's tables (the NAND3/NOR3 chain's final width
+  leaves 10 %), the strike current x1000 (the charge check), an inverted
+  timing_sense on AOI21xp5 (STA vs ngspice on INVx1 -> AOI21xp5 A1 ->
+  NOR3xp33), NAND3xp33's bottom NFET at twice its length in a copy of the
+  kit's netlist read with `define_cell -spice` (cell_fall leaves the 10 %
+  median against the shipped tables on every arc, and `write_lib` leaves the
+  cell out naming it).
 
-Measured cold (a clean clone of the commit that made the waveform model the
-default, an empty HOME so an empty `~/.cache/swept`, `taskset` on 2 cores,
-JOBS from `nproc` = 2, on an 8-core machine whose other cores ran the SET
-proof): 305 tests in 30.5 min.  Stages: set 683 s, seq 349 s, faults 217 s,
-wave 142 s, badinput 121 s, allpass 94 s, balance 60 s, corners 54 s,
-qcrit 38 s, char 18 s, engine 17 s, setsetup 16 s, runner 10 s, tools 7 s,
-path 2 s.  (Before this issue: 283 tests in 27.4 min.)
+CI_TIME_PARAGRAPH
 
-`UNMET.md` is the one list of figures not met as asked, with bound, measured
-value, where and the measured reason; CI prints it on every run, tests read
-its measured values back, and `make release` refuses while it holds a row.
+`UNMET.md` is the one list: models and cells left out by name (with the
+measured error that leaves them), figures not met that are not gates, and
+the items of open issues not built yet; CI prints it on every run, tests
+read its measured values and left-out items back, and `make release`
+refuses while it holds a row.
+
+## Runs behind the figures
+
+Each figure above names its report and, where it comes from this issue's
+work, one of these runs (all on this 8-core machine, whose other cores ran
+other SWEPT jobs at the same time, so wall times are upper bounds).  Figures
+said to be "an earlier session's" come from the commits of 2026-12-16 that
+wrote them (`git log -- <report>` names each).
+
+| run | command | commit | date | what it gave |
+|---|---|---|---|---|
+| L1 | `make libs-all JOBS=3` (cold but for the CI sample) | 6c5fc78 | 2026-12-17, 09:40-11:53 | 123,671 delay decks (67,032 on the kit's grids, 56,639 of refinement: 1,368 tables probed, 134 gained points), 3,348 critical-charge cases; the gates left out MAJIxp5 (B cell_rise, the default arc: 10.0-20.4 %) in six libraries, which the per-edge default arc (533861c) fixed |
+| L2 | `make libs-all JOBS=4` (warm) | 533861c | 2026-12-17 | 10 min; nothing left out |
+| L3 | `make libs-all JOBS=2` (warm) | 0c98df7 | 2026-12-17 | nothing left out; `samples/`, `reports/gates_libs.txt` |
+| R1 | `swept scripts/resolution.tcl reports/resolution.txt` | 6c5fc78 | 2026-12-17 | the off-grid floors (0.036 ps, 0.31 ps) |
+| R2 | `swept scripts/csm_resolution.tcl` + `scripts/csm_resolution.py` | 83d1b47 | 2026-12-17 | the stage-table floors (`reports/csm_resolution.txt`) |
+| S1 | `swept scripts/set_strikes.tcl reports/strikes.txt` | 83d1b47 | 2026-12-17 | `reports/strikes.txt` |
+| F1 | the flop criterion study (`reports/flop_criterion.txt`, `reports/flop_roughness.txt`) | e8817ca-db81add | 2026-12-17 | no criterion passes; the flop leaves |
+| C1 | `swept scripts/set_chains.tcl reports` (8 processes, cold ngspice) | 93b73ca | 2026-12-17, 12:20-13:54 | with far-side stack nodes as states: per stage 5.5 %, but near the edge 6.17 ps (nn_l1 L TT_lv) and 11 stages filtered in ngspice only; superseded by C3 |
+| C3 | `swept scripts/set_chains.tcl reports` (warm, 3 processes, 291 s) | a38fe24 | 2026-12-17 | `reports/chains.tsv`, `chains_summary.txt`, `chains.png`, `k_fit.tsv` |
+| C4 | `swept scripts/set_chains.tcl reports SL FF:FF:0 nn_l1,nn_l3,nnc_l1,nnc_l3 chains_SL_FF nostrike` | C4_COMMIT | 2026-12-17 | `reports/chains_SL_FF*` |
+| M1 | `make lib` cold, `JOBS=2`, two sessions on one work folder | 6515eb0-bd4254d | 2026-12-17 | the cold phase times of "Two commands" |
+| M2 | `make lib` warm on M1's work folder, `JOBS=3` | M2_COMMIT | 2026-12-17 | M2_WHAT |
+| CI1 | `.ci/run` on a clean clone, empty HOME, `taskset -c 0,1` | CI1_COMMIT | 2026-12-17 | CI1_WHAT |
 
 ## Tools used, and substitutes
 
