@@ -20,6 +20,8 @@ proc engine_run {engine work} {
     return [list [dict get [::swept::runner::stats] ngspice_runs] $t]
 }
 
+# 907 decks for the two cells at TT (294 before table refinement, arcs.tcl,
+# added its midpoint probes); both engines must run the same count.
 test engine-parallel-1 {GNU parallel on localhost runs every deck and gives the local pool's bytes} -body {
     set base $::swept_tmp/engine-[pid]
     lassign [engine_run local $base/local] n1 t1
@@ -30,7 +32,7 @@ test engine-parallel-1 {GNU parallel on localhost runs every deck and gives the 
     file delete -force $::swept_tmp/engine-[pid]
     ::swept::arcs::clear_cells
     read_kit
-} -result {294 294 1}
+} -result {907 907 1}
 
 test engine-parallel-2 {with the parallel engine a warm cache runs nothing} -body {
     set w $::swept_tmp/engine2-[pid]

@@ -426,6 +426,24 @@ test set-chains-pin-c-report {reports/chains_pinC_summary.txt: 144 chains; the w
     list [dict get $d chains] [expr {abs(abs([dict get $d near]) - [lindex $m 2]) <= 0.5 ? "ok" : "near [dict get $d near] vs [lindex $m 2]"}] [dict get $d one]
 } -result {144 ok 0}
 
+# The SL FF proof (reports/chains_SL_FF_summary.txt, the committed run C4):
+# every chain there switches NAND3xp33 on A, left out of the waveform model
+# at SL FF; the left-out block's stages filtered in one only are UNMET.md's.
+test set-chains-sl-ff-report {reports/chains_SL_FF_summary.txt: 16 chains, none covered by the waveform model (NAND3xp33 A SL FF left out); the stages filtered in one only are the ones UNMET.md lists (leftout-wave-filter-sl-ff)} -body {
+    set f [open [file join $::swept_repo reports chains_SL_FF_summary.txt]]
+    set text [read $f]
+    close $f
+    set nleft -1
+    regexp {model waveform, chains through a stage it leaves out \(UNMET.md\), measured: ([0-9]+) cases} $text - nleft
+    set covered [regexp {model waveform:\n  no chain here switches only stages the model covers \(0 cases\)} $text]
+    set w [string range $text [string first "model waveform, chains through" $text] end]
+    set fm -1; set fs -1
+    regexp {filtered by the model but alive in ngspice: ([0-9]+) stage\(s\); filtered in ngspice but alive in the model: ([0-9]+)} $w - fm fs
+    set m [::swept_unmet_numbers leftout-wave-filter-sl-ff]
+    list $nleft $covered [expr {$fm + $fs == [lindex $m 0] ? "ok" : "[expr {$fm + $fs}] stages filtered in one only vs [lindex $m 0]"}] \
+        [dict exists $::swept::wave::left_out {NAND3xp33 A SL FF}] [::swept::wave::unmet_id {NAND3xp33 A SL FF}]
+} -result {16 1 ok 1 leftout-wave-filter-sl-ff}
+
 # Non-inverting arcs: the leading edge is the one that starts the output's
 # departure, so tp is that edge's delay (cell_rise for a 0->1->0 pulse through
 # BUFx2) and dt = D(trailing) - tp; the broadening sign then matches ngspice.

@@ -423,6 +423,11 @@ edge models [format %.1f [expr {[dict get $res surrogate_us] / 1000.0}]] ms for 
     }
     foreach blk $blocks {
         lassign $blk model title bcases
+        if {![llength $bcases]} {
+            lappend L "$title"
+            lappend L "  no chain here switches only stages the model covers (0 cases): every chain is in the block below"
+            continue
+        }
         set e [errors $bcases $model]
         lappend L $title
         lappend L [format "  per stage (both widths >= 3 tp): %d points, median |error| %.1f %%, worst %+.1f %% (%s: model %.2f ps, ngspice %.2f ps)" \

@@ -67,6 +67,7 @@ namespace eval ::swept::wave {
         {INVx1 A R TT_lv}  {a narrow pulse kept (1.89 ps) where ngspice filters it; reports/chains_summary.txt}
         {NAND3xp33 A L TT_lv} {a runt after a strike kept (1.26 ps) where ngspice filters it; reports/chains_summary.txt}
         {NOR3xp33 A L TT_lv}  {a narrow pulse filtered where ngspice keeps 5.53 ps; reports/chains_summary.txt}
+        {NAND3xp33 A SL FF}   {a narrow pulse filtered (peak 0.377 V, VDD/2 0.385 V) where ngspice keeps 1.50 ps; reports/chains_SL_FF_summary.txt}
     }
     # Internal, never a user option: the proof (setproof::run) sets it while
     # it measures the left-out stages against ngspice (the listed misses).
@@ -152,6 +153,7 @@ proc ::swept::wave::unmet_id {k} {
     lassign $k kind pin fl corner
     if {$pin eq "C"} { return leftout-wave-pin-c }
     if {[regexp {^(NAND3xp33|NOR3xp33)$} $kind] && $fl eq "L" && $corner eq "SS"} { return leftout-wave-pin-a-l-ss }
+    if {$fl eq "SL" && $corner eq "FF"} { return leftout-wave-filter-sl-ff }
     return leftout-wave-filter
 }
 

@@ -27,6 +27,7 @@ today (reports/gates_libs.txt).
 | leftout-wave-pin-c | NAND3xp33 C; NOR3xp33 C | waveform-model | chain_near_ps, chain_stage, csm_table | 3 ps; 10 %; 5 % | 13.54 ps near the edge, 14.0 % per stage (CI sample); 13.54 ps and 17.8 % over the full proof; stage table C(int,out) 47 % | tests/set.test set-chains-pin-c (R TT, 6 chain cases switched on C); reports/chains_pinC_summary.txt (144 chains, R/L/SL x TT/SS x nominal/0.5 V: every flavour and corner misses near the edge, 4.0-13.6 ps); tests/wave.test wave-tables-offgrid | the stack has two nodes between the switching transistor and the output and the model carries one (the switching transistor's own); the other settles with the terminals.  One NAND3xp33 R TT stage on C is +0.094 ps wide of ngspice, +0.286 ps with 0.1 fF added on the settled node and +0.110 ps with it on the carried one, and attenuating chains add that up.  Not the tables' grid, not the integration step (measured in the previous issue).  A 4-D stage was costed, not built: its DC deck 35 s (21 points per axis) to 159 s (31), its AC deck about 10-32 min, and src/csmsim.c carries at most three terminals. |
 | leftout-wave-pin-a-l-ss | NAND3xp33 A L SS; NOR3xp33 A L SS | waveform-model | chain_stage, chain_near_ps, chain_final | 10 %; 3 ps; 10 % | 32.6 % per stage; 15.41 ps near the edge; 19.7 % final width | reports/chains_summary.txt (make set-chains: the block of chains through a left-out stage) | one chain: a narrow (2 tp) 1->0->1 pulse into the NAND3/NOR3 Load1 chain of L at SS hovers at the filtering edge for ten stages; each stage's width error doubles at the next (a 0.05 ps wider input takes the end from filtered to 92 ps), and the first stage's rising edge is 0.034-0.064 ps late because the held stack's node below A settles with the terminals.  Carrying that node as a state (3-D, csm::far_stack) meets the four chain gates on this chain (per stage +5.1 %, near the edge +1.89 ps, final +2.4 %), but those 3-D tables miss the stage-table gate at off-grid points (NAND3xp33 A iout 20.6 %, NOR3xp33 A C(out,int) 129 % at R TT), so it is off and the stages leave at L SS.  ngspice itself moves 1.5 ps at the end and 1.22 ps at n10 between tmax 0.5 and 0.0625 ps on this chain. |
 | leftout-wave-filter | INVx4 A R TT; INVx4 A L TT; INVx4 A L SS_lv; INVx4 A SL TT; INVx4 A SL TT_lv; INVx4 A SL SS; INVx4 A SL SS_lv; INVx1 A R TT_lv; NAND3xp33 A L TT_lv; NOR3xp33 A L TT_lv | waveform-model | chain_filtered | 0 | 12 stages filtered in one of the model and ngspice only | reports/chains_summary.txt (make set-chains, 432 chains switched on pin A: the block of chains through a left-out stage; build/reports/chains_all.tsv has every stage) | narrow (2 tp) pulses that decay along a Load1 or Load3 chain: at one stage the model keeps a runt of 0.7-3.8 ps that ngspice filters (11 stages; 9 of them INVx4, the model's peak 4-79 mV past VDD/2), or filters one ngspice keeps at 5.53 ps (NOR3xp33 L TT_lv); every other gate is met on those chains.  Not yet measured: how far ngspice's own peak at those stages moves when its time step halves (a runt 0-4 mV past VDD/2 in the model may be within the reference's resolution); INVx4's extracted netlist has fingers with gate resistance that a 2-D stage (input, output) settles quasi-statically. |
+| leftout-wave-filter-sl-ff | NAND3xp33 A SL FF | waveform-model | chain_filtered | 0 | 1 stage filtered in one of the model and ngspice only | reports/chains_SL_FF_summary.txt (make set-chains, the 16 NAND3/NOR3 chains of SL at FF: the block of chains through a left-out stage) | a wide 0->1->0 pulse decaying along the NAND3/NOR3 Load3 chain (nn_l3): at stage n17 (NAND3xp33) the model's peak is 0.377 V, 8 mV short of VDD/2, where ngspice keeps a 1.50 ps runt; on the 8 chains switched on A only (nn_l1, nn_l3) every other chain gate is met (per stage worst +1.3 %, near the edge -0.35 ps, final +1.3 %: run C4 before this stage left); the 8 switched on C (nnc_*) also pass NAND3xp33/NOR3xp33 C, left out on every corner (leftout-wave-pin-c; per stage +12.7 % here).  With this stage out the model covers none of the 16 chains at SL FF.  Not yet measured: how far ngspice's peak at n17 moves when its time step halves. |
 | leftout-strike-range | strikes past 7 x the struck node's critical charge (WAVE-8) | waveform-model | strike | 5 % | 7.21 % at 10 qcrit (CI sample) | tests/wave.test wave-strikes (R TT: 1.1, 3 and 10 qcrit into INVx1, NAND3xp33 and NOR3xp33 read by 1, 3 and 6 gates); reports/strikes.txt | within 1.1-7 qcrit every width meets 5 % and 3 ps near the edge (reports/strikes.txt); at 10 qcrit the struck node is driven about 2.25 V past the rail and the readers' stacks' inner nodes, settled with the terminals, are kicked past the rails through the gate coupling; a 20 times finer integration step and ngspice at a quarter of its time step give the same figure. |
 | leftout-model-paper | the paper's four-region model (selectable; not written as SET data) | comparison-models | chain_final, chain_filtered | 10 %; 0 | 53.3 % final width; 48 stages filtered in ngspice only | tests/set.test set-chains-paper (R TT, Load3 INVx1 and NAND3/NOR3, 12 cases); reports/chains_summary.txt | at 7 nm a pulse of 2-4 tp passes a stage changed only by dt, while region 3, (tau^2 - tp^2)/tau + dt, takes tp^2/tau (1-3 ps) off at every stage; region 4's floor, (k+1) tp (1 - e^-tau/tp) + dt >= 1.4 tp, keeps pulses alive that ngspice filters. |
 | leftout-model-transfer | the transfer model (selectable; not written as SET data) | comparison-models | chain_stage, chain_near_ps, chain_filtered | 10 %; 3 ps; 0 | 18.2 % per stage; 37.78 ps near the edge; 39 stages filtered in one only | tests/set.test set-chains-transfer-listed (R TT, 12 cases); reports/chains_summary.txt | two edges cannot carry a pulse that loses amplitude near the filtering edge: it crosses VDD/2 but turns before the rail. |
