@@ -291,11 +291,14 @@ test set-chains-transfer {SWEPT's transfer model vs ngspice on Load3 chains: fin
 # The full proof is a committed report (make set-chains): the waveform
 # model's figures over the 432 chains switched on pin A must meet the chain
 # gates; the summary states the edge models' figures beside them.
-proc set_summary_model {file model} {
+proc set_summary_model {file model {block ""}} {
     set f [open [file join $::swept_repo reports $file]]
     set text [read $f]
     close $f
-    set w [string range $text [string first "model $model:" $text] end]
+    if {$block eq ""} { set block "model $model:" }
+    set at [string first $block $text]
+    if {$at < 0} { error "$file: no block '$block'" }
+    set w [string range $text $at end]
     set d [dict create]
     regexp {per stage \(both widths >= 3 tp\): [0-9]+ points, median \|error\| [0-9.]+ %, worst ([-+0-9.]+) %} $w - x; dict set d stage $x
     regexp {near the filtering edge \(a width < 3 tp\): [0-9]+ points, median \|error\| [0-9.]+ ps, worst ([-+0-9.]+) ps} $w - x; dict set d near $x
@@ -421,7 +424,11 @@ test set-chains-pin-c {NAND3/NOR3 switched on pin C (left out of the waveform mo
 # its near-edge figure is within the row's range, and no chain ends filtered
 # in one only.
 test set-chains-pin-c-report {reports/chains_pinC_summary.txt: 144 chains; the waveform model's near-edge worst is the one UNMET.md lists for the full proof; no chain filtered in one only} -body {
-    set d [set_summary_model chains_pinC_summary.txt waveform]
+    # (every chain here switches a left-out stage: in a summary written since
+    # the covered/left-out split they are the second waveform block)
+    set f [open [file join $::swept_repo reports chains_pinC_summary.txt]]; set text [read $f]; close $f
+    set blk [expr {[string first "model waveform, chains through" $text] >= 0 ? "model waveform, chains through" : "model waveform:"}]
+    set d [set_summary_model chains_pinC_summary.txt waveform $blk]
     set m [::swept_unmet_numbers leftout-wave-pin-c]
     list [dict get $d chains] [expr {abs(abs([dict get $d near]) - [lindex $m 2]) <= 0.5 ? "ok" : "near [dict get $d near] vs [lindex $m 2]"}] [dict get $d one]
 } -result {144 ok 0}

@@ -51,7 +51,10 @@ test setdata-gates {the check's gates: 5 % where both widths >= 3 tp, 3 ps other
 
 # --- write, read back, check ---------------------------------------------------------------
 
-test setdata-write {write_set_tables' writer: the arcs that passed are written, with their check figures; the others and the multi-stage kinds are in the .leftout file} -body {
+# NAND3xp33/NOR3xp33 switched on C are left out of the waveform model
+# (UNMET.md leftout-wave-pin-c): no SET data is built for them, and the
+# .leftout file names them.
+test setdata-write {write_set_tables' writer: the arcs that passed are written, with their check figures; the stages left out of the waveform model and the multi-stage kinds are in the .leftout file} -body {
     set r [sd_sample]
     set back [::swept::settab::read [dict get $r file]]
     set written [lmap a [dict get $back arcs] {list [regsub {_ASAP7_75t_R} [dict get $a cell] ""] [dict get $a pin] [dict get $a pol]}]
@@ -59,7 +62,7 @@ test setdata-write {write_set_tables' writer: the arcs that passed are written, 
         list [regsub {_ASAP7_75t_R} [lindex $row 0] ""] [lindex $row 1] [lindex $row 2] [lindex [split [lindex $row 3] :] 0]
     }]
     list [dict get $back set_model] [llength [dict get $r tables]] $written [lsort -unique $left]
-} -result {waveform 10 {{INVx1 A rise} {INVx1 A fall} {NAND3xp33 A rise} {NAND3xp33 A fall} {NAND3xp33 C fall} {NOR3xp33 A rise} {NOR3xp33 A fall} {NOR3xp33 C rise}} {{BUFx2 - - {not built}} {NAND3xp33 C rise {filtering edge played back 2 % under and over}} {NAND3xp33 C rise {width error near the filtering edge (a width < 3 tp)}} {NOR3xp33 C fall {filtering edge played back 2 % under and over}} {NOR3xp33 C fall {width error near the filtering edge (a width < 3 tp)}} {XOR2xp5 - - {not built}}}}
+} -result {waveform 6 {{INVx1 A rise} {INVx1 A fall} {NAND3xp33 A rise} {NAND3xp33 A fall} {NOR3xp33 A rise} {NOR3xp33 A fall}} {{BUFx2 - - {not built}} {NAND3xp33 C - {left out}} {NOR3xp33 C - {left out}} {XOR2xp5 - - {not built}}}}
 
 test setdata-grids {the stated grids: slews 5, 20, 80 ps; 21 loads from 0.25 to 8 x the cell's input capacitance; 27 widths above the filtering edge from 0 to 20 x the largest edge; widths grow along both axes' width direction} -body {
     set r [sd_sample]
@@ -129,8 +132,9 @@ test setdata-check {the fresh-ngspice check of every arc and polarity: the writt
         if {[dict get $c ok] == [dict exists $byleft $id]} { lappend bad "$id: ok [dict get $c ok], left out [dict exists $byleft $id]" }
         if {[dict get $c n] != 80 || [dict get $c edge_n] != 21 || [dict get $c n_wide] < 15 || [dict get $c n_near] < 30} { lappend bad "$id: [dict get $c n] points, [dict get $c n_wide] wide, [dict get $c n_near] near, [dict get $c edge_n] edges" }
     }
-    # Per arc kind (pin A, 2-D; pin C, 3-D): median and worst.
-    foreach kind {A C} {
+    # Per arc kind (pin A, 2-D; pin C's 3-D stages are left out of the
+    # waveform model, so no pin-C arc is checked here): median and worst.
+    foreach kind {A} {
         set ew {}; set en {}
         foreach c [dict get $r check] {
             if {[dict get $c pin] ne $kind} continue

@@ -65,8 +65,8 @@ test spice-copy-same-tables {-spice on an unmodified copy of the kit's extracted
         }
     }
     puts "spice: NAND3xp33 R at TT, kit netlist vs -spice copy: [llength $kit] delay decks, $differ with another text;\
-$runs decks run afresh for the copy; $n values compared, $unequal unequal"
-    list [llength $kit] $differ [expr {$runs == [llength $mine]}] [expr {$n > 0}] $unequal
+$runs decks run afresh for the copy (its delay decks and table refinement's probes, none from the cache); $n values compared, $unequal unequal"
+    list [llength $kit] $differ [expr {$runs >= [llength $mine] && [dict get [::swept::runner::stats] cache_hits] == 0}] [expr {$n > 0}] $unequal
 } -cleanup {
     swept_fresh
 } -result {294 0 1 1 0}

@@ -604,6 +604,13 @@ state meets this chain's gates, but its 3-D tables miss the stage-table
 gate; `UNMET.md` leftout-wave-pin-a-l-ss), and 12 stages where a narrow
 pulse decays to a runt of 0.7-3.8 ps that the model keeps and ngspice
 filters, or the reverse (9 of them INVx4; `UNMET.md` leftout-wave-filter).
+The 16 NAND3/NOR3 chains of SL at FF (`reports/chains_SL_FF_summary.txt`,
+run C4) add one such stage: NAND3xp33 on A, where the model's peak stops
+8 mV short of VDD/2 and ngspice keeps a 1.50 ps runt; that stage leaves at
+SL FF (`UNMET.md` leftout-wave-filter-sl-ff), so the model covers none of
+those chains (all 16 measured apart: per stage worst +12.7 %, on a chain
+switched on C; near the edge +1.12 ps; no chain ending filtered in one
+only).
 On pin C (the stack's two internal nodes between the switching transistor
 and the output) the model carries one of them as a state: per stage it is
 within 0.6 % in median, but it keeps a pulse 0.3-0.5 ps wider per stage
@@ -877,7 +884,7 @@ wrote them (`git log -- <report>` names each).
 | F1 | the flop criterion study (`reports/flop_criterion.txt`, `reports/flop_roughness.txt`) | e8817ca-db81add | 2026-12-17 | no criterion passes; the flop leaves |
 | C1 | `swept scripts/set_chains.tcl reports` (8 processes, cold ngspice) | 93b73ca | 2026-12-17, 12:20-13:54 | with far-side stack nodes as states: per stage 5.5 %, but near the edge 6.17 ps (nn_l1 L TT_lv) and 11 stages filtered in ngspice only; superseded by C3 |
 | C3 | `swept scripts/set_chains.tcl reports` (warm, 3 processes, 291 s) | a38fe24 | 2026-12-17 | `reports/chains.tsv`, `chains_summary.txt`, `chains.png`, `k_fit.tsv` |
-| C4 | `swept scripts/set_chains.tcl reports SL FF:FF:0 nn_l1,nn_l3,nnc_l1,nnc_l3 chains_SL_FF nostrike` | C4_COMMIT | 2026-12-17 | `reports/chains_SL_FF*` |
+| C4 | `swept scripts/set_chains.tcl reports SL FF:FF:0 nn_l1,nn_l3,nnc_l1,nnc_l3 chains_SL_FF nostrike` (2 processes; cold in about 6 min, 14:52-14:57, until its summary failed on no covered chain; re-run warm after the fix, 18 s) | d1d832e | 2026-12-17 | `reports/chains_SL_FF*`: NAND3xp33 A left out at SL FF |
 | M1 | `make lib` cold, `JOBS=2`, two sessions on one work folder | 6515eb0-bd4254d | 2026-12-17 | the cold phase times of "Two commands" |
 | M2 | `make lib` warm on M1's work folder, `JOBS=3` | M2_COMMIT | 2026-12-17 | M2_WHAT |
 | CI1 | `.ci/run` on a clean clone, empty HOME, `taskset -c 0,1` | CI1_COMMIT | 2026-12-17 | CI1_WHAT |
