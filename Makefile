@@ -19,6 +19,8 @@ SOURCES    := $(wildcard lib/swept/*.tcl templates/* mk/*.mk)
 
 export SWEPT_WORK := $(WORK)
 export SWEPT_JOBS := $(JOBS)
+# The waveform model's integrator (below), where SWEPT looks for it.
+export SWEPT_CSMSIM := $(abspath $(BUILD)/bin/csmsim)
 # Temporary files go under the caller's TMPDIR (abc in Yosys needs one set).
 export TMPDIR     ?= /tmp
 
@@ -41,7 +43,7 @@ $(CSMSIM): src/csmsim.c
 
 # --- main job: characterise the default sample and write its Liberty -----------
 lib: $(BUILD)/lib/swept_R_$(CORNER_TAG).lib
-$(BUILD)/lib/swept_R_$(CORNER_TAG).lib: $(BUILD)/deps.stamp scripts/default_sample.tcl $(wildcard lib/swept/*.tcl templates/*)
+$(BUILD)/lib/swept_R_$(CORNER_TAG).lib: $(BUILD)/deps.stamp $(CSMSIM) scripts/default_sample.tcl $(wildcard lib/swept/*.tcl templates/*)
 	$(SWEPT) scripts/default_sample.tcl $(BUILD)/lib
 
 # --- tests (what CI runs) ---------------------------------------------------------

@@ -77,14 +77,22 @@ namespace eval ::swept::wave {
 }
 
 # The integrator's binary, built by make from src/csmsim.c when missing or
-# older than its source.
+# older than its source: the one the Makefile names (SWEPT_CSMSIM, under its
+# BUILD), else build/bin/csmsim in the checkout.  make's own variables are
+# not passed on, so a caller's BUILD=... cannot move the target.
 proc ::swept::wave::binary {} {
     set home $::swept::home
-    set bin [file join $home build bin csmsim]
     set src [file join $home src csmsim.c]
+    if {[info exists ::env(SWEPT_CSMSIM)] && $::env(SWEPT_CSMSIM) ne ""} {
+        set bin [file normalize $::env(SWEPT_CSMSIM)]
+        set build [file dirname [file dirname $bin]]
+    } else {
+        set build [file join $home build]
+        set bin [file join $build bin csmsim]
+    }
     if {![file exists $bin] || [file mtime $bin] < [file mtime $src]} {
-        if {[catch {exec make -s -C $home build/bin/csmsim 2>@1} msg]} {
-            ::swept::fail WAVE-1 "cannot build the waveform integrator from $src (make build/bin/csmsim): $msg"
+        if {[catch {exec env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -s -C $home BUILD=$build $bin 2>@1} msg]} {
+            ::swept::fail WAVE-1 "cannot build the waveform integrator from $src (make $bin): $msg"
         }
     }
     return $bin
