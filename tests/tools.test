@@ -209,6 +209,23 @@ test tools-yosys-args "check_lib_yosys without -top names the missing option" -b
     list [dict get $opts -errorcode] [string match "*-top is required*" $msg]
 } -result {{SWEPT CMD-1} 1}
 
+# The waveform model's integrator where the Makefile names it: a make run
+# with BUILD outside the checkout (make lib BUILD=...) exports SWEPT_CSMSIM,
+# and a sub-make must not inherit the caller's BUILD.
+test tools-csmsim-where "wave::binary builds the integrator at SWEPT_CSMSIM, with a caller's MAKEFLAGS naming another BUILD" -body {
+    set dir [file join $::swept_tmp csmsim-[pid]]
+    file delete -force $dir
+    set saved [array get ::env]
+    set ::env(SWEPT_CSMSIM) [file join $dir bin csmsim]
+    set ::env(MAKEFLAGS) " -- BUILD=[file join $dir elsewhere]"
+    set rc [catch {::swept::wave::binary} bin]
+    array unset ::env
+    array set ::env $saved
+    list $rc [expr {$bin eq [file normalize [file join $dir bin csmsim]]}] [file executable [file join $dir bin csmsim]] [file exists [file join $dir elsewhere]]
+} -cleanup {
+    file delete -force [file join $::swept_tmp csmsim-[pid]]
+} -result {0 1 1 0}
+
 puts "OpenSTA checks:\n  [join $::sta_report "\n  "]"
 puts "Yosys mappings:\n  [join $::yosys_report "\n  "]"
 puts "tools.test took [format %.1f [expr {([clock milliseconds] - $::tools_t0) / 1000.0}]] s (after the CI sample)"
