@@ -387,7 +387,13 @@ Kinds with several stages (BUFx2, XOR2xp5) have no stage tables yet: the
 `.leftout` file names them as not built.  Each written arc carries its own
 check figures.  A stage the waveform model leaves out (`UNMET.md`
 leftout-wave-*) writes no SET data and is named in `FILE.leftout`.
-Measured in CI (`tests/setdata.test`, R TT, run CI1): SETDATA_CI
+Measured in CI (`tests/setdata.test`, R TT, run CI2): INVx1, NAND3xp33 and
+NOR3xp33 on A, 6 arc tables built and 6 written (NAND3xp33/NOR3xp33 on C
+are left out of the waveform model, so none is built for them; BUFx2 and
+XOR2xp5 not built); 738 decks, 732 of them run; against fresh ngspice, 120
+points with both widths >= 3 tp: median 0.007 %, worst 0.075 %; 240 points
+near the edge: median 0.039 ps, worst 0.242 ps; every edge played back
+2 % under and over at 21 loads as the tables say.
 
 `propagate_set -verilog FILE -top MODULE -corner C -site NET (-width PS
 -polarity rise|fall [-edge PS] | -strike NAME -charge FC) [-values {net 0|1}]
