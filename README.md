@@ -19,39 +19,54 @@ so on the line before it runs `apt-get`.
     make test    # run the tests (CI runs this through .ci/run)
 
 `make lib` characterises ten cell kinds in the R flavour at TT (0.7 V, 25 C)
-from the kit's extracted netlists: delays, the critical charge under the
-default strike, and SWEPT's SET data, the waveform model's: the stage tables
-of every arc state of the single-stage kinds (33 stages, 20 of them with an
-internal node), written into the Liberty with `-ccsn`, and the output-width
-tables with their filtering edges, checked against fresh ngspice
-(`write_set_tables`, below). It writes `build/lib/swept_R_TT_0p70V_25C.lib`,
-`build/lib/swept_set_R_TT_0p70V_25C.set` and, beside it,
-`swept_set_R_TT_0p70V_25C.set.leftout` (the arcs that missed the check and
-the kinds and stages not built), an accuracy report, the critical-charge
-TSV and a histogram picture. The edge models' tables are not written (a
+from the kit's extracted netlists: delays (refined where interpolation
+would miss), the critical charge under the default strike, and SWEPT's SET
+data, the waveform model's: the stage tables of every arc state of the
+single-stage kinds, judged against fresh ngspice at off-grid points and
+written with `-ccsn` where they pass, and the output-width tables with
+their filtering edges, checked against fresh ngspice (`write_set_tables`,
+below). It writes, in `build/lib/`, `swept_R_TT_0p70V_25C.lib` (with
+`ccsn_first_stage`), `swept_R_TT_0p70V_25C_csm.lib` (SWEPT's full stage
+tables), `swept_set_R_TT_0p70V_25C.set`, the left-out lists beside them
+(`swept_R_TT_0p70V_25C.leftout`, `swept_set_R_TT_0p70V_25C.set.leftout`),
+an accuracy report against the shipped tables, the critical-charge TSV and
+a histogram picture. The edge models' tables are not written (a
 comparison: `propagate_set -model transfer|paper` makes them on demand).
-Measured cold (an empty work folder, `JOBS=2`, on the 8-core machine while
-other jobs kept its load at 8-13), in two sessions on one work folder (the
-first stopped at the stage tables' solver fallbacks, when the script was
-changed to go on past a stage that fails them; failed decks are not
-cached, so the second ran their first attempt again): delays 3,724 decks in
-248 s; critical charge 1,143 strike decks in 134 s; stage tables 66 decks in
-5,796 s, of which 12 (MAJIxp5 B and C, OAI22xp5 B1 and B2 stages) failed
-their operating point and took 2,862 s more of solver fallbacks (10 passed
-without KLU, 2 OAI22xp5 AC decks failed every fallback: those two stages are
-not built); the output-width tables 327 s on the integrator; the check 7,564
-pulse decks in 506 s. 43 arc tables written, 19 left out (`.leftout`:
-each misses the filtering edge's playback 2 % under or over somewhere, 16
-of them first at 5 ps edges into the smallest loads; all are on stages with
-an internal node: AOI21xp5, MAJIxp5, OAI22xp5, NAND3xp33/NOR3xp33 on C),
-BUFx2, XOR2xp5 and the two OAI22xp5 stages not built. About 2.8 hours for one cold run at
-`JOBS=2` (the sessions' sum less the repeated attempts), against 15.1 min
-at `JOBS=4` for the edge models' tables before; the Liberty is 216 MB, of
-which 212 MB are the 31 stages' `swept_csm_stage` groups (OpenSTA reads it
-in 3.1 s with no warning). A warm run took 20 min: ngspice results are
-cached by deck text, but failed decks are not, so the two AC decks that fail
-every fallback run again (839 s), then the integrator (295 s) and the -ccsn
-Liberty writer (46 s).
+
+What the last run wrote and left out (runs M2 and M3 in "Runs behind the
+figures"; the left-out lists and the accuracy report are committed in
+`samples/make_lib/`): the Liberty holds all ten kinds, every delay table
+within the gates (kit median 184 of 184 items, the worst per-cell median
+3.6 %; off-grid 2,736 decks, median 0.34 %, worst -3.07 %; critical-charge
+playback 186 of 186); of its 28 stages, the 12 without an internal node are
+written as `ccsn` groups, and the 16 with one are left out by the
+stage-table gate (worst 38.7 %, on the aF capacitances between the output
+and the internal node; `UNMET.md` leftout-ccsn-make-lib).  The SET data
+holds 39 arc tables; 17 are left out by their check (AOI21xp5, MAJIxp5,
+OAI22xp5, mostly the filtering edge's playback at a 5 ps edge into the
+smallest loads; worst +10.2 ps near the edge), two OAI22xp5 stages are not
+built (their AC decks fail every solver fallback), and the stages the
+waveform model leaves out (INVx4 A at R TT, NAND3xp33/NOR3xp33 C) and the
+kinds with several stages (BUFx2, XOR2xp5) have none (`UNMET.md`
+leftout-setdata-make-lib, leftout-wave-*, wave-multistage).  Sizes: 3.0 MB,
+8.7 MB and 0.76 MB; OpenSTA reads the Liberty in 51 ms with no warning (the
+companion is not for a timing tool: read after it, OpenSTA takes it for a
+second library of the same cells and warns, 1110 and 1111, that they lack
+the ports and arcs).
+
+Time, cold (an empty work folder, `JOBS=4`, on the 8-core machine while
+other SWEPT jobs ran beside it, run M2): delays 6,496 decks (3,724 on the
+kit's grids, 2,772 of refinement) in 121 s; critical charge 1,143 strike
+decks in 51 s; stage tables 60 decks in 2,200 s, of which 12 failed their
+first attempt and took 2,273 s more of solver fallbacks (10 then passed, 2
+failed every one).  M2 then stopped: `make lib` with `BUILD` outside the
+checkout could not build the integrator (fixed in ded0f7d).  The rest, run
+M3 (`JOBS=5`, warm: failed decks are not cached, so the two that fail every
+fallback ran again, 855 s): integration 240 s, the SET data check 6,832
+pulse decks in 161 s, the Liberty's gates and writer after that; M3 took
+1,351 s in all.  A cold run is thus about 86 min at `JOBS=4` (M2's 4,692 s
+plus M3's 1,351 s less its 855 s of repeated fallbacks); at `JOBS=2` the
+ngspice phases take about twice as long (not run).
 
 Other targets, run by hand. Times: "8 cores" is from earlier runs on an
 idle machine; "JOBS=4" was measured for issue 10 on the same 8-core machine
@@ -861,7 +876,12 @@ is a stage and prints its time. On a fixed sample, from a cold cache:
   NOR3xp33), NAND3xp33's bottom NFET at twice its length in a copy of the
   kit's netlist read with `define_cell -spice` (cell_fall leaves the 10 %
   median against the shipped tables on every arc, and `write_lib` leaves the
-  cell out naming it).
+  cell out naming it);
+- `UNMET.md`'s rows read back (`tests/unmet.test` and the tests above):
+  the measured values of its left-out rows against fresh runs where CI
+  makes them, and the items `make lib` left out (`samples/make_lib/`)
+  against its `make-lib` and `make-lib-set` rows, with a copy one item
+  short, one long and one garbled, each caught.
 
 CI_TIME_PARAGRAPH
 
@@ -891,8 +911,9 @@ wrote them (`git log -- <report>` names each).
 | C1 | `swept scripts/set_chains.tcl reports` (8 processes, cold ngspice) | 93b73ca | 2026-12-17, 12:20-13:54 | with far-side stack nodes as states: per stage 5.5 %, but near the edge 6.17 ps (nn_l1 L TT_lv) and 11 stages filtered in ngspice only; superseded by C3 |
 | C3 | `swept scripts/set_chains.tcl reports` (warm, 3 processes, 291 s) | a38fe24 | 2026-12-17 | `reports/chains.tsv`, `chains_summary.txt`, `chains.png`, `k_fit.tsv` |
 | C4 | `swept scripts/set_chains.tcl reports SL FF:FF:0 nn_l1,nn_l3,nnc_l1,nnc_l3 chains_SL_FF nostrike` (2 processes; cold in about 6 min, 14:52-14:57, until its summary failed on no covered chain; re-run warm after the fix, 18 s) | d1d832e | 2026-12-17 | `reports/chains_SL_FF*`: NAND3xp33 A left out at SL FF |
-| M1 | `make lib` cold, `JOBS=2`, two sessions on one work folder | 6515eb0-bd4254d | 2026-12-17 | the cold phase times of "Two commands" |
-| M2 | `make lib` warm on M1's work folder, `JOBS=3` | M2_COMMIT | 2026-12-17 | M2_WHAT |
+| M1 | `make lib` cold, `JOBS=2`, two sessions on one work folder | 6515eb0-bd4254d | 2026-12-17 | an earlier cold run (about 2.8 h at `JOBS=2` less repeated attempts), superseded by M2 and M3 |
+| M2 | `make lib BUILD=... WORK=<empty> JOBS=4` on a clean clone | d1d832e | 2026-12-17, 15:14-16:32 | the cold phase times of "Two commands" up to the stage tables; stopped at the integrator (WAVE-1, fixed in ded0f7d) |
+| M3 | the same, warm on M2's work folder, `JOBS=5` | ded0f7d | 2026-12-17, 16:35-16:57 | `samples/make_lib/`: the left-out lists and accuracy report of "Two commands" |
 | CI1 | `.ci/run` on a clean clone, empty HOME, `taskset -c 0,1` | CI1_COMMIT | 2026-12-17 | CI1_WHAT |
 
 ## Tools used, and substitutes

@@ -18,7 +18,10 @@ Column `in`: the product or sample the row applies to (`waveform-model`:
 what `propagate_set`/`check_set` refuse by name; `comparison-models`: the
 edge models, selectable with `-model`, reported beside the default, never
 written as SWEPT's SET data; `ci-sample`, `corner-sample`, `libs-all`:
-cells a written library leaves out, as `cell item gate@corner`).  None of
+cells a written library leaves out, as `cell item gate@corner`; `make-lib`,
+`make-lib-set`: the stages `make lib`'s Liberty leaves out of its ccsn
+groups and the arcs and stages its SET data leaves out, as listed in
+`samples/make_lib/`).  None of
 the CI sample's, the corner sample's or the 18 libraries' cells is left out
 today (reports/gates_libs.txt).
 
@@ -34,6 +37,8 @@ today (reports/gates_libs.txt).
 | leftout-edge-strikes-sl-ff | the edge models' strike tables of NAND3xp33/NOR3xp33 in SL at FF at 7-10 qcrit (an edge-model strike there is an error naming the decks) | comparison-models | every deck runs | all | 16 of 512 decks fail every solver fallback | char_run -what set -corners FF on SL NAND3xp33/NOR3xp33 (previous issue) | measured with BSIM-CMG alone: once the struck output is driven 3-5 V past the rail, the transistors' capacitance at the stack's inner node turns negative (M3+M4 of NOR3xp33: +0.024 fF at Y = 3.0 V, -0.021 fF at 3.85 V) and cancels the node's 0.0345 fF extracted capacitance; about 750 solver option sets were tried, none a solver setting that leaves other widths alone.  The waveform model needs no strike table. |
 | leftout-flop-constraints | DFFHQNx1_ASAP7_75t_R setup D fall flop_median@TT; DFFHQNx1_ASAP7_75t_R hold D rise flop_median@TT | ci-flop | flop_median | 10 % | 26.66 % setup D fall; 67.13 % hold D rise | tests/seq.test seq-left-out (R TT, the CI subset of the grids: D and CLK slews 5-20 ps, 9 points per table); write_lib leaves the flop out of the library and names these tables beside it | the flop's setup and hold against the kit's SEQ tables, median of (SWEPT - shipped) / max(|shipped|, 1 ps) per table kind; setup D rise and hold D fall pass on this subset (the gate judges each table kind). |
 | leftout-flop-full | DFFHQNx1 of R, L and SL at TT, FF and SS (setup and hold tables of every flavour and corner measured) | make-flops | flop_median | 10 % | R TT: 12.9 % setup rise, 17.1 % setup fall, 43.0 % hold rise, 10.0 % hold fall | reports/flop_criterion.txt (full 7x7 grids: R/L/SL at TT and FF, R at SS; L and SS at SS not run); make flops writes its libraries through write_lib, which leaves the flop out | no criterion measured passes every table kind: at the kit's values the push-out is about 9-13 % for setup rise, 8.5 % for setup fall and 8.5-12 % for hold fall but 0-2 % for hold rise, so no single push-out level fits the four (10 %: 3.4 / 29.1 / 67.5 / 2.2 % on the CI subset); the best rule measured (9 % push-out, the new data settled 16 ps before the clock in hold decks) passes the R TT CI subset (5.6 / 7.4 / 9.0 / 4.4 %) but no full grid (R TT 13.4 / 13.3 / 35.1 / 12.0 %; L TT hold rise 144 %, the kit's L and SL hold rise values lie within about 2 ps of zero).  The errors follow the slews: at clock slews of 160-320 ps SWEPT's clock-to-output is 5.3-9.3 ps slower than the kit's (extracted netlist; the plain one is 37-52 % faster), so setup comes 3-9 ps small and hold 2-8 ps large there.  Resolutions: SWEPT's value moves at most 0.075 ps when the search resolution halves and 0.005 ps when the time step halves; the kit's own tables change direction 0-35 times per row or column, by a median 0.68 ps (reports/flop_roughness.txt). |
+| leftout-ccsn-make-lib | AOI21xp5 A1 when (A2 * !B); AOI21xp5 A2 when (A1 * !B); MAJIxp5 B when (!A * C); MAJIxp5 B when (A * !C); MAJIxp5 C when (!A * B); MAJIxp5 C when (A * !B); NAND2xp5 A when B; NAND3xp33 B when (A * C); NOR3xp33 B when (!A * !C); OAI22xp5 A1 when (!A2 * !B1 * B2); OAI22xp5 A1 when (!A2 * B1 * !B2); OAI22xp5 A1 when (!A2 * B1 * B2); OAI22xp5 B1 when (A1 * !A2 * !B2); OAI22xp5 B1 when (A1 * A2 * !B2); OAI22xp5 B2 when (!A1 * A2 * !B1); OAI22xp5 B2 when (A1 * !A2 * !B1) | make-lib | csm_table | 5 % | 16 of 28 stages; worst 38.70 % (OAI22xp5 A1 when (!A2 * B1 * !B2), c:out,int) | samples/make_lib/swept_R_TT_0p70V_25C.leftout (make lib, run M3: write_lib -ccsn's gate, each stage's entries against fresh ngspice at 10 off-grid points) | stages with an internal node (2-4 of 120 entries each): the coupling capacitances between the output and the internal node (1.3-10 aF, 0.5-1.0 aF apart, past the 0.49 aF floor) or the internal node's current (MAJIxp5: 0.36-0.75 uA, 0.09-0.13 uA apart); the Liberty leaves these stages' ccsn groups out.  The waveform model itself still integrates them: propagate_set refuses only the stages the chain proof measured (wave-refuse-stage-misses below). |
+| leftout-setdata-make-lib | AOI21xp5 A2 rise; AOI21xp5 A2 fall; AOI21xp5 B when (A1 * !A2) rise; MAJIxp5 A when (!B * C) fall; MAJIxp5 A when (B * !C) rise; MAJIxp5 B when (!A * C) rise; MAJIxp5 B when (A * !C) fall; MAJIxp5 C when (!A * B) rise; MAJIxp5 C when (!A * B) fall; MAJIxp5 C when (A * !B) rise; MAJIxp5 C when (A * !B) fall; OAI22xp5 A1 when (!A2 * B1 * !B2) fall; OAI22xp5 A2 when (!A1 * B1 * !B2) fall; OAI22xp5 B1 when (A1 * !A2 * !B2) rise; OAI22xp5 B1 when (A1 * !A2 * !B2) fall; OAI22xp5 B1 when (A1 * A2 * !B2) rise; OAI22xp5 B1 when (A1 * A2 * !B2) fall; OAI22xp5 B1 when (!A1 * A2 * !B2); OAI22xp5 B2 when (A1 * A2 * !B1) | make-lib-set | setdata_width, setdata_near_ps, a pulse in one only, setdata_filter_play | 5 %; 3 ps; 0; 2 % under and over | 17 of 56 arc tables; worst near the edge +10.209 ps (MAJIxp5 C when (!A * B) fall); 2 stages not built | samples/make_lib/swept_set_R_TT_0p70V_25C.set.leftout (make lib, run M3: 80 unseen widths and loads and the edge 2 % under and over at 21 loads per arc, fresh ngspice) | all on stages with an internal node (AOI21xp5, MAJIxp5, OAI22xp5), most first at a 5 ps edge into the smallest loads: the filtering edge's playback crosses VDD/2 2 % under the edge or not 2 % over it; the OAI22xp5 stages B1 when (!A1 * A2 * !B2) and B2 when (A1 * A2 * !B1) are not built: their AC decks fail every solver fallback (rshunt 1e13, KLU dropped, gear). |
 
 ## Not met (coverage, speed)
 
@@ -62,6 +67,7 @@ refuses while any row stands.
 | engine-decks | Kit-scale engine | cheaper decks (time step tied to the slew, several points per ngspice, DC grids split over the pool) with every value unchanged within 0.1 % or 0.01 ps | issue text |
 | kit-kinds | The whole combinational kit | 159 of the kit's 169 combinational kinds (SWEPT writes 10), `make kit`, the arc-set equality test, gcd mapped and timed | issue text |
 | wave-multistage | Waveform SET model for every kind | stage tables of multi-stage kinds (BUFx2, XOR2xp5 among the ten): propagate_set -model waveform refuses them by name; write_set_tables writes no SET data for them | lib/swept/csm.tcl is_single_stage |
+| wave-refuse-stage-misses | Waveform SET model for every kind | propagate_set/check_set refusing a cone through a stage whose stage tables miss the stage-table gate (today only the stages the chain proof measured are refused; the 16 R TT stages of leftout-ccsn-make-lib are integrated; other flavours and corners not checked) | samples/make_lib/swept_R_TT_0p70V_25C.leftout |
 | wave-reconvergence | Waveform SET model for every kind | several switching inputs (a pulse reaching one gate on two inputs): refused by name | tests/wave.test wave-bad-reconvergent |
 | wave-stage-cost | Waveform SET model for every kind | 3-D stage DC decks of 3-5 min; cold propagate_set on chain_mixed_R.v under 3 min on 8 cores | README "SET pulses as waveforms" |
 | wave-ccsn-size | Waveform SET model for every kind | `write_lib -ccsn` at the resolution a noise tool reads (about 10 MB per 3-D stage today) | issue text |
