@@ -883,7 +883,16 @@ is a stage and prints its time. On a fixed sample, from a cold cache:
   against its `make-lib` and `make-lib-set` rows, with a copy one item
   short, one long and one garbled, each caught.
 
-CI_TIME_PARAGRAPH
+Time (run CI3: `.ci/run` on a clean clone of 4e99ce0, empty HOME, pinned
+to two cores with `taskset -c 0,1` on an otherwise idle machine, so
+`JOBS=2`): 348 passed, 0 failed in 2,678 s (44.6 min), cold.  The stages:
+set.test 849 s, seq.test 372 s, badinput.test 319 s (it makes the CI
+sample first), faults.test 297 s, wave.test 183 s, corners.test 145 s,
+allpass.test 131 s, balance.test 121 s, engine.test 64 s, qcrit.test 61 s,
+setdata.test 44 s, the other nine under 25 s each; about 89 % of the time
+is spent in the ngspice pools.  The same on two cores while other SWEPT jobs ran on the other
+six (CI2, 22f4f08): 3,668 s.  The project's CI on b40a01d printed 1,588 s
+with 8 ngspice processes.
 
 `UNMET.md` is the one list: models and cells left out by name (with the
 measured error that leaves them), figures not met that are not gates, and
@@ -914,7 +923,9 @@ wrote them (`git log -- <report>` names each).
 | M1 | `make lib` cold, `JOBS=2`, two sessions on one work folder | 6515eb0-bd4254d | 2026-12-17 | an earlier cold run (about 2.8 h at `JOBS=2` less repeated attempts), superseded by M2 and M3 |
 | M2 | `make lib BUILD=... WORK=<empty> JOBS=4` on a clean clone | d1d832e | 2026-12-17, 15:14-16:32 | the cold phase times of "Two commands" up to the stage tables; stopped at the integrator (WAVE-1, fixed in ded0f7d) |
 | M3 | the same, warm on M2's work folder, `JOBS=5` | ded0f7d | 2026-12-17, 16:35-16:57 | `samples/make_lib/`: the left-out lists and accuracy report of "Two commands" |
-| CI1 | `.ci/run` on a clean clone, empty HOME, `taskset -c 0,1` | CI1_COMMIT | 2026-12-17 | CI1_WHAT |
+| CI1 | `.ci/run` on a clean clone, empty HOME, `SWEPT_JOBS=6` | b40a01d | 2026-12-17 | 5 failures (test expectations behind the left-out pin-C stages and the refinement's deck counts), fixed in d1d832e and 22f4f08 |
+| CI2 | `.ci/run` on a clean clone, empty HOME, `taskset -c 0,1`, other SWEPT jobs on the other cores | 22f4f08 | 2026-12-17 | 347 passed, 0 failed, 3,668 s; the SET data figures of `tests/setdata.test` |
+| CI3 | `.ci/run` on a clean clone, empty HOME, `taskset -c 0,1`, machine otherwise idle | 4e99ce0 | 2026-12-17, 17:02-17:47 | 348 passed, 0 failed, 2,678 s; the CI time above |
 
 ## Tools used, and substitutes
 
