@@ -536,7 +536,9 @@ a current source with its capacitances, the way CCS noise models a stage:
   node, at its DC balance).  SWEPT's documented `swept_csm_stage` groups
   (`define_group`), with every terminal's current over the full grid and the
   full capacitance matrix, go to a companion file `FILE`'s root + `_csm.lib`
-  (about 10 MB per stage with an internal node; no timing tool reads them).
+  (no timing tool reads them; in `make lib`'s run M3 it holds the 12
+  stages without an internal node, 8.7 MB, the 16 with one having missed
+  the gate below).
   Each stage is judged first against fresh operating points and AC runs at
   ten off-grid points (the stage-table gate); a stage that misses is left
   out of both files and named in the left-out list.  OpenSTA reads the
