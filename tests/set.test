@@ -313,22 +313,15 @@ proc set_summary_model {file model {block ""}} {
 
 test set-chains-full-report {reports/chains_summary.txt (make set-chains, the committed run): the three models reported; the waveform model meets every chain gate on the 432 chains switched on pin A but those through a stage it leaves out, whose worst figures are UNMET.md's} -body {
     set d [set_summary_model chains_summary.txt waveform]
-    set f [open [file join $::swept_repo reports chains_summary.txt]]
-    set text [read $f]
-    close $f
-    regexp {model waveform, chains through a stage it leaves out \(UNMET.md\), measured: ([0-9]+) cases} $text - nleft
-    set w [string range $text [string first "model waveform, chains through" $text] end]
-    regexp {per stage \(both widths >= 3 tp\): [0-9]+ points, median \|error\| [0-9.]+ %, worst ([-+0-9.]+) %} $w - lstage
-    regexp {near the filtering edge \(a width < 3 tp\): [0-9]+ points, median \|error\| [0-9.]+ ps, worst ([-+0-9.]+) ps} $w - lnear
-    regexp {filtered by the model but alive in ngspice: ([0-9]+) stage\(s\); filtered in ngspice but alive in the model: ([0-9]+)} $w - fm fs
+    set l [set_summary_model chains_summary.txt waveform "model waveform, chains through a stage it leaves out"]
     set m [::swept_unmet_numbers leftout-wave-pin-a-l-ss]
     set f2 [::swept_unmet_numbers leftout-wave-filter]
-    list [expr {[dict get $d chains] + $nleft}] [expr {abs([dict get $d stage]) <= 100 * [::swept::gates::bound chain_stage]}] \
+    list [expr {[dict get $d chains] + [dict get $l chains]}] [expr {abs([dict get $d stage]) <= 100 * [::swept::gates::bound chain_stage]}] \
         [expr {abs([dict get $d near]) <= [::swept::gates::bound chain_near_ps]}] [dict get $d over] \
         [dict get $d stages_one] [dict get $d one] \
         [expr {[dict size [set_summary_model chains_summary.txt paper]] == 6 && [dict size [set_summary_model chains_summary.txt transfer]] == 6}] \
-        [expr {abs(abs($lstage) - [lindex $m 0]) <= 0.5 && abs(abs($lnear) - [lindex $m 1]) <= 0.5 ? "ok" : "left out: $lstage % $lnear ps vs $m"}] \
-        [expr {$fm + $fs == [lindex $f2 0] ? "ok" : "left out: [expr {$fm + $fs}] stages filtered in one only vs [lindex $f2 0]"}]
+        [expr {abs(abs([dict get $l stage]) - [lindex $m 0]) <= 0.5 && abs(abs([dict get $l near]) - [lindex $m 1]) <= 0.5 ? "ok" : "left out: [dict get $l stage] % [dict get $l near] ps vs $m"}] \
+        [expr {[dict get $l stages_one] == [lindex $f2 0] ? "ok" : "left out: [dict get $l stages_one] stages filtered in one only vs [lindex $f2 0]"}]
 } -result {432 1 1 0 0 0 1 ok ok}
 
 test set-chains-local {stage-local (each stage fed the pulse ngspice measured at its input): the transfer model within 10 % where the output is >= 3 tp} -body {
@@ -440,14 +433,10 @@ test set-chains-sl-ff-report {reports/chains_SL_FF_summary.txt: 16 chains, none 
     set f [open [file join $::swept_repo reports chains_SL_FF_summary.txt]]
     set text [read $f]
     close $f
-    set nleft -1
-    regexp {model waveform, chains through a stage it leaves out \(UNMET.md\), measured: ([0-9]+) cases} $text - nleft
     set covered [regexp {model waveform:\n  no chain here switches only stages the model covers \(0 cases\)} $text]
-    set w [string range $text [string first "model waveform, chains through" $text] end]
-    set fm -1; set fs -1
-    regexp {filtered by the model but alive in ngspice: ([0-9]+) stage\(s\); filtered in ngspice but alive in the model: ([0-9]+)} $w - fm fs
+    set l [set_summary_model chains_SL_FF_summary.txt waveform "model waveform, chains through a stage it leaves out"]
     set m [::swept_unmet_numbers leftout-wave-filter-sl-ff]
-    list $nleft $covered [expr {$fm + $fs == [lindex $m 0] ? "ok" : "[expr {$fm + $fs}] stages filtered in one only vs [lindex $m 0]"}] \
+    list [dict get $l chains] $covered [expr {[dict get $l stages_one] == [lindex $m 0] ? "ok" : "[dict get $l stages_one] stages filtered in one only vs [lindex $m 0]"}] \
         [dict exists $::swept::wave::left_out {NAND3xp33 A SL FF}] [::swept::wave::unmet_id {NAND3xp33 A SL FF}]
 } -result {16 1 ok 1 leftout-wave-filter-sl-ff}
 

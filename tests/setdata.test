@@ -132,19 +132,17 @@ test setdata-check {the fresh-ngspice check of every arc and polarity: the writt
         if {[dict get $c ok] == [dict exists $byleft $id]} { lappend bad "$id: ok [dict get $c ok], left out [dict exists $byleft $id]" }
         if {[dict get $c n] != 80 || [dict get $c edge_n] != 21 || [dict get $c n_wide] < 15 || [dict get $c n_near] < 30} { lappend bad "$id: [dict get $c n] points, [dict get $c n_wide] wide, [dict get $c n_near] near, [dict get $c edge_n] edges" }
     }
-    # Per arc kind (pin A, 2-D; pin C's 3-D stages are left out of the
-    # waveform model, so no pin-C arc is checked here): median and worst.
-    foreach kind {A} {
-        set ew {}; set en {}
-        foreach c [dict get $r check] {
-            if {[dict get $c pin] ne $kind} continue
-            lappend ew {*}[dict get $c errs_wide]
-            lappend en {*}[dict get $c errs_near]
-        }
-        puts [format "SET data check, pin %s: wide %d points median %.3f %% worst %.3f %%; near %d points median %.3f ps worst %.3f ps" $kind \
-            [llength $ew] [expr {100 * [::swept::report::median $ew]}] [expr {100 * [tcl::mathfunc::max {*}$ew]}] \
-            [llength $en] [::swept::report::median $en] [tcl::mathfunc::max {*}$en]]
+    # Median and worst over every checked arc (all on pin A: the pin-C
+    # stages are left out of the waveform model, so none is built here).
+    set ew {}; set en {}
+    foreach c [dict get $r check] {
+        lappend ew {*}[dict get $c errs_wide]
+        lappend en {*}[dict get $c errs_near]
     }
+    puts [format "SET data check, pin A: wide %d points median %.3f %% worst %.3f %%; near %d points median %.3f ps worst %.3f ps" \
+        [llength $ew] [expr {100 * [::swept::report::median $ew]}] [expr {100 * [tcl::mathfunc::max {*}$ew]}] \
+        [llength $en] [::swept::report::median $en] [tcl::mathfunc::max {*}$en]]
+    if {[lsort -unique [lmap c [dict get $r check] {dict get $c pin}]] ne "A"} { lappend bad "arcs checked on pins other than A" }
     set bad
 } -result {}
 

@@ -120,6 +120,24 @@ test wave-left-out-listed {the stages the waveform model refuses (wave::left_out
     expr {[lsort $have] eq [lsort $want] ? "same" : "$have vs $want"}
 } -result same
 
+# Each left-out stage names the UNMET.md row that lists it (the row its
+# refusal cites); a stage that is not left out has no row.
+test wave-left-out-rows {every stage in wave::left_out names a row of UNMET.md whose leaves list that stage; unmet_id of a stage not left out is an error} -body {
+    set f [open [file join $::swept_repo UNMET.md]]; set text [read $f]; close $f
+    set leaves [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^\| (leftout-[a-z0-9-]+) \| ([^|]*) \|} $line - id items]} continue
+        dict set leaves $id [lmap x [split [string map {"; " \x1f} [string trim $items]] \x1f] {string trim $x}]
+    }
+    set bad {}
+    foreach k [dict keys $::swept::wave::left_out] {
+        set id [::swept::wave::unmet_id $k]
+        set item [expr {[lrange $k 2 3] eq {* *} ? [join [lrange $k 0 1]] : [join $k]}]
+        if {![dict exists $leaves $id] || $item ni [dict get $leaves $id]} { lappend bad "$k -> $id" }
+    }
+    list $bad [catch {::swept::wave::unmet_id {INVx1 A R TT}} m] [string match "*SWEPT-WAVE-10*INVx1 A R TT*" $m]
+} -result {{} 1 1}
+
 # Planted in copies of the checked values, never in the tables: each mistake
 # must fail the same gate on at least one point of its kind.
 test wave-tables-mutants {a table x2, a current of the wrong sign, C(in,out) swapped with C(out,in), and the internal node's current read for the output's: each caught} -body {

@@ -37,8 +37,8 @@ namespace eval ::swept::wave {
     # Internal, never a user option: the proof (setproof::strikes) sets it
     # while it measures the model past the proven range, against ngspice.
     variable measure_beyond 0
-    # Stages left out of the waveform model (UNMET.md leftout-wave-pin-c,
-    # leftout-wave-pin-a-l-ss), {kind pin flavour corner} ("*": every
+    # Stages left out of the waveform model, {kind pin flavour corner} ->
+    # {the UNMET.md row that lists it, the measured reason} ("*": every
     # flavour, every corner; a corner by its models at their nominal
     # supply): a cone that switches one of them is refused by name (WAVE-9)
     # before any stage is characterised.  NAND3xp33/NOR3xp33 switched on C: the stack
@@ -53,21 +53,21 @@ namespace eval ::swept::wave {
     # (both nodes as states) was costed, not built: its DC deck 35-159 s at
     # 21-31 points per axis, its AC deck about 10-32 min.
     variable left_out {
-        {NAND3xp33 C * *} {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
-        {NOR3xp33 C * *}  {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}
-        {NAND3xp33 A L SS} {the NAND3/NOR3 Load1 chain of L at SS: per stage 32.6 %, bound 10 %; near the filtering edge 15.41 ps, bound 3 ps; reports/chains_summary.txt}
-        {NOR3xp33 A L SS}  {the NAND3/NOR3 Load1 chain of L at SS: per stage 32.6 %, bound 10 %; near the filtering edge 15.41 ps, bound 3 ps; reports/chains_summary.txt}
-        {INVx4 A R TT}     {a narrow pulse kept (3.82 ps) where ngspice filters it; bound: no stage filtered in one only; reports/chains_summary.txt}
-        {INVx4 A L TT}     {a narrow pulse kept (0.70 ps) where ngspice filters it; reports/chains_summary.txt}
-        {INVx4 A L SS_lv}  {narrow pulses kept (3.57, 3.84 ps) where ngspice filters them; reports/chains_summary.txt}
-        {INVx4 A SL TT}    {a narrow pulse kept (2.72 ps) where ngspice filters it; reports/chains_summary.txt}
-        {INVx4 A SL TT_lv} {a narrow pulse kept (3.40 ps) where ngspice filters it; reports/chains_summary.txt}
-        {INVx4 A SL SS}    {narrow pulses kept (2.33, 2.60 ps) where ngspice filters them; reports/chains_summary.txt}
-        {INVx4 A SL SS_lv} {a narrow pulse kept (1.31 ps) where ngspice filters it; reports/chains_summary.txt}
-        {INVx1 A R TT_lv}  {a narrow pulse kept (1.89 ps) where ngspice filters it; reports/chains_summary.txt}
-        {NAND3xp33 A L TT_lv} {a runt after a strike kept (1.26 ps) where ngspice filters it; reports/chains_summary.txt}
-        {NOR3xp33 A L TT_lv}  {a narrow pulse filtered where ngspice keeps 5.53 ps; reports/chains_summary.txt}
-        {NAND3xp33 A SL FF}   {a narrow pulse filtered (peak 0.377 V, VDD/2 0.385 V) where ngspice keeps 1.50 ps; reports/chains_SL_FF_summary.txt}
+        {NAND3xp33 C * *} {leftout-wave-pin-c {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}}
+        {NOR3xp33 C * *}  {leftout-wave-pin-c {chains switched on C: near the filtering edge 4.0-13.6 ps, bound 3 ps; per stage 2.4-17.8 %, bound 10 %; reports/chains_pinC_summary.txt}}
+        {NAND3xp33 A L SS} {leftout-wave-pin-a-l-ss {the NAND3/NOR3 Load1 chain of L at SS: per stage 32.6 %, bound 10 %; near the filtering edge 15.41 ps, bound 3 ps; reports/chains_summary.txt}}
+        {NOR3xp33 A L SS}  {leftout-wave-pin-a-l-ss {the NAND3/NOR3 Load1 chain of L at SS: per stage 32.6 %, bound 10 %; near the filtering edge 15.41 ps, bound 3 ps; reports/chains_summary.txt}}
+        {INVx4 A R TT}     {leftout-wave-filter {a narrow pulse kept (3.82 ps) where ngspice filters it; bound: no stage filtered in one only; reports/chains_summary.txt}}
+        {INVx4 A L TT}     {leftout-wave-filter {a narrow pulse kept (0.70 ps) where ngspice filters it; reports/chains_summary.txt}}
+        {INVx4 A L SS_lv}  {leftout-wave-filter {narrow pulses kept (3.57, 3.84 ps) where ngspice filters them; reports/chains_summary.txt}}
+        {INVx4 A SL TT}    {leftout-wave-filter {a narrow pulse kept (2.72 ps) where ngspice filters it; reports/chains_summary.txt}}
+        {INVx4 A SL TT_lv} {leftout-wave-filter {a narrow pulse kept (3.40 ps) where ngspice filters it; reports/chains_summary.txt}}
+        {INVx4 A SL SS}    {leftout-wave-filter {narrow pulses kept (2.33, 2.60 ps) where ngspice filters them; reports/chains_summary.txt}}
+        {INVx4 A SL SS_lv} {leftout-wave-filter {a narrow pulse kept (1.31 ps) where ngspice filters it; reports/chains_summary.txt}}
+        {INVx1 A R TT_lv}  {leftout-wave-filter {a narrow pulse kept (1.89 ps) where ngspice filters it; reports/chains_summary.txt}}
+        {NAND3xp33 A L TT_lv} {leftout-wave-filter {a runt after a strike kept (1.26 ps) where ngspice filters it; reports/chains_summary.txt}}
+        {NOR3xp33 A L TT_lv}  {leftout-wave-filter {a narrow pulse filtered where ngspice keeps 5.53 ps; reports/chains_summary.txt}}
+        {NAND3xp33 A SL FF}   {leftout-wave-filter-sl-ff {a narrow pulse filtered (peak 0.377 V, VDD/2 0.385 V) where ngspice keeps 1.50 ps; reports/chains_SL_FF_summary.txt}}
     }
     # Internal, never a user option: the proof (setproof::run) sets it while
     # it measures the left-out stages against ngspice (the listed misses).
@@ -156,13 +156,11 @@ proc ::swept::wave::corner_is {c tag} {
     expr {[dict get $c models] eq $tag && [dict get $c nominal]}
 }
 
-# The UNMET.md row of a left_out entry.
+# The UNMET.md row of a left_out entry (each entry names its own row).
 proc ::swept::wave::unmet_id {k} {
-    lassign $k kind pin fl corner
-    if {$pin eq "C"} { return leftout-wave-pin-c }
-    if {[regexp {^(NAND3xp33|NOR3xp33)$} $kind] && $fl eq "L" && $corner eq "SS"} { return leftout-wave-pin-a-l-ss }
-    if {$fl eq "SL" && $corner eq "FF"} { return leftout-wave-filter-sl-ff }
-    return leftout-wave-filter
+    variable left_out
+    if {![dict exists $left_out $k]} { ::swept::fail WAVE-10 "no stage $k is left out of the waveform model" }
+    return [lindex [dict get $left_out $k] 0]
 }
 
 # Why the stage of KIND (a kit kind, e.g. NAND3xp33) switched on PIN, in
@@ -170,13 +168,14 @@ proc ::swept::wave::unmet_id {k} {
 proc ::swept::wave::left_out_reason {kind pin fl corner} {
     variable left_out
     set c [::swept::kit::corner $corner]
-    dict for {k why} $left_out {
+    dict for {k entry} $left_out {
         lassign $k lk lp lf lc
+        lassign $entry id why
         if {$lk ne $kind || $lp ne $pin} continue
         if {$lf ne "*" && $lf ne $fl} continue
         if {$lc ne "*" && ![corner_is $c $lc]} continue
         set where [expr {$lf eq "*" && $lc eq "*" ? "" : " in $fl at $corner"}]
-        return "the stage $kind $pin is left out of the waveform model$where ($why; UNMET.md [unmet_id $k])"
+        return "the stage $kind $pin is left out of the waveform model$where ($why; UNMET.md $id)"
     }
     return ""
 }
