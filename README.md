@@ -929,6 +929,7 @@ wrote them (`git log -- <report>` names each).
 | CI2 | `.ci/run` on a clean clone, empty HOME, `taskset -c 0,1`, other SWEPT jobs on the other cores | 22f4f08 | 2026-12-17 | 347 passed, 0 failed, 3,668 s; the SET data figures of `tests/setdata.test` |
 | CI3 | `.ci/run` on a clean clone, empty HOME, `taskset -c 0,1`, machine otherwise idle | 4e99ce0 | 2026-12-17, 17:02-17:47 | 348 passed, 0 failed, 2,678 s; the CI time above |
 | CI4 | `.ci/run` on a clean clone, empty HOME, 8 processes | 8c83418 | 2026-12-17, 17:49-18:07 | 351 passed, 0 failed, 1,073 s (with `tests/unmet.test`) |
+| CI5 | the same | cfbde28 | 2026-12-17, 18:08-18:27 | 352 passed, 0 failed, 1,147 s (each left-out stage naming its row) |
 
 ## Tools used, and substitutes
 
